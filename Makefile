@@ -1,0 +1,49 @@
+# Pomtra: build, sign-off and tests
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+CORNER ?= tt
+PYTHON ?= python3
+RUNS ?= build/runs
+
+.PHONY: all check rtl signoff pending test lane channel demux-bench clean
+
+all: rtl
+
+# the logic, compiled and linted
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/lane_logic.vvp -I tests/cases bench/lane_logic.sv rtl/*.sv
+	iverilog -g2012 -o build/rtl/acquire.vvp bench/acquire.sv rtl/*.sv
+	verilator --lint-only -Wall rtl/deser.sv
+	verilator --lint-only -Wall rtl/phase_loop.sv
+	verilator --lint-only -Wall rtl/prbs_check.sv
+
+# sign-off on every configuration, then the open items and the measuring code's tests
+check: rtl signoff pending test
+
+signoff:
+	set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one lane point through signoff, and its eye plot
+lane:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
+	$(PYTHON) bench/plot_eye.py build/signoff/pomtra doc/eye_$(CORNER).png
+
+channel:
+	$(PYTHON) bench/channel_check.py $(RUNS)/channel
+
+demux-bench:
+	$(PYTHON) bench/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+* Pomtra references: vref DAC and threshold replica
+.subckt references vddq vref vthp vthn vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
++ scale3 scale2 scale1 scale0 zero vbn vdd vss
+
+* Three resistive summing DACs (vref, tap_p, tap_n) share one buffered copy of each code bit.
+* Every node sees 20k to its Thevenin source, and the bits drive it through binary-weighted
+* resistors, so the code steps are set by resistor ratios alone. Bits swing 0 to VDDQ, which
+* keeps every level ratiometric to VDDQ. We chose this over a 64:1 mux tree to save about
+* 100 devices in the lane deck.
+
+* vref code buffers
+Ncb5n code_bar5 vref_code5 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb5p code_bar5 vref_code5 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb4n code_bar4 vref_code4 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb4p code_bar4 vref_code4 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb3n code_bar3 vref_code3 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb3p code_bar3 vref_code3 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb2n code_bar2 vref_code2 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb2p code_bar2 vref_code2 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb1n code_bar1 vref_code1 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb1p code_bar1 vref_code1 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb0n code_bar0 vref_code0 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+Ncb0p code_bar0 vref_code0 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
+
+Ncd5n code_bit5 code_bar5 vss vss nmos_lvt l=21n nfin=4      $ 4 fins: MSB droop under 0.3 LSB
+Ncd5p code_bit5 code_bar5 vddq vdd pmos_lvt l=21n nfin=4     $ 4 fins: MSB droop under 0.3 LSB
+Ncd4n code_bit4 code_bar4 vss vss nmos_lvt l=21n nfin=2      $ 2 fins: half the MSB load
+Ncd4p code_bit4 code_bar4 vddq vdd pmos_lvt l=21n nfin=2     $ 2 fins: half the MSB load
+Ncd3n code_bit3 code_bar3 vss vss nmos_lvt l=21n nfin=1      $ 1 fin: legs of 1.5M or more
+Ncd3p code_bit3 code_bar3 vddq vdd pmos_lvt l=21n nfin=1     $ 1 fin: legs of 1.5M or more
+Ncd2n code_bit2 code_bar2 vss vss nmos_lvt l=21n nfin=1      $ 1 fin: legs of 1.5M or more
+Ncd2p code_bit2 code_bar2 vddq vdd pmos_lvt l=21n nfin=1     $ 1 fin: legs of 1.5M or more
+Ncd1n code_bit1 code_bar1 vss vss nmos_lvt l=21n nfin=1      $ 1 fin: legs of 1.5M or more
+Ncd1p code_bit1 code_bar1 vddq vdd pmos_lvt l=21n nfin=1     $ 1 fin: legs of 1.5M or more
+Ncd0n code_bit0 code_bar0 vss vss nmos_lvt l=21n nfin=1      $ 1 fin: legs of 1.5M or more
+Ncd0p code_bit0 code_bar0 vddq vdd pmos_lvt l=21n nfin=1     $ 1 fin: legs of 1.5M or more
+
+* scale code buffers
+* The first stage runs from VDDQ as well because tap_n takes the inverted bits.
+Nsb3n scale_bar3 scale3 vss vss nmos_lvt l=21n nfin=1        $ 1 fin: gate and one 857k or larger leg
+Nsb3p scale_bar3 scale3 vddq vdd pmos_lvt l=21n nfin=1       $ 1 fin: gate and one 857k or larger leg
+Nsb2n scale_bar2 scale2 vss vss nmos_lvt l=21n nfin=1        $ 1 fin: gate and one 857k or larger leg
+Nsb2p scale_bar2 scale2 vddq vdd pmos_lvt l=21n nfin=1       $ 1 fin: gate and one 857k or larger leg
+Nsb1n scale_bar1 scale1 vss vss nmos_lvt l=21n nfin=1        $ 1 fin: gate and one 857k or larger leg
+Nsb1p scale_bar1 scale1 vddq vdd pmos_lvt l=21n nfin=1       $ 1 fin: gate and one 857k or larger leg
+Nsb0n scale_bar0 scale0 vss vss nmos_lvt l=21n nfin=1        $ 1 fin: gate and one 857k or larger leg
+Nsb0p scale_bar0 scale0 vddq vdd pmos_lvt l=21n nfin=1       $ 1 fin: gate and one 857k or larger leg
+
+Nsd3n scale_bit3 scale_bar3 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k or larger leg
+Nsd3p scale_bit3 scale_bar3 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
+Nsd2n scale_bit2 scale_bar2 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k or larger leg
+Nsd2p scale_bit2 scale_bar2 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
+Nsd1n scale_bit1 scale_bar1 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k or larger leg
+Nsd1p scale_bit1 scale_bar1 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
+Nsd0n scale_bit0 scale_bar0 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k or larger leg
+Nsd0p scale_bit0 scale_bar0 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
+
+* vref DAC, 0.70 to 0.80 VDDQ
+Rva vddq vref {28.5714k*rfac}
+Rvb vref vss {100k*rfac}
+Rv5 code_bit5 vref {393.75k*rfac}
+Rv4 code_bit4 vref {787.5k*rfac}
+Rv3 code_bit3 vref {1.575meg*rfac}
+Rv2 code_bit2 vref {3.15meg*rfac}
+Rv1 code_bit1 vref {6.3meg*rfac}
+Rv0 code_bit0 vref {12.6meg*rfac}
+Cvref vref vss {200f*cfac}
+
+* upper tap, vref + scale x 0.0625 VDDQ
+Rpa vddq tap_p {27.1186k*rfac}
+Rpb tap_p vss {168.421k*rfac}
+Rp5 code_bit5 tap_p {393.75k*rfac}
+Rp4 code_bit4 tap_p {787.5k*rfac}
+Rp3 code_bit3 tap_p {1.575meg*rfac}
+Rp2 code_bit2 tap_p {3.15meg*rfac}
+Rp1 code_bit1 tap_p {6.3meg*rfac}
+Rp0 code_bit0 tap_p {12.6meg*rfac}
+Rps3 scale_bit3 tap_p {857.143k*rfac}
+Rps2 scale_bit2 tap_p {1.714286meg*rfac}
+Rps1 scale_bit1 tap_p {3.428571meg*rfac}
+Rps0 scale_bit0 tap_p {6.857143meg*rfac}
+Ctap_p tap_p vss {50f*cfac}
+
+* lower tap, vref - scale x 0.0625 VDDQ, built on the inverted scale bits
+Rna vddq tap_n {32.3232k*rfac}
+Rnb tap_n vss {84.2105k*rfac}
+Rn5 code_bit5 tap_n {393.75k*rfac}
+Rn4 code_bit4 tap_n {787.5k*rfac}
+Rn3 code_bit3 tap_n {1.575meg*rfac}
+Rn2 code_bit2 tap_n {3.15meg*rfac}
+Rn1 code_bit1 tap_n {6.3meg*rfac}
+Rn0 code_bit0 tap_n {12.6meg*rfac}
+Rns3 scale_bar3 tap_n {857.143k*rfac}
+Rns2 scale_bar2 tap_n {1.714286meg*rfac}
+Rns1 scale_bar1 tap_n {3.428571meg*rfac}
+Rns0 scale_bar0 tap_n {6.857143meg*rfac}
+Ctap_n tap_n vss {50f*cfac}
+
+* zero switches
+Nzbn zero_bar zero vss vss nmos_lvt l=21n nfin=1             $ 1 fin: drives one gate
+Nzbp zero_bar zero vdd vdd pmos_lvt l=21n nfin=1             $ 1 fin: drives one gate
+Nzp1 tap_p zero replica_inp vdd pmos_lvt l=21n nfin=2        $ 2 fins: settles the tap into the gate fast
+Nzp2 vref zero_bar replica_inp vdd pmos_lvt l=21n nfin=2     $ 2 fins: settles the tap into the gate fast
+Nzn1 tap_n zero replica_inn vdd pmos_lvt l=21n nfin=2        $ 2 fins: settles the tap into the gate fast
+Nzn2 vref zero_bar replica_inn vdd pmos_lvt l=21n nfin=2     $ 2 fins: settles the tap into the gate fast
+
+* quarter-scale replica of the CTLE DC path
+* The CTLE has resistor tails, so vbn is not used here either. The port stays for the lane.
+Nri1 vthn replica_inp source_p vss nmos_rvt l=21n nfin=40   $ 40 fins: CTLE input pair / 4
+Nri2 vthp replica_inn source_n vss nmos_rvt l=21n nfin=40   $ 40 fins: CTLE input pair / 4
+Rrtp source_p vss {2.8k*rfac}
+Rrtn source_n vss {2.8k*rfac}
+Rrdeg source_p source_n {6k*rfac}
+Rrlp vdd vthp {3.16k*rfac}
+Rrln vdd vthn {3.16k*rfac}
+
+* slicer kickback decoupling
+Cthp vthp vss {400f*cfac}
+Cthn vthn vss {400f*cfac}
+
+* local nets
+Cl_cb5 code_bar5 vss {0.15f*wire*cfac}
+Cl_cb4 code_bar4 vss {0.15f*wire*cfac}
+Cl_cb3 code_bar3 vss {0.15f*wire*cfac}
+Cl_cb2 code_bar2 vss {0.15f*wire*cfac}
+Cl_cb1 code_bar1 vss {0.15f*wire*cfac}
+Cl_cb0 code_bar0 vss {0.15f*wire*cfac}
+Cl_cd5 code_bit5 vss {0.15f*wire*cfac}
+Cl_cd4 code_bit4 vss {0.15f*wire*cfac}
+Cl_cd3 code_bit3 vss {0.15f*wire*cfac}
+Cl_cd2 code_bit2 vss {0.15f*wire*cfac}
+Cl_cd1 code_bit1 vss {0.15f*wire*cfac}
+Cl_cd0 code_bit0 vss {0.15f*wire*cfac}
+Cl_sb3 scale_bar3 vss {0.15f*wire*cfac}
+Cl_sb2 scale_bar2 vss {0.15f*wire*cfac}
+Cl_sb1 scale_bar1 vss {0.15f*wire*cfac}
+Cl_sb0 scale_bar0 vss {0.15f*wire*cfac}
+Cl_sd3 scale_bit3 vss {0.15f*wire*cfac}
+Cl_sd2 scale_bit2 vss {0.15f*wire*cfac}
+Cl_sd1 scale_bit1 vss {0.15f*wire*cfac}
+Cl_sd0 scale_bit0 vss {0.15f*wire*cfac}
+Cl_tp tap_p vss {0.15f*wire*cfac}
+Cl_tn tap_n vss {0.15f*wire*cfac}
+Cl_zb zero_bar vss {0.15f*wire*cfac}
+Cl_rp replica_inp vss {0.15f*wire*cfac}
+Cl_rn replica_inn vss {0.15f*wire*cfac}
+Cl_sp source_p vss {0.15f*wire*cfac}
+Cl_sn source_n vss {0.15f*wire*cfac}
+.ends references

@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+"""Pomtra command benches: python3 bench/measure.py BENCH (run by signoff in its own run folder)."""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import sources  # noqa: E402
+
+UI = 125e-12
+WCK_PERIOD = 250e-12
+WORD_SYMBOLS = 16
+LANE_WORDS = 12
+CODES = 64
+
+# Bench timing: every deck launches symbol 0 and WCK phase 0 at these instants.
+T_SYMBOL0 = 400e-12
+T_WCK0 = 50e-12
+T_RESET = 600e-12
+
+# Design defaults of the register file, before training exists
+TRIM_ZERO = 64
+VREF_CODE_DEFAULT = 32
+SCALE_CODE_DEFAULT = 9
+LOOP_THRESHOLD = 2
+APERTURE = 4e-12
+
+BLOCKS = ["pad", "bias", "ctle", "references", "slicer", "wck_rx", "pi", "clkbuf", "demux"]
+
+
+class BenchError(Exception):
+    """A bench that cannot give a figure."""
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vddq: float
+    temp: float
+    rfac: float
+    cfac: float
+    wire: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment(environment):
+    """The corner that signoff hands the bench. Every setting must be there: no setting has a default."""
+    wanted = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_VDDQ", "SIGNOFF_TEMP", "SIGNOFF_RFAC",
+              "SIGNOFF_CFAC", "SIGNOFF_WIRE", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in wanted if not environment.get(name)]
+    if missing:
+        raise BenchError(f"missing corner setting {', '.join(missing)}; run the bench through signoff")
+    numbers = {}
+    for name in ["VDD", "VDDQ", "TEMP", "RFAC", "CFAC", "WIRE"]:
+        text = environment[f"SIGNOFF_{name}"]
+        try:
+            numbers[name.lower()] = float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name} is not a number: {text!r}") from None
+    paths = {}
+    for name in ["HEADER", "NETLIST"]:
+        path = Path(environment[f"SIGNOFF_{name}"])
+        if not path.is_file():
+            raise BenchError(f"SIGNOFF_{name} names no file: {path}")
+        paths[name.lower()] = path
+    folder = Path(environment["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise BenchError(f"SIGNOFF_DIR is not a folder: {folder}")
+    return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"].lower(), folder=folder, **numbers, **paths)
+
+
+# ---------------------------------------------------------------- simulation
+
+def run_ngspice(corner, name, body):
+    """Run one deck in the corner's folder; its log never reaches stdout."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* Pomtra {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        init = corner.folder / ".spiceinit"
+        init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        environment["SPICE_USERINIT_DIR"] = str(corner.folder)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=environment)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                             r"Unable to open|^Undefined parameter|interrupted due to error", line)]
+    if done.returncode != 0 or problems:
+        first = problems[0].strip() if problems else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice deck {name} failed: {first} (see {log})")
+    if "ANALYSIS_END" not in text:
+        raise BenchError(f"ngspice deck {name} stopped before the end of its analysis (see {log})")
+    return text
+
+
+def read_wrdata(path, names, stop=None):
+    """Columns written by ngspice's wrdata with a single time scale and vector names, reaching `stop` if given."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"waveform file {path} is empty")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric: {line[:60]!r}") from None
+    table = np.array(rows)
+    if table.ndim != 2 or table.shape[1] != len(names) + 1:
+        raise BenchError(f"{path} has {table.shape[1] if table.ndim == 2 else 0} columns, expected {len(names) + 1}")
+    if len(header) != len(names) + 1:
+        raise BenchError(f"{path} header names {len(header) - 1} vectors, expected {len(names)}")
+    waves = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        waves[name] = table[:, index + 1]
+    if np.any(np.diff(waves["time"]) < 0):
+        raise BenchError(f"{path} time is not monotonic")
+    if stop is not None and waves["time"][-1] < 0.999 * stop:
+        raise BenchError(f"{path} ends at {waves['time'][-1]:.4g} s, before the analysis' stop at {stop:.4g} s")
+    return waves
+
+
+def control_sources(vdd, start_code_sel=None, vref_code=VREF_CODE_DEFAULT, scale_code=SCALE_CODE_DEFAULT, park=0, zero=0):
+    """Static register bits as DC sources at CMOS levels."""
+    lines = []
+
+    def bit(net, value):
+        lines.append(f"V{net} {net} 0 {vdd if value else 0}")
+
+    for index in range(6):
+        bit(f"vref_code{index}", (vref_code >> index) & 1)
+    for index in range(4):
+        bit(f"scale{index}", (scale_code >> index) & 1)
+    for slicer in range(6):
+        for index in range(7):
+            bit(f"trim{slicer}_{index}", (TRIM_ZERO >> index) & 1)
+    bit("park", park)
+    bit("zero", zero)
+    if start_code_sel is not None:
+        for index in range(32):
+            bit(f"sel{index}", (start_code_sel >> index) & 1)
+    return "\n".join(lines)
+
+
+def lane_instance():
+    sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
+    vref = " ".join(f"vref_code{index}" for index in range(5, -1, -1))
+    scale = " ".join(f"scale{index}" for index in range(3, -1, -1))
+    trims = " ".join(f"trim{slicer}_{index}" for slicer in range(6) for index in range(6, -1, -1))
+    q = " ".join(f"q{index}" for index in range(11, -1, -1))
+    return (f"Xlane pad wck0 wck90 wck180 wck270 iref {sel} rstn park zero {vref} {scale} {trims} {q} ck2 avdd avddq 0 lane")
+
+
+def sel_from_code(code):
+    """The registered unit-select bus for an interpolator code, as the logic decodes it."""
+    gray = [0b00, 0b01, 0b11, 0b10]
+    quadrant, rest = divmod(code % CODES, 16)
+    word = 0
+    for unit in range(16):
+        phase = (quadrant + (1 if unit < rest else 0)) % 4
+        word |= gray[phase] << (2 * unit)
+    return word
+
+
+# ---------------------------------------------------------------- timing tables from transistors
+
+def measure_pulse(corner, symbols_before=24, symbols_after=24):
+    """Pulse response of one +1 symbol through driver, channel, pad and CTLE, against the all-mid pattern."""
+    total = symbols_before + 1 + symbols_after
+    stop = T_SYMBOL0 + total * UI
+    waves = {}
+    for label, pattern in [("mid", [0] * total), ("pulse", [0] * symbols_before + [1] + [0] * symbols_after)]:
+        body = "\n".join([
+            ".include \"" + str(ROOT / "bench" / "channel.sp") + "\"",
+            f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
+            sources.driver_spice(pattern, T_SYMBOL0, "drive"),
+            "Xchannel drive pad channel",
+            "Xpad pad avddq 0 pad",
+            sources.iref_spice("iref"),
+            "Xbias iref vbn avdd 0 bias",
+            "Xctle pad vref park outp outn vbn avdd 0 ctle",
+            "Xref avddq vref vthp vthn " + " ".join(f"vref_code{index}" for index in range(5, -1, -1)) + " "
+            + " ".join(f"scale{index}" for index in range(3, -1, -1)) + " zero vbn avdd 0 references",
+            "* slicer inputs as the CTLE's load",
+            *[f"Xload{slicer} outp outn vthp vthn vss_clk d{slicer} db{slicer} "
+              + " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1)) + " avdd 0 slicer" for slicer in range(6)],
+            "Vclk vss_clk 0 0",
+            "Cpad pad 0 {0.2f*20*wire*cfac}", "Coutp outp 0 {0.2f*15*wire*cfac}", "Coutn outn 0 {0.2f*15*wire*cfac}",
+            control_sources(corner.vdd),
+            ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {label}.txt v(outp) v(outn) v(vthp) v(vthn)", "echo ANALYSIS_END DONE", ".endc"])
+        run_ngspice(corner, f"pulse_{label}", body)
+        waves[label] = read_wrdata(corner.folder / f"{label}.txt", ["outp", "outn", "vthp", "vthn"], stop=stop)
+    grid = np.arange(0, stop, 1e-12)
+    mid = np.interp(grid, waves["mid"]["time"], waves["mid"]["outp"] - waves["mid"]["outn"])
+    pulse = np.interp(grid, waves["pulse"]["time"], waves["pulse"]["outp"] - waves["pulse"]["outn"])
+    response = pulse - mid
+    start = T_SYMBOL0 + symbols_before * UI
+    keep = grid >= start
+    times, values = grid[keep] - start, response[keep]
+    threshold = float(np.median(waves["mid"]["vthp"] - waves["mid"]["vthn"]))
+    offset = float(np.median(mid[grid > T_SYMBOL0 + 8 * UI]))
+    return times, values, threshold, offset
+
+
+def measure_clock_delay(corner, start_code=0, duration=2.0e-9):
+    """Rising edges at the loaded slicer clock pins at one code, against the WCK phase-0 edges."""
+    body = "\n".join([
+        ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
+        f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
+        f"Vpad pad 0 {0.75 * corner.vddq}",
+        sources.wck_spice(T_WCK0),
+        sources.iref_spice("iref"),
+        f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
+        control_sources(corner.vdd, start_code_sel=sel_from_code(start_code)),
+        lane_instance(),
+        ".control", f"tran 1p {duration:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata clock.txt v(wck0) v(xlane.ckd_s0) v(xlane.cke_s) v(xlane.ckdb_s0) v(xlane.ckeb_s)",
+        "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "clock", body)
+    waves = read_wrdata(corner.folder / "clock.txt", ["wck0", "ckd", "cke", "ckdb", "ckeb"], stop=duration)
+    half = corner.vdd / 2
+    settle = duration / 2
+    ckd = [t for t in rising_edges(waves["time"], waves["ckd"], half) if t > settle]
+    cke = [t for t in rising_edges(waves["time"], waves["cke"], half) if t > ckd[0]] if ckd else []
+    if not ckd or not cke:
+        raise BenchError("the clock path gave no rising edge at ckd_s0 or cke_s after settling")
+    return ckd[0] % WCK_PERIOD, cke[0] - ckd[0]
+
+
+def rising_edges(times, values, level):
+    """Times at which a waveform rises through a level, by linear interpolation."""
+    times, values = np.asarray(times), np.asarray(values)
+    if times.size < 2:
+        raise BenchError("a waveform has fewer than two points")
+    above = values >= level
+    cross = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = times[cross], times[cross + 1], values[cross], values[cross + 1]
+    return list(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+# ---------------------------------------------------------------- acquisition on the stand-in
+
+def find_start_code(corner, pulse_times, pulse_values, threshold, clock_ckd0, words=160):
+    """Run the real deser and phase_loop on the stand-in lane and return the code they settle on."""
+    folder = corner.folder / "acquire"
+    folder.mkdir(exist_ok=True)
+    step = 1e-12
+    grid = np.arange(0, pulse_times[-1], step)
+    values = np.interp(grid, pulse_times, pulse_values) * 1e3
+    (folder / "pulse.txt").write_text("\n".join(f"{value:.6f}" for value in values) + "\n")
+    config = {"ui_ps": UI * 1e12, "t_sym0_ps": T_SYMBOL0 * 1e12, "t_ckd0_ps": clock_ckd0 * 1e12, "pulse_dt_ps": step * 1e12,
+              "pulse_n": len(values), "thr_mv": threshold * 1e3, "words": words, "loop_threshold": LOOP_THRESHOLD,
+              "start_code": 0}
+    (folder / "acquire.cfg").write_text("\n".join(f"{key} {value}" for key, value in config.items()) + "\n")
+    sources_rtl = [str(ROOT / "bench" / "acquire.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compile_run(["iverilog", "-g2012", "-o", "acquire.vvp", *sources_rtl], folder, "acquire_compile.log")
+    text = compile_run(["vvp", "-n", "acquire.vvp"], folder, "acquire.log")
+    found = re.search(r"start_code\s*=\s*(\d+)", text)
+    span = re.search(r"lock_span\s*=\s*(\d+)", text)
+    if not found or not span:
+        raise BenchError(f"the acquisition stand-in printed no start code (see {folder / 'acquire.log'})")
+    return int(found[1]), int(span[1])
+
+
+def compile_run(command, folder, log):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} failed in {folder}: {(done.stderr or done.stdout).strip()[:300]}")
+    return done.stdout
+
+
+# ---------------------------------------------------------------- the lane deck
+
+def lane_symbols(count):
+    bits = sources.prbs7(3 * ((count + 1) // 2))
+    return sources.bits_to_symbols(bits)[:count]
+
+
+def run_lane(corner, start_code, symbols):
+    folder = corner.folder
+    (folder / "lane_start.vh").write_text(f"localparam START_CODE = {start_code};\n")
+    rtl = [str(ROOT / "bench" / "lane_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compile_run(["iverilog", "-g2012", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder, "lane_logic_compile.log")
+    stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9
+    extra = int((stop - T_SYMBOL0) / UI) + 8 - len(symbols)
+    pattern = list(symbols) + lane_symbols(len(symbols) + max(extra, 0))[len(symbols):]
+    # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
+    q = " ".join(f"q{index}" for index in range(11, -1, -1))
+    sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
+    dsel = " ".join(f"dsel{index}" for index in range(31, -1, -1))
+    body = "\n".join([
+        ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
+        ".include \"" + str(ROOT / "bench" / "channel.sp") + "\"",
+        f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
+        sources.driver_spice(pattern, T_SYMBOL0, "drive"),
+        "Xchannel drive pad channel",
+        sources.wck_spice(T_WCK0),
+        sources.iref_spice("iref"),
+        f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
+        control_sources(corner.vdd),
+        lane_instance(),
+        "* logic: deser, phase loop and checker in Icarus",
+        f"Aadc [rstn ck2 {q}] [grstn gck2 g{q.replace(' ', ' g')}] logic_in",
+        f"Alogic [grstn gck2 g{q.replace(' ', ' g')}] [{dsel.replace('dsel', 'gsel')}] logic",
+        f"Adac [{dsel.replace('dsel', 'gsel')}] [{sel}] logic_out",
+        f".model logic_in adc_bridge(in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd + 1e-3} rise_delay=1p fall_delay=1p)",
+        f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=20p t_fall=20p)",
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"]",
+        ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb)"
+        " v(xlane.ckd_s0) v(xlane.ckdb_s0) v(xlane.cke_s) v(xlane.ckeb_s) i(vvdd) i(vvddq) v(wck0)",
+        "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "lane", body)
+    names = ["outp", "outn", "pad", "ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckdb_s0", "cke_s", "ckeb_s", "ivdd", "ivddq", "wck0"]
+    waves = read_wrdata(folder / "lane.txt", names, stop=stop)
+    log = folder / "logic.log"
+    if not log.is_file():
+        raise BenchError("the logic wrote no logic.log; d_cosim did not run it")
+    return waves, parse_logic_log(log.read_text())
+
+
+# ---------------------------------------------------------------- measurements
+
+def parse_logic_log(text):
+    """Q, W and S lines of the logic's own log. Any other line is a fault."""
+    cycles, words, selects = [], [], []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "Q" and len(fields) == 3:
+                cycles.append((float(fields[1]) * 1e-12, int(fields[2], 16)))
+            elif fields[0] == "W" and len(fields) == 10:
+                words.append({"time": float(fields[1]) * 1e-12, "index": int(fields[2]), "code": int(fields[3]),
+                              "early": int(fields[4]), "late": int(fields[5]), "symbol_errors": int(fields[6]),
+                              "symbols_checked": int(fields[7]), "seeded": int(fields[8]), "stuck": int(fields[9])})
+            elif fields[0] == "S" and len(fields) == 3:
+                selects.append((float(fields[1]) * 1e-12, int(fields[2], 16)))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"logic log line {number} cannot be read: {line[:80]!r}") from None
+    if not cycles or not words:
+        raise BenchError("the logic log holds no ck2 cycle or no word")
+    return {"cycles": cycles, "words": words, "selects": selects}
+
+
+def decode_cycles(cycles):
+    """Decided symbols and edge bits, in order of arrival, from the demux's twelve bits a ck2 cycle."""
+    symbols, edges, times = [], [], []
+    for when, bits in cycles:
+        for slot in range(4):
+            upper = (bits >> (2 * slot)) & 1
+            lower = (bits >> (2 * slot + 1)) & 1
+            symbols.append(1 if upper and lower else (-1 if not lower and not upper else 0))
+            edges.append((bits >> (8 + slot)) & 1)
+            times.append(when)
+    return np.array(symbols), np.array(edges), np.array(times)
+
+
+def pairs_at_lag(decided, sent, lag, first=0):
+    """Index ranges that put decided[i] against sent[i + lag], from decided index `first` on."""
+    start = max(first, -lag)
+    stop = min(len(decided), len(sent) - lag)
+    return start, stop
+
+
+def align_by_correlation(decided, sent, largest_lag):
+    """The lag L (decided[i] against sent[i + L]) with the highest correlation, searched over +-largest_lag."""
+    decided, sent = np.asarray(decided, float), np.asarray(sent, float)
+    if decided.size == 0 or sent.size == 0:
+        raise BenchError("nothing to correlate")
+    best, best_lag = None, None
+    for lag in range(-largest_lag, largest_lag + 1):
+        start, stop = pairs_at_lag(decided, sent, lag)
+        if stop - start < 32:
+            continue
+        score = float(np.dot(decided[start:stop], sent[start + lag:stop + lag])) / (stop - start)
+        if best is None or score > best:
+            best, best_lag = score, lag
+    if best_lag is None:
+        raise BenchError("too few symbols to find the latency")
+    return best_lag, best
+
+
+def count_symbol_errors(decided, sent, lag, first):
+    """Errors and symbols compared, from decided index `first` on, at the given lag."""
+    decided, sent = np.asarray(decided), np.asarray(sent)
+    start, stop = pairs_at_lag(decided, sent, lag, first)
+    if stop <= start:
+        raise BenchError("no symbol left to compare after the loop's first update")
+    compared = decided[start:stop] != sent[start + lag:stop + lag]
+    return int(np.count_nonzero(compared)), int(stop - start)
+
+
+def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
+    """Inner openings of both PAM3 eyes against the sampling phase (seconds after each symbol's launch).
+
+    Returns (height, width_ui, phase): the smaller eye at the phase that maximises it, the narrower eye's
+    span of phase with a positive opening, and that phase."""
+    times, signal, symbols = np.asarray(times), np.asarray(signal), np.asarray(symbols)
+    if times.size < 2 or times.size != signal.size:
+        raise BenchError("eye: waveform missing or garbled")
+    if not {-1, 0, 1} <= set(symbols[skip:].tolist()):
+        raise BenchError("eye: the pattern lacks one of the three levels")
+    launch = t_first + np.arange(symbols.size) * UI
+    phases = np.arange(0, 6 * UI, step)
+    usable = np.arange(skip, symbols.size)
+    usable = usable[launch[usable] + phases[-1] <= times[-1]]
+    if usable.size < 16:
+        raise BenchError("eye: too few symbols inside the waveform")
+    levels = symbols[usable]
+    upper = np.empty(phases.size)
+    lower = np.empty(phases.size)
+    for index, phase in enumerate(phases):
+        values = np.interp(launch[usable] + phase, times, signal)
+        upper[index] = values[levels == 1].min() - values[levels == 0].max()
+        lower[index] = values[levels == 0].min() - values[levels == -1].max()
+    smaller = np.minimum(upper, lower)
+    best = int(np.argmax(smaller))
+    widths = []
+    for opening in (upper, lower):
+        if opening[best] <= 0:
+            widths.append(0.0)
+            continue
+        left = best
+        while left > 0 and opening[left - 1] > 0:
+            left -= 1
+        right = best
+        while right < phases.size - 1 and opening[right + 1] > 0:
+            right += 1
+        widths.append(min((right - left + 1) * step, UI) / UI)
+    return float(smaller[best]), float(min(widths)), float(phases[best])
+
+
+def edge_faults(times, clock, level, period, tolerance):
+    """Rising edges of one interpolator output and the intervals that are not one period (a missing or extra edge)."""
+    edges = rising_edges(times, clock, level)
+    if len(edges) < 2:
+        raise BenchError("fewer than two clock edges")
+    intervals = np.diff(edges)
+    faults = int(np.count_nonzero(np.abs(intervals - period) > tolerance))
+    return len(edges), faults
+
+
+def energy_per_bit(times, power, start, stop, bit_rate=12e9):
+    """Mean power over [start, stop] divided by the bit rate, in joules a bit."""
+    times, power = np.asarray(times), np.asarray(power)
+    if stop <= start or start < times[0] or stop > times[-1]:
+        raise BenchError("energy window lies outside the waveform")
+    grid = np.linspace(start, stop, int((stop - start) / 0.5e-12) + 1)
+    mean = np.trapezoid(np.interp(grid, times, power), grid) / (stop - start)
+    return float(mean / bit_rate)
+
+
+def vote_disagreements(decided, edges, signal_at_edges, margin):
+    """Edge bits that disagree with the sign of the CTLE output at their own sampling instant.
+
+    Only outer-level transitions vote, and a boundary whose sample lies within the margin of zero is left out."""
+    faults, votes = 0, 0
+    for index in range(len(decided) - 1):
+        if {decided[index], decided[index + 1]} != {-1, 1}:
+            continue
+        value = signal_at_edges[index]
+        if value is None or abs(value) < margin:
+            continue
+        votes += 1
+        if edges[index] != (1 if value > 0 else 0):
+            faults += 1
+    return faults, votes
+
+
+# ---------------------------------------------------------------- the lane bench
+
+def bench_lane(corner):
+    started = time.process_time()
+    pulse_times, pulse_values, threshold, offset = measure_pulse(corner)
+    peak = int(np.argmax(pulse_values))
+    print(f"pulse_peak_mv = {pulse_values[peak] * 1e3:.2f}")
+    print(f"pulse_peak_ps = {pulse_times[peak] * 1e12:.1f}")
+    print(f"threshold_mv = {threshold * 1e3:.2f}")
+    print(f"ctle_offset_mv = {offset * 1e3:.2f}")
+
+    clock_ckd0, data_to_edge = measure_clock_delay(corner)
+    print(f"clock_delay_code0_ps = {(clock_ckd0 - T_WCK0) % WCK_PERIOD * 1e12:.1f}")
+    print(f"data_to_edge_ps = {data_to_edge * 1e12:.1f}")
+
+    start_code, span = find_start_code(corner, pulse_times, pulse_values, threshold, clock_ckd0)
+    print(f"start_code = {start_code}")
+    print(f"start_lock_span = {span}")
+
+    count = LANE_WORDS * WORD_SYMBOLS
+    sent = lane_symbols(count + 64)
+    waves, logic = run_lane(corner, start_code, sent[:count])
+
+    decided, edges, cycle_times = decode_cycles(logic["cycles"])
+    lag, score = align_by_correlation(decided, sent, largest_lag=48)
+    updates = [word for word in logic["words"] if word["index"] >= 1]
+    if not updates:
+        raise BenchError("the loop never updated")
+    first_update = updates[0]["time"]
+    first = int(np.searchsorted(cycle_times, first_update, side="right"))
+    errors, checked = count_symbol_errors(decided, sent, lag, first)
+    last = logic["words"][-1]
+    print(f"latency_symbols = {lag}")
+    print(f"symbol_errors = {errors}")
+    print(f"symbols_checked = {checked}")
+    print(f"checker_symbol_errors = {last['symbol_errors']}")
+    print(f"checker_symbols_checked = {last['symbols_checked']}")
+    print(f"final_code = {last['code']}")
+    agree = last["seeded"] == 1 and last["stuck"] == 0 and (errors == 0) == (last["symbol_errors"] == 0)
+    print(f"checker_agrees = {int(agree)}")
+
+    # eye at the CTLE output
+    signal = waves["outp"] - waves["outn"]
+    height, width, phase = eye_metrics(waves["time"], signal, np.array(sent[:count]), T_SYMBOL0)
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.3f}")
+    print(f"eye_phase_ps = {phase * 1e12:.1f}")
+    np.savez_compressed(corner.folder / "eye.npz", time=waves["time"], signal=signal, symbols=np.array(sent[:count]),
+                        t_first=T_SYMBOL0)
+
+    # votes against the CTLE output at the edge-sampling instants
+    half = corner.vdd / 2
+    def clock_edges(*names):
+        return sorted(t for name in names for t in rising_edges(waves["time"], waves[name], half) if t > T_RESET)
+
+    data_edges = clock_edges("ckd_s0", "ckdb_s0")
+    edge_edges = clock_edges("cke_s", "ckeb_s")
+    data_values = np.interp(data_edges, waves["time"], signal)
+    offset_index = match_samples(decided, data_values, threshold)
+    at_edges = []
+    for index in range(len(decided)):
+        sample = index + offset_index
+        moment = data_edges[sample] if 0 <= sample < len(data_edges) else None
+        after = [t for t in edge_edges if moment is not None and moment < t < moment + UI]
+        if not after:
+            at_edges.append(None)
+            continue
+        # a crossing inside the slicer's aperture is too close to call
+        around = np.interp([after[0] - APERTURE, after[0], after[0] + APERTURE], waves["time"], signal)
+        at_edges.append(float(around[1]) if np.all(np.sign(around) == np.sign(around[1])) else None)
+    vote_faults, votes = vote_disagreements(decided[first:], edges[first:], at_edges[first:], margin=5e-3)
+    print(f"vote_checks = {votes}")
+    print(f"vote_faults = {vote_faults}")
+
+    # every interpolator output edge
+    edge_fault_total = 0
+    settle = T_RESET + 0.5e-9
+    keep = waves["time"] > settle
+    for name in ["ckd", "ckdb", "cke", "ckeb"]:
+        edges_seen, faults = edge_faults(waves["time"][keep], waves[name][keep], half, WCK_PERIOD, 0.2 * WCK_PERIOD)
+        print(f"pi_edges_{name} = {edges_seen}")
+        edge_fault_total += faults
+    print(f"pi_edge_faults = {edge_fault_total}")
+
+    # energy over whole word clocks of traffic
+    word_times = [word["time"] for word in logic["words"]]
+    start, stop = word_times[1], word_times[-1]
+    supply = -(corner.vdd * waves["ivdd"] + corner.vddq * waves["ivddq"])
+    termination = corner.vddq * (corner.vddq - waves["pad"]) / (40 * corner.rfac)
+    energy = energy_per_bit(waves["time"], supply - termination, start, stop)
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"energy_window_words = {len(word_times) - 2}")
+
+    cpu = time.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"symbols_simulated = {count}")
+
+    failures = []
+    if not agree:
+        failures.append("the logic's checker disagrees with the bench's comparison")
+    if edge_fault_total:
+        failures.append(f"{edge_fault_total} missing or extra interpolator edges")
+    if vote_faults:
+        failures.append(f"{vote_faults} edge samples disagree with the CTLE output's sign")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def match_samples(decided, values, threshold, least=0.9):
+    """Offset between the decided stream and the data clock's edges, from the CTLE output at each edge."""
+    levels = np.where(values > threshold, 1, np.where(values > -threshold, 0, -1))
+    best, best_offset = -1.0, None
+    for offset in range(-64, 65):
+        pairs = [(decided[index], levels[index + offset]) for index in range(len(decided)) if 0 <= index + offset < len(levels)]
+        if len(pairs) < 64:
+            continue
+        agreement = sum(1 for a, b in pairs if a == b) / len(pairs)
+        if agreement > best:
+            best, best_offset = agreement, offset
+    if best_offset is None or best < least:
+        raise BenchError(f"cannot place the decisions on the data clock's edges (best agreement {best:.2f})")
+    return best_offset
+
+
+BENCHES = {"lane": bench_lane}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        known = ", ".join(sorted(BENCHES))
+        print(f"usage: measure.py BENCH, where BENCH is one of: {known}", file=sys.stderr)
+        return 2
+    try:
+        corner = corner_from_environment(os.environ)
+        BENCHES[arguments[0]](corner)
+    except BenchError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,109 @@
+`timescale 1ps/1ps
+
+// Bang-bang phase loop on the word clock. Each word adds early - late to an
+// accumulator, and crossing +threshold or -threshold moves the interpolator
+// code one step later or earlier and clears the accumulator. The override
+// walks the code to a target one code a word, and sel is registered from the
+// next code so that exactly one sel wire toggles on a step.
+//
+// With the data sampled near the symbol boundaries the slicers never see a
+// +1/-1 pair, so no vote comes and the loop would sit there for good. After
+// SEARCH_WORDS words without a single vote the code steps once (later) to
+// leave that zone. SEARCH_WORDS = 0 turns the search off.
+module phase_loop #(
+  parameter int RESET_CODE   = 0,
+  parameter int SEARCH_WORDS = 16
+) (
+  input  logic        wclk,
+  input  logic        rstn,
+  input  logic [4:0]  early,
+  input  logic [4:0]  late,
+  input  logic [3:0]  threshold,
+  input  logic        hold,
+  input  logic        override_en,
+  input  logic [5:0]  override_code,
+  output logic [5:0]  code,
+  output logic [31:0] sel
+);
+
+  localparam logic [5:0] START = 6'(RESET_CODE % 64);
+
+  function automatic logic [31:0] decode(input logic [5:0] c);
+    logic [1:0] quadrant, phase;
+    logic [3:0] rest;
+    quadrant = c[5:4];
+    rest     = c[3:0];
+    for (int i = 0; i < 16; i++) begin
+      phase = quadrant + ((4'(i) < rest) ? 2'd1 : 2'd0);
+      decode[2*i +: 2] = {phase[1], phase[1] ^ phase[0]};
+    end
+  endfunction
+
+  // reset release
+  logic [1:0] rst_sync;
+  logic       rst_n;
+
+  always_ff @(posedge wclk or negedge rstn) begin
+    if (!rstn) rst_sync <= 2'b00;
+    else       rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  assign rst_n = rst_sync[1];
+
+  // vote-free words
+  logic [4:0] quiet, quiet_next;
+  logic       search;
+
+  always_comb begin
+    quiet_next = '0;
+    search     = 1'b0;
+    if (SEARCH_WORDS > 0 && !hold && !override_en && early == '0 && late == '0) begin
+      if (32'(quiet) + 1 >= SEARCH_WORDS) search = 1'b1;
+      else                                 quiet_next = quiet + 5'd1;
+    end
+  end
+
+  // next code
+  logic signed [6:0] balance, balance_sum, balance_next;
+  logic signed [6:0] limit;
+  logic [5:0]        code_next, distance;
+
+  assign limit       = (threshold == 4'd0) ? 7'sd1 : 7'(threshold);
+  assign balance_sum = balance + 7'(early) - 7'(late);
+  assign distance    = override_code - code;
+
+  always_comb begin
+    code_next    = code;
+    balance_next = balance_sum;
+    if (hold) begin
+      balance_next = '0;
+    end else if (override_en) begin
+      balance_next = '0;
+      if (distance != 6'd0)
+        code_next = (distance >= 6'd32) ? code - 6'd1 : code + 6'd1;
+    end else if (balance_sum >= limit) begin
+      code_next    = code + 6'd1;
+      balance_next = '0;
+    end else if (balance_sum <= -limit) begin
+      code_next    = code - 6'd1;
+      balance_next = '0;
+    end else if (search) begin
+      code_next = code + 6'd1;
+    end
+  end
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      balance <= '0;
+      quiet   <= '0;
+      code    <= START;
+      sel     <= decode(START);
+    end else begin
+      balance <= balance_next;
+      quiet   <= quiet_next;
+      code    <= code_next;
+      sel     <= decode(code_next);
+    end
+  end
+
+endmodule
