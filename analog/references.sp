@@ -111,8 +111,8 @@ Nri2 vthp replica_inn source_n vss nmos_rvt l=21n nfin=40   $ 40 fins: CTLE inpu
 Rrtp source_p vss {2.8k*rfac}
 Rrtn source_n vss {2.8k*rfac}
 Rrdeg source_p source_n {6k*rfac}
-Rrlp vdd vthp {3.16k*rfac}
-Rrln vdd vthn {3.16k*rfac}
+Rrlp vdd vthp {3k*rfac}
+Rrln vdd vthn {3k*rfac}
 
 * slicer kickback decoupling
 Cthp vthp vss {400f*cfac}

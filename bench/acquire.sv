@@ -3,8 +3,6 @@
 // Acquisition stand-in: slicer decisions from a linear pulse model, fed to the real deser and phase_loop.
 module acquire;
 
-  localparam int MAX_PULSE = 65536;
-
   // settings from acquire.cfg
   real ui_ps = 125.0;
   real t_sym0_ps = 0.0;
@@ -16,7 +14,7 @@ module acquire;
   int  loop_threshold = 2;
   int  start_code = 0;
 
-  real pulse [MAX_PULSE];
+  real pulse [];
   int  sym [];
 
   // logic
@@ -90,10 +88,7 @@ module acquire;
       $display("acquire: cannot open pulse.txt");
       $finish;
     end
-    if (pulse_n > MAX_PULSE) begin
-      $display("acquire: pulse_n %0d above %0d", pulse_n, MAX_PULSE);
-      $finish;
-    end
+    pulse = new[pulse_n];
     for (int i = 0; i < pulse_n; i++) begin
       got = $fscanf(fd, "%f", value);
       if (got != 1) begin

@@ -14,6 +14,7 @@
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
+Vddq vddq 0 {vddq}
 Vref vref 0 {vddq-0.175}
 Vpark park 0 0
 Iref vddb iref 50u
@@ -41,16 +42,18 @@ set noaskquit
 * operating point at the middle level
 op
 let vdd_v = v(vdd)
+let vddq_v = v(vddq)
 let ctle_out_cm_v = (v(outp) + v(outn))/2
 let ctle_power_mw = -i(vdd)*vdd_v*1e3
 let bias_power_mw = -i(vddb)*vdd_v*1e3
 let vbn_v = v(vbn)
 print ctle_out_cm_v ctle_power_mw bias_power_mw vbn_v
-let level_low = vdd_v - 0.35
-let level_high = vdd_v + 0.001
+let level_low = vddq_v - 0.35
+let level_high = vddq_v + 0.001
 set vlow = "$&level_low"
 set vhigh = "$&level_high"
-set vtop = "$&vdd_v"
+set vtop = "$&vddq_v"
+set vpark_on = "$&vdd_v"
 
 * DC levels: -1, 0, +1 at the source
 dc vsrc $vlow $vhigh 0.175
@@ -62,9 +65,12 @@ let ctle_spacing_upper_mv = (out_p1 - out_0)*1e3
 let ctle_spacing_lower_mv = (out_0 - out_m1)*1e3
 let ctle_spacing_mismatch_pct = 200*(ctle_spacing_upper_mv - ctle_spacing_lower_mv)/(ctle_spacing_upper_mv + ctle_spacing_lower_mv)
 let ctle_dc_gain_g = (out_p1 - out_m1)/0.35
+let out_cm = (v(outp) + v(outn))/2
+let ctle_cm_at_m1_v = out_cm[0]
+let ctle_cm_at_p1_v = out_cm[2]
 let outn_at_p1_v = v(outn)[2]
-let outp_at_m1_v = v(outp)[0]
-print ctle_spacing_upper_mv ctle_spacing_lower_mv ctle_spacing_mismatch_pct ctle_dc_gain_g outn_at_p1_v outp_at_m1_v
+print ctle_spacing_upper_mv ctle_spacing_lower_mv ctle_spacing_mismatch_pct ctle_dc_gain_g
+print ctle_cm_at_m1_v ctle_cm_at_p1_v outn_at_p1_v
 
 * small-signal response from the source behind the pad
 ac dec 50 10meg 60g
@@ -116,13 +122,13 @@ while k < length(step_out)
 end
 let ctle_settle_ps = (time[ksettle] - 112.5p)*1e12
 print step_size ctle_overshoot_pct ctle_settle_ps
-wrdata ctle_step.txt step_out
 
 * parked: pad at the top level must not reach the outputs
-alter vpark dc = $vtop
+alter vpark dc = $vpark_on
 alter vsrc dc = $vtop
 op
 let ctle_park_offset_mv = (v(outp) - v(outn))*1e3
 print ctle_park_offset_mv
+echo ctle_ac_done
 .endc
 .end

@@ -33,7 +33,7 @@ LATENCY = 2
 
 STREAMS = ["even_up", "even_lo", "odd_up", "odd_lo", "even_edge", "odd_edge"]
 SLICER_PIN = {"even_up": "d0", "even_lo": "d1", "odd_up": "d2", "odd_lo": "d3", "even_edge": "d4", "odd_edge": "d5"}
-RANK1 = {"even_up": "ckdb", "even_lo": "ckdb", "odd_up": "ckd", "odd_lo": "ckd", "even_edge": "ckeb", "odd_edge": "cke"}
+RANK1 = {"even_up": "ckdb", "even_lo": "ckdb", "odd_up": "ckd", "odd_lo": "ckd", "even_edge": "ckeb_late", "odd_edge": "cke_late"}
 RANK2 = {"even_up": "ckd", "even_lo": "ckd", "odd_up": "ckdb", "odd_lo": "ckdb", "even_edge": "ckdb", "odd_edge": "ckeb"}
 
 
@@ -42,7 +42,7 @@ def node(name):
 
 
 def flop_list():
-    flops = [("divider", "ck2", "ckd"), ("retime", "ck2", "ckdb")]
+    flops = [("divider", "divider_d", "ckd"), ("retime", "ck2", "ckdb")]
     for s in STREAMS:
         flops.append((f"{s}_rank1", SLICER_PIN[s], RANK1[s]))
         flops.append((f"{s}_rank2", f"{s}_rank1", RANK2[s]))
@@ -112,7 +112,7 @@ def run_corner(corner, runfolder, wire, slicer, words):
     inputs, data, edge = stimulus(symbols)
 
     flops = flop_list()
-    nets = ["ckd", "ckdb", "cke", "ckeb", "ck2", "ck2b", "ck2d", "ck2db", "rstn"] + [f"q{i}" for i in range(12)]
+    nets = ["ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db", "rstn"] + [f"q{i}" for i in range(12)]
     nets = list(dict.fromkeys(nets + [d for _, d, _ in flops]))
     vectors = " ".join(f"v({node(n)})" for n in nets) + " i(vdemux)"
 
@@ -157,11 +157,14 @@ def run_corner(corner, runfolder, wire, slicer, words):
 
     half = vdd / 2
     edges = {}
-    for n in ("ckd", "ckdb", "cke", "ckeb", "ck2", "ck2b", "ck2d", "ck2db"):
+    for n in ("ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db"):
         times, rising = crossings(t, wave(n), half)
         edges[n] = times[rising]
 
-    ck2_rise = edges["ck2"]
+    ck2_rise = edges["ck2"][edges["ck2"] > RELEASE]
+    in_reset = (t > 300.0) & (t < RELEASE)
+    if wave("ck2")[in_reset].max() > half:
+        raise RuntimeError(f"{corner}: ck2 toggles while rstn is low")
     if len(ck2_rise) < words:
         raise RuntimeError(f"{corner}: only {len(ck2_rise)} rising ck2 edges")
     start = ck2_rise[0] + 500.0
@@ -218,7 +221,9 @@ def run_corner(corner, runfolder, wire, slicer, words):
             expect.append(decision("d4" if i % 2 == 0 else "d5", symbol_times[k0 + i] + UI / 2))
         for i, want in enumerate(expect):
             got = value_at(t, wave(f"q{i}"), edge_time) > half
-            errors += got != want
+            if got != want:
+                errors += 1
+                print(f"  bit error: q{i} at {edge_time:.0f} ps, wanted {int(want)}")
             bits += 1
         for i in range(4):
             k = k0 + i

@@ -329,7 +329,7 @@ def run_lane(corner, start_code, symbols):
         f"Adac [{dsel.replace('dsel', 'gsel')}] [{sel}] logic_out",
         f".model logic_in adc_bridge(in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd + 1e-3} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=20p t_fall=20p)",
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"]",
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"] delay=1e-12",
         ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
         "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb)"
         " v(xlane.ckd_s0) v(xlane.ckdb_s0) v(xlane.cke_s) v(xlane.ckeb_s) i(vvdd) i(vvddq) v(wck0)",
@@ -458,6 +458,21 @@ def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
     return float(smaller[best]), float(min(widths)), float(phases[best])
 
 
+def eye_centres(times, signal, symbols, t_first, phase, skip=16):
+    """Centres of the upper and lower eyes at one sampling phase (mid-way across each inner opening)."""
+    times, signal, symbols = np.asarray(times), np.asarray(signal), np.asarray(symbols)
+    launch = t_first + np.arange(symbols.size) * UI + phase
+    usable = np.arange(skip, symbols.size)
+    usable = usable[launch[usable] <= times[-1]]
+    values = np.interp(launch[usable], times, signal)
+    levels = symbols[usable]
+    if not {-1, 0, 1} <= set(levels.tolist()):
+        raise BenchError("eye centres: the pattern lacks one of the three levels")
+    upper = (values[levels == 1].min() + values[levels == 0].max()) / 2
+    lower = (values[levels == 0].min() + values[levels == -1].max()) / 2
+    return float(upper), float(lower)
+
+
 def edge_faults(times, clock, level, period, tolerance):
     """Rising edges of one interpolator output and the intervals that are not one period (a missing or extra edge)."""
     edges = rising_edges(times, clock, level)
@@ -542,6 +557,9 @@ def bench_lane(corner):
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.3f}")
     print(f"eye_phase_ps = {phase * 1e12:.1f}")
+    upper_centre, lower_centre = eye_centres(waves["time"], signal, np.array(sent[:count]), T_SYMBOL0, phase)
+    print(f"threshold_error_upper_mv = {(threshold - upper_centre) * 1e3:.2f}")
+    print(f"threshold_error_lower_mv = {(-threshold - lower_centre) * 1e3:.2f}")
     np.savez_compressed(corner.folder / "eye.npz", time=waves["time"], signal=signal, symbols=np.array(sent[:count]),
                         t_first=T_SYMBOL0)
 

@@ -152,13 +152,13 @@ def first_after(edges, t):
     return None
 
 
-def transition_time(time, wave, vdd, start):
-    """10-90 rise of the first rising edge after start."""
-    t10 = first_after(crossings(time, wave, 0.1 * vdd, True), start)
-    if t10 is None:
+def transition_time(time, wave, vdd, start, low=0.1, high=0.9):
+    """Rise time of the first rising edge after start, between two fractions of vdd."""
+    t_low = first_after(crossings(time, wave, low * vdd, True), start)
+    if t_low is None:
         return None
-    t90 = first_after(crossings(time, wave, 0.9 * vdd, True), t10)
-    return None if t90 is None else t90 - t10
+    t_high = first_after(crossings(time, wave, high * vdd, True), t_low)
+    return None if t_high is None else t_high - t_low
 
 
 def wrap(delta):
@@ -253,7 +253,7 @@ def main():
     # per-code timing
     table = []
     for k, code in enumerate(codes):
-        end = starts[k] + hold
+        end = starts[k + 1] if k + 1 < len(codes) else stop
         refs = [t for t in wck_rises if t <= end - PERIOD - 20e-12]
         if not refs or refs[-1] < starts[k]:
             failures.append(f"code {code}: no wck0 edge to measure from")
@@ -323,8 +323,10 @@ def main():
         skew[phase_name] = max(max(r[p] for p in pins) - min(r[p] for p in pins) for r in table)
     slowest = {}
     probe = table[-1]["ref"]
-    for name in OUTPUTS + ["ck0"]:
+    for name in OUTPUTS:
         slowest[name] = transition_time(time, data[name], vdd, probe)
+    # the ramps stop short of the rails, so they are timed from 20 to 80 %
+    slowest["ck0"] = transition_time(time, data["ck0"], vdd, probe, 0.2, 0.8)
     quadrature = []
     for row in table:
         times = [row[n] for n in LINES]
@@ -351,7 +353,7 @@ def main():
         "duty_error_ps": max((r["duty"] for r in table), key=abs) * 1e12,
         "odd_spacing_error_ps": max((r["odd"] for r in table), key=abs) * 1e12,
         "quadrature_error_ps": max(quadrature, key=abs) * 1e12,
-        "ck0_rise_ps": (slowest["ck0"] or 0) * 1e12,
+        "ck0_rise_20_80_ps": (slowest["ck0"] or 0) * 1e12,
         "clkbuf_rise_max_ps": max(slowest[n] or 0 for n in OUTPUTS) * 1e12,
         "edges_ckd_s0": counts["ckd_s0"],
         "cpu_s": cpu,

@@ -122,12 +122,20 @@ def test_latency_found_and_errors_counted():
     assert errors > 50
 
 
+def test_decisions_ahead_of_the_pattern_give_a_negative_lag():
+    sent = measure.lane_symbols(300)
+    decided = np.array([-1] * 9 + sent[:200])
+    lag, _ = measure.align_by_correlation(decided, sent, 40)
+    assert lag == -9
+    assert measure.count_symbol_errors(decided, sent, lag, 12) == (0, 197)
+
+
 def test_all_minus_one_decisions_give_errors():
     sent = measure.lane_symbols(300)
     decided = np.full(200, -1)
     lag, _ = measure.align_by_correlation(decided, sent, 40)
     errors, checked = measure.count_symbol_errors(decided, sent, lag, 0)
-    assert checked == 200 and errors > 100
+    assert checked > 150 and errors > checked / 2
 
 
 def test_sel_decode_toggles_one_wire_a_step():
@@ -165,6 +173,13 @@ def test_eye_picks_the_worse_eye_in_both_orders(upper, lower):
     swing = upper + lower
     expected = min(UI - ramp * swing / (swing + upper), UI - ramp * swing / (swing + lower)) / UI
     assert width == pytest.approx(expected, abs=2e-12 / UI)
+
+
+def test_eye_centres_sit_mid_way_in_each_eye():
+    symbols = measure.lane_symbols(200)
+    times, values = ramp_waveform({1: 0.080, 0: 0.0, -1: -0.120}, symbols, 40e-12)
+    upper, lower = measure.eye_centres(times, values, np.array(symbols), 100e-12, 100e-12)
+    assert upper == pytest.approx(0.040, abs=1e-4) and lower == pytest.approx(-0.060, abs=1e-4)
 
 
 def test_eye_with_inverted_signal_is_closed():

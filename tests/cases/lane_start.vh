@@ -1,0 +1,1 @@
+localparam START_CODE = 0;
