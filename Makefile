@@ -43,7 +43,7 @@ channel:
 	$(PYTHON) bench/channel_check.py $(RUNS)/channel
 
 demux-bench:
-	$(PYTHON) bench/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md
+	$(PYTHON) bench/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md --centre-edges
 
 clean:
 	rm -rf build

@@ -2,11 +2,9 @@
 .subckt references vddq vref vthp vthn vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + scale3 scale2 scale1 scale0 zero vbn vdd vss
 
-* Three resistive summing DACs (vref, tap_p, tap_n) share one buffered copy of each code bit.
-* Every node sees 20k to its Thevenin source, and the bits drive it through binary-weighted
-* resistors, so the code steps are set by resistor ratios alone. Bits swing 0 to VDDQ, which
-* keeps every level ratiometric to VDDQ. We chose this over a 64:1 mux tree to save about
-* 100 devices in the lane deck.
+* Resistive summing DACs replace a ladder and 64:1 mux tree, which saves about 90 devices in
+* the lane deck. Buffered code bits drive vref, tap_p and tap_n through binary-weighted
+* resistors, so the steps are resistor ratios and track VDDQ.
 
 * vref code buffers
 Ncb5n code_bar5 vref_code5 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
@@ -22,8 +20,8 @@ Ncb1p code_bar1 vref_code1 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one
 Ncb0n code_bar0 vref_code0 vss vss nmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
 Ncb0p code_bar0 vref_code0 vdd vdd pmos_lvt l=21n nfin=1     $ 1 fin: drives one gate
 
-Ncd5n code_bit5 code_bar5 vss vss nmos_lvt l=21n nfin=4      $ 4 fins: MSB droop under 0.3 LSB
-Ncd5p code_bit5 code_bar5 vddq vdd pmos_lvt l=21n nfin=4     $ 4 fins: MSB droop under 0.3 LSB
+Ncd5n code_bit5 code_bar5 vss vss nmos_lvt l=21n nfin=4      $ 4 fins: MSB droop under 0.1 LSB
+Ncd5p code_bit5 code_bar5 vddq vdd pmos_lvt l=21n nfin=4     $ 4 fins: MSB droop under 0.1 LSB
 Ncd4n code_bit4 code_bar4 vss vss nmos_lvt l=21n nfin=2      $ 2 fins: half the MSB load
 Ncd4p code_bit4 code_bar4 vddq vdd pmos_lvt l=21n nfin=2     $ 2 fins: half the MSB load
 Ncd3n code_bit3 code_bar3 vss vss nmos_lvt l=21n nfin=1      $ 1 fin: legs of 1.5M or more
@@ -56,15 +54,17 @@ Nsd0n scale_bit0 scale_bar0 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k o
 Nsd0p scale_bit0 scale_bar0 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
 
 * vref DAC, 0.70 to 0.80 VDDQ
-Rva vddq vref {28.5714k*rfac}
-Rvb vref vss {100k*rfac}
-Rv5 code_bit5 vref {393.75k*rfac}
-Rv4 code_bit4 vref {787.5k*rfac}
-Rv3 code_bit3 vref {1.575meg*rfac}
-Rv2 code_bit2 vref {3.15meg*rfac}
-Rv1 code_bit1 vref {6.3meg*rfac}
-Rv0 code_bit0 vref {12.6meg*rfac}
-Cvref vref vss {200f*cfac}
+* vref sees 10k and 1 pF, where the taps see 20k. The CTLE input pair couples the data into
+* vref (2.5 mV p-p at tt with 200 fF), and the larger capacitor holds that to about 0.5 mV.
+Rva vddq vref {14.2857k*rfac}
+Rvb vref vss {50k*rfac}
+Rv5 code_bit5 vref {196.875k*rfac}
+Rv4 code_bit4 vref {393.75k*rfac}
+Rv3 code_bit3 vref {787.5k*rfac}
+Rv2 code_bit2 vref {1.575meg*rfac}
+Rv1 code_bit1 vref {3.15meg*rfac}
+Rv0 code_bit0 vref {6.3meg*rfac}
+Cvref vref vss {1p*cfac}
 
 * upper tap, vref + scale x 0.0625 VDDQ
 Rpa vddq tap_p {27.1186k*rfac}
@@ -100,12 +100,13 @@ Ctap_n tap_n vss {50f*cfac}
 Nzbn zero_bar zero vss vss nmos_lvt l=21n nfin=1             $ 1 fin: drives one gate
 Nzbp zero_bar zero vdd vdd pmos_lvt l=21n nfin=1             $ 1 fin: drives one gate
 Nzp1 tap_p zero replica_inp vdd pmos_lvt l=21n nfin=2        $ 2 fins: settles the tap into the gate fast
-Nzp2 vref zero_bar replica_inp vdd pmos_lvt l=21n nfin=2     $ 2 fins: settles the tap into the gate fast
+Nzp2 vref zero_bar replica_inp vdd pmos_lvt l=21n nfin=2     $ 2 fins: same as the tap switch
 Nzn1 tap_n zero replica_inn vdd pmos_lvt l=21n nfin=2        $ 2 fins: settles the tap into the gate fast
-Nzn2 vref zero_bar replica_inn vdd pmos_lvt l=21n nfin=2     $ 2 fins: settles the tap into the gate fast
+Nzn2 vref zero_bar replica_inn vdd pmos_lvt l=21n nfin=2     $ 2 fins: same as the tap switch
 
 * quarter-scale replica of the CTLE DC path
-* The CTLE has resistor tails, so vbn is not used here either. The port stays for the lane.
+* Any change to the DC path in ctle.sp must be repeated here at a quarter of the fins and four
+* times the resistance. The CTLE has resistor tails, so vbn is unused but kept as a port.
 Nri1 vthn replica_inp source_p vss nmos_rvt l=21n nfin=40   $ 40 fins: CTLE input pair / 4
 Nri2 vthp replica_inn source_n vss nmos_rvt l=21n nfin=40   $ 40 fins: CTLE input pair / 4
 Rrtp source_p vss {2.8k*rfac}
@@ -115,6 +116,7 @@ Rrlp vdd vthp {3k*rfac}
 Rrln vdd vthn {3k*rfac}
 
 * slicer kickback decoupling
+* vthp carries the edge slicers as well, so its kicks are not balanced by vthn.
 Cthp vthp vss {400f*cfac}
 Cthn vthn vss {400f*cfac}
 

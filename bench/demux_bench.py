@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 
+# process, vdd, temp, rfac, cfac, and the speed factor of the behavioural slicer stand-in
 CORNERS = {
     "tt": ("TT", 0.700, 25, 1.00, 1.00, 1.00),
     "ss_hot": ("SS", 0.665, 100, 1.15, 1.10, 1.25),
@@ -42,7 +43,7 @@ def node(name):
 
 
 def flop_list():
-    flops = [("divider", "divider_d", "ckd"), ("retime", "ck2", "ckdb")]
+    flops = [("divider", "ck2d", "ckd"), ("retime", "ck2", "ckdb")]
     for s in STREAMS:
         flops.append((f"{s}_rank1", SLICER_PIN[s], RANK1[s]))
         flops.append((f"{s}_rank2", f"{s}_rank1", RANK2[s]))
@@ -74,7 +75,8 @@ def differential(name, levels, times, cm=0.45):
     return [f"V{name}_p {name}_p 0 pwl({pwl(plus)})", f"V{name}_n {name}_n 0 pwl({pwl(minus)})"]
 
 
-def stimulus(symbols):
+def stimulus(symbols, centre=(0.0, 0.0)):
+    # PAM3 at 0 and +-80 mV with +-15 mV spread, against thresholds at +-40 mV
     rng = random.Random(SEED)
     pam = [rng.choice((-1, 0, 1)) for _ in range(symbols)]
     data = [0.080 * p + rng.uniform(-0.015, 0.015) for p in pam]
@@ -83,8 +85,8 @@ def stimulus(symbols):
     lines = []
     lines += differential("even", data[0::2], times[0::2])
     lines += differential("odd", data[1::2], times[1::2])
-    lines += differential("edge_even", edge[0::2], [t + UI / 2 for t in times[0::2]])
-    lines += differential("edge_odd", edge[1::2], [t + UI / 2 for t in times[1::2]])
+    lines += differential("edge_even", [centre[0] + e for e in edge[0::2]], [t + UI / 2 for t in times[0::2]])
+    lines += differential("edge_odd", [centre[1] + e for e in edge[1::2]], [t + UI / 2 for t in times[1::2]])
     return "\n".join(lines), data, edge
 
 
@@ -101,15 +103,79 @@ def value_at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def run_corner(corner, runfolder, wire, slicer, words):
+EDGE_DECK = """* edge slicer threshold search
+.include {models}
+.include {slicer}
+.param vdd={vdd} vddq={vdd} rfac={rfac} cfac={cfac} wire={wire} standin_speed={speed}
+.param cm=0.45 vth=20m
+.temp {temp}
+Vslicer vdds 0 {{vdd}}
+Vthp vthp 0 {{cm+vth}}
+Vcke cke 0 pulse(0 {{vdd}} 152.5p 20p 20p 105p 250p)
+Vckeb ckeb 0 pulse(0 {{vdd}} 277.5p 20p 20p 105p 250p)
+{inputs}
+Xeven_edge edge_even_p edge_even_n vthp vthp cke d4 d4b vdds 0 0 0 0 0 0 vdds 0 slicer
+Xodd_edge edge_odd_p edge_odd_n vthp vthp ckeb d5 d5b vdds 0 0 0 0 0 0 vdds 0 slicer
+Cd4 d4 0 {{2f*wire*cfac}}
+Cd5 d5 0 {{2f*wire*cfac}}
+.tran 1p {tstop}p uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} v(d4) v(d5)
+echo "bench finished"
+quit
+.endc
+.end
+"""
+
+
+def edge_thresholds(corner, runfolder, wire, slicer):
+    """Find each edge slicer's switching input at trim code 64 with two staircase passes."""
     process, vdd, temp, rfac, cfac, speed = CORNERS[corner]
+    centre = [0.0, 0.0]
+    for span, step in ((20e-3, 5e-4), (6e-4, 4e-5)):
+        count = int(round(2 * span / step)) + 1
+        levels = [[c - span + step * j for j in range(count)] for c in centre]
+        even_times = [FIRST_EDGE + UI / 2 + 250.0 * j for j in range(count)]
+        odd_times = [t + UI for t in even_times]
+        inputs = "\n".join(differential("edge_even", levels[0], even_times) + differential("edge_odd", levels[1], odd_times))
+        data = runfolder / f"edge_search_{corner}_w{wire}.txt"
+        deck = runfolder / f"edge_search_{corner}_w{wire}.sp"
+        deck.write_text(EDGE_DECK.format(models=MODELS / f"7nm_{process}.pm", slicer=slicer, vdd=f"{vdd:.3f}", rfac=rfac,
+                                         cfac=cfac, wire=wire, speed=speed, temp=temp, inputs=inputs,
+                                         tstop=odd_times[-1] + 300.0, data=data))
+        if data.exists():
+            data.unlink()
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(runfolder))
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=runfolder, env=env, capture_output=True, text=True)
+        if proc.returncode != 0 or "bench finished" not in proc.stdout + proc.stderr or not data.exists():
+            raise RuntimeError(f"{corner}: edge slicer threshold search failed")
+        table = np.loadtxt(data, skiprows=1)
+        t = table[:, 0] * 1e12
+        for i, (pin, times) in enumerate(((1, even_times), (2, odd_times))):
+            ones = [value_at(t, table[:, pin], ts + 245.0) > vdd / 2 for ts in times]
+            if all(ones) or not any(ones):
+                raise RuntimeError(f"{corner}: edge slicer {i} does not switch within {span * 1e3:.1f} mV of its guess")
+            # near its threshold a slicer may toggle, so count zeros rather than look for one step
+            zeros = ones.count(False)
+            centre[i] = levels[i][0] + step * (zeros - 0.5)
+    return tuple(centre)
+
+
+def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
+    process, vdd, temp, rfac, cfac, speed = CORNERS[corner]
+
+    # deck
     runfolder = Path(runfolder).resolve()
     runfolder.mkdir(parents=True, exist_ok=True)
     (runfolder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
 
     tstop = RELEASE + 500.0 * (words + 4)
     symbols = int(tstop / UI) + 2
-    inputs, data, edge = stimulus(symbols)
+    centre = edge_thresholds(corner, runfolder, wire, slicer) if centre_edges else (0.0, 0.0)
+    inputs, data, edge = stimulus(symbols, centre)
 
     flops = flop_list()
     nets = ["ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db", "rstn"] + [f"q{i}" for i in range(12)]
@@ -132,6 +198,7 @@ def run_corner(corner, runfolder, wire, slicer, words):
     if datafile.exists():
         datafile.unlink()
 
+    # run
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(runfolder))
     proc = subprocess.run(["ngspice", "-b", deckfile.name], cwd=runfolder, env=env, capture_output=True, text=True)
@@ -155,6 +222,7 @@ def run_corner(corner, runfolder, wire, slicer, words):
     def wave(n):
         return col[f"v({node(n)})"]
 
+    # clock edges
     half = vdd / 2
     edges = {}
     for n in ("ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db"):
@@ -256,7 +324,8 @@ def run_corner(corner, runfolder, wire, slicer, words):
         "worst_setup_flop": min(results, key=lambda r: r[2])[0], "worst_hold_flop": min(results, key=lambda r: r[3])[0],
         "q_before": min(before_ck2), "q_after": min(after_ck2), "errors": errors, "bits": bits,
         "mismatches": mismatches, "power_mw": power, "c2q_data": c2q_data, "c2q_edge": c2q_edge,
-        "deck": str(deckfile),
+        "deck": str(deckfile), "centre": centre,
+        "devices": sum(1 for line in (ROOT / "analog" / "demux.sp").read_text().splitlines() if line.startswith(("N", "n"))),
     }
 
 
@@ -269,6 +338,7 @@ def report(r):
     print(f"demux_hold_slack_ps = {r['hold']:.1f} ({r['worst_hold_flop']})")
     print(f"demux_q_stable_before_ck2_ps = {r['q_before']:.1f}")
     print(f"demux_q_stable_after_ck2_ps = {r['q_after']:.1f}")
+    print(f"demux_q_stable_slack_ps = {min(r['q_before'], r['q_after']) - OUTPUT_WINDOW:.1f}")
     print(f"demux_bit_errors = {r['errors']}")
     print(f"demux_bits_checked = {r['bits']}")
     print(f"demux_latency_ck2_cycles = {LATENCY}")
@@ -276,6 +346,8 @@ def report(r):
     print(f"slicer_c2q_max_data_ps = {r['c2q_data']:.1f}")
     print(f"slicer_c2q_max_edge_ps = {r['c2q_edge']:.1f}")
     print(f"slicer_decision_mismatches = {r['mismatches']}")
+    print(f"edge_inputs_centred_on_mv = {r['centre'][0] * 1e3:.3f} {r['centre'][1] * 1e3:.3f}")
+    print(f"demux_devices = {r['devices']}")
     print(f"cpu_seconds = {r['cpu']:.1f}")
     sys.stdout.flush()
 
@@ -284,11 +356,12 @@ def write_table(rows, path, slicer):
     lines = [
         "# Demux bench results",
         "",
-        f"These figures come from `bench/demux_bench.py` with the slicer netlist `{slicer}` at trim code 64, "
+        f"These figures come from `bench/demux_bench.py` with {slicer} at trim code 64, "
         f"fixed seed {SEED} and wire = {rows[0]['wire']}. "
         "Slack is the margin at a flop's input against its capturing clock edge at VDD/2, less 25 ps. "
         f"The q outputs hold the word sampled {LATENCY} ck2 cycles before the rising ck2 at which they are read, "
-        "counted from the ckd edge that samples s0 (that edge also raises ck2).",
+        "counted from the ckd edge that samples s0 (that edge also raises ck2). "
+        "Power is drawn from the demux supply alone, since its clock inputs are charged by the clock buffers.",
         "",
         "| corner | setup slack (ps) | hold slack (ps) | q stable before / after ck2 (ps) | bit errors | bits checked "
         "| power (mW) | edge slicer c2q max (ps) | CPU (s) |",
@@ -318,6 +391,8 @@ def main():
     parser.add_argument("--wire", type=int, choices=(1, 2), default=1)
     parser.add_argument("--slicer", default=str(ROOT / "analog" / "slicer.sp"))
     parser.add_argument("--words", type=int, default=20)
+    parser.add_argument("--centre-edges", action="store_true",
+                        help="centre the +-0.1 mV edge inputs on each edge slicer's own threshold at trim code 64")
     args = parser.parse_args()
 
     slicer = Path(args.slicer).resolve()
@@ -328,13 +403,17 @@ def main():
         if args.all:
             rows = []
             for corner in ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"):
-                r = run_corner(corner, args.all, args.wire, slicer, args.words)
+                r = run_corner(corner, args.all, args.wire, slicer, args.words, args.centre_edges)
                 report(r)
                 rows.append(r)
             if args.table:
-                write_table(rows, args.table, os.path.relpath(slicer, ROOT) if slicer.is_relative_to(ROOT) else slicer)
+                if slicer == ROOT / "analog" / "slicer.sp":
+                    about = "the slicer netlist `analog/slicer.sp`"
+                else:
+                    about = f"the slicer stand-in `{slicer.name}` (not the transistor slicer)"
+                write_table(rows, args.table, about)
         elif args.corner and args.runfolder:
-            report(run_corner(args.corner, args.runfolder, args.wire, slicer, args.words))
+            report(run_corner(args.corner, args.runfolder, args.wire, slicer, args.words, args.centre_edges))
         else:
             parser.error("give CORNER RUNFOLDER, or --all RUNFOLDER")
     except RuntimeError as err:

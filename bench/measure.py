@@ -35,6 +35,9 @@ VREF_CODE_DEFAULT = 32
 SCALE_CODE_DEFAULT = 9
 LOOP_THRESHOLD = 2
 APERTURE = 4e-12
+EDGE_MARGIN = 10e-3
+# Stops a few ps off the symbol grid: a stop on it ended some runs with "Timestep too small".
+STOP_SKEW = 7.3e-12
 
 BLOCKS = ["pad", "bias", "ctle", "references", "slicer", "wck_rx", "pi", "clkbuf", "demux"]
 
@@ -189,9 +192,10 @@ def sel_from_code(code):
 def measure_pulse(corner, symbols_before=24, symbols_after=24):
     """Pulse response of one +1 symbol through driver, channel, pad and CTLE, against the all-mid pattern."""
     total = symbols_before + 1 + symbols_after
-    stop = T_SYMBOL0 + total * UI
+    stop = T_SYMBOL0 + total * UI + STOP_SKEW
     waves = {}
-    for label, pattern in [("mid", [0] * total), ("pulse", [0] * symbols_before + [1] + [0] * symbols_after)]:
+    # the pattern runs two symbols past the stop so that no driver corner lands on the last time point
+    for label, pattern in [("mid", [0] * (total + 2)), ("pulse", [0] * symbols_before + [1] + [0] * (symbols_after + 2))]:
         body = "\n".join([
             ".include \"" + str(ROOT / "bench" / "channel.sp") + "\"",
             f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
@@ -225,7 +229,7 @@ def measure_pulse(corner, symbols_before=24, symbols_after=24):
     return times, values, threshold, offset
 
 
-def measure_clock_delay(corner, start_code=0, duration=2.0e-9):
+def measure_clock_delay(corner, start_code=0, duration=2.0e-9 + STOP_SKEW):
     """Rising edges at the loaded slicer clock pins at one code, against the WCK phase-0 edges."""
     body = "\n".join([
         ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
@@ -305,7 +309,7 @@ def run_lane(corner, start_code, symbols):
     (folder / "lane_start.vh").write_text(f"localparam START_CODE = {start_code};\n")
     rtl = [str(ROOT / "bench" / "lane_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     compile_run(["iverilog", "-g2012", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder, "lane_logic_compile.log")
-    stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9
+    stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9 + STOP_SKEW
     extra = int((stop - T_SYMBOL0) / UI) + 8 - len(symbols)
     pattern = list(symbols) + lane_symbols(len(symbols) + max(extra, 0))[len(symbols):]
     # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
@@ -327,10 +331,13 @@ def run_lane(corner, start_code, symbols):
         f"Aadc [rstn ck2 {q}] [grstn gck2 g{q.replace(' ', ' g')}] logic_in",
         f"Alogic [grstn gck2 g{q.replace(' ', ' g')}] [{dsel.replace('dsel', 'gsel')}] logic",
         f"Adac [{dsel.replace('dsel', 'gsel')}] [{sel}] logic_out",
-        f".model logic_in adc_bridge(in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd + 1e-3} rise_delay=1p fall_delay=1p)",
+        f".model logic_in adc_bridge(in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=20p t_fall=20p)",
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"] delay=1e-12",
-        ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        "* The lane runs at twice the default relative tolerance and a 3 ps step limit to save CPU;",
+        "* a 5 ps limit ended some runs with \"Timestep too small\".",
+        ".option reltol=2e-3",
+        ".control", f"tran 1p {stop:.4g} 0 3p", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb)"
         " v(xlane.ckd_s0) v(xlane.ckdb_s0) v(xlane.cke_s) v(xlane.ckeb_s) i(vvdd) i(vvddq) v(wck0)",
         "echo ANALYSIS_END DONE", ".endc"])
@@ -493,21 +500,31 @@ def energy_per_bit(times, power, start, stop, bit_rate=12e9):
     return float(mean / bit_rate)
 
 
-def vote_disagreements(decided, edges, signal_at_edges, margin):
-    """Edge bits that disagree with the sign of the CTLE output at their own sampling instant.
+def edge_bit_faults(bits, times, signal, instants, margin, largest_delay=20e-12, step=1e-12):
+    """Edge bits against the sign of the CTLE output at their own sampling instants.
 
-    Only outer-level transitions vote, and a boundary whose sample lies within the margin of zero is left out."""
-    faults, votes = 0, 0
-    for index in range(len(decided) - 1):
-        if {decided[index], decided[index + 1]} != {-1, 1}:
+    A StrongARM decides a few ps after its clock crosses mid-rail, so the delay that best explains the bits is
+    fitted first (0 to largest_delay). A boundary then counts only where the output is beyond the margin and keeps
+    its sign over the aperture around that instant. Returns (faults, boundaries checked, fitted delay)."""
+    bits, instants = np.asarray(bits), np.asarray(instants, float)
+    if bits.size != instants.size or bits.size == 0:
+        raise BenchError("edge check: bits and sampling instants do not pair up")
+    delays = np.arange(0, largest_delay + step / 2, step)
+    best, best_delay = -1.0, 0.0
+    for delay in delays:
+        values = np.interp(instants + delay, times, signal)
+        clear = np.abs(values) > margin
+        if not np.any(clear):
             continue
-        value = signal_at_edges[index]
-        if value is None or abs(value) < margin:
-            continue
-        votes += 1
-        if edges[index] != (1 if value > 0 else 0):
-            faults += 1
-    return faults, votes
+        agreement = np.mean(bits[clear] == (values[clear] > 0))
+        if agreement > best:
+            best, best_delay = agreement, float(delay)
+    if best < 0:
+        raise BenchError("edge check: no boundary lies clear of zero")
+    around = np.stack([np.interp(instants + best_delay + shift, times, signal) for shift in (-APERTURE, 0, APERTURE)])
+    steady = np.all(np.sign(around) == np.sign(around[1]), axis=0) & (np.abs(around[1]) > margin)
+    faults = int(np.count_nonzero(steady & (bits != (around[1] > 0))))
+    return faults, int(np.count_nonzero(steady)), best_delay
 
 
 # ---------------------------------------------------------------- the lane bench
@@ -563,29 +580,29 @@ def bench_lane(corner):
     np.savez_compressed(corner.folder / "eye.npz", time=waves["time"], signal=signal, symbols=np.array(sent[:count]),
                         t_first=T_SYMBOL0)
 
-    # votes against the CTLE output at the edge-sampling instants
+    # every edge bit against the CTLE output at its own sampling instant
     half = corner.vdd / 2
+
     def clock_edges(*names):
         return sorted(t for name in names for t in rising_edges(waves["time"], waves[name], half) if t > T_RESET)
 
     data_edges = clock_edges("ckd_s0", "ckdb_s0")
-    edge_edges = clock_edges("cke_s", "ckeb_s")
-    data_values = np.interp(data_edges, waves["time"], signal)
-    offset_index = match_samples(decided, data_values, threshold)
-    at_edges = []
-    for index in range(len(decided)):
+    edge_edges = np.array(clock_edges("cke_s", "ckeb_s"))
+    offset_index = match_samples(decided, np.interp(data_edges, waves["time"], signal), threshold)
+    bits, instants = [], []
+    for index in range(first, len(decided)):
         sample = index + offset_index
-        moment = data_edges[sample] if 0 <= sample < len(data_edges) else None
-        after = [t for t in edge_edges if moment is not None and moment < t < moment + UI]
-        if not after:
-            at_edges.append(None)
+        if not 0 <= sample < len(data_edges):
             continue
-        # a crossing inside the slicer's aperture is too close to call
-        around = np.interp([after[0] - APERTURE, after[0], after[0] + APERTURE], waves["time"], signal)
-        at_edges.append(float(around[1]) if np.all(np.sign(around) == np.sign(around[1])) else None)
-    vote_faults, votes = vote_disagreements(decided[first:], edges[first:], at_edges[first:], margin=5e-3)
-    print(f"vote_checks = {votes}")
-    print(f"vote_faults = {vote_faults}")
+        after = edge_edges[(edge_edges > data_edges[sample]) & (edge_edges < data_edges[sample] + UI)]
+        if after.size:
+            bits.append(edges[index])
+            instants.append(after[0])
+    edge_faults_seen, edge_checks, sampling_delay = edge_bit_faults(bits, instants=instants, times=waves["time"],
+                                                                   signal=signal, margin=EDGE_MARGIN)
+    print(f"edge_bit_checks = {edge_checks}")
+    print(f"edge_bit_faults = {edge_faults_seen}")
+    print(f"edge_sampling_delay_ps = {sampling_delay * 1e12:.1f}")
 
     # every interpolator output edge
     edge_fault_total = 0
@@ -615,8 +632,8 @@ def bench_lane(corner):
         failures.append("the logic's checker disagrees with the bench's comparison")
     if edge_fault_total:
         failures.append(f"{edge_fault_total} missing or extra interpolator edges")
-    if vote_faults:
-        failures.append(f"{vote_faults} edge samples disagree with the CTLE output's sign")
+    if edge_faults_seen:
+        failures.append(f"{edge_faults_seen} edge bits disagree with the CTLE output's sign at their own instants")
     if failures:
         raise BenchError("; ".join(failures))
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep the interpolator through all 64 codes and the wrap, transistor level.
-
-Runs wck_rx, pi and clkbuf together with their lane loads, steps sel in the
-logic's own order and measures every output edge against wck0.
-"""
+"""Clock path sweep: wck_rx, pi and clkbuf through all 64 codes and the wrap."""
 
 import argparse
 import json
@@ -17,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 TEMPLATE = Path(__file__).resolve().parent / "pi_sweep.sp.in"
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
 CORNERS = {
@@ -29,7 +24,6 @@ CORNERS = {
 }
 
 PERIOD = 250e-12
-STEP_IDEAL = PERIOD / 64
 SEL_EDGE = 20e-12
 SETTLE = 1e-9
 WCK_DELAY = {"0": 0.0, "90": 62.5e-12, "180": 125e-12, "270": 187.5e-12}
@@ -320,7 +314,11 @@ def main():
     # skew, transition times and quadrature
     skew = {}
     for phase_name, pins in PHASES.items():
-        skew[phase_name] = max(max(r[p] for p in pins) - min(r[p] for p in pins) for r in table)
+        spread = []
+        for r in table:
+            offsets = [wrap(r[p] - r[pins[0]]) for p in pins]
+            spread.append(max(offsets) - min(offsets))
+        skew[phase_name] = max(spread)
     slowest = {}
     probe = table[-1]["ref"]
     for name in OUTPUTS:

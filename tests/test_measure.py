@@ -229,11 +229,23 @@ def test_energy_of_twelve_milliwatts_is_one_picojoule():
         measure.energy_per_bit(times, np.full(times.size, 12e-3), 5e-9, 11e-9)
 
 
-def test_votes_against_the_ctle_sign():
-    decided = [1, -1, 0, 1, -1, 1]
-    # boundary after +1 to -1 sampled +30 mV (still high, edge bit 1): agrees
-    signal = [0.03, None, 0.0, -0.03, 0.02, 0.0]
-    assert measure.vote_disagreements(decided, [1, 0, 0, 0, 1, 0], signal, 5e-3) == (0, 3)
-    assert measure.vote_disagreements(decided, [0, 0, 0, 1, 0, 0], signal, 5e-3) == (3, 3)
-    # a sample inside the margin does not vote
-    assert measure.vote_disagreements(decided, [0, 0, 0, 0, 1, 0], [0.003, None, 0.0, -0.03, 0.02, 0.0], 5e-3) == (0, 2)
+def test_edge_bits_follow_the_ctle_sign_after_the_sampling_delay():
+    symbols = measure.lane_symbols(300)
+    times, values = ramp_waveform({1: 0.1, 0: 0.0, -1: -0.1}, symbols, 30e-12)
+    # edge samples a quarter of a UI into each symbol, decided 5 ps after the clock
+    instants = 100e-12 + np.arange(20, 280) * UI + 10e-12
+    bits = (np.interp(instants + 5e-12, times, values) > 0).astype(int)
+    faults, checked, delay = measure.edge_bit_faults(bits, times, values, instants, 10e-3)
+    assert faults == 0 and checked > 100 and delay == pytest.approx(5e-12)
+    # bits two boundaries late, as from an unmatched resolving stage
+    faults, checked, _ = measure.edge_bit_faults(bits[:-2], times, values, instants[2:], 10e-3)
+    assert faults > checked / 4
+    # a bit flipped where the output is far from zero is caught
+    flipped = bits.copy()
+    flipped[100] ^= 1
+    assert measure.edge_bit_faults(flipped, times, values, instants, 10e-3)[0] == 1
+
+
+def test_edge_check_refuses_unpaired_input():
+    with pytest.raises(BenchError, match="pair up"):
+        measure.edge_bit_faults([1, 0], np.arange(4) * 1e-12, np.zeros(4), [1e-12], 10e-3)

@@ -70,7 +70,7 @@ Bq9 q9 vss V = v(u9)*v(vdd)
 Bq10 q10 vss V = v(u10)*v(vdd)
 Bq11 q11 vss V = v(u11)*v(vdd)
 Bck2 ck2 vss V = v(uck2)*v(vdd)
-.model demux_adc adc_bridge(in_low=0.49 in_high=0.51 rise_delay=1p fall_delay=1p)
+.model demux_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model demux_ff d_dff(clk_delay=20p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p)
 .model demux_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model demux_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had no part in it and who worked concrete
+failing cases through it. A second review of the plan brought five more cases (S1 to S5). Each row below
+gives the failing case, its severity, the fix and the test or run that covers it. A row whose cover is
+"not covered yet" has its part on the sign-off's pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - DR1
+     - high
+     - All twelve demux flops on one phase while the six slicers change at four phases 62.5 ps apart: with
+       25 ps setup and hold the keep-outs cover the whole 250 ps, so no sampling phase is legal.
+     - First rank captures each slicer half a WCK after its own clock, with a resolving stage on the edge
+       path, then 1:2 onto ``ck2``. ``clkbuf`` gives the demux four phases.
+     - ``make demux-bench``: six loaded slicers and the demux at five corners, edge inputs down to 0.1 mV,
+       every flop's setup and hold slack, outputs bit for bit (results in the datasheet). The lane's
+       ``lane_errors_tt``. Wire loads doubled: not covered yet.
+   * - DR2
+     - high
+     - A binary code decoded inside the interpolator toggles six bits at 31 to 32 and 63 to 0; skew shows a
+       wrong code for picoseconds and can make a runt ``ckd`` edge that clocks the code register itself.
+     - The logic decodes the code into a registered ``sel[31:0]`` bus (16 units, 2-bit Gray), so exactly
+       one wire toggles a step.
+     - ``phase_loop_tb`` walks all 64 codes and the wrap both ways and checks one ``sel`` wire a step. The
+       lane counts every edge of ``ckd``, ``ckdb``, ``cke`` and ``ckeb`` and fails on a missing or extra one
+       (``pi_edge_faults``). The signoff ``pi`` bench is not built yet.
+   * - DR3
+     - high
+     - ``vref`` and the thresholds were fixed fractions of VDDQ while the pad levels are VDDQ minus fixed
+       steps moved by the termination's spread: ``vref`` sits 21 mV off the true mid level at ``ss_hot``.
+     - ``references`` is a fine-tapped ladder with ``vref_code`` (64 steps of about 1.1 mV) and ``scale``
+       (16 steps), both trained.
+     - ``bench/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
+       Training and ``lane_errors_wire2`` at ``ss_hot`` and ``ff_hot``: not covered yet.
+   * - DR4
+     - medium
+     - ``zero`` shorted the replica's outputs, so the replica's own offset never entered calibration.
+     - ``zero`` ties the replica's inputs to ``vref`` and leaves its outputs live.
+     - Built in ``references``. The lane's residual offset per slicer needs mismatch in the lane: not
+       covered yet.
+   * - DR5
+     - high
+     - The lane ran with trims found on slicer-alone draws, missing the CTLE's offset, and its devices drew
+       other mismatch than the block decks.
+     - A device's draw depends only on the seed and its instance path; the lane bench measures its own
+       front-end table.
+     - Not covered yet: the lane runs without mismatch.
+   * - DR6
+     - high
+     - Two words of loop latency let the code wander three codes at rest and gave 17 to 21 ps of peak
+       sampling error at the jitter-tolerance points.
+     - Latency at most 1.5 word clocks (votes counted in the 2 GHz domain, ``sel`` registered straight to
+       the interpolator).
+     - ``phase_loop_tb`` measures 0.75 word clocks from the ``ck2`` edge that takes a word's last bits to
+       the ``sel`` update. The model's loop error and the jitter-tolerance rows: not covered yet.
+   * - DR7
+     - high
+     - Lock after four reversals in 16 updates is reached by noise; random votes declared lock in 94 % of
+       starts.
+     - Lock when the code spans at most 6 codes over 32 updates with two reversals, provisional until pair
+       alignment succeeds.
+     - Not covered yet: ``train_seq`` is not built.
+   * - DR8
+     - high
+     - A self-seeding checker fed all -1 symbols seeds PRBS7 with its lock-up state and reports zero errors
+       on a dead lane.
+     - The checker never seeds from the lock-up state and flags a stuck input; the lane bench compares
+       decisions with the symbols sent and prints the checker's count beside its own.
+     - ``tests/test_measure.py`` (an all -1 decision stream against PRBS sent gives errors);
+       ``prbs_check_tb`` (all -1 and all +1 streams never seed and raise ``stuck``); the lane fails when the
+       two counts disagree.
+   * - DR9
+     - high
+     - A 6-bit trim with a 2 mV step covers only 28 to 41 mV at ``ff_cold`` because the pair's gm spreads
+       1.5 to 2.2 times over corners, short of the CTLE's and replica's offsets.
+     - 7-bit trim, code 64 as zero, step about 1.3 mV, thermometer MSBs.
+     - The slicer's block bench prints step and range at five corners (datasheet). The signoff ``offset``
+       bench: not covered yet.
+   * - DR10
+     - medium
+     - Squared phases into the mixer give 7 to 10 ps steps, and unit mismatch adds 1.6 ps.
+     - Slew-limited, near-triangular phases from ``wck_rx``.
+     - ``bench/pi_sweep.py`` at tt without mismatch (datasheet). The signoff ``pi`` bench with seed-1
+       mismatch: not covered yet.
+   * - DR11
+     - medium
+     - The CI budget was low by 1.7 times; a 200-bit deck cannot hold 86 checked symbols after latency and
+       seeding.
+     - 12-word lane decks, faults aimed at single-corner rows, every bench logs its CPU time.
+     - The lane prints ``symbols_checked`` and ``cpu_seconds``; the CI run's CPU is recorded in the
+       datasheet.
+   * - S1
+     - high
+     - The demux's extra edge stage delays edge bits by two symbols, so the phase detector pairs each
+       symbol with the edge sample of an older boundary and votes at random, while every row still passes.
+     - The data path is delayed equally in the demux, and every ``q`` bit is defined by its symbol or
+       boundary.
+     - The lane checks every outer-transition edge bit against the sign of the CTLE output at its own
+       sampling instant and fails on a disagreement (``vote_faults``).
+   * - S2
+     - high
+     - Replica taps at ``vref`` +- ``scale`` x 87.5 mV are 175 mV apart, so the thresholds come out at the
+       +1 level itself rather than the eye centre.
+     - Taps at ``vref`` +- ``scale`` x 43.75 mV.
+     - ``bench/references_dc.sp``; the lane prints each threshold's distance from its eye centre at the
+       design-default codes. Failing the lane on a trained threshold more than 3 mV off needs training:
+       not covered yet.
+   * - S3
+     - high
+     - ``rstn`` holds the demux divider, so ``ck2`` stops during reset; synchronous resets then never see
+       a clock, and a power-up ``sel`` with cancelling phases keeps ``ckd`` dead.
+     - Every flop of the logic resets asynchronously, ``sel`` to a legal code, with the release
+       synchronised.
+     - ``deser_tb`` and ``phase_loop_tb`` reset with ``ck2`` stopped. The whole-logic Icarus reset test:
+       not covered yet.
+   * - S4
+     - high
+     - An override from code 0 to 32 moves all 16 units at once, toggling 32 wires and corrupting the clock
+       that runs the logic.
+     - An override is a target, reached one code a word along the shorter way round.
+     - ``phase_loop_tb`` checks the override walk and at most one ``sel`` wire a word.
+   * - S5
+     - medium
+     - ``vref`` training needs the far end at the mid level and acquisition needs PRBS, with no handshake,
+       so acquisition can time out on a good link.
+     - Before each step the sequencer shows the wanted pattern in status and waits for a register write.
+     - Not covered yet: ``train_seq`` is not built.

@@ -1,0 +1,67 @@
+# Pomtra
+
+Pomtra is a PAM3 read-data receiver slice for a memory controller's DRAM interface: one pin at 8 GBd, 12 Gb/s
+with three bits in two symbols, on the ASAP7 predictive FinFET kit at 0.7 V, 0 to 100 °C. The controller forwards
+its own 4 GHz WCK, so the lane only has to find and track the phase of the returning data. A bang-bang loop in
+logic does that, moving a 64-code phase interpolator by at most one code every 16 symbols on the 500 MHz word
+clock. The analog blocks are hand-written SPICE on ASAP7 devices, the logic is synthesisable SystemVerilog, and
+the lane is simulated whole in ngspice with the logic live through `d_cosim`.
+
+```
+ DRAM side (bench)                 Pomtra lane (transistors)                                      logic (SystemVerilog)
+ POD driver --RLGC channel--> pad --> ctle ==> 4 data slicers (upper/lower x even/odd) ==> demux ==> deser (2 GHz) --> phase_loop,
+   40 ohm, 3 levels        40R, 200f  ^ vs vref  ==> 2 edge slicers (zero, even/odd)    (2 ranks)  votes, words       prbs_check (500 MHz)
+                                      |                   ^ vthp/vthn  ^ 4 clock phases  ^ 4 phases                        |
+                            references (vref DAC, threshold taps, replica)                                                 |
+ WCK 4 phases (bench) --100R--> wck_rx --> pi (data and edge cores) --> clkbuf --> slicers, demux                           |
+                                            ^ sel[31:0], registered, one wire a step <-------------------------------------'
+```
+
+## Results
+
+Each figure names the run that made it and comes from the schematic (pre-layout, ngspice) unless it says
+otherwise; nothing here comes from the model, which is not built yet. The datasheet (`doc/datasheet.md`) has the
+block figures at every corner that was run.
+
+RESULTS_TABLE
+
+The last line of a whole sign-off run is SIGNOFF OPEN: the typical lane rows are met and every other row of the
+specification stands on the pending list (`signoff/pending`), which CI prints. The lane's 12-word run proves no
+error rate; it shows that those 192 symbols were decided right.
+
+## Tools
+
+The project needs the `signoff` command, which is installed on the project's machines and is its sign-off. Only
+SIGNOFF PASS is signed off. It also needs ngspice 45 with OSDI and XSPICE `d_cosim`, Icarus Verilog 13, Verilator,
+Yosys and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (`requirements.txt`) and the
+Debian packages it uses, then runs the test command below.
+
+## Commands
+
+Run the lane at the typical corner and write its eye plot (`doc/eye_tt.png`):
+
+    make lane CORNER=tt
+
+Run the measuring code's tests:
+
+    make test
+
+The test command of CI builds the logic, runs `signoff run` on every configuration in `signoff/`, prints the
+pending list and then runs the tests:
+
+    make check
+
+`make demux-bench` runs the slicer-and-demux block bench at the five corners and `make channel` checks the
+channel against its own S21. Both write their results into `doc/`.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
+| `bench/` | the lane's measuring script `measure.py`, bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
+| `rtl/` | `deser`, `phase_loop`, `prbs_check` |
+| `tb/` | the logic's unit testbenches |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | tests of the measuring code, the bench parts and the logic; `tests/cases` holds inputs written for them, `tests/faults` the planted faults |
+| `doc/` | datasheet, design review, failure notes, block bench results and plots |

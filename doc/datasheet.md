@@ -1,0 +1,126 @@
+# Pomtra datasheet
+
+Pomtra receives one PAM3 read-data pin at 8 GBd (12 Gb/s, three bits in two symbols) on ASAP7 at 0.7 V. The
+forwarded 4 GHz WCK arrives in four phases, so the lane has the right frequency from the start and only tracks
+phase: a bang-bang loop in logic moves a 64-code interpolator by at most one code every 16 symbols.
+
+Every figure here comes from a pre-layout schematic in ngspice (no block is drawn) or from the logic in Icarus,
+and names the bench and corner that made it. No figure comes from the model yet, because the model is not built.
+The lane figures come from the sign-off bench `lane`; the block figures come from the block benches kept in
+`bench/`, run once each while the blocks were designed, not in CI.
+
+## What changed against the published loop, and why
+
+- The clock is forwarded. The bench supplies a half-rate 4 GHz WCK as quadrature phases through 100 ohm with
+  20 ps edges, so there is no frequency acquisition, only phase.
+- Only full-swing transitions (-1 to +1 and +1 to -1) feed the phase detector. They are the only ones that cross
+  zero at mid-UI, so the edge slicers compare with zero and every other boundary is ignored.
+- The loop updates once a word (16 symbols, 2 ns), which matches the 500 MHz word clock. The 2 GHz deserialiser
+  counts votes as symbols arrive, so the code moves 0.75 word clocks after a word's last bits are taken in
+  (`tb/phase_loop_tb.sv`, RTL).
+- Timing and offsets come from transistors: the slicers, demux and interpolator are ASAP7 circuits, and the lane's
+  start code comes from the real logic run on timing measured on those circuits.
+
+## The lane
+
+| figure | tt | run |
+| --- | --- | --- |
+| symbol errors / symbols compared | LANE_ERRORS | LANE_RUN |
+| logic checker, errors / symbols | LANE_CHECKER | LANE_RUN |
+| smaller eye height at the CTLE output | LANE_EYE_H | LANE_RUN |
+| narrower eye width at the CTLE output | LANE_EYE_W | LANE_RUN |
+| energy per bit, termination excluded | LANE_ENERGY | LANE_RUN |
+| start code found by the logic on the stand-in | LANE_START | LANE_RUN |
+| edge bits checked against the CTLE output / faults | LANE_EDGE | LANE_RUN |
+| interpolator edges, missing or extra | LANE_PI | LANE_RUN |
+| CPU for the point | LANE_CPU | LANE_RUN |
+
+The run simulates 12 words (192 symbols, 288 bits). So short a run proves no error rate: it shows only that
+these 192 symbols were decided right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no
+mismatch, because training and mismatch are not built yet.
+
+## Channel and sources
+
+The channel is the project's own: a 40 ohm RLGC ladder of six sections with skin and dielectric branches and a
+lossless line for the rest of the flight delay (`bench/channel.sp`). `bench/channel_check.py` gives S21 of
+-6.016 dB at 4 GHz and -0.69 dB at DC, and the transient pulse agrees with the inverse FFT of its own S21 within
+0.023 % of the peak. The loss plot is `doc/channel_loss.png`.
+
+## Blocks
+
+### CTLE and bias (`bench/ctle_ac.sp`, wire 1)
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| DC gain (dB) | 2.61 | 1.85 | 1.81 | 2.50 | 3.33 |
+| peaking (dB) | 7.45 | 6.43 | 6.19 | 7.25 | 8.79 |
+| peak frequency (GHz) | 4.10 | 3.10 | 3.91 | 5.16 | 4.71 |
+| output pole (GHz) | 12.9 | 12.4 | 14.9 | 14.7 | 11.4 |
+| level spacing, upper / lower eye (mV) | 203.5 / 200.6 | 193.3 / 176.6 | 217.8 / 157.9 | 156.5 / 214.2 | 188.2 / 230.7 |
+| spacing mismatch (%) | 1.4 | 9.0 | 31.9 | -31.1 | -20.3 |
+| output common mode at the mid level (V) | 0.508 | 0.493 | 0.528 | 0.488 | 0.501 |
+| CTLE power (mW) | 0.358 | 0.265 | 0.286 | 0.571 | 0.399 |
+| bias power (mW) | 0.035 | 0.033 | 0.033 | 0.037 | 0.037 |
+
+The level spacings miss the 10 % budget at three corners (see the failure notes). With wire loads doubled at tt
+the peaking is 7.26 dB and the output pole 11.1 GHz.
+
+### Threshold generator (`bench/references_dc.sp`, wire 1, default codes)
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| vref at code 0 / 32 / 63 (x VDDQ) | 0.7009 / 0.7510 / 0.7997 | 0.7010 / 0.7510 / 0.7996 | 0.7012 / 0.7511 / 0.7995 | 0.7009 / 0.7510 / 0.7997 | 0.7006 / 0.7509 / 0.7998 |
+| vref step, smallest to largest (mV) | 1.025 to 1.111 | 0.955 to 1.056 | 0.940 to 1.056 | 1.072 to 1.167 | 1.105 to 1.167 |
+| tap spacing at scale 0 / 9 / 15 (mV) | 52.7 / 89.2 / 113.6 | 50.1 / 84.7 / 107.9 | 50.1 / 84.7 / 107.9 | 55.3 / 93.7 / 119.3 | 55.2 / 93.7 / 119.4 |
+| vthp - vthn (mV) | 119.7 | 104.9 | 104.6 | 123.2 | 135.9 |
+| threshold minus eye centre, upper / lower (mV) | -0.04 / -7.06 | -5.65 / -1.95 | -8.02 / -3.96 | 11.53 / -10.00 | 8.27 / -12.33 |
+| power at code 32 (uW) | 108 | 84 | 95 | 163 | 114 |
+
+The vref steps are monotonic at every corner. With `zero` set, vthp - vthn is below 1 uV. The eye centres here
+are the CTLE's own DC outputs for a pad at vref +- 87.5 mV; the CTLE's two eyes differ by 7 mV at tt, so one
+symmetric threshold pair cannot sit within 3 mV of both.
+
+### Slicer (`bench/slicer_bench.py`, input common mode 0.45 V, refp = refn)
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| offset at trim code 0 / 64 / 127 (mV) | -71.4 / 2.94 / 90.9 | -70.2 / 6.69 / 91.1 | -80.0 / 7.06 / 107.1 | -89.8 / -2.81 / 102.6 | -57.8 / 0.44 / not run |
+| mean trim step (mV) | 1.28 | 1.27 | 1.47 | 1.52 | not run |
+| largest single step (mV) | 2.13 | 6.25 | 4.75 | 1.5 (not monotonic) | not run |
+| clock-to-q, 10 mV in, cm 0.35 / 0.45 / 0.55 (ps) | | 42.4 / 39.1 / 38.4 | 42.2 / 38.0 / 37.1 | | |
+| clock-to-q, 0.1 mV in (ps) | | 45.8 / 40.9 / 39.2 | 50.7 / 44.2 / 42.2 | | |
+
+At tt the slicer draws 21 uW at 4 GHz with its output toggling every cycle. Its kickback is 7.5 mV on each input
+from a 1 kohm source (0.76 mV differential), against the 3 mV budget, and its aperture has not been measured. The
+trim step and the ff_cold range miss their budgets.
+
+### Clock path (`bench/pi_sweep.py`, all 64 codes and the wrap, no mismatch, wire 1)
+
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| largest step (ps) | 4.70 | 4.36 | 6.10 |
+| smallest step (ps) | 2.86 | 2.29 | 2.15 |
+| monotonic | yes | yes | yes |
+| data to edge (ps) | 61.1 to 62.8 | 61.1 to 62.6 | 61.1 to 63.2 |
+| duty-cycle error of ckd (ps) | +3.5 | -16.2 | +8.0 |
+| quadrature error (ps) | 1.03 | 2.36 | -1.34 |
+| clock buffer rise, 10 to 90 % (ps) | 16.2 | 22.0 | 13.0 |
+| power wck_rx / pi / clkbuf (mW) | 1.42 / 0.08 / 0.22 | 1.10 / 0.05 / 0.20 | 1.62 / 0.14 / 0.24 |
+
+Every output edge was counted in these sweeps, and none was missing or extra. ss_hot and ff_cold were not run.
+The step at ff_hot, the duty-cycle error, the quadrature error and the clock buffer rise at ss_cold miss their
+budgets. The sign-off `pi` bench, with seed-1 mismatch at every corner, is not built yet.
+
+### Slicers and demux (`make demux-bench`)
+
+DEMUX_TABLE
+
+## Offsets before and after trim
+
+Not measured yet: the `offset` bench and the calibration logic are not built, so the lane runs with every trim at
+code 64. The slicer bench above gives the offset at code 64 of one unmismatched slicer.
+
+## Margins with wire loads doubled
+
+Not measured on the lane yet. The block figures with wire = 2 are the CTLE's at tt (above) and the demux's at
+ss_hot and ff_cold (setup slack 26.8 and 53.8 ps, hold slack 15.5 and 55.3 ps, with the behavioural slicer).
