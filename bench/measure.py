@@ -627,6 +627,8 @@ def bench_lane(corner):
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"symbols_simulated = {count}")
 
+    # A lane with symbol errors already fails its row. One without must also pass every check of its own
+    # integrity, or its zero is not to be trusted and the run fails.
     failures = []
     if not agree:
         failures.append("the logic's checker disagrees with the bench's comparison")
@@ -634,8 +636,10 @@ def bench_lane(corner):
         failures.append(f"{edge_fault_total} missing or extra interpolator edges")
     if edge_faults_seen:
         failures.append(f"{edge_faults_seen} edge bits disagree with the CTLE output's sign at their own instants")
-    if failures:
+    if failures and errors == 0:
         raise BenchError("; ".join(failures))
+    for failure in failures:
+        print(f"measure.py lane: {failure}", file=sys.stderr)
 
 
 def match_samples(decided, values, threshold, least=0.9):

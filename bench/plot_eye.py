@@ -25,7 +25,7 @@ def main(arguments):
     times, signal, symbols, first = data["time"], data["signal"], data["symbols"], float(data["t_first"])
     height, width, phase = eye_metrics(times, signal, symbols, first)
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     offsets = np.linspace(-UI, UI, 201)
     colours = {1: "tab:red", 0: "tab:green", -1: "tab:blue"}
     for index in range(16, symbols.size):

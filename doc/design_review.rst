@@ -134,3 +134,88 @@ gives the failing case, its severity, the fix and the test or run that covers it
        so acquisition can time out on a good link.
      - Before each step the sequencer shows the wanted pattern in status and waits for a register write.
      - Not covered yet: ``train_seq`` is not built.
+
+Review of the changes made while building
+-----------------------------------------
+
+The first transistor lane changed the plan in seven places: resistor tails in the CTLE, resistive summing DACs
+in the threshold generator, equal latency through the demux, asynchronous reset with a search step and a
+target-stepping override in the logic, a resistor trim in the slicer, the clock path's circuits and the lane
+bench's start-up. A reviewer who had no part in them worked failing cases through the changed plan, partly by
+arithmetic and partly with block simulations at the corners. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R1
+     - high
+     - The upper and lower thresholds are always +-(vthp - vthn), but the resistor-tail CTLE's two eyes differ
+       (level spacings 139.5 and 202.2 mV at ``ff_hot``), and the slicers' trip point moves with the output
+       common mode, which follows the level. At ``ff_hot`` the best single ``scale`` leaves each threshold
+       about 22 mV from its eye centre, against 3 mV. Calibration at equal common mode sees neither effect.
+     - Restore the CTLE's linearity to the 10 % budget, or give the upper and lower slicers their own
+       threshold codes set by their own scans, trained at the operating common mode.
+     - Not covered yet (pending ``threshold_trained`` and ``ctle_linearity``). The lane prints each default
+       threshold's distance from its eye centre.
+   * - R2
+     - high
+     - The slicer's input pairs are 4 fins, so sigma is 13 mV a device and about 26 mV input-referred; with
+       the CTLE and replica about 27 mV in the lane. Against a +-60 mV range about 4 % of draws rail, and at
+       least one of 48 offset draws does so in 86 % of seed sets.
+     - Larger input pairs, or a wider trim range at a step still at most 2 mV.
+     - Not covered yet: the ``offset`` bench is pending.
+   * - R3
+     - high
+     - The interpolator's largest step is 6.10 ps at ``ff_hot`` without mismatch, already over the 6 ps limit,
+       and its 1-fin units add mismatch.
+     - Less nonlinearity at ``ff_hot`` and unit devices sized for the mismatch share.
+     - ``bench/pi_sweep.py`` shows it without mismatch; the signoff ``pi`` bench is pending.
+   * - R4
+     - medium
+     - The -16.2 ps duty-cycle error at ``ss_cold`` puts even and odd samples 8.1 ps either side of their eye
+       centres when the votes balance, against a 4 ps share. The acquisition stand-in assumes ``ckdb`` at
+       exactly 125 ps, so it cannot show this.
+     - Duty-cycle correction after the squarer; separate ``ckd`` and ``ckdb`` tables in the model.
+     - Not covered yet (pending ``pi_duty_cycle``).
+   * - R5
+     - medium
+     - The search step is gated only by hold and override. Between read bursts the pad idles at VDDQ, no vote
+       comes, and the code walks one step every 16 words: 0.97 UI after 1 us.
+     - Allow the search only during acquisition; hold the loop in data mode when a word has no outer
+       transition.
+     - Not covered yet (pending ``search_step_gating``).
+   * - R6
+     - medium
+     - The vref node settles with a 12.7 ns time constant at ``ss_hot``, so a sequencer stepping one code a
+       word runs about six codes ahead of vref.
+     - Wait at least 12 words a vref step and 30 after the first jump; give the model the vref pole.
+     - Not covered yet: ``train_seq`` and the model are pending.
+   * - R7
+     - medium
+     - The typical lane rows are met with design-default codes and no mismatch, while the specification's
+       lane uses the codes the logic found on the model, with seed-1 mismatch.
+     - Run the lane with trained codes and mismatch.
+     - Open and listed (``lane_training``, ``lane_mismatch``); the typical rows stand on design defaults in
+       this first cut, as stated in the datasheet.
+   * - R8
+     - low
+     - The checker seeds from one 24-bit word, which cannot seed PRBS31; the lane bench compares the checker's
+       count with its own only as zero against nonzero.
+     - Seed PRBS31 over two words; compare the counts over the symbols both checked.
+     - Not covered yet (pending ``prbs31_seeding``).
+   * - R9
+     - low
+     - The CTLE's peaking at tt is 7.45 dB, 0.05 dB inside the 7.5 dB limit.
+     - Centre it at 7.0 dB.
+     - Not covered yet: the ``model`` bench that prints ``ctle_peaking_db`` is pending.
+
+The reviewer found these sound: the ``sel`` decode and override walk (one wire a step, the wrap included), the
+asynchronous reset without ``ck2``, the sign of the votes and the carry of the last boundary into the next
+``ck2`` cycle, the PRBS7 checker's seeding rules, the loop latency through demux and logic (about 1.3 word
+clocks), the demux slack with a behavioural slicer, and the ranges of ``vref`` and ``scale``.

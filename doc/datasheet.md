@@ -25,17 +25,18 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 | figure | tt | run |
 | --- | --- | --- |
-| symbol errors / symbols compared | LANE_ERRORS | LANE_RUN |
-| logic checker, errors / symbols | LANE_CHECKER | LANE_RUN |
-| smaller eye height at the CTLE output | LANE_EYE_H | LANE_RUN |
-| narrower eye width at the CTLE output | LANE_EYE_W | LANE_RUN |
-| energy per bit, termination excluded | LANE_ENERGY | LANE_RUN |
-| start code found by the logic on the stand-in | LANE_START | LANE_RUN |
-| edge bits checked against the CTLE output / faults | LANE_EDGE | LANE_RUN |
-| interpolator edges, missing or extra | LANE_PI | LANE_RUN |
-| CPU for the point | LANE_CPU | LANE_RUN |
+| symbol errors / symbols compared | 0 of 168 | `signoff sim` of bench `lane` at tt |
+| logic checker, errors / symbols | 0 of 144 | `signoff sim` of bench `lane` at tt |
+| smaller eye height at the CTLE output | 161.8 mV | `signoff sim` of bench `lane` at tt |
+| narrower eye width at the CTLE output | 0.768 UI | `signoff sim` of bench `lane` at tt |
+| energy per bit, termination excluded | 0.193 pJ/bit | `signoff sim` of bench `lane` at tt |
+| start code found by the logic on the stand-in | 53 (settled at 54) | `signoff sim` of bench `lane` at tt |
+| edge bits checked against the CTLE output / faults | 139 / 0 (fitted sampling delay 4 ps) | `signoff sim` of bench `lane` at tt |
+| interpolator edges, missing or extra | 0 (100, 99, 99, 99 rising edges) | `signoff sim` of bench `lane` at tt |
+| CPU for the point | 1024 s | `signoff sim` of bench `lane` at tt |
 
-The run simulates 12 words (192 symbols, 288 bits). So short a run proves no error rate: it shows only that
+The same bench with wire loads doubled at tt gave 0 errors in 168 symbols, an eye of 161.9 mV and 0.768 UI and
+0.206 pJ/bit, in 971 CPU s. The run simulates 12 words (192 symbols, 288 bits). So short a run proves no error rate: it shows only that
 these 192 symbols were decided right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no
 mismatch, because training and mismatch are not built yet.
 
@@ -113,7 +114,18 @@ budgets. The sign-off `pi` bench, with seed-1 mismatch at every corner, is not b
 
 ### Slicers and demux (`make demux-bench`)
 
-DEMUX_TABLE
+The bench clocks six loaded slicers and the demux from ideal-edge clocks and drives the edge slicers with
+inputs as small as +-0.1 mV around their own thresholds. With the transistor slicer it ran at tt (trim code 64,
+wire 1, 10 words): the worst setup slack is 58.6 ps and the worst hold slack 58.4 ps over every flop (25 ps
+already taken off), q is stable 191 ps before and 301 ps after each rising `ck2`, the outputs equal the slicers'
+own decisions in all 240 bits at a latency of 2 `ck2` cycles, the demux draws 0.069 mW, and the run took 321
+CPU s. The edge slicers' thresholds were found at +5.5 mV, and 34 of their decisions at +-0.1 mV disagree with
+the intended sign, so the centring is coarser than the inputs.
+
+At ss_hot the bench stopped with no transition at the input of one edge flop. An edge slicer's decisions carry
+2 to 7 mV of memory of the previous one, so inputs of +-0.1 mV cannot be centred on its threshold, and the
+remaining corners were not reached. The five-corner results in `doc/demux_bench.md` were made with a behavioural
+slicer (worst setup slack 30.9 ps at ss_cold, worst hold slack 43.0 ps at ss_hot, no bit error).
 
 ## Offsets before and after trim
 

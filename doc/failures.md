@@ -38,6 +38,46 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **The bench counted 107 errors where the checker counted none.** The decided stream starts with decisions taken before symbol 0, so the latency is negative. The correlation now searches both signs.
 
-**Votes were checked against the wrong edge samples.** Start-up edges before reset shifted the clock edges by one, and boundaries crossing zero within the aperture were judged. Edges before reset are dropped, and a boundary whose sign changes within 4 ps of its sample is not judged.
+**Edge bits were checked against the wrong instants.** Start-up edges before reset shifted the clock edges by one. Then, on transistors, 16 edge bits disagreed with the CTLE output at the clock pin's mid-rail crossing, all in the same direction, because a StrongARM decides a few ps after that crossing. Edges before reset are dropped, the sampling delay that best explains the bits is fitted (3 to 4 ps at tt), and a boundary whose sign changes within 4 ps of that instant is not judged. Every edge bit is checked, not only the voting ones. Shifting the bits by two boundaries, as an unmatched demux stage would, gives 81 faults in 144 on the same run.
+
+**The logic saw each ck2 edge twice.** An `adc_bridge` with `in_low` 1 mV below `in_high` passes through the unknown state on every edge, and Verilog counts 0 to X and X to 1 as two rising edges. The bridges now have one threshold.
 
 **The transistor CTLE stopped the pulse deck with "Timestep too small".** Trapezoidal integration rang on the park source's branch. Every deck now runs with `method=gear`, set once in the sign-off configuration.
+
+**The demux had no operating point.** TSPC outputs float while their clock is low. Every deck now runs with a 1 Gohm shunt on every node (`rshunt`), set once in the sign-off configuration.
+
+**Runs ended with "Timestep too small" on the last time point or in the first 40 ps.** A stop on the symbol grid, and a 5 ps step limit with the transistor slicers, both ended runs early. The stops now sit 7.3 ps off the grid and the lane's step limit is 3 ps.
+
+**The planted fault was a crash, not a catch.** With the termination returned to vss the lane decided 108 of 172 symbols wrong, but the bench also stopped because the checker never seeded, and a stopped bench gives no figure. The bench now stops on an integrity check (checker, interpolator edges, edge bits) only when it counts no symbol error; otherwise the error count fails the row.
+
+## Slicer
+
+**PMOS instances named P were not found.** BSIM-CMG instances must start with N.
+
+**A trim on xr alone left 10 mV of offset at code 64 and memory from cycle to cycle.** The nodes behind large resistors recharged slowly. The trim now has a full network on both sides, with the resistors next to the integration nodes and the switches below them.
+
+**A NAND SR latch loaded the StrongARM by its state, giving about 25 mV of hysteresis,** and a NOR latch was too slow (90 to 110 ps clock-to-q at ss). The outputs now drive q and qb directly through buffers with a weak keeper (38 to 45 ps at ss).
+
+**A separate clocked trim tail compressed the trim curve.** Its current started late. The trim current now returns into the main tail.
+
+**Segment weights do not match the sum of the LSBs over corners.** They were tuned at tt, so the largest step is 6.25 mV at ss_hot. This is open and listed.
+
+## Clock path
+
+**The first ramps were off-centre, with -15 to -24 ps of duty-cycle error at tt.** The ramps swung 0.05 to 0.55 V, 30 mV below the unit inverters' threshold. A stronger PMOS in the shaper (40:36) and 200 fF ramp capacitors fixed tt.
+
+**Quadrature error up to 10 ps with 50 fF ramp capacitors.** The selected units load the phase lines differently at each code. 200 fF brought it to 1.03 ps at tt.
+
+**The duty-cycle error still depends on the code and the corner** (-16.2 ps at ss_cold, +8.0 ps at ff_hot), and the largest step at ff_hot is 6.10 ps. These are open and listed.
+
+## Demux
+
+**Divider hold slack was 9.9 ps.** The toggle loop's hold margin was only the flop's clock-to-q. The divider now takes its feedback from ck2 retimed on ckdb.
+
+**Edge rank-1 setup slack was 15 ps at tt.** A tiny input makes the edge slicer late. The edge flops now capture on cke and ckeb delayed by four inverters.
+
+## Threshold generator
+
+**vref rode the data at 2.5 mV peak to peak** through the CTLE's input pair. The vref network is now 10 kohm with 1 pF.
+
+**DC sweeps over code fell back to gmin stepping and some points returned wrong values.** The bench solves each point as its own operating point, retries, and checks the supply power before it counts a point.
