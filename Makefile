@@ -36,8 +36,9 @@ test:
 # one lane point through signoff, and its eye plot
 lane:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
+	mkdir -p build
 	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
-	$(PYTHON) bench/plot_eye.py build/signoff/pomtra doc/eye_$(CORNER).png
+	$(PYTHON) bench/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
 
 channel:
 	$(PYTHON) bench/channel_check.py $(RUNS)/channel

@@ -15,14 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 
-# process, vdd, temp, rfac, cfac, and the speed factor of the behavioural slicer stand-in
-CORNERS = {
-    "tt": ("TT", 0.700, 25, 1.00, 1.00, 1.00),
-    "ss_hot": ("SS", 0.665, 100, 1.15, 1.10, 1.25),
-    "ss_cold": ("SS", 0.665, 0, 0.85, 1.10, 1.25),
-    "ff_hot": ("FF", 0.735, 100, 0.85, 0.90, 0.85),
-    "ff_cold": ("FF", 0.735, 0, 1.15, 0.90, 0.85),
-}
+from corners import CORNERS  # noqa: E402
+
+# speed factor of the behavioural slicer stand-in
+STANDIN_SPEED = {"tt": 1.00, "ss_hot": 1.25, "ss_cold": 1.25, "ff_hot": 0.85, "ff_cold": 0.85}
 
 UI = 125.0
 FIRST_EDGE = 100.0
@@ -133,7 +129,8 @@ quit
 
 def edge_thresholds(corner, runfolder, wire, slicer):
     """Find each edge slicer's switching input at trim code 64 with two staircase passes."""
-    process, vdd, temp, rfac, cfac, speed = CORNERS[corner]
+    process, vdd, temp, rfac, cfac = CORNERS[corner]
+    speed = STANDIN_SPEED[corner]
     centre = [0.0, 0.0]
     for span, step in ((20e-3, 5e-4), (6e-4, 4e-5)):
         count = int(round(2 * span / step)) + 1
@@ -165,7 +162,8 @@ def edge_thresholds(corner, runfolder, wire, slicer):
 
 
 def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
-    process, vdd, temp, rfac, cfac, speed = CORNERS[corner]
+    process, vdd, temp, rfac, cfac = CORNERS[corner]
+    speed = STANDIN_SPEED[corner]
 
     # deck
     runfolder = Path(runfolder).resolve()

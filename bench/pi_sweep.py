@@ -15,13 +15,7 @@ ANALOG = ROOT / "analog"
 TEMPLATE = Path(__file__).resolve().parent / "pi_sweep.sp.in"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-CORNERS = {
-    "tt": ("7nm_TT.pm", 0.700, 25, 1.00, 1.00),
-    "ss_hot": ("7nm_SS.pm", 0.665, 100, 1.15, 1.10),
-    "ss_cold": ("7nm_SS.pm", 0.665, 0, 0.85, 1.10),
-    "ff_hot": ("7nm_FF.pm", 0.735, 100, 0.85, 0.90),
-    "ff_cold": ("7nm_FF.pm", 0.735, 0, 1.15, 0.90),
-}
+from corners import CORNERS  # noqa: E402
 
 PERIOD = 250e-12
 SEL_EDGE = 20e-12
@@ -172,7 +166,8 @@ def main():
                         help="measure the waveforms already in workdir, do not simulate")
     args = parser.parse_args()
 
-    model, vdd, temp, rfac, cfac = CORNERS[args.corner]
+    process, vdd, temp, rfac, cfac = CORNERS[args.corner]
+    model = f"7nm_{process}.pm"
     load = args.load
     if load == "auto":
         load = "slicer" if (ANALOG / "slicer.sp").exists() else "cap"

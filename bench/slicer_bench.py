@@ -13,13 +13,7 @@ REPO = Path(__file__).resolve().parents[1]
 MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-CORNERS = {
-    "tt": ("TT", 0.700, 25, 1.00, 1.00),
-    "ss_hot": ("SS", 0.665, 100, 1.15, 1.10),
-    "ss_cold": ("SS", 0.665, 0, 0.85, 1.10),
-    "ff_hot": ("FF", 0.735, 100, 0.85, 0.90),
-    "ff_cold": ("FF", 0.735, 0, 1.15, 0.90),
-}
+from corners import CORNERS  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
