@@ -104,16 +104,17 @@ gives the failing case, its severity, the fix and the test or run that covers it
        symbol with the edge sample of an older boundary and votes at random, while every row still passes.
      - The data path is delayed equally in the demux, and every ``q`` bit is defined by its symbol or
        boundary.
-     - The lane checks every outer-transition edge bit against the sign of the CTLE output at its own
-       sampling instant and fails on a disagreement (``vote_faults``).
+     - The lane checks every edge bit against the sign of the CTLE output at its own sampling instant (rows
+       ``edge_bits_tt`` and ``edge_checks_tt``). On the typical lane's own waveforms, the same bits shifted by
+       two boundaries give 81 faults in 144.
    * - S2
      - high
      - Replica taps at ``vref`` +- ``scale`` x 87.5 mV are 175 mV apart, so the thresholds come out at the
        +1 level itself rather than the eye centre.
      - Taps at ``vref`` +- ``scale`` x 43.75 mV.
-     - ``bench/references_dc.sp``; the lane prints each threshold's distance from its eye centre at the
-       design-default codes. Failing the lane on a trained threshold more than 3 mV off needs training:
-       not covered yet.
+     - ``bench/references_dc.sp``; rows ``threshold_upper_tt`` and ``threshold_lower_tt`` hold each
+       threshold within 3 mV of its eye centre in the lane. At the design-default codes the lower one is
+       24.5 mV off, so it stands on the pending list until training is built.
    * - S3
      - high
      - ``rstn`` holds the demux divider, so ``ck2`` stops during reset; synchronous resets then never see
@@ -161,8 +162,8 @@ arithmetic and partly with block simulations at the corners. Its findings are be
        about 22 mV from its eye centre, against 3 mV. Calibration at equal common mode sees neither effect.
      - Restore the CTLE's linearity to the 10 % budget, or give the upper and lower slicers their own
        threshold codes set by their own scans, trained at the operating common mode.
-     - Not covered yet (pending ``threshold_trained`` and ``ctle_linearity``). The lane prints each default
-       threshold's distance from its eye centre.
+     - Rows ``threshold_upper_tt`` and ``threshold_lower_tt`` at tt; the lower row and ``ctle_linearity``
+       stand on the pending list. Not covered at the other corners yet.
    * - R2
      - high
      - The slicer's input pairs are 4 fins, so sigma is 13 mV a device and about 26 mV input-referred; with
