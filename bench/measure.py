@@ -34,7 +34,9 @@ TRIM_ZERO = 64
 VREF_CODE_DEFAULT = 32
 SCALE_CODE_DEFAULT = 9
 LOOP_THRESHOLD = 2
-APERTURE = 4e-12
+# A boundary whose CTLE output changes sign within this time of its edge slicer's fitted sampling instant is too
+# close to call: 4 ps of aperture and about 2 ps of spread in a StrongARM's decision time with its input's history.
+APERTURE = 6e-12
 EDGE_MARGIN = 10e-3
 # Stops a few ps off the symbol grid: a stop on it ended some runs with "Timestep too small".
 STOP_SKEW = 7.3e-12
@@ -587,22 +589,26 @@ def bench_lane(corner):
         return sorted(t for name in names for t in rising_edges(waves["time"], waves[name], half) if t > T_RESET)
 
     data_edges = clock_edges("ckd_s0", "ckdb_s0")
-    edge_edges = np.array(clock_edges("cke_s", "ckeb_s"))
     offset_index = match_samples(decided, np.interp(data_edges, waves["time"], signal), threshold)
-    bits, instants = [], []
-    for index in range(first, len(decided)):
-        sample = index + offset_index
-        if not 0 <= sample < len(data_edges):
-            continue
-        after = edge_edges[(edge_edges > data_edges[sample]) & (edge_edges < data_edges[sample] + UI)]
-        if after.size:
-            bits.append(edges[index])
-            instants.append(after[0])
-    edge_faults_seen, edge_checks, sampling_delay = edge_bit_faults(bits, instants=instants, times=waves["time"],
-                                                                   signal=signal, margin=EDGE_MARGIN)
+    edge_faults_seen, edge_checks = 0, 0
+    for name, label in [("cke_s", "even"), ("ckeb_s", "odd")]:
+        edge_clock = np.array(clock_edges(name))
+        bits, instants = [], []
+        for index in range(first, len(decided)):
+            sample = index + offset_index
+            if not 0 <= sample < len(data_edges):
+                continue
+            after = edge_clock[(edge_clock > data_edges[sample]) & (edge_clock < data_edges[sample] + UI)]
+            if after.size:
+                bits.append(edges[index])
+                instants.append(after[0])
+        faults, checked, sampling_delay = edge_bit_faults(bits, instants=instants, times=waves["time"], signal=signal,
+                                                          margin=EDGE_MARGIN)
+        edge_faults_seen += faults
+        edge_checks += checked
+        print(f"edge_sampling_delay_{label}_ps = {sampling_delay * 1e12:.1f}")
     print(f"edge_bit_checks = {edge_checks}")
     print(f"edge_bit_faults = {edge_faults_seen}")
-    print(f"edge_sampling_delay_ps = {sampling_delay * 1e12:.1f}")
 
     # every interpolator output edge
     edge_fault_total = 0
