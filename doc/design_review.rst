@@ -40,7 +40,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - ``references`` is a fine-tapped ladder with ``vref_code`` (64 steps of about 1.1 mV) and ``scale``
        (16 steps), both trained.
      - ``bench/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
-       Training and ``lane_errors_wire2`` at ``ss_hot`` and ``ff_hot``: not covered yet.
+       ``lane_errors_wire2`` is met at every corner, but at the design-default codes. Training: not covered
+       yet.
    * - DR4
      - medium
      - ``zero`` shorted the replica's outputs, so the replica's own offset never entered calibration.
@@ -96,8 +97,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - The CI budget was low by 1.7 times; a 200-bit deck cannot hold 86 checked symbols after latency and
        seeding.
      - 12-word lane decks, faults aimed at single-corner rows, every bench logs its CPU time.
-     - The lane prints ``symbols_checked`` and ``cpu_seconds``; the CI run's CPU is recorded in the
-       datasheet.
+     - The lane prints ``symbols_checked`` (168 to 172 at every point) and ``cpu_seconds`` (806 to 891 s a
+       point); a whole CI run took 29 minutes on 8 cores (datasheet).
    * - S1
      - high
      - The demux's extra edge stage delays edge bits by two symbols, so the phase detector pairs each

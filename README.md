@@ -25,23 +25,24 @@ block figures at every corner that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 168 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | `signoff sim ... lane --corner tt` |
-| the logic checker's count beside it | 0 of 144 | must agree | RTL in `d_cosim` | same run |
-| smaller eye height at the CTLE output, tt | 161.8 mV | 30 mV at the slow corners | schematic | same run |
-| narrower eye width at the CTLE output, tt | 0.768 UI | 0.3 UI at the slow corners | schematic | same run |
-| energy per bit, tt | 0.193 pJ/bit | 1.0 pJ/bit | schematic | same run |
-| the same with wire loads doubled, tt | 0 of 168, 161.9 mV, 0.768 UI, 0.206 pJ/bit | | schematic | same command, `wire = 2` |
+| symbol errors through the channel, tt | 0 of 168 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 07251ac |
+| the same at every corner with wire loads doubled | 0 of 168 to 172 at each of the five corners | 0 of at least 86 | schematic with the logic live | same run |
+| the logic checker's count beside it, tt | 0 of 144 | must agree | RTL in `d_cosim` | same run |
+| smaller eye height at the CTLE output, ss_hot / ss_cold | 134.2 / 124.6 mV | at least 30 mV | schematic | same run |
+| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.696 / 0.760 UI | at least 0.3 UI | schematic | same run |
+| energy per bit, tt | 0.193 pJ/bit | at most 1.0 pJ/bit | schematic | same run |
 | CTLE peaking, tt | 7.45 dB at 4.1 GHz | 6.5 to 7.5 dB | schematic block bench | `bench/ctle_ac.sp` |
-| interpolator's largest step over 64 codes, tt / ss_cold / ff_hot | 4.70 / 4.36 / 6.10 ps | 6 ps, every corner | schematic, no mismatch | `bench/pi_sweep.py` |
-| CPU for one lane point, tt | 1024 s | aim 600 s | | `signoff sim ... lane --corner tt` |
+| interpolator's largest step over 64 codes, tt / ss_cold / ff_hot | 4.70 / 4.36 / 6.10 ps | at most 6 ps, every corner | schematic, no mismatch | `bench/pi_sweep.py` |
+| CPU for one lane point | 806 to 891 s | aim 600 s | | CI's `signoff run`, commit 07251ac |
 
-The slow-corner rows, the rows at every corner with wire loads doubled, offsets after trim, jitter tolerance,
-the model's agreement and the logic's bench and flow are not met yet, and stand on the pending list with their
-reasons.
+The lane runs with every trim at code 64, `vref_code` and `scale` at their design defaults and no mismatch,
+because training and mismatch are not built yet. Offsets after trim, jitter tolerance, the model's agreement and
+the logic's bench and flow are not built, and stand on the pending list with their reasons.
 
-The last line of a whole sign-off run is SIGNOFF OPEN: the typical lane rows are met and every other row of the
-specification stands on the pending list (`signoff/pending`), which CI prints. The lane's 12-word run proves no
-error rate; it shows that those 192 symbols were decided right.
+The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
+and energy), and every other row of the specification stands on the pending list (`signoff/pending`) with its
+reason, which CI prints. The lane's 12-word run proves no error rate; it shows that those 192 symbols were decided
+right.
 
 ## Tools
 

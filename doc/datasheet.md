@@ -23,22 +23,36 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 ## The lane
 
-| figure | tt | run |
-| --- | --- | --- |
-| symbol errors / symbols compared | 0 of 168 | `signoff sim` of bench `lane` at tt |
-| logic checker, errors / symbols | 0 of 144 | `signoff sim` of bench `lane` at tt |
-| smaller eye height at the CTLE output | 161.8 mV | `signoff sim` of bench `lane` at tt |
-| narrower eye width at the CTLE output | 0.768 UI | `signoff sim` of bench `lane` at tt |
-| energy per bit, termination excluded | 0.193 pJ/bit | `signoff sim` of bench `lane` at tt |
-| start code found by the logic on the stand-in | 53 (settled at 54) | `signoff sim` of bench `lane` at tt |
-| edge bits checked against the CTLE output / faults | 139 / 0 (fitted sampling delay 4 ps) | `signoff sim` of bench `lane` at tt |
-| interpolator edges, missing or extra | 0 (100, 99, 99, 99 rising edges) | `signoff sim` of bench `lane` at tt |
-| CPU for the point | 1024 s | `signoff sim` of bench `lane` at tt |
+The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
+after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
+07251ac in a clean clone, on this project's 8-core machine (schematic, no layout).
 
-The same bench with wire loads doubled at tt gave 0 errors in 168 symbols, an eye of 161.9 mV and 0.768 UI and
-0.206 pJ/bit, in 971 CPU s. The run simulates 12 words (192 symbols, 288 bits). So short a run proves no error rate: it shows only that
-these 192 symbols were decided right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no
-mismatch, because training and mismatch are not built yet.
+| corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 0 / 168 | 0 / 144 | 161.8 | 0.768 | 0.193 | 806 |
+| tt | 2 | 0 / 168 | 0 / 144 | 161.9 | 0.768 | 0.206 | 808 |
+| ss_hot | 1 | 0 / 172 | 0 / 128 | 134.2 | 0.696 | 0.142 | 852 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 137.3 | 0.680 | 0.157 | 844 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 124.6 | 0.760 | 0.153 | 811 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 125.0 | 0.752 | 0.168 | 805 |
+| ff_hot | 2 | 0 / 168 | 0 / 144 | 87.5 | 0.800 | 0.259 | 891 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 143.2 | 0.776 | 0.243 | 886 |
+
+At tt the logic settled at code 54 from the start code 53 that it found on the stand-in, 129 edge bits were
+checked against the CTLE output at their own sampling instants with no disagreement, and no interpolator edge
+was missing or extra. So short a run proves no error rate: it shows only that these 192 symbols were decided
+right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because training and
+mismatch are not built yet. At those codes the upper threshold sits 2.1 mV and the lower one 24.5 mV below its
+eye centre at tt.
+
+## Sign-off
+
+The whole `signoff run` of commit 07251ac ended SIGNOFF OPEN. The lane's rows are met at every point that they
+name (`lane_errors_tt`, `lane_symbols_tt`, `lane_errors_wire2`, `lane_symbols_wire2`, `eye_height_slow`,
+`eye_width_slow`, `energy_tt`), and so are the project's own rows `edge_bits_tt`, `edge_checks_tt` and
+`threshold_upper_tt`. Every other row stands on the pending list. The planted fault (the termination returned to
+vss) was caught by `lane_errors_tt` with 108 symbol errors. CI's whole test command took 29 minutes on the 8-core
+machine, with the eight lane points running side by side.
 
 ## Channel and sources
 
@@ -134,5 +148,9 @@ code 64. The slicer bench above gives the offset at code 64 of one unmismatched 
 
 ## Margins with wire loads doubled
 
-Not measured on the lane yet. The block figures with wire = 2 are the CTLE's at tt (above) and the demux's at
-ss_hot and ff_cold (setup slack 26.8 and 53.8 ps, hold slack 15.5 and 55.3 ps, with the behavioural slicer).
+With wire loads doubled the lane's eye at the CTLE output barely moves: 161.8 to 161.9 mV at tt, 134.2 to
+137.3 mV at ss_hot and 124.6 to 125.0 mV at ss_cold, while the eye width falls from 0.696 to 0.680 UI at ss_hot
+and from 0.760 to 0.752 UI at ss_cold. The energy rises from 0.193 to 0.206 pJ/bit at tt. The fast corners were
+run at wire 2 only (table above). Of the blocks, the CTLE's peaking at tt falls from 7.45 to 7.26 dB and its
+output pole from 12.9 to 11.1 GHz, and the demux's worst hold slack falls to 15.5 ps at ss_hot (behavioural
+slicer).
