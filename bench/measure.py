@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Pomtra command benches: python3 bench/measure.py BENCH (run by signoff in its own run folder)."""
 
-import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -40,8 +38,6 @@ APERTURE = 6e-12
 EDGE_MARGIN = 10e-3
 # Stops a few ps off the symbol grid: a stop on it ended some runs with "Timestep too small".
 STOP_SKEW = 7.3e-12
-
-BLOCKS = ["pad", "bias", "ctle", "references", "slicer", "wck_rx", "pi", "clkbuf", "demux"]
 
 
 class BenchError(Exception):
