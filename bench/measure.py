@@ -423,6 +423,12 @@ def count_symbol_errors(decided, sent, lag, first):
     return int(np.count_nonzero(compared)), int(stop - start)
 
 
+def inner_levels(values, levels):
+    """The samples that bound both inner openings: lowest +1, highest 0, lowest 0 and highest -1."""
+    return (values[levels == 1].min(), values[levels == 0].max(), values[levels == 0].min(),
+            values[levels == -1].max())
+
+
 def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
     """Inner openings of both PAM3 eyes against the sampling phase (seconds after each symbol's launch).
 
@@ -443,9 +449,9 @@ def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
     upper = np.empty(phases.size)
     lower = np.empty(phases.size)
     for index, phase in enumerate(phases):
-        values = np.interp(launch[usable] + phase, times, signal)
-        upper[index] = values[levels == 1].min() - values[levels == 0].max()
-        lower[index] = values[levels == 0].min() - values[levels == -1].max()
+        top, mid_high, mid_low, bottom = inner_levels(np.interp(launch[usable] + phase, times, signal), levels)
+        upper[index] = top - mid_high
+        lower[index] = mid_low - bottom
     smaller = np.minimum(upper, lower)
     best = int(np.argmax(smaller))
     widths = []
@@ -473,9 +479,8 @@ def eye_centres(times, signal, symbols, t_first, phase, skip=16):
     levels = symbols[usable]
     if not {-1, 0, 1} <= set(levels.tolist()):
         raise BenchError("eye centres: the pattern lacks one of the three levels")
-    upper = (values[levels == 1].min() + values[levels == 0].max()) / 2
-    lower = (values[levels == 0].min() + values[levels == -1].max()) / 2
-    return float(upper), float(lower)
+    top, mid_high, mid_low, bottom = inner_levels(values, levels)
+    return float((top + mid_high) / 2), float((mid_low + bottom) / 2)
 
 
 def edge_faults(times, clock, level, period, tolerance):
