@@ -3,19 +3,18 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CORNER ?= tt
 PYTHON ?= python3
 RUNS ?= build/runs
+RTL_MODULES := deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
-.PHONY: all check rtl signoff pending test lane channel demux-bench clean
+.PHONY: all check rtl signoff pending test lane logic-bench model-tables channel demux-bench clean
 
 all: rtl
 
 # the logic, compiled and linted
 rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/lane_logic.vvp -I tests/cases bench/lane_logic.sv rtl/*.sv
-	iverilog -g2012 -o build/rtl/acquire.vvp bench/acquire.sv rtl/*.sv
-	verilator --lint-only -Wall rtl/deser.sv
-	verilator --lint-only -Wall rtl/phase_loop.sv
-	verilator --lint-only -Wall rtl/prbs_check.sv
+	iverilog -g2012 -s lane_logic -o build/rtl/lane_logic.vvp -I tests/cases bench/lane_logic.sv rtl/*.sv
+	iverilog -g2012 -s acquire -o build/rtl/acquire.vvp bench/acquire.sv rtl/*.sv
+	for module in $(RTL_MODULES); do verilator --lint-only -Wall --top-module $$module rtl/*.sv || exit 1; done
 
 # sign-off on every configuration, then the open items and the measuring code's tests
 check: rtl signoff pending test
@@ -39,6 +38,15 @@ lane:
 	mkdir -p build
 	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
 	$(PYTHON) bench/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+
+# the logic's bench around the model, as signoff runs it
+logic-bench:
+	mkdir -p build
+	signoff sim signoff/pomtra.toml rtl | tee build/rtl.log
+
+# the model's typical-corner tables for the logic's bench, measured on the transistor blocks
+model-tables:
+	$(PYTHON) bench/tables.py tests/cases/model_tt --corner tt --run $(RUNS)/tables
 
 channel:
 	$(PYTHON) bench/channel_check.py $(RUNS)/channel

@@ -38,16 +38,22 @@ module acquire;
   for (genvar k = 0; k < 64; k++) begin : loops
     phase_loop #(.RESET_CODE(k)) loop_i (
       .wclk, .rstn, .early, .late,
-      .threshold(4'(loop_threshold)), .hold(1'b0), .override_en(1'b0), .override_code(6'd0),
-      .code(code_of[k]), .sel(sel_of[k])
+      .threshold(4'(loop_threshold)), .hold(1'b0), .search_en(1'b1),
+      .override_en(1'b0), .override_code(6'd0),
+      .code(code_of[k]), .sel(sel_of[k]), .search_step()
     );
   end
 
   assign code = code_of[start_code];
 
+  logic [4:0]  word_errors;
+  logic        word_valid;
+  logic [7:0]  reseeds;
+
   prbs_check check_i (
-    .wclk, .rstn, .upper, .lower,
-    .symbol_errors, .bit_errors, .symbols_checked, .invalid_symbols, .seeded, .stuck
+    .wclk, .rstn, .select(2'd0), .restart(1'b0), .upper, .lower,
+    .symbol_errors, .bit_errors, .symbols_checked, .invalid_symbols,
+    .word_errors, .word_valid, .seeded, .stuck, .reseeds
   );
 
   // settings

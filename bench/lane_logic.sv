@@ -25,28 +25,35 @@ module lane_logic (
 
   assign rstn = din[13] & power_on;
 
-  // logic under test
+  // The lane runs on register values (manual) from reset: trims, vref_code and
+  // scale at their reset values and the loop live from START_CODE, with no
+  // register write during the short deck.
   logic        wclk;
-  logic [15:0] upper, lower, edge_sample;
-  logic [4:0]  early, late;
+  logic [15:0] reg_read_data;
+  logic [41:0] trim;
+  logic [5:0]  vref_code;
+  logic [3:0]  scale;
+  logic        zero, park;
+  logic [15:0] pattern_upper, pattern_lower;
+
+  rx_logic #(.RESET_CODE(START_CODE), .RESET_MANUAL(1)) rx_i (
+    .ck2, .rstn, .q, .wclk,
+    .reg_write(1'b0), .reg_address(5'd0), .reg_write_data(16'd0), .reg_read_data,
+    .sel, .trim, .vref_code, .scale, .zero, .park, .pattern_upper, .pattern_lower
+  );
+
   logic [5:0]  code;
-  logic [15:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
+  logic [4:0]  early, late;
+  logic [15:0] symbol_errors, symbols_checked;
   logic        seeded, stuck;
 
-  deser deser_i (
-    .ck2, .rstn, .q, .wclk, .upper, .lower, .edge_sample, .early, .late
-  );
-
-  phase_loop #(.RESET_CODE(START_CODE)) loop_i (
-    .wclk, .rstn, .early, .late,
-    .threshold(4'd2), .hold(1'b0), .override_en(1'b0), .override_code(6'd0),
-    .code, .sel
-  );
-
-  prbs_check check_i (
-    .wclk, .rstn, .upper, .lower,
-    .symbol_errors, .bit_errors, .symbols_checked, .invalid_symbols, .seeded, .stuck
-  );
+  assign code            = rx_i.code;
+  assign early           = rx_i.early;
+  assign late            = rx_i.late;
+  assign symbol_errors   = rx_i.symbol_errors;
+  assign symbols_checked = rx_i.symbols_checked;
+  assign seeded          = rx_i.seeded;
+  assign stuck           = rx_i.stuck;
 
   // log
   integer log_file;

@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import rtl_bench  # noqa: E402
 import sources  # noqa: E402
+from common import BenchError, compile_run  # noqa: E402,F401
 
 UI = 125e-12
 WCK_PERIOD = 250e-12
@@ -38,10 +40,6 @@ APERTURE = 6e-12
 EDGE_MARGIN = 10e-3
 # Stops a few ps off the symbol grid: a stop on it ended some runs with "Timestep too small".
 STOP_SKEW = 7.3e-12
-
-
-class BenchError(Exception):
-    """A bench that cannot give a figure."""
 
 
 @dataclass
@@ -278,21 +276,13 @@ def find_start_code(corner, pulse_times, pulse_values, threshold, clock_ckd0, wo
               "start_code": 0}
     (folder / "acquire.cfg").write_text("\n".join(f"{key} {value}" for key, value in config.items()) + "\n")
     sources_rtl = [str(ROOT / "bench" / "acquire.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compile_run(["iverilog", "-g2012", "-o", "acquire.vvp", *sources_rtl], folder, "acquire_compile.log")
+    compile_run(["iverilog", "-g2012", "-s", "acquire", "-o", "acquire.vvp", *sources_rtl], folder, "acquire_compile.log")
     text = compile_run(["vvp", "-n", "acquire.vvp"], folder, "acquire.log")
     found = re.search(r"start_code\s*=\s*(\d+)", text)
     span = re.search(r"lock_span\s*=\s*(\d+)", text)
     if not found or not span:
         raise BenchError(f"the acquisition stand-in printed no start code (see {folder / 'acquire.log'})")
     return int(found[1]), int(span[1])
-
-
-def compile_run(command, folder, log):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / log).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"{command[0]} failed in {folder}: {(done.stderr or done.stdout).strip()[:300]}")
-    return done.stdout
 
 
 # ---------------------------------------------------------------- the lane deck
@@ -306,7 +296,7 @@ def run_lane(corner, start_code, symbols):
     folder = corner.folder
     (folder / "lane_start.vh").write_text(f"localparam START_CODE = {start_code};\n")
     rtl = [str(ROOT / "bench" / "lane_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compile_run(["iverilog", "-g2012", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder, "lane_logic_compile.log")
+    compile_run(["iverilog", "-g2012", "-s", "lane_logic", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder, "lane_logic_compile.log")
     stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9 + STOP_SKEW
     extra = int((stop - T_SYMBOL0) / UI) + 8 - len(symbols)
     pattern = list(symbols) + lane_symbols(len(symbols) + max(extra, 0))[len(symbols):]
@@ -665,7 +655,16 @@ def match_samples(decided, values, threshold, least=0.9):
     return best_offset
 
 
-BENCHES = {"lane": bench_lane}
+def bench_rtl_in_folder(environment):
+    """The logic's bench has no corner: it needs only its run folder."""
+    folder = environment.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise BenchError("SIGNOFF_DIR is not a folder; run the bench through signoff")
+    rtl_bench.bench_rtl(Path(folder))
+
+
+BENCHES = {"lane": lambda environment: bench_lane(corner_from_environment(environment)),
+           "rtl": bench_rtl_in_folder}
 
 
 def main(arguments):
@@ -674,8 +673,7 @@ def main(arguments):
         print(f"usage: measure.py BENCH, where BENCH is one of: {known}", file=sys.stderr)
         return 2
     try:
-        corner = corner_from_environment(os.environ)
-        BENCHES[arguments[0]](corner)
+        BENCHES[arguments[0]](os.environ)
     except BenchError as error:
         print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
         return 1

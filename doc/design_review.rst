@@ -69,7 +69,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
        starts.
      - Lock when the code spans at most 6 codes over 32 updates with two reversals, provisional until pair
        alignment succeeds.
-     - Not covered yet: ``train_seq`` is not built.
+     - The logic's bench around the model (``rtl``): ``acquire_all`` trains from each of the 64 start codes
+       and ``random_votes`` runs with the edge slicers replaced by random bits, which must end in the
+       acquisition time-out without lock or data. The plan's rule failed that case, so the rule changed (T1).
    * - DR8
      - high
      - A self-seeding checker fed all -1 symbols seeds PRBS7 with its lock-up state and reports zero errors
@@ -77,8 +79,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - The checker never seeds from the lock-up state and flags a stuck input; the lane bench compares
        decisions with the symbols sent and prints the checker's count beside its own.
      - ``tests/test_measure.py`` (an all -1 decision stream against PRBS sent gives errors);
-       ``prbs_check_tb`` (all -1 and all +1 streams never seed and raise ``stuck``); the lane fails when the
-       two counts disagree.
+       ``prbs_check_tb`` (all -1, all +1, all-zero and repeated-word streams never seed and raise ``stuck``,
+       for PRBS7, 15 and 31); the lane fails when the two counts disagree.
    * - DR9
      - high
      - A 6-bit trim with a 2 mV step covers only 28 to 41 mV at ``ff_cold`` because the pair's gm spreads
@@ -122,8 +124,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
        a clock, and a power-up ``sel`` with cancelling phases keeps ``ckd`` dead.
      - Every flop of the logic resets asynchronously, ``sel`` to a legal code, with the release
        synchronised.
-     - ``deser_tb`` and ``phase_loop_tb`` reset with ``ck2`` stopped. The whole-logic Icarus reset test:
-       not covered yet.
+     - ``deser_tb`` and ``phase_loop_tb`` reset with ``ck2`` stopped. ``tb/rx_reset_tb.sv`` resets the whole
+       ``rx_logic`` in Icarus with ``ck2`` stopped and counts every unknown output bit, the read port at
+       every address included (row ``rtl_reset_unknowns``).
    * - S4
      - high
      - An override from code 0 to 32 moves all 16 units at once, toggling 32 wires and corrupting the clock
@@ -135,7 +138,10 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - ``vref`` training needs the far end at the mid level and acquisition needs PRBS, with no handshake,
        so acquisition can time out on a good link.
      - Before each step the sequencer shows the wanted pattern in status and waits for a register write.
-     - Not covered yet: ``train_seq`` is not built.
+     - Case ``handshake`` of the logic's bench: ``go`` is written 5000 words after each wait begins and the
+       far end changes its pattern 20 words after the write; no state change or flag while waiting, and
+       training reaches data with ``vref`` within 2 mV of the pad's middle level. ``train_seq_tb`` checks
+       that the time-outs count from the write.
 
 Review of the changes made while building
 -----------------------------------------
@@ -191,13 +197,16 @@ arithmetic and partly with block simulations at the corners. Its findings are be
        comes, and the code walks one step every 16 words: 0.97 UI after 1 us.
      - Allow the search only during acquisition; hold the loop in data mode when a word has no outer
        transition.
-     - Not covered yet (pending ``search_step_gating``).
+     - ``phase_loop_tb`` (no search step in 200 vote-free words with ``search_en`` low) and case ``idle``
+       of the logic's bench (500 words of an idle bus in data mode leave the code where it was).
    * - R6
      - medium
      - The vref node settles with a 12.7 ns time constant at ``ss_hot``, so a sequencer stepping one code a
        word runs about six codes ahead of vref.
      - Wait at least 12 words a vref step and 30 after the first jump; give the model the vref pole.
-     - Not covered yet: ``train_seq`` and the model are pending.
+     - ``train_seq`` waits 30 words before the first vref count and 12 after each step, and the model lags
+       ``vref`` and the thresholds with the references' time constant (cases ``train_tt`` and ``handshake``).
+       The time constant at ss_hot comes with the model bench, not built yet.
    * - R7
      - medium
      - The typical lane rows are met with design-default codes and no mismatch, while the specification's
@@ -210,7 +219,9 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - The checker seeds from one 24-bit word, which cannot seed PRBS31; the lane bench compares the checker's
        count with its own only as zero against nonzero.
      - Seed PRBS31 over two words; compare the counts over the symbols both checked.
-     - Not covered yet (pending ``prbs31_seeding``).
+     - ``prbs_check_tb`` seeds PRBS15 and PRBS31 over two words at four symbol offsets and four seeds each.
+       The lane still compares the two counts as zero against nonzero; the count comparison comes with the
+       trained lane.
    * - R9
      - low
      - The CTLE's peaking at tt is 7.45 dB, 0.05 dB inside the 7.5 dB limit.
@@ -221,3 +232,60 @@ The reviewer found these sound: the ``sel`` decode and override walk (one wire a
 asynchronous reset without ``ck2``, the sign of the votes and the carry of the last boundary into the next
 ``ck2`` cycle, the PRBS7 checker's seeding rules, the loop latency through demux and logic (about 1.3 word
 clocks), the demux slack with a behavioural slicer, and the ranges of ``vref`` and ``scale``.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane was read as a whole at a design review: every block netlist, the lane deck, the measuring script,
+the sign-off configuration, and the waveforms of a whole CI run at the typical corner. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L1
+     - high
+     - The eye height is taken at the phase that maximises the smaller eye (198 ps after launch at tt), while
+       the loop centres the data clocks on the eye's width, 30 ps later, where the smaller opening is 122 mV
+       against 162 mV. A loop settled 40 ps off would pass every row.
+     - The lane and the model print the smaller opening at the loop's own data sampling phase and that
+       phase's distance from the middle of the eye's width.
+     - Not covered yet: comes with the trained lane and the model bench.
+   * - L2
+     - high
+     - A loop whose votes or interpolator run the wrong way walks about a code a word; in a 12-word deck that
+       is 39 ps, inside the half-width, so no symbol fails.
+     - The model's loop uses the interpolator's measured code-to-delay table; the lane prints the code every
+       word and its largest distance from the start.
+     - The model takes the sampling instants from the measured interpolator table (``pi.txt``), and the logic
+       fault ``votes_swapped`` (early and late swapped) fails ``rtl_failures``. The lane's largest code
+       distance: not covered yet.
+   * - L3
+     - medium
+     - Nothing shows which block draws what; the four ramp capacitors of ``wck_rx`` alone may take 1.6 mW.
+     - Each block on its own supply source in the lane deck, energy tabulated by block.
+     - Not covered yet.
+   * - L4
+     - medium
+     - The lane deck spends its CPU in device evaluation (about 1300 BSIM-CMG devices, 70 % of them in the
+       interpolator and the demux), so options gain little.
+     - Fewer devices for the same function where the design allows, never a weaker row.
+     - Not covered yet (pending ``lane_cpu``).
+   * - L5
+     - medium
+     - Superposition of the pulse alone reads the eye about 16 % high (188 mV against 162 mV at tt), because
+       the CTLE's level-dependent gain costs more than the channel's ISI.
+     - The model maps each sample through the CTLE's measured DC level curve after superposition.
+     - Built in the model (``ctle_dc.txt``); ``model_eye_agreement`` waits for the model bench.
+   * - L6
+     - low
+     - One measuring script holding every bench would pass 2000 lines, with each bench reaching into the
+       others' helpers.
+     - ``measure.py`` reads the corner and dispatches; each bench is its own module, shared parts in one.
+     - The logic's bench is ``bench/rtl_bench.py`` and the shared error and tool runner are in
+       ``bench/common.py``; the lane bench still lives in ``measure.py``.

@@ -7,9 +7,10 @@
 // next code so that exactly one sel wire toggles on a step.
 //
 // With the data sampled near the symbol boundaries the slicers never see a
-// +1/-1 pair, so no vote comes and the loop would sit there for good. After
-// SEARCH_WORDS words without a single vote the code steps once (later) to
-// leave that zone. SEARCH_WORDS = 0 turns the search off.
+// +1/-1 pair, so no vote comes and the loop would sit there for good. While
+// search_en is high (acquisition), SEARCH_WORDS words without a single vote
+// step the code once (later) to leave that zone. With search_en low an idle
+// bus leaves the code alone. SEARCH_WORDS = 0 turns the search off.
 module phase_loop #(
   parameter int RESET_CODE   = 0,
   parameter int SEARCH_WORDS = 16
@@ -20,10 +21,12 @@ module phase_loop #(
   input  logic [4:0]  late,
   input  logic [3:0]  threshold,
   input  logic        hold,
+  input  logic        search_en,
   input  logic        override_en,
   input  logic [5:0]  override_code,
   output logic [5:0]  code,
-  output logic [31:0] sel
+  output logic [31:0] sel,
+  output logic        search_step
 );
 
   localparam logic [5:0] START = 6'(RESET_CODE % 64);
@@ -57,7 +60,7 @@ module phase_loop #(
   always_comb begin
     quiet_next = '0;
     search     = 1'b0;
-    if (SEARCH_WORDS > 0 && !hold && !override_en && early == '0 && late == '0) begin
+    if (SEARCH_WORDS > 0 && search_en && !hold && !override_en && early == '0 && late == '0) begin
       if (32'(quiet) + 1 >= SEARCH_WORDS) search = 1'b1;
       else                                 quiet_next = quiet + 5'd1;
     end
@@ -72,9 +75,12 @@ module phase_loop #(
   assign balance_sum = balance + 7'(early) - 7'(late);
   assign distance    = override_code - code;
 
+  logic searched;
+
   always_comb begin
     code_next    = code;
     balance_next = balance_sum;
+    searched     = 1'b0;
     if (hold) begin
       balance_next = '0;
     end else if (override_en) begin
@@ -89,20 +95,23 @@ module phase_loop #(
       balance_next = '0;
     end else if (search) begin
       code_next = code + 6'd1;
+      searched  = 1'b1;
     end
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      balance <= '0;
-      quiet   <= '0;
-      code    <= START;
-      sel     <= decode(START);
+      balance     <= '0;
+      quiet       <= '0;
+      code        <= START;
+      sel         <= decode(START);
+      search_step <= 1'b0;
     end else begin
-      balance <= balance_next;
-      quiet   <= quiet_next;
-      code    <= code_next;
-      sel     <= decode(code_next);
+      balance     <= balance_next;
+      quiet       <= quiet_next;
+      code        <= code_next;
+      sel         <= decode(code_next);
+      search_step <= searched;
     end
   end
 

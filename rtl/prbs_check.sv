@@ -1,22 +1,27 @@
 `timescale 1ps/1ps
 
-// PRBS7 checker for the PAM3 word stream (three bits in two symbols). While
-// unseeded it tries both pair phases on every word and seeds from the last
-// seven bits of a word only when all 24 bits of that word follow the PRBS7
-// recurrence and are not all zero. Once seeded it runs free, so an isolated
-// error counts once, and two bad words in a row drop the seed and slip the
-// pair phase by one symbol.
+// PRBS7, PRBS15 or PRBS31 checker for the PAM3 word stream (three bits in two
+// symbols). While unseeded it decodes every word at both pair phases and loads
+// its register from the received bits once they have followed the selected
+// recurrence long enough and are not the all-zero lock-up state. Seeded, it
+// runs free against its own prediction, so an isolated error counts once, and
+// two bad words in a row drop the seed and slip the pair phase by one symbol.
 module prbs_check (
   input  logic        wclk,
   input  logic        rstn,
+  input  logic [1:0]  select,
+  input  logic        restart,
   input  logic [15:0] upper,
   input  logic [15:0] lower,
   output logic [15:0] symbol_errors,
   output logic [15:0] bit_errors,
   output logic [15:0] symbols_checked,
   output logic [15:0] invalid_symbols,
+  output logic [4:0]  word_errors,
+  output logic        word_valid,
   output logic        seeded,
-  output logic        stuck
+  output logic        stuck,
+  output logic [7:0]  reseeds
 );
 
   localparam int BAD_WORD = 4;
@@ -50,6 +55,14 @@ module prbs_check (
     endcase
   endfunction
 
+  function automatic logic lockup(input logic [30:0] s, input logic [1:0] poly);
+    case (poly)
+      2'd0:    return s[6:0] == '0;
+      2'd1:    return s[14:0] == '0;
+      default: return s == '0;
+    endcase
+  endfunction
+
   function automatic logic [15:0] add_sat(input logic [15:0] count, input logic [5:0] step);
     logic [16:0] sum;
     sum = {1'b0, count} + 17'(step);
@@ -70,10 +83,11 @@ module prbs_check (
   logic [1:0]  last_level;
   logic        last_invalid;
   logic        phase;
-  logic [6:0]  state;
+  logic [30:0] state;
   logic        bad_before;
   logic [15:0] last_upper, last_lower;
   logic [2:0]  same_words;
+  logic        same_word;
 
   // received symbols at both pair phases; at phase 1 the first pair starts
   // with the last symbol of the previous word
@@ -94,10 +108,9 @@ module prbs_check (
     end
   end
 
-  // seed qualification
+  // pairs to bits
   logic [23:0] rx_bits [2];
   logic [7:0]  rx_valid [2];
-  logic [1:0]  seed_ok;
 
   always_comb begin
     for (int p = 0; p < 2; p++) begin
@@ -109,31 +122,80 @@ module prbs_check (
         rx_bits[p][3*j+1] = decoded[1];
         rx_bits[p][3*j+2] = decoded[0];
       end
-      seed_ok[p] = (&rx_valid[p]) && (rx_bits[p] != 24'd0);
-      for (int n = 7; n < 24; n++)
-        if (rx_bits[p][n] != (rx_bits[p][n-6] ^ rx_bits[p][n-7])) seed_ok[p] = 1'b0;
     end
   end
 
-  logic       seed_phase;
-  logic [6:0] seed_state;
+  // previous word at both phases
+  logic [23:0] last_bits [2];
+  logic [1:0]  last_clean;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_bits[0] <= '0;
+      last_bits[1] <= '0;
+      last_clean   <= '0;
+    end else begin
+      last_bits[0] <= rx_bits[0];
+      last_bits[1] <= rx_bits[1];
+      last_clean   <= restart ? 2'b00 : {&rx_valid[1], &rx_valid[0]};
+    end
+  end
+
+  // Seed qualification. PRBS7 seeds from one word, whose 24 bits give 17
+  // checks beyond its 7-bit register. PRBS15 and PRBS31 take two clean words
+  // (48 bits), giving 33 and 17 checks beyond 15 and 31 bits, because one word
+  // would leave PRBS15 only 9 checks and PRBS31 none. A word equal to the one
+  // before never seeds, so a stuck input that happens to hold a valid PRBS7
+  // word is not taken for data.
+  logic [47:0] span [2];
+  logic [30:0] span_state [2];
+  logic [1:0]  seed_ok;
+
+  always_comb begin
+    for (int p = 0; p < 2; p++) begin
+      span[p] = {rx_bits[p], last_bits[p]};
+      for (int i = 0; i < 31; i++) span_state[p][i] = span[p][47-i];
+      seed_ok[p] = (&rx_valid[p]) && !same_word && !lockup(span_state[p], select);
+      case (select)
+        2'd0: begin
+          for (int n = 31; n < 48; n++)
+            if (span[p][n] != (span[p][n-6] ^ span[p][n-7])) seed_ok[p] = 1'b0;
+        end
+        2'd1: begin
+          if (!last_clean[p]) seed_ok[p] = 1'b0;
+          for (int n = 15; n < 48; n++)
+            if (span[p][n] != (span[p][n-14] ^ span[p][n-15])) seed_ok[p] = 1'b0;
+        end
+        default: begin
+          if (!last_clean[p]) seed_ok[p] = 1'b0;
+          for (int n = 31; n < 48; n++)
+            if (span[p][n] != (span[p][n-28] ^ span[p][n-31])) seed_ok[p] = 1'b0;
+        end
+      endcase
+    end
+  end
+
+  logic        seed_phase;
+  logic [30:0] seed_state;
 
   assign seed_phase = seed_ok[phase] ? phase : ~phase;
+  assign seed_state = span_state[seed_phase];
 
-  always_comb
-    for (int i = 0; i < 7; i++) seed_state[i] = rx_bits[seed_phase][23-i];
-
-  // prediction from the free-running state
+  // prediction from the free-running state, bit 0 newest
   logic [23:0] want_bits;
-  logic [6:0]  state_next;
+  logic [30:0] state_next;
   logic [1:0]  want [16];
 
   always_comb begin
-    logic [6:0] s;
+    logic [30:0] s;
     s = state;
     for (int n = 0; n < 24; n++) begin
-      want_bits[n] = s[5] ^ s[6];
-      s            = {s[5:0], want_bits[n]};
+      case (select)
+        2'd0:    want_bits[n] = s[6] ^ s[5];
+        2'd1:    want_bits[n] = s[14] ^ s[13];
+        default: want_bits[n] = s[30] ^ s[27];
+      endcase
+      s = {s[29:0], want_bits[n]};
     end
     state_next = s;
     for (int j = 0; j < 8; j++)
@@ -165,8 +227,6 @@ module prbs_check (
 
   // A constant word stream (all -1 gives the all-zero lock-up state) never
   // seeds, and is flagged after four unchanged words.
-  logic same_word;
-
   assign same_word = (upper == last_upper) && (lower == last_lower);
 
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -199,7 +259,22 @@ module prbs_check (
       bit_errors      <= '0;
       symbols_checked <= '0;
       invalid_symbols <= '0;
+      word_errors     <= '0;
+      word_valid      <= 1'b0;
+      reseeds         <= '0;
+    end else if (restart) begin
+      seeded          <= 1'b0;
+      bad_before      <= 1'b0;
+      symbol_errors   <= '0;
+      bit_errors      <= '0;
+      symbols_checked <= '0;
+      invalid_symbols <= '0;
+      word_errors     <= '0;
+      word_valid      <= 1'b0;
+      reseeds         <= '0;
     end else begin
+      word_valid  <= seeded;
+      word_errors <= seeded ? word_symbol_errors : '0;
       if (!seeded) begin
         bad_before <= 1'b0;
         if (seed_ok != 2'b00) begin
@@ -215,8 +290,9 @@ module prbs_check (
         invalid_symbols <= add_sat(invalid_symbols, 6'(word_invalid));
         bad_before      <= bad_word;
         if (bad_word && bad_before) begin
-          seeded <= 1'b0;
-          phase  <= ~phase;
+          seeded  <= 1'b0;
+          phase   <= ~phase;
+          reseeds <= (reseeds == 8'hff) ? reseeds : reseeds + 8'd1;
         end
       end
     end

@@ -15,21 +15,25 @@ module phase_loop_tb;
   logic        use_deser = 1'b0;
   logic [3:0]  threshold = 4'd2;
   logic        hold = 1'b0;
+  logic        search_en = 1'b1;
   logic        override_en = 1'b0;
   logic [5:0]  override_code = '0;
   logic [5:0]  code;
   logic [31:0] sel;
+  logic        search_step;
+  logic [4:0]  early_in, late_in;
 
   deser deser_i (
     .ck2, .rstn, .q, .wclk, .upper, .lower, .edge_sample,
     .early(deser_early), .late(deser_late)
   );
 
+  assign early_in = use_deser ? deser_early : early;
+  assign late_in  = use_deser ? deser_late : late;
+
   phase_loop #(.RESET_CODE(START)) dut (
-    .wclk, .rstn,
-    .early(use_deser ? deser_early : early),
-    .late(use_deser ? deser_late : late),
-    .threshold, .hold, .override_en, .override_code, .code, .sel
+    .wclk, .rstn, .early(early_in), .late(late_in),
+    .threshold, .hold, .search_en, .override_en, .override_code, .code, .sel, .search_step
   );
 
   int passed = 0;
@@ -68,16 +72,39 @@ module phase_loop_tb;
   int          words = 0;
   int          max_flips = 0;
 
+  // Reference for search_step. A word counts as quiet when the loop is free,
+  // searching and sees no vote. The first two words after reset release are
+  // spent in the reset synchroniser and never count.
+  int quiet_words = 0;
+  int search_pulses = 0;
+  int vote_steps = 0;
+  int override_steps = 0;
+  int quiet_off_words = 0;
+
   always @(posedge wclk) begin
+    logic quiet, search_due, moved, voted;
+    quiet = words >= 2 && search_en && !hold && !override_en && early_in == '0 && late_in == '0;
+    voted = early_in != '0 || late_in != '0;
+    if (!search_en && !hold && !override_en && !voted) quiet_off_words++;
+    search_due = quiet && quiet_words == 15;
+    quiet_words = (quiet && !search_due) ? quiet_words + 1 : 0;
     #10;
     check(sel == sel_ref(code), $sformatf("sel decode at code %0d", code));
+    check(search_step == search_due, $sformatf("search_step %b on word %0d, expected %b", search_step, words, search_due));
     if (words > 0) begin
       int flips, delta;
       flips = $countones(sel ^ last_sel);
       delta = (int'(code) - int'(last_code) + 64) % 64;
+      moved = delta != 0;
       if (flips > max_flips) max_flips = flips;
       check(flips == ((delta == 0) ? 0 : 1), $sformatf("%0d sel wires toggled, code %0d -> %0d", flips, last_code, code));
       check(delta == 0 || delta == 1 || delta == 63, $sformatf("code jumped %0d -> %0d", last_code, code));
+      if (search_step) begin
+        search_pulses++;
+        check(delta == 1, $sformatf("search_step with code %0d -> %0d", last_code, code));
+      end
+      if (moved && voted && !override_en) vote_steps++;
+      if (moved && override_en) override_steps++;
     end
     last_code = code;
     last_sel = sel;
@@ -139,8 +166,8 @@ module phase_loop_tb;
   initial begin
     rstn = 1'b0;
     #1000;
-    check(code == 6'(START) && sel == sel_ref(START), "reset code and sel");
-    check((^{code, sel} !== 1'bx), "no unknown output in reset");
+    check(code == 6'(START) && sel == sel_ref(START) && !search_step, "reset code, sel and search_step");
+    check((^{code, sel, search_step} !== 1'bx), "no unknown output in reset");
     rstn = 1'b1;
 
     // up, down, through the wrap both ways
@@ -213,7 +240,7 @@ module phase_loop_tb;
     @(negedge ck2);
     rstn = 1'b0;
     #2000;
-    check(code == 6'(START) && sel == sel_ref(START), "second reset code and sel");
+    check(code == 6'(START) && sel == sel_ref(START) && !search_step, "second reset code, sel and search_step");
     words = 0;
     rstn = 1'b1;
     words_wait(10);
@@ -224,6 +251,85 @@ module phase_loop_tb;
     check(code == 6'(START + 1), $sformatf("search step after 16 quiet words (code %0d)", code));
     words_wait(12);
     check(code == 6'(START + 1), "one search step per 16 quiet words");
+
+    // search_en low: quiet words never move the code
+    use_deser = 1'b0;
+    search_en = 1'b0;
+    step_words = code;
+    words_wait(200);
+    check(code == 6'(step_words), $sformatf("no search step in 200 quiet words with search_en low (%0d -> %0d)", step_words, code));
+
+    // the accumulator keeps its count over the quiet words
+    threshold = 4'd3;
+    early = 5'd1;
+    words_wait(2);
+    early = '0;
+    words_wait(200);
+    check(code == 6'(step_words), "two early votes stay below threshold 3");
+    early = 5'd1;
+    words_wait(1);
+    early = '0;
+    check(code == 6'(step_words + 1), "third early vote after 200 quiet words steps the code");
+    threshold = 4'd2;
+
+    // search_en high: a step on every 16th quiet word
+    search_en = 1'b1;
+    step_words = code;
+    words_wait(15);
+    check(code == 6'(step_words), "no search step before 16 quiet words");
+    words_wait(1);
+    check(code == 6'(step_words + 1), "search step on the 16th quiet word");
+    step_words = code;
+    words_wait(200);
+    check(code == 6'(step_words + 12), $sformatf("12 search steps in 200 quiet words (%0d -> %0d)", step_words, code));
+
+    // dropping search_en for one word restarts the count
+    words_wait(7);
+    search_en = 1'b0;
+    words_wait(1);
+    search_en = 1'b1;
+    step_words = code;
+    words_wait(15);
+    check(code == 6'(step_words), "quiet count restarts after search_en falls");
+    words_wait(1);
+    check(code == 6'(step_words + 1), "search step 16 words after search_en rises");
+
+    // a vote on the sixteenth word steps the code by vote, not by search
+    threshold = 4'd1;
+    step_words = code;
+    words_wait(15);
+    late = 5'd1;
+    words_wait(1);
+    late = '0;
+    check(code == 6'(step_words - 1) && !search_step, "a late vote on the 16th word steps down with no search_step");
+    words_wait(15);
+    check(code == 6'(step_words - 1) && !search_step, "the vote restarts the quiet count");
+    words_wait(1);
+    check(code == 6'(step_words) && search_step, "search_step with the step 16 words after the vote");
+    words_wait(1);
+    check(!search_step, "search_step lasts one word");
+    threshold = 4'd2;
+
+    // an override over a quiet bus never searches
+    override_code = 6'(code + 20);
+    override_en = 1'b1;
+    words_wait(40);
+    check(code == override_code, $sformatf("quiet override reaches the target (%0d)", code));
+    override_en = 1'b0;
+
+    // nor does hold
+    hold = 1'b1;
+    step_words = code;
+    words_wait(40);
+    check(code == 6'(step_words), "quiet hold freezes the code");
+    hold = 1'b0;
+    words_wait(16);
+    check(code == 6'(step_words + 1) && search_step, "search resumes 16 words after hold falls");
+
+    check(search_pulses > 10, $sformatf("search_step seen on %0d words", search_pulses));
+    check(vote_steps > 100, $sformatf("%0d vote steps seen", vote_steps));
+    check(override_steps > 40, $sformatf("%0d override steps seen", override_steps));
+    check(quiet_off_words > 200, $sformatf("%0d quiet words seen with search_en low", quiet_off_words));
 
     $display("largest sel change in one word = %0d wire", max_flips);
     $display("%0d passed, %0d failed", passed, failed);

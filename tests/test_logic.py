@@ -15,8 +15,12 @@ TB = ROOT / "tb"
 BENCHES = {
     "deser_tb": ["deser.sv"],
     "phase_loop_tb": ["deser.sv", "phase_loop.sv"],
-    "prbs_check_tb": ["prbs_check.sv"],
+    "prbs_gen_tb": ["prbs_gen.sv"],
+    "prbs_check_tb": ["prbs_gen.sv", "prbs_check.sv"],
+    "offset_cal_tb": ["offset_cal.sv"],
+    "train_seq_tb": ["train_seq.sv"],
 }
+MODULES = ["deser", "phase_loop", "prbs_gen", "prbs_check", "offset_cal", "train_seq", "regs", "rx_logic"]
 
 VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 
@@ -56,10 +60,10 @@ def test_bench(name, tmp_path):
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
-@pytest.mark.parametrize("module", ["deser", "phase_loop", "prbs_check"])
+@pytest.mark.parametrize("module", MODULES)
 def test_lint(module):
     lint = subprocess.run(
-        ["verilator", "--lint-only", "-Wall", str(RTL / f"{module}.sv")],
+        ["verilator", "--lint-only", "-Wall", "--top-module", module, *sorted(str(p) for p in RTL.glob("*.sv"))],
         capture_output=True, text=True, timeout=120,
     )
     assert lint.returncode == 0, lint.stderr
@@ -67,13 +71,13 @@ def test_lint(module):
 
 
 @pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not installed")
-@pytest.mark.parametrize("module", ["deser", "phase_loop", "prbs_check"])
+@pytest.mark.parametrize("module", MODULES)
 def test_synth_no_latch(module, tmp_path):
     log = tmp_path / "yosys.log"
     sources = " ".join(str(p) for p in sorted(RTL.glob("*.sv")))
     synth = subprocess.run(
         ["yosys", "-q", "-l", str(log), "-p",
-         f"read_slang {sources}; synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*"],
+         f"read_slang --top {module} {sources}; synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*"],
         capture_output=True, text=True, timeout=300,
     )
     assert synth.returncode == 0, synth.stderr[-2000:] + log.read_text()[-2000:]
@@ -82,9 +86,9 @@ def test_synth_no_latch(module, tmp_path):
 @needs_icarus
 def test_lane_logic_compiles(tmp_path):
     (tmp_path / "lane_start.vh").write_text("localparam START_CODE = 21;\n")
-    sources = [str(RTL / f) for f in ("deser.sv", "phase_loop.sv", "prbs_check.sv")]
+    sources = sorted(str(p) for p in RTL.glob("*.sv"))
     build = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "lane_logic.vvp"),
+        ["iverilog", "-g2012", "-s", "lane_logic", "-I", str(tmp_path), "-o", str(tmp_path / "lane_logic.vvp"),
          *sources, str(ROOT / "bench" / "lane_logic.sv")],
         capture_output=True, text=True, timeout=120,
     )
@@ -107,10 +111,10 @@ def write_acquire_case(folder, start_code):
 @pytest.fixture(scope="module")
 def acquire_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("acquire")
-    sources = [str(RTL / f) for f in ("deser.sv", "phase_loop.sv", "prbs_check.sv")]
+    sources = sorted(str(p) for p in RTL.glob("*.sv"))
     image = folder / "acquire.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), *sources, str(ROOT / "bench" / "acquire.sv")],
+        ["iverilog", "-g2012", "-s", "acquire", "-o", str(image), *sources, str(ROOT / "bench" / "acquire.sv")],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stderr

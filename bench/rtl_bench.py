@@ -1,0 +1,89 @@
+"""The logic's bench: closed-loop cases around the model in Verilator, and the reset test in Icarus."""
+
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+from common import BenchError, compile_run
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tests" / "cases" / "model_tt"
+
+CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst")
+
+VERDICT = re.compile(r"^VERDICT (?P<case>\w+) checks=(?P<checks>\d+) failed=(?P<failed>\d+)$")
+RESET = re.compile(r"^RESET outputs=(?P<outputs>\d+) unknown=(?P<unknown>\d+)$")
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
+    if not files:
+        raise BenchError("no logic or model source found")
+    return [str(path) for path in files]
+
+
+def parse_case_log(text, case):
+    """Checks and failures of one case from its log, which must end in exactly one verdict for that case."""
+    lines = [line.strip() for line in text.splitlines()]
+    verdicts = [match for match in map(VERDICT.match, lines) if match]
+    if len(verdicts) != 1:
+        raise BenchError(f"case {case} printed {len(verdicts)} verdict lines, not one")
+    verdict = verdicts[0]
+    if verdict["case"] != case:
+        raise BenchError(f"case {case} printed the verdict of case {verdict['case']}")
+    checks, failed = int(verdict["checks"]), int(verdict["failed"])
+    failures = [line for line in lines if line.startswith("FAIL")]
+    if checks == 0:
+        raise BenchError(f"case {case} made no check")
+    if failed > checks or failed != len(failures):
+        raise BenchError(f"case {case} counts {failed} failed of {checks} checks but lists {len(failures)} failures")
+    return checks, failed, failures
+
+
+def parse_reset_log(text):
+    """Output bits checked and unknown after reset release, from the reset test's log."""
+    found = [match for match in (RESET.match(line.strip()) for line in text.splitlines()) if match]
+    if len(found) != 1:
+        raise BenchError(f"the reset test printed {len(found)} result lines, not one")
+    outputs, unknown = int(found[0]["outputs"]), int(found[0]["unknown"])
+    if outputs == 0:
+        raise BenchError("the reset test checked no output bit")
+    if unknown > outputs:
+        raise BenchError("the reset test counts more unknown bits than it checked")
+    return outputs, unknown
+
+
+def bench_rtl(folder):
+    started = time.process_time()
+    folder = Path(folder)
+    if not (TABLES / "corner.txt").is_file():
+        raise BenchError(f"no model tables in {TABLES}")
+
+    compile_run(["verilator", "--binary", "--timing", "--top-module", "rx_bench", "-Mdir", "rx_bench_obj",
+                 "-o", "rx_bench", *sources(), str(ROOT / "tb" / "rx_bench.sv")], folder, "rx_bench_build.log")
+    total_checks, total_failed, runs = 0, 0, 0
+    for case in CASES:
+        text = compile_run([str(folder / "rx_bench_obj" / "rx_bench"), f"+case={case}", f"+tables={TABLES}"], folder,
+                           f"{case}.log")
+        checks, failed, failures = parse_case_log(text, case)
+        runs += 1
+        total_checks += checks
+        total_failed += failed
+        print(f"case_{case}_checks = {checks}")
+        print(f"case_{case}_failed = {failed}")
+        for failure in failures:
+            print(f"rtl {case}: {failure}", file=sys.stderr)
+
+    compile_run(["iverilog", "-g2012", "-s", "rx_reset_tb", "-o", "rx_reset.vvp", *sources(), str(ROOT / "tb" / "rx_reset_tb.sv")],
+                folder, "rx_reset_compile.log")
+    outputs, unknown = parse_reset_log(compile_run(["vvp", "-n", "rx_reset.vvp"], folder, "rx_reset.log"))
+
+    print(f"checks = {total_checks}")
+    print(f"failed_checks = {total_failed}")
+    print(f"runs = {runs}")
+    print(f"reset_output_bits = {outputs}")
+    print(f"reset_unknown_bits = {unknown}")
+    cpu = time.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_seconds = {cpu:.1f}")

@@ -1,0 +1,722 @@
+#!/usr/bin/env python3
+"""Tables of the lane model, measured on the transistor blocks at one corner."""
+
+import argparse
+import numbers
+import os
+import re
+import resource
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+from corners import CORNERS  # noqa: E402
+from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402
+                     VREF_CODE_DEFAULT, WCK_PERIOD, BenchError, Corner, control_sources, lane_instance, measure_pulse, read_wrdata,
+                     rising_edges, run_ngspice, sel_from_code)
+import sources  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def corner_from_table(name, folder):
+    """A Corner for a hand run, with its own header and netlist written in the run folder."""
+    if name not in CORNERS:
+        raise BenchError(f"unknown corner {name}; one of {', '.join(CORNERS)}")
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set, so the device models cannot be found")
+    process, vdd, temp, rfac, cfac = CORNERS[name]
+    models = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{process}.pm"
+    if not models.is_file():
+        raise BenchError(f"no model file {models}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # The corner table holds no VDDQ, and every corner of the specification runs VDDQ at VDD.
+    corner = Corner(name, process.lower(), vdd, vdd, temp, rfac, cfac, 1.0, folder / "header.spice",
+                    folder / "cells.spice", folder)
+    corner.header.write_text("\n".join([
+        f"* {name}", f".include {models}", f".option {spice_options()}", f".temp {temp}",
+        f".param vdd={vdd} vddq={vdd} rfac={rfac} cfac={cfac} wire={corner.wire:g}", ""]))
+    leaves = sorted(path for path in (ROOT / "analog").glob("*.sp") if path.name != "lane.sp")
+    corner.netlist.write_text("\n".join(["* leaf blocks"] + [f".include \"{path}\"" for path in leaves] + [""]))
+    return corner
+
+
+def spice_options():
+    """The simulator options that signoff puts in its own header."""
+    project = ROOT / "signoff" / "pomtra.toml"
+    try:
+        return tomllib.loads(project.read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the [spice] options of {project}: {error}") from None
+
+
+# ---------------------------------------------------------------- interpolator
+
+PI_COLUMNS = ["ckd", "ckdb", "cke", "ckeb"]
+PI_PINS = {"ckd": "ckd_s0", "ckdb": "ckdb_s0", "cke": "cke_s", "ckeb": "ckeb_s"}
+PI_FIRST_HOLD = 8 * WCK_PERIOD
+PI_HOLD = 3 * WCK_PERIOD
+PI_WINDOW = 2 * WCK_PERIOD
+SEL_EDGE = 20e-12
+
+
+def pwl_bits(name, width, words, starts, vdd, edge=SEL_EDGE):
+    """One PWL source a wire, bit k of words[i] from starts[i] on, each change a ramp of `edge`."""
+    lines = []
+    for bit in range(width):
+        level = (words[0] >> bit) & 1
+        points = [(0.0, level)]
+        for start, word in zip(starts[1:], words[1:]):
+            new = (word >> bit) & 1
+            if new != level:
+                points += [(start, level), (start + edge, new)]
+                level = new
+        text = " ".join(f"{when * 1e12:.3f}p {value * vdd:g}" for when, value in points)
+        lines.append(f"V{name}{bit} {name}{bit} 0 PWL({text})")
+    return lines
+
+
+def measure_pi(corner, codes=None):
+    """Settled phase of each loaded slicer clock at every code, one transient of the whole lane.
+
+    The codes are stepped in the logic's order and end on the first code again, so the step across the wrap is
+    measured too. Returns the rows (code, phase of each column) in sweep order and the wck0 edge they count from."""
+    codes = list(range(CODES)) + [0] if codes is None else list(codes)
+    starts = [0.0] + [PI_FIRST_HOLD + PI_HOLD * (index - 1) for index in range(1, len(codes))]
+    stop = starts[-1] + PI_HOLD + STOP_SKEW
+    words = [sel_from_code(code) for code in codes]
+    for before, after in zip(words, words[1:]):
+        if bin(before ^ after).count("1") != 1:
+            raise BenchError("a step of the interpolator sweep toggles other than one sel wire")
+    body = "\n".join([
+        ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
+        f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
+        f"Vpad pad 0 {0.75 * corner.vddq}",
+        sources.wck_spice(T_WCK0),
+        sources.iref_spice("iref"),
+        f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
+        control_sources(corner.vdd),
+        "* sel in the logic's own code order",
+        *pwl_bits("sel", 32, words, starts, corner.vdd),
+        lane_instance(),
+        ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata pi_sweep.txt v(wck0) " + " ".join(f"v(xlane.{PI_PINS[name]})" for name in PI_COLUMNS),
+        "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "pi_sweep", body)
+    waves = read_wrdata(corner.folder / "pi_sweep.txt", ["wck0"] + PI_COLUMNS, stop=stop)
+    return pi_phases(waves, codes, starts, stop, corner.vdd / 2)
+
+
+def pi_phases(waves, codes, starts, stop, level):
+    """Phases of each column after the wck0 edge, from the last two periods of every code's hold."""
+    reference = rising_edges(waves["time"], waves["wck0"], level)
+    if len(reference) < 2:
+        raise BenchError("wck0 has fewer than two rising edges")
+    offsets = np.array(reference) - reference[0]
+    periods = np.round(offsets / WCK_PERIOD)
+    if np.any(np.abs(offsets - periods * WCK_PERIOD) > 0.5e-12):
+        raise BenchError("the wck0 edges at the lane's pins are not periodic")
+    wck_edge = reference[0]
+    ends = list(starts[1:]) + [stop]
+    edges = {name: np.array(rising_edges(waves["time"], waves[name], level)) for name in PI_COLUMNS}
+    rows = []
+    for code, start, end in zip(codes, starts, ends):
+        row = [code]
+        for name in PI_COLUMNS:
+            settled = edges[name][(edges[name] >= end - PI_WINDOW) & (edges[name] < end)]
+            if settled.size < 2:
+                raise BenchError(f"code {code}: {settled.size} settled rising edges at {PI_PINS[name]}")
+            phases = (settled - wck_edge) % WCK_PERIOD
+            phases = phases[0] + wrap(phases - phases[0])
+            if np.ptp(phases) > 1e-12:
+                raise BenchError(f"code {code}: {PI_PINS[name]} has not settled ({np.ptp(phases) * 1e12:.2f} ps spread)")
+            row.append(float(np.mean(phases)) % WCK_PERIOD)
+        rows.append(row)
+    return rows, wck_edge
+
+
+def wrap(delta, period=WCK_PERIOD):
+    """A phase difference brought into [-period/2, period/2)."""
+    return (np.asarray(delta) + period / 2) % period - period / 2
+
+
+def unwrap_pi(rows, period=WCK_PERIOD, codes=CODES):
+    """The table of every code, each column rising with the code, from wrapped phases in any order.
+
+    A code that comes twice (the sweep's end, back on its first code) must agree with itself. Every step, the one
+    across the wrap from the last code to the first included, must be later and shorter than a quarter period.
+    Code 0 of each column lies in [0, period). Returns the table and the steps of each column."""
+    phases = {}
+    for row in rows:
+        if len(row) != 1 + len(PI_COLUMNS) or not np.all(np.isfinite(row)):
+            raise BenchError(f"interpolator row {row!r} is garbled")
+        code = int(row[0])
+        if code in phases:
+            if np.any(np.abs(wrap(np.array(row[1:]) - phases[code], period)) > 1e-12):
+                raise BenchError(f"code {code} measured twice gives different phases")
+            continue
+        phases[code] = np.array(row[1:], float)
+    if sorted(phases) != list(range(codes)):
+        raise BenchError(f"interpolator table has {len(phases)} of its {codes} codes")
+    wrapped = np.array([phases[code] for code in range(codes)])
+    steps = wrap(np.diff(wrapped, axis=0, append=wrapped[:1]), period)
+    for index, name in enumerate(PI_COLUMNS):
+        bad = np.nonzero((steps[:, index] <= 0) | (steps[:, index] >= period / 4))[0]
+        if bad.size:
+            code = int(bad[0])
+            raise BenchError(f"{name} steps by {steps[code, index] * 1e12:.2f} ps from code {code} to {(code + 1) % codes}")
+    turns = np.sum(steps, axis=0) / period
+    if np.any(np.abs(turns - 1) > 1e-6):
+        raise BenchError(f"the codes turn the phase by {turns.max():.2f} periods, not one")
+    table = (wrapped[0] % period) + np.vstack([np.zeros(len(PI_COLUMNS)), np.cumsum(steps[:-1], axis=0)])
+    return table, steps
+
+
+# ---------------------------------------------------------------- references
+
+VREF_HOLD = 60e-9
+JUMP_HOLD = 200e-9
+SCALE_FIRST_HOLD = 60e-9
+SCALE_HOLD = 20e-9
+SCALES = 16
+
+
+def bit_sources(name, width, value, vdd):
+    return [f"V{name}{bit} {name}{bit} 0 {vdd if (value >> bit) & 1 else 0}" for bit in range(width)]
+
+
+def front_end(corner, pad, loads=True):
+    """Bias, CTLE and references behind a pad source, with the lane's six slicers as their load, clocks held low."""
+    vref_bits = " ".join(f"vref_code{index}" for index in range(5, -1, -1))
+    scale_bits = " ".join(f"scale{index}" for index in range(3, -1, -1))
+    lines = [
+        f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}", pad,
+        sources.iref_spice("iref"),
+        "Xbias iref vbn avdd 0 bias",
+        "Xctle pad vref park outp outn vbn avdd 0 ctle",
+        f"Xref avddq vref vthp vthn {vref_bits} {scale_bits} zero vbn avdd 0 references",
+        "Vpark park 0 0", "Vzero zero 0 0"]
+    lines += [f"Croute_{net} {net} 0 {{0.2f*15*wire*cfac}}" for net in ["vref", "vthp", "vthn", "outp", "outn"]]
+    if not loads:
+        return lines
+    lines.append("Vclock clock_low 0 0")
+    references = ["vthp vthn", "vthn vthp", "vthp vthn", "vthn vthp", "vthp vthp", "vthp vthp"]
+    for slicer, pins in enumerate(references):
+        trims = " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1))
+        lines.append(f"Xload{slicer} outp outn {pins} clock_low d{slicer} db{slicer} {trims} avdd 0 slicer")
+        lines += bit_sources(f"trim{slicer}_", 7, TRIM_ZERO, corner.vdd)
+    return lines
+
+
+def measure_references(corner):
+    """vref at every code, the threshold at every scale and vref's time constant, from one transient.
+
+    The vref codes are stepped at scale 9, then the code jumps from 63 to 0 for the time constant, then the scales
+    are stepped at vref code 32."""
+    events = [(code, SCALE_CODE_DEFAULT, VREF_HOLD) for code in range(CODES)]
+    events.append((0, SCALE_CODE_DEFAULT, JUMP_HOLD))
+    events += [(VREF_CODE_DEFAULT, scale, SCALE_FIRST_HOLD if scale == 0 else SCALE_HOLD) for scale in range(SCALES)]
+    starts = np.concatenate([[0.0], np.cumsum([hold for _, _, hold in events])])
+    stop = starts[-1]
+    body = "\n".join([
+        *front_end(corner, f"Vpad pad 0 {0.75 * corner.vddq}"),
+        *pwl_bits("vref_code", 6, [code for code, _, _ in events], starts[:-1], corner.vdd),
+        *pwl_bits("scale", 4, [scale for _, scale, _ in events], starts[:-1], corner.vdd),
+        ".control", f"tran 10p {stop:.6g} 0 500p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata references.txt v(vref) v(vthp) v(vthn)", "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "references", body)
+    waves = read_wrdata(corner.folder / "references.txt", ["vref", "vthp", "vthn"], stop=stop)
+    ends = starts[1:] - 50e-12
+    vref = np.interp(ends[:CODES], waves["time"], waves["vref"])
+    threshold = np.interp(ends[CODES + 1:], waves["time"], waves["vthp"] - waves["vthn"])
+    jump = starts[CODES]
+    tau = time_constant(waves["time"], waves["vref"], jump, jump + JUMP_HOLD)
+    if 4 * tau > VREF_HOLD:
+        raise BenchError(f"vref's time constant of {tau * 1e9:.1f} ns is too long for its {VREF_HOLD * 1e9:.0f} ns hold a code")
+    return vref, threshold, tau
+
+
+def time_constant(times, values, start, stop, upper=0.8, lower=0.02):
+    """First-order time constant of a step that starts at `start` and has settled by `stop`.
+
+    The log of what remains of the step is fitted between `upper` and `lower` of the step, which leaves out the
+    feedthrough of the code edge at its start and the noise at its end."""
+    times, values = np.asarray(times), np.asarray(values)
+    if times.size < 2 or not start < stop or not times[0] < start or stop > times[-1] * (1 + 1e-9):
+        raise BenchError("time constant: the step lies outside the waveform")
+    initial = np.interp(start, times, values)
+    tail = (times >= stop - 0.05 * (stop - start)) & (times <= stop)
+    final = float(np.mean(values[tail])) if np.any(tail) else float(np.interp(stop, times, values))
+    if not abs(final - initial) > 1e-6:
+        raise BenchError("time constant: the step is too small to fit")
+    drift = np.interp(stop, times, values) - np.interp(stop - 0.2 * (stop - start), times, values)
+    if abs(drift) > lower * abs(final - initial):
+        raise BenchError("time constant: the step has not settled in its window")
+    window = (times > start) & (times < stop)
+    remaining = (values[window] - final) / (initial - final)
+    after = times[window] - start
+    past = np.nonzero(remaining < upper)[0]
+    if past.size == 0:
+        raise BenchError("time constant: the step never moves")
+    first = past[0]
+    below = np.nonzero(remaining[first:] < lower)[0]
+    if below.size == 0:
+        raise BenchError("time constant: the step has not settled in its window")
+    last = first + below[0]
+    if last - first < 5:
+        raise BenchError("time constant: too few points on the step")
+    slope, _ = np.polyfit(after[first:last], np.log(remaining[first:last]), 1)
+    if not slope < 0:
+        raise BenchError("time constant: the step does not decay")
+    return float(-1 / slope)
+
+
+# ---------------------------------------------------------------- CTLE transfer
+
+PAD_SWEEP = (0.25, 0.80, 0.005)
+
+
+def measure_ctle_dc(corner):
+    """CTLE output (outp - outn) against x = pad - vref at vref code 32, and the output common mode at x = 0."""
+    first, last, step = PAD_SWEEP
+    count = int(round((last - first) / step)) + 1
+    body = "\n".join([
+        *front_end(corner, f"Vpad pad 0 {first}"),
+        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
+        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        ".control", f"dc Vpad {first} {last} {step}", "set wr_singlescale", "set wr_vecnames",
+        "wrdata ctle_dc.txt v(pad) v(vref) v(outp) v(outn)", "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "ctle_dc", body)
+    waves = read_wrdata(corner.folder / "ctle_dc.txt", ["pad", "vref", "outp", "outn"])
+    if waves["pad"].size != count:
+        raise BenchError(f"the pad sweep gave {waves['pad'].size} points, not {count}")
+    x = waves["pad"] - waves["vref"]
+    out = waves["outp"] - waves["outn"]
+    common_mode = float(np.interp(0.0, x, (waves["outp"] + waves["outn"]) / 2))
+    return x, out, common_mode
+
+
+def small_signal_gain(x, out, span=0.01):
+    """Slope of the transfer at x = 0, from a straight line over +-span."""
+    x, out = np.asarray(x), np.asarray(out)
+    near = np.abs(x) <= span
+    if np.count_nonzero(near) < 3:
+        raise BenchError("too few points of the CTLE transfer near x = 0")
+    return float(np.polyfit(x[near], out[near], 1)[0])
+
+
+# ---------------------------------------------------------------- slicer trim
+
+TRIM_CODES = 128
+CLOCK_EDGE = 20e-12
+# Search step of each test a code, in volts, halving after the first so that every code is bracketed within
+# about 6 mV of the previous code's trip point. The first code is reached by a few coarse tests of its own.
+TRIM_STEPS = [3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
+TRIM_WARMUP = 6
+# Some trim bits add next to nothing at some codes, so the table may fall by up to twice the last step.
+TRIM_RESOLUTION = 2 * TRIM_STEPS[-1]
+# Level of the forcing cycle before each test, on the side that forces the decision wanted.
+TRIM_FORCE = 20e-3
+# The search moves its input only while this window is open after a test edge, when q holds the test's decision.
+TRIM_GATE = (100e-12, 130e-12)
+
+
+def trim_schedule(codes):
+    """Step of every test, the first code's coarse tests included."""
+    return [TRIM_STEPS[0]] * TRIM_WARMUP + TRIM_STEPS * len(codes)
+
+
+def measure_trim(corner):
+    """Trip point of a slicer at every trim code, thresholds shorted, at the CTLE output common mode.
+
+    A slicer's trip point depends on its previous decision by a few mV, so every test cycle follows a cycle whose
+    input forces a known decision, and the trip points after a 0 and after a 1 are searched separately. Four
+    slicers run side by side: after a 0 and after a 1, each walking the codes up from 64 and down from 63, so
+    every search starts next to the last code's trip point. Each test moves the input by its step towards the
+    trip point. Returns the trip points after a 0 and after a 1 for every code, and the common mode."""
+    period = WCK_PERIOD
+    sweeps = {"up": list(range(TRIM_ZERO, TRIM_CODES)), "down": list(range(TRIM_ZERO - 1, -1, -1))}
+    steps = trim_schedule(sweeps["up"])
+    tests = len(steps)
+    cycles = 2 * tests
+    stop = cycles * period + STOP_SKEW
+
+    # Cycles alternate: an even cycle forces the decision, the odd one after it is the test. The step changes at
+    # the start of each test cycle, away from the gate, which reaches into the next forcing cycle.
+    points = [(0.0, 0.0)]
+    for test, step in enumerate(steps):
+        points += [((2 * test + 1) * period + 1e-12, step), ((2 * test + 3) * period, step)]
+    gain = " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in points)
+    starts = [0.0] + [2 * (TRIM_WARMUP + len(TRIM_STEPS) * index) * period + 0.05 * period
+                      for index in range(1, len(sweeps["up"]))]
+    delay, width = TRIM_GATE
+    gate_start = 1.5 * period + CLOCK_EDGE / 2 + delay
+    lines = [
+        *front_end(corner, "Epad pad 0 vref 0 1", loads=False),
+        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
+        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        "* inputs and thresholds at the CTLE output common mode, x = 0",
+        "Bcommon common 0 V = (v(outp) + v(outn)) / 2",
+        f"Vclk clk 0 PULSE(0 {corner.vdd} {period / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
+        f"{period / 2 - CLOCK_EDGE:.4g} {period:.4g})",
+        f"Vgain gain 0 PWL({gain})",
+        f"Vgate gate 0 PULSE(0 1 {gate_start:.4g} 5p 5p {width - 5e-12:.4g} {2 * period:.4g})"]
+    for sweep, codes in sweeps.items():
+        trims = " ".join(f"trim_{sweep}{index}" for index in range(6, -1, -1))
+        lines += pwl_bits(f"trim_{sweep}", 7, codes, starts, corner.vdd)
+        for after, sign in [("0", -1), ("1", 1)]:
+            name = f"{sweep}{after}"
+            lines += [
+                f"Xslicer_{name} in_{name}p in_{name}n common common clk q_{name} qb_{name} {trims} avdd 0 slicer",
+                f"Cq_{name} q_{name} 0 {{1f + 2f*wire*cfac}}", f"Cqb_{name} qb_{name} 0 {{1f + 2f*wire*cfac}}",
+                f"Vforce_{name} force_{name} 0 PULSE(0 {sign * TRIM_FORCE:g} {0.05 * period:.4g} {CLOCK_EDGE:.4g} "
+                f"{CLOCK_EDGE:.4g} {period - 2 * CLOCK_EDGE:.4g} {2 * period:.4g})",
+                f"Bsearch_{name} search_{name} 0 I = v(gain) * v(gate) * (v(q_{name}) - v(qb_{name})) / {corner.vdd}"
+                f" * {1e-12 / width:g}",
+                f"Csearch_{name} search_{name} 0 1p", f"Rsearch_{name} search_{name} 0 1G",
+                f"Bin_{name} in_{name} 0 V = v(search_{name}) + v(force_{name})",
+                f"Einp_{name} in_{name}p common in_{name} 0 0.5", f"Einn_{name} in_{name}n common in_{name} 0 -0.5"]
+    names = [f"{kind}_{sweep}{after}" for sweep in sweeps for after in "01" for kind in ("search", "q", "qb")]
+    lines += [".control", f"tran 1p {stop:.6g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata trim.txt v(common) " + " ".join(f"v({name})" for name in names),
+              "echo ANALYSIS_END DONE", ".endc"]
+    run_ngspice(corner, "trim", "\n".join(lines))
+    waves = read_wrdata(corner.folder / "trim.txt", ["common"] + names, stop=stop)
+
+    trips = {"0": np.full(TRIM_CODES, np.nan), "1": np.full(TRIM_CODES, np.nan)}
+    edges = np.arange(cycles) * period + period / 2 + CLOCK_EDGE / 2
+    for sweep, codes in sweeps.items():
+        for after in "01":
+            name = f"{sweep}{after}"
+            inputs = np.interp(edges[1::2], waves["time"], waves[f"search_{name}"])
+            held = np.interp(edges + period - 20e-12, waves["time"], waves[f"q_{name}"] - waves[f"qb_{name}"])
+            if np.any(np.abs(held) < 0.5 * corner.vdd):
+                raise BenchError(f"slicer {name}: a decision did not resolve within its cycle")
+            if np.any((held[0::2] > 0) != (after == "1")):
+                raise BenchError(f"slicer {name}: a forcing cycle did not give a {after}")
+            trips[after][codes] = search_trips(inputs, held[1::2] > 0, codes)
+    return trips["0"], trips["1"], float(np.median(waves["common"]))
+
+
+def search_trips(inputs, decisions, codes):
+    """Trip point of each code from the input and the decision of every test, the first code's coarse tests
+    included."""
+    if len(inputs) != len(decisions) or len(inputs) != len(trim_schedule(codes)):
+        raise BenchError(f"the search ran {len(inputs)} tests, expected {len(trim_schedule(codes))}")
+    trips = []
+    for index, code in enumerate(codes):
+        last = TRIM_WARMUP + len(TRIM_STEPS) * (index + 1)
+        first = last - len(TRIM_STEPS)
+        trips.append(trip_point(inputs[first:last], decisions[first:last], code))
+    return trips
+
+
+def trip_point(inputs, decisions, code=None):
+    """Midway between the highest input that gave a 0 and the lowest that gave a 1."""
+    inputs, decisions = np.asarray(inputs, float), np.asarray(decisions, bool)
+    if inputs.size != decisions.size or inputs.size == 0 or not np.all(np.isfinite(inputs)):
+        raise BenchError(f"trim code {code}: inputs and decisions do not pair up")
+    if decisions.all() or not decisions.any():
+        raise BenchError(f"trim code {code}: the search never crossed the trip point, all decisions {int(decisions[0])}")
+    below, above = inputs[~decisions].max(), inputs[decisions].min()
+    if below > above + 0.1e-3:
+        raise BenchError(f"trim code {code}: a 0 at {below * 1e3:.2f} mV lies above a 1 at {above * 1e3:.2f} mV")
+    return float((below + above) / 2)
+
+
+# ---------------------------------------------------------------- table files
+
+COLUMNS = {
+    "pulse.txt": ["t_ps", "v_mv"],
+    "ctle_dc.txt": ["x_mv", "out_mv"],
+    "vref.txt": ["code", "vref_mv"],
+    "scale.txt": ["code", "threshold_mv"],
+    "trim.txt": ["code", "trip_mv"],
+    "pi.txt": ["code", "ckd_ps", "ckdb_ps", "cke_ps", "ckeb_ps"],
+}
+ROWS = {"vref.txt": CODES, "scale.txt": SCALES, "trim.txt": TRIM_CODES, "pi.txt": CODES}
+CORNER_KEYS = ["ui_ps", "wck_period_ps", "launch_ps", "pad_mid_mv", "vref_tau_ps", "pulse_step_ps"]
+# The pulse table ends once the response stays below this share of its peak.
+PULSE_TAIL = 1e-4
+PULSE_QUIET = 4 * UI
+
+
+def check_table(name, rows):
+    """Refuse a table that the model could not use: wrong shape, a number missing, or out of order."""
+    if name == "corner.txt":
+        keys = [row[0] if len(row) == 2 else None for row in rows]
+        if keys != CORNER_KEYS:
+            raise BenchError(f"corner.txt holds {keys}, expected {CORNER_KEYS}")
+        if not all(isinstance(value, numbers.Real) and np.isfinite(value) for _, value in rows):
+            raise BenchError("corner.txt holds a value that is not a number")
+        return
+    if name not in COLUMNS:
+        raise BenchError(f"no table is called {name}")
+    width = len(COLUMNS[name])
+    if any(len(row) != width for row in rows):
+        raise BenchError(f"{name} rows do not all have {width} columns")
+    if not all(isinstance(value, numbers.Real) for row in rows for value in row):
+        raise BenchError(f"{name} holds a value that is not a number")
+    table = np.array(rows, float).reshape(len(rows), width)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{name} holds a value that is not a number")
+    if name in ROWS:
+        if table.shape[0] != ROWS[name]:
+            raise BenchError(f"{name} has {table.shape[0]} rows, expected {ROWS[name]}")
+        if not np.array_equal(table[:, 0], np.arange(ROWS[name])):
+            raise BenchError(f"{name} codes are not 0 to {ROWS[name] - 1} in order")
+    rising = {"ctle_dc.txt": [0, 1], "vref.txt": [1], "scale.txt": [1], "pi.txt": [1, 2, 3, 4]}
+    for column in rising.get(name, []):
+        if np.any(np.diff(table[:, column]) <= 0):
+            raise BenchError(f"{name} column {COLUMNS[name][column]} does not rise at every row")
+    if name == "pulse.txt":
+        if table.shape[0] < 8 * UI * 1e12:
+            raise BenchError(f"pulse.txt has {table.shape[0]} rows, fewer than eight symbols")
+        if not np.array_equal(table[:, 0], np.arange(table.shape[0])):
+            raise BenchError("pulse.txt times are not 0, 1, 2 ... ps")
+    if name == "trim.txt" and np.any(np.diff(table[:, 1]) < -TRIM_RESOLUTION * 1e3):
+        raise BenchError("trim.txt trip point falls with the code by more than the search resolves")
+    if name == "pi.txt":
+        if np.any(table[-1, 1:] - table[0, 1:] >= WCK_PERIOD * 1e12):
+            raise BenchError("pi.txt spans a whole period or more")
+        # ckdb, cke and ckeb sit a half, a quarter and three quarters of a period after ckd
+        spacing = np.mod(table[:, 2:] - table[:, 1:2], WCK_PERIOD * 1e12) / (WCK_PERIOD * 1e12)
+        if np.any(np.abs(spacing - [0.5, 0.25, 0.75]) > 0.1):
+            raise BenchError("pi.txt columns are not a quarter period apart in the order ckd, cke, ckdb, ckeb")
+
+
+def write_table(path, comments, rows):
+    """Check a table and write it with its comment lines and its column names."""
+    path = Path(path)
+    check_table(path.name, rows)
+    lines = [f"# {line}" for line in comments]
+    if path.name == "corner.txt":
+        lines += [f"{key} {value:.6g}" for key, value in rows]
+    else:
+        lines.append("# " + " ".join(COLUMNS[path.name]))
+        for row in rows:
+            lines.append(" ".join(f"{int(value)}" if index == 0 and path.name != "ctle_dc.txt" else f"{value:.6f}"
+                                  for index, value in enumerate(row)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_table(path):
+    """Rows of a table file; a line that is not all numbers (or a key and a number in corner.txt) is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no table file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if path.name == "corner.txt":
+                if len(words) != 2:
+                    raise ValueError
+                rows.append((words[0], float(words[1])))
+            else:
+                rows.append([float(word) for word in words])
+        except ValueError:
+            raise BenchError(f"{path} line {number} cannot be read: {line[:60]!r}") from None
+    check_table(path.name, rows)
+    return rows
+
+
+def pulse_rows(times, values):
+    """The pulse at 1 ps from its launch, cut where it has died out; refuses one still ringing at its end."""
+    times, values = np.asarray(times), np.asarray(values)
+    if times.size < 2 or times.size != values.size:
+        raise BenchError("pulse: waveform missing or garbled")
+    grid = np.arange(0, int(np.floor(times[-1] * 1e12)) + 1)
+    samples = np.interp(grid * 1e-12, times, values)
+    peak = np.max(np.abs(samples))
+    if not peak > 0:
+        raise BenchError("pulse: the response is flat")
+    loud = np.nonzero(np.abs(samples) > PULSE_TAIL * peak)[0]
+    end = loud[-1] + 1
+    if grid[-1] - end < PULSE_QUIET * 1e12:
+        raise BenchError(f"the pulse has not died out by the end of its run at {grid[-1]} ps")
+    symbols = int(np.ceil(end / (UI * 1e12)))
+    keep = min(symbols * int(round(UI * 1e12)), grid.size)
+    return [[int(t), value * 1e3] for t, value in zip(grid[:keep], samples[:keep])]
+
+
+# ---------------------------------------------------------------- pad level
+
+def measure_pad_mid(corner):
+    """Pad voltage and CTLE output of the all-middle run, from the operating point of that very deck.
+
+    The all-middle run of measure_pulse records no pad voltage. Its deck holds still at its operating point, so
+    the deck is run again here with an operating point in place of its transient."""
+    deck = corner.folder / "pulse_mid.sp"
+    if not deck.is_file():
+        raise BenchError(f"no all-middle deck {deck}; the pulse is measured first")
+    lines = deck.read_text().splitlines()
+    if ".control" not in lines or not lines[1].startswith(".include") or not lines[2].startswith(".include"):
+        raise BenchError(f"{deck} is not laid out as run_ngspice writes a deck")
+    circuit = lines[3:lines.index(".control")]
+    body = "\n".join(circuit + [".control", "op", "let pad_level = v(pad)", "let output = v(outp) - v(outn)",
+                                "echo PAD_MID $&pad_level $&output", "echo ANALYSIS_END DONE", ".endc"])
+    text = run_ngspice(corner, "pad_mid", body)
+    found = re.search(rf"^PAD_MID ({NUMBER}) ({NUMBER})\s*$", text, re.M)
+    if not found:
+        raise BenchError(f"the pad_mid deck printed no pad level (see {corner.folder / 'pad_mid.log'})")
+    return float(found[1]), float(found[2])
+
+
+# ---------------------------------------------------------------- the table set
+
+PULSE_BEFORE = 24
+PULSE_AFTER = 32
+
+
+def cpu_seconds():
+    own = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own + children.ru_utime + children.ru_stime
+
+
+def describe(corner):
+    return (f"{corner.name} ({corner.process.upper()} models, vdd {corner.vdd:g} V, vddq {corner.vddq:g} V, "
+            f"{corner.temp:g} C, rfac {corner.rfac:g}, cfac {corner.cfac:g}, wire {corner.wire:g})")
+
+
+def write_tables(corner, folder):
+    """Measure every table at the corner, check each one and only then write the folder. Returns the headline
+    figures and the CPU seconds of each measurement."""
+    cpu = {}
+
+    def timed(label, function, *arguments):
+        started = cpu_seconds()
+        result = function(*arguments)
+        cpu[label] = cpu_seconds() - started
+        return result
+
+    # measurements
+    pulse_times, pulse_values, _, pulse_offset = timed("pulse", measure_pulse, corner, PULSE_BEFORE, PULSE_AFTER)
+    pad_mid, output_mid = timed("pad_mid", measure_pad_mid, corner)
+    if abs(output_mid - pulse_offset) > 0.5e-3:
+        raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
+                         f"the all-middle run {pulse_offset * 1e3:.2f} mV")
+    x, out, common_mode = timed("ctle_dc", measure_ctle_dc, corner)
+    vref, thresholds, tau = timed("references", measure_references, corner)
+    after_zero, after_one, trim_common_mode = timed("trim", measure_trim, corner)
+    trips = (after_zero + after_one) / 2
+    memory = after_one - after_zero
+    pi_rows, wck_edge = timed("pi", measure_pi, corner)
+    pi_table, pi_steps = unwrap_pi(pi_rows)
+    launch = T_SYMBOL0 - wck_edge
+
+    # tables
+    tables = {
+        "pulse.txt": pulse_rows(pulse_times, pulse_values),
+        "ctle_dc.txt": [[a * 1e3, b * 1e3] for a, b in zip(x, out)],
+        "vref.txt": [[code, value * 1e3] for code, value in enumerate(vref)],
+        "scale.txt": [[code, value * 1e3] for code, value in enumerate(thresholds)],
+        "trim.txt": [[code, value * 1e3] for code, value in enumerate(trips)],
+        "pi.txt": [[code, *(row * 1e12)] for code, row in enumerate(pi_table)],
+        "corner.txt": [("ui_ps", UI * 1e12), ("wck_period_ps", WCK_PERIOD * 1e12), ("launch_ps", launch * 1e12),
+                       ("pad_mid_mv", pad_mid * 1e3), ("vref_tau_ps", tau * 1e12), ("pulse_step_ps", 1.0)],
+    }
+    for name, rows in tables.items():
+        check_table(name, rows)
+    total = sum(cpu.values())
+    generated = f"Generated by bench/tables.py at corner {describe(corner)}"
+    plain = "Schematic netlist of the analog leaf blocks, no mismatch"
+    comments = {
+        "pulse.txt": [
+            f"{generated} from the decks pulse_pulse and pulse_mid", plain,
+            "CTLE output (outp - outn) of one +1 symbol minus that of the all-middle pattern, six slicers as its load,",
+            f"t from the symbol's launch at the driver, cut once it stays below {PULSE_TAIL * 100:g} % of its peak"],
+        "ctle_dc.txt": [
+            f"{generated} from the deck ctle_dc", plain,
+            f"Pad swept from {PAD_SWEEP[0]:g} to {PAD_SWEEP[1]:g} V at vref code {VREF_CODE_DEFAULT} and scale "
+            f"{SCALE_CODE_DEFAULT}, x = pad - vref, out = outp - outn",
+            f"Output common mode at x = 0 is {common_mode * 1e3:.1f} mV"],
+        "vref.txt": [
+            f"{generated} from the deck references", plain,
+            f"vref at the end of a {VREF_HOLD * 1e9:.0f} ns hold a code at scale {SCALE_CODE_DEFAULT},"
+            " CTLE and six slicers as the load, slicer clocks low"],
+        "scale.txt": [
+            f"{generated} from the deck references", plain,
+            f"vthp - vthn at vref code {VREF_CODE_DEFAULT} with zero clear, at the end of a {SCALE_HOLD * 1e9:.0f} ns"
+            " hold a code, six slicers as the load, slicer clocks low"],
+        "trim.txt": [
+            f"{generated} from the deck trim", plain,
+            "Differential input at which a slicer's decision changes, refp and refn tied, clocked at 4 GHz,",
+            f"inputs and thresholds at the CTLE output common mode with x = 0 ({trim_common_mode * 1e3:.1f} mV).",
+            "The trip point depends on the slicer's previous decision, and the table holds the mean of the trip points",
+            f"after a 0 and after a 1. After a 1 it lies {memory.min() * 1e3:.2f} to {memory.max() * 1e3:.2f} mV higher"
+            " than after a 0.",
+            f"Every test follows a cycle {TRIM_FORCE * 1e3:.0f} mV to the side that forces the decision wanted, and"
+            f" is resolved to {TRIM_STEPS[-1] * 1e3:.3f} mV."],
+        "pi.txt": [
+            f"{generated} from the deck pi_sweep", plain,
+            "Rising mid-rail crossings of the loaded slicer clocks of the whole lane (pad held at 0.75 VDDQ) after the",
+            "rising mid-rail crossing of wck0 at the lane's pins. Code 0 of each column lies in 0 to 250 ps and each",
+            "column is unwrapped so that it rises with the code. Code 0 follows code 63 one period later."],
+        "corner.txt": [
+            f"{generated} from the decks pulse_mid, pad_mid, references and pi_sweep", plain,
+            f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
+            f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
+            "pad_mid_mv is the pad voltage at the operating point of the all-middle run",
+            f"vref_tau_ps is a first-order fit to vref after its code jumps from {CODES - 1} to 0",
+            "CPU seconds: " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in cpu.items())
+            + f", total {total:.1f}"],
+    }
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, rows in tables.items():
+        write_table(folder / name, comments[name], rows)
+
+    # headline figures
+    pulse = np.array(tables["pulse.txt"])
+    peak = int(np.argmax(pulse[:, 1]))
+    steps = pi_steps * 1e12
+    return {
+        "pulse_peak_mv": pulse[peak, 1], "pulse_peak_ps": pulse[peak, 0], "pulse_rows": len(pulse),
+        "pad_mid_mv": pad_mid * 1e3, "launch_ps": launch * 1e12, "wck0_edge_ps": wck_edge * 1e12,
+        "ctle_gain_g0": small_signal_gain(x, out), "ctle_out_at_0_mv": float(np.interp(0.0, x, out)) * 1e3,
+        "ctle_common_mode_mv": common_mode * 1e3,
+        "vref_code0_mv": vref[0] * 1e3, "vref_code63_mv": vref[-1] * 1e3,
+        "vref_step_min_mv": np.diff(vref).min() * 1e3, "vref_step_max_mv": np.diff(vref).max() * 1e3,
+        "threshold_scale0_mv": thresholds[0] * 1e3, "threshold_scale9_mv": thresholds[SCALE_CODE_DEFAULT] * 1e3,
+        "threshold_scale15_mv": thresholds[-1] * 1e3, "vref_tau_ps": tau * 1e12,
+        "trip_code0_mv": trips[0] * 1e3, "trip_code64_mv": trips[TRIM_ZERO] * 1e3, "trip_code127_mv": trips[-1] * 1e3,
+        "trip_step_min_mv": np.diff(trips).min() * 1e3, "trip_step_max_mv": np.diff(trips).max() * 1e3,
+        "trim_common_mode_mv": trim_common_mode * 1e3,
+        "trip_memory_min_mv": memory.min() * 1e3, "trip_memory_max_mv": memory.max() * 1e3,
+        "pi_step_min_ps": steps.min(), "pi_step_max_ps": steps.max(),
+        "data_to_edge_min_ps": np.min(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
+        "data_to_edge_max_ps": np.max(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
+        **{f"cpu_{label}_s": seconds for label, seconds in cpu.items()}, "cpu_total_s": total,
+    }
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Measure the lane model's tables at one corner.")
+    parser.add_argument("folder", type=Path, help="folder the tables are written to")
+    parser.add_argument("--corner", default="tt", help=f"one of {', '.join(CORNERS)}")
+    parser.add_argument("--run", type=Path, required=True, help="folder for the decks, waveforms and logs")
+    options = parser.parse_args(arguments)
+    try:
+        corner = corner_from_table(options.corner, options.run.resolve())
+        figures = write_tables(corner, options.folder)
+    except BenchError as error:
+        print(f"tables.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,810 @@
+`timescale 1ps/1ps
+
+// Real-number model of the analog lane around the logic. The far end, channel
+// and CTLE are a sum of pulse responses put back through the CTLE's level
+// curve, the references lag their codes, six slicers compare against trims and
+// offsets, and the interpolator sets every instant from the decoded sel bus.
+// The model runs from its own ck2 cycle and works out only the four data and
+// four edge instants of each cycle.
+module lane_model (
+  input  logic        rstn,
+  input  logic [31:0] sel,
+  input  logic [41:0] trim,
+  input  logic [5:0]  vref_code,
+  input  logic [3:0]  scale,
+  input  logic        zero,
+  input  logic        park,
+  output logic        ck2,
+  output logic [11:0] q
+);
+
+  localparam int  RING          = 1024;
+  localparam int  MASK          = RING - 1;
+  localparam real FAR_LEAD_PS   = 4000.0;
+  localparam real FAR_START_PS  = 10.0;
+  localparam real Q_DELAY_PS    = 50.0;
+  localparam int  ASSERT_PRINTS = 100;
+
+  localparam logic [1:0] CKD = 2'd0, CKDB = 2'd1, CKE = 2'd2, CKEB = 2'd3;
+  localparam int PRBS = 0, MID = 1, IDLE_TOP = 2;
+
+  // impairment controls
+  int          pattern      = MID;
+  logic [1:0]  prbs_select  = 2'd0;
+  logic [30:0] prbs_seed    = '1;
+  real         offset_mv [6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real         sj_uipp      = 0.0;
+  real         sj_hz        = 0.0;
+  real         rj_ps        = 0.0;
+  bit          random_edges = 1'b0;
+  bit          q_allowance  = 1'b0;
+  real         q_ps         = 6.0;
+  int          burst_start  = 0;
+  int          burst_count  = 0;
+
+  // results
+  longint      symbols         = 0;
+  longint      q_errors        = 0;
+  longint      q_checked       = 0;
+  int          assert_failures = 0;
+
+  // corner and tables
+  string folder;
+  real ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps;
+  real pulse_mv [];
+  int  pulse_rows;
+  real pulse_start_ps, pulse_end_ps, pulse_peak_ps;
+  real ctle_x_mv [];
+  real ctle_y_mv [];
+  real ctle_slope [];
+  int  ctle_rows;
+  real ctle_index_scale;
+  real g0;
+  real vref_mv [64];
+  real scale_mv [16];
+  real trim_mv [128];
+  real pi_ps [4][64];
+  bit  tables_ready = 1'b0;
+
+  // control snapshots, taken once a cycle
+  int  code = 0;
+  int  wraps = 0;
+  real trip_now [6];
+  bit  park_now = 1'b0;
+  bit  zero_now = 1'b0;
+  logic [31:0] last_sel = '0;
+  logic [5:0]  last_vref_code = '0;
+  real last_threshold_target = 0.0;
+  bit  references_set = 1'b0;
+  longint cycle = 0;
+  longint last_step_cycle = -8;
+
+  // lag nodes
+  real vref_start, vref_target, vref_since, vref_settled;
+  real threshold_start, threshold_target, threshold_since, threshold_settled;
+
+  // far-end symbol ring
+  byte sent [RING];
+  real launch_time [RING];
+  int  first_symbol = 0;
+  int  generated = 0;
+  int  cursor = 0;
+  real sj_phase = 0.0;
+  longint unsigned rj_state   = 64'h2545f4914f6cdd1d;
+  longint unsigned edge_state = 64'h9e3779b97f4a7c15;
+  bit  reload = 1'b0;
+
+  // assertions
+  task automatic report_assert(input string message);
+    assert_failures++;
+    if (assert_failures <= ASSERT_PRINTS)
+      $display("MODEL ASSERT %0t: %s", $time, message);
+    if (assert_failures == ASSERT_PRINTS)
+      $display("MODEL ASSERT %0t: further failures are only counted", $time);
+  endtask
+
+  task automatic stop(input string message);
+    $display("FAIL lane_model: %s (tables in %s)", message, folder);
+    $fatal(1, "lane_model stopped");
+  endtask
+
+  // testbench controls
+  // A new pattern leaves the far end at its next word and reaches the pad
+  // FAR_LEAD_PS later, so the testbench sees it about two words after the call.
+  task automatic send_prbs(input logic [1:0] select, input logic [30:0] seed);
+    prbs_select = select;
+    prbs_seed   = seed;
+    pattern     = PRBS;
+    reload      = 1'b1;
+  endtask
+
+  task automatic send_mid();
+    pattern = MID;
+  endtask
+
+  task automatic send_idle_top();
+    pattern = IDLE_TOP;
+  endtask
+
+  task automatic set_random_jitter(input real rms_ps, input longint unsigned seed);
+    rj_ps    = rms_ps;
+    rj_state = (seed == 0) ? 64'h2545f4914f6cdd1d : seed;
+  endtask
+
+  task automatic set_random_edges(input bit on, input longint unsigned seed);
+    random_edges = on;
+    edge_state   = (seed == 0) ? 64'h9e3779b97f4a7c15 : seed;
+  endtask
+
+  // A burst moves every symbol in it to the next level up (-1 to 0, 0 to +1,
+  // +1 to -1), so each one is an error. It can only touch symbols not yet
+  // sent, and a start already behind the far end is moved up to the next
+  // symbol the far end makes (generated).
+  task automatic set_burst(input int start, input int count);
+    burst_start = (start < generated) ? generated : start;
+    burst_count = count;
+    if (start < generated)
+      $display("lane_model: burst moved from symbol %0d to %0d", start, generated);
+  endtask
+
+  // table reading
+  string tokens [8];
+  int    token_count;
+  bit    comment_only;
+  real   cells [$];
+  int    cell_rows;
+
+  function automatic void split(input string line);
+    int cut, start;
+    byte c;
+    cut = line.len();
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == "#") begin
+        cut = i;
+        break;
+      end
+    token_count = 0;
+    start = -1;
+    for (int i = 0; i <= cut; i++) begin
+      c = (i < cut) ? line[i] : 8'h20;
+      if (c == 8'h20 || c == 8'h09 || c == 8'h0d || c == 8'h0a) begin
+        if (start >= 0) begin
+          if (token_count < 8) tokens[token_count] = line.substr(start, i - 1);
+          token_count++;
+          start = -1;
+        end
+      end else if (start < 0) begin
+        start = i;
+      end
+    end
+    comment_only = (token_count == 0) && (cut < line.len());
+  endfunction
+
+  // Strict number syntax, because $sscanf takes the leading number of "12x"
+  // and its return value at the end of the string differs between simulators.
+  function automatic bit is_number(input string token);
+    int i, digits, exponent_digits;
+    i = 0;
+    digits = 0;
+    if (i < token.len() && (token[i] == "+" || token[i] == "-")) i++;
+    while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
+      i++;
+      digits++;
+    end
+    if (i < token.len() && token[i] == ".") begin
+      i++;
+      while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 1'b0;
+    if (i < token.len() && (token[i] == "e" || token[i] == "E")) begin
+      i++;
+      exponent_digits = 0;
+      if (i < token.len() && (token[i] == "+" || token[i] == "-")) i++;
+      while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
+        i++;
+        exponent_digits++;
+      end
+      if (exponent_digits == 0) return 1'b0;
+    end
+    return i == token.len();
+  endfunction
+
+  function automatic real number(input string token);
+    real value;
+    void'($sscanf(token, "%f", value));
+    return value;
+  endfunction
+
+  task automatic read_table(input string name, input int columns, input int rows_wanted);
+    string path, line;
+    int    fd, line_number;
+    path = {folder, "/", name};
+    fd = $fopen(path, "r");
+    if (fd == 0) stop($sformatf("cannot open %s", name));
+    cells.delete();
+    cell_rows = 0;
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      split(line);
+      if (line_number == 1 && !comment_only)
+        stop($sformatf("%s must begin with a comment line saying what made it", name));
+      if (token_count == 0) continue;
+      if (token_count != columns)
+        stop($sformatf("%s line %0d: %0d fields, %0d wanted", name, line_number, token_count, columns));
+      for (int i = 0; i < columns; i++) begin
+        if (!is_number(tokens[i]))
+          stop($sformatf("%s line %0d: '%s' is not a number", name, line_number, tokens[i]));
+        cells.push_back(number(tokens[i]));
+      end
+      cell_rows++;
+    end
+    $fclose(fd);
+    if (rows_wanted > 0 && cell_rows != rows_wanted)
+      stop($sformatf("%s has %0d rows, %0d wanted", name, cell_rows, rows_wanted));
+    if (cell_rows < 2)
+      stop($sformatf("%s has %0d rows", name, cell_rows));
+  endtask
+
+  // rows indexed by code, first column the code itself
+  task automatic check_codes(input string name, input int columns);
+    for (int row = 0; row < cell_rows; row++)
+      if (cells[row * columns] != real'(row))
+        stop($sformatf("%s row %0d carries code %f", name, row, cells[row * columns]));
+  endtask
+
+  task automatic read_corner();
+    string path, line, key;
+    int    fd, line_number, seen;
+    real   value;
+    path = {folder, "/corner.txt"};
+    fd = $fopen(path, "r");
+    if (fd == 0) stop("cannot open corner.txt");
+    seen = 0;
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      split(line);
+      if (line_number == 1 && !comment_only)
+        stop("corner.txt must begin with a comment line saying what made it");
+      if (token_count == 0) continue;
+      if (token_count != 2 || !is_number(tokens[1]))
+        stop($sformatf("corner.txt line %0d: expected 'key value'", line_number));
+      key = tokens[0];
+      value = number(tokens[1]);
+      if (key == "ui_ps") begin
+        ui_ps = value;
+        seen |= 1;
+      end else if (key == "wck_period_ps") begin
+        wck_period_ps = value;
+        seen |= 2;
+      end else if (key == "launch_ps") begin
+        launch_ps = value;
+        seen |= 4;
+      end else if (key == "pad_mid_mv") begin
+        pad_mid_mv = value;
+        seen |= 8;
+      end else if (key == "vref_tau_ps") begin
+        vref_tau_ps = value;
+        seen |= 16;
+      end else if (key == "pulse_step_ps") begin
+        pulse_step_ps = value;
+        seen |= 32;
+      end else begin
+        stop($sformatf("corner.txt line %0d: unknown key '%s'", line_number, key));
+      end
+    end
+    $fclose(fd);
+    if (seen != 63) stop("corner.txt lacks a key (ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps and pulse_step_ps are all required)");
+    if (ui_ps <= 0.0 || pulse_step_ps <= 0.0 || vref_tau_ps < 0.0)
+      stop("corner.txt: ui_ps and pulse_step_ps must be positive, vref_tau_ps not negative");
+    if (wck_period_ps < 2.0 * ui_ps - 1.0e-6 || wck_period_ps > 2.0 * ui_ps + 1.0e-6)
+      stop("corner.txt: wck_period_ps must be two UI for a half-rate lane");
+  endtask
+
+  task automatic load_tables();
+    real peak;
+    if (!$value$plusargs("tables=%s", folder)) stop("no +tables=FOLDER given");
+    read_corner();
+
+    // pulse
+    read_table("pulse.txt", 2, 0);
+    pulse_rows = cell_rows;
+    pulse_mv = new[pulse_rows];
+    pulse_start_ps = cells[0];
+    if (pulse_start_ps < 0.0) stop("pulse.txt starts before the launch");
+    peak = 0.0;
+    for (int i = 0; i < pulse_rows; i++) begin
+      real expected;
+      expected = pulse_start_ps + i * pulse_step_ps;
+      if (cells[2 * i] < expected - 0.01 * pulse_step_ps || cells[2 * i] > expected + 0.01 * pulse_step_ps)
+        stop($sformatf("pulse.txt row %0d at %f ps, %f ps wanted", i, cells[2 * i], expected));
+      pulse_mv[i] = cells[2 * i + 1];
+      if (pulse_mv[i] > peak) begin
+        peak = pulse_mv[i];
+        pulse_peak_ps = cells[2 * i];
+      end
+    end
+    pulse_end_ps = pulse_start_ps + (pulse_rows - 1) * pulse_step_ps;
+    if (peak <= 0.0) stop("pulse.txt has no positive peak");
+    if (pulse_mv[pulse_rows - 1] > 0.05 * peak || pulse_mv[pulse_rows - 1] < -0.05 * peak)
+      stop($sformatf("pulse.txt ends at %f mV, more than 5 %% of its %f mV peak", pulse_mv[pulse_rows - 1], peak));
+    trim_pulse();
+    if (pulse_end_ps + FAR_LEAD_PS + 8.0 * wck_period_ps > RING * ui_ps)
+      stop($sformatf("pulse.txt lasts %f ps, too long for the symbol ring", pulse_end_ps));
+
+    // level curve
+    read_table("ctle_dc.txt", 2, 0);
+    ctle_rows = cell_rows;
+    ctle_x_mv = new[ctle_rows];
+    ctle_y_mv = new[ctle_rows];
+    for (int i = 0; i < ctle_rows; i++) begin
+      ctle_x_mv[i] = cells[2 * i];
+      ctle_y_mv[i] = cells[2 * i + 1];
+      if (i > 0 && ctle_x_mv[i] <= ctle_x_mv[i - 1])
+        stop($sformatf("ctle_dc.txt row %0d: x_mv does not increase", i));
+    end
+    ctle_slope = new[ctle_rows];
+    for (int i = 0; i < ctle_rows - 1; i++)
+      ctle_slope[i] = (ctle_y_mv[i + 1] - ctle_y_mv[i]) / (ctle_x_mv[i + 1] - ctle_x_mv[i]);
+    ctle_index_scale = (ctle_rows - 1) / (ctle_x_mv[ctle_rows - 1] - ctle_x_mv[0]);
+    if (ctle_x_mv[0] >= 0.0 || ctle_x_mv[ctle_rows - 1] <= 0.0)
+      stop("ctle_dc.txt must span x = 0");
+    for (int i = 1; i < ctle_rows; i++)
+      if (ctle_y_mv[i] <= ctle_y_mv[i - 1])
+        report_assert($sformatf("level order: ctle_dc.txt not monotonic at x = %f mV", ctle_x_mv[i]));
+    g0 = small_signal_gain();
+    if (g0 <= 0.0) stop($sformatf("ctle_dc.txt slope at x = 0 is %f", g0));
+
+    // references and trims
+    read_table("vref.txt", 2, 64);
+    check_codes("vref.txt", 2);
+    for (int i = 0; i < 64; i++) vref_mv[i] = cells[2 * i + 1];
+
+    read_table("scale.txt", 2, 16);
+    check_codes("scale.txt", 2);
+    for (int i = 0; i < 16; i++) scale_mv[i] = cells[2 * i + 1];
+
+    read_table("trim.txt", 2, 128);
+    check_codes("trim.txt", 2);
+    for (int i = 0; i < 128; i++) trim_mv[i] = cells[2 * i + 1];
+
+    // interpolator
+    read_table("pi.txt", 5, 64);
+    check_codes("pi.txt", 5);
+    for (int i = 0; i < 64; i++)
+      for (int column = 0; column < 4; column++) begin
+        pi_ps[column][i] = cells[5 * i + column + 1];
+        if (i > 0 && pi_ps[column][i] <= pi_ps[column][i - 1])
+          stop($sformatf("pi.txt column %0d does not increase at code %0d", column + 1, i));
+      end
+    for (int column = 0; column < 4; column++)
+      if (pi_ps[column][63] - pi_ps[column][0] >= wck_period_ps)
+        stop($sformatf("pi.txt column %0d spans more than one WCK period", column + 1));
+
+    $display("lane_model: tables from %s, pulse peak %f mV at %f ps, g0 %f", folder, peak, pulse_peak_ps, g0);
+  endtask
+
+  // The exact zeros before the channel delay and after the tail are dropped
+  // (one kept each side for the interpolation), so the pulse sum visits only
+  // the symbols that can add to it.
+  task automatic trim_pulse();
+    int first, last;
+    real kept [];
+    first = 0;
+    while (first < pulse_rows - 1 && pulse_mv[first + 1] == 0.0) first++;
+    last = pulse_rows - 1;
+    while (last > first + 1 && pulse_mv[last - 1] == 0.0) last--;
+    kept = new[last - first + 1];
+    for (int i = first; i <= last; i++) kept[i - first] = pulse_mv[i];
+    pulse_mv = kept;
+    pulse_rows = last - first + 1;
+    pulse_start_ps += first * pulse_step_ps;
+    pulse_end_ps = pulse_start_ps + (pulse_rows - 1) * pulse_step_ps;
+  endtask
+
+  // slope of the level curve at x = 0, from the rows around it
+  function automatic real small_signal_gain();
+    for (int i = 0; i < ctle_rows - 1; i++) begin
+      if (ctle_x_mv[i] == 0.0 && i > 0)
+        return (ctle_y_mv[i + 1] - ctle_y_mv[i - 1]) / (ctle_x_mv[i + 1] - ctle_x_mv[i - 1]);
+      if (ctle_x_mv[i] < 0.0 && ctle_x_mv[i + 1] > 0.0)
+        return (ctle_y_mv[i + 1] - ctle_y_mv[i]) / (ctle_x_mv[i + 1] - ctle_x_mv[i]);
+    end
+    return 0.0;
+  endfunction
+
+  // random numbers
+  function automatic longint unsigned xorshift(input longint unsigned state);
+    state ^= state << 13;
+    state ^= state >> 7;
+    state ^= state << 17;
+    return state;
+  endfunction
+
+  function automatic real uniform(input longint unsigned state);
+    return (real'(state >> 11) + 1.0) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian();
+    real u1, u2;
+    rj_state = xorshift(rj_state);
+    u1 = uniform(rj_state);
+    rj_state = xorshift(rj_state);
+    u2 = uniform(rj_state);
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  // j_k: sinusoidal plus random data jitter
+  function automatic real data_jitter();
+    real jitter;
+    jitter = 0.0;
+    if (sj_hz > 0.0) begin
+      sj_phase += 6.283185307179586 * sj_hz * ui_ps * 1.0e-12;
+      if (sj_phase >= 6.283185307179586) sj_phase -= 6.283185307179586;
+      jitter += 0.5 * sj_uipp * ui_ps * $sin(sj_phase);
+    end
+    if (rj_ps > 0.0) jitter += rj_ps * gaussian();
+    return jitter;
+  endfunction
+
+  // pulse superposition
+  // A long park skips y_lin, so the cursor can fall out of the ring; it
+  // restarts from the oldest symbol the ring still holds.
+  function automatic void seek(input real t);
+    if (cursor < generated - RING + 1) cursor = generated - RING + 1;
+    while (cursor + 1 < generated && launch_time[(cursor + 1) & MASK] <= t) cursor++;
+    while (cursor > first_symbol && launch_time[cursor & MASK] > t) cursor--;
+  endfunction
+
+  function automatic real y_lin(input real t);
+    real sum, position;
+    int  oldest, i;
+    seek(t - pulse_start_ps);
+    oldest = (generated - RING > first_symbol) ? generated - RING : first_symbol;
+    sum = 0.0;
+    for (int k = cursor; k >= oldest; k--) begin
+      position = (t - launch_time[k & MASK] - pulse_start_ps) / pulse_step_ps;
+      if (position >= pulse_rows - 1) break;
+      if (sent[k & MASK] != 0 && position >= 0.0) begin
+        i = $rtoi(position);
+        sum += sent[k & MASK] * (pulse_mv[i] + (position - i) * (pulse_mv[i + 1] - pulse_mv[i]));
+      end
+    end
+    return sum;
+  endfunction
+
+  // level curve, clamped beyond the table
+  function automatic real ctle_dc(input real x);
+    int i;
+    if (x <= ctle_x_mv[0]) return ctle_y_mv[0];
+    if (x >= ctle_x_mv[ctle_rows - 1]) return ctle_y_mv[ctle_rows - 1];
+    i = $rtoi((x - ctle_x_mv[0]) * ctle_index_scale);
+    if (i > ctle_rows - 2) i = ctle_rows - 2;
+    while (i > 0 && x < ctle_x_mv[i]) i--;
+    while (i < ctle_rows - 2 && x >= ctle_x_mv[i + 1]) i++;
+    return ctle_y_mv[i] + (x - ctle_x_mv[i]) * ctle_slope[i];
+  endfunction
+
+  // vref and threshold lag
+  function automatic real lag(input real start, input real target, input real since, input real t);
+    if (t <= since) return start;
+    return target + (start - target) * $exp((since - t) / vref_tau_ps);
+  endfunction
+
+  function automatic real v_ref(input real t);
+    if (t >= vref_settled) return vref_target;
+    return lag(vref_start, vref_target, vref_since, t);
+  endfunction
+
+  function automatic real threshold(input real t);
+    if (t >= threshold_settled) return threshold_target;
+    return lag(threshold_start, threshold_target, threshold_since, t);
+  endfunction
+
+  // CTLE output y(t)
+  function automatic real ctle_out(input real t);
+    if (park_now) return ctle_dc(0.0);
+    return ctle_dc(y_lin(t) / g0 + (pad_mid_mv - v_ref(t)));
+  endfunction
+
+  // slicer decision
+  function automatic logic decide(input real y, input real reference, input real trip);
+    return (y - reference - trip) > 0.0;
+  endfunction
+
+  // sampling instant from the code: the first edge of a clock column after a given time
+  function automatic real sample_time(input logic [1:0] column, input real after);
+    real base;
+    base = wraps * wck_period_ps + pi_ps[column][code];
+    return base + ($floor((after - base) / wck_period_ps + 1.0e-9) + 1.0) * wck_period_ps;
+  endfunction
+
+  // symbol whose pulse peak is nearest the instant, 0 before the far end starts
+  function automatic int symbol_sent(input real t);
+    seek(t - pulse_peak_ps + 0.5 * ui_ps);
+    if (launch_time[cursor & MASK] > t - pulse_peak_ps + 0.5 * ui_ps) return 0;
+    return int'(sent[cursor & MASK]);
+  endfunction
+
+  // sel bus to code, -1 for a bus the decode never makes
+  function automatic logic [31:0] decode(input logic [5:0] c);
+    logic [1:0] quadrant, phase;
+    logic [3:0] rest;
+    quadrant = c[5:4];
+    rest     = c[3:0];
+    for (int i = 0; i < 16; i++) begin
+      phase = quadrant + ((4'(i) < rest) ? 2'd1 : 2'd0);
+      decode[2*i +: 2] = {phase[1], phase[1] ^ phase[0]};
+    end
+  endfunction
+
+  function automatic int code_from_sel(input logic [31:0] bus);
+    logic [1:0] quadrant, phase;
+    int         rest;
+    quadrant = {bus[31], bus[31] ^ bus[30]};
+    rest = 0;
+    for (int i = 0; i < 15; i++) begin
+      phase = {bus[2*i+1], bus[2*i+1] ^ bus[2*i]};
+      if (phase == quadrant + 2'd1) rest++;
+    end
+    if (decode(6'(16 * quadrant + rest)) != bus) return -1;
+    return 16 * quadrant + rest;
+  endfunction
+
+  // control snapshot
+  task automatic read_controls(input bit first);
+    int   new_code, step;
+    real  now, target;
+
+    now = $realtime;
+
+    if ($isunknown(sel)) begin
+      report_assert("sel bus unknown");
+    end else if (first || sel != last_sel) begin
+      new_code = code_from_sel(sel);
+      if (new_code < 0) begin
+        report_assert($sformatf("illegal sel bus %h", sel));
+      end else if (first) begin
+        code = new_code;
+      end else if (new_code != code) begin
+        step = (new_code - code + 64) % 64;
+        if (step >= 32) step -= 64;
+        if (step > 1 || step < -1)
+          report_assert($sformatf("code jumped %0d steps, %0d to %0d", step, code, new_code));
+        else if ($countones(sel ^ last_sel) != 1)
+          report_assert($sformatf("%0d sel wires toggled for one step", $countones(sel ^ last_sel)));
+        if (cycle - last_step_cycle < 4)
+          report_assert($sformatf("code moved %0d ck2 cycles after the last step", cycle - last_step_cycle));
+        if (code + step > 63) wraps++;
+        if (code + step < 0) wraps--;
+        code = new_code;
+        last_step_cycle = cycle;
+      end
+      last_sel = sel;
+    end
+
+    // Icarus 13 reports this concatenation as unknown when every part is
+    // known, so the parts are tested one by one.
+    if ($isunknown(trim) || $isunknown(vref_code) || $isunknown(scale) || $isunknown(zero) || $isunknown(park)) begin
+      report_assert("trim, vref_code, scale, zero or park unknown");
+      return;
+    end
+    for (int s = 0; s < 6; s++) trip_now[s] = trim_mv[trim[7 * s +: 7]] + offset_mv[s];
+    park_now = park;
+    zero_now = zero;
+    target = zero ? 0.0 : scale_mv[scale];
+    // The lag is dropped 50 time constants after a change, when it is
+    // below any table's resolution.
+    if (!references_set) begin
+      vref_target = vref_mv[vref_code];
+      vref_settled = now;
+      threshold_target = target;
+      threshold_settled = now;
+      references_set = 1'b1;
+    end else begin
+      if (vref_code != last_vref_code) begin
+        vref_start = v_ref(now);
+        vref_target = vref_mv[vref_code];
+        vref_since = now;
+        vref_settled = now + 50.0 * vref_tau_ps;
+      end
+      if (target != last_threshold_target) begin
+        threshold_start = threshold(now);
+        threshold_target = target;
+        threshold_since = now;
+        threshold_settled = now + 50.0 * vref_tau_ps;
+      end
+    end
+    last_vref_code = vref_code;
+    last_threshold_target = target;
+  endtask
+
+  // one ck2 cycle: four data instants from the ck2 rise on, each with its edge
+  task automatic run_cycle(input real rise, output logic [11:0] decisions, output real fall, output real next_rise);
+    real data_time [4];
+    real edge_time [4];
+    real y, reference, latest, earliest, upper_trip, lower_trip;
+    int  expected;
+
+    read_controls(1'b0);
+
+    data_time[0] = rise;
+    for (int j = 1; j < 4; j++)
+      data_time[j] = sample_time((j % 2 == 1) ? CKDB : CKD, data_time[j - 1]);
+    for (int j = 0; j < 4; j++)
+      edge_time[j] = sample_time((j % 2 == 1) ? CKEB : CKE, data_time[j]);
+    fall = data_time[2];
+    next_rise = sample_time(CKD, data_time[3]);
+
+    // far end ahead and ring deep enough
+    latest = edge_time[3] + q_ps;
+    earliest = data_time[0] - q_ps;
+    if (launch_time[(generated - 1) & MASK] <= latest)
+      stop($sformatf("far end only %f ps ahead, jitter too large", launch_time[(generated - 1) & MASK] - latest));
+    if (generated - RING > first_symbol && earliest - launch_time[(generated - RING) & MASK] < pulse_end_ps)
+      stop("symbol ring too short for this pulse and jitter");
+
+    // level order
+    if (!zero_now && threshold(data_time[3]) <= 0.0)
+      report_assert($sformatf("level order: upper threshold %f mV not above the lower one", threshold(data_time[3])));
+
+    decisions = '0;
+    for (int j = 0; j < 4; j++) begin
+      upper_trip = trip_now[(j % 2 == 1) ? 2 : 0];
+      lower_trip = trip_now[(j % 2 == 1) ? 3 : 1];
+      y = ctle_out(data_time[j]);
+      reference = threshold(data_time[j]);
+      decisions[2 * j]     = decide(y, reference, upper_trip);
+      decisions[2 * j + 1] = decide(y, -reference, lower_trip);
+
+      // Q allowance, skipped while park or zero keeps the decisions off the symbols
+      if (q_allowance && !park_now && !zero_now) begin
+        expected = symbol_sent(data_time[j]);
+        for (int side = -1; side <= 1; side += 2) begin
+          y = ctle_out(data_time[j] + side * q_ps);
+          if (decide(y, reference, upper_trip) != (expected > 0)) q_errors++;
+          if (decide(y, -reference, lower_trip) != (expected >= 0)) q_errors++;
+          q_checked += 2;
+        end
+      end
+
+      if (random_edges) begin
+        edge_state = xorshift(edge_state);
+        decisions[8 + j] = edge_state[32];
+      end else begin
+        decisions[8 + j] = decide(ctle_out(edge_time[j]), 0.0, trip_now[4 + j % 2]);
+      end
+    end
+
+    symbols += 4;
+    cycle++;
+  endtask
+
+  // Delays are rounded here to whole ps, because Icarus and Verilator round
+  // a real delay differently and would drift apart.
+  task automatic wait_until(input real t);
+    longint target;
+    target = longint'($floor(t + 0.5));
+    // verilator lint_off ZERODLY
+    if (target > $time) #(target - $time);
+    // verilator lint_on ZERODLY
+  endtask
+
+  // far end
+  logic        far_clock = 1'b0;
+  logic        far_rstn  = 1'b0;
+  logic        far_load  = 1'b0;
+  logic [15:0] far_upper, far_lower;
+
+  // verilator lint_off PINCONNECTEMPTY
+  prbs_gen far_end (
+    .clk(far_clock), .rstn(far_rstn), .select(prbs_select), .seed(prbs_seed),
+    .load(far_load), .advance(1'b1), .bits(), .upper(far_upper), .lower(far_lower)
+  );
+  // verilator lint_on PINCONNECTEMPTY
+
+  task automatic append_word();
+    int s;
+    for (int i = 0; i < 16; i++) begin
+      case (pattern)
+        PRBS:     s = far_upper[i] ? 1 : (far_lower[i] ? 0 : -1);
+        IDLE_TOP: s = 1;
+        default:  s = 0;
+      endcase
+      if (generated >= burst_start && generated - burst_start < burst_count)
+        s = (s == 1) ? -1 : s + 1;
+      sent[generated & MASK] = 8'(s);
+      launch_time[generated & MASK] = launch_ps + generated * ui_ps + data_jitter();
+      generated++;
+    end
+  endtask
+
+  // Each word leaves the generator FAR_LEAD_PS before its nominal launch, so
+  // every symbol a cycle can reach is known. Symbols before the first word are
+  // the middle level.
+  initial begin : far_end_process
+    real word_time;
+    wait (tables_ready);
+    first_symbol = 16 * $rtoi($ceil((FAR_START_PS + FAR_LEAD_PS - launch_ps) / (16.0 * ui_ps)));
+    if (first_symbol < 0) first_symbol = 0;
+    generated = first_symbol;
+    cursor = first_symbol;
+    for (int i = 0; i < RING; i++) begin
+      sent[i] = 0;
+      launch_time[i] = launch_ps + (first_symbol - RING + i) * ui_ps;
+    end
+
+    // reset release and synchroniser
+    #1 far_rstn = 1'b1;
+    repeat (2) begin
+      #1 far_clock = 1'b1;
+      #1 far_clock = 1'b0;
+    end
+
+    forever begin
+      word_time = launch_ps + generated * ui_ps - FAR_LEAD_PS;
+      wait_until(word_time);
+      far_load = reload;
+      reload = 1'b0;
+      far_clock = 1'b1;
+      #1;
+      far_clock = 1'b0;
+      far_load = 1'b0;
+      append_word();
+    end
+  end
+
+  // lane cycle
+  logic [11:0] pipe [2];
+  int          resets;
+  int          resets_seen;
+
+  // counts short reset pulses between the model's own wake-ups
+  always @(negedge rstn) resets <= resets + 1;
+
+  initial begin : lane_process
+    real         rise, fall, next_rise;
+    logic [11:0] decisions;
+
+    ck2 = 1'b0;
+    q = '0;
+    load_tables();
+    tables_ready = 1'b1;
+    wait_until(FAR_START_PS + 1.0);
+
+    forever begin
+      ck2 = 1'b0;
+      q = '0;
+      pipe[0] = '0;
+      pipe[1] = '0;
+      wait (rstn === 1'b1);
+      resets_seen = resets;
+      read_controls(1'b1);
+      rise = sample_time(CKD, $realtime);
+
+      forever begin
+        wait_until(rise);
+        if (rstn !== 1'b1 || resets != resets_seen) break;
+        ck2 = 1'b1;
+
+        wait_until(rise + Q_DELAY_PS);
+        if (rstn !== 1'b1 || resets != resets_seen) break;
+        q = pipe[1];
+        pipe[1] = pipe[0];
+        run_cycle(rise, decisions, fall, next_rise);
+        pipe[0] = decisions;
+        if ($isunknown(q) || $isunknown(ck2)) report_assert("q or ck2 unknown after reset release");
+
+        wait_until(fall);
+        if (rstn !== 1'b1 || resets != resets_seen) break;
+        ck2 = 1'b0;
+        rise = next_rise;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,380 @@
+`timescale 1ps/1ps
+
+// The bench does its arithmetic in int, so narrower signals widen on purpose.
+/* verilator lint_off WIDTHEXPAND */
+
+// Closed-loop bench of the receive logic around the lane model. The bench
+// plays the host (register writes, the far end's pattern on request) and each
+// case, chosen by +case=NAME, ends with one verdict line. The model's tables
+// come from +tables=FOLDER.
+module rx_bench;
+
+  logic        rstn = 1'b1;
+  logic        ck2;
+  logic [11:0] q;
+  logic        wclk;
+  logic        reg_write = 1'b0;
+  logic [4:0]  reg_address = '0;
+  logic [15:0] reg_write_data = '0;
+  logic [15:0] reg_read_data;
+  logic [31:0] sel;
+  logic [41:0] trim;
+  logic [5:0]  vref_code;
+  logic [3:0]  scale;
+  logic        zero, park;
+  logic [15:0] pattern_upper, pattern_lower;
+
+  rx_logic dut (
+    .ck2, .rstn, .q, .wclk,
+    .reg_write, .reg_address, .reg_write_data, .reg_read_data,
+    .sel, .trim, .vref_code, .scale, .zero, .park, .pattern_upper, .pattern_lower
+  );
+
+  lane_model model (.rstn, .sel, .trim, .vref_code, .scale, .zero, .park, .ck2, .q);
+
+  // registers
+  localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04,
+                         OVERRIDE_CODE = 5'h05, VREF = 5'h07, SCALE = 5'h08, TRIM0 = 5'h09,
+                         SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
+  localparam int CTRL_START = 0, CTRL_GO = 1, CTRL_HOLD = 3, CTRL_OVERRIDE = 4;
+  localparam int ST_WAIT_MID = 3, ST_WAIT_PRBS = 5, ST_ACQ = 6, ST_DATA = 9, ST_FAIL = 15;
+  localparam int WANT_MID = 1, WANT_PRBS = 2;
+  localparam int FLAG_ACQ_TIMEOUT = 2;
+  localparam int LOCK_WINDOW = 3;
+
+  // verdict
+  string case_name;
+  int    checks = 0;
+  int    failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failed++;
+      $display("FAIL %0t: %s", $time, what);
+    end
+  endtask
+
+  // host access, on the word clock
+  logic [15:0] ctrl = '0;
+
+  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+    @(negedge wclk);
+    reg_address    = address;
+    reg_write_data = data;
+    reg_write      = 1'b1;
+    @(negedge wclk);
+    reg_write      = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [4:0] address, output logic [15:0] data);
+    @(negedge wclk);
+    reg_address = address;
+    #1 data = reg_read_data;
+  endtask
+
+  // start and go are pulses, so they never stay in the shadow copy
+  task automatic control(input int bit_index, input bit value);
+    ctrl[bit_index] = value;
+    write_register(CTRL, ctrl);
+    ctrl[CTRL_START] = 1'b0;
+    ctrl[CTRL_GO]    = 1'b0;
+  endtask
+
+  task automatic words(input int count);
+    repeat (count) @(posedge wclk);
+  endtask
+
+  function automatic int circular(input int a, input int b);
+    int d;
+    d = ((a - b) % 64 + 64) % 64;
+    return (d > 32) ? 64 - d : d;
+  endfunction
+
+  // sel bus: one wire a change and at most one change a word clock
+  int          sel_changes = 0;
+  int          sel_faults  = 0;
+  time         last_change = 0;
+  bit          watch_sel   = 1'b0;
+  logic [31:0] previous_sel;
+
+  always @(sel) if (watch_sel) begin
+    sel_changes++;
+    if ($countones(sel ^ previous_sel) != 1) begin
+      sel_faults++;
+      $display("FAIL %0t: %0d sel wires toggled at once", $time, $countones(sel ^ previous_sel));
+    end
+    if (last_change != 0 && $time - last_change < 1900) begin
+      sel_faults++;
+      $display("FAIL %0t: two sel changes %0t ps apart", $time, $time - last_change);
+    end
+    last_change  = $time;
+    previous_sel = sel;
+  end
+
+  // training, with the far end answering each request
+  int far_lag = 0;
+  int go_delay = 0;
+
+  task automatic far_end(input int want);
+    if (want == WANT_MID) model.send_mid();
+    else model.send_prbs(2'd0, 31'h5a5a5a5a);
+  endtask
+
+  task automatic train(input int limit, output bit reached, output int used);
+    logic [15:0] status;
+    int state, want;
+    reached = 1'b0;
+    control(CTRL_START, 1'b1);
+    for (used = 0; used < limit; used++) begin
+      read_register(STATUS, status);
+      state = status[3:0];
+      want  = status[5:4];
+      if (status[9]) begin
+        reached = 1'b1;
+        break;
+      end
+      if (state == ST_FAIL) break;
+      if (status[6]) begin
+        if (go_delay > 0) begin
+          logic [15:0] flags;
+          words(go_delay);
+          read_register(STATUS, status);
+          read_register(FLAGS, flags);
+          check(status[3:0] == state && status[6], $sformatf("state %0d left without go", state));
+          check(flags == '0, $sformatf("flags %0h raised while waiting for go", flags));
+        end
+        if (far_lag == 0) far_end(want);
+        control(CTRL_GO, 1'b1);
+        if (far_lag > 0) begin
+          words(far_lag);
+          far_end(want);
+        end
+      end
+    end
+  endtask
+
+  // calibration residual against the CTLE output at park (the model's own tables)
+  task automatic check_trims(input logic [5:0] skip);
+    real parked, trip, step;
+    int t;
+    parked = model.ctle_dc(0.0);
+    for (int s = 0; s < 6; s++) if (!skip[s]) begin
+      t = trim[7*s +: 7];
+      trip = model.trim_mv[t] + model.offset_mv[s];
+      step = (t < 127) ? model.trim_mv[t+1] - model.trim_mv[t] : model.trim_mv[t] - model.trim_mv[t-1];
+      $display("slicer %0d: offset %0.1f mV, trim %0d, residual %0.2f mV", s, model.offset_mv[s], t, trip - parked);
+      check(trip - parked <= 0.5 && parked - trip <= step + 0.5,
+            $sformatf("slicer %0d residual %0.2f mV after trim %0d", s, trip - parked, t));
+    end
+  endtask
+
+  task automatic check_vref();
+    real error;
+    error = model.vref_mv[vref_code] - model.pad_mid_mv;
+    $display("vref_code %0d: vref %0.1f mV, pad middle %0.1f mV", vref_code, model.vref_mv[vref_code], model.pad_mid_mv);
+    check(error <= 2.0 && error >= -2.0, $sformatf("vref %0.2f mV from the pad's middle level", error));
+  endtask
+
+  // data: no error over a run of words
+  task automatic check_data(input int count, input string what);
+    logic [15:0] errors_before, errors_after, symbols_before, symbols_after;
+    read_register(SYMBOL_ERRORS, errors_before);
+    read_register(SYMBOLS, symbols_before);
+    words(count);
+    read_register(SYMBOL_ERRORS, errors_after);
+    read_register(SYMBOLS, symbols_after);
+    $display("%s: %0d symbol errors in %0d compared", what, errors_after - errors_before, symbols_after - symbols_before);
+    check(errors_after == errors_before, $sformatf("%s: %0d symbol errors", what, errors_after - errors_before));
+    check(symbols_after - symbols_before >= 16 * (count - 2), $sformatf("%s: only %0d symbols compared", what,
+          symbols_after - symbols_before));
+  endtask
+
+  task automatic to_data(output bit reached);
+    int used;
+    train(20000, reached, used);
+    $display("training took %0d words, vref_code %0d, scale %0d, code %0d", used, vref_code, scale, dut.code);
+    check(reached, $sformatf("training ended in state %0d with flags %0h", dut.state, dut.flags));
+  endtask
+
+  // offsets of one seed-1-like draw (CTLE, replica and slicer, at the CTLE output)
+  real draw [6] = '{-12.4, 7.9, 21.3, -5.6, 14.2, -18.7};
+
+  // cases
+  task automatic case_train_tt();
+    bit reached;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    to_data(reached);
+    check(dut.flags == '0, $sformatf("flags %0h after training", dut.flags));
+    check(dut.cal_fail == '0, $sformatf("cal_fail %0b", dut.cal_fail));
+    check_trims(6'b0);
+    check_vref();
+    if (reached) check_data(200, "data after training");
+  endtask
+
+  task automatic case_cal_fail();
+    int waited;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    model.offset_mv[3] = 120.0;
+    control(CTRL_START, 1'b1);
+    waited = 0;
+    while (!dut.cal_done && !dut.cal_timeout && waited < 600) begin
+      words(1);
+      waited++;
+    end
+    $display("calibration ended after %0d words, cal_fail %06b", waited, dut.cal_fail);
+    check(dut.cal_done && waited <= 512, $sformatf("calibration took %0d words", waited));
+    check(dut.cal_fail == 6'b001000, $sformatf("cal_fail %06b, wanted slicer 3 alone", dut.cal_fail));
+    check_trims(6'b001000);
+  endtask
+
+  task automatic case_acquire_all();
+    bit reached;
+    int home, misses;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    to_data(reached);
+    home = dut.code;
+    misses = 0;
+    for (int start = 0; start < 64; start++) begin
+      write_register(OVERRIDE_CODE, 16'(start));
+      control(CTRL_OVERRIDE, 1'b1);
+      words(40);
+      check(dut.code == start, $sformatf("override reached %0d, not %0d", dut.code, start));
+      control(CTRL_OVERRIDE, 1'b0);
+      to_data(reached);
+      if (!reached || circular(dut.code % 32, home % 32) > 3) misses++;
+      check(reached && circular(dut.code % 32, home % 32) <= 3,
+            $sformatf("from code %0d the loop settled at %0d, home %0d", start, dut.code, home));
+      if (reached) check_data(40, $sformatf("data from start code %0d", start));
+    end
+    $display("acquisition from 64 start codes: %0d misses", misses);
+  endtask
+
+  task automatic case_random_votes();
+    bit reached;
+    int used, declared;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    model.set_random_edges(1'b1, 64'd7);
+    declared = 0;
+    fork
+      train(6000, reached, used);
+      forever begin
+        @(posedge wclk);
+        if (dut.provisional || dut.locked) declared++;
+      end
+    join_any
+    disable fork;
+    $display("random edge votes: state %0d, flags %0h, %0d words with lock declared", dut.state, dut.flags, declared);
+    check(declared == 0, $sformatf("lock declared for %0d words", declared));
+    check(!reached && !dut.in_data, "random votes reached data");
+    check(dut.flags[FLAG_ACQ_TIMEOUT], "no acquisition time-out flag");
+  endtask
+
+  task automatic case_handshake();
+    bit reached;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    go_delay = 5000;
+    far_lag = 20;
+    to_data(reached);
+    check(dut.flags == '0, $sformatf("flags %0h after training", dut.flags));
+    check_vref();
+    if (reached) check_data(100, "data after the handshake");
+  endtask
+
+  task automatic case_override();
+    bit reached;
+    int from, target, last, moves;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    to_data(reached);
+    from = dut.code;
+    target = (from + 32) % 64;
+    write_register(OVERRIDE_CODE, 16'(target));
+    control(CTRL_OVERRIDE, 1'b1);
+    last = from;
+    moves = 0;
+    for (int w = 0; w < 40; w++) begin
+      words(1);
+      if (dut.code != last) moves++;
+      check(circular(dut.code, last) <= 1, $sformatf("code jumped from %0d to %0d", last, dut.code));
+      last = dut.code;
+    end
+    $display("override from %0d to %0d: %0d moves", from, target, moves);
+    check(dut.code == target && moves == 32, $sformatf("override ended at %0d after %0d moves", dut.code, moves));
+    control(CTRL_OVERRIDE, 1'b0);
+    words(100);
+  endtask
+
+  task automatic case_idle();
+    bit reached;
+    int held;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    to_data(reached);
+    model.send_idle_top();
+    // the last transitions into the idle level may still vote
+    words(8);
+    held = dut.code;
+    for (int w = 0; w < 500; w++) begin
+      words(1);
+      if (dut.code != held) begin
+        check(1'b0, $sformatf("idle bus: the code walked from %0d to %0d", held, dut.code));
+        break;
+      end
+    end
+    check(dut.stuck, "the checker did not flag the idle bus as stuck");
+    model.send_prbs(2'd0, 31'h1234567);
+    words(40);
+    check(dut.seeded, "no reseed after the idle bus");
+    if (reached) check_data(100, "data after the idle bus");
+  endtask
+
+  task automatic case_burst();
+    bit reached;
+    logic [15:0] reseeds_before, reseeds_after;
+    int home;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    to_data(reached);
+    home = dut.code;
+    read_register(RESEEDS, reseeds_before);
+    model.set_burst(model.generated + 64, 160);
+    words(60);
+    read_register(RESEEDS, reseeds_after);
+    $display("burst: reseeds %0d to %0d, code %0d to %0d", reseeds_before, reseeds_after, home, dut.code);
+    check(reseeds_after > reseeds_before, "the checker did not reseed after the burst");
+    check(dut.seeded, "the checker is not seeded after the burst");
+    check(circular(dut.code, home) <= 3, $sformatf("the code moved from %0d to %0d in the burst", home, dut.code));
+    if (reached) check_data(100, "data after the burst");
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("FAIL 0: no +case=NAME given");
+      $display("VERDICT none checks=1 failed=1");
+      $finish;
+    end
+    ctrl[11:10] = 2'(LOCK_WINDOW);
+
+    #1 rstn = 1'b0;
+    #20000 rstn = 1'b1;
+    words(4);
+    previous_sel = sel;
+    watch_sel = 1'b1;
+    write_register(CTRL, ctrl);
+
+    if (case_name == "train_tt")          case_train_tt();
+    else if (case_name == "cal_fail")     case_cal_fail();
+    else if (case_name == "acquire_all")  case_acquire_all();
+    else if (case_name == "random_votes") case_random_votes();
+    else if (case_name == "handshake")    case_handshake();
+    else if (case_name == "override")     case_override();
+    else if (case_name == "idle")         case_idle();
+    else if (case_name == "burst")        case_burst();
+    else check(1'b0, {"unknown case ", case_name});
+
+    check(sel_faults == 0, $sformatf("%0d sel faults in %0d changes", sel_faults, sel_changes));
+    check(model.assert_failures == 0, $sformatf("%0d model assertions failed", model.assert_failures));
+    $display("symbols simulated: %0d", model.symbols);
+    $display("VERDICT %s checks=%0d failed=%0d", case_name, checks, failed);
+    $finish;
+  end
+
+endmodule

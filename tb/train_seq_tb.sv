@@ -1,0 +1,850 @@
+`timescale 1ps/1ps
+
+module train_seq_tb;
+
+  localparam logic [3:0] IDLE = 4'd0, CAL = 4'd1, SETTLE = 4'd2, WAIT_MID = 4'd3, VREF = 4'd4;
+  localparam logic [3:0] WAIT_PRBS = 4'd5, ACQ = 4'd6, ALIGN = 4'd7, SCALE = 4'd8, DATA = 4'd9;
+  localparam logic [3:0] FAIL = 4'd15;
+
+  localparam int SHORT_VREF_TIMEOUT = 200;
+  localparam int CAL_SETTLE = 30;
+
+  logic        wclk = 1'b0;
+  logic        clock_on = 1'b0;
+  logic        rstn = 1'b1;
+  logic        start = 1'b0, go = 1'b0, manual = 1'b0;
+  logic [1:0]  lock_window = 2'd0;
+  logic [15:0] upper = '0, lower = '0;
+  logic [5:0]  code = '0;
+  logic        search_step = 1'b0;
+  logic        cal_done = 1'b0, cal_timeout = 1'b0;
+  logic        seeded = 1'b0;
+  logic [4:0]  word_errors = '0;
+  logic        word_valid = 1'b0;
+
+  logic        cal_start, park, zero;
+  logic [5:0]  vref_code;
+  logic [3:0]  scale;
+  logic        loop_hold, search_en, checker_restart;
+  logic [3:0]  state;
+  logic [1:0]  want_pattern;
+  logic        waiting, provisional, locked, in_data;
+  logic [4:0]  flags;
+
+  train_seq dut (.*);
+
+  // same inputs, shorter vref time-out
+  logic [3:0] short_state;
+  logic [4:0] short_flags;
+
+  train_seq #(.VREF_TIMEOUT(SHORT_VREF_TIMEOUT)) short_i (
+    .wclk, .rstn, .start, .go, .manual, .lock_window, .upper, .lower, .code, .search_step,
+    .cal_done, .cal_timeout, .seeded, .word_errors, .word_valid,
+    .cal_start(), .park(), .zero(), .vref_code(), .scale(), .loop_hold(), .search_en(),
+    .checker_restart(), .state(short_state), .want_pattern(), .waiting(), .provisional(),
+    .locked(), .in_data(), .flags(short_flags)
+  );
+
+  // same inputs, out of reset in DATA
+  logic [3:0] manual_state;
+  logic       manual_in_data, manual_search_en, manual_park, manual_zero;
+
+  train_seq #(.RESET_MANUAL(1)) manual_i (
+    .wclk, .rstn, .start(1'b0), .go(1'b0), .manual(1'b0), .lock_window, .upper, .lower, .code, .search_step,
+    .cal_done, .cal_timeout, .seeded, .word_errors, .word_valid,
+    .cal_start(), .park(manual_park), .zero(manual_zero), .vref_code(), .scale(), .loop_hold(),
+    .search_en(manual_search_en), .checker_restart(), .state(manual_state), .want_pattern(),
+    .waiting(), .provisional(), .locked(), .in_data(manual_in_data), .flags()
+  );
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %0t: %s", $time, what);
+    end
+  endtask
+
+  always #1000 if (clock_on) wclk = ~wclk;
+
+  // word log: edges, state entries, vref and scale steps, restarts
+  int        word = 0;
+  int        entered [16];
+  int        align_entries = 0;
+  logic [3:0] order [$];
+  int        vref_steps [$];
+  int        scale_steps [$];
+  int        restarts [$];
+  logic [3:0] last_state = IDLE;
+  logic [5:0] last_vref = 6'd32;
+  logic [3:0] last_scale = 4'd9;
+  logic [4:0] last_flags = '0;
+  logic [5:0] last_code = '0;
+  int         cal_start_due = -1;
+
+  always @(posedge wclk) begin
+    logic start_taken;
+    word++;
+    start_taken = start && !manual;
+    #1;
+    if (start_taken) cal_start_due = word + CAL_SETTLE;
+    if (state != last_state) begin
+      entered[state] = word;
+      order.push_back(state);
+      if (state == ALIGN) align_entries++;
+    end
+    if (vref_code != last_vref) vref_steps.push_back(word);
+    if (scale != last_scale) scale_steps.push_back(word);
+    if (checker_restart) restarts.push_back(word);
+
+    // levels that follow the state
+    check(state <= DATA || state == FAIL,
+          $sformatf("state code %0d", state));
+    check(park == (state == CAL), $sformatf("park %b in state %0d", park, state));
+    check(zero == (state >= CAL && state <= WAIT_PRBS), $sformatf("zero %b in state %0d", zero, state));
+    check(loop_hold == (state == SCALE), $sformatf("loop_hold %b in state %0d", loop_hold, state));
+    check(search_en == (state == ACQ), $sformatf("search_en %b in state %0d", search_en, state));
+    check(waiting == (state == WAIT_MID || state == WAIT_PRBS), $sformatf("waiting %b in state %0d", waiting, state));
+    check(provisional == (state == ALIGN), $sformatf("provisional %b in state %0d", provisional, state));
+    check(in_data == (state == DATA), $sformatf("in_data %b in state %0d", in_data, state));
+    check(want_pattern == ((state == WAIT_MID || state == VREF) ? 2'd1 :
+                           (state >= WAIT_PRBS && state <= SCALE) ? 2'd2 : 2'd0),
+          $sformatf("want_pattern %0d in state %0d", want_pattern, state));
+    check(cal_start == (state == CAL && word == cal_start_due), "cal_start in CAL only, CAL_SETTLE words after start");
+    check(!checker_restart || (state >= ALIGN && state <= DATA), "checker_restart outside ALIGN, SCALE and DATA");
+    check(!locked || (state == SCALE || state == DATA), $sformatf("locked in state %0d", state));
+    if (!start_taken)
+      check((last_flags & ~flags) == '0, "flags fell without start");
+    if (search_step)
+      check(code == 6'(last_code + 1), "search_step stand-in on a word the code stepped up");
+
+    last_state = state;
+    last_vref = vref_code;
+    last_scale = scale;
+    last_flags = flags;
+    last_code = code;
+  end
+
+  always @(negedge rstn) begin
+    cal_start_due = -1;
+    last_state = IDLE;
+    last_vref = 6'd32;
+    last_scale = 4'd9;
+    last_flags = '0;
+  end
+
+  task automatic clear_log;
+    order.delete();
+    vref_steps.delete();
+    scale_steps.delete();
+    restarts.delete();
+    align_entries = 0;
+    for (int s = 0; s < 16; s++) entered[s] = -1;
+  endtask
+
+  // calibration stand-in: done or time-out cal_words after cal_start
+  localparam int CAL_FINISHES = 0, CAL_TIMES_OUT = 1;
+
+  int cal_mode = CAL_FINISHES;
+  int cal_words = 10;
+  int cal_left = 0;
+
+  always @(posedge wclk) begin
+    if (cal_start) begin
+      cal_done <= 1'b0;
+      cal_timeout <= 1'b0;
+      cal_left = cal_words;
+    end else if (cal_left > 0) begin
+      if (cal_left == 1) begin
+        if (cal_mode == CAL_TIMES_OUT) cal_timeout <= 1'b1;
+        else                           cal_done <= 1'b1;
+      end
+      cal_left--;
+    end
+  end
+
+  // Slicer stand-in for vref training. Below pad_low every decision is a one,
+  // above pad_high every decision is a zero, and in between half are ones.
+  // While the vref node settles the stand-in sends the opposite, so a settling
+  // word that gets counted pulls the decision the wrong way.
+  localparam int DATA_PAD = 0, DATA_CONSTANT = 1;
+
+  int data_mode = DATA_CONSTANT;
+  int pad_low = 32, pad_high = 32;
+  int constant_ones = 16;
+  int settle_words = 0, settle_wait = 30;
+  logic [3:0] data_state = IDLE;
+  logic [5:0] data_vref = 6'd32;
+
+  function automatic int ones_for(input int v);
+    if (data_mode == DATA_CONSTANT) return constant_ones;
+    if (v < pad_low) return 32;
+    if (v > pad_high) return 0;
+    return 16;
+  endfunction
+
+  always @(negedge wclk) begin
+    int n;
+    if (state == VREF && data_state != VREF) begin
+      settle_words = 0;
+      settle_wait = 30;
+    end else if (vref_code != data_vref) begin
+      settle_words = 0;
+      settle_wait = 12;
+    end else begin
+      settle_words++;
+    end
+    data_state = state;
+    data_vref = vref_code;
+    n = ones_for(vref_code);
+    if (settle_words < settle_wait) n = 32 - n;
+    lower = (n >= 16) ? 16'hffff : 16'((1 << n) - 1);
+    upper = (n > 16) ? 16'((1 << (n - 16)) - 1) : 16'h0000;
+  end
+
+  // phase loop stand-in
+  localparam int CODE_HOLD = 0, CODE_DITHER = 1, CODE_WALK = 2, CODE_TRIANGLE = 3, CODE_SQUARE = 4;
+
+  int code_mode = CODE_HOLD;
+  int code_base = 20, code_period = 4, code_span = 6;
+  int code_phase = 0;
+  int search_at [$];
+
+  always @(negedge wclk) begin
+    int p;
+    code_phase++;
+    search_step = 1'b0;
+    foreach (search_at[i])
+      if (search_at[i] == word + 1) search_step = 1'b1;
+    case (code_mode)
+      CODE_DITHER: code = 6'(code_base + code_phase % 2);
+      CODE_WALK:   code = 6'(code_base + code_phase / code_period);
+      CODE_SQUARE: code = 6'(code_base + ((code_phase % code_period < code_period / 2) ? 0 : 1));
+      CODE_TRIANGLE: begin
+        p = code_phase % (2 * (code_span - 1));
+        code = 6'(code_base + ((p < code_span) ? p : 2 * (code_span - 1) - p));
+      end
+      default: code = 6'(code_base);
+    endcase
+  end
+
+  // Checker stand-in, registered like prbs_check. In SCALE the kind follows
+  // the scale code of the word, elsewhere align_kind.
+  localparam int CHECK_GOOD = 0, CHECK_NO_SEED = 1, CHECK_BURST = 2, CHECK_ONE_ERROR = 3, CHECK_NO_VALID = 4;
+  localparam int CHECK_DROP = 5;
+
+  int align_kind = CHECK_GOOD;
+  int scale_kind [16];
+  int seed_word [16];
+  int align_seed_word = 2;
+  int seed_left = 0;
+  int compared = 0;
+  int bad_words = 0;
+
+  always @(posedge wclk) begin
+    int kind;
+    kind = (state == SCALE) ? scale_kind[scale] : align_kind;
+    if (checker_restart) begin
+      seeded <= 1'b0;
+      word_valid <= 1'b0;
+      word_errors <= '0;
+      seed_left = (state == SCALE) ? seed_word[scale] : align_seed_word;
+      compared = 0;
+      bad_words = 0;
+    end else if (!seeded) begin
+      word_valid <= 1'b0;
+      word_errors <= '0;
+      if (kind != CHECK_NO_SEED) begin
+        if (seed_left <= 1) seeded <= 1'b1;
+        else                seed_left--;
+      end
+    end else begin
+      case (kind)
+        CHECK_NO_VALID: begin
+          word_valid <= 1'b0;
+          word_errors <= '0;
+        end
+        CHECK_BURST: begin
+          word_valid <= 1'b1;
+          word_errors <= 5'd3;
+          bad_words++;
+          if (bad_words >= 2) seeded <= 1'b0;
+        end
+        CHECK_ONE_ERROR: begin
+          compared++;
+          word_valid <= 1'b1;
+          word_errors <= (compared == 10) ? 5'd1 : 5'd0;
+        end
+        CHECK_DROP: begin
+          compared++;
+          word_errors <= '0;
+          if (compared == 10) begin
+            seeded <= 1'b0;
+            word_valid <= 1'b0;
+            seed_left = 1;
+          end else begin
+            word_valid <= 1'b1;
+          end
+        end
+        default: begin
+          word_valid <= 1'b1;
+          word_errors <= '0;
+        end
+      endcase
+    end
+  end
+
+  // helpers
+  int start_word, go_word;
+
+  task automatic tick(input int n);
+    repeat (n) @(posedge wclk);
+    #10;
+  endtask
+
+  task automatic pulse_start;
+    start = 1'b1;
+    tick(1);
+    start_word = word;
+    start = 1'b0;
+  endtask
+
+  task automatic pulse_go;
+    go = 1'b1;
+    tick(1);
+    go_word = word;
+    go = 1'b0;
+  endtask
+
+  task automatic wait_state(input logic [3:0] s, input int limit);
+    for (int k = 0; k < limit && state != s; k++) tick(1);
+    check(state == s, $sformatf("state %0d reached within %0d words (now %0d)", s, limit, state));
+  endtask
+
+  task automatic set_scale_kinds(input int first, input int last);
+    for (int c = 0; c < 16; c++) begin
+      scale_kind[c] = (c >= first && c <= last) ? CHECK_GOOD : ((c % 2 == 0) ? CHECK_NO_SEED : CHECK_BURST);
+      seed_word[c] = 2;
+    end
+  endtask
+
+  // calibration, settle and a one-decision vref step, left in WAIT_PRBS
+  task automatic train_to_prbs_wait;
+    cal_mode = CAL_FINISHES;
+    cal_words = 10;
+    data_mode = DATA_CONSTANT;
+    constant_ones = 16;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    pulse_go();
+    wait_state(WAIT_PRBS, 40);
+  endtask
+
+  task automatic train_to_scale;
+    code_mode = CODE_DITHER;
+    code_base = 20;
+    align_kind = CHECK_GOOD;
+    lock_window = 2'd0;
+    train_to_prbs_wait();
+    pulse_go();
+    wait_state(SCALE, 200);
+  endtask
+
+  function automatic string order_text;
+    string text;
+    text = "";
+    foreach (order[i]) text = {text, $sformatf(" %0d", order[i])};
+    return text;
+  endfunction
+
+  int n;
+  int align_first, align_clean_words, align_error_words;
+
+  initial begin
+    for (int c = 0; c < 16; c++) begin
+      scale_kind[c] = CHECK_GOOD;
+      seed_word[c] = 2;
+    end
+    clear_log();
+
+    // Reset with the word clock stopped. rstn starts high so that the flops
+    // see a falling edge in every simulator.
+    #100;
+    rstn = 1'b0;
+    #400;
+    check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
+              want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx,
+          "no unknown output in reset before the first clock edge");
+    check(state == IDLE && !park && !zero && vref_code == 6'd32 && scale == 4'd9 && !loop_hold &&
+          !search_en && !checker_restart && !cal_start && want_pattern == 2'd0 && !waiting &&
+          !provisional && !locked && !in_data && flags == '0, "reset values");
+    check(manual_state == DATA && manual_in_data && !manual_search_en && !manual_park && !manual_zero,
+          "RESET_MANUAL = 1 resets into DATA");
+    check(short_state == IDLE, "second instance resets into IDLE");
+    rstn = 1'b1;
+    clock_on = 1'b1;
+
+    // idle ignores go
+    tick(10);
+    pulse_go();
+    tick(40);
+    check(state == IDLE, "IDLE ignores go");
+    check(manual_state == DATA, "RESET_MANUAL instance stays in DATA");
+
+    // whole training, every step succeeds
+    clear_log();
+    cal_done = 1'b1;
+    cal_words = 20;
+    data_mode = DATA_PAD;
+    pad_low = 40;
+    pad_high = 40;
+    code_mode = CODE_DITHER;
+    code_base = 20;
+    align_kind = CHECK_GOOD;
+    set_scale_kinds(5, 11);
+    pulse_start();
+    check(!cal_start && park && zero && state == CAL, "start enters CAL with park and zero, cal_start low");
+    n = 0;
+    for (int k = 1; k < CAL_SETTLE; k++) begin
+      tick(1);
+      if (state != CAL || cal_start || !park || !zero) n++;
+    end
+    check(n == 0, "CAL waits for the references with a stale cal_done and no cal_start");
+    tick(1);
+    check(cal_start && state == CAL && word == start_word + CAL_SETTLE, "cal_start CAL_SETTLE words after start");
+    tick(1);
+    check(!cal_start && state == CAL, "cal_start lasts one word and the stale cal_done is skipped");
+    pulse_go();
+    wait_state(SETTLE, 100);
+    tick(2);
+    pulse_go();
+    wait_state(WAIT_MID, 100);
+    check(entered[SETTLE] == start_word + CAL_SETTLE + cal_words + 2,
+          $sformatf("CAL ends two words after cal_done rises (%0d words)", entered[SETTLE] - start_word));
+    check(entered[WAIT_MID] - entered[SETTLE] == 8, "SETTLE lasts 8 words");
+    tick(5000);
+    check(state == WAIT_MID, "WAIT_MID holds for 5000 words without go");
+    pulse_go();
+    check(state == VREF && entered[VREF] == go_word, "go enters VREF");
+    n = go_word;
+    tick(40);
+    pulse_go();
+    go_word = n;
+    wait_state(WAIT_PRBS, 400);
+    check(vref_code == 6'd40, $sformatf("vref trained to the pad at 40 (%0d)", vref_code));
+    check(vref_steps.size() == 8, $sformatf("8 vref steps from 32 to 40 (%0d)", vref_steps.size()));
+    if (vref_steps.size() > 0)
+      check(vref_steps[0] == go_word + 32, $sformatf("first vref step 32 words after go (%0d)", vref_steps[0] - go_word));
+    for (int i = 1; i < vref_steps.size(); i++)
+      check(vref_steps[i] - vref_steps[i-1] == 14, $sformatf("vref step %0d comes 14 words after the last (%0d)",
+                                                          i, vref_steps[i] - vref_steps[i-1]));
+    check(entered[WAIT_PRBS] == go_word + 32 + 8 * 14, "vref ends 14 words after the last step");
+    tick(5000);
+    check(state == WAIT_PRBS, "WAIT_PRBS holds for 5000 words without go");
+    pulse_go();
+    check(state == ACQ && search_en && !zero, "go enters ACQ with search on and zero off");
+    n = go_word;
+    tick(10);
+    pulse_go();
+    go_word = n;
+    wait_state(DATA, 1000);
+    check(entered[ALIGN] == go_word + 32, $sformatf("lock after one 32-word window (%0d)", entered[ALIGN] - go_word));
+    check(order_text() == " 1 2 3 4 5 6 7 8 9",
+          $sformatf("state order%s", order_text()));
+    check(scale == 4'd8, $sformatf("scale 8 from the run 5 to 11 (%0d)", scale));
+    check(locked && in_data && !loop_hold && !search_en && flags == '0, "DATA locked, no flag");
+    check(scale_steps.size() == 17, $sformatf("16 scale codes and the pick (%0d)", scale_steps.size()));
+    check(restarts.size() == 18, $sformatf("18 checker restarts (%0d)", restarts.size()));
+    if (restarts.size() == 18 && scale_steps.size() == 17) begin
+      check(restarts[0] == entered[ALIGN], "checker restart on the first word of ALIGN");
+      for (int i = 0; i < 17; i++)
+        check(restarts[i+1] - scale_steps[i] == 12, $sformatf("restart 12 words after scale step %0d (%0d)",
+                                                            i, restarts[i+1] - scale_steps[i]));
+      check(restarts[17] == entered[DATA], "last restart on entering DATA");
+    end
+    tick(300);
+    check(state == DATA && vref_code == 6'd40 && scale == 4'd8, "DATA holds with the trained values");
+
+    // vref down, and a reversal keeps the code just reached
+    pad_low = 25;
+    pad_high = 25;
+    pulse_start();
+    check(vref_code == 6'd32 && scale == 4'd9, "start reloads vref_code 32 and scale 9");
+    wait_state(WAIT_MID, 100);
+    clear_log();
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    check(vref_code == 6'd25 && vref_steps.size() == 7, $sformatf("mostly zeros lower vref to 25 (%0d)", vref_code));
+
+    pad_low = 41;
+    pad_high = 40;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    clear_log();
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    check(vref_code == 6'd41 && vref_steps.size() == 9 && flags == '0,
+          $sformatf("reversal stops at 41 after 9 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+
+    // margin: 36 and 28 ones of 64 stop at once, 38 and 26 move
+    data_mode = DATA_CONSTANT;
+    for (int i = 0; i < 2; i++) begin
+      constant_ones = (i == 0) ? 18 : 14;
+      pulse_start();
+      wait_state(WAIT_MID, 100);
+      clear_log();
+      pulse_go();
+      wait_state(WAIT_PRBS, 100);
+      check(vref_code == 6'd32 && entered[WAIT_PRBS] == go_word + 32,
+            $sformatf("%0d of 64 ones ends vref on the first count", 2 * constant_ones));
+    end
+
+    // rails, and the short time-out counted from go however long the wait
+    constant_ones = 19;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    tick(5000);
+    check(short_state == WAIT_MID, "short instance waits in WAIT_MID too");
+    clear_log();
+    pulse_go();
+    wait_state(FAIL, 600);
+    check(entered[FAIL] == go_word + 32 + 31 * 14 && vref_code == 6'd63,
+          $sformatf("rail 63 ends in FAIL %0d words after go", entered[FAIL] - go_word));
+    check(flags == 5'b00010, $sformatf("rail sets VREF_TIMEOUT (flags %b)", flags));
+    check(vref_steps.size() == 31, "31 steps up to the rail");
+    check(short_state == FAIL && short_flags == 5'b00010, "short instance fails with VREF_TIMEOUT");
+
+    constant_ones = 13;
+    pulse_start();
+    check(flags == '0, "start clears the flags");
+    wait_state(WAIT_MID, 100);
+    clear_log();
+    pulse_go();
+    n = 0;
+    for (int k = 0; k < 600 && state != FAIL; k++) begin
+      go = (k == 100);
+      tick(1);
+      if (short_state == FAIL && n == 0) n = word;
+    end
+    go = 1'b0;
+    check(n == go_word + SHORT_VREF_TIMEOUT, $sformatf("short vref time-out counts from go (%0d words)", n - go_word));
+    check(state == FAIL && vref_code == 6'd0 && entered[FAIL] == go_word + 32 + 32 * 14,
+          $sformatf("rail 0 ends in FAIL %0d words after go", entered[FAIL] - go_word));
+    check(flags == 5'b00010, "rail 0 sets VREF_TIMEOUT");
+
+    // lock window length
+    for (int w = 0; w < 4; w++) begin
+      code_mode = CODE_DITHER;
+      code_base = 20;
+      lock_window = 2'(w);
+      align_kind = CHECK_GOOD;
+      set_scale_kinds(0, 15);
+      train_to_prbs_wait();
+      clear_log();
+      pulse_go();
+      wait_state(ALIGN, 400);
+      check(entered[ALIGN] == go_word + (32 << w), $sformatf("lock_window %0d locks after %0d words (%0d)",
+                                                            w, 32 << w, entered[ALIGN] - go_word));
+    end
+
+    // lock needs six codes at most and two reversals
+    for (int i = 0; i < 2; i++) begin
+      code_mode = CODE_TRIANGLE;
+      code_base = 10;
+      code_span = 6 + i;
+      lock_window = 2'd0;
+      train_to_prbs_wait();
+      clear_log();
+      pulse_go();
+      tick(4200);
+      if (i == 0)
+        check(entered[ALIGN] == go_word + 32, "a code sweeping six codes locks");
+      else
+        check(align_entries == 0 && state == FAIL, "a code sweeping seven codes never locks");
+    end
+
+    // one up and one down step in every window is a single reversal
+    code_mode = CODE_SQUARE;
+    code_base = 40;
+    code_period = 32;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(1000);
+    check(align_entries == 0 && state == ACQ, "a square wave with one reversal a window never locks");
+
+    code_mode = CODE_DITHER;
+    code_base = 63;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(40);
+    check(entered[ALIGN] == go_word + 32, "a code dithering over the wrap locks");
+
+    // A search step spoils its window. The dither is phased from go so that
+    // every search_step falls on a word where the code steps up, as it does
+    // from phase_loop. The earliest a real search can land is word 17.
+    code_mode = CODE_DITHER;
+    code_base = 20;
+    lock_window = 2'd0;
+    align_kind = CHECK_GOOD;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    code_phase = 0;
+    for (int j = 0; j < 130; j++) search_at.push_back(go_word + 17 + 32 * j);
+    wait_state(FAIL, 4200);
+    check(align_entries == 0, "a dither with a search step in every window never locks");
+    check(entered[FAIL] == go_word + 4096 && flags == 5'b00100,
+          $sformatf("search steps end in the ACQ time-out %0d words after go, flags %b", entered[FAIL] - go_word, flags));
+    search_at.delete();
+
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    code_phase = 0;
+    wait_state(ALIGN, 100);
+    check(entered[ALIGN] == go_word + 32, "the same dither without search steps locks in the first window");
+
+    // one spoiled window delays lock to the next clean one
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    code_phase = 1;
+    search_at.push_back(go_word + 32);
+    wait_state(ALIGN, 200);
+    check(entered[ALIGN] == go_word + 64 && align_entries == 1,
+          $sformatf("a search step on the last word of the first window delays lock to word 64 (%0d)",
+                    entered[ALIGN] - go_word));
+    search_at.delete();
+
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    code_phase = 0;
+    search_at.push_back(go_word + 17);
+    search_at.push_back(go_word + 33);
+    wait_state(ALIGN, 200);
+    check(entered[ALIGN] == go_word + 96 && align_entries == 1,
+          $sformatf("search steps in the first two windows delay lock to word 96 (%0d)", entered[ALIGN] - go_word));
+    search_at.delete();
+
+    lock_window = 2'd2;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    code_phase = 0;
+    search_at.push_back(go_word + 101);
+    wait_state(ALIGN, 400);
+    check(entered[ALIGN] == go_word + 256 && align_entries == 1,
+          $sformatf("a search step in the first 128-word window delays lock to word 256 (%0d)",
+                    entered[ALIGN] - go_word));
+    search_at.delete();
+    lock_window = 2'd0;
+
+    // a steady walk never locks, and the time-out counts from go
+    code_mode = CODE_WALK;
+    code_base = 5;
+    code_period = 16;
+    train_to_prbs_wait();
+    tick(5000);
+    check(state == WAIT_PRBS, "WAIT_PRBS waits 5000 words");
+    clear_log();
+    pulse_go();
+    n = go_word;
+    tick(1000);
+    pulse_go();
+    go_word = n;
+    wait_state(FAIL, 4200);
+    check(align_entries == 0, "a steady walk never locks");
+    check(entered[FAIL] == go_word + 4096 && flags == 5'b00100,
+          $sformatf("ACQ time-out %0d words after go, flags %b", entered[FAIL] - go_word, flags));
+
+    // alignment time-out returns to ACQ with its flag, then aligns
+    code_mode = CODE_DITHER;
+    code_base = 30;
+    align_kind = CHECK_NO_SEED;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(ALIGN, 100);
+    align_first = word;
+    wait_state(ACQ, 200);
+    check(word - align_first == 128 && flags == 5'b01000,
+          $sformatf("ALIGN times out after %0d words with flags %b", word - align_first, flags));
+    align_kind = CHECK_GOOD;
+    wait_state(ALIGN, 100);
+    check(word - align_first == 128 + 32, "the lock window restarts after an alignment time-out");
+    wait_state(SCALE, 100);
+    align_clean_words = entered[SCALE] - entered[ALIGN];
+    check(locked && flags == 5'b01000, "aligned after a time-out, ALIGN_TIMEOUT kept");
+    check(align_clean_words == 1 + align_seed_word + 1 + 16,
+          $sformatf("ALIGN takes restart, seed and 16 clean words (%0d)", align_clean_words));
+
+    // one error word restarts the clean run
+    align_kind = CHECK_ONE_ERROR;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(SCALE, 200);
+    align_error_words = entered[SCALE] - entered[ALIGN];
+    check(align_error_words - align_clean_words == 10,
+          $sformatf("an error after 9 clean words costs 10 words (%0d)", align_error_words - align_clean_words));
+
+    // so does a word the checker did not compare
+    align_kind = CHECK_DROP;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(SCALE, 200);
+    align_error_words = entered[SCALE] - entered[ALIGN];
+    check(align_error_words - align_clean_words == 11,
+          $sformatf("a lost seed after 9 clean words costs 11 words (%0d)", align_error_words - align_clean_words));
+
+    // returns from ALIGN count towards the ACQ time-out
+    align_kind = CHECK_NO_SEED;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(FAIL, 4200);
+    check(entered[FAIL] == go_word + 4096 && flags == 5'b01100,
+          $sformatf("ACQ time-out %0d words after go over %0d alignments, flags %b",
+                    entered[FAIL] - go_word, align_entries, flags));
+    check(align_entries == 26, $sformatf("26 alignments in 4096 words (%0d)", align_entries));
+    check(!locked && !in_data, "nothing reaches data");
+
+    // scale: two runs of three pick the first
+    for (int c = 0; c < 16; c++) begin
+      scale_kind[c] = ((c >= 2 && c <= 4) || (c >= 9 && c <= 11)) ? CHECK_GOOD : CHECK_NO_SEED;
+      seed_word[c] = 2;
+    end
+    train_to_scale();
+    wait_state(DATA, 1100);
+    check(scale == 4'd3, $sformatf("two runs of equal length pick the first (%0d)", scale));
+
+    // one error in 16 words makes a code bad
+    set_scale_kinds(5, 11);
+    scale_kind[8] = CHECK_ONE_ERROR;
+    train_to_scale();
+    wait_state(DATA, 1100);
+    check(scale == 4'd6, $sformatf("one error splits 5 to 11 at 8 (%0d)", scale));
+
+    // seeding on the checker's eighth word is in time, on its ninth it is not
+    set_scale_kinds(3, 7);
+    seed_word[3] = 8;
+    seed_word[7] = 9;
+    train_to_scale();
+    wait_state(DATA, 1100);
+    check(scale == 4'd4, $sformatf("seed window of 8 words, run 3 to 6 picks 4 (%0d)", scale));
+    check(flags == '0, "scale scan leaves no flag");
+
+    // no error-free code
+    set_scale_kinds(1, 0);
+    train_to_scale();
+    wait_state(FAIL, 1100);
+    check(flags == 5'b10000 && !locked, $sformatf("no error-free code fails with SCALE_TIMEOUT (flags %b)", flags));
+
+    // a checker that seeds and never compares
+    set_scale_kinds(0, 15);
+    scale_kind[2] = CHECK_NO_VALID;
+    train_to_scale();
+    n = entered[SCALE];
+    wait_state(FAIL, 1100);
+    check(entered[FAIL] == n + 1024 && flags == 5'b10000,
+          $sformatf("stalled scan times out %0d words after SCALE with flags %b", entered[FAIL] - n, flags));
+
+    // a calibration time-out is flagged and training goes on
+    cal_mode = CAL_TIMES_OUT;
+    cal_words = 30;
+    pulse_start();
+    check(flags == '0, "start clears SCALE_TIMEOUT");
+    clear_log();
+    wait_state(WAIT_MID, 100);
+    check(flags == 5'b00001 && order_text() == " 2 3", "CAL_TIMEOUT flagged, training goes on");
+    cal_mode = CAL_FINISHES;
+
+    // manual, after a start that sees the last cal_timeout still high
+    code_mode = CODE_DITHER;
+    train_to_prbs_wait();
+    check(flags == '0, "a cal_timeout left from the last calibration sets no flag");
+    pulse_go();
+    tick(5);
+    manual = 1'b1;
+    tick(1);
+    check(state == DATA && in_data && !search_en && !loop_hold && !locked, "manual goes straight to DATA");
+    pulse_start();
+    tick(20);
+    check(state == DATA, "start is ignored while manual");
+    manual = 1'b0;
+    tick(20);
+    check(state == DATA && !search_en, "DATA holds after manual falls");
+    pulse_start();
+    check(state == CAL, "start leaves DATA for CAL");
+
+    // manual after a whole training drops the lock
+    set_scale_kinds(0, 15);
+    train_to_scale();
+    wait_state(DATA, 1100);
+    check(locked, "locked in DATA");
+    manual = 1'b1;
+    tick(1);
+    check(state == DATA && !locked, "manual drops locked");
+    manual = 1'b0;
+    tick(1);
+    pulse_start();
+
+    // start in the middle of vref training
+    wait_state(WAIT_MID, 100);
+    data_mode = DATA_PAD;
+    pad_low = 50;
+    pad_high = 50;
+    pulse_go();
+    tick(80);
+    check(vref_code > 6'd32, "vref moving");
+    pulse_start();
+    check(state == CAL && vref_code == 6'd32, "start in VREF restarts from CAL with vref_code 32");
+
+    // reset with the clock stopped after a training that moved every value
+    cal_mode = CAL_TIMES_OUT;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    cal_mode = CAL_FINISHES;
+    pad_low = 45;
+    pad_high = 45;
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    set_scale_kinds(0, 3);
+    code_mode = CODE_DITHER;
+    align_kind = CHECK_GOOD;
+    pulse_go();
+    wait_state(DATA, 1100);
+    check(vref_code == 6'd45 && scale == 4'd1 && flags == 5'b00001 && locked, "trained before the second reset");
+    @(negedge wclk);
+    clock_on = 1'b0;
+    #3000;
+    rstn = 1'b0;
+    #500;
+    check(state == IDLE && !search_en && !zero && !park && vref_code == 6'd32 && scale == 4'd9 && flags == '0,
+          "reset with the clock stopped returns to IDLE");
+    check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
+              want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx, "no unknown output in the second reset");
+    rstn = 1'b1;
+    clock_on = 1'b1;
+    tick(20);
+    check(state == IDLE, "IDLE after the second reset");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  always @(posedge wclk)
+    if (word > 100000) begin
+      $display("FAIL word limit");
+      $display("%0d passed, %0d failed", passed, failed + 1);
+      $finish;
+    end
+
+endmodule

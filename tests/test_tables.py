@@ -1,0 +1,348 @@
+"""Known answers for the processing behind the lane model's tables."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import tables  # noqa: E402
+from measure import CODES, WCK_PERIOD, BenchError, Corner  # noqa: E402
+
+
+def fake_corner(tmp_path):
+    return Corner("tt", "tt", 0.7, 0.7, 25, 1.0, 1.0, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+# vref time constant
+
+def exponential_step(tau, start=20e-9, before=0.49, after=0.56, stop=300e-9, step=0.25e-9):
+    times = np.arange(0, stop + step / 2, step)
+    values = np.where(times < start, before, after + (before - after) * np.exp(-(times - start) / tau))
+    return times, values
+
+
+@pytest.mark.parametrize("before, after", [(0.49, 0.56), (0.56, 0.49)])
+def test_time_constant_of_a_step_either_way(before, after):
+    times, values = exponential_step(10e-9, before=before, after=after)
+    assert tables.time_constant(times, values, 20e-9, 300e-9) == pytest.approx(10e-9, rel=0.01)
+
+
+def test_time_constant_ignores_the_code_edge_feedthrough():
+    times, values = exponential_step(7e-9)
+    glitch = (times >= 20e-9) & (times < 21e-9)
+    values[glitch] -= 0.05
+    assert tables.time_constant(times, values, 20e-9, 300e-9) == pytest.approx(7e-9, rel=0.01)
+
+
+def test_time_constant_refuses_a_step_that_has_not_settled():
+    times, values = exponential_step(100e-9)
+    with pytest.raises(BenchError, match="settled"):
+        tables.time_constant(times, values, 20e-9, 60e-9)
+    with pytest.raises(BenchError, match="outside"):
+        tables.time_constant(times, values, 20e-9, 400e-9)
+    with pytest.raises(BenchError, match="too small"):
+        tables.time_constant(times, np.full(times.size, 0.5), 20e-9, 300e-9)
+
+
+# CTLE slope
+
+def test_small_signal_gain_of_a_known_curve():
+    x = np.arange(-0.3, 0.25, 0.005)
+    out = 0.2 * np.tanh(x / 0.16) + 0.017
+    assert tables.small_signal_gain(x, out) == pytest.approx(0.2 / 0.16, rel=0.01)
+    assert tables.small_signal_gain(x, -out) == pytest.approx(-0.2 / 0.16, rel=0.01)
+
+
+# interpolator phases
+
+def clock_wave(times, rises, high=100e-12, edge=16e-12, vdd=0.7):
+    """Trapezoid pulses whose rising mid-rail crossings are at `rises`, high for `high`."""
+    values = np.zeros(times.size)
+    for rise in rises:
+        up = np.clip((times - (rise - edge / 2)) / edge, 0, 1)
+        down = np.clip((times - (rise + high - edge / 2)) / edge, 0, 1)
+        values = np.maximum(values, up - down)
+    return values * vdd
+
+
+def synthetic_sweep(phases, wck_edge=60.7e-12, first_hold=2e-9, hold=0.75e-9):
+    """Waveforms of a sweep whose columns sit at `phases[k]` (one row of four a code) after each wck0 edge."""
+    count = len(phases)
+    starts = [0.0] + [first_hold + hold * (index - 1) for index in range(1, count)]
+    stop = starts[-1] + hold
+    times = np.arange(0, stop, 0.5e-12)
+    wck = wck_edge + WCK_PERIOD * np.arange(-1, int(stop / WCK_PERIOD) + 2)
+    waves = {"time": times, "wck0": clock_wave(times, wck, high=WCK_PERIOD / 2)}
+    ends = starts[1:] + [stop]
+    for column, name in enumerate(tables.PI_COLUMNS):
+        rises = []
+        for index, (start, end) in enumerate(zip(starts, ends)):
+            rises += [edge + phases[index][column] for edge in wck if start <= edge + phases[index][column] < end]
+        waves[name] = clock_wave(times, rises)
+    return waves, starts, stop
+
+
+def test_pi_phases_are_rising_crossings_after_the_wck0_edge():
+    phases = [[106.7e-12, 229.4e-12, 169.0e-12, 41.6e-12], [109.6e-12, 232.4e-12, 172.0e-12, 44.7e-12],
+              [112.9e-12, 235.7e-12, 175.5e-12, 48.2e-12]]
+    waves, starts, stop = synthetic_sweep(phases)
+    rows, edge = tables.pi_phases(waves, [0, 1, 2], starts, stop, 0.35)
+    assert edge == pytest.approx(60.7e-12, abs=0.01e-12)
+    for row, expected in zip(rows, phases):
+        assert row[1:] == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_pi_phases_refuse_a_clock_that_does_not_settle():
+    phases = [[100e-12, 225e-12, 162e-12, 37e-12], [104e-12, 229e-12, 166e-12, 41e-12]]
+    waves, starts, stop = synthetic_sweep(phases)
+    late = waves["time"] > stop - 300e-12
+    waves["ckd"][late] = np.roll(waves["ckd"], 6)[late]
+    with pytest.raises(BenchError, match="not settled"):
+        tables.pi_phases(waves, [0, 1], starts, stop, 0.35)
+
+
+# unwrapping
+
+def wrapped_rows(start=0.0):
+    """64 codes and the return to code 0, columns a quarter period apart, steps 3 to 5 ps, starting at `start`."""
+    steps = 3.0e-12 + 2.0e-12 * (np.arange(CODES) % 2)
+    steps *= WCK_PERIOD / steps.sum()
+    phases = start + np.concatenate([[0.0], np.cumsum(steps)])
+    rows = []
+    for code, phase in zip(list(range(CODES)) + [0], phases):
+        rows.append([code] + [(phase + offset) % WCK_PERIOD for offset in (0, 125e-12, 62.5e-12, 187.5e-12)])
+    return rows, steps
+
+
+@pytest.mark.parametrize("order", ["up", "down"])
+@pytest.mark.parametrize("start", [10e-12, 200e-12])
+def test_unwrap_across_the_wrap_in_both_orders(order, start):
+    rows, steps = wrapped_rows(start)
+    if order == "down":
+        rows = rows[::-1]
+    table, measured = tables.unwrap_pi(rows)
+    assert table.shape == (CODES, 4)
+    assert np.all(np.diff(table, axis=0) > 0)
+    assert np.all((table[0] >= 0) & (table[0] < WCK_PERIOD))
+    assert table[0, 0] == pytest.approx(start)
+    assert table[0, 2] == pytest.approx((start + 62.5e-12) % WCK_PERIOD)
+    assert table[-1, 0] - table[0, 0] == pytest.approx(WCK_PERIOD - steps[-1])
+    assert measured[:, 0] == pytest.approx(steps)
+
+
+def test_unwrap_refuses_a_backward_step():
+    rows, _ = wrapped_rows()
+    rows[20][3] = rows[19][3] - 1e-12
+    with pytest.raises(BenchError, match="cke steps by"):
+        tables.unwrap_pi(rows)
+
+
+def test_unwrap_refuses_a_missing_code_and_a_repeat_that_disagrees():
+    rows, _ = wrapped_rows()
+    with pytest.raises(BenchError, match="63 of its 64"):
+        tables.unwrap_pi(rows[:30] + rows[31:])
+    rows[-1][1] += 3e-12
+    with pytest.raises(BenchError, match="measured twice"):
+        tables.unwrap_pi(rows)
+
+
+def test_unwrap_refuses_a_phase_that_turns_twice():
+    rows = [[code] + [(code * 2 * WCK_PERIOD / CODES + offset) % WCK_PERIOD for offset in (0, 125e-12, 62.5e-12, 187.5e-12)]
+            for code in range(CODES)]
+    with pytest.raises(BenchError, match="2.00 periods"):
+        tables.unwrap_pi(rows)
+
+
+# trim search
+
+def run_search(trips):
+    """The deck's search in plain numbers: a 1 lowers the input by the test's step and a 0 raises it."""
+    steps = tables.trim_schedule(trips)
+    level = 0.0
+    inputs, decisions = [], []
+    for test, step in enumerate(steps):
+        index = max(0, (test - tables.TRIM_WARMUP) // len(tables.TRIM_STEPS))
+        decision = level > trips[index]
+        inputs.append(level)
+        decisions.append(decision)
+        level += -step if decision else step
+    return np.array(inputs), np.array(decisions)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_search_finds_every_trip_point(direction):
+    trips = direction * (3e-3 + 1.3e-3 * np.arange(64) + 0.4e-3 * np.sin(np.arange(64)))
+    trips[40:] += direction * 4e-3
+    inputs, decisions = run_search(trips)
+    found = tables.search_trips(inputs, decisions, list(range(64)))
+    assert found == pytest.approx(trips, abs=0.03e-3)
+
+
+def test_search_that_never_crosses_fails():
+    trips = 1.3e-3 * np.arange(64)
+    trips[30:] += 12e-3
+    inputs, decisions = run_search(trips)
+    with pytest.raises(BenchError, match="code 30: the search never crossed"):
+        tables.search_trips(inputs, decisions, list(range(64)))
+    with pytest.raises(BenchError, match="tests"):
+        tables.search_trips(inputs[:-1], decisions[:-1], list(range(64)))
+
+
+def test_trip_point_is_midway_between_the_nearest_decisions():
+    assert tables.trip_point([1.0e-3, 3.0e-3, 1.8e-3, 2.4e-3], [False, True, False, True]) == pytest.approx(2.1e-3)
+    with pytest.raises(BenchError, match="lies above"):
+        tables.trip_point([1.0e-3, 3.0e-3, 1.8e-3, 2.4e-3], [True, False, True, False])
+
+
+# pulse
+
+def test_pulse_is_resampled_from_its_launch_and_cut_once_quiet():
+    times = np.arange(0.3e-12, 3000e-12, 0.7e-12)
+    values = 0.25 * np.exp(-((times - 211e-12) / 40e-12) ** 2) + np.where(times > 300e-12, 0.01 * np.exp(-(times - 300e-12) / 150e-12), 0)
+    rows = tables.pulse_rows(times, values)
+    table = np.array(rows)
+    assert table[0, 0] == 0 and np.all(np.diff(table[:, 0]) == 1)
+    assert table[np.argmax(table[:, 1]), 0] == 211
+    assert len(rows) % 125 == 0
+    assert abs(table[-1, 1]) < 0.25e3 * tables.PULSE_TAIL
+    assert len(rows) < 2000
+    tables.check_table("pulse.txt", rows)
+
+
+def test_pulse_still_ringing_at_its_end_fails():
+    times = np.arange(0, 1000e-12, 1e-12)
+    values = 0.2 * np.exp(-times / 300e-12)
+    with pytest.raises(BenchError, match="died out"):
+        tables.pulse_rows(times, values)
+    with pytest.raises(BenchError, match="flat"):
+        tables.pulse_rows(times, 0 * values)
+
+
+# table files
+
+def good_tables():
+    codes = np.arange(CODES)
+    return {
+        "vref.txt": [[code, 490 + 1.1 * code] for code in codes],
+        "scale.txt": [[code, 71 + 5.4 * code] for code in range(16)],
+        "trim.txt": [[code, -71 + 1.3 * code] for code in range(128)],
+        "ctle_dc.txt": [[x, 200 * np.tanh(x / 160)] for x in np.arange(-300, 300, 5.0)],
+        "pi.txt": [[code, 106 + 3.9 * code, 229 + 3.9 * code, 169 + 3.9 * code, 41 + 3.9 * code] for code in codes],
+        "pulse.txt": [[t, np.exp(-t / 100)] for t in range(1250)],
+        "corner.txt": [("ui_ps", 125), ("wck_period_ps", 250), ("launch_ps", 339.3), ("pad_mid_mv", 538.4),
+                       ("vref_tau_ps", 10080), ("pulse_step_ps", 1)],
+    }
+
+
+def test_tables_round_trip(tmp_path):
+    for name, rows in good_tables().items():
+        tables.write_table(tmp_path / name, ["Generated by a test"], rows)
+        back = tables.read_table(tmp_path / name)
+        assert len(back) == len(rows)
+        if name != "corner.txt":
+            assert np.allclose(np.array(back), np.array(rows, float), atol=1e-5)
+    text = (tmp_path / "pi.txt").read_text().splitlines()
+    assert text[0] == "# Generated by a test" and text[1] == "# code ckd_ps ckdb_ps cke_ps ckeb_ps"
+    assert (tmp_path / "corner.txt").read_text().splitlines()[-1] == "pulse_step_ps 1"
+
+
+@pytest.mark.parametrize("name, fault, message", [
+    ("vref.txt", lambda rows: rows[:-1], "63 rows"),
+    ("scale.txt", lambda rows: rows[:5] + [[5, rows[3][1]]] + rows[6:], "does not rise"),
+    ("trim.txt", lambda rows: rows[::-1], "codes are not"),
+    ("trim.txt", lambda rows: rows[:40] + [[40, rows[39][1] - 0.2]] + rows[41:], "falls"),
+    ("pi.txt", lambda rows: [row[:4] for row in rows], "columns"),
+    ("pi.txt", lambda rows: rows[:10] + [rows[10][:3]] + rows[11:], "columns"),
+    ("vref.txt", lambda rows: rows[:10] + [[10, "491.1"]] + rows[11:], "not a number"),
+    ("pi.txt", lambda rows: rows[:10] + [[10, 106, 229, float("nan"), 41]] + rows[11:], "not a number"),
+    ("pi.txt", lambda rows: [[row[0], row[1] * 3, row[2] * 3, row[3] * 3, row[4] * 3] for row in rows], "whole period"),
+    ("pi.txt", lambda rows: [[row[0], row[1], row[3], row[2], row[4]] for row in rows], "quarter period"),
+    ("ctle_dc.txt", lambda rows: [[x, -out] for x, out in rows], "does not rise"),
+    ("pulse.txt", lambda rows: rows[:500], "fewer than eight"),
+    ("pulse.txt", lambda rows: rows[1:], "times are not"),
+    ("corner.txt", lambda rows: rows[:3] + rows[4:], "expected"),
+    ("corner.txt", lambda rows: rows[:3] + [("pad_mid_mv", float("nan"))] + rows[4:], "not a number"),
+])
+def test_writer_refuses_a_broken_table(tmp_path, name, fault, message):
+    rows = fault(good_tables()[name])
+    with pytest.raises(BenchError, match=message):
+        tables.write_table(tmp_path / name, ["Generated by a test"], rows)
+    assert not (tmp_path / name).exists()
+
+
+def test_trim_table_may_fall_within_the_search_resolution(tmp_path):
+    rows = good_tables()["trim.txt"]
+    rows[41][1] = rows[40][1] - 0.02
+    tables.write_table(tmp_path / "trim.txt", ["Generated by a test"], rows)
+    assert tables.read_table(tmp_path / "trim.txt")[41][1] == pytest.approx(rows[41][1])
+
+
+def test_reader_refuses_a_garbled_or_missing_table(tmp_path):
+    tables.write_table(tmp_path / "scale.txt", ["Generated by a test"], good_tables()["scale.txt"])
+    lines = (tmp_path / "scale.txt").read_text().splitlines()
+    lines[7] = "5 76.4x"
+    (tmp_path / "scale.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="line 8"):
+        tables.read_table(tmp_path / "scale.txt")
+    (tmp_path / "vref.txt").write_text("# short\n0 490.0\n1 491.1\n")
+    with pytest.raises(BenchError, match="2 rows"):
+        tables.read_table(tmp_path / "vref.txt")
+    (tmp_path / "corner.txt").write_text("ui_ps 125 ps\n")
+    with pytest.raises(BenchError, match="line 1"):
+        tables.read_table(tmp_path / "corner.txt")
+    with pytest.raises(BenchError, match="no table file"):
+        tables.read_table(tmp_path / "pi.txt")
+
+
+# decks that leave nothing behind
+
+def test_missing_waveform_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "ANALYSIS_END")
+    corner = fake_corner(tmp_path)
+    with pytest.raises(BenchError, match="no waveform file"):
+        tables.measure_ctle_dc(corner)
+    with pytest.raises(BenchError, match="no waveform file"):
+        tables.measure_references(corner)
+    with pytest.raises(BenchError, match="no waveform file"):
+        tables.measure_pi(corner, [0, 1])
+
+
+def test_pad_level_needs_its_deck_and_its_line(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    with pytest.raises(BenchError, match="no all-middle deck"):
+        tables.measure_pad_mid(corner)
+    (tmp_path / "pulse_mid.sp").write_text("* Pomtra pulse_mid at tt\n.include \"h\"\n.include \"c\"\nR1 pad 0 1\n"
+                                           ".control\ntran 1p 1n\n.endc\n.end\n")
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "PAD_MID 0.5384 0.0173\nANALYSIS_END\n")
+    assert tables.measure_pad_mid(corner) == (0.5384, 0.0173)
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "ANALYSIS_END\n")
+    with pytest.raises(BenchError, match="no pad level"):
+        tables.measure_pad_mid(corner)
+
+
+# hand runs
+
+def test_hand_run_writes_its_own_header_and_netlist(tmp_path, monkeypatch):
+    models = tmp_path / "pdk" / "asap7" / "models" / "ngspice"
+    models.mkdir(parents=True)
+    (models / "7nm_SS.pm").write_text("* models\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    corner = tables.corner_from_table("ss_cold", tmp_path / "run")
+    header = corner.header.read_text()
+    assert f".include {models / '7nm_SS.pm'}" in header
+    assert ".temp 0" in header and ".param vdd=0.665 vddq=0.665 rfac=0.85 cfac=1.1 wire=1" in header
+    assert "rshunt=1e9" in header
+    netlist = corner.netlist.read_text()
+    assert "analog/slicer.sp" in netlist and "analog/pi.sp" in netlist and "lane.sp" not in netlist
+
+
+def test_hand_run_refuses_an_unknown_corner_or_kit(tmp_path, monkeypatch, capsys):
+    assert tables.main([str(tmp_path / "out"), "--corner", "nocorner", "--run", str(tmp_path / "run")]) == 1
+    assert "unknown corner nocorner" in capsys.readouterr().err
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert tables.main([str(tmp_path / "out"), "--corner", "tt", "--run", str(tmp_path / "run")]) == 1
+    assert "no model file" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

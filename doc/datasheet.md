@@ -54,6 +54,59 @@ name (`lane_errors_tt`, `lane_symbols_tt`, `lane_errors_wire2`, `lane_symbols_wi
 vss) was caught by `lane_errors_tt` with 108 symbol errors. CI's whole test command took 29 minutes on the 8-core
 machine, with the eight lane points running side by side.
 
+## Logic
+
+The receive logic (`rtl/rx_logic.sv`) takes the demux's twelve bits a `ck2` cycle. The deserialiser makes the
+500 MHz word clock and the early and late votes, and everything else runs on that word clock: the phase loop, the
+PRBS checker and generator, offset calibration, the training sequencer and the registers. Every flop resets
+asynchronously to a known value with its release synchronised, so the logic comes out of reset right with `ck2`
+stopped, as it is while the demux holds its divider.
+
+### Registers
+
+Writes take effect at the next word clock, reads are immediate. VREF, SCALE and TRIM0 to TRIM5 are read back as
+the values the lane uses (trained, or the register values in manual mode).
+
+| address | name | bits |
+| --- | --- | --- |
+| 0x00 | CTRL | 0 start (pulse), 1 go (pulse), 2 manual, 3 hold, 4 override, 5 checker restart (pulse), 9:8 PRBS select (0 PRBS7, 1 PRBS15, 2 PRBS31), 11:10 lock window (32 x 2^n words, reset 3) |
+| 0x01 | STATUS | 3:0 state, 5:4 wanted far-end pattern (1 middle level, 2 PRBS), 6 waiting for go, 7 lock provisional, 8 locked, 9 data, 10 checker seeded, 11 input stuck, 12 calibration busy, 13 calibration done |
+| 0x02 | FLAGS | 0 calibration time-out, 1 vref time-out, 2 acquisition time-out, 3 alignment time-out, 4 scale time-out; cleared by start |
+| 0x03 | CAL_FAIL | 5:0 one bit a slicer whose offset is beyond the trim range |
+| 0x04 | CODE | 5:0 interpolator code |
+| 0x05 | OVERRIDE_CODE | 5:0 target of the override, reached one code a word the shorter way round |
+| 0x06 | LOOP_THRESHOLD | 3:0 accumulator threshold (reset 2) |
+| 0x07 | VREF | 5:0 `vref_code` (reset 32) |
+| 0x08 | SCALE | 3:0 `scale` (reset 9) |
+| 0x09 to 0x0e | TRIM0 to TRIM5 | 6:0 trim code of slicers 0 to 5 (reset 64) |
+| 0x10 | SYMBOL_ERRORS | checker's symbol errors, saturating |
+| 0x11 | BIT_ERRORS | checker's bit errors, saturating |
+| 0x12 | SYMBOLS | symbols compared, saturating |
+| 0x13 | INVALID | invalid thermometer codes (upper without lower) |
+| 0x14 | RESEEDS | 7:0 seeds dropped after a burst |
+
+Slicers are numbered 0 even upper, 1 even lower, 2 odd upper, 3 odd lower, 4 even edge, 5 odd edge.
+
+### Training
+
+A write of CTRL.start runs the sequence below. The host answers each wait by setting the far end's pattern and
+writing CTRL.go, and every time-out of a step that follows a wait counts from that write, never from the wait.
+
+| state | what happens | ends | time-out and flag |
+| --- | --- | --- | --- |
+| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | 512 words, flag 0; a slicer railed against its range gets its CAL_FAIL bit |
+| 2 SETTLE | input unparked | 8 words | |
+| 3 WAIT_MID | wants the far end at its middle level | go | none |
+| 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or a reversal | 1024 words or a rail, flag 1, FAIL |
+| 5 WAIT_PRBS | wants PRBS | go | none |
+| 6 ACQ | loop live with the search step; lock when a window of 256 words spans at most 6 codes, reverses at least twice and sees no search step | lock (provisional) | 4096 words, flag 2, FAIL |
+| 7 ALIGN | checker restarted; it must seed and then compare 16 words in a row without error | 16 clean words | 128 words, flag 3, back to ACQ |
+| 8 SCALE | loop held; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
+| 9 DATA | loop live without search, checker counting | | |
+
+In manual mode (CTRL.manual) the sequencer sits in DATA with the register values of the trims, `vref_code` and
+`scale`. The transistor lane deck runs the logic this way from reset, with its start code as the reset code.
+
 ## Channel and sources
 
 The channel is the project's own: a 40 ohm RLGC ladder of six sections with skin and dielectric branches and a
