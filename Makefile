@@ -3,7 +3,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CORNER ?= tt
 PYTHON ?= python3
 RUNS ?= build/runs
-RTL_MODULES := deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
+RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
 .PHONY: all check rtl signoff pending test lane logic-bench model-tables channel demux-bench clean
 

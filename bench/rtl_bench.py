@@ -11,7 +11,8 @@ from common import BenchError, compile_run
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases" / "model_tt"
 
-CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst")
+CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst", "edge_stuck",
+         "manual")
 
 VERDICT = re.compile(r"^VERDICT (?P<case>\w+) checks=(?P<checks>\d+) failed=(?P<failed>\d+)$")
 RESET = re.compile(r"^RESET outputs=(?P<outputs>\d+) unknown=(?P<unknown>\d+)$")

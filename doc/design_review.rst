@@ -71,7 +71,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        alignment succeeds.
      - The logic's bench around the model (``rtl``): ``acquire_all`` trains from each of the 64 start codes
        and ``random_votes`` runs with the edge slicers replaced by random bits, which must end in the
-       acquisition time-out without lock or data. The plan's rule failed that case, so the rule changed (T1).
+       acquisition time-out without lock or data. The plan's rule failed that case, so the rule changed (see
+       the review of the logic's changes below).
    * - DR8
      - high
      - A self-seeding checker fed all -1 symbols seeds PRBS7 with its lock-up state and reports zero errors
@@ -289,3 +290,87 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - ``measure.py`` reads the corner and dispatches; each bench is its own module, shared parts in one.
      - The logic's bench is ``bench/rtl_bench.py`` and the shared error and tool runner are in
        ``bench/common.py``; the lane bench still lives in ``measure.py``.
+
+Review of the logic's changes to the plan
+-----------------------------------------
+
+Building the logic changed the plan's lock rule (windows of 256 words, no search step inside one), started
+calibration 30 words after ``park`` and ``zero``, held the loop during the ``scale`` scan, fixed the handshake's
+details, the checker's seeding and the register map, and added a manual mode for the transistor deck. A reviewer with
+no part in these worked failing cases through them, by arithmetic and with its own runs of the closed-loop bench on
+modified copies of the demonstration tables. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - T1
+     - high
+     - A loop tracking sinusoidal jitter during acquisition never meets the span rule: with 0.07 UIpp or more at
+       2 MHz (0.3 UIpp at 10 MHz) every 256-word window fails and training ends in the acquisition time-out,
+       while the same loop, trained clean, runs 1 UIpp at 2 MHz without error. No window length passes both
+       this and random votes, since raw span grows with tracked jitter as it does with a random walk.
+     - Judge lock on a property a random walk lacks, such as the share of steps that reverse.
+     - Not covered yet (pending ``lock_rule_jitter``). Training is specified on a quiet link, and the
+       jitter-tolerance search starts from a trained loop.
+   * - T2
+     - medium
+     - The lock window sat in CTRL beside the pulse bits, so a plain write of start or go set the 32-word window,
+       at which random votes reached data in 12 of 12 seeds; thresholds of 4 to 15 also let them through.
+     - The window moved to the LOOP register. The rule is sized for the reset settings (threshold 2, 256 words).
+     - Case ``random_votes`` at the reset settings. Other settings are not covered and stand as a limit in the
+       datasheet's training section.
+   * - T3
+     - high
+     - A far end idling at its top level until the request reaches it drove ``vref_code`` up on saturated counts;
+       the first count on the middle level reversed and stopped the search up to 19 mV off with no flag.
+     - The search stops on its second reversal (or an even split).
+     - Case ``handshake``: the far end idles high and answers each go 100 words late; ``vref`` must end within
+       2 mV of the pad's middle level. ``train_seq_tb`` covers the approach from above and below.
+   * - T4
+     - medium
+     - Acquisition and alignment run at the reset ``scale`` (9). On a channel whose +1 level lies below that
+       threshold no outer transition is seen, no vote comes, and acquisition times out.
+     - Step ``scale`` coarsely when acquisition sees no vote, or scan it on outer-level counts first.
+     - Not covered yet (pending ``scale_before_acquisition``). The transistor lane decided every symbol at
+       ``scale`` 9 at all eight points of the CI run of commit 07251ac.
+   * - T5
+     - high
+     - The transistor deck runs on the reset values of the registers (trims 64, ``vref_code`` 32, ``scale`` 9),
+       not on the codes found on the model.
+     - Drive the deck's trims, ``vref_code``, ``scale`` and start code from training on the model.
+     - Not covered yet (pending ``lane_training``).
+   * - T6
+     - medium
+     - Both edge slicers beyond the trim range: training went on, declared lock and reached data on a loop that
+       could not track (81 symbol errors in 14400 with 0.5 UIpp at 2 MHz).
+     - An edge slicer's ``cal_fail`` ends training in FAIL with its own flag.
+     - Case ``edge_stuck``.
+   * - T7
+     - low
+     - The bench's check of acquisition from all start codes took the distance to the lock code modulo 64 on
+       codes already reduced modulo 32, so 31 and 0 read as 31 apart.
+     - Distance taken modulo 32.
+     - Case ``acquire_all`` passes on both the typical and the demonstration tables.
+   * - T8
+     - low
+     - A go written during calibration was dropped without a trace, and training waited in WAIT_MID for good.
+     - Still dropped, and flagged.
+     - Case ``handshake`` writes one go during calibration and expects that flag alone.
+   * - T9
+     - low
+     - Clearing ``manual`` left the lane in data on the reset values of the trims and references.
+     - Leaving manual mode goes to IDLE.
+     - Case ``manual``.
+
+The reviewer found these sound: a locked loop with 12 to 42 ps of data-dependent spread in the edge crossings, or 2
+to 8 ps rms random jitter, meets the rule in its first window; random votes never met it in 16 seeds of 16 windows at
+the reset settings; ``go`` to data took 770 to 1026 words against the 4096-word acquisition time-out; the calibration
+wait leaves about 1 mV of a 120 mV threshold step; the checker never seeded at the wrong pair phase over every start
+position of PRBS7 and PRBS15; the reset test with the clock stopped; and the loop latency of about 2.6 ns against
+the 3 ns bound.

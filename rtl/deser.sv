@@ -18,15 +18,9 @@ module deser (
 );
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge ck2 or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(ck2), .rstn, .rst_n);
 
   // capture and cycle count
   logic [11:0] q_reg;

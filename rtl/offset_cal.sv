@@ -37,15 +37,9 @@ module offset_cal #(
   endfunction
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge wclk or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(wclk), .rstn, .rst_n);
 
   // decisions of each slicer in this word
   logic [3:0] word_ones [6];

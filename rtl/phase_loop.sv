@@ -43,15 +43,9 @@ module phase_loop #(
   endfunction
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge wclk or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(wclk), .rstn, .rst_n);
 
   // vote-free words
   logic [4:0] quiet, quiet_next;

@@ -70,15 +70,9 @@ module prbs_check (
   endfunction
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge wclk or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(wclk), .rstn, .rst_n);
 
   logic [1:0]  last_level;
   logic        last_invalid;

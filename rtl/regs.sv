@@ -44,7 +44,7 @@ module regs #(
   input  logic        stuck,
   input  logic        cal_busy,
   input  logic        cal_done,
-  input  logic [4:0]  flags,
+  input  logic [6:0]  flags,
   input  logic [5:0]  cal_fail,
   input  logic [5:0]  code,
   input  logic [5:0]  vref_code,
@@ -63,7 +63,7 @@ module regs #(
   localparam logic [4:0] CAL_FAIL       = 5'h03;
   localparam logic [4:0] CODE           = 5'h04;
   localparam logic [4:0] OVERRIDE_CODE  = 5'h05;
-  localparam logic [4:0] LOOP_THRESHOLD = 5'h06;
+  localparam logic [4:0] LOOP           = 5'h06;
   localparam logic [4:0] VREF           = 5'h07;
   localparam logic [4:0] SCALE          = 5'h08;
   localparam logic [4:0] TRIM0          = 5'h09;
@@ -74,15 +74,9 @@ module regs #(
   localparam logic [4:0] RESEEDS        = 5'h14;
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge wclk or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(wclk), .rstn, .rst_n);
 
   // writes
   logic [4:0] trim_slot;
@@ -118,10 +112,12 @@ module regs #(
             override_en     <= write_data[4];
             checker_restart <= write_data[5];
             prbs_select     <= write_data[9:8];
-            lock_window     <= write_data[11:10];
           end
           OVERRIDE_CODE:  override_code    <= write_data[5:0];
-          LOOP_THRESHOLD: loop_threshold   <= write_data[3:0];
+          LOOP: begin
+            loop_threshold <= write_data[3:0];
+            lock_window    <= write_data[5:4];
+          end
           VREF:           manual_vref_code <= write_data[5:0];
           SCALE:          manual_scale     <= write_data[3:0];
           default:
@@ -136,14 +132,14 @@ module regs #(
   always_comb begin
     read_data = '0;
     case (address)
-      CTRL:           read_data = {4'd0, lock_window, prbs_select, 3'd0, override_en, hold, manual, 2'd0};
+      CTRL:           read_data = {6'd0, prbs_select, 3'd0, override_en, hold, manual, 2'd0};
       STATUS:         read_data = {2'd0, cal_done, cal_busy, stuck, seeded, in_data, locked, provisional,
                                    waiting, want_pattern, state};
-      FLAGS:          read_data = {11'd0, flags};
+      FLAGS:          read_data = {9'd0, flags};
       CAL_FAIL:       read_data = {10'd0, cal_fail};
       CODE:           read_data = {10'd0, code};
       OVERRIDE_CODE:  read_data = {10'd0, override_code};
-      LOOP_THRESHOLD: read_data = {12'd0, loop_threshold};
+      LOOP:           read_data = {10'd0, lock_window, loop_threshold};
       VREF:           read_data = {10'd0, vref_code};
       SCALE:          read_data = {12'd0, scale};
       SYMBOL_ERRORS:  read_data = symbol_errors;

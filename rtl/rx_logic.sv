@@ -49,7 +49,7 @@ module rx_logic #(
   logic [3:0]  state;
   logic [1:0]  want_pattern;
   logic        waiting, provisional, locked, in_data;
-  logic [4:0]  flags;
+  logic [6:0]  flags;
   logic        cal_start, cal_busy, cal_done, cal_timeout;
   logic [5:0]  cal_fail;
   logic [41:0] cal_trim;
@@ -78,7 +78,7 @@ module rx_logic #(
   train_seq #(.RESET_MANUAL(RESET_MANUAL)) train_i (
     .wclk, .rstn, .start, .go, .manual, .lock_window,
     .upper, .lower, .code, .search_step,
-    .cal_done, .cal_timeout, .seeded, .word_errors, .word_valid,
+    .cal_done, .cal_timeout, .edge_cal_fail(|cal_fail[5:4]), .seeded, .word_errors, .word_valid,
     .cal_start, .park, .zero,
     .vref_code(trained_vref_code), .scale(trained_scale),
     .loop_hold, .search_en, .checker_restart(train_restart),

@@ -8,8 +8,9 @@
 // own sticky flag.
 module train_seq #(
   parameter bit RESET_MANUAL = 0,
-  // The rails end vref training within 480 words of go, so this time-out is a
-  // backstop. Benches set it shorter to see it fire.
+  // A search from code 32 reaches a rail within 480 words of go, but one that
+  // climbs on a late middle level and turns back can take longer, and this
+  // time-out ends it. Benches set it shorter to see it fire.
   parameter int VREF_TIMEOUT = 1024
 ) (
   input  logic        wclk,
@@ -24,6 +25,7 @@ module train_seq #(
   input  logic        search_step,
   input  logic        cal_done,
   input  logic        cal_timeout,
+  input  logic        edge_cal_fail,
   input  logic        seeded,
   input  logic [4:0]  word_errors,
   input  logic        word_valid,
@@ -41,7 +43,7 @@ module train_seq #(
   output logic        provisional,
   output logic        locked,
   output logic        in_data,
-  output logic [4:0]  flags
+  output logic [6:0]  flags
 );
 
   // states
@@ -65,6 +67,8 @@ module train_seq #(
   localparam int ACQ_TIMEOUT_FLAG   = 2;
   localparam int ALIGN_TIMEOUT_FLAG = 3;
   localparam int SCALE_TIMEOUT_FLAG = 4;
+  localparam int EDGE_CAL_FLAG      = 5;
+  localparam int GO_EARLY_FLAG      = 6;
 
   // wanted far-end pattern, 0 for none
   localparam logic [1:0] PATTERN_MID  = 2'd1;
@@ -158,15 +162,9 @@ module train_seq #(
   endfunction
 
   // reset release
-  logic [1:0] rst_sync;
-  logic       rst_n;
+  logic rst_n;
 
-  always_ff @(posedge wclk or negedge rstn) begin
-    if (!rstn) rst_sync <= 2'b00;
-    else       rst_sync <= {rst_sync[0], 1'b1};
-  end
-
-  assign rst_n = rst_sync[1];
+  reset_sync reset_i (.clk(wclk), .rstn, .rst_n);
 
   // registers
   logic [3:0]  state_next;
@@ -174,11 +172,12 @@ module train_seq #(
   logic [11:0] timer, timer_next;
   logic [5:0]  vref_code_next;
   logic [3:0]  scale_next;
-  logic [4:0]  flags_next;
+  logic [6:0]  flags_next;
   logic        locked_next, cal_start_next, restart_next;
 
   logic [6:0]  ones, ones_next;
   logic        moved, moved_next, moved_up, moved_up_next;
+  logic        reversed, reversed_next, manual_before;
 
   logic [7:0]  window, window_next;
   logic [2:0]  above, above_next, below, below_next;
@@ -262,6 +261,7 @@ module train_seq #(
     restart_next     = 1'b0;
     ones_next        = ones;
     moved_next       = moved;
+    reversed_next    = reversed;
     moved_up_next    = moved_up;
     clean_next       = clean;
     scan_next        = scan;
@@ -274,6 +274,8 @@ module train_seq #(
     scale_good       = 1'b0;
     scale_bad        = 1'b0;
 
+    // Leaving manual mode drops the register values, so the lane must not
+    // stay in data on the untrained ones.
     if (manual) begin
       state_next  = DATA;
       locked_next = 1'b0;
@@ -285,7 +287,12 @@ module train_seq #(
       vref_code_next = VREF_RESET;
       scale_next     = SCALE_RESET;
       timer_next     = '0;
+    end else if (manual_before) begin
+      state_next  = IDLE;
     end else begin
+      // a go outside the two waits is dropped, and the host is told
+      if (go && state != WAIT_MID && state != WAIT_PRBS) flags_next[GO_EARLY_FLAG] = 1'b1;
+
       case (state)
         // Park and zero move the CTLE output and both thresholds, which
         // settle with the references' time constant, so calibration starts
@@ -297,6 +304,11 @@ module train_seq #(
             if (cal_timeout) flags_next[CAL_TIMEOUT_FLAG] = 1'b1;
             state_next = SETTLE;
             count_next = '0;
+            // without both edge slicers the loop cannot lock on real votes
+            if (cal_done && edge_cal_fail) begin
+              flags_next[EDGE_CAL_FLAG] = 1'b1;
+              state_next = FAIL;
+            end
           end
         end
 
@@ -311,6 +323,7 @@ module train_seq #(
             timer_next = '0;
             ones_next  = '0;
             moved_next = 1'b0;
+            reversed_next = 1'b0;
           end
         end
 
@@ -323,8 +336,9 @@ module train_seq #(
             if (count == vref_wait + 8'(VREF_COUNT_WORDS - 1)) begin
               count_next = '0;
               ones_next  = '0;
-              // a reversal keeps the code just reached
-              if ((!want_up && !want_down) || (moved && moved_up != want_up)) begin
+              // The first reversal may only mean that the middle level arrived
+              // after the far end idled high, so the search stops on the second.
+              if ((!want_up && !want_down) || (moved && moved_up != want_up && reversed)) begin
                 state_next = WAIT_PRBS;
               end else if ((want_up && vref_code == 6'd63) || (want_down && vref_code == 6'd0)) begin
                 flags_next[VREF_TIMEOUT_FLAG] = 1'b1;
@@ -333,6 +347,7 @@ module train_seq #(
                 vref_code_next = want_up ? vref_code + 6'd1 : vref_code - 6'd1;
                 moved_next     = 1'b1;
                 moved_up_next  = want_up;
+                if (moved && moved_up != want_up) reversed_next = 1'b1;
               end
             end
           end
@@ -486,6 +501,8 @@ module train_seq #(
       ones            <= '0;
       moved           <= 1'b0;
       moved_up        <= 1'b0;
+      reversed        <= 1'b0;
+      manual_before   <= RESET_MANUAL;
       clean           <= '0;
       scan            <= SCAN_SETTLE;
       seen            <= 1'b0;
@@ -508,6 +525,8 @@ module train_seq #(
       ones            <= ones_next;
       moved           <= moved_next;
       moved_up        <= moved_up_next;
+      reversed        <= reversed_next;
+      manual_before   <= manual;
       clean           <= clean_next;
       scan            <= scan_next;
       seen            <= seen_next;

@@ -36,11 +36,10 @@ module rx_bench;
   localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04,
                          OVERRIDE_CODE = 5'h05, VREF = 5'h07, SCALE = 5'h08, TRIM0 = 5'h09,
                          SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
-  localparam int CTRL_START = 0, CTRL_GO = 1, CTRL_HOLD = 3, CTRL_OVERRIDE = 4;
-  localparam int ST_WAIT_MID = 3, ST_WAIT_PRBS = 5, ST_ACQ = 6, ST_DATA = 9, ST_FAIL = 15;
-  localparam int WANT_MID = 1, WANT_PRBS = 2;
-  localparam int FLAG_ACQ_TIMEOUT = 2;
-  localparam int LOCK_WINDOW = 3;
+  localparam int CTRL_START = 0, CTRL_GO = 1, CTRL_MANUAL = 2, CTRL_OVERRIDE = 4;
+  localparam int ST_IDLE = 0, ST_ACQ = 6, ST_DATA = 9, ST_FAIL = 15;
+  localparam int WANT_MID = 1;
+  localparam int FLAG_ACQ_TIMEOUT = 2, FLAG_EDGE_CAL = 5, FLAG_GO_EARLY = 6;
 
   // verdict
   string case_name;
@@ -85,10 +84,10 @@ module rx_bench;
     repeat (count) @(posedge wclk);
   endtask
 
-  function automatic int circular(input int a, input int b);
+  function automatic int circular(input int a, input int b, input int period = 64);
     int d;
-    d = ((a - b) % 64 + 64) % 64;
-    return (d > 32) ? 64 - d : d;
+    d = ((a - b) % period + period) % period;
+    return (d > period / 2) ? period - d : d;
   endfunction
 
   // sel bus: one wire a change and at most one change a word clock
@@ -115,6 +114,7 @@ module rx_bench;
   // training, with the far end answering each request
   int far_lag = 0;
   int go_delay = 0;
+  bit early_go = 1'b0;
 
   task automatic far_end(input int want);
     if (want == WANT_MID) model.send_mid();
@@ -126,6 +126,10 @@ module rx_bench;
     int state, want;
     reached = 1'b0;
     control(CTRL_START, 1'b1);
+    if (early_go) begin
+      words(10);
+      control(CTRL_GO, 1'b1);
+    end
     for (used = 0; used < limit; used++) begin
       read_register(STATUS, status);
       state = status[3:0];
@@ -142,7 +146,7 @@ module rx_bench;
           read_register(STATUS, status);
           read_register(FLAGS, flags);
           check(status[3:0] == state && status[6], $sformatf("state %0d left without go", state));
-          check(flags == '0, $sformatf("flags %0h raised while waiting for go", flags));
+          check(flags[4:0] == '0, $sformatf("time-out flags %0h raised while waiting for go", flags));
         end
         if (far_lag == 0) far_end(want);
         control(CTRL_GO, 1'b1);
@@ -242,8 +246,9 @@ module rx_bench;
       check(dut.code == start, $sformatf("override reached %0d, not %0d", dut.code, start));
       control(CTRL_OVERRIDE, 1'b0);
       to_data(reached);
-      if (!reached || circular(dut.code % 32, home % 32) > 3) misses++;
-      check(reached && circular(dut.code % 32, home % 32) <= 3,
+      // a lock one UI (32 codes) away is as good, the checker finds the pair phase
+      if (!reached || circular(dut.code, home, 32) > 3) misses++;
+      check(reached && circular(dut.code, home, 32) <= 3,
             $sformatf("from code %0d the loop settled at %0d, home %0d", start, dut.code, home));
       if (reached) check_data(40, $sformatf("data from start code %0d", start));
     end
@@ -254,15 +259,19 @@ module rx_bench;
     bit reached;
     int used, declared;
     for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
-    model.set_random_edges(1'b1, 64'd7);
     declared = 0;
     fork
-      train(6000, reached, used);
+      // the edge slicers die once they are calibrated, so the votes alone are random
+      begin
+        wait (dut.state == 4'(ST_ACQ));
+        model.set_random_edges(1'b1, 64'd7);
+      end
       forever begin
         @(posedge wclk);
         if (dut.provisional || dut.locked) declared++;
       end
-    join_any
+    join_none
+    train(6000, reached, used);
     disable fork;
     $display("random edge votes: state %0d, flags %0h, %0d words with lock declared", dut.state, dut.flags, declared);
     check(declared == 0, $sformatf("lock declared for %0d words", declared));
@@ -270,13 +279,18 @@ module rx_bench;
     check(dut.flags[FLAG_ACQ_TIMEOUT], "no acquisition time-out flag");
   endtask
 
+  // The far end idles at its top level until the host's request reaches it,
+  // 100 words after each go, and one go comes early, during calibration.
   task automatic case_handshake();
     bit reached;
     for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    model.send_idle_top();
     go_delay = 5000;
-    far_lag = 20;
+    far_lag = 100;
+    early_go = 1'b1;
     to_data(reached);
-    check(dut.flags == '0, $sformatf("flags %0h after training", dut.flags));
+    check(dut.flags == 7'(1 << FLAG_GO_EARLY), $sformatf("flags %0h after training, wanted the early go alone",
+          dut.flags));
     check_vref();
     if (reached) check_data(100, "data after the handshake");
   endtask
@@ -345,14 +359,43 @@ module rx_bench;
     if (reached) check_data(100, "data after the burst");
   endtask
 
+  task automatic case_edge_stuck();
+    bit reached;
+    int used;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    model.offset_mv[4] = 200.0;
+    model.offset_mv[5] = -200.0;
+    train(4000, reached, used);
+    $display("edge slicers beyond the trim range: state %0d, flags %0h, cal_fail %06b", dut.state, dut.flags,
+             dut.cal_fail);
+    check(dut.cal_fail == 6'b110000, $sformatf("cal_fail %06b, wanted both edge slicers", dut.cal_fail));
+    check(dut.state == ST_FAIL && dut.flags[FLAG_EDGE_CAL], "training went on without edge slicers");
+    check(!reached && !dut.locked, "data or lock without edge slicers");
+  endtask
+
+  task automatic case_manual();
+    logic [15:0] value;
+    write_register(VREF, 16'd40);
+    write_register(SCALE, 16'd5);
+    write_register(TRIM0 + 5'd2, 16'd90);
+    control(CTRL_MANUAL, 1'b1);
+    words(4);
+    read_register(VREF, value);
+    check(dut.state == ST_DATA && value == 16'd40 && scale == 4'd5 && trim[20:14] == 7'd90,
+          $sformatf("manual: state %0d, vref_code %0d, scale %0d, trim2 %0d", dut.state, vref_code, scale,
+                    trim[20:14]));
+    control(CTRL_MANUAL, 1'b0);
+    words(4);
+    check(dut.state == ST_IDLE && !dut.in_data, $sformatf("leaving manual left state %0d", dut.state));
+    check(vref_code == 6'd32 && scale == 4'd9 && trim[20:14] == 7'd64, "leaving manual kept the register values");
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("FAIL 0: no +case=NAME given");
       $display("VERDICT none checks=1 failed=1");
       $finish;
     end
-    ctrl[11:10] = 2'(LOCK_WINDOW);
-
     #1 rstn = 1'b0;
     #20000 rstn = 1'b1;
     words(4);
@@ -368,6 +411,8 @@ module rx_bench;
     else if (case_name == "override")     case_override();
     else if (case_name == "idle")         case_idle();
     else if (case_name == "burst")        case_burst();
+    else if (case_name == "edge_stuck")   case_edge_stuck();
+    else if (case_name == "manual")       case_manual();
     else check(1'b0, {"unknown case ", case_name});
 
     check(sel_faults == 0, $sformatf("%0d sel faults in %0d changes", sel_faults, sel_changes));

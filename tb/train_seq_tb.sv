@@ -17,7 +17,7 @@ module train_seq_tb;
   logic [15:0] upper = '0, lower = '0;
   logic [5:0]  code = '0;
   logic        search_step = 1'b0;
-  logic        cal_done = 1'b0, cal_timeout = 1'b0;
+  logic        cal_done = 1'b0, cal_timeout = 1'b0, edge_cal_fail = 1'b0;
   logic        seeded = 1'b0;
   logic [4:0]  word_errors = '0;
   logic        word_valid = 1'b0;
@@ -29,29 +29,31 @@ module train_seq_tb;
   logic [3:0]  state;
   logic [1:0]  want_pattern;
   logic        waiting, provisional, locked, in_data;
-  logic [4:0]  flags;
+  logic [6:0]  flags;
 
   train_seq dut (.*);
 
   // same inputs, shorter vref time-out
   logic [3:0] short_state;
-  logic [4:0] short_flags;
+  logic [6:0] short_flags;
 
   train_seq #(.VREF_TIMEOUT(SHORT_VREF_TIMEOUT)) short_i (
     .wclk, .rstn, .start, .go, .manual, .lock_window, .upper, .lower, .code, .search_step,
-    .cal_done, .cal_timeout, .seeded, .word_errors, .word_valid,
+    .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
     .cal_start(), .park(), .zero(), .vref_code(), .scale(), .loop_hold(), .search_en(),
     .checker_restart(), .state(short_state), .want_pattern(), .waiting(), .provisional(),
     .locked(), .in_data(), .flags(short_flags)
   );
 
-  // same inputs, out of reset in DATA
+  // Same inputs, out of reset in DATA. Its manual input resets high, as the
+  // CTRL register does when RESET_MANUAL is set.
   logic [3:0] manual_state;
   logic       manual_in_data, manual_search_en, manual_park, manual_zero;
+  logic       reset_manual_level = 1'b1;
 
   train_seq #(.RESET_MANUAL(1)) manual_i (
-    .wclk, .rstn, .start(1'b0), .go(1'b0), .manual(1'b0), .lock_window, .upper, .lower, .code, .search_step,
-    .cal_done, .cal_timeout, .seeded, .word_errors, .word_valid,
+    .wclk, .rstn, .start(1'b0), .go(1'b0), .manual(reset_manual_level), .lock_window, .upper, .lower, .code,
+    .search_step, .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
     .cal_start(), .park(manual_park), .zero(manual_zero), .vref_code(), .scale(), .loop_hold(),
     .search_en(manual_search_en), .checker_restart(), .state(manual_state), .want_pattern(),
     .waiting(), .provisional(), .locked(), .in_data(manual_in_data), .flags()
@@ -81,7 +83,8 @@ module train_seq_tb;
   logic [3:0] last_state = IDLE;
   logic [5:0] last_vref = 6'd32;
   logic [3:0] last_scale = 4'd9;
-  logic [4:0] last_flags = '0;
+  logic [6:0] last_flags = '0;
+  int         flag_rise [7];
   logic [5:0] last_code = '0;
   int         cal_start_due = -1;
 
@@ -96,9 +99,14 @@ module train_seq_tb;
       order.push_back(state);
       if (state == ALIGN) align_entries++;
     end
-    if (vref_code != last_vref) vref_steps.push_back(word);
+    if (vref_code != last_vref) begin
+      vref_steps.push_back(word);
+      vref_trace.push_back(vref_code);
+    end
     if (scale != last_scale) scale_steps.push_back(word);
     if (checker_restart) restarts.push_back(word);
+    for (int b = 0; b < 7; b++)
+      if (flags[b] && !last_flags[b]) flag_rise[b] = word;
 
     // levels that follow the state
     check(state <= DATA || state == FAIL,
@@ -143,24 +151,33 @@ module train_seq_tb;
     restarts.delete();
     align_entries = 0;
     for (int s = 0; s < 16; s++) entered[s] = -1;
+    for (int b = 0; b < 7; b++) flag_rise[b] = -1;
   endtask
 
-  // calibration stand-in: done or time-out cal_words after cal_start
+  // Calibration stand-in: done or time-out cal_words after cal_start. As in
+  // offset_cal, a time-out fails every slicer, edge ones included.
   localparam int CAL_FINISHES = 0, CAL_TIMES_OUT = 1;
 
   int cal_mode = CAL_FINISHES;
   int cal_words = 10;
   int cal_left = 0;
+  logic edge_fail_at_done = 1'b0;
 
   always @(posedge wclk) begin
     if (cal_start) begin
       cal_done <= 1'b0;
       cal_timeout <= 1'b0;
+      edge_cal_fail <= 1'b0;
       cal_left = cal_words;
     end else if (cal_left > 0) begin
       if (cal_left == 1) begin
-        if (cal_mode == CAL_TIMES_OUT) cal_timeout <= 1'b1;
-        else                           cal_done <= 1'b1;
+        if (cal_mode == CAL_TIMES_OUT) begin
+          cal_timeout <= 1'b1;
+          edge_cal_fail <= 1'b1;
+        end else begin
+          cal_done <= 1'b1;
+          edge_cal_fail <= edge_fail_at_done;
+        end
       end
       cal_left--;
     end
@@ -169,18 +186,23 @@ module train_seq_tb;
   // Slicer stand-in for vref training. Below pad_low every decision is a one,
   // above pad_high every decision is a zero, and in between half are ones.
   // While the vref node settles the stand-in sends the opposite, so a settling
-  // word that gets counted pulls the decision the wrong way.
-  localparam int DATA_PAD = 0, DATA_CONSTANT = 1;
+  // word that gets counted pulls the decision the wrong way. DATA_LATE sends
+  // all ones for the first late_words words of VREF, as a far end still idling
+  // at its top level does, and then follows the pads.
+  localparam int DATA_PAD = 0, DATA_CONSTANT = 1, DATA_LATE = 2;
 
   int data_mode = DATA_CONSTANT;
   int pad_low = 32, pad_high = 32;
   int constant_ones = 16;
+  int late_words = 0;
   int settle_words = 0, settle_wait = 30;
+  int vref_words = 0;
   logic [3:0] data_state = IDLE;
   logic [5:0] data_vref = 6'd32;
 
   function automatic int ones_for(input int v);
     if (data_mode == DATA_CONSTANT) return constant_ones;
+    if (data_mode == DATA_LATE && vref_words < late_words) return 32;
     if (v < pad_low) return 32;
     if (v > pad_high) return 0;
     return 16;
@@ -188,9 +210,11 @@ module train_seq_tb;
 
   always @(negedge wclk) begin
     int n;
+    vref_words++;
     if (state == VREF && data_state != VREF) begin
       settle_words = 0;
       settle_wait = 30;
+      vref_words = 0;
     end else if (vref_code != data_vref) begin
       settle_words = 0;
       settle_wait = 12;
@@ -363,6 +387,15 @@ module train_seq_tb;
   int n;
   int align_first, align_clean_words, align_error_words;
 
+  logic [3:0] early_states [8] = '{IDLE, CAL, SETTLE, VREF, ACQ, ALIGN, SCALE, DATA};
+  logic [3:0] early_state;
+  int         early_go_word;
+  int         reference [16];
+  string      reference_order;
+  logic [5:0] reference_vref;
+  logic [3:0] reference_scale;
+  logic [5:0] vref_trace [$];
+
   initial begin
     for (int c = 0; c < 16; c++) begin
       scale_kind[c] = CHECK_GOOD;
@@ -392,7 +425,15 @@ module train_seq_tb;
     pulse_go();
     tick(40);
     check(state == IDLE, "IDLE ignores go");
+    check(flags == 7'b1000000 && flag_rise[6] == go_word, "a go in IDLE sets GO_EARLY");
     check(manual_state == DATA, "RESET_MANUAL instance stays in DATA");
+
+    // the RESET_MANUAL instance leaves DATA when manual falls
+    reset_manual_level = 1'b0;
+    tick(1);
+    check(manual_state == IDLE && !manual_in_data, "RESET_MANUAL instance goes to IDLE when manual falls");
+    tick(10);
+    check(manual_state == IDLE, "RESET_MANUAL instance stays in IDLE");
 
     // whole training, every step succeeds
     clear_log();
@@ -455,7 +496,8 @@ module train_seq_tb;
     check(order_text() == " 1 2 3 4 5 6 7 8 9",
           $sformatf("state order%s", order_text()));
     check(scale == 4'd8, $sformatf("scale 8 from the run 5 to 11 (%0d)", scale));
-    check(locked && in_data && !loop_hold && !search_en && flags == '0, "DATA locked, no flag");
+    check(locked && in_data && !loop_hold && !search_en && flags == 7'b1000000,
+          $sformatf("DATA locked, GO_EARLY the only flag (flags %b)", flags));
     check(scale_steps.size() == 17, $sformatf("16 scale codes and the pick (%0d)", scale_steps.size()));
     check(restarts.size() == 18, $sformatf("18 checker restarts (%0d)", restarts.size()));
     if (restarts.size() == 18 && scale_steps.size() == 17) begin
@@ -468,7 +510,7 @@ module train_seq_tb;
     tick(300);
     check(state == DATA && vref_code == 6'd40 && scale == 4'd8, "DATA holds with the trained values");
 
-    // vref down, and a reversal keeps the code just reached
+    // vref down, and the second reversal keeps the code just reached
     pad_low = 25;
     pad_high = 25;
     pulse_start();
@@ -486,8 +528,40 @@ module train_seq_tb;
     clear_log();
     pulse_go();
     wait_state(WAIT_PRBS, 400);
-    check(vref_code == 6'd41 && vref_steps.size() == 9 && flags == '0,
-          $sformatf("reversal stops at 41 after 9 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+    check(vref_code == 6'd40 && vref_steps.size() == 10 && flags == '0,
+          $sformatf("second reversal stops at 40 after 10 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+    check(entered[WAIT_PRBS] == go_word + 32 + 10 * 14,
+          $sformatf("approach from below ends %0d words after go", entered[WAIT_PRBS] - go_word));
+
+    pad_low = 25;
+    pad_high = 24;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    clear_log();
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    check(vref_code == 6'd25 && vref_steps.size() == 9 && flags == '0 &&
+          entered[WAIT_PRBS] == go_word + 32 + 9 * 14,
+          $sformatf("approach from above stops at 25 after 9 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+
+    // The far end idles at its top level for 110 words, which drives vref up
+    // to 38, and then holds its middle level with the split between 34 and 35.
+    data_mode = DATA_LATE;
+    late_words = 110;
+    pad_low = 35;
+    pad_high = 34;
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    clear_log();
+    vref_trace.delete();
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    n = 0;
+    foreach (vref_trace[i]) if (vref_trace[i] != ((i < 6) ? 33 + i : 43 - i)) n++;
+    check(vref_trace.size() == 10 && n == 0,
+          $sformatf("late middle level: up to 38 and down to 34, %0d steps", vref_trace.size()));
+    check(vref_code == 6'd34 && entered[WAIT_PRBS] == go_word + 32 + 10 * 14 && flags == '0,
+          $sformatf("late middle level ends within one code of the split (%0d) after two reversals", vref_code));
 
     // margin: 36 and 28 ones of 64 stop at once, 38 and 26 move
     data_mode = DATA_CONSTANT;
@@ -513,9 +587,9 @@ module train_seq_tb;
     wait_state(FAIL, 600);
     check(entered[FAIL] == go_word + 32 + 31 * 14 && vref_code == 6'd63,
           $sformatf("rail 63 ends in FAIL %0d words after go", entered[FAIL] - go_word));
-    check(flags == 5'b00010, $sformatf("rail sets VREF_TIMEOUT (flags %b)", flags));
+    check(flags == 7'b0000010, $sformatf("rail sets VREF_TIMEOUT (flags %b)", flags));
     check(vref_steps.size() == 31, "31 steps up to the rail");
-    check(short_state == FAIL && short_flags == 5'b00010, "short instance fails with VREF_TIMEOUT");
+    check(short_state == FAIL && short_flags == 7'b0000010, "short instance fails with VREF_TIMEOUT");
 
     constant_ones = 13;
     pulse_start();
@@ -533,7 +607,83 @@ module train_seq_tb;
     check(n == go_word + SHORT_VREF_TIMEOUT, $sformatf("short vref time-out counts from go (%0d words)", n - go_word));
     check(state == FAIL && vref_code == 6'd0 && entered[FAIL] == go_word + 32 + 32 * 14,
           $sformatf("rail 0 ends in FAIL %0d words after go", entered[FAIL] - go_word));
-    check(flags == 5'b00010, "rail 0 sets VREF_TIMEOUT");
+    check(flags == 7'b1000010, $sformatf("rail 0 sets VREF_TIMEOUT, the go in VREF GO_EARLY (flags %b)", flags));
+
+    // an edge slicer beyond its trim range fails training at the end of CAL
+    cal_mode = CAL_FINISHES;
+    cal_words = 10;
+    edge_fail_at_done = 1'b1;
+    clear_log();
+    pulse_start();
+    wait_state(FAIL, 100);
+    check(order_text() == " 1 15" && entered[FAIL] == start_word + CAL_SETTLE + cal_words + 2,
+          $sformatf("edge cal_fail goes from CAL to FAIL with no SETTLE (order%s)", order_text()));
+    check(flags == 7'b0100000 && flag_rise[5] == entered[FAIL],
+          $sformatf("edge cal_fail sets EDGE_CAL_FLAG alone (flags %b)", flags));
+    tick(50);
+    check(state == FAIL && !locked && !in_data, "FAIL holds after an edge cal_fail");
+
+    // the last calibration's done and edge fail are skipped by the next start
+    edge_fail_at_done = 1'b0;
+    check(cal_done && edge_cal_fail, "stale done and edge fail before start");
+    clear_log();
+    pulse_start();
+    wait_state(WAIT_MID, 100);
+    check(order_text() == " 1 2 3" && flags == '0, "a stale edge fail from the last calibration is skipped");
+
+    // A data slicer beyond its trim range leaves edge_cal_fail low, which is
+    // all the sequencer sees, and training goes on to data.
+    check(cal_done && !edge_cal_fail, "calibration ended with edge_cal_fail low");
+    data_mode = DATA_PAD;
+    pad_low = 36;
+    pad_high = 36;
+    code_mode = CODE_DITHER;
+    code_base = 20;
+    align_kind = CHECK_GOOD;
+    lock_window = 2'd0;
+    set_scale_kinds(5, 11);
+    pulse_go();
+    wait_state(WAIT_PRBS, 400);
+    pulse_go();
+    wait_state(DATA, 1000);
+    check(order_text() == " 1 2 3 4 5 6 7 8 9" && flags == '0 && locked,
+          $sformatf("data-slicer cal_fail alone trains to DATA (order%s, flags %b)", order_text(), flags));
+
+    // A go outside the two waits sets GO_EARLY and changes nothing else. The
+    // run with no early go is the reference for timing and trained values.
+    for (int t = 0; t < 8; t++) begin
+      early_state = early_states[t];
+      clear_log();
+      pulse_start();
+      check(flags == '0, $sformatf("start clears GO_EARLY (target %0d)", early_state));
+      early_go_word = -1;
+      n = 0;
+      for (int k = 0; k < 1500 && !(state == DATA && word >= entered[DATA] + 8); k++) begin
+        if (state == early_state) n++;
+        go = waiting || n == 3;
+        if (n == 3) early_go_word = word + 1;
+        tick(1);
+      end
+      go = 1'b0;
+      if (t == 0) begin
+        for (int s = CAL; s <= DATA; s++) reference[s] = entered[s] - start_word;
+        reference_order = order_text();
+        reference_vref = vref_code;
+        reference_scale = scale;
+        check(state == DATA && flags == '0 && locked, "reference run reaches DATA with no flag");
+      end else begin
+        n = 0;
+        for (int s = CAL; s <= DATA; s++) if (entered[s] - start_word != reference[s]) n++;
+        check(early_go_word > 0 && flag_rise[6] == early_go_word,
+              $sformatf("a go in state %0d sets GO_EARLY on the word it is seen", early_state));
+        check(state == DATA && locked && flags == 7'b1000000,
+              $sformatf("a go in state %0d sets no other flag (flags %b)", early_state, flags));
+        check(order_text() == reference_order && n == 0 && vref_code == reference_vref && scale == reference_scale,
+              $sformatf("a go in state %0d changes no state, time or trained value (order%s)", early_state, order_text()));
+      end
+    end
+    pulse_start();
+    check(flags == '0, "start clears GO_EARLY");
 
     // lock window length
     for (int w = 0; w < 4; w++) begin
@@ -598,7 +748,7 @@ module train_seq_tb;
     for (int j = 0; j < 130; j++) search_at.push_back(go_word + 17 + 32 * j);
     wait_state(FAIL, 4200);
     check(align_entries == 0, "a dither with a search step in every window never locks");
-    check(entered[FAIL] == go_word + 4096 && flags == 5'b00100,
+    check(entered[FAIL] == go_word + 4096 && flags == 7'b0000100,
           $sformatf("search steps end in the ACQ time-out %0d words after go, flags %b", entered[FAIL] - go_word, flags));
     search_at.delete();
 
@@ -660,8 +810,8 @@ module train_seq_tb;
     go_word = n;
     wait_state(FAIL, 4200);
     check(align_entries == 0, "a steady walk never locks");
-    check(entered[FAIL] == go_word + 4096 && flags == 5'b00100,
-          $sformatf("ACQ time-out %0d words after go, flags %b", entered[FAIL] - go_word, flags));
+    check(entered[FAIL] == go_word + 4096 && flags == 7'b1000100,
+          $sformatf("ACQ time-out %0d words after go, the go in ACQ GO_EARLY, flags %b", entered[FAIL] - go_word, flags));
 
     // alignment time-out returns to ACQ with its flag, then aligns
     code_mode = CODE_DITHER;
@@ -673,14 +823,14 @@ module train_seq_tb;
     wait_state(ALIGN, 100);
     align_first = word;
     wait_state(ACQ, 200);
-    check(word - align_first == 128 && flags == 5'b01000,
+    check(word - align_first == 128 && flags == 7'b0001000,
           $sformatf("ALIGN times out after %0d words with flags %b", word - align_first, flags));
     align_kind = CHECK_GOOD;
     wait_state(ALIGN, 100);
     check(word - align_first == 128 + 32, "the lock window restarts after an alignment time-out");
     wait_state(SCALE, 100);
     align_clean_words = entered[SCALE] - entered[ALIGN];
-    check(locked && flags == 5'b01000, "aligned after a time-out, ALIGN_TIMEOUT kept");
+    check(locked && flags == 7'b0001000, "aligned after a time-out, ALIGN_TIMEOUT kept");
     check(align_clean_words == 1 + align_seed_word + 1 + 16,
           $sformatf("ALIGN takes restart, seed and 16 clean words (%0d)", align_clean_words));
 
@@ -710,7 +860,7 @@ module train_seq_tb;
     clear_log();
     pulse_go();
     wait_state(FAIL, 4200);
-    check(entered[FAIL] == go_word + 4096 && flags == 5'b01100,
+    check(entered[FAIL] == go_word + 4096 && flags == 7'b0001100,
           $sformatf("ACQ time-out %0d words after go over %0d alignments, flags %b",
                     entered[FAIL] - go_word, align_entries, flags));
     check(align_entries == 26, $sformatf("26 alignments in 4096 words (%0d)", align_entries));
@@ -745,7 +895,7 @@ module train_seq_tb;
     set_scale_kinds(1, 0);
     train_to_scale();
     wait_state(FAIL, 1100);
-    check(flags == 5'b10000 && !locked, $sformatf("no error-free code fails with SCALE_TIMEOUT (flags %b)", flags));
+    check(flags == 7'b0010000 && !locked, $sformatf("no error-free code fails with SCALE_TIMEOUT (flags %b)", flags));
 
     // a checker that seeds and never compares
     set_scale_kinds(0, 15);
@@ -753,7 +903,7 @@ module train_seq_tb;
     train_to_scale();
     n = entered[SCALE];
     wait_state(FAIL, 1100);
-    check(entered[FAIL] == n + 1024 && flags == 5'b10000,
+    check(entered[FAIL] == n + 1024 && flags == 7'b0010000,
           $sformatf("stalled scan times out %0d words after SCALE with flags %b", entered[FAIL] - n, flags));
 
     // a calibration time-out is flagged and training goes on
@@ -763,7 +913,8 @@ module train_seq_tb;
     check(flags == '0, "start clears SCALE_TIMEOUT");
     clear_log();
     wait_state(WAIT_MID, 100);
-    check(flags == 5'b00001 && order_text() == " 2 3", "CAL_TIMEOUT flagged, training goes on");
+    check(flags == 7'b0000001 && order_text() == " 2 3" && edge_cal_fail,
+          "CAL_TIMEOUT flagged and training goes on, though the time-out fails the edge slicers too");
     cal_mode = CAL_FINISHES;
 
     // manual, after a start that sees the last cal_timeout still high
@@ -779,10 +930,12 @@ module train_seq_tb;
     tick(20);
     check(state == DATA, "start is ignored while manual");
     manual = 1'b0;
-    tick(20);
-    check(state == DATA && !search_en, "DATA holds after manual falls");
+    tick(1);
+    check(state == IDLE && !in_data, "manual falling leaves DATA for IDLE on the next word");
+    tick(19);
+    check(state == IDLE && !search_en, "IDLE holds after manual falls");
     pulse_start();
-    check(state == CAL, "start leaves DATA for CAL");
+    check(state == CAL, "start leaves IDLE for CAL");
 
     // manual after a whole training drops the lock
     set_scale_kinds(0, 15);
@@ -794,6 +947,7 @@ module train_seq_tb;
     check(state == DATA && !locked, "manual drops locked");
     manual = 1'b0;
     tick(1);
+    check(state == IDLE && !in_data && !locked, "manual falling after a training goes to IDLE");
     pulse_start();
 
     // start in the middle of vref training
@@ -821,7 +975,7 @@ module train_seq_tb;
     align_kind = CHECK_GOOD;
     pulse_go();
     wait_state(DATA, 1100);
-    check(vref_code == 6'd45 && scale == 4'd1 && flags == 5'b00001 && locked, "trained before the second reset");
+    check(vref_code == 6'd45 && scale == 4'd1 && flags == 7'b0000001 && locked, "trained before the second reset");
     @(negedge wclk);
     clock_on = 1'b0;
     #3000;
@@ -829,12 +983,14 @@ module train_seq_tb;
     #500;
     check(state == IDLE && !search_en && !zero && !park && vref_code == 6'd32 && scale == 4'd9 && flags == '0,
           "reset with the clock stopped returns to IDLE");
+    check(manual_state == DATA && manual_in_data, "RESET_MANUAL instance resets into DATA with manual low");
     check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
               want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx, "no unknown output in the second reset");
     rstn = 1'b1;
     clock_on = 1'b1;
     tick(20);
     check(state == IDLE, "IDLE after the second reset");
+    check(manual_state == IDLE && !manual_in_data, "RESET_MANUAL with manual low leaves DATA for IDLE after reset");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -13,14 +13,14 @@ RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 
 BENCHES = {
-    "deser_tb": ["deser.sv"],
-    "phase_loop_tb": ["deser.sv", "phase_loop.sv"],
-    "prbs_gen_tb": ["prbs_gen.sv"],
-    "prbs_check_tb": ["prbs_gen.sv", "prbs_check.sv"],
-    "offset_cal_tb": ["offset_cal.sv"],
-    "train_seq_tb": ["train_seq.sv"],
+    "deser_tb": ["reset_sync.sv", "deser.sv"],
+    "phase_loop_tb": ["reset_sync.sv", "deser.sv", "phase_loop.sv"],
+    "prbs_gen_tb": ["reset_sync.sv", "prbs_gen.sv"],
+    "prbs_check_tb": ["reset_sync.sv", "prbs_gen.sv", "prbs_check.sv"],
+    "offset_cal_tb": ["reset_sync.sv", "offset_cal.sv"],
+    "train_seq_tb": ["reset_sync.sv", "train_seq.sv"],
 }
-MODULES = ["deser", "phase_loop", "prbs_gen", "prbs_check", "offset_cal", "train_seq", "regs", "rx_logic"]
+MODULES = ["reset_sync", "deser", "phase_loop", "prbs_gen", "prbs_check", "offset_cal", "train_seq", "regs", "rx_logic"]
 
 VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 

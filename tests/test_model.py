@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SOURCES = [ROOT / "rtl" / "prbs_gen.sv", ROOT / "model" / "lane_model.sv", ROOT / "tb" / "lane_model_tb.sv"]
+SOURCES = [ROOT / "rtl" / "reset_sync.sv", ROOT / "rtl" / "prbs_gen.sv", ROOT / "model" / "lane_model.sv", ROOT / "tb" / "lane_model_tb.sv"]
 
 VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 

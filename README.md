@@ -20,8 +20,9 @@ the lane is simulated whole in ngspice with the logic live through `d_cosim`.
 ## Results
 
 Each figure names the run that made it and comes from the schematic (pre-layout, ngspice) unless it says
-otherwise; nothing here comes from the model, which is not built yet. The datasheet (`doc/datasheet.md`) has the
-block figures at every corner that was run.
+otherwise. The logic's figures come from its closed-loop bench around the real-number model, whose tables were
+measured on the transistor blocks at tt. The datasheet (`doc/datasheet.md`) has the block figures at every corner
+that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
@@ -34,10 +35,13 @@ block figures at every corner that was run.
 | CTLE peaking, tt | 7.45 dB at 4.1 GHz | 6.5 to 7.5 dB | schematic block bench | `bench/ctle_ac.sp` |
 | interpolator's largest step over 64 codes, tt / ss_cold / ff_hot | 4.70 / 4.36 / 6.10 ps | at most 6 ps, every corner | schematic, no mismatch | `bench/pi_sweep.py` |
 | CPU for one lane point | 806 to 891 s | aim 600 s | | CI's `signoff run`, commit 07251ac |
+| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim signoff/pomtra.toml rtl` |
+| unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
 
-The lane runs with every trim at code 64, `vref_code` and `scale` at their design defaults and no mismatch,
-because training and mismatch are not built yet. Offsets after trim, jitter tolerance, the model's agreement and
-the logic's bench and flow are not built, and stand on the pending list with their reasons.
+The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design
+defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. Offsets after
+trim, jitter tolerance, the model's agreement and the logic's flow are not built, and stand on the pending list with
+their reasons.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
 and energy), and every other row of the specification stands on the pending list (`signoff/pending`) with its
@@ -57,6 +61,15 @@ Run the lane at the typical corner and write its eye plot (`doc/eye_tt.png`):
 
     make lane CORNER=tt
 
+Run the logic's closed-loop bench, as the sign-off runs it:
+
+    make logic-bench
+
+Measure the model's typical-corner tables on the transistor blocks again (about 1950 CPU s), into
+`tests/cases/model_tt`:
+
+    make model-tables
+
 Run the measuring code's tests:
 
     make test
@@ -74,9 +87,10 @@ channel against its own S21. Both write their results into `doc/`.
 | folder | contents |
 | --- | --- |
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
-| `bench/` | the lane's measuring script `measure.py`, bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
-| `rtl/` | `deser`, `phase_loop`, `prbs_check` |
-| `tb/` | the logic's unit testbenches |
+| `bench/` | the command benches (`measure.py` dispatches, `rtl_bench.py`, the table measurements in `tables.py`), bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
+| `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
+| `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the reset test and the model's own testbench |
+| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/tables.py` measures |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measuring code, the bench parts and the logic; `tests/cases` holds inputs written for them, `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, failure notes, block bench results and plots |

@@ -4,8 +4,10 @@ Pomtra receives one PAM3 read-data pin at 8 GBd (12 Gb/s, three bits in two symb
 forwarded 4 GHz WCK arrives in four phases, so the lane has the right frequency from the start and only tracks
 phase: a bang-bang loop in logic moves a 64-code interpolator by at most one code every 16 symbols.
 
-Every figure here comes from a pre-layout schematic in ngspice (no block is drawn) or from the logic in Icarus,
-and names the bench and corner that made it. No figure comes from the model yet, because the model is not built.
+Every figure here comes from a pre-layout schematic in ngspice (no block is drawn), from the logic in Icarus, or
+from the logic's closed-loop bench around the real-number model, and names the bench and corner that made it. The
+model's tables were measured on the transistor blocks at tt with no mismatch (`bench/tables.py`, kept in
+`tests/cases/model_tt`).
 The lane figures come from the sign-off bench `lane`; the block figures come from the block benches kept in
 `bench/`, run once each while the blocks were designed, not in CI.
 
@@ -69,13 +71,13 @@ the values the lane uses (trained, or the register values in manual mode).
 
 | address | name | bits |
 | --- | --- | --- |
-| 0x00 | CTRL | 0 start (pulse), 1 go (pulse), 2 manual, 3 hold, 4 override, 5 checker restart (pulse), 9:8 PRBS select (0 PRBS7, 1 PRBS15, 2 PRBS31), 11:10 lock window (32 x 2^n words, reset 3) |
+| 0x00 | CTRL | 0 start (pulse), 1 go (pulse), 2 manual, 3 hold, 4 override, 5 checker restart (pulse), 9:8 PRBS select (0 PRBS7, 1 PRBS15, 2 PRBS31) |
 | 0x01 | STATUS | 3:0 state, 5:4 wanted far-end pattern (1 middle level, 2 PRBS), 6 waiting for go, 7 lock provisional, 8 locked, 9 data, 10 checker seeded, 11 input stuck, 12 calibration busy, 13 calibration done |
-| 0x02 | FLAGS | 0 calibration time-out, 1 vref time-out, 2 acquisition time-out, 3 alignment time-out, 4 scale time-out; cleared by start |
+| 0x02 | FLAGS | 0 calibration time-out, 1 vref time-out, 2 acquisition time-out, 3 alignment time-out, 4 scale time-out, 5 an edge slicer beyond its trim range, 6 a go outside the two waits (dropped); cleared by start |
 | 0x03 | CAL_FAIL | 5:0 one bit a slicer whose offset is beyond the trim range |
 | 0x04 | CODE | 5:0 interpolator code |
 | 0x05 | OVERRIDE_CODE | 5:0 target of the override, reached one code a word the shorter way round |
-| 0x06 | LOOP_THRESHOLD | 3:0 accumulator threshold (reset 2) |
+| 0x06 | LOOP | 3:0 accumulator threshold (reset 2), 5:4 lock window of 32 x 2^n words (reset 3, 256 words) |
 | 0x07 | VREF | 5:0 `vref_code` (reset 32) |
 | 0x08 | SCALE | 3:0 `scale` (reset 9) |
 | 0x09 to 0x0e | TRIM0 to TRIM5 | 6:0 trim code of slicers 0 to 5 (reset 64) |
@@ -94,18 +96,57 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 
 | state | what happens | ends | time-out and flag |
 | --- | --- | --- | --- |
-| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | 512 words, flag 0; a slicer railed against its range gets its CAL_FAIL bit |
+| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | 512 words, flag 0; a slicer railed against its range gets its CAL_FAIL bit, and an edge slicer that does so ends training (flag 5, FAIL) |
 | 2 SETTLE | input unparked | 8 words | |
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
-| 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or a reversal | 1024 words or a rail, flag 1, FAIL |
+| 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
 | 5 WAIT_PRBS | wants PRBS | go | none |
 | 6 ACQ | loop live with the search step; lock when a window of 256 words spans at most 6 codes, reverses at least twice and sees no search step | lock (provisional) | 4096 words, flag 2, FAIL |
 | 7 ALIGN | checker restarted; it must seed and then compare 16 words in a row without error | 16 clean words | 128 words, flag 3, back to ACQ |
 | 8 SCALE | loop held; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
 | 9 DATA | loop live without search, checker counting | | |
 
+The lock rule is sized for the reset settings of LOOP (threshold 2, 256-word windows). With random edge votes it
+was never met there (case `random_votes` below, and 16 seeds of 16 windows each in the review of these changes),
+but shorter windows or higher thresholds let random votes through, so those settings are for
+characterisation only. Training also expects a quiet link: a loop tracking more than about 0.06 UIpp of 2 MHz jitter
+during acquisition does not meet the rule and times out.
+
+The vref search stops on its second reversal rather than its first because a POD far end idles at its top level
+until the host's request reaches it. The code then climbs on saturated counts, and the first count on the middle
+level only turns the search round.
+
+A calibration time-out sets flag 0 and training goes on with every trim back at 64.
+
 In manual mode (CTRL.manual) the sequencer sits in DATA with the register values of the trims, `vref_code` and
-`scale`. The transistor lane deck runs the logic this way from reset, with its start code as the reset code.
+`scale`, and clearing the bit returns it to IDLE. The transistor lane deck runs the logic this way from reset, with
+its start code as the reset code.
+
+### The logic's bench
+
+The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
+a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
+with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
+stand-in for a mismatch draw). The figures below come from `signoff sim signoff/pomtra.toml rtl` on this
+commit's sources (431 checks, none failed, 38.2 CPU s).
+
+| case | what it does | result |
+| --- | --- | --- |
+| `train_tt` | whole training, then 200 words of data | data after 1341 words; trims 67, 51, 39, 63, 43, 73 leave -2.5 to -0.2 mV at the CTLE output; `vref_code` 44 (538.9 mV against a 538.4 mV middle level); `scale` 7; code 22; 0 symbol errors in 3216 |
+| `cal_fail` | slicer 3 offset by +120 mV | CAL_FAIL 001000 after 65 words, the other five trimmed |
+| `acquire_all` | override to each of the 64 codes, then train | all 64 reach data with the code within 3 of its first lock (modulo one UI), 0 symbol errors in 40 words each |
+| `random_votes` | edge slicers replaced by random bits after calibration | no word of lock in 6000, acquisition time-out, FAIL |
+| `handshake` | far end idling high and answering each go 100 words late, go written 5000 words after each wait begins, one go during calibration | no time-out while waiting, only the early-go flag, `vref_code` 44, 0 symbol errors in 1616 |
+| `override` | code moved by half the codes in data | 32 moves of one code a word, one `sel` wire each |
+| `idle` | far end idles high for 500 words in data | code unchanged, checker flags stuck, reseeds on PRBS, 0 errors in 1616 |
+| `burst` | 160 symbols corrupted in data | one reseed, code unchanged, 0 errors in 1616 after it |
+| `edge_stuck` | both edge slicers offset beyond the trim range | CAL_FAIL 110000, FAIL with flag 5, no lock |
+| `manual` | register values in manual mode, then manual cleared | data on the register values, then IDLE on the trained ones |
+| reset test | `rx_logic` reset with `ck2` stopped, in Icarus | 0 of 1893 output bits unknown |
+
+Every case also checks that each `sel` change toggles exactly one wire at least a word after the last, and that the
+model's assertions never fired. The model simulated 1.49 million symbols in `acquire_all`. So short a run proves no
+error rate, and the model has no noise yet beyond what a case adds.
 
 ## Channel and sources
 

@@ -26,6 +26,32 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **No acquisition from 10 of the 64 start codes.** From codes 0 to 4 and 32 to 36 the data slicers sample within about 20 ps of the boundaries, see no +1/-1 pair and give no vote. `phase_loop` now steps the code by one after 16 words with no vote at all.
 
+**Calibration trimmed the even slicers 14 mV off.** The sequencer started the successive approximation as soon as it
+set `park` and `zero`, while both thresholds were still falling from about 70 mV with the references' time constant.
+The first steps were judged on the old thresholds. The sequencer now waits 30 words after setting them (the
+closed-loop bench, demonstration tables).
+
+**Random edge votes declared lock.** With the edge slicers replaced by random bits, the code drifted into a zone of
+codes where the data is sampled near the boundaries and no vote comes. The search step pushed it out, and random
+votes pushed it back, so the code stayed inside four codes for hundreds of words and met the span-and-reversal rule
+even with 256-word windows. A window that sees a search step now fails. The plan's 32-word window also failed this
+case by arithmetic alone (58 % of windows met with the accumulator threshold at 2), so the default window is 256
+words.
+
+**The vref search stopped 19 mV off with no flag.** A far end that idles at its top level until the host's request
+reaches it drove the code up on saturated counts, and the first count on the middle level reversed the search and
+stopped it there. The search now stops on the second reversal.
+
+**Dead edge slicers reached data as locked.** Both edge slicers beyond the trim range got `cal_fail`, training went
+on, and a loop that could not track was declared locked. An edge slicer's `cal_fail` now ends training with its own
+flag.
+
+**A go written during calibration was lost.** It is still dropped, because the host wrote it out of turn, but it now
+sets a flag.
+
+**Leaving manual mode kept the lane in data** on trims at 64, `vref_code` 32 and `scale` 9. The sequencer now goes to
+IDLE.
+
 ## Lane bench
 
 **Behavioural stand-ins failed their operating point.** B-sources divided by `v(vdd)`, which is zero at the first Newton iteration. They now divide by the parameter `vdd`.
@@ -81,3 +107,14 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **vref rode the data at 2.5 mV peak to peak** through the CTLE's input pair. The vref network is now 10 kohm with 1 pF.
 
 **DC sweeps over code fell back to gmin stepping and some points returned wrong values.** The bench solves each point as its own operating point, retries, and checks the supply power before it counts a point.
+
+## Model
+
+**The model lost the far end after a long park.** While `park` is set the CTLE output does not depend on the far
+end, so the symbol cursor stopped moving. After more than the ring's 1024 symbols it pointed at overwritten slots and
+every later sum was zero, so acquisition saw only the middle level and timed out. The cursor now restarts from the
+oldest symbol the ring still holds.
+
+**The trim table was not monotonic.** A slicer's trip point moves 3.3 to 3.9 mV with its previous decision at tt, and
+a plain servo settled anywhere inside that band. The table now holds the mean of the trip after a 0 and after a 1.
+The model has no term for the band yet.
