@@ -53,3 +53,16 @@ def test_reset_log():
 def test_garbled_reset_log_fails(text, message):
     with pytest.raises(BenchError, match=message):
         rtl_bench.parse_reset_log(text)
+
+
+def test_bench_without_run_folder_fails(monkeypatch, capsys):
+    import measure
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["rtl"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_without_tables_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rtl_bench, "TABLES", tmp_path / "no_tables")
+    with pytest.raises(BenchError, match="no model tables"):
+        rtl_bench.bench_rtl(tmp_path)
