@@ -27,34 +27,42 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
 after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-07251ac in a clean clone, on this project's 8-core machine (schematic, no layout).
+31ca510 in a clean clone, on this project's 8-core machine (schematic, no layout). The logic runs as `rx_logic` in
+manual mode.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 168 | 0 / 144 | 161.8 | 0.768 | 0.193 | 806 |
-| tt | 2 | 0 / 168 | 0 / 144 | 161.9 | 0.768 | 0.206 | 808 |
-| ss_hot | 1 | 0 / 172 | 0 / 128 | 134.2 | 0.696 | 0.142 | 852 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 137.3 | 0.680 | 0.157 | 844 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 124.6 | 0.760 | 0.153 | 811 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 125.0 | 0.752 | 0.168 | 805 |
-| ff_hot | 2 | 0 / 168 | 0 / 144 | 87.5 | 0.800 | 0.259 | 891 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 143.2 | 0.776 | 0.243 | 886 |
+| tt | 1 | 0 / 168 | 0 / 144 | 161.8 | 0.768 | 0.193 | 533 |
+| tt | 2 | 0 / 168 | 0 / 144 | 161.9 | 0.768 | 0.206 | 522 |
+| ss_hot | 1 | 0 / 172 | 0 / 128 | 134.2 | 0.696 | 0.142 | 568 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 137.3 | 0.680 | 0.157 | 568 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 124.6 | 0.760 | 0.153 | 503 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 125.0 | 0.752 | 0.168 | 528 |
+| ff_hot | 2 | 0 / 168 | 0 / 144 | 87.5 | 0.800 | 0.259 | 582 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 143.2 | 0.776 | 0.243 | 581 |
+
+The eyes, energies and error counts equal those of the CI run of commit 07251ac, before the logic was rebuilt
+around `rx_logic`. The same decks took 805 to 891 CPU s a point in that run, on the same kind of machine, so a
+point's CPU time moves by more than a third from one run to the next.
 
 At tt the logic settled at code 54 from the start code 53 that it found on the stand-in, 129 edge bits were
 checked against the CTLE output at their own sampling instants with no disagreement, and no interpolator edge
 was missing or extra. So short a run proves no error rate: it shows only that these 192 symbols were decided
-right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because training and
-mismatch are not built yet. At those codes the upper threshold sits 2.1 mV and the lower one 24.5 mV below its
+right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench
+does not train on the model or add mismatch yet. At those codes the upper threshold sits 2.1 mV and the lower one 24.5 mV below its
 eye centre at tt.
 
 ## Sign-off
 
-The whole `signoff run` of commit 07251ac ended SIGNOFF OPEN. The lane's rows are met at every point that they
-name (`lane_errors_tt`, `lane_symbols_tt`, `lane_errors_wire2`, `lane_symbols_wire2`, `eye_height_slow`,
-`eye_width_slow`, `energy_tt`), and so are the project's own rows `edge_bits_tt`, `edge_checks_tt` and
-`threshold_upper_tt`. Every other row stands on the pending list. The planted fault (the termination returned to
-vss) was caught by `lane_errors_tt` with 108 symbol errors. CI's whole test command took 29 minutes on the 8-core
-machine, with the eight lane points running side by side.
+The whole `signoff run` of commit 31ca510 (CI's test command in a clean clone) ended SIGNOFF OPEN. The lane's rows
+are met at every point that they name (`lane_errors_tt`, `lane_symbols_tt`, `lane_errors_wire2`,
+`lane_symbols_wire2`, `eye_height_slow`, `eye_width_slow`, `energy_tt`), and so are the logic's rows
+(`rtl_failures`, `rtl_runs`, `rtl_reset_unknowns`) and the project's own rows `edge_bits_tt`, `edge_checks_tt` and
+`threshold_upper_tt`. Every other row stands on the pending list. Both planted faults were caught: the termination
+returned to vss by `lane_errors_tt` with 108 symbol errors, and the early and late votes swapped by `rtl_failures`
+with 141 failed checks. CI's whole test command took 18 minutes 27 s on the 8-core machine (83 CPU minutes), with
+the eight lane points running side by side. The sign-off's spec check took 585 s and its faults 471 s; the logic's
+bench took 33.6 CPU s and 165 tests passed.
 
 ## Logic
 
@@ -127,8 +135,9 @@ its start code as the reset code.
 The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
 a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
 with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
-stand-in for a mismatch draw). The figures below come from `signoff sim signoff/pomtra.toml rtl` on this
-commit's sources (431 checks, none failed, 38.2 CPU s).
+stand-in for a mismatch draw). The figures below come from `signoff sim signoff/pomtra.toml rtl` on the sources
+of commit aa412d6 (431 checks, none failed, 38.2 CPU s); CI's run of commit 31ca510 gave the same 431 checks with
+none failed in 33.6 CPU s.
 
 | case | what it does | result |
 | --- | --- | --- |
