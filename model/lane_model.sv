@@ -530,7 +530,9 @@ module lane_model (
     return int'(sent[cursor & MASK]);
   endfunction
 
-  // sel bus to code, -1 for a bus the decode never makes
+  // sel bus to code, -1 for a bus the decode never makes. The model keeps its
+  // own copy of the logic's decode, so a fault in phase_loop's decode shows up
+  // as an illegal bus instead of passing through unseen.
   function automatic logic [31:0] decode(input logic [5:0] c);
     logic [1:0] quadrant, phase;
     logic [3:0] rest;
