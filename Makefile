@@ -5,7 +5,7 @@ PYTHON ?= python3
 RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
-.PHONY: all check rtl signoff pending test lane logic-bench model-tables channel demux-bench clean
+.PHONY: all check rtl signoff pending test lane logic-bench model model-corners model-tables channel demux-bench clean
 
 all: rtl
 
@@ -43,6 +43,17 @@ lane:
 logic-bench:
 	mkdir -p build
 	signoff sim signoff/pomtra.toml rtl | tee build/rtl.log
+
+# the model bench at one corner through signoff, with its training trace and jitter-tolerance plots
+model:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
+	mkdir -p build
+	signoff sim signoff/pomtra.toml model --corner $(CORNER) | tee build/model_$(CORNER).log
+	$(PYTHON) bench/plot_model.py build/signoff/pomtra.sim.model/spec/model/$(CORNER) doc/training_$(CORNER).png doc/jtol_$(CORNER).png
+
+# the model bench at every corner, outside CI (its rows bind at tt alone)
+model-corners:
+	set -e; for corner in $(CORNERS); do $(MAKE) model CORNER=$$corner; done
 
 # the model's typical-corner tables for the logic's bench, measured on the transistor blocks
 model-tables:

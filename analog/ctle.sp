@@ -25,8 +25,8 @@ N2 outp vref source_ref vss nmos_rvt l=21n nfin=160     $ 160 fins: matches N1
 * lower eye grows by 15 % or more at tt. vbn stays a port of the lane but is not used here.
 Rtail_pad source_pad vss {700*rfac}                     $ 700 ohm: 0.25 mA a side at tt
 Rtail_ref source_ref vss {700*rfac}
-Rdeg source_pad source_ref {1500*rfac}                  $ 7 dB from DC to the peak
-Cdeg source_pad source_ref {240f*cfac}                  $ puts the peak at 4 GHz with the pad and output poles
+Rdeg source_pad source_ref {1100*rfac}                  $ 7.1 dB from DC to the peak behind the channel's 40 ohm
+Cdeg source_pad source_ref {270f*cfac}                  $ puts the peak at 4.5 GHz with the pad and output poles
 
 * loads
 Rlp vdd outp {750*rfac}                                 $ 750 ohm: output common mode 0.51 V at tt

@@ -7,3 +7,14 @@ CORNERS = {
     "ff_hot": ("FF", 0.735, 100, 0.85, 0.90),
     "ff_cold": ("FF", 0.735, 0, 1.15, 0.90),
 }
+
+# Crossings of the specified ranges that the sign-off corners leave out. The block benches
+# take them by name outside CI, and the sign-off configuration never lists them.
+CROSSINGS = {
+    "x_ss_cold_rhi": ("SS", 0.665, 0, 1.15, 0.90),
+    "x_ff_hot_low": ("FF", 0.665, 100, 0.85, 0.90),
+    "x_ss_hot_fastrc": ("SS", 0.665, 100, 0.85, 0.90),
+    "x_ff_cold_slowrc": ("FF", 0.735, 0, 1.15, 1.10),
+}
+
+POINTS = {**CORNERS, **CROSSINGS}

@@ -15,10 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 
-from corners import CORNERS  # noqa: E402
+from corners import POINTS  # noqa: E402
 
 # speed factor of the behavioural slicer stand-in
-STANDIN_SPEED = {"tt": 1.00, "ss_hot": 1.25, "ss_cold": 1.25, "ff_hot": 0.85, "ff_cold": 0.85}
+# The stand-in knows the process alone, so at a crossing it ignores the supply and the passives.
+STANDIN_SPEED = {"tt": 1.00, "ss_hot": 1.25, "ss_cold": 1.25, "ff_hot": 0.85, "ff_cold": 0.85,
+                 "x_ss_cold_rhi": 1.25, "x_ff_hot_low": 0.85, "x_ss_hot_fastrc": 1.25, "x_ff_cold_slowrc": 0.85}
 
 UI = 125.0
 FIRST_EDGE = 100.0
@@ -129,7 +131,7 @@ quit
 
 def edge_thresholds(corner, runfolder, wire, slicer):
     """Find each edge slicer's switching input at trim code 64 with two staircase passes."""
-    process, vdd, temp, rfac, cfac = CORNERS[corner]
+    process, vdd, temp, rfac, cfac = POINTS[corner]
     speed = STANDIN_SPEED[corner]
     centre = [0.0, 0.0]
     for span, step in ((20e-3, 5e-4), (6e-4, 4e-5)):
@@ -162,7 +164,7 @@ def edge_thresholds(corner, runfolder, wire, slicer):
 
 
 def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
-    process, vdd, temp, rfac, cfac = CORNERS[corner]
+    process, vdd, temp, rfac, cfac = POINTS[corner]
     speed = STANDIN_SPEED[corner]
 
     # deck
@@ -382,7 +384,7 @@ def write_table(rows, path, slicer):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", choices=sorted(CORNERS))
+    parser.add_argument("corner", nargs="?", choices=sorted(POINTS))
     parser.add_argument("runfolder", nargs="?")
     parser.add_argument("--all", metavar="RUNFOLDER")
     parser.add_argument("--table", metavar="PATH")

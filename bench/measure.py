@@ -14,6 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import mismatch  # noqa: E402
 import rtl_bench  # noqa: E402
 import sources  # noqa: E402
 from common import BenchError, compile_run  # noqa: E402,F401
@@ -55,6 +56,8 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    # mismatch seed of every deck, None for the schematic as drawn
+    seed: int | None = None
 
 
 def corner_from_environment(environment):
@@ -85,11 +88,46 @@ def corner_from_environment(environment):
 
 # ---------------------------------------------------------------- simulation
 
-def run_ngspice(corner, name, body):
-    """Run one deck in the corner's folder; its log never reaches stdout."""
+INCLUDE = re.compile(r'^\.include\s+"([^"]+)"\s*$', re.I | re.M)
+SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
+
+
+def with_mismatch(corner, name, body):
+    """The deck's netlist file and body with the corner's mismatch seed drawn on every transistor.
+
+    Files of subcircuits that the body includes, and subcircuits that it defines, join the definitions. A deck that places the lane's blocks at its
+    own top level, under the lane's instance names, is drawn as if they sat in Xlane."""
+    definitions = [corner.netlist.read_text()]
+    for path in INCLUDE.findall(body):
+        if not Path(path).is_file():
+            raise BenchError(f"deck {name} includes {path}, which does not exist")
+        definitions.append(Path(path).read_text())
+    top = INCLUDE.sub("", body)
+    own = SUBCIRCUIT.findall(top)
+    definitions += own
+    top = SUBCIRCUIT.sub("", top)
+    place = "" if re.search(r"^xlane\s", top, re.I | re.M) else "xlane"
+    result = mismatch.transform("\n".join(definitions), top, corner.seed, place=place)
+    netlist = corner.folder / f"{name}_cells.spice"
+    netlist.write_text(f"* {name}: the netlist with mismatch seed {corner.seed} (bench/mismatch.py)\n"
+                       + result.definitions)
+    (corner.folder / f"{name}_draws.txt").write_text(result.draws_text())
+    return netlist, result.top
+
+
+def run_ngspice(corner, name, body, nominal=False, netlist=None):
+    """Run one deck in the corner's folder; its log never reaches stdout.
+
+    With a seed in the corner every transistor carries its mismatch draw, unless the deck asks for the nominal
+    devices (a table of a block's shape that the lane's own offsets are added to). A deck that reruns another's
+    circuit passes that deck's netlist, whose draws its body already names."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
-    deck.write_text(f"* Pomtra {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n{body}\n.end\n")
+    if netlist is None:
+        netlist = corner.netlist
+        if corner.seed is not None and not nominal:
+            netlist, body = with_mismatch(corner, name, body)
+    deck.write_text(f"* Pomtra {name} at {corner.name}\n.include \"{corner.header}\"\n.include \"{netlist}\"\n{body}\n.end\n")
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         init = corner.folder / ".spiceinit"
@@ -204,7 +242,7 @@ def measure_pulse(corner, symbols_before=24, symbols_after=24):
             "Xref avddq vref vthp vthn " + " ".join(f"vref_code{index}" for index in range(5, -1, -1)) + " "
             + " ".join(f"scale{index}" for index in range(3, -1, -1)) + " zero vbn avdd 0 references",
             "* slicer inputs as the CTLE's load",
-            *[f"Xload{slicer} outp outn vthp vthn vss_clk d{slicer} db{slicer} "
+            *[f"Xslicer{slicer} outp outn vthp vthn vss_clk d{slicer} db{slicer} "
               + " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1)) + " avdd 0 slicer" for slicer in range(6)],
             "Vclk vss_clk 0 0",
             "Cpad pad 0 {0.2f*20*wire*cfac}", "Coutp outp 0 {0.2f*15*wire*cfac}", "Coutn outn 0 {0.2f*15*wire*cfac}",
@@ -663,7 +701,19 @@ def bench_rtl_in_folder(environment):
     rtl_bench.bench_rtl(Path(folder))
 
 
+def bench_model(environment):
+    import model_bench  # imports this module, so it is loaded only when asked for
+    model_bench.bench_model(corner_from_environment(environment))
+
+
+def bench_pi(environment):
+    import pi_bench  # imports this module, so it is loaded only when asked for
+    pi_bench.bench_pi(corner_from_environment(environment))
+
+
 BENCHES = {"lane": lambda environment: bench_lane(corner_from_environment(environment)),
+           "model": bench_model,
+           "pi": bench_pi,
            "rtl": bench_rtl_in_folder}
 
 

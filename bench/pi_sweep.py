@@ -15,7 +15,7 @@ ANALOG = ROOT / "analog"
 TEMPLATE = Path(__file__).resolve().parent / "pi_sweep.sp.in"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-from corners import CORNERS  # noqa: E402
+from corners import POINTS  # noqa: E402
 
 PERIOD = 250e-12
 SEL_EDGE = 20e-12
@@ -155,7 +155,7 @@ def wrap(delta):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(POINTS))
     parser.add_argument("--wire", type=float, default=1.0)
     parser.add_argument("--hold", type=float, default=1.0, help="ns a code is held")
     parser.add_argument("--max-step", type=float, default=2.0, help="ps, transient max step")
@@ -166,7 +166,7 @@ def main():
                         help="measure the waveforms already in workdir, do not simulate")
     args = parser.parse_args()
 
-    process, vdd, temp, rfac, cfac = CORNERS[args.corner]
+    process, vdd, temp, rfac, cfac = POINTS[args.corner]
     model = f"7nm_{process}.pm"
     load = args.load
     if load == "auto":

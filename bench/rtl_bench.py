@@ -62,7 +62,7 @@ def bench_rtl(folder):
     if not (TABLES / "corner.txt").is_file():
         raise BenchError(f"no model tables in {TABLES}")
 
-    compile_run(["verilator", "--binary", "--timing", "--top-module", "rx_bench", "-Mdir", "rx_bench_obj",
+    compile_run(["verilator", "--binary", "--timing", "--top-module", "rx_bench", f"-I{ROOT / 'tb'}", "-Mdir", "rx_bench_obj",
                  "-o", "rx_bench", *sources(), str(ROOT / "tb" / "rx_bench.sv")], folder, "rx_bench_build.log")
     total_checks, total_failed, runs = 0, 0, 0
     for case in CASES:

@@ -13,7 +13,7 @@ REPO = Path(__file__).resolve().parents[1]
 MODELS = Path("/opt/pdk/asap7/models/ngspice")
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-from corners import CORNERS  # noqa: E402
+from corners import CORNERS, POINTS  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
@@ -33,7 +33,7 @@ class Bench:
         self.centres = {}
 
     def header(self, corner, title):
-        process, vdd, temp, rfac, cfac = CORNERS[corner]
+        process, vdd, temp, rfac, cfac = POINTS[corner]
         return "\n".join([
             f"* {title}",
             f".include {MODELS / f'7nm_{process}.pm'}",
@@ -100,7 +100,7 @@ class Bench:
 
     def decisions(self, corner, code, levels, cm, vref=0.0, before=None):
         """Decision for every level; with before set, each level follows one cycle at that input."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         if before is None:
             steps = [levels[0]] * WARMUP + list(levels)
             tested = list(range(WARMUP, len(steps)))
@@ -162,7 +162,7 @@ class Bench:
     def pattern(self, corner, code, cycles, cm, title, vref=0.0, source_resistance=None,
                 vectors=("v(q)", "v(qb)"), inputs=None):
         """Run a bench whose differential input is a PWL list of (time, volts)."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         stop = (cycles + 0.5) * PERIOD
         lines = [
             self.header(corner, title),
@@ -209,7 +209,7 @@ class Bench:
 
     def clock_to_q(self, corner, amplitude, cm, cycles=8):
         """Worst clock-to-q with q toggling every cycle, amplitude beyond the threshold."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         key = (corner, cm)
         if key not in self.centres:
             self.centres[key] = (self.threshold(corner, 64, cm, 0.0, -0.256, 0.256, rounds=4),
@@ -244,7 +244,7 @@ class Bench:
 
     def power(self, corner, cm, code=64, cycles=10):
         """Supply power with q toggling every cycle."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         levels = [0.01 if k % 2 else -0.01 for k in range(cycles)]
         wave = self.pattern(corner, code, cycles, cm, f"slicer power {corner}",
                             inputs=self.square(levels), vectors=("i(vdd)",))
@@ -255,7 +255,7 @@ class Bench:
 
     def input_cap(self, corner, cm, cycles=8, slope=0.05e9):
         """Mean capacitance at inp while inp ramps slowly and the clock runs."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         stop = cycles * PERIOD
         start_level = cm - 0.5 * slope * stop
         deck = "\n".join([
@@ -276,7 +276,7 @@ class Bench:
 
     def aperture(self, corner, cm, amplitude=0.01, span=0.03, rounds=2, count=16):
         """10 to 90 % width of the sampling window, from a step moved across the clock edge."""
-        vdd = CORNERS[corner][1]
+        vdd = POINTS[corner][1]
         shifts = np.arange(-12e-12, 12.1e-12, 2e-12)
         shifts = np.concatenate([[-40e-12], shifts, [40e-12]])
         balance = []
@@ -318,7 +318,8 @@ def main():
     parser.add_argument("--slicer", default=str(REPO / "analog" / "slicer.sp"))
     parser.add_argument("--run", default="/work/runs/slicer/bench")
     parser.add_argument("--extra", default="")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help=f"comma list of: {','.join(POINTS)}")
     parser.add_argument("--codes", default="0,31,32,63,64,65,95,96,127")
     parser.add_argument("--cm", type=float, default=0.45)
     parser.add_argument("--skip", default="", help="comma list of: offset,timing,aperture,kickback,power,cap")

@@ -61,10 +61,18 @@ def spice_options():
 
 PI_COLUMNS = ["ckd", "ckdb", "cke", "ckeb"]
 PI_PINS = {"ckd": "ckd_s0", "ckdb": "ckdb_s0", "cke": "cke_s", "ckeb": "ckeb_s"}
-PI_FIRST_HOLD = 8 * WCK_PERIOD
-PI_HOLD = 3 * WCK_PERIOD
-PI_WINDOW = 2 * WCK_PERIOD
+PI_CORES = [("ckd", "ckdb"), ("cke", "ckeb")]
+PI_FIRST_HOLD = 6 * WCK_PERIOD
+PI_HOLD = 2 * WCK_PERIOD
+# An edge 100 ps after a sel change already lies within 0.05 ps of its settled phase at tt (0.15 ps at ss_cold),
+# so the window leaves out the first 0.4 periods of a hold. Its 1.6 periods hold two edges of at least one column
+# of each core.
+PI_WINDOW = 1.6 * WCK_PERIOD
+PI_SPREAD = 1e-12
 SEL_EDGE = 20e-12
+# The interpolator deck leaves out the lane's front end and holds the nets it drives into the slicers.
+FRONT_END = ["Xpad", "Xbias", "Xctle", "Xref", "Croute_pad", "Croute_vref", "Clocal_vbn"]
+HELD_NETS = ["outp", "outn", "vthp", "vthn"]
 
 
 def pwl_bits(name, width, words, starts, vdd, edge=SEL_EDGE):
@@ -83,11 +91,50 @@ def pwl_bits(name, width, words, starts, vdd, edge=SEL_EDGE):
     return lines
 
 
-def measure_pi(corner, codes=None):
-    """Settled phase of each loaded slicer clock at every code, one transient of the whole lane.
+def logical_lines(text):
+    """Netlist lines with their + continuations joined, comments and blank lines left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
 
-    The codes are stepped in the logic's order and end on the first code again, so the step across the wrap is
-    measured too. Returns the rows (code, phase of each column) in sweep order and the wck0 edge they count from."""
+
+def clock_lane(levels, drop=()):
+    """The lane subcircuit as `lane_clock`, without its front end, the slicer inputs and thresholds held by
+    sources at `levels` (volts by net), and without the blocks named in `drop`. Returns the subcircuit and
+    the instance Xlane, whose ports are the lane's own less those that no longer reach a device."""
+    lines = logical_lines((ROOT / "analog" / "lane.sp").read_text())
+    if not lines or lines[0].split()[:2] != [".subckt", "lane"] or lines[-1].split()[:1] != [".ends"]:
+        raise BenchError("analog/lane.sp does not hold the lane subcircuit alone")
+    ports = lines[0].split()[2:]
+    removed = set(FRONT_END) | set(drop)
+    body = [line for line in lines[1:-1] if line.split()[0] not in removed]
+    missing = removed - {line.split()[0] for line in lines[1:-1]}
+    if missing:
+        raise BenchError(f"the lane has no {', '.join(sorted(missing))}")
+    body += [f"Vhold_{net} {net} vss {levels[net]:.6g}" for net in HELD_NETS]
+    used = {node for line in body for node in line.split()[1:] if "=" not in node}
+    keep = [port in used for port in ports]
+    instance = lane_instance().split()
+    if len(instance) != len(ports) + 2:
+        raise BenchError("the lane instance and the lane subcircuit do not have the same ports")
+    nodes = [node for node, wanted in zip(instance[1:-1], keep) if wanted]
+    subcircuit = "\n".join([".subckt lane_clock " + " ".join(port for port, wanted in zip(ports, keep) if wanted),
+                            *body, ".ends lane_clock"])
+    return subcircuit, " ".join(["Xlane", *nodes, "lane_clock"])
+
+
+def measure_pi(corner, codes=None, drop=()):
+    """Settled phase of each loaded slicer clock at every code, one transient of the lane's clock path.
+
+    The clock path sees the lane's own loads: six slicers, whose inputs and thresholds are held at their lane
+    levels, and the demux. Leaving out the demux (`drop`) saves little CPU and moves ckdb_s0 by up to 0.14 ps, so
+    it stays. The codes are stepped in the logic's order and end on the first code again, so the step across the
+    wrap is measured too. Returns the rows (code, phase of each column) in sweep order and the wck0 edge they
+    count from."""
     codes = list(range(CODES)) + [0] if codes is None else list(codes)
     starts = [0.0] + [PI_FIRST_HOLD + PI_HOLD * (index - 1) for index in range(1, len(codes))]
     stop = starts[-1] + PI_HOLD + STOP_SKEW
@@ -95,17 +142,18 @@ def measure_pi(corner, codes=None):
     for before, after in zip(words, words[1:]):
         if bin(before ^ after).count("1") != 1:
             raise BenchError("a step of the interpolator sweep toggles other than one sel wire")
+    levels = front_end_levels(corner, "lane_levels", f"Vpad pad 0 {0.75 * corner.vddq}", True, HELD_NETS)
+    subcircuit, instance = clock_lane(levels, drop)
     body = "\n".join([
-        ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
+        subcircuit,
         f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
-        f"Vpad pad 0 {0.75 * corner.vddq}",
         sources.wck_spice(T_WCK0),
-        sources.iref_spice("iref"),
         f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
         control_sources(corner.vdd),
         "* sel in the logic's own code order",
         *pwl_bits("sel", 32, words, starts, corner.vdd),
-        lane_instance(),
+        instance,
+        "* A 3 ps step limit, as in the lane deck, moves the phases by up to 0.6 ps.",
         ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
         "wrdata pi_sweep.txt v(wck0) " + " ".join(f"v(xlane.{PI_PINS[name]})" for name in PI_COLUMNS),
         "echo ANALYSIS_END DONE", ".endc"])
@@ -115,7 +163,9 @@ def measure_pi(corner, codes=None):
 
 
 def pi_phases(waves, codes, starts, stop, level):
-    """Phases of each column after the wck0 edge, from the last two periods of every code's hold."""
+    """Phases of each column after the wck0 edge, from the edges in the last PI_WINDOW of every code's hold.
+
+    A column with two edges in the window must keep its phase; every core must have such a column."""
     reference = rising_edges(waves["time"], waves["wck0"], level)
     if len(reference) < 2:
         raise BenchError("wck0 has fewer than two rising edges")
@@ -129,15 +179,22 @@ def pi_phases(waves, codes, starts, stop, level):
     rows = []
     for code, start, end in zip(codes, starts, ends):
         row = [code]
+        compared = set()
         for name in PI_COLUMNS:
             settled = edges[name][(edges[name] >= end - PI_WINDOW) & (edges[name] < end)]
-            if settled.size < 2:
-                raise BenchError(f"code {code}: {settled.size} settled rising edges at {PI_PINS[name]}")
+            if settled.size == 0:
+                raise BenchError(f"code {code}: no settled rising edge at {PI_PINS[name]}")
             phases = (settled - wck_edge) % WCK_PERIOD
             phases = phases[0] + wrap(phases - phases[0])
-            if np.ptp(phases) > 1e-12:
+            if np.ptp(phases) > PI_SPREAD:
                 raise BenchError(f"code {code}: {PI_PINS[name]} has not settled ({np.ptp(phases) * 1e12:.2f} ps spread)")
+            if settled.size > 1:
+                compared.add(name)
             row.append(float(np.mean(phases)) % WCK_PERIOD)
+        for core in PI_CORES:
+            if not compared & set(core):
+                raise BenchError(f"code {code}: neither {' nor '.join(PI_PINS[name] for name in core)} has two "
+                                 "settled edges to compare")
         rows.append(row)
     return rows, wck_edge
 
@@ -210,9 +267,25 @@ def front_end(corner, pad, loads=True):
     references = ["vthp vthn", "vthn vthp", "vthp vthn", "vthn vthp", "vthp vthp", "vthp vthp"]
     for slicer, pins in enumerate(references):
         trims = " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1))
-        lines.append(f"Xload{slicer} outp outn {pins} clock_low d{slicer} db{slicer} {trims} avdd 0 slicer")
+        lines.append(f"Xslicer{slicer} outp outn {pins} clock_low d{slicer} db{slicer} {trims} avdd 0 slicer")
         lines += bit_sources(f"trim{slicer}_", 7, TRIM_ZERO, corner.vdd)
     return lines
+
+
+def front_end_levels(corner, name, pad, loads, nets, nominal=False, zero=False):
+    """Voltages of some nets of the front end at its operating point, the first point of a short transient."""
+    lines = front_end(corner, pad, loads)
+    if zero:
+        lines = [f"Vzero zero 0 {corner.vdd}" if line == "Vzero zero 0 0" else line for line in lines]
+    body = "\n".join([
+        *lines,
+        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
+        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        ".control", "tran 1p 10p", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt " + " ".join(f"v({net})" for net in nets), "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, name, body, nominal=nominal)
+    waves = read_wrdata(corner.folder / f"{name}.txt", nets, stop=10e-12)
+    return {net: float(waves[net][0]) for net in nets}
 
 
 def measure_references(corner):
@@ -317,8 +390,8 @@ def small_signal_gain(x, out, span=0.01):
 TRIM_CODES = 128
 CLOCK_EDGE = 20e-12
 # Search step of each test a code, in volts, halving after the first so that every code is bracketed within
-# about 6 mV of the previous code's trip point. The first code is reached by a few coarse tests of its own.
-TRIM_STEPS = [3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
+# about 12 mV of its predicted trip point. The first code is reached by a few coarse tests of its own.
+TRIM_STEPS = [6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
 TRIM_WARMUP = 6
 # Some trim bits add next to nothing at some codes, so the table may fall by up to twice the last step.
 TRIM_RESOLUTION = 2 * TRIM_STEPS[-1]
@@ -326,6 +399,23 @@ TRIM_RESOLUTION = 2 * TRIM_STEPS[-1]
 TRIM_FORCE = 20e-3
 # The search moves its input only while this window is open after a test edge, when q holds the test's decision.
 TRIM_GATE = (100e-12, 130e-12)
+# Mean rise of the trip point a code. The search input jumps by it times the codes skipped, and the rest of the
+# jump, from the DAC's uneven bit weights, is left to the search. It reaches 2.6 mV at tt, 4.8 mV at ff_hot and
+# 7.7 mV at ss_cold (95 to 96).
+TRIM_SLOPE = 1.15e-3
+
+
+def trim_codes():
+    """Codes the trim sweep measures: both ends, both sides of every carry into bit 4 and above, and every
+    eighth code between them."""
+    codes = {0, TRIM_CODES - 1}
+    for carry in range(16, TRIM_CODES, 16):
+        codes |= {carry - 1, carry, carry - 8}
+    codes.add(TRIM_CODES - 8)
+    return sorted(codes)
+
+
+TRIM_MEASURED = trim_codes()
 
 
 def trim_schedule(codes):
@@ -333,20 +423,62 @@ def trim_schedule(codes):
     return [TRIM_STEPS[0]] * TRIM_WARMUP + TRIM_STEPS * len(codes)
 
 
-def measure_trim(corner):
-    """Trip point of a slicer at every trim code, thresholds shorted, at the CTLE output common mode.
+def trim_sweeps(codes):
+    """The measured codes as two walks, up from TRIM_ZERO and down from the code below it, padded with their
+    last code to the same length."""
+    codes = sorted(set(int(code) for code in codes))
+    if not codes or codes[0] < 0 or codes[-1] >= TRIM_CODES:
+        raise BenchError(f"trim codes must lie in 0 to {TRIM_CODES - 1}")
+    if TRIM_ZERO not in codes or TRIM_ZERO - 1 not in codes:
+        raise BenchError(f"the trim sweep must measure codes {TRIM_ZERO - 1} and {TRIM_ZERO}")
+    sweeps = {"up": [code for code in codes if code >= TRIM_ZERO],
+              "down": [code for code in codes if code < TRIM_ZERO][::-1]}
+    length = max(len(walk) for walk in sweeps.values())
+    return {name: walk + walk[-1:] * (length - len(walk)) for name, walk in sweeps.items()}
+
+
+def fill_trim(codes, values, count=TRIM_CODES):
+    """A value for every code, linear between the measured codes, which must include both ends."""
+    codes = np.asarray(codes, int)
+    values = np.asarray(values, float)
+    if codes.size != values.size or codes.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("trim fill: codes and values do not pair up")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != count - 1:
+        raise BenchError(f"trim fill: the measured codes must rise from 0 to {count - 1}")
+    return np.interp(np.arange(count), codes, values)
+
+
+def trim_common_mode(corner, nominal=False):
+    """The CTLE output common mode with x = 0, at which the trim decks hold inputs and thresholds."""
+    name = "trim_common_nominal" if nominal else "trim_common"
+    levels = front_end_levels(corner, name, "Epad pad 0 vref 0 1", False, ["outp", "outn"], nominal=nominal)
+    return (levels["outp"] + levels["outn"]) / 2
+
+
+def measure_zero_threshold(corner):
+    """vthp - vthn with zero set, at the pad's middle level: the replica's own offset, which calibration trims."""
+    levels = front_end_levels(corner, "zero_threshold", f"Vpad pad 0 {0.75 * corner.vddq}", True, ["vthp", "vthn"],
+                              zero=True)
+    return levels["vthp"] - levels["vthn"]
+
+
+def measure_trim(corner, codes=None):
+    """Trip point of a slicer at the measured trim codes, thresholds shorted, at the CTLE output common mode.
 
     A slicer's trip point depends on its previous decision by a few mV, so every test cycle follows a cycle whose
     input forces a known decision, and the trip points after a 0 and after a 1 are searched separately. Four
-    slicers run side by side: after a 0 and after a 1, each walking the codes up from 64 and down from 63, so
-    every search starts next to the last code's trip point. Each test moves the input by its step towards the
-    trip point. Returns the trip points after a 0 and after a 1 for every code, and the common mode."""
+    slicers run side by side: after a 0 and after a 1, each walking the codes up from 64 and down from 63. At
+    each new code the input jumps by the predicted change of the trip point, so the search starts next to it.
+    Each test moves the input by its step towards the trip point. Returns the measured codes, the trip points
+    after a 0 and after a 1 at each of them, and the common mode."""
     period = WCK_PERIOD
-    sweeps = {"up": list(range(TRIM_ZERO, TRIM_CODES)), "down": list(range(TRIM_ZERO - 1, -1, -1))}
+    codes = sorted(set(TRIM_MEASURED if codes is None else codes))
+    sweeps = trim_sweeps(codes)
     steps = trim_schedule(sweeps["up"])
     tests = len(steps)
     cycles = 2 * tests
     stop = cycles * period + STOP_SKEW
+    common = trim_common_mode(corner, nominal=True)
 
     # Cycles alternate: an even cycle forces the decision, the odd one after it is the test. The step changes at
     # the start of each test cycle, away from the gate, which reaches into the next forcing cycle.
@@ -359,18 +491,23 @@ def measure_trim(corner):
     delay, width = TRIM_GATE
     gate_start = 1.5 * period + CLOCK_EDGE / 2 + delay
     lines = [
-        *front_end(corner, "Epad pad 0 vref 0 1", loads=False),
-        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
-        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        f"Vvdd avdd 0 {corner.vdd}",
         "* inputs and thresholds at the CTLE output common mode, x = 0",
-        "Bcommon common 0 V = (v(outp) + v(outn)) / 2",
+        f"Vcommon common 0 {common:.6g}",
         f"Vclk clk 0 PULSE(0 {corner.vdd} {period / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
         f"{period / 2 - CLOCK_EDGE:.4g} {period:.4g})",
         f"Vgain gain 0 PWL({gain})",
         f"Vgate gate 0 PULSE(0 1 {gate_start:.4g} 5p 5p {width - 5e-12:.4g} {2 * period:.4g})"]
-    for sweep, codes in sweeps.items():
+    for sweep, walk in sweeps.items():
         trims = " ".join(f"trim_{sweep}{index}" for index in range(6, -1, -1))
-        lines += pwl_bits(f"trim_{sweep}", 7, codes, starts, corner.vdd)
+        lines += pwl_bits(f"trim_{sweep}", 7, walk, starts, corner.vdd)
+        guess, level = [(0.0, 0.0)], 0.0
+        for start, before, after in zip(starts[1:], walk, walk[1:]):
+            guess.append((start, level))
+            level += TRIM_SLOPE * (after - before)
+            guess.append((start + CLOCK_EDGE, level))
+        lines.append(f"Vguess_{sweep} guess_{sweep} 0 PWL("
+                     + " ".join(f"{when * 1e12:.3f}p {value:.6g}" for when, value in guess) + ")")
         for after, sign in [("0", -1), ("1", 1)]:
             name = f"{sweep}{after}"
             lines += [
@@ -381,28 +518,31 @@ def measure_trim(corner):
                 f"Bsearch_{name} search_{name} 0 I = v(gain) * v(gate) * (v(q_{name}) - v(qb_{name})) / {corner.vdd}"
                 f" * {1e-12 / width:g}",
                 f"Csearch_{name} search_{name} 0 1p", f"Rsearch_{name} search_{name} 0 1G",
-                f"Bin_{name} in_{name} 0 V = v(search_{name}) + v(force_{name})",
+                f"Bin_{name} in_{name} 0 V = v(search_{name}) + v(guess_{sweep}) + v(force_{name})",
                 f"Einp_{name} in_{name}p common in_{name} 0 0.5", f"Einn_{name} in_{name}n common in_{name} 0 -0.5"]
-    names = [f"{kind}_{sweep}{after}" for sweep in sweeps for after in "01" for kind in ("search", "q", "qb")]
+    names = [f"guess_{sweep}" for sweep in sweeps]
+    names += [f"{kind}_{sweep}{after}" for sweep in sweeps for after in "01" for kind in ("search", "q", "qb")]
+    # A 3 ps step limit moves the trip points by up to 12 mV.
     lines += [".control", f"tran 1p {stop:.6g} 0 2p", "set wr_singlescale", "set wr_vecnames",
-              "wrdata trim.txt v(common) " + " ".join(f"v({name})" for name in names),
-              "echo ANALYSIS_END DONE", ".endc"]
-    run_ngspice(corner, "trim", "\n".join(lines))
-    waves = read_wrdata(corner.folder / "trim.txt", ["common"] + names, stop=stop)
+              "wrdata trim.txt " + " ".join(f"v({name})" for name in names), "echo ANALYSIS_END DONE", ".endc"]
+    run_ngspice(corner, "trim", "\n".join(lines), nominal=True)
+    waves = read_wrdata(corner.folder / "trim.txt", names, stop=stop)
 
-    trips = {"0": np.full(TRIM_CODES, np.nan), "1": np.full(TRIM_CODES, np.nan)}
+    trips = {"0": {}, "1": {}}
     edges = np.arange(cycles) * period + period / 2 + CLOCK_EDGE / 2
-    for sweep, codes in sweeps.items():
+    for sweep, walk in sweeps.items():
         for after in "01":
             name = f"{sweep}{after}"
-            inputs = np.interp(edges[1::2], waves["time"], waves[f"search_{name}"])
+            inputs = np.interp(edges[1::2], waves["time"], waves[f"search_{name}"] + waves[f"guess_{sweep}"])
             held = np.interp(edges + period - 20e-12, waves["time"], waves[f"q_{name}"] - waves[f"qb_{name}"])
             if np.any(np.abs(held) < 0.5 * corner.vdd):
                 raise BenchError(f"slicer {name}: a decision did not resolve within its cycle")
             if np.any((held[0::2] > 0) != (after == "1")):
                 raise BenchError(f"slicer {name}: a forcing cycle did not give a {after}")
-            trips[after][codes] = search_trips(inputs, held[1::2] > 0, codes)
-    return trips["0"], trips["1"], float(np.median(waves["common"]))
+            for code, trip in zip(walk, search_trips(inputs, held[1::2] > 0, walk)):
+                trips[after].setdefault(code, trip)
+    return (np.array(codes), np.array([trips["0"][code] for code in codes]),
+            np.array([trips["1"][code] for code in codes]), common)
 
 
 def search_trips(inputs, decisions, codes):
@@ -414,21 +554,137 @@ def search_trips(inputs, decisions, codes):
     for index, code in enumerate(codes):
         last = TRIM_WARMUP + len(TRIM_STEPS) * (index + 1)
         first = last - len(TRIM_STEPS)
-        trips.append(trip_point(inputs[first:last], decisions[first:last], code))
+        trips.append(trip_point(inputs[first:last], decisions[first:last], f"trim code {code}"))
     return trips
 
 
-def trip_point(inputs, decisions, code=None):
+def trip_point(inputs, decisions, label="trip point"):
     """Midway between the highest input that gave a 0 and the lowest that gave a 1."""
     inputs, decisions = np.asarray(inputs, float), np.asarray(decisions, bool)
     if inputs.size != decisions.size or inputs.size == 0 or not np.all(np.isfinite(inputs)):
-        raise BenchError(f"trim code {code}: inputs and decisions do not pair up")
+        raise BenchError(f"{label}: inputs and decisions do not pair up")
     if decisions.all() or not decisions.any():
-        raise BenchError(f"trim code {code}: the search never crossed the trip point, all decisions {int(decisions[0])}")
+        raise BenchError(f"{label}: the search never crossed the trip point, all decisions {int(decisions[0])}")
     below, above = inputs[~decisions].max(), inputs[decisions].min()
     if below > above + 0.1e-3:
-        raise BenchError(f"trim code {code}: a 0 at {below * 1e3:.2f} mV lies above a 1 at {above * 1e3:.2f} mV")
+        raise BenchError(f"{label}: a 0 at {below * 1e3:.2f} mV lies above a 1 at {above * 1e3:.2f} mV")
     return float((below + above) / 2)
+
+
+# ---------------------------------------------------------------- trip points of the lane's slicers
+
+SLICERS = 6
+# Steps of the per-slicer search, halving from 64 mV, so it reaches 128 mV either side of its start.
+SLICER_STEPS = [64e-3 / 2 ** index for index in range(12)]
+# The forcing level of a test is at least this many of its steps, so it forces the decision even while the
+# coarse tests are still far from the trip point. The fine tests force at TRIM_FORCE, as the trim sweep does.
+SLICER_FORCE_RATIO = 4
+
+
+def slicer_schedule():
+    """Step and forcing level of every test of the per-slicer search."""
+    return [(step, max(TRIM_FORCE, SLICER_FORCE_RATIO * step)) for step in SLICER_STEPS]
+
+
+def slicer_bank():
+    """The six slicers under the lane's own names, Xslicer0 to Xslicer5 inside a subcircuit placed as Xlane,
+    each with its own input pair and outputs, refp and refn on one common net.
+
+    A mismatch transform draws by device path (xlane.xslicer3.ninp), so these names give each slicer the same
+    draws as in the lane deck. Keep them in step with analog/lane.sp."""
+    trims = " ".join(f"trim{index}" for index in range(6, -1, -1))
+    ports = " ".join(f"inp{slicer} inn{slicer} q{slicer} qb{slicer}" for slicer in range(SLICERS))
+    lines = [f".subckt lane_slicers {ports} common clk {trims} vdd vss"]
+    lines += [f"Xslicer{slicer} inp{slicer} inn{slicer} common common clk q{slicer} qb{slicer} {trims} vdd vss slicer"
+              for slicer in range(SLICERS)]
+    lines.append(".ends lane_slicers")
+    nodes = " ".join(f"in{slicer}p in{slicer}n q{slicer} qb{slicer}" for slicer in range(SLICERS))
+    return "\n".join(lines), f"Xlane {nodes} common clk {trims} avdd 0 lane_slicers"
+
+
+def measure_slicer_trips(corner, code=TRIM_ZERO):
+    """Trip point of each of the lane's six slicers at one trim code, thresholds shorted, at the CTLE output
+    common mode, from one transient.
+
+    Each slicer takes its tests in groups of four cycles: a cycle forcing a 0, the test after a 0, a cycle forcing
+    a 1 and the test after a 1, with one search for each kind of test. Both searches start at the trip point that
+    TRIM_SLOPE predicts for the code and reach 128 mV either side of it. Returns the trip points (the mean of
+    both), those after a 0 and those after a 1, one a slicer."""
+    if not 0 <= code < TRIM_CODES:
+        raise BenchError(f"trim code {code} is not in 0 to {TRIM_CODES - 1}")
+    period = WCK_PERIOD
+    schedule = slicer_schedule()
+    cycles = 4 * len(schedule)
+    stop = (cycles + 0.5) * period + STOP_SKEW
+    common = trim_common_mode(corner)
+    start = TRIM_SLOPE * (code - TRIM_ZERO)
+
+    # The step changes in the first cycle of a group, when neither gate is open, and the forcing level in the
+    # last cycle of the group before, when no input is being forced.
+    gains, forces = [(0.0, schedule[0][0])], [(0.0, schedule[0][1])]
+    for test, (step, force) in enumerate(schedule[1:], start=1):
+        group = 4 * test * period
+        gains += [(group + 0.4 * period, gains[-1][1]), (group + 0.4 * period + 5e-12, step)]
+        forces += [(group - 0.6 * period, forces[-1][1]), (group - 0.6 * period + 5e-12, force)]
+    delay, width = TRIM_GATE
+    subcircuit, instance = slicer_bank()
+    lines = [
+        subcircuit,
+        f"Vvdd avdd 0 {corner.vdd}",
+        "* thresholds at the CTLE output common mode, x = 0",
+        f"Vcommon common 0 {common:.6g}",
+        *bit_sources("trim", 7, code, corner.vdd),
+        f"Vclk clk 0 PULSE(0 {corner.vdd} {period / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
+        f"{period / 2 - CLOCK_EDGE:.4g} {period:.4g})",
+        "Vgain gain 0 PWL(" + " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in gains) + ")",
+        "Vlevel level 0 PWL(" + " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in forces) + ")",
+        "* force is high in the forcing cycles, and after is high in both cycles of each test after a 1",
+        f"Vforce force 0 PULSE(0 1 {0.05 * period:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
+        f"{period - 2 * CLOCK_EDGE:.4g} {2 * period:.4g})",
+        f"Vafter after 0 PULSE(0 1 {2.05 * period:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
+        f"{2 * period - CLOCK_EDGE:.4g} {4 * period:.4g})",
+        *[f"Vgate{after} gate{after} 0 PULSE(0 1 {(1.5 + 2 * after) * period + CLOCK_EDGE / 2 + delay:.4g} 5p 5p "
+          f"{width - 5e-12:.4g} {4 * period:.4g})" for after in (0, 1)],
+        instance]
+    for slicer in range(SLICERS):
+        output = f"(v(q{slicer}) - v(qb{slicer})) / {corner.vdd} * {1e-12 / width:g}"
+        lines += [
+            f"Cq{slicer} q{slicer} 0 {{1f + 2f*wire*cfac}}", f"Cqb{slicer} qb{slicer} 0 {{1f + 2f*wire*cfac}}",
+            *[f"Bsearch{slicer}_{after} search{slicer}_{after} 0 I = v(gain) * v(gate{after}) * {output}"
+              for after in (0, 1)],
+            *[f"Csearch{slicer}_{after} search{slicer}_{after} 0 1p" for after in (0, 1)],
+            *[f"Rsearch{slicer}_{after} search{slicer}_{after} 0 1G" for after in (0, 1)],
+            f"Bin{slicer} in{slicer} 0 V = {start:.6g} + (1 - v(after)) * (v(search{slicer}_0) - v(level) * v(force))"
+            f" + v(after) * (v(search{slicer}_1) + v(level) * v(force))",
+            f"Einp{slicer} in{slicer}p common in{slicer} 0 0.5", f"Einn{slicer} in{slicer}n common in{slicer} 0 -0.5"]
+    names = [f"{kind}{slicer}{suffix}" for slicer in range(SLICERS)
+             for kind, suffix in [("search", "_0"), ("search", "_1"), ("q", ""), ("qb", "")]]
+    lines += [".control", f"tran 1p {stop:.6g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+              "wrdata slicer_trips.txt " + " ".join(f"v({name})" for name in names), "echo ANALYSIS_END DONE", ".endc"]
+    run_ngspice(corner, "slicer_trips", "\n".join(lines))
+    waves = read_wrdata(corner.folder / "slicer_trips.txt", names, stop=stop)
+    return slicer_trips(waves, start, corner.vdd, len(schedule))
+
+
+def slicer_trips(waves, start, vdd, tests):
+    """Trip points of the six slicers from the waveforms of their searches: the mean, after a 0 and after a 1."""
+    period = WCK_PERIOD
+    cycles = 4 * tests
+    edges = np.arange(cycles) * period + period / 2 + CLOCK_EDGE / 2
+    if waves["time"].size < 2 or waves["time"][-1] < edges[-1] + period - 20e-12:
+        raise BenchError(f"the slicer waveforms end before the last of their {tests} tests")
+    after_zero, after_one = [], []
+    for slicer in range(SLICERS):
+        held = np.interp(edges + period - 20e-12, waves["time"], waves[f"q{slicer}"] - waves[f"qb{slicer}"])
+        if np.any(np.abs(held) < 0.5 * vdd):
+            raise BenchError(f"slicer {slicer}: a decision did not resolve within its cycle")
+        if np.any(held[0::4] > 0) or np.any(held[2::4] < 0):
+            raise BenchError(f"slicer {slicer}: a forcing cycle did not give the decision wanted")
+        for found, after, offset in [(after_zero, 0, 1), (after_one, 1, 3)]:
+            inputs = start + np.interp(edges[offset::4], waves["time"], waves[f"search{slicer}_{after}"])
+            found.append(trip_point(inputs, held[offset::4] > 0, f"slicer {slicer} after a {after}"))
+    after_zero, after_one = np.array(after_zero), np.array(after_one)
+    return (after_zero + after_one) / 2, after_zero, after_one
 
 
 # ---------------------------------------------------------------- table files
@@ -440,9 +696,10 @@ COLUMNS = {
     "scale.txt": ["code", "threshold_mv"],
     "trim.txt": ["code", "trip_mv"],
     "pi.txt": ["code", "ckd_ps", "ckdb_ps", "cke_ps", "ckeb_ps"],
+    "offset.txt": ["slicer", "offset_mv"],
 }
-ROWS = {"vref.txt": CODES, "scale.txt": SCALES, "trim.txt": TRIM_CODES, "pi.txt": CODES}
-CORNER_KEYS = ["ui_ps", "wck_period_ps", "launch_ps", "pad_mid_mv", "vref_tau_ps", "pulse_step_ps"]
+ROWS = {"vref.txt": CODES, "scale.txt": SCALES, "trim.txt": TRIM_CODES, "pi.txt": CODES, "offset.txt": SLICERS}
+CORNER_KEYS = ["ui_ps", "wck_period_ps", "launch_ps", "pad_mid_mv", "vref_tau_ps", "pulse_step_ps", "zero_threshold_mv"]
 # The pulse table ends once the response stays below this share of its peak.
 PULSE_TAIL = 1e-4
 PULSE_QUIET = 4 * UI
@@ -563,9 +820,12 @@ def measure_pad_mid(corner):
     if ".control" not in lines or not lines[1].startswith(".include") or not lines[2].startswith(".include"):
         raise BenchError(f"{deck} is not laid out as run_ngspice writes a deck")
     circuit = lines[3:lines.index(".control")]
+    netlist = re.fullmatch(r'\.include "(.+)"', lines[2])
+    if not netlist:
+        raise BenchError(f"{deck} does not include its netlist on its third line")
     body = "\n".join(circuit + [".control", "op", "let pad_level = v(pad)", "let output = v(outp) - v(outn)",
                                 "echo PAD_MID $&pad_level $&output", "echo ANALYSIS_END DONE", ".endc"])
-    text = run_ngspice(corner, "pad_mid", body)
+    text = run_ngspice(corner, "pad_mid", body, netlist=Path(netlist[1]))
     found = re.search(rf"^PAD_MID ({NUMBER}) ({NUMBER})\s*$", text, re.M)
     if not found:
         raise BenchError(f"the pad_mid deck printed no pad level (see {corner.folder / 'pad_mid.log'})")
@@ -589,6 +849,19 @@ def describe(corner):
             f"{corner.temp:g} C, rfac {corner.rfac:g}, cfac {corner.cfac:g}, wire {corner.wire:g})")
 
 
+def measured_note(codes, width=110):
+    """Comment lines that list the measured trim codes and say that the others are interpolated."""
+    words = (f"Measured at codes {', '.join(str(int(code)) for code in codes)}; every other code is interpolated"
+             " linearly between its measured neighbours.").split()
+    lines = [words[0]]
+    for word in words[1:]:
+        if len(lines[-1]) + 1 + len(word) > width:
+            lines.append(word)
+        else:
+            lines[-1] += " " + word
+    return lines
+
+
 def write_tables(corner, folder):
     """Measure every table at the corner, check each one and only then write the folder. Returns the headline
     figures and the CPU seconds of each measurement."""
@@ -608,9 +881,12 @@ def write_tables(corner, folder):
                          f"the all-middle run {pulse_offset * 1e3:.2f} mV")
     x, out, common_mode = timed("ctle_dc", measure_ctle_dc, corner)
     vref, thresholds, tau = timed("references", measure_references, corner)
-    after_zero, after_one, trim_common_mode = timed("trim", measure_trim, corner)
-    trips = (after_zero + after_one) / 2
+    trim_measured, after_zero, after_one, trim_common = timed("trim", measure_trim, corner)
+    trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
     memory = after_one - after_zero
+    slicer_trip, slicer_zero, slicer_one = timed("slicer_trips", measure_slicer_trips, corner, TRIM_ZERO)
+    offsets = slicer_trip - trips[TRIM_ZERO]
+    zero_threshold = timed("zero_threshold", measure_zero_threshold, corner)
     pi_rows, wck_edge = timed("pi", measure_pi, corner)
     pi_table, pi_steps = unwrap_pi(pi_rows)
     launch = T_SYMBOL0 - wck_edge
@@ -623,14 +899,23 @@ def write_tables(corner, folder):
         "scale.txt": [[code, value * 1e3] for code, value in enumerate(thresholds)],
         "trim.txt": [[code, value * 1e3] for code, value in enumerate(trips)],
         "pi.txt": [[code, *(row * 1e12)] for code, row in enumerate(pi_table)],
+        "offset.txt": [[slicer, value * 1e3] for slicer, value in enumerate(offsets)],
         "corner.txt": [("ui_ps", UI * 1e12), ("wck_period_ps", WCK_PERIOD * 1e12), ("launch_ps", launch * 1e12),
-                       ("pad_mid_mv", pad_mid * 1e3), ("vref_tau_ps", tau * 1e12), ("pulse_step_ps", 1.0)],
+                       ("pad_mid_mv", pad_mid * 1e3), ("vref_tau_ps", tau * 1e12), ("pulse_step_ps", 1.0),
+                       ("zero_threshold_mv", zero_threshold * 1e3)],
     }
     for name, rows in tables.items():
         check_table(name, rows)
     total = sum(cpu.values())
     generated = f"Generated by bench/tables.py at corner {describe(corner)}"
-    plain = "Schematic netlist of the analog leaf blocks, no mismatch"
+    if corner.seed is None:
+        plain = "Schematic netlist of the analog leaf blocks, no mismatch"
+        nominal = plain
+    else:
+        plain = (f"Schematic netlist of the analog leaf blocks, mismatch seed {corner.seed} drawn on every device by its"
+                 " path in the lane (bench/mismatch.py)")
+        nominal = ("Schematic netlist of the analog leaf blocks, nominal devices: each lane slicer's own offset from"
+                   " this table is in offset.txt")
     comments = {
         "pulse.txt": [
             f"{generated} from the decks pulse_pulse and pulse_mid", plain,
@@ -650,25 +935,36 @@ def write_tables(corner, folder):
             f"vthp - vthn at vref code {VREF_CODE_DEFAULT} with zero clear, at the end of a {SCALE_HOLD * 1e9:.0f} ns"
             " hold a code, six slicers as the load, slicer clocks low"],
         "trim.txt": [
-            f"{generated} from the deck trim", plain,
+            f"{generated} from the deck trim", nominal,
             "Differential input at which a slicer's decision changes, refp and refn tied, clocked at 4 GHz,",
-            f"inputs and thresholds at the CTLE output common mode with x = 0 ({trim_common_mode * 1e3:.1f} mV).",
+            f"inputs and thresholds at the CTLE output common mode with x = 0 ({trim_common * 1e3:.1f} mV).",
             "The trip point depends on the slicer's previous decision, and the table holds the mean of the trip points",
-            f"after a 0 and after a 1. After a 1 it lies {memory.min() * 1e3:.2f} to {memory.max() * 1e3:.2f} mV higher"
-            " than after a 0.",
+            f"after a 0 and after a 1. At the measured codes, after a 1 it lies {memory.min() * 1e3:.2f} to"
+            f" {memory.max() * 1e3:.2f} mV higher than after a 0.",
             f"Every test follows a cycle {TRIM_FORCE * 1e3:.0f} mV to the side that forces the decision wanted, and"
-            f" is resolved to {TRIM_STEPS[-1] * 1e3:.3f} mV."],
+            f" is resolved to {TRIM_STEPS[-1] * 1e3:.3f} mV.",
+            *measured_note(trim_measured)],
         "pi.txt": [
             f"{generated} from the deck pi_sweep", plain,
-            "Rising mid-rail crossings of the loaded slicer clocks of the whole lane (pad held at 0.75 VDDQ) after the",
-            "rising mid-rail crossing of wck0 at the lane's pins. Code 0 of each column lies in 0 to 250 ps and each",
-            "column is unwrapped so that it rises with the code. Code 0 follows code 63 one period later."],
+            "Rising mid-rail crossings of the slicer clocks of the lane's clock path, loaded by the six slicers and",
+            "the demux, after the rising mid-rail crossing of wck0 at the lane's pins. The slicer inputs and",
+            "thresholds are held at their levels in the whole lane with the pad at 0.75 VDDQ. Code 0 of each column",
+            "lies in 0 to 250 ps and each column is unwrapped so that it rises with the code. Code 0 follows code 63",
+            f"one period later. Each code is held {PI_HOLD / WCK_PERIOD:g} periods and measured over the last"
+            f" {PI_WINDOW / WCK_PERIOD:g}."],
+        "offset.txt": [
+            f"{generated} from the deck slicer_trips", plain,
+            f"Trip point of each lane slicer at trim code {TRIM_ZERO} (mean of after-0 and after-1, refp and refn tied, at the",
+            f"CTLE output common mode) minus the trim table's at that code ({trips[TRIM_ZERO] * 1e3:.3f} mV), so that",
+            "slicer s trips at trim(code) + offset(s). The CTLE's and the replica's offsets are in ctle_dc.txt,",
+            "scale.txt and zero_threshold_mv."],
         "corner.txt": [
-            f"{generated} from the decks pulse_mid, pad_mid, references and pi_sweep", plain,
+            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep", plain,
             f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
             f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
             "pad_mid_mv is the pad voltage at the operating point of the all-middle run",
             f"vref_tau_ps is a first-order fit to vref after its code jumps from {CODES - 1} to 0",
+            "zero_threshold_mv is vthp - vthn with zero set and the pad at 0.75 VDDQ",
             "CPU seconds: " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in cpu.items())
             + f", total {total:.1f}"],
     }
@@ -692,8 +988,10 @@ def write_tables(corner, folder):
         "threshold_scale15_mv": thresholds[-1] * 1e3, "vref_tau_ps": tau * 1e12,
         "trip_code0_mv": trips[0] * 1e3, "trip_code64_mv": trips[TRIM_ZERO] * 1e3, "trip_code127_mv": trips[-1] * 1e3,
         "trip_step_min_mv": np.diff(trips).min() * 1e3, "trip_step_max_mv": np.diff(trips).max() * 1e3,
-        "trim_common_mode_mv": trim_common_mode * 1e3,
+        "trim_common_mode_mv": trim_common * 1e3, "trim_codes_measured": len(trim_measured),
         "trip_memory_min_mv": memory.min() * 1e3, "trip_memory_max_mv": memory.max() * 1e3,
+        "slicer_offset_min_mv": offsets.min() * 1e3, "slicer_offset_max_mv": offsets.max() * 1e3,
+        "zero_threshold_mv": zero_threshold * 1e3,
         "pi_step_min_ps": steps.min(), "pi_step_max_ps": steps.max(),
         "data_to_edge_min_ps": np.min(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
         "data_to_edge_max_ps": np.max(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,

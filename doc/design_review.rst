@@ -46,15 +46,19 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - medium
      - ``zero`` shorted the replica's outputs, so the replica's own offset never entered calibration.
      - ``zero`` ties the replica's inputs to ``vref`` and leaves its outputs live.
-     - Built in ``references``. The lane's residual offset per slicer needs mismatch in the lane: not
-       covered yet.
+     - Built in ``references``. The model bench measures the replica's offset with ``zero`` set and seed-1
+       mismatch (``zero_threshold_mv``), and calibration on the model trims it with the slicers' and the CTLE's.
+       The lane's residual offset per slicer on transistors needs mismatch in the lane: not covered yet.
    * - DR5
      - high
      - The lane ran with trims found on slicer-alone draws, missing the CTLE's offset, and its devices drew
        other mismatch than the block decks.
      - A device's draw depends only on the seed and its instance path; the lane bench measures its own
        front-end table.
-     - Not covered yet: the lane runs without mismatch.
+     - ``bench/mismatch.py`` draws every device from the seed and its full instance path
+       (``tests/test_mismatch.py``), and the model bench's decks name the lane's blocks as the lane does, so a
+       device has the same draw in each of them. The lane deck itself still runs without mismatch
+       (pending ``lane_mismatch``).
    * - DR6
      - high
      - Two words of loop latency let the code wander three codes at rest and gave 17 to 21 ps of peak
@@ -207,7 +211,8 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - Wait at least 12 words a vref step and 30 after the first jump; give the model the vref pole.
      - ``train_seq`` waits 30 words before the first vref count and 12 after each step, and the model lags
        ``vref`` and the thresholds with the references' time constant (cases ``train_tt`` and ``handshake``).
-       The time constant at ss_hot comes with the model bench, not built yet.
+       The model bench measures the time constant at its own corner, which CI runs at tt only; the ss_hot
+       figure waits for ``make model-corners``.
    * - R7
      - medium
      - The typical lane rows are met with design-default codes and no mismatch, while the specification's
@@ -227,7 +232,10 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - low
      - The CTLE's peaking at tt is 7.45 dB, 0.05 dB inside the 7.5 dB limit.
      - Centre it at 7.0 dB.
-     - Not covered yet: the ``model`` bench that prints ``ctle_peaking_db`` is pending.
+     - Row ``ctle_peaking`` through the model bench, which drives the CTLE as the lane does (the channel's
+       40 ohm into the termination) with the six slicers as its load. There it read 7.93 dB at tt, so the
+       degeneration capacitor went from 240 to 150 fF. The fault ``ctle_cdeg_decade`` (capacitor a decade
+       off) must fail the row.
 
 The reviewer found these sound: the ``sel`` decode and override walk (one wire a step, the wrap included), the
 asynchronous reset without ``ck2``, the sign of the votes and the carry of the last boundary into the next
@@ -256,7 +264,9 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
        against 162 mV. A loop settled 40 ps off would pass every row.
      - The lane and the model print the smaller opening at the loop's own data sampling phase and that
        phase's distance from the middle of the eye's width.
-     - Not covered yet: comes with the trained lane and the model bench.
+     - Not covered yet: comes with the trained lane. The model bench prints where the trained loop's data
+       instants sit against the pulse peak (``data_phase_ckd_ps``, ``data_phase_ckdb_ps``), but not yet the
+       opening there.
    * - L2
      - high
      - A loop whose votes or interpolator run the wrong way walks about a code a word; in a 12-word deck that
@@ -265,7 +275,8 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
        word and its largest distance from the start.
      - The model takes the sampling instants from the measured interpolator table (``pi.txt``), and the logic
        fault ``votes_swapped`` (early and late swapped) fails ``rtl_failures``. The lane's largest code
-       distance: not covered yet.
+       distance: not covered yet. The model bench prints the code's span over 2000 words at rest
+       (``rest_code_span``).
    * - L3
      - medium
      - Nothing shows which block draws what; the four ramp capacitors of ``wck_rx`` alone may take 1.6 mW.
@@ -282,14 +293,16 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - Superposition of the pulse alone reads the eye about 16 % high (188 mV against 162 mV at tt), because
        the CTLE's level-dependent gain costs more than the channel's ISI.
      - The model maps each sample through the CTLE's measured DC level curve after superposition.
-     - Built in the model (``ctle_dc.txt``); ``model_eye_agreement`` waits for the model bench.
+     - Built in the model (``ctle_dc.txt``), whose tables the model bench now measures at its own corner;
+       ``model_eye_agreement`` waits for the trained lane.
    * - L6
      - low
      - One measuring script holding every bench would pass 2000 lines, with each bench reaching into the
        others' helpers.
      - ``measure.py`` reads the corner and dispatches; each bench is its own module, shared parts in one.
-     - The logic's bench is ``bench/rtl_bench.py`` and the shared error and tool runner are in
-       ``bench/common.py``; the lane bench still lives in ``measure.py``.
+     - The logic's bench is ``bench/rtl_bench.py``, the model bench ``bench/model_bench.py`` (with the search
+       in ``bench/jtol.py``), the interpolator bench ``bench/pi_bench.py``, and the shared error and tool runner
+       are in ``bench/common.py``; the lane bench and the ngspice runner still live in ``measure.py``.
 
 Review of the logic's changes to the plan
 -----------------------------------------

@@ -46,11 +46,22 @@ module lane_model (
   longint      symbols         = 0;
   longint      q_errors        = 0;
   longint      q_checked       = 0;
+  longint      data_errors     = 0;
   int          assert_failures = 0;
+
+  // data instants against the pulse peak of the symbol they decide, kept
+  // apart for ckd and ckdb
+  bit          track_phase = 1'b0;
+  longint      phase_count [2] = '{0, 0};
+  real         phase_sum   [2] = '{0.0, 0.0};
+  real         phase_min   [2] = '{0.0, 0.0};
+  real         phase_max   [2] = '{0.0, 0.0};
+  int          prbs_start_symbol = -1;
+  int          decided_symbol    = -1;
 
   // corner and tables
   string folder;
-  real ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps;
+  real ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps, zero_threshold_mv;
   real pulse_mv [];
   int  pulse_rows;
   real pulse_start_ps, pulse_end_ps, pulse_peak_ps;
@@ -124,6 +135,13 @@ module lane_model (
 
   task automatic send_idle_top();
     pattern = IDLE_TOP;
+  endtask
+
+  task automatic clear_phase();
+    phase_count = '{0, 0};
+    phase_sum   = '{0.0, 0.0};
+    phase_min   = '{0.0, 0.0};
+    phase_max   = '{0.0, 0.0};
   endtask
 
   task automatic set_random_jitter(input real rms_ps, input longint unsigned seed);
@@ -293,12 +311,17 @@ module lane_model (
       end else if (key == "pulse_step_ps") begin
         pulse_step_ps = value;
         seen |= 32;
+      end else if (key == "zero_threshold_mv") begin
+        zero_threshold_mv = value;
+        seen |= 64;
       end else begin
         stop($sformatf("corner.txt line %0d: unknown key '%s'", line_number, key));
       end
     end
     $fclose(fd);
-    if (seen != 63) stop("corner.txt lacks a key (ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps and pulse_step_ps are all required)");
+    if (seen != 127)
+      stop({"corner.txt lacks a key (ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps",
+            " and zero_threshold_mv are all required)"});
     if (ui_ps <= 0.0 || pulse_step_ps <= 0.0 || vref_tau_ps < 0.0)
       stop("corner.txt: ui_ps and pulse_step_ps must be positive, vref_tau_ps not negative");
     if (wck_period_ps < 2.0 * ui_ps - 1.0e-6 || wck_period_ps > 2.0 * ui_ps + 1.0e-6)
@@ -371,6 +394,12 @@ module lane_model (
     read_table("trim.txt", 2, 128);
     check_codes("trim.txt", 2);
     for (int i = 0; i < 128; i++) trim_mv[i] = cells[2 * i + 1];
+
+    // Each slicer's own trip at trim code 64 against the table's, so a bench
+    // that adds its own offsets adds them to these.
+    read_table("offset.txt", 2, 6);
+    check_codes("offset.txt", 2);
+    for (int s = 0; s < 6; s++) offset_mv[s] = cells[2 * s + 1];
 
     // interpolator
     read_table("pi.txt", 5, 64);
@@ -530,6 +559,12 @@ module lane_model (
     return int'(sent[cursor & MASK]);
   endfunction
 
+  // instant against the pulse peak of the symbol it decides, jitter included
+  function automatic real sample_phase(input real t);
+    seek(t - pulse_peak_ps + 0.5 * ui_ps);
+    return t - launch_time[cursor & MASK] - pulse_peak_ps;
+  endfunction
+
   // sel bus to code, -1 for a bus the decode never makes. The model keeps its
   // own copy of the logic's decode, so a fault in phase_loop's decode shows up
   // as an illegal bus instead of passing through unseen.
@@ -598,7 +633,7 @@ module lane_model (
     for (int s = 0; s < 6; s++) trip_now[s] = trim_mv[trim[7 * s +: 7]] + offset_mv[s];
     park_now = park;
     zero_now = zero;
-    target = zero ? 0.0 : scale_mv[scale];
+    target = zero ? zero_threshold_mv : scale_mv[scale];
     // The lag is dropped 50 time constants after a change, when it is
     // below any table's resolution.
     if (!references_set) begin
@@ -666,12 +701,22 @@ module lane_model (
       // Q allowance, skipped while park or zero keeps the decisions off the symbols
       if (q_allowance && !park_now && !zero_now) begin
         expected = symbol_sent(data_time[j]);
+        if (decisions[2 * j] != (expected > 0) || decisions[2 * j + 1] != (expected >= 0)) data_errors++;
         for (int side = -1; side <= 1; side += 2) begin
           y = ctle_out(data_time[j] + side * q_ps);
           if (decide(y, reference, upper_trip) != (expected > 0)) q_errors++;
           if (decide(y, -reference, lower_trip) != (expected >= 0)) q_errors++;
           q_checked += 2;
         end
+      end
+
+      if (track_phase) begin
+        real phase;
+        phase = sample_phase(data_time[j]);
+        if (phase_count[j % 2] == 0 || phase < phase_min[j % 2]) phase_min[j % 2] = phase;
+        if (phase_count[j % 2] == 0 || phase > phase_max[j % 2]) phase_max[j % 2] = phase;
+        phase_sum[j % 2] += phase;
+        phase_count[j % 2]++;
       end
 
       if (random_edges) begin
@@ -682,6 +727,8 @@ module lane_model (
       end
     end
 
+    seek(data_time[3] - pulse_peak_ps + 0.5 * ui_ps);
+    decided_symbol = cursor;
     symbols += 4;
     cycle++;
   endtask
@@ -751,6 +798,7 @@ module lane_model (
       word_time = launch_ps + generated * ui_ps - FAR_LEAD_PS;
       wait_until(word_time);
       far_load = reload;
+      if (reload) prbs_start_symbol = generated;
       reload = 1'b0;
       far_clock = 1'b1;
       #1;

@@ -9,80 +9,17 @@
 // come from +tables=FOLDER.
 module rx_bench;
 
-  logic        rstn = 1'b1;
-  logic        ck2;
-  logic [11:0] q;
-  logic        wclk;
-  logic        reg_write = 1'b0;
-  logic [4:0]  reg_address = '0;
-  logic [15:0] reg_write_data = '0;
-  logic [15:0] reg_read_data;
-  logic [31:0] sel;
-  logic [41:0] trim;
-  logic [5:0]  vref_code;
-  logic [3:0]  scale;
-  logic        zero, park;
-  logic [15:0] pattern_upper, pattern_lower;
-
-  rx_logic dut (
-    .ck2, .rstn, .q, .wclk,
-    .reg_write, .reg_address, .reg_write_data, .reg_read_data,
-    .sel, .trim, .vref_code, .scale, .zero, .park, .pattern_upper, .pattern_lower
-  );
-
-  lane_model model (.rstn, .sel, .trim, .vref_code, .scale, .zero, .park, .ck2, .q);
+  `include "rx_host.svh"
 
   // registers
-  localparam logic [4:0] CTRL = 5'h00, STATUS = 5'h01, FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04,
-                         OVERRIDE_CODE = 5'h05, VREF = 5'h07, SCALE = 5'h08, TRIM0 = 5'h09,
-                         SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
-  localparam int CTRL_START = 0, CTRL_GO = 1, CTRL_MANUAL = 2, CTRL_OVERRIDE = 4;
+  localparam logic [4:0] FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04, OVERRIDE_CODE = 5'h05, VREF = 5'h07,
+                         SCALE = 5'h08, TRIM0 = 5'h09, SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
+  localparam int CTRL_MANUAL = 2, CTRL_OVERRIDE = 4;
   localparam int ST_IDLE = 0, ST_ACQ = 6, ST_DATA = 9, ST_FAIL = 15;
   localparam int WANT_MID = 1;
   localparam int FLAG_ACQ_TIMEOUT = 2, FLAG_EDGE_CAL = 5, FLAG_GO_EARLY = 6;
 
-  // verdict
   string case_name;
-  int    checks = 0;
-  int    failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failed++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
-
-  // host access, on the word clock
-  logic [15:0] ctrl = '0;
-
-  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
-    @(negedge wclk);
-    reg_address    = address;
-    reg_write_data = data;
-    reg_write      = 1'b1;
-    @(negedge wclk);
-    reg_write      = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [4:0] address, output logic [15:0] data);
-    @(negedge wclk);
-    reg_address = address;
-    #1 data = reg_read_data;
-  endtask
-
-  // start and go are pulses, so they never stay in the shadow copy
-  task automatic control(input int bit_index, input bit value);
-    ctrl[bit_index] = value;
-    write_register(CTRL, ctrl);
-    ctrl[CTRL_START] = 1'b0;
-    ctrl[CTRL_GO]    = 1'b0;
-  endtask
-
-  task automatic words(input int count);
-    repeat (count) @(posedge wclk);
-  endtask
 
   function automatic int circular(input int a, input int b, input int period = 64);
     int d;

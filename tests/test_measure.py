@@ -249,3 +249,23 @@ def test_edge_bits_follow_the_ctle_sign_after_the_sampling_delay():
 def test_edge_check_refuses_unpaired_input():
     with pytest.raises(BenchError, match="pair up"):
         measure.edge_bit_faults([1, 0], np.arange(4) * 1e-12, np.zeros(4), [1e-12], 10e-3)
+
+
+def test_mismatch_reaches_subcircuits_a_deck_defines_or_includes(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text(".subckt cell a b\nN1 a b 0 0 nmos_lvt l=21n nfin=4\n.ends cell\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    corner = measure.Corner("tt", "tt", 0.7, 0.7, 25, 1.0, 1.0, 1.0, tmp_path / "header.spice", netlist, tmp_path,
+                            seed=1)
+    body = "\n".join([f'.include "{cell}"', ".subckt bank a b", "Xslicer2 a b cell", ".ends bank",
+                      "Xlane 1 2 bank", "Xslicer3 1 2 cell", ".control", "op", ".endc"])
+    path, top = measure.with_mismatch(corner, "deck", body)
+    draws = (tmp_path / "deck_draws.txt").read_text()
+    assert "xlane.xslicer2.n1 " in draws and "xslicer3.n1 " in draws and ".subckt" not in top
+    assert "Xlane 1 2 bank__xlane" in top and ".control" in top
+    body = body.replace("Xlane 1 2 bank", "Xother 1 2 bank")
+    measure.with_mismatch(corner, "placed", body)
+    assert "xlane.xslicer3.n1 " in (tmp_path / "placed_draws.txt").read_text()
+    with pytest.raises(BenchError, match="does not exist"):
+        measure.with_mismatch(corner, "bad", '.include "/no/such/file.sp"\nXlane 1 2 cell\n')

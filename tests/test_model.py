@@ -16,6 +16,7 @@ VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 # what the model must say about each broken set
 BROKEN = {
     "model_bad_missing_file": "cannot open trim.txt",
+    "model_bad_missing_offset": "cannot open offset.txt",
     "model_bad_garbled_number": "ctle_dc.txt line 32: '-96.O00' is not a number",
     "model_bad_short_table": "scale.txt has 15 rows, 16 wanted",
     "model_bad_pi_order": "pi.txt column 2 does not increase at code 40",

@@ -104,6 +104,43 @@ def test_pi_phases_refuse_a_clock_that_does_not_settle():
         tables.pi_phases(waves, [0, 1], starts, stop, 0.35)
 
 
+def test_pi_phases_skip_the_edges_right_after_a_sel_change():
+    phases = [[106.7e-12, 229.4e-12, 169.0e-12, 41.6e-12], [110.6e-12, 233.4e-12, 173.0e-12, 45.7e-12]]
+    waves, starts, stop = synthetic_sweep(phases, first_hold=tables.PI_FIRST_HOLD, hold=tables.PI_HOLD)
+    early = (waves["time"] >= starts[1]) & (waves["time"] < starts[1] + 0.3 * WCK_PERIOD)
+    for name in tables.PI_COLUMNS:
+        waves[name][early] = np.roll(waves[name], 6)[early]
+    rows, _ = tables.pi_phases(waves, [0, 1], starts, stop, 0.35)
+    for row, expected in zip(rows, phases):
+        assert row[1:] == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_pi_phases_refuse_a_window_that_compares_no_edges(monkeypatch):
+    phases = [[106.7e-12, 229.4e-12, 169.0e-12, 41.6e-12], [110.6e-12, 233.4e-12, 173.0e-12, 45.7e-12]]
+    waves, starts, stop = synthetic_sweep(phases, first_hold=tables.PI_FIRST_HOLD, hold=tables.PI_HOLD)
+    monkeypatch.setattr(tables, "PI_WINDOW", 0.9 * WCK_PERIOD)
+    with pytest.raises(BenchError, match="two settled edges"):
+        tables.pi_phases(waves, [0, 1], starts, stop, 0.35)
+
+
+def test_clock_lane_holds_the_slicer_inputs_in_place_of_the_front_end():
+    levels = {"outp": 0.52, "outn": 0.49, "vthp": 0.56, "vthn": 0.45}
+    subcircuit, instance = tables.clock_lane(levels)
+    names = [line.split()[0] for line in subcircuit.splitlines()]
+    assert names[0] == ".subckt" and names[-1] == ".ends"
+    assert not {"Xpad", "Xbias", "Xctle", "Xref"} & set(names)
+    assert {f"Xslicer{slicer}" for slicer in range(6)} | {"Xwck", "Xpi", "Xclkbuf", "Xdemux"} <= set(names)
+    assert "Vhold_outp outp vss 0.52" in subcircuit and "Vhold_vthn vthn vss 0.45" in subcircuit
+    ports = subcircuit.splitlines()[0].split()[2:]
+    nodes = instance.split()
+    assert nodes[0] == "Xlane" and nodes[-1] == "lane_clock" and len(nodes) == len(ports) + 2
+    assert "pad" not in ports and "iref" not in ports and "sel0" in ports and "rstn" in ports
+    without, instance = tables.clock_lane(levels, drop=["Xdemux"])
+    assert "Xdemux" not in without and "rstn" not in instance.split()
+    with pytest.raises(BenchError, match="no Xnone"):
+        tables.clock_lane(levels, drop=["Xnone"])
+
+
 # unwrapping
 
 def wrapped_rows(start=0.0):
@@ -197,6 +234,166 @@ def test_trip_point_is_midway_between_the_nearest_decisions():
         tables.trip_point([1.0e-3, 3.0e-3, 1.8e-3, 2.4e-3], [True, False, True, False])
 
 
+def test_trim_codes_keep_both_ends_the_major_carries_and_every_eighth_code():
+    codes = tables.TRIM_MEASURED
+    assert codes == sorted(set(codes)) and len(codes) == 24
+    assert {0, 63, 64, 127} <= set(codes)
+    assert all({carry - 1, carry} <= set(codes) for carry in range(16, 128, 16))
+    assert max(np.diff(codes)) <= 8
+
+
+def test_trim_sweeps_walk_out_from_the_middle():
+    assert tables.trim_sweeps([127, 0, 64, 63, 100, 10]) == {"up": [64, 100, 127], "down": [63, 10, 0]}
+    assert tables.trim_sweeps([0, 63, 64, 120, 127]) == {"up": [64, 120, 127], "down": [63, 0, 0]}
+    with pytest.raises(BenchError, match="63 and 64"):
+        tables.trim_sweeps([0, 64, 127])
+    with pytest.raises(BenchError, match="lie in"):
+        tables.trim_sweeps([0, 63, 64, 128])
+
+
+def test_trim_fill_keeps_measured_codes_and_is_linear_between():
+    codes = np.arange(128)
+    known = -61e-3 + 1.15e-3 * codes + 0.6e-3 * np.sin(codes) + np.where(codes >= 64, 2.8e-3, 0.0)
+    measured = tables.TRIM_MEASURED
+    table = tables.fill_trim(measured, known[measured])
+    assert table[measured] == pytest.approx(known[measured], abs=1e-12)
+    assert table[64] - table[63] == pytest.approx(known[64] - known[63])
+    assert table[68] == pytest.approx(known[64] + (known[72] - known[64]) / 2)
+    assert table[3] == pytest.approx(known[0] + 3 / 8 * (known[8] - known[0]))
+    assert np.all(np.diff(table[64:72], 2) == pytest.approx(0, abs=1e-12))
+    with pytest.raises(BenchError, match="from 0 to 127"):
+        tables.fill_trim(measured[1:], known[measured[1:]])
+    with pytest.raises(BenchError, match="pair up"):
+        tables.fill_trim(measured, known[measured][:-1])
+
+
+def trim_deck_waves(codes, after_zero, after_one, vdd=0.7):
+    """Waveform file text of the trim deck, its searches run in plain numbers on a slicer with known trip points."""
+    period = WCK_PERIOD
+    sweeps = tables.trim_sweeps(codes)
+    steps = tables.trim_schedule(sweeps["up"])
+    cycles = 2 * len(steps)
+    times = np.arange(0, cycles * period + 20e-12, 5e-12)
+    edges = np.arange(cycles) * period + period / 2 + tables.CLOCK_EDGE / 2
+    held = np.searchsorted(edges + 50e-12, times) - 1
+    moved = np.searchsorted(2 * period * np.arange(1, len(steps) + 1), times, side="right")
+    columns = []
+    for walk in sweeps.values():
+        guesses = np.concatenate([[0.0], np.cumsum(tables.TRIM_SLOPE * np.diff(walk))])
+        index = [max(0, (test - tables.TRIM_WARMUP) // len(tables.TRIM_STEPS)) for test in range(len(steps))]
+        columns.append(guesses[index][np.clip(held // 2, 0, None)])
+    for number, walk in enumerate(sweeps.values()):
+        for after, trips in enumerate((after_zero, after_one)):
+            level, levels, decisions = 0.0, [0.0], []
+            for test, step in enumerate(steps):
+                code = walk[max(0, (test - tables.TRIM_WARMUP) // len(tables.TRIM_STEPS))]
+                guess = columns[number][np.searchsorted(times, edges[2 * test + 1])]
+                decision = level + guess > trips[code]
+                decisions += [bool(after), decision]
+                level += -step if decision else step
+                levels.append(level)
+            q = np.where(held >= 0, np.array(decisions)[np.clip(held, 0, None)], False) * vdd
+            columns += [np.array(levels)[moved], q, vdd - q]
+    header = "time " + " ".join(f"v(c{index})" for index in range(len(columns)))
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack([times, *columns])]
+    return "\n".join([header, *rows]) + "\n"
+
+
+@pytest.mark.parametrize("codes", [None, [0, 63, 64, 100, 127]])
+def test_trim_deck_reads_each_measured_codes_trip_points(tmp_path, monkeypatch, codes):
+    everything = np.arange(128)
+    known = -61e-3 + 1.15e-3 * everything + 0.6e-3 * np.sin(everything) + np.where(everything >= 64, 2.8e-3, 0.0)
+    after_zero, after_one = known - 1.8e-3, known + 1.9e-3
+    wanted = tables.TRIM_MEASURED if codes is None else codes
+
+    def fake_run(corner, name, body, **options):
+        if name.startswith("trim_common"):
+            write_common_mode(tmp_path, name)
+        else:
+            (tmp_path / "trim.txt").write_text(trim_deck_waves(wanted, after_zero, after_one))
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    measured, zero, one, common = tables.measure_trim(fake_corner(tmp_path), codes)
+    assert list(measured) == sorted(wanted)
+    assert zero == pytest.approx(after_zero[measured], abs=0.03e-3)
+    assert one == pytest.approx(after_one[measured], abs=0.03e-3)
+    assert common == pytest.approx(0.505)
+
+
+def test_trim_note_lists_the_measured_codes():
+    text = " ".join(tables.measured_note(tables.TRIM_MEASURED))
+    assert text.startswith("Measured at codes 0, 8, 15, 16, 24,") and "112, 120, 127;" in text
+    assert "interpolated" in text
+    assert all(len(line) <= 110 for line in tables.measured_note(tables.TRIM_MEASURED))
+
+
+def slicer_waves(after_zero, after_one, start=0.0, vdd=0.7, forced=True):
+    """Waveforms of the per-slicer deck, its searches run in plain numbers on slicers with known trip points."""
+    schedule = tables.slicer_schedule()
+    period = WCK_PERIOD
+    cycles = 4 * len(schedule)
+    times = np.arange(0, (cycles + 0.5) * period, 5e-12)
+    edges = np.arange(cycles) * period + period / 2 + tables.CLOCK_EDGE / 2
+    waves = {"time": times}
+    for slicer, trips in enumerate(zip(after_zero, after_one)):
+        levels, decisions = [[0.0], [0.0]], []
+        for step, _ in schedule:
+            for after in (0, 1):
+                decision = start + levels[after][-1] > trips[after]
+                decisions += [bool(after) if forced else not after, decision]
+                levels[after].append(levels[after][-1] + (-step if decision else step))
+        held = np.searchsorted(edges + 50e-12, times) - 1
+        q = np.where(held >= 0, np.array(decisions)[np.clip(held, 0, None)], False) * vdd
+        waves[f"q{slicer}"], waves[f"qb{slicer}"] = q, vdd - q
+        for after in (0, 1):
+            update = np.searchsorted(4 * period * np.arange(1, len(schedule) + 1) - (1 - after) * 2 * period, times,
+                                     side="right")
+            waves[f"search{slicer}_{after}"] = np.array(levels[after])[update]
+    return waves
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slicer_search_finds_each_slicers_own_trip_point(order):
+    start = 11.5e-3
+    after_zero = start + np.array([-60.0e-3, -23.4e-3, -0.7e-3, 4.2e-3, 37.9e-3, 58.1e-3])[::order]
+    after_one = after_zero + np.array([3.3e-3, 3.9e-3, 2.8e-3, 4.1e-3, 3.5e-3, 3.6e-3])
+    waves = slicer_waves(after_zero, after_one, start)
+    trips, zero, one = tables.slicer_trips(waves, start, 0.7, len(tables.SLICER_STEPS))
+    assert zero == pytest.approx(after_zero, abs=0.04e-3)
+    assert one == pytest.approx(after_one, abs=0.04e-3)
+    assert trips == pytest.approx((after_zero + after_one) / 2, abs=0.04e-3)
+
+
+def test_slicer_search_refusals():
+    after_zero = np.array([-20e-3, -5e-3, 0.0, 3e-3, 9e-3, 30e-3])
+    tests = len(tables.SLICER_STEPS)
+    far = after_zero.copy()
+    far[2] = 140e-3
+    with pytest.raises(BenchError, match="slicer 2 after a 0: the search never crossed"):
+        tables.slicer_trips(slicer_waves(far, after_zero + 3e-3), 0.0, 0.7, tests)
+    with pytest.raises(BenchError, match="forcing cycle"):
+        tables.slicer_trips(slicer_waves(after_zero, after_zero + 3e-3, forced=False), 0.0, 0.7, tests)
+    waves = slicer_waves(after_zero, after_zero + 3e-3)
+    stuck = (waves["time"] > 20 * WCK_PERIOD) & (waves["time"] < 21 * WCK_PERIOD)
+    waves["q4"][stuck] = waves["qb4"][stuck] = 0.35
+    with pytest.raises(BenchError, match="slicer 4: a decision did not resolve"):
+        tables.slicer_trips(waves, 0.0, 0.7, tests)
+    short = {name: wave[:wave.size // 2] for name, wave in slicer_waves(after_zero, after_zero + 3e-3).items()}
+    with pytest.raises(BenchError, match="end before"):
+        tables.slicer_trips(short, 0.0, 0.7, tests)
+
+
+def test_slicer_bank_uses_the_lanes_instance_names():
+    subcircuit, instance = tables.slicer_bank()
+    lines = subcircuit.splitlines()
+    assert instance.split()[0] == "Xlane" and instance.split()[-1] == lines[0].split()[1]
+    slicers = [line.split() for line in lines if line.startswith("Xslicer")]
+    assert [words[0] for words in slicers] == [f"Xslicer{slicer}" for slicer in range(6)]
+    assert len({words[1] for words in slicers}) == 6 and all(words[3] == words[4] == "common" for words in slicers)
+    assert all(words[-1] == "slicer" for words in slicers)
+
+
 # pulse
 
 def test_pulse_is_resampled_from_its_launch_and_cut_once_quiet():
@@ -233,7 +430,8 @@ def good_tables():
         "pi.txt": [[code, 106 + 3.9 * code, 229 + 3.9 * code, 169 + 3.9 * code, 41 + 3.9 * code] for code in codes],
         "pulse.txt": [[t, np.exp(-t / 100)] for t in range(1250)],
         "corner.txt": [("ui_ps", 125), ("wck_period_ps", 250), ("launch_ps", 339.3), ("pad_mid_mv", 538.4),
-                       ("vref_tau_ps", 10080), ("pulse_step_ps", 1)],
+                       ("vref_tau_ps", 10080), ("pulse_step_ps", 1), ("zero_threshold_mv", 0.5)],
+        "offset.txt": [[slicer, 3.0 - slicer] for slicer in range(6)],
     }
 
 
@@ -246,7 +444,44 @@ def test_tables_round_trip(tmp_path):
             assert np.allclose(np.array(back), np.array(rows, float), atol=1e-5)
     text = (tmp_path / "pi.txt").read_text().splitlines()
     assert text[0] == "# Generated by a test" and text[1] == "# code ckd_ps ckdb_ps cke_ps ckeb_ps"
-    assert (tmp_path / "corner.txt").read_text().splitlines()[-1] == "pulse_step_ps 1"
+    assert (tmp_path / "corner.txt").read_text().splitlines()[-1] == "zero_threshold_mv 0.5"
+
+
+def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    known = -61e-3 + 1.15e-3 * codes + 0.6e-3 * np.sin(codes) + np.where(codes >= 64, 2.8e-3, 0.0)
+    measured = np.array(tables.TRIM_MEASURED)
+    pulse_times = np.arange(0.3e-12, 3000e-12, 0.7e-12)
+    pulse_values = 0.25 * np.exp(-((pulse_times - 211e-12) / 40e-12) ** 2) + np.where(
+        pulse_times > 300e-12, 0.01 * np.exp(-(pulse_times - 300e-12) / 150e-12), 0)
+    x = np.arange(-0.3, 0.3, 0.005)
+    rows, _ = wrapped_rows(20e-12)
+    monkeypatch.setattr(tables, "measure_pulse",
+                        lambda corner, before, after: (pulse_times, pulse_values, 0.06, 0.0173))
+    monkeypatch.setattr(tables, "measure_pad_mid", lambda corner: (0.5384, 0.0173))
+    monkeypatch.setattr(tables, "measure_ctle_dc", lambda corner: (x, 0.2 * np.tanh(x / 0.16) + 0.017, 0.5))
+    monkeypatch.setattr(tables, "measure_references",
+                        lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9))
+    monkeypatch.setattr(tables, "measure_trim", lambda corner: (measured, known[measured] - 1.8e-3,
+                                                                known[measured] + 1.8e-3, 0.5076))
+    monkeypatch.setattr(tables, "measure_pi", lambda corner: (rows, 60.7e-12))
+    lane_trips = known[64] + np.array([-12.0, 3.5, 0.0, 20.25, -7.0, 1.0]) * 1e-3
+    monkeypatch.setattr(tables, "measure_slicer_trips",
+                        lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3))
+    monkeypatch.setattr(tables, "measure_zero_threshold", lambda corner: -2.5e-3)
+    figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    offsets = np.array(tables.read_table(tmp_path / "out" / "offset.txt"))
+    assert offsets[:, 1] == pytest.approx([-12.0, 3.5, 0.0, 20.25, -7.0, 1.0], abs=1e-5)
+    corner = dict(tables.read_table(tmp_path / "out" / "corner.txt"))
+    assert corner["zero_threshold_mv"] == pytest.approx(-2.5)
+    assert "no mismatch" in (tmp_path / "out" / "offset.txt").read_text()
+    table = np.array(tables.read_table(tmp_path / "out" / "trim.txt"))
+    assert table[measured, 1] == pytest.approx(known[measured] * 1e3, abs=1e-5)
+    assert table[:, 1] == pytest.approx(np.interp(codes, measured, known[measured]) * 1e3, abs=1e-5)
+    text = (tmp_path / "out" / "trim.txt").read_text()
+    assert "# Measured at codes 0, 8, 15, 16," in text and "interpolated linearly" in text
+    assert "3.60 to 3.60 mV higher" in text
+    assert figures["trim_codes_measured"] == len(measured)
 
 
 @pytest.mark.parametrize("name, fault, message", [
@@ -300,7 +535,7 @@ def test_reader_refuses_a_garbled_or_missing_table(tmp_path):
 # decks that leave nothing behind
 
 def test_missing_waveform_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "ANALYSIS_END")
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body, **options: "ANALYSIS_END")
     corner = fake_corner(tmp_path)
     with pytest.raises(BenchError, match="no waveform file"):
         tables.measure_ctle_dc(corner)
@@ -310,15 +545,52 @@ def test_missing_waveform_file_fails(tmp_path, monkeypatch):
         tables.measure_pi(corner, [0, 1])
 
 
+def write_common_mode(folder, name="trim_common"):
+    (folder / f"{name}.txt").write_text("time v(outp) v(outn)\n0 0.51 0.50\n1e-12 0.51 0.50\n1e-11 0.51 0.50\n")
+
+
+def test_trim_and_slicer_decks_without_waveforms_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body, **options: "ANALYSIS_END")
+    corner = fake_corner(tmp_path)
+    with pytest.raises(BenchError, match=r"no waveform file .*trim_common\w*.txt"):
+        tables.measure_trim(corner)
+
+    def common_mode_only(corner, name, body, **options):
+        if name.startswith("trim_common"):
+            write_common_mode(tmp_path, name)
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", common_mode_only)
+    with pytest.raises(BenchError, match=r"no waveform file .*/trim.txt"):
+        tables.measure_trim(corner)
+    with pytest.raises(BenchError, match="no waveform file .*slicer_trips.txt"):
+        tables.measure_slicer_trips(corner)
+
+
+def test_garbled_slicer_waveform_fails(tmp_path, monkeypatch):
+    def fake_run(corner, name, body, **options):
+        if name.startswith("trim_common"):
+            write_common_mode(tmp_path, name)
+        else:
+            (tmp_path / "slicer_trips.txt").write_text("time v(search0_0)\n0 0\n1e-12 x\n2e-12 0\n")
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    with pytest.raises(BenchError, match="not numeric"):
+        tables.measure_slicer_trips(fake_corner(tmp_path), 64)
+    with pytest.raises(BenchError, match="not in 0 to 127"):
+        tables.measure_slicer_trips(fake_corner(tmp_path), 128)
+
+
 def test_pad_level_needs_its_deck_and_its_line(tmp_path, monkeypatch):
     corner = fake_corner(tmp_path)
     with pytest.raises(BenchError, match="no all-middle deck"):
         tables.measure_pad_mid(corner)
     (tmp_path / "pulse_mid.sp").write_text("* Pomtra pulse_mid at tt\n.include \"h\"\n.include \"c\"\nR1 pad 0 1\n"
                                            ".control\ntran 1p 1n\n.endc\n.end\n")
-    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "PAD_MID 0.5384 0.0173\nANALYSIS_END\n")
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body, **options: "PAD_MID 0.5384 0.0173\nANALYSIS_END\n")
     assert tables.measure_pad_mid(corner) == (0.5384, 0.0173)
-    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body: "ANALYSIS_END\n")
+    monkeypatch.setattr(tables, "run_ngspice", lambda corner, name, body, **options: "ANALYSIS_END\n")
     with pytest.raises(BenchError, match="no pad level"):
         tables.measure_pad_mid(corner)
 

@@ -65,7 +65,13 @@ Run the logic's closed-loop bench, as the sign-off runs it:
 
     make logic-bench
 
-Measure the model's typical-corner tables on the transistor blocks again (about 1950 CPU s), into
+Run the model bench at one corner (tables measured with seed-1 mismatch, training, the loop at rest, the
+jitter-tolerance search and the long run), and write its training trace and jitter-tolerance plots
+(`doc/training_tt.png`, `doc/jtol_tt.png`); `make model-corners` runs it at every corner:
+
+    make model CORNER=tt
+
+Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 1200 CPU s), into
 `tests/cases/model_tt`:
 
     make model-tables
@@ -87,10 +93,10 @@ channel against its own S21. Both write their results into `doc/`.
 | folder | contents |
 | --- | --- |
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
-| `bench/` | the command benches (`measure.py` dispatches, `rtl_bench.py`, the table measurements in `tables.py`), bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
+| `bench/` | the command benches (`measure.py` dispatches; `rtl_bench.py`; `model_bench.py` with the jitter-tolerance search in `jtol.py`; `pi_bench.py`, not yet in the sign-off), the table measurements in `tables.py`, the mismatch transform `mismatch.py`, bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
-| `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the reset test and the model's own testbench |
-| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/tables.py` measures |
+| `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test and the model's own testbench |
+| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/tables.py` measures, and the budgets as equations (`budget.py`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measuring code, the bench parts and the logic; `tests/cases` holds inputs written for them, `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, failure notes, block bench results and plots |

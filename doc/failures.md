@@ -88,6 +88,18 @@ IDLE.
 
 **Segment weights do not match the sum of the LSBs over corners.** They were tuned at tt, so the largest step is 6.25 mV at ss_hot. This is open and listed.
 
+## CTLE in the lane
+
+**The CTLE peaked 7.93 dB in the lane's own loading at tt, over the 7.5 dB limit.** Its block bench drives the pad
+from 40 ohm and gave 7.45 dB, but in the lane the channel's 40 ohm meets the 40 ohm termination, so the pad sees
+20 ohm and its pole moves up. The model bench measures the CTLE behind that source with the six real slicers as its
+load. Two ways down were tried in the lane at tt. Keeping 1500 ohm and taking the capacitor to 150 fF gave 7.14 dB
+with the DC gain unchanged, but the peak moved to 5.9 GHz and the lane at tt with wire 2 started from code 1 and
+made 71 symbol errors. Taking the degeneration to 1100 ohm and 270 fF gave 7.11 dB at 4.5 GHz, no error at tt at
+either wire load and a larger eye (181 mV against 162 mV), at 0.9 dB more DC gain. That moved the upper threshold at
+the design-default codes from 2.1 to 9.45 mV below its eye centre, and the threshold row stays open until the lane
+runs on trained codes.
+
 ## Clock path
 
 **The first ramps were off-centre, with -15 to -24 ps of duty-cycle error at tt.** The ramps swung 0.05 to 0.55 V, 30 mV below the unit inverters' threshold. A stronger PMOS in the shaper (40:36) and 200 fF ramp capacitors fixed tt.
@@ -118,3 +130,7 @@ oldest symbol the ring still holds.
 **The trim table was not monotonic.** A slicer's trip point moves 3.3 to 3.9 mV with its previous decision at tt, and
 a plain servo settled anywhere inside that band. The table now holds the mean of the trip after a 0 and after a 1.
 The model has no term for the band yet.
+
+**Decks that define their own subcircuits could not take mismatch.** The interpolator and slicer-offset decks hold
+a wrapper subcircuit in their body, and the transform refused a `.subckt` in the top text. The bench now moves
+every subcircuit a deck defines into the definitions before drawing.
