@@ -387,3 +387,95 @@ the reset settings; ``go`` to data took 770 to 1026 words against the 4096-word 
 wait leaves about 1 mV of a 120 mV threshold step; the checker never seeded at the wrong pair phase over every start
 position of PRBS7 and PRBS15; the reset test with the clock stopped; and the loop latency of about 2.6 ns against
 the 3 ns bound.
+
+Review of the model bench
+-------------------------
+
+The model bench reads the plan's Model section with choices of its own: nominal trim shape plus each lane
+slicer's offset at code 64, the replica's offset through ``zero_threshold_mv``, the Q allowance as the only random
+jitter, the loop's error against its own mean phase at rest, the search's ramps, chirps and narrowing, and the long
+run's placement. A reviewer with no part in the bench worked failing cases through these choices, with its own
+seed-1 tables at tt (made by the bench's own functions) and its own runs of the model testbench on copies. Its
+findings follow; none is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - M1
+     - high
+     - A slicer's offset changes once its references sit at the working thresholds. With seed-1 mismatch at code
+       64, the upper slicers tripped -6.7 to +11.1 mV and one -18.7 mV away from the model's prediction, the lower
+       ones up to +15.3 mV, against +0.6 mV for nominal slicers. Calibration runs with the thresholds at zero and
+       cannot see this, and neither can the offset row as the plan defines its bench.
+     - Measure each lane slicer's trip with its references at the working thresholds (two or three ``scale``
+       codes, edge slicers with both references at ``vthp``) and apply it in the model while ``zero`` is clear;
+       decide in the design how calibration covers it.
+     - Not covered yet (pending ``slicer_offset_at_threshold``).
+   * - M2
+     - medium
+     - Each slicer's own mismatch enters only at code 64; at codes 18 and 100 the real trips differ from the
+       table's shape plus that offset by up to 5.8 and 4.1 mV.
+     - Measure each slicer at three codes and fit its own gain and offset.
+     - Not covered yet (pending ``model_trim_table``).
+   * - M3
+     - medium
+     - The long run gates nothing: its error count is printed but no check fails on it (3 errors at 3.0 UIpp
+       still gave a clean verdict). At 1 UIpp the 27-boundary run moves the loop little (14.8 against 13.6 ps at
+       rest), the eight placements repeat three cases, and the loop steps almost every word, so "words after a
+       step" is always 0. The jitter jobs run PRBS31, whose longest run of 77 boundaries fails from 2.48 UIpp at
+       2 MHz, though at 1.6e-10 a bit it is rarer than 1e-9.
+     - Check the long run's errors, run it at the narrowed tolerance, use PRBS31's longest run that is
+       likelier than 1e-9 a bit (about 64 boundaries), and shift each placement.
+     - Not covered yet (pending ``model_long_run``).
+   * - M4
+     - medium
+     - The tolerance depends on the pattern's seed and the bisection's path: over eight PRBS31 seeds 2.51 to 2.73
+       UIpp at 2 MHz and 0.352 to 0.424 UIpp at 100 MHz, and trials near the edge pass and fail out of order. The
+       row points are printed but not gated.
+     - Narrow over several seeds and report the smallest; report the largest amplitude below which every trial
+       held; fail the bench when a row point fails; add a period to each trial.
+     - Not covered yet (pending ``jtol_seeds``). Both rows hold over all eight seeds with margin.
+   * - M5
+     - medium
+     - The tables took 1447 CPU s at tt, 1175 of them in the interpolator sweep, against 8 CPU minutes planned for
+       the whole bench.
+     - Fewer devices in the interpolator (as L4 asks), or a shorter sweep.
+     - Not covered yet (pending ``lane_cpu``).
+   * - M6
+     - low
+     - Measuring each data clock from its own mean hides the static lock offset (the instants rest 2.7 and 4.1 ps
+       after the static eye's centre) and the even and odd spacing (``ckdb - ckd`` runs 121.1 to 128.9 ps); the
+       budget's duty term reads only ``cke - ckd``.
+     - Report the instants against the static eye's centre and take the duty term from all three spacings.
+     - Not covered yet (with L1).
+   * - M7
+     - low
+     - The budget never flags a term over its allowance (the loop's 14 ps at rest against 6 ps), has no term at
+       100 MHz, adds allowances rather than measurements, and counts the replica's offset with ``zero`` set
+       (4.1 mV) as trim residual.
+     - Flag terms over budget, add the 100 MHz term, and separate the replica's offset.
+     - Not covered yet (pending ``loop_rest_error``).
+   * - M8
+     - low
+     - The trip after a 1 is 3.3 to 3.9 mV above the trip after a 0; the table keeps the mean.
+     - Keep both and use the previous decision.
+     - Not covered yet (pending ``slicer_decision_memory``).
+   * - M9
+     - low
+     - The peaking row passes while the peak's frequency and the DC gain are only printed. On the intermediate
+       design the reviewer ran (150 fF), the peak sat at 5.93 GHz.
+     - Print them against the plan's figures.
+     - The model bench prints ``ctle_peak_ghz`` and ``ctle_dc_gain_db``; no limit is held. The landed design
+       (1100 ohm, 270 fF) peaks at 4.5 GHz.
+
+The reviewer found these sound: every one of the lane's 1298 devices draws the same value in all nine table decks
+and in the lane's own transform; calibration cancels the CTLE's and the replica's offsets as the model sees them;
+the Q allowance sits on the jittered launch times as the specification reads it, and one 2500-word window covers
+the pattern's ISI; the long run is really sent, within 8 symbols of the jitter's zero crossing, with alternating
+slopes; training reaches data, and running the bench at tt alone matches its rows.

@@ -26,25 +26,27 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 168 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 31ca510 |
+| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 4b19cca |
 | the same at every corner with wire loads doubled | 0 of 168 to 172 at each of the five corners | 0 of at least 86 | schematic with the logic live | same run |
 | the logic checker's count beside it, tt | 0 of 144 | must agree | RTL in `d_cosim` | same run |
-| smaller eye height at the CTLE output, ss_hot / ss_cold | 134.2 / 124.6 mV | at least 30 mV | schematic | same run |
-| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.696 / 0.760 UI | at least 0.3 UI | schematic | same run |
+| smaller eye height at the CTLE output, ss_hot / ss_cold | 154.6 / 143.4 mV | at least 30 mV | schematic | same run |
+| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.768 UI | at least 0.3 UI | schematic | same run |
 | energy per bit, tt | 0.193 pJ/bit | at most 1.0 pJ/bit | schematic | same run |
-| CTLE peaking, tt | 7.45 dB at 4.1 GHz | 6.5 to 7.5 dB | schematic block bench | `bench/ctle_ac.sp` |
-| interpolator's largest step over 64 codes, tt / ss_cold / ff_hot | 4.70 / 4.36 / 6.10 ps | at most 6 ps, every corner | schematic, no mismatch | `bench/pi_sweep.py` |
-| CPU for one lane point | 503 to 582 s (805 to 891 s in the run of 07251ac) | aim 600 s | | CI's `signoff run`, commit 31ca510 |
-| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit 31ca510 |
+| CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | `signoff sim ... model --corner tt`, design session |
+| jitter tolerance at 2 MHz / 100 MHz, tt | 2.58 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate, 1 ps rms random jitter as a 6 ps allowance, tables from the schematic with seed-1 mismatch | same bench, design session |
+| interpolator's largest step over 64 codes, ff_cold | 9.05 ps with seed-1 mismatch, 7.01 ps without | at most 6 ps, every corner | schematic | `bench/pi_bench.py` by `signoff sim`, and `bench/pi_sweep.py`, design session |
+| CPU for one lane point | 724 to 829 s | aim 600 s | | CI's `signoff run`, commit 4b19cca |
+| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit 4b19cca |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
 
 The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design
 defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. Offsets after
-trim, jitter tolerance, the model's agreement and the logic's flow are not built, and stand on the pending list with
-their reasons.
+trim on transistors, the interpolator bench in the sign-off, the model's agreement and the logic's flow are not
+built, and stand on the pending list with their reasons.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
-and energy), the logic's rows are met (its bench and the reset test), and every other row of the specification stands on the pending list (`signoff/pending`) with its
+and energy), the logic's rows are met (its bench and the reset test), the model's rows are met (CTLE peaking and
+jitter tolerance), and every other row of the specification stands on the pending list (`signoff/pending`) with its
 reason, which CI prints. The lane's 12-word run proves no error rate; it shows that those 192 symbols were decided
 right.
 

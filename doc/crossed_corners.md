@@ -29,22 +29,27 @@ is a corner or crossing name and `RUN` is a scratch folder outside the repositor
 | --- | --- | --- |
 | interpolator largest step | at most 6 ps, monotonic over 64 codes | met at all four (4.34 to 5.79 ps), but the bench's own verdict fails at x_ss_cold_rhi (see Clock path) |
 | slicer trim step | at most 2 mV | missed at x_ss_cold_rhi and x_ss_hot_fastrc (2.88 mV), met at x_ff_hot_low (not monotonic) and x_ff_cold_slowrc |
-| CTLE peaking | 6.5 to 7.5 dB at tt only | 7.45 dB at tt, reported only at the crossings (5.39 to 9.03 dB) |
+| CTLE peaking | 6.5 to 7.5 dB at tt only, in the lane's loading | held by the model bench (7.11 dB at tt); this block bench reports 4.72 to 8.17 dB at the crossings |
 | demux | no bit error, positive setup and hold slack | met at x_ss_cold_rhi and x_ff_cold_slowrc, not measured at x_ff_hot_low and x_ss_hot_fastrc because the bench stops |
 
 ## CTLE and bias
 
+These figures are for the retuned degeneration (1100 ohm, 270 fF), rerun at every point after the retune; the first
+pass at the crossings was made with the earlier 1500 ohm and 240 fF.
+
 | figure | tt | ss_cold | x_ss_cold_rhi | ff_hot | x_ff_hot_low | ss_hot | x_ss_hot_fastrc | ff_cold | x_ff_cold_slowrc |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| DC gain (dB) | 2.61 | 1.81 | 2.26 | 2.50 | 2.10 | 1.85 | 1.37 | 3.33 | 3.33 |
-| peaking (dB) | 7.45 | 6.19 | 6.75 | 7.25 | 6.55 | 6.43 | 5.39 | 8.79 | 9.03 |
-| peak frequency (GHz) | 4.10 | 3.91 | 3.74 | 5.16 | 4.93 | 3.10 | 4.10 | 4.71 | 4.10 |
-| output pole (GHz) | 12.9 | 14.9 | 12.3 | 14.7 | 15.1 | 12.4 | 15.8 | 11.4 | 11.2 |
-| level spacing, upper / lower eye (mV) | 203.5 / 200.6 | 217.8 / 157.9 | 223.7 / 169.5 | 156.5 / 214.2 | 180.8 / 188.1 | 193.3 / 176.6 | 192.8 / 164.6 | 188.2 / 230.7 | 188.2 / 230.7 |
-| spacing mismatch (%) | 1.4 | 31.9 | 27.5 | -31.1 | -3.9 | 9.0 | 15.8 | -20.3 | -20.3 |
+| DC gain (dB) | 3.52 | 2.63 | 3.13 | 3.40 | 2.95 | 2.68 | 2.15 | 4.32 | 4.32 |
+| peaking (dB) | 6.67 | 5.47 | 6.00 | 6.48 | 5.81 | 5.70 | 4.72 | 7.95 | 8.17 |
+| peak frequency (GHz) | 4.10 | 3.74 | 3.57 | 4.93 | 4.71 | 2.96 | 3.91 | 4.50 | 3.91 |
+| output pole (GHz) | 13.0 | 15.1 | 12.4 | 14.9 | 15.3 | 12.5 | 15.9 | 11.5 | 11.3 |
+| level spacing, upper / lower eye (mV) | 220.4 / 216.0 | 237.1 / 166.1 | 243.5 / 179.0 | 168.9 / 233.6 | 195.2 / 201.9 | 208.5 / 188.7 | 207.9 / 174.8 | 204.2 / 252.3 | 204.2 / 252.3 |
+| spacing mismatch (%) | 2.0 | 35.2 | 30.5 | -32.1 | -3.4 | 10.0 | 17.3 | -21.1 | -21.1 |
 | output common mode at the mid level (V) | 0.508 | 0.528 | 0.518 | 0.488 | 0.476 | 0.493 | 0.505 | 0.501 | 0.501 |
 | CTLE / bias power (mW) | 0.358 / 0.035 | 0.286 / 0.033 | 0.227 / 0.033 | 0.571 / 0.037 | 0.394 / 0.033 | 0.265 / 0.033 | 0.333 / 0.033 | 0.399 / 0.037 | 0.399 / 0.037 |
-| CPU (s) | 0.6 | 0.3 | 0.5 | 0.3 | 0.3 | 0.4 | 0.3 | 0.5 | 0.3 |
+
+The block bench drives the pad from 40 ohm alone, so its peaking reads about 0.45 dB below the lane's loading (7.11 dB
+at tt in the model bench).
 
 Command: `SPICE_USERINIT_DIR=RUN ngspice -b ctle_ac_POINT.sp`, run in `RUN/ctle`, where `ctle_ac_POINT.sp` is a
 copy of `bench/ctle_ac.sp` with its model include (`7nm_TT.pm`, `7nm_SS.pm` or `7nm_FF.pm`), `.param` and `.temp`
@@ -53,10 +58,10 @@ loads the BSIM-CMG OSDI model.
 
 Most of the change in peaking follows rfac, which scales the degeneration resistor. Slow transistors with fast
 passives (x_ss_hot_fastrc) lose 1.0 dB of peaking and 0.5 dB of DC gain against ss_hot, and fast transistors with
-slow capacitors (x_ff_cold_slowrc) gain 0.24 dB of peaking against ff_cold while the peak moves down from 4.71 to
-4.10 GHz. Note that x_ff_cold_slowrc differs from ff_cold in cfac only, so its DC figures are the same. The spacing
-mismatch, already open at three sign-off corners, is 27.5 % at x_ss_cold_rhi, 15.8 % at x_ss_hot_fastrc and -20.3 %
-at x_ff_cold_slowrc. Lowering VDD at ff_hot brings it from -31.1 % to -3.9 %, so at FF the spacing depends on the
+slow capacitors (x_ff_cold_slowrc) gain 0.22 dB of peaking against ff_cold while the peak moves down from 4.50 to
+3.91 GHz. Note that x_ff_cold_slowrc differs from ff_cold in cfac only, so its DC figures are the same. The spacing
+mismatch, already open at three sign-off corners, is 30.5 % at x_ss_cold_rhi, 17.3 % at x_ss_hot_fastrc and -21.1 %
+at x_ff_cold_slowrc. Lowering VDD at ff_hot brings it from -32.1 % to -3.4 %, so at FF the spacing depends on the
 supply as much as on the process.
 
 ## Threshold generator

@@ -6,8 +6,8 @@ phase: a bang-bang loop in logic moves a 64-code interpolator by at most one cod
 
 Every figure here comes from a pre-layout schematic in ngspice (no block is drawn), from the logic in Icarus, or
 from the logic's closed-loop bench around the real-number model, and names the bench and corner that made it. The
-model's tables were measured on the transistor blocks at tt with no mismatch (`bench/tables.py`, kept in
-`tests/cases/model_tt`).
+logic's bench runs the model on tables measured on the transistor blocks at tt with no mismatch (`bench/tables.py`,
+kept in `tests/cases/model_tt`); the model bench measures its own at its corner with seed-1 mismatch.
 The lane figures come from the sign-off bench `lane`; the block figures come from the block benches kept in
 `bench/`, run once each while the blocks were designed, not in CI.
 
@@ -27,42 +27,43 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
 after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-31ca510 in a clean clone, on this project's 8-core machine (schematic, no layout). The logic runs as `rx_logic` in
-manual mode.
+4b19cca in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
+`rx_logic` in manual mode.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 168 | 0 / 144 | 161.8 | 0.768 | 0.193 | 533 |
-| tt | 2 | 0 / 168 | 0 / 144 | 161.9 | 0.768 | 0.206 | 522 |
-| ss_hot | 1 | 0 / 172 | 0 / 128 | 134.2 | 0.696 | 0.142 | 568 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 137.3 | 0.680 | 0.157 | 568 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 124.6 | 0.760 | 0.153 | 503 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 125.0 | 0.752 | 0.168 | 528 |
-| ff_hot | 2 | 0 / 168 | 0 / 144 | 87.5 | 0.800 | 0.259 | 582 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 143.2 | 0.776 | 0.243 | 581 |
+| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 788 |
+| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.206 | 728 |
+| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 819 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 824 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 762 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 724 |
+| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 823 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 829 |
 
-The eyes, energies and error counts equal those of the CI run of commit 07251ac, before the logic was rebuilt
-around `rx_logic`. The same decks took 805 to 891 CPU s a point in that run, on the same kind of machine, so a
-point's CPU time moves by more than a third from one run to the next.
+The CTLE's degeneration moved from 1500 ohm and 240 fF to 1100 ohm and 270 fF in this commit (its peaking in the
+lane's own loading was 7.93 dB, over the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV
+at tt, 134.2 to 154.6 mV at ss_hot and 124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. A point
+took 724 to 829 CPU s in this run, against 503 to 582 s in that of 31ca510 on a machine less loaded.
 
-At tt the logic settled at code 54 from the start code 53 that it found on the stand-in, 129 edge bits were
-checked against the CTLE output at their own sampling instants with no disagreement, and no interpolator edge
-was missing or extra. So short a run proves no error rate: it shows only that these 192 symbols were decided
-right. Trims stand at code 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench
-does not train on the model or add mismatch yet. At those codes the upper threshold sits 2.1 mV and the lower one 24.5 mV below its
-eye centre at tt.
+So short a run proves no error rate: it shows only that these 192 symbols were decided right. Trims stand at code
+64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench does not train on the model or add
+mismatch yet. At those codes the upper threshold sits 9.45 mV and the lower one 20.88 mV below its eye centre at tt.
 
 ## Sign-off
 
-The whole `signoff run` of commit 31ca510 (CI's test command in a clean clone) ended SIGNOFF OPEN. The lane's rows
-are met at every point that they name (`lane_errors_tt`, `lane_symbols_tt`, `lane_errors_wire2`,
-`lane_symbols_wire2`, `eye_height_slow`, `eye_width_slow`, `energy_tt`), and so are the logic's rows
-(`rtl_failures`, `rtl_runs`, `rtl_reset_unknowns`) and the project's own rows `edge_bits_tt`, `edge_checks_tt` and
-`threshold_upper_tt`. Every other row stands on the pending list. Both planted faults were caught: the termination
-returned to vss by `lane_errors_tt` with 108 symbol errors, and the early and late votes swapped by `rtl_failures`
-with 141 failed checks. CI's whole test command took 18 minutes 27 s on the 8-core machine (83 CPU minutes), with
-the eight lane points running side by side. The sign-off's spec check took 585 s and its faults 471 s; the logic's
-bench took 33.6 CPU s and 165 tests passed.
+CI's test command on commit 4b19cca, in a clean clone with an empty HOME, met the lane's rows at all eight points
+(table above) and the logic's rows. When this datasheet was written its model bench at tt and its three faults
+were still running, 24 minutes into the run, so its verdict, wall time and fault results are not quoted here; the
+model rows' figures above come from the design session's runs of the same bench. The model bench's interpolator
+sweep takes about 1000 CPU s, and its fault (`ctle_cdeg_decade`) runs the whole bench again after the spec check,
+so CI's wall time will pass the 30-minute aim; that is listed with the CPU items.
+
+The last whole run that ended, CI's run of commit 31ca510, ended SIGNOFF OPEN in 18 minutes 27 s (83 CPU minutes)
+with both of its faults caught: the termination returned to vss by `lane_errors_tt` with 108 symbol errors, and the
+early and late votes swapped by `rtl_failures` with 141 failed checks. In the run of commit 4b19cca the logic's bench
+on the regenerated tt tables made 431 checks with none failed in 48.3 CPU s, and 0 of 1893 reset output bits were
+unknown; the 270 tests passed in the design session.
 
 ## Logic
 
@@ -135,17 +136,16 @@ its start code as the reset code.
 The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
 a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
 with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
-stand-in for a mismatch draw). The figures below come from `signoff sim signoff/pomtra.toml rtl` on the sources
-of commit aa412d6 (431 checks, none failed, 38.2 CPU s); CI's run of commit 31ca510 gave the same 431 checks with
-none failed in 33.6 CPU s.
+stand-in for a mismatch draw). The figures below come from CI's run of commit 4b19cca, on the tt tables
+regenerated with the CTLE's new degeneration (431 checks, none failed, 48.3 CPU s).
 
 | case | what it does | result |
 | --- | --- | --- |
-| `train_tt` | whole training, then 200 words of data | data after 1341 words; trims 67, 51, 39, 63, 43, 73 leave -2.5 to -0.2 mV at the CTLE output; `vref_code` 44 (538.9 mV against a 538.4 mV middle level); `scale` 7; code 22; 0 symbol errors in 3216 |
+| `train_tt` | whole training, then 200 words of data | data after 1355 words; trims 67, 50, 37, 63, 44, 72 leave -1.01 to -0.07 mV at the CTLE output; `vref_code` 43 (537.8 mV against a 538.4 mV middle level); `scale` 7; code 53; 0 symbol errors |
 | `cal_fail` | slicer 3 offset by +120 mV | CAL_FAIL 001000 after 65 words, the other five trimmed |
 | `acquire_all` | override to each of the 64 codes, then train | all 64 reach data with the code within 3 of its first lock (modulo one UI), 0 symbol errors in 40 words each |
 | `random_votes` | edge slicers replaced by random bits after calibration | no word of lock in 6000, acquisition time-out, FAIL |
-| `handshake` | far end idling high and answering each go 100 words late, go written 5000 words after each wait begins, one go during calibration | no time-out while waiting, only the early-go flag, `vref_code` 44, 0 symbol errors in 1616 |
+| `handshake` | far end idling high and answering each go 100 words late, go written 5000 words after each wait begins, one go during calibration | no time-out while waiting, only the early-go flag, `vref_code` 43, 0 symbol errors in 1616 |
 | `override` | code moved by half the codes in data | 32 moves of one code a word, one `sel` wire each |
 | `idle` | far end idles high for 500 words in data | code unchanged, checker flags stuck, reseeds on PRBS, 0 errors in 1616 |
 | `burst` | 160 symbols corrupted in data | one reseed, code unchanged, 0 errors in 1616 after it |
@@ -154,8 +154,52 @@ none failed in 33.6 CPU s.
 | reset test | `rx_logic` reset with `ck2` stopped, in Icarus | 0 of 1893 output bits unknown |
 
 Every case also checks that each `sel` change toggles exactly one wire at least a word after the last, and that the
-model's assertions never fired. The model simulated 1.49 million symbols in `acquire_all`. So short a run proves no
+model's assertions never fired. The model simulated 1.26 million symbols in `acquire_all`. So short a run proves no
 error rate, and the model has no noise yet beyond what a case adds.
+
+## Model
+
+The real-number model (`model/lane_model.sv`) decides each symbol at the instants the interpolator's table gives
+for the current code, from the sum of the symbols' pulse responses put through the CTLE's measured level curve,
+against thresholds that lag their codes with the references' time constant and trips taken from the trim table plus
+each slicer's own offset. The model bench (`bench/model_bench.py`, sign-off bench `model`) measures those tables on
+the transistor blocks at its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane
+(`bench/mismatch.py`), then runs the real `rx_logic` on the model in Verilator. Its rows bind at tt, where CI runs
+it. The figures below come from `signoff sim signoff/pomtra.toml model --corner tt` in the design session (tables
+and peaking), whose model part was rerun on the same tables after a testbench include was moved; CI's run is quoted
+in the Sign-off section.
+
+| figure | value at tt | limit |
+| --- | --- | --- |
+| CTLE peaking, behind the channel's 40 ohm, six slicers as load | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB |
+| jitter tolerance at 2 MHz (estimate) | 2.58 UIpp (fails at 2.59) | at least 1.0 UIpp |
+| jitter tolerance at 100 MHz (estimate) | 0.360 UIpp (fails at 0.366) | at least 0.15 UIpp |
+| row points held, 1 UIpp at 2 MHz and 0.15 UIpp at 100 MHz | both, 40 000 symbols each | |
+| training to data | 1341 words | |
+| trained codes | interpolator 23, `vref_code` 44, `scale` 7, trims 67, 72, 58, 18, 79, 54 | |
+| loop's peak sampling error at rest, PRBS31, 2000 words | 14.0 ps (code span 5) | 6 ps budgeted |
+| the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 18.4 / 26.6 ps | 13 / 19 ps budgeted |
+| long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 13.5 ps peak error | |
+| model speed | 208 000 symbols a CPU second, 4.75 million symbols in the bench | |
+| CPU | 1345 s for the tables (1048 s of them in the interpolator sweep of the hand run of the same tables), 78 s for the model | |
+
+The tolerance is an estimate from the model with 1 ps rms random jitter entered as the specification's allowance:
+every symbol is also decided 6 ps before and after its instant, and a disagreement with the symbol sent is an error.
+The search ramps the amplitude at eight frequencies from 1 to 200 MHz, chirps the frequency between them just under
+the lower ramp result, then narrows at 2 and 100 MHz to 0.01 UI with trials of ten periods (at least 2500 words)
+from a freshly trained loop. Each trial is PRBS31 from one seed, and the review found the tolerance moves with the
+seed (2.51 to 2.73 UIpp at 2 MHz on its own tables); that is listed. The sampling error is measured from each data
+clock's own mean phase at rest, so it shows the loop's wander and tracking, not its static offset from the eye's
+centre.
+
+![Training trace on the model at tt](training_tt.png)
+
+The trace shows calibration, the vref search, acquisition from code 0, the `scale` scan and data.
+
+![Jitter tolerance on the model at tt](jtol_tt.png)
+
+`model/budget.py` prints the vertical, horizontal, loop and energy budgets beside these figures at the end of
+each model bench run. The loop's wander at rest (14 ps against 6 ps) is the term most over its allowance.
 
 ## Channel and sources
 
@@ -168,20 +212,24 @@ lossless line for the rest of the flight delay (`bench/channel.sp`). `bench/chan
 
 ### CTLE and bias (`bench/ctle_ac.sp`, wire 1)
 
+The block bench drives the pad from 40 ohm with no termination, so its pad pole sits lower than in the lane, where
+the channel's 40 ohm meets the termination, and its peaking reads about 0.45 dB below the model bench's figure of
+the same CTLE (7.11 dB at tt). The row is held by the model bench. Figures from hand runs of the bench at each
+corner in the design session, degeneration 1100 ohm and 270 fF.
+
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| DC gain (dB) | 2.61 | 1.85 | 1.81 | 2.50 | 3.33 |
-| peaking (dB) | 7.45 | 6.43 | 6.19 | 7.25 | 8.79 |
-| peak frequency (GHz) | 4.10 | 3.10 | 3.91 | 5.16 | 4.71 |
-| output pole (GHz) | 12.9 | 12.4 | 14.9 | 14.7 | 11.4 |
-| level spacing, upper / lower eye (mV) | 203.5 / 200.6 | 193.3 / 176.6 | 217.8 / 157.9 | 156.5 / 214.2 | 188.2 / 230.7 |
-| spacing mismatch (%) | 1.4 | 9.0 | 31.9 | -31.1 | -20.3 |
+| DC gain (dB) | 3.52 | 2.68 | 2.63 | 3.40 | 4.32 |
+| peaking (dB) | 6.67 | 5.70 | 5.47 | 6.48 | 7.95 |
+| peak frequency (GHz) | 4.10 | 2.96 | 3.74 | 4.93 | 4.50 |
+| output pole (GHz) | 13.0 | 12.5 | 15.1 | 14.9 | 11.5 |
+| level spacing, upper / lower eye (mV) | 220.4 / 216.0 | 208.5 / 188.7 | 237.1 / 166.1 | 168.9 / 233.6 | 204.2 / 252.3 |
+| spacing mismatch (%) | 2.0 | 10.0 | 35.2 | -32.1 | -21.1 |
 | output common mode at the mid level (V) | 0.508 | 0.493 | 0.528 | 0.488 | 0.501 |
 | CTLE power (mW) | 0.358 | 0.265 | 0.286 | 0.571 | 0.399 |
 | bias power (mW) | 0.035 | 0.033 | 0.033 | 0.037 | 0.037 |
 
-The level spacings miss the 10 % budget at three corners (see the failure notes). With wire loads doubled at tt
-the peaking is 7.26 dB and the output pole 11.1 GHz.
+The level spacings miss the 10 % budget at three corners (see the failure notes).
 
 ### Threshold generator (`bench/references_dc.sp`, wire 1, default codes)
 
@@ -246,14 +294,17 @@ slicer (worst setup slack 30.9 ps at ss_cold, worst hold slack 43.0 ps at ss_hot
 
 ## Offsets before and after trim
 
-Not measured yet: the `offset` bench and the calibration logic are not built, so the lane runs with every trim at
-code 64. The slicer bench above gives the offset at code 64 of one unmismatched slicer.
+Not measured on transistors yet: the `offset` bench is not built, so the lane runs with every trim at code 64. On
+the model at tt with seed-1 mismatch, the six lane slicers' own offsets at code 64 and the CTLE's and the replica's
+are trimmed to within 5.3 mV at the CTLE output (trims 67, 72, 58, 18, 79, 54, model bench above), of which about
+4 mV is the replica's offset with `zero` set. The slicer bench above gives the offset at code 64 of one unmismatched
+slicer.
 
 ## Margins with wire loads doubled
 
-With wire loads doubled the lane's eye at the CTLE output barely moves: 161.8 to 161.9 mV at tt, 134.2 to
-137.3 mV at ss_hot and 124.6 to 125.0 mV at ss_cold, while the eye width falls from 0.696 to 0.680 UI at ss_hot
-and from 0.760 to 0.752 UI at ss_cold. The energy rises from 0.193 to 0.206 pJ/bit at tt. The fast corners were
-run at wire 2 only (table above). Of the blocks, the CTLE's peaking at tt falls from 7.45 to 7.26 dB and its
-output pole from 12.9 to 11.1 GHz, and the demux's worst hold slack falls to 15.5 ps at ss_hot (behavioural
-slicer).
+With wire loads doubled the lane's eye at the CTLE output barely moves: 180.6 to 181.0 mV at tt, 154.6 to
+155.4 mV at ss_hot and 143.4 to 143.8 mV at ss_cold, while the eye width falls from 0.712 to 0.696 UI at ss_hot
+and from 0.768 to 0.752 UI at ss_cold (CI's run of commit 4b19cca). The energy rises from 0.193 to 0.206 pJ/bit at
+tt. The fast corners were run at wire 2 only (table above). Of the blocks, with its earlier degeneration (1500 ohm, 240 fF) the CTLE's
+peaking at tt fell from 7.45 to 7.26 dB and its output pole from 12.9 to 11.1 GHz with wire loads doubled (not rerun
+since), and the demux's worst hold slack falls to 15.5 ps at ss_hot (behavioural slicer).
