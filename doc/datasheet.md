@@ -52,10 +52,11 @@ mismatch yet. At those codes the upper threshold sits 9.45 mV and the lower one 
 
 ## Sign-off
 
-CI's test command on commit 4b19cca, in a clean clone with an empty HOME, met the lane's rows at all eight points
-(table above) and the logic's rows. When this datasheet was written its model bench at tt and its three faults
-were still running, 24 minutes into the run, so its verdict, wall time and fault results are not quoted here; the
-model rows' figures above come from the design session's runs of the same bench. The model bench's interpolator
+CI's test command on commit 4b19cca, in a clean clone with an empty HOME, ended its spec check OPEN in 1819 s: the
+lane's rows at all eight points (table above), the logic's rows and the model's rows were met, and every row that
+failed stands on the pending list. Its model bench at tt gave the design session's figures again (7.11 dB of peaking,
+2.58 and 0.360 UIpp, training in 1341 words) in 1088 CPU s. When this datasheet was written its three faults were
+still running, so its verdict, wall time and fault results are not quoted here. The model bench's interpolator
 sweep takes about 1000 CPU s, and its fault (`ctle_cdeg_decade`) runs the whole bench again after the spec check,
 so CI's wall time will pass the 30-minute aim; that is listed with the CPU items.
 
