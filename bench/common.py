@@ -1,6 +1,11 @@
 """Parts shared by the command benches."""
 
+import resource
 import subprocess
+import time
+
+# a number as the tools print it
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(Exception):
@@ -14,3 +19,14 @@ def compile_run(command, folder, log):
     if done.returncode != 0:
         raise BenchError(f"{command[0]} failed in {folder}: {(done.stderr or done.stdout).strip()[:300]}")
     return done.stdout
+
+
+def children_cpu():
+    """CPU seconds, user and system, of every finished child process so far."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def cpu_seconds():
+    """This process's CPU seconds and its finished children's."""
+    return time.process_time() + children_cpu()

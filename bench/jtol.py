@@ -4,9 +4,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from common import BenchError
+from common import NUMBER, BenchError
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIAL = re.compile(rf"^TRIAL words=(?P<words>\d+) symbols=(?P<symbols>\d+) errors=(?P<errors>\d+) "
                    rf"first_error_word=(?P<first_word>-?\d+) first_error_uipp=(?P<first_uipp>{NUMBER}) "
                    rf"first_error_hz=(?P<first_hz>{NUMBER}) peak_error_ps=(?P<peak>{NUMBER}) "

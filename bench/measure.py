@@ -3,10 +3,8 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,7 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import mismatch  # noqa: E402
 import rtl_bench  # noqa: E402
 import sources  # noqa: E402
-from common import BenchError, compile_run  # noqa: E402,F401
+from common import BenchError, compile_run, cpu_seconds  # noqa: E402,F401
 
 UI = 125e-12
 WCK_PERIOD = 250e-12
@@ -131,8 +129,13 @@ def run_ngspice(corner, name, body, nominal=False, netlist=None):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         init = corner.folder / ".spiceinit"
-        init.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+        if not init.is_file() or init.read_text() != text:
+            # Decks may run side by side in one folder: a half-written init file would lose the device models.
+            draft = corner.folder / f".spiceinit.{os.getpid()}"
+            draft.write_text(text)
+            os.replace(draft, init)
         environment["SPICE_USERINIT_DIR"] = str(corner.folder)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT,
@@ -561,7 +564,7 @@ def edge_bit_faults(bits, times, signal, instants, margin, largest_delay=20e-12,
 # ---------------------------------------------------------------- the lane bench
 
 def bench_lane(corner):
-    started = time.process_time()
+    started = cpu_seconds()
     pulse_times, pulse_values, threshold, offset = measure_pulse(corner)
     peak = int(np.argmax(pulse_values))
     print(f"pulse_peak_mv = {pulse_values[peak] * 1e3:.2f}")
@@ -658,7 +661,7 @@ def bench_lane(corner):
     print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"energy_window_words = {len(word_times) - 2}")
 
-    cpu = time.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = cpu_seconds() - started
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"symbols_simulated = {count}")
 

@@ -3,10 +3,8 @@ peaking, then training, the loop at rest, the jitter-tolerance search and the lo
 
 import json
 import re
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,14 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import jtol  # noqa: E402
 import tables  # noqa: E402
-from common import BenchError, compile_run  # noqa: E402
+from common import NUMBER, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
 from measure import run_ngspice, read_wrdata  # noqa: E402
 
 LANE_SEED = 1
 JTOL_HZ = {"2mhz": 2e6, "100mhz": 100e6}
 LONG_RUN = {"hz": 2e6, "uipp": 1.0, "placements": 8}
 REST_WORDS = 2000
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ---------------------------------------------------------------- CTLE peaking
@@ -74,13 +71,22 @@ TRAINED_KEYS = ["reached", "words", "code", "vref_code", "scale", "flags", "cal_
 
 
 def verdict(text, job):
-    """The log's own verdict, which must be for this job and have no failed check."""
+    """The log's own verdict, which must be for this job: the count of its failed checks and the first failure."""
     found = re.findall(r"^VERDICT model_bench job=(\w+) checks=(\d+) failed=(\d+)$", text, re.M)
     if len(found) != 1 or found[0][0] != job:
         raise BenchError(f"the model's {job} run printed no verdict of its own")
-    if int(found[0][2]) != 0:
-        failures = [line for line in text.splitlines() if line.startswith("FAIL")]
-        raise BenchError(f"the model's {job} run failed {found[0][2]} checks: {failures[0] if failures else '?'}")
+    failed = int(found[0][2])
+    failures = [line for line in text.splitlines() if line.startswith("FAIL")]
+    if failed and not failures:
+        raise BenchError(f"the model's {job} run counts {failed} failed checks but prints none")
+    return failed, failures[0] if failures else ""
+
+
+def passed(text, job):
+    """The verdict, which must have no failed check."""
+    failed, first = verdict(text, job)
+    if failed:
+        raise BenchError(f"the model's {job} run failed {failed} checks: {first}")
 
 
 def parse_trained(text):
@@ -152,15 +158,6 @@ def write_curve(path, ramps, dips, results):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def children_cpu():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
-def cpu_seconds():
-    return time.process_time() + children_cpu()
-
-
 class Figures(dict):
     """Figures printed as they are made, so that a later failure still leaves them in the log."""
 
@@ -190,10 +187,21 @@ def bench_model(corner):
     model_started = cpu_seconds()
     model = Model(folder, table_folder)
     text = model.run("rest", "rest", words=REST_WORDS, trace=folder / "trace.txt")
-    verdict(text, "rest")
+    failed, first = verdict(text, "rest")
     trained = parse_trained(text)
+    figures["train_reached"] = trained["reached"]
+    figures["rest_failed_checks"] = failed
+    if failed:
+        # A lane that does not train or rest is a result, and its CTLE and tables are still worth printing. The
+        # rows that need the trained loop get no figure, which fails them.
+        print(f"model bench: {first}; the loop at rest, the jitter tolerance and the long run are not measured",
+              file=sys.stderr)
+        figures["cpu_seconds"] = cpu_seconds() - started
+        (folder / "figures.json").write_text(json.dumps({"corner": corner.name, "tables": table_figures,
+                                                         "model": figures}, indent=1, default=float))
+        return figures
     if trained["reached"] != 1:
-        raise BenchError("training did not reach data")
+        raise BenchError("training did not reach data, yet the rest run failed no check")
     words, symbols, errors, peak, ckd, ckdb, low, high = parse_one(REST, text, "REST")
     figures.update({"train_words": trained["words"], "code": trained["code"], "vref_code": trained["vref_code"],
                     "scale": trained["scale"], **{f"trim{s}": trained[f"trim{s}"] for s in range(6)},
@@ -222,7 +230,7 @@ def bench_model(corner):
     # long run
     text = model.run("longrun", "longrun", sj_hz=LONG_RUN["hz"], sj_uipp=LONG_RUN["uipp"],
                      placements=LONG_RUN["placements"])
-    verdict(text, "longrun")
+    passed(text, "longrun")
     boundaries, placements, errors, peak, _, fewest = parse_one(LONGRUN, text, "LONGRUN")
     figures.update({"longrun_boundaries": boundaries, "longrun_errors": errors, "longrun_peak_error_ps": peak,
                     "longrun_words_after_step": fewest})

@@ -1,9 +1,8 @@
 """The interpolator bench: the lane's clock path with seed-1 mismatch, every code and the wrap in one transient,
 `sel` stepped in the logic's own order, and every edge of the four slicer clocks counted."""
 
-import resource
+import argparse
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import tables  # noqa: E402
-from common import BenchError  # noqa: E402
+from common import BenchError, cpu_seconds  # noqa: E402
 from measure import CODES, WCK_PERIOD, edge_faults, read_wrdata  # noqa: E402
 
 LANE_SEED = 1
@@ -58,7 +57,7 @@ def count_edges(folder, start, stop):
 
 
 def bench_pi(corner):
-    started = time.process_time()
+    started = cpu_seconds()
     corner.seed = LANE_SEED
     rows, _ = tables.measure_pi(corner)
     stop = tables.PI_FIRST_HOLD + tables.PI_HOLD * (len(rows) - 1) + tables.STOP_SKEW
@@ -78,10 +77,26 @@ def bench_pi(corner):
     }
     for index, name in enumerate(tables.PI_COLUMNS):
         figures[f"max_step_{name}_ps"] = float(steps[:, index].max())
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    figures["cpu_seconds"] = cpu_seconds() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if figures["edge_faults"]:
         raise BenchError(f"{figures['edge_faults']} slicer clock intervals are not one WCK period: a missing or extra "
                          "edge")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="The interpolator bench at one corner, run by hand.")
+    parser.add_argument("run", type=Path, help="folder for the deck, waveforms and log")
+    parser.add_argument("--corner", default="tt", help=f"one of {', '.join(tables.CORNERS)}")
+    options = parser.parse_args(arguments)
+    try:
+        bench_pi(tables.corner_from_table(options.corner, options.run.resolve()))
+    except BenchError as error:
+        print(f"pi_bench.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

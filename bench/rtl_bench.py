@@ -1,12 +1,10 @@
 """The logic's bench: closed-loop cases around the model in Verilator, and the reset test in Icarus."""
 
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
-from common import BenchError, compile_run
+from common import BenchError, compile_run, cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests" / "cases" / "model_tt"
@@ -57,7 +55,7 @@ def parse_reset_log(text):
 
 
 def bench_rtl(folder):
-    started = time.process_time()
+    started = cpu_seconds()
     folder = Path(folder)
     if not (TABLES / "corner.txt").is_file():
         raise BenchError(f"no model tables in {TABLES}")
@@ -86,5 +84,5 @@ def bench_rtl(folder):
     print(f"runs = {runs}")
     print(f"reset_output_bits = {outputs}")
     print(f"reset_unknown_bits = {unknown}")
-    cpu = time.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = cpu_seconds() - started
     print(f"cpu_seconds = {cpu:.1f}")

@@ -2,12 +2,12 @@
 """Tables of the lane model, measured on the transistor blocks at one corner."""
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import numbers
 import os
 import re
-import resource
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -16,12 +16,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from corners import CORNERS  # noqa: E402
-from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402
+from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402,F401
                      VREF_CODE_DEFAULT, WCK_PERIOD, BenchError, Corner, control_sources, lane_instance, measure_pulse, read_wrdata,
                      rising_edges, run_ngspice, sel_from_code)
 import sources  # noqa: E402
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from common import NUMBER, cpu_seconds  # noqa: E402
 
 
 def corner_from_table(name, folder):
@@ -69,6 +68,10 @@ PI_HOLD = 2 * WCK_PERIOD
 # of each core.
 PI_WINDOW = 1.6 * WCK_PERIOD
 PI_SPREAD = 1e-12
+# The model's table sweeps 8 codes a transient, the parts in parallel. Each part starts from reset, so the
+# parts take about a fifth more CPU than one sweep.
+PI_PART = 8
+PI_EDGE_SPREAD = 0.2e-12
 SEL_EDGE = 20e-12
 # The interpolator deck leaves out the lane's front end and holds the nets it drives into the slicers.
 FRONT_END = ["Xpad", "Xbias", "Xctle", "Xref", "Croute_pad", "Croute_vref", "Clocal_vbn"]
@@ -127,7 +130,12 @@ def clock_lane(levels, drop=()):
     return subcircuit, " ".join(["Xlane", *nodes, "lane_clock"])
 
 
-def measure_pi(corner, codes=None, drop=()):
+def pi_levels(corner):
+    """The slicer inputs and thresholds of the whole lane with the pad at 0.75 VDDQ, held in the clock path."""
+    return front_end_levels(corner, "lane_levels", f"Vpad pad 0 {0.75 * corner.vddq}", True, HELD_NETS)
+
+
+def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep"):
     """Settled phase of each loaded slicer clock at every code, one transient of the lane's clock path.
 
     The clock path sees the lane's own loads: six slicers, whose inputs and thresholds are held at their lane
@@ -142,7 +150,7 @@ def measure_pi(corner, codes=None, drop=()):
     for before, after in zip(words, words[1:]):
         if bin(before ^ after).count("1") != 1:
             raise BenchError("a step of the interpolator sweep toggles other than one sel wire")
-    levels = front_end_levels(corner, "lane_levels", f"Vpad pad 0 {0.75 * corner.vddq}", True, HELD_NETS)
+    levels = pi_levels(corner) if levels is None else levels
     subcircuit, instance = clock_lane(levels, drop)
     body = "\n".join([
         subcircuit,
@@ -155,11 +163,38 @@ def measure_pi(corner, codes=None, drop=()):
         instance,
         "* A 3 ps step limit, as in the lane deck, moves the phases by up to 0.6 ps.",
         ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
-        "wrdata pi_sweep.txt v(wck0) " + " ".join(f"v(xlane.{PI_PINS[name]})" for name in PI_COLUMNS),
+        f"wrdata {name}.txt v(wck0) " + " ".join(f"v(xlane.{PI_PINS[column]})" for column in PI_COLUMNS),
         "echo ANALYSIS_END DONE", ".endc"])
-    run_ngspice(corner, "pi_sweep", body)
-    waves = read_wrdata(corner.folder / "pi_sweep.txt", ["wck0"] + PI_COLUMNS, stop=stop)
+    run_ngspice(corner, name, body)
+    waves = read_wrdata(corner.folder / f"{name}.txt", ["wck0"] + PI_COLUMNS, stop=stop)
     return pi_phases(waves, codes, starts, stop, corner.vdd / 2)
+
+
+def pi_parts(codes=CODES, size=PI_PART):
+    """The table's sweep cut into runs of consecutive codes, each its own transient."""
+    return [list(range(start, min(start + size, codes))) for start in range(0, codes, size)]
+
+
+def merge_pi_parts(parts, period=WCK_PERIOD, codes=CODES):
+    """Rows of every code, in code order, from sweeps run as separate transients.
+
+    Each part counts its phases from its own first wck0 edge, so they are moved onto the first part's edge. The
+    parts' edges may differ by the code's loading on wck0 but must agree within PI_EDGE_SPREAD, and every code must
+    come exactly once."""
+    if not parts:
+        raise BenchError("no interpolator sweep to merge")
+    edges = np.array([edge for _, edge in parts], float)
+    if not np.all(np.isfinite(edges)) or np.ptp(edges) > PI_EDGE_SPREAD:
+        raise BenchError(f"the sweeps' wck0 edges spread by {np.ptp(edges) * 1e12:.3f} ps")
+    reference = float(edges[0])
+    rows = []
+    for part_rows, edge in parts:
+        for row in part_rows:
+            rows.append([int(row[0]), *[(phase + edge - reference) % period for phase in row[1:]]])
+    found = sorted(row[0] for row in rows)
+    if found != list(range(codes)):
+        raise BenchError(f"the sweeps measured codes {found[:4]}... ({len(found)} rows), not each of 0 to {codes - 1} once")
+    return sorted(rows, key=lambda row: row[0]), reference
 
 
 def pi_phases(waves, codes, starts, stop, level):
@@ -838,10 +873,39 @@ PULSE_BEFORE = 24
 PULSE_AFTER = 32
 
 
-def cpu_seconds():
-    own = time.process_time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own + children.ru_utime + children.ru_stime
+MAX_WORKERS = 8
+
+
+def measure_pulse_and_mid(corner):
+    """The pulse, then the pad level at the all-middle run's operating point, which reruns the pulse's own deck."""
+    return measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)
+
+
+def run_job(label, function, arguments):
+    started = cpu_seconds()
+    result = globals()[function](*arguments)
+    return label, result, cpu_seconds() - started
+
+
+def run_parallel(jobs, workers=None):
+    """Run (label, function name, arguments) jobs of this module in worker processes, each deck on one thread.
+
+    Returns each job's result and CPU seconds by label. A forked worker sees the module as it stands, and one job's
+    failure stops the set."""
+    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)), MAX_WORKERS)
+    found, cpu = {}, {}
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+        futures = [pool.submit(run_job, *job) for job in jobs]
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                label, result, seconds = future.result()
+                found[label], cpu[label] = result, seconds
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return found, {label: cpu[label] for label, _, _ in jobs}
 
 
 def describe(corner):
@@ -865,29 +929,31 @@ def measured_note(codes, width=110):
 def write_tables(corner, folder):
     """Measure every table at the corner, check each one and only then write the folder. Returns the headline
     figures and the CPU seconds of each measurement."""
-    cpu = {}
-
-    def timed(label, function, *arguments):
-        started = cpu_seconds()
-        result = function(*arguments)
-        cpu[label] = cpu_seconds() - started
-        return result
-
-    # measurements
-    pulse_times, pulse_values, _, pulse_offset = timed("pulse", measure_pulse, corner, PULSE_BEFORE, PULSE_AFTER)
-    pad_mid, output_mid = timed("pad_mid", measure_pad_mid, corner)
+    # measurements, the longest first
+    started = cpu_seconds()
+    levels = pi_levels(corner)
+    levels_cpu = cpu_seconds() - started
+    parts = pi_parts()
+    jobs = [(f"pi{index}", "measure_pi", (corner, codes, (), levels, f"pi_sweep{index}")) for index, codes in enumerate(parts)]
+    jobs += [("trim", "measure_trim", (corner,)), ("references", "measure_references", (corner,)),
+             ("pulse", "measure_pulse_and_mid", (corner,)),
+             ("slicer_trips", "measure_slicer_trips", (corner, TRIM_ZERO)), ("ctle_dc", "measure_ctle_dc", (corner,)),
+             ("zero_threshold", "measure_zero_threshold", (corner,))]
+    found, cpu = run_parallel(jobs)
+    (pulse_times, pulse_values, _, pulse_offset), (pad_mid, output_mid) = found["pulse"]
     if abs(output_mid - pulse_offset) > 0.5e-3:
         raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
                          f"the all-middle run {pulse_offset * 1e3:.2f} mV")
-    x, out, common_mode = timed("ctle_dc", measure_ctle_dc, corner)
-    vref, thresholds, tau = timed("references", measure_references, corner)
-    trim_measured, after_zero, after_one, trim_common = timed("trim", measure_trim, corner)
+    x, out, common_mode = found["ctle_dc"]
+    vref, thresholds, tau = found["references"]
+    trim_measured, after_zero, after_one, trim_common = found["trim"]
     trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
     memory = after_one - after_zero
-    slicer_trip, slicer_zero, slicer_one = timed("slicer_trips", measure_slicer_trips, corner, TRIM_ZERO)
+    slicer_trip, slicer_zero, slicer_one = found["slicer_trips"]
     offsets = slicer_trip - trips[TRIM_ZERO]
-    zero_threshold = timed("zero_threshold", measure_zero_threshold, corner)
-    pi_rows, wck_edge = timed("pi", measure_pi, corner)
+    zero_threshold = found["zero_threshold"]
+    pi_rows, wck_edge = merge_pi_parts([found[f"pi{index}"] for index in range(len(parts))])
+    cpu["pi"] = levels_cpu + sum(cpu.pop(f"pi{index}") for index in range(len(parts)))
     pi_table, pi_steps = unwrap_pi(pi_rows)
     launch = T_SYMBOL0 - wck_edge
 
@@ -945,13 +1011,14 @@ def write_tables(corner, folder):
             f" is resolved to {TRIM_STEPS[-1] * 1e3:.3f} mV.",
             *measured_note(trim_measured)],
         "pi.txt": [
-            f"{generated} from the deck pi_sweep", plain,
+            f"{generated} from the decks pi_sweep0 to pi_sweep{len(parts) - 1}", plain,
             "Rising mid-rail crossings of the slicer clocks of the lane's clock path, loaded by the six slicers and",
             "the demux, after the rising mid-rail crossing of wck0 at the lane's pins. The slicer inputs and",
             "thresholds are held at their levels in the whole lane with the pad at 0.75 VDDQ. Code 0 of each column",
             "lies in 0 to 250 ps and each column is unwrapped so that it rises with the code. Code 0 follows code 63",
             f"one period later. Each code is held {PI_HOLD / WCK_PERIOD:g} periods and measured over the last"
-            f" {PI_WINDOW / WCK_PERIOD:g}."],
+            f" {PI_WINDOW / WCK_PERIOD:g}. The codes are swept {PI_PART} at a time, each part its own transient",
+            "from reset, and every part's phases count from the first part's wck0 edge."],
         "offset.txt": [
             f"{generated} from the deck slicer_trips", plain,
             f"Trip point of each lane slicer at trim code {TRIM_ZERO} (mean of after-0 and after-1, refp and refn tied, at the",
@@ -959,7 +1026,7 @@ def write_tables(corner, folder):
             "slicer s trips at trim(code) + offset(s). The CTLE's and the replica's offsets are in ctle_dc.txt,",
             "scale.txt and zero_threshold_mv."],
         "corner.txt": [
-            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep", plain,
+            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep0", plain,
             f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
             f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
             "pad_mid_mv is the pad voltage at the operating point of the all-middle run",

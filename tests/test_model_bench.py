@@ -70,9 +70,64 @@ def test_a_garbled_training_line_is_refused(broken, message):
 
 
 def test_a_failed_or_foreign_verdict_is_refused():
-    with pytest.raises(BenchError, match="failed 1 checks: FAIL 9: training"):
-        model_bench.verdict(LOG.replace("failed=0", "failed=1") + "FAIL 9: training ended\n", "rest")
+    failing = LOG.replace("failed=0", "failed=2") + "FAIL 9: training ended\nFAIL 10: no data\n"
+    assert model_bench.verdict(failing, "rest") == (2, "FAIL 9: training ended")
+    assert model_bench.verdict(LOG, "rest") == (0, "")
+    with pytest.raises(BenchError, match="failed 2 checks: FAIL 9: training"):
+        model_bench.passed(failing, "rest")
+    with pytest.raises(BenchError, match="counts 1 failed checks but prints none"):
+        model_bench.verdict(LOG.replace("failed=0", "failed=1"), "rest")
     with pytest.raises(BenchError, match="no verdict"):
         model_bench.verdict(LOG, "longrun")
     with pytest.raises(BenchError, match="0 REST lines"):
         model_bench.parse_one(model_bench.REST, LOG.replace("code_high=1", "code_high=x"), "REST")
+
+
+def test_a_lane_that_does_not_train_still_prints_its_peaking(tmp_path, monkeypatch, capsys):
+    untrained = LOG.replace("reached=1", "reached=0").replace("failed=0", "failed=1") + "FAIL 7: training ended\n"
+    untrained = "\n".join(line for line in untrained.splitlines() if not line.startswith("REST"))
+
+    class Untrained:
+        def __init__(self, folder, table_folder):
+            self.runs = []
+
+        def run(self, job, name, **settings):
+            self.runs.append(job)
+            if job != "rest":
+                raise AssertionError(f"the bench ran the {job} job on a lane that did not train")
+            return untrained
+
+    class Corner:
+        name = "tt"
+        folder = tmp_path
+        seed = None
+
+    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder: {"pulse_peak_mv": 100.0})
+    monkeypatch.setattr(model_bench, "measure_ctle_ac", lambda corner: {"ctle_peaking_db": 0.68})
+    monkeypatch.setattr(model_bench, "Model", Untrained)
+    figures = model_bench.bench_model(Corner())
+    printed = capsys.readouterr()
+    assert "ctle_peaking_db = 0.68" in printed.out and "train_reached = 0" in printed.out
+    assert "rest_failed_checks = 1" in printed.out
+    assert not any(name.startswith(("jtol", "loop_error", "longrun")) for name in figures)
+    assert "FAIL 7: training ended" in printed.err
+
+
+def test_a_trained_lane_whose_rest_run_prints_no_rest_line_fails(tmp_path, monkeypatch):
+    class Trained:
+        def __init__(self, folder, table_folder):
+            pass
+
+        def run(self, job, name, **settings):
+            return "\n".join(line for line in LOG.splitlines() if not line.startswith("REST"))
+
+    class Corner:
+        name = "tt"
+        folder = tmp_path
+        seed = None
+
+    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder: {})
+    monkeypatch.setattr(model_bench, "measure_ctle_ac", lambda corner: {"ctle_peaking_db": 7.1})
+    monkeypatch.setattr(model_bench, "Model", Trained)
+    with pytest.raises(BenchError, match="0 REST lines"):
+        model_bench.bench_model(Corner())

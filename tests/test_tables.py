@@ -154,6 +154,48 @@ def wrapped_rows(start=0.0):
     return rows, steps
 
 
+def test_pi_parts_cover_every_code_once_in_runs_of_eight():
+    parts = tables.pi_parts()
+    assert len(parts) == 8 and all(len(part) == 8 for part in parts)
+    assert sum(parts, []) == list(range(CODES))
+    assert tables.pi_parts(20, 8) == [list(range(8)), list(range(8, 16)), [16, 17, 18, 19]]
+
+
+@pytest.mark.parametrize("later", [0.15e-12, -0.15e-12])
+def test_merged_parts_count_from_the_first_parts_wck0_edge(later):
+    rows, _ = wrapped_rows(30e-12)
+    first = ([rows[code] for code in range(32)], 60.7e-12)
+    second = ([rows[code] for code in range(32, 64)], 60.7e-12 + later)
+    merged, edge = tables.merge_pi_parts([second, first])
+    assert edge == 60.7e-12 + later
+    assert [row[0] for row in merged] == list(range(CODES))
+    assert merged[40][1:] == pytest.approx(rows[40][1:], abs=1e-18)
+    assert merged[3][1:] == pytest.approx([(phase - later) % WCK_PERIOD for phase in rows[3][1:]], abs=1e-18)
+
+
+def test_merged_parts_refuse_a_missing_or_repeated_code_and_a_wandering_edge():
+    rows, _ = wrapped_rows()
+    whole = [rows[code] for code in range(CODES)]
+    with pytest.raises(BenchError, match="not each of 0 to 63 once"):
+        tables.merge_pi_parts([(whole[:30], 60e-12), (whole[31:], 60e-12)])
+    with pytest.raises(BenchError, match="not each of 0 to 63 once"):
+        tables.merge_pi_parts([(whole[:33], 60e-12), (whole[32:], 60e-12)])
+    for edges in [(60e-12, 60.3e-12), (60.3e-12, 60e-12)]:
+        with pytest.raises(BenchError, match="spread by 0.300 ps"):
+            tables.merge_pi_parts([(whole[:32], edges[0]), (whole[32:], edges[1])])
+    with pytest.raises(BenchError, match="no interpolator sweep"):
+        tables.merge_pi_parts([])
+
+
+def test_parallel_jobs_return_by_label_and_a_failing_job_fails_the_set():
+    found, cpu = tables.run_parallel([("b", "wrap", (np.array([0.3]), 1.0)), ("a", "wrap", (np.array([0.7]), 1.0))],
+                                     workers=2)
+    assert found["b"] == pytest.approx([0.3]) and found["a"] == pytest.approx([-0.3])
+    assert list(cpu) == ["b", "a"] and all(seconds >= 0 for seconds in cpu.values())
+    with pytest.raises(BenchError, match="garbled"):
+        tables.run_parallel([("a", "wrap", (np.array([0.3]), 1.0)), ("bad", "unwrap_pi", ([[0, 1.0]],))], workers=2)
+
+
 @pytest.mark.parametrize("order", ["up", "down"])
 @pytest.mark.parametrize("start", [10e-12, 200e-12])
 def test_unwrap_across_the_wrap_in_both_orders(order, start):
@@ -464,7 +506,9 @@ def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkey
                         lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9))
     monkeypatch.setattr(tables, "measure_trim", lambda corner: (measured, known[measured] - 1.8e-3,
                                                                 known[measured] + 1.8e-3, 0.5076))
-    monkeypatch.setattr(tables, "measure_pi", lambda corner: (rows, 60.7e-12))
+    monkeypatch.setattr(tables, "pi_levels", lambda corner: {net: 0.5 for net in tables.HELD_NETS})
+    monkeypatch.setattr(tables, "measure_pi",
+                        lambda corner, codes, drop, levels, name: ([rows[code] for code in codes], 60.7e-12))
     lane_trips = known[64] + np.array([-12.0, 3.5, 0.0, 20.25, -7.0, 1.0]) * 1e-3
     monkeypatch.setattr(tables, "measure_slicer_trips",
                         lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3))

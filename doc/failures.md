@@ -134,3 +134,12 @@ The model has no term for the band yet.
 **Decks that define their own subcircuits could not take mismatch.** The interpolator and slicer-offset decks hold
 a wrapper subcircuit in their body, and the transform refused a `.subckt` in the top text. The bench now moves
 every subcircuit a deck defines into the definitions before drawing.
+
+**The CTLE fault went uncaught in CI.** With the degeneration capacitor a decade off, the model no longer trained,
+and the model bench exited on that failed check, so its peaking figure never reached the row it guards. A failed
+rest run is now a result: the bench prints the tables' figures and the peaking, marks the run as not trained and
+stops before the jitter search, whose rows then have no figure and fail.
+
+**The model bench took over 20 minutes of wall time.** Its interpolator sweep ran 65 codes in one transient of
+about 1000 CPU s. The table's sweep now runs in eight parts of eight codes, in parallel with the other table decks.
+The interpolator bench keeps its single transient, since it also counts every edge across the codes.
