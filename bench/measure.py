@@ -90,16 +90,24 @@ INCLUDE = re.compile(r'^\.include\s+"([^"]+)"\s*$', re.I | re.M)
 SUBCIRCUIT = re.compile(r"^\.subckt\b.*?^\.ends\b[^\n]*$", re.I | re.M | re.S)
 
 
+def included(text, name):
+    """The text with every quoted .include replaced by the file's own text, to any depth."""
+    def insert(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise BenchError(f"deck {name} includes {path}, which does not exist")
+        return included(path.read_text(), name)
+    return INCLUDE.sub(insert, text)
+
+
 def with_mismatch(corner, name, body):
     """The deck's netlist file and body with the corner's mismatch seed drawn on every transistor.
 
-    Files of subcircuits that the body includes, and subcircuits that it defines, join the definitions. A deck that places the lane's blocks at its
-    own top level, under the lane's instance names, is drawn as if they sat in Xlane."""
-    definitions = [corner.netlist.read_text()]
-    for path in INCLUDE.findall(body):
-        if not Path(path).is_file():
-            raise BenchError(f"deck {name} includes {path}, which does not exist")
-        definitions.append(Path(path).read_text())
+    Files of subcircuits that the netlist or the body includes, and subcircuits that the body defines, join the
+    definitions. A deck that places the lane's blocks at its own top level, under the lane's instance names, is
+    drawn as if they sat in Xlane."""
+    definitions = [included(corner.netlist.read_text(), name)]
+    definitions += [included(f'.include "{path}"', name) for path in INCLUDE.findall(body)]
     top = INCLUDE.sub("", body)
     own = SUBCIRCUIT.findall(top)
     definitions += own

@@ -446,7 +446,9 @@ findings follow; none is covered yet.
      - The tables took 1447 CPU s at tt, 1175 of them in the interpolator sweep, against 8 CPU minutes planned for
        the whole bench.
      - Fewer devices in the interpolator (as L4 asks), or a shorter sweep.
-     - Not covered yet (pending ``lane_cpu``).
+     - Wall time only: the table's sweep now runs in eight parts of eight codes beside the other table decks, and
+       agrees with the single sweep within 0.03 ps at tt (hand run of ``bench/tables.py``, no mismatch). The CPU
+       is not covered yet (pending ``lane_cpu``).
    * - M6
      - low
      - Measuring each data clock from its own mean hides the static lock offset (the instants rest 2.7 and 4.1 ps

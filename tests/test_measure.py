@@ -269,3 +269,20 @@ def test_mismatch_reaches_subcircuits_a_deck_defines_or_includes(tmp_path):
     assert "xlane.xslicer3.n1 " in (tmp_path / "placed_draws.txt").read_text()
     with pytest.raises(BenchError, match="does not exist"):
         measure.with_mismatch(corner, "bad", '.include "/no/such/file.sp"\nXlane 1 2 cell\n')
+
+
+def test_mismatch_reaches_subcircuits_that_the_netlist_includes(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text(".subckt cell a b\nN1 a b 0 0 nmos_lvt l=21n nfin=4\n.ends cell\n")
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(f'* leaves\n.include "{cell}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'* leaf blocks\n.include "{leaves}"\n')
+    corner = measure.Corner("tt", "tt", 0.7, 0.7, 25, 1.0, 1.0, 1.0, tmp_path / "header.spice", netlist, tmp_path,
+                            seed=1)
+    path, top = measure.with_mismatch(corner, "deck", "Xlane 1 2 cell\n.control\nop\n.endc")
+    assert "xlane.n1 " in (tmp_path / "deck_draws.txt").read_text()
+    assert ".include" not in path.read_text() and ".subckt cell__xlane" in path.read_text().lower()
+    netlist.write_text('.include "/no/such/leaf.sp"\n')
+    with pytest.raises(BenchError, match="does not exist"):
+        measure.with_mismatch(corner, "bad", "Xlane 1 2 cell\n")

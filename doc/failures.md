@@ -108,6 +108,23 @@ runs on trained codes.
 
 **The duty-cycle error still depends on the code and the corner** (-16.2 ps at ss_cold, +8.0 ps at ff_hot), and the largest step at ff_hot is 6.10 ps. These are open and listed.
 
+**With seed-1 mismatch the largest step misses 6 ps at every corner**, from 6.37 ps at ss_cold to 9.05 ps at ff_cold
+(hand runs of `bench/pi_bench.py`). The unit inverters switch far faster than the 62.5 ps phase spacing at the fast
+corners, so the mix is not a weighted average of two ramps, and 1-fin units add their own spread. A redesign was
+tried and is not in the design yet:
+
+- Pass-gate units with 1-fin gates and the same 200 fF ramps gave 7.41 ps at ff_cold, since the ramps reach the
+  rails there.
+- Larger plain ramp capacitors (300 and 400 fF) helped ff but left ss_cold unsettled, with small triangles centred
+  below the squaring threshold.
+- Unit inverters into a capacitive mix node drifted with the code, with or without a diode load, and did not settle
+  at ss.
+- Pass gates straight into a 10 fF mix node (2-fin PMOS, 1-fin NMOS), with ramp loads made of gate capacitance so the
+  ramp slows at ff with the shapers, met 5.11 to 5.22 ps at ss_hot, ss_cold, ff_hot and ff_cold. Its clock-path deck
+  at tt with seed 1 found no operating point, though it did without mismatch. Every change near it (squaring inverter
+  size, a hold resistor on the mix, the shaper's width) moved the failure between tt and ss_hot. The deck's start
+  needs a defined operating point before this design can be checked at every corner.
+
 ## Demux
 
 **Divider hold slack was 9.9 ps.** The toggle loop's hold margin was only the flop's clock-to-q. The divider now takes its feedback from ck2 retimed on ckdb.
