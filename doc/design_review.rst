@@ -182,13 +182,17 @@ arithmetic and partly with block simulations at the corners. Its findings are be
        the CTLE and replica about 27 mV in the lane. Against a +-60 mV range about 4 % of draws rail, and at
        least one of 48 offset draws does so in 86 % of seed sets.
      - Larger input pairs, or a wider trim range at a step still at most 2 mV.
-     - Not covered yet: the ``offset`` bench is pending.
+     - Not covered yet: the ``offset`` bench is pending. A redesign with 16-fin pairs and a gm-tracking trim (not in
+       the design) showed that the 6-fin latch pair is the largest term, 24.8 of 29.3 mV sigma at tt, so larger
+       input pairs alone cannot meet the budget, and its kickback rose to 27 to 50 mV (doc/failures.md, slicer).
    * - R3
      - high
      - The interpolator's largest step is 6.10 ps at ``ff_hot`` without mismatch, already over the 6 ps limit,
        and its 1-fin units add mismatch.
      - Less nonlinearity at ``ff_hot`` and unit devices sized for the mismatch share.
-     - ``bench/pi_sweep.py`` shows it without mismatch; the signoff ``pi`` bench is pending.
+     - ``bench/pi_sweep.py`` shows it without mismatch. With seed-1 mismatch hand runs of ``bench/pi_bench.py``
+       miss 6 ps at every corner (6.37 to 9.05 ps); a pass-gate redesign met 5.11 to 5.22 ps at the four outer
+       corners, but its deck found no operating point at tt. The signoff ``pi`` bench is pending.
    * - R4
      - medium
      - The -16.2 ps duty-cycle error at ``ss_cold`` puts even and odd samples 8.1 ps either side of their eye

@@ -88,6 +88,16 @@ IDLE.
 
 **Segment weights do not match the sum of the LSBs over corners.** They were tuned at tt, so the largest step is 6.25 mV at ss_hot. This is open and listed.
 
+**16-fin input pairs left the offset budget short, because the latch pair dominates.** A redesign with 16-fin input
+and threshold pairs and a trim DAC of small copies of the input devices (gates shifted around the input common mode,
+so the step tracks the pair's gm) held the step at 1.37 to 1.73 mV at ff_hot, with about +-75 mV of range at the
+slow corners. Input-referred, though, the 6-fin latch NMOS pair carries a coefficient of 1.65 (today's slicer 1.35),
+which gives 24.8 mV of the 29.3 mV sigma at tt, so 4 sigma of the lane's total is about 124 mV. The larger pairs and
+a 40-fin tail also raised the kickback from 7.5 mV to 27 to 50 mV against 3 mV, and doubled the devices a slicer.
+It is not in the design. Its trim taps had to come down to 90 %, because the bit-4 cell grows at ff and the step
+reached 2.21 mV there. On the way, trim gates without decoupling swung 100 mV each cycle and made the trim run
+backwards, and a DAC biased from a fixed 0.7 VDD spread the step 1.46 times over corners.
+
 ## CTLE in the lane
 
 **The CTLE peaked 7.93 dB in the lane's own loading at tt, over the 7.5 dB limit.** Its block bench drives the pad
