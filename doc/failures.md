@@ -132,8 +132,10 @@ tried and is not in the design yet:
 - Pass gates straight into a 10 fF mix node (2-fin PMOS, 1-fin NMOS), with ramp loads made of gate capacitance so the
   ramp slows at ff with the shapers, met 5.11 to 5.22 ps at ss_hot, ss_cold, ff_hot and ff_cold. Its clock-path deck
   at tt with seed 1 found no operating point, though it did without mismatch. Every change near it (squaring inverter
-  size, a hold resistor on the mix, the shaper's width) moved the failure between tt and ss_hot. The deck's start
-  needs a defined operating point before this design can be checked at every corner.
+  size, a hold resistor on the mix, the shaper's width) moved the failure between tt and ss_hot. With the shunt
+  conductance of every node raised tenfold (rshunt 1e8) tt converged, at 5.04 ps, but ss_hot and ff_hot lost their
+  operating point. The deck's start needs a defined operating point before this design can be checked at every
+  corner.
 
 ## Demux
 
