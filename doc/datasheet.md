@@ -263,8 +263,9 @@ symmetric threshold pair cannot sit within 3 mV of both.
 | clock-to-q, 0.1 mV in (ps) | | 45.8 / 40.9 / 39.2 | 50.7 / 44.2 / 42.2 | | |
 
 At tt the slicer draws 21 uW at 4 GHz with its output toggling every cycle. Its kickback is 7.5 mV on each input
-from a 1 kohm source (0.76 mV differential), against the 3 mV budget, and its aperture has not been measured. The
-trim step and the ff_cold range miss their budgets.
+from a 1 kohm source (0.76 mV differential), against the 3 mV budget. Its aperture is 4.88 ps at tt against 4 ps,
+from a design-session run of the slicer bench with its aperture search mended (that version of the bench is not in the
+project yet; the committed one stops in its second round). The trim step and the ff_cold range miss their budgets.
 
 ### Clock path (`bench/pi_sweep.py`, all 64 codes and the wrap, no mismatch, wire 1)
 
