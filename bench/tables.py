@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from corners import CORNERS  # noqa: E402
-from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402,F401
+from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402
                      VREF_CODE_DEFAULT, WCK_PERIOD, BenchError, Corner, control_sources, lane_instance, measure_pulse, read_wrdata,
                      rising_edges, run_ngspice, sel_from_code)
 import sources  # noqa: E402
