@@ -1,11 +1,12 @@
 # Pomtra: build, sign-off and tests
+SHELL := /bin/bash
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CORNER ?= tt
 PYTHON ?= python3
 RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
-.PHONY: all check rtl signoff pending test lane logic-bench model model-corners model-tables channel demux-bench clean
+.PHONY: all check rtl signoff pending test lane logic-bench model model-corners model-tables pi-bench channel demux-bench clean
 
 all: rtl
 
@@ -58,6 +59,13 @@ model-corners:
 # the model's typical-corner tables for the logic's bench, measured on the transistor blocks
 model-tables:
 	$(PYTHON) bench/tables.py tests/cases/model_tt --corner tt --run $(RUNS)/tables
+
+# the interpolator bench at every corner, outside CI for its CPU; make -j5 pi-bench runs the corners side by side
+pi-bench: $(CORNERS:%=pi-bench-%)
+
+pi-bench-%:
+	mkdir -p $(RUNS)/pi_$*
+	set -o pipefail; $(PYTHON) bench/pi_bench.py $(RUNS)/pi_$* --corner $* | tee $(RUNS)/pi_$*.log
 
 channel:
 	$(PYTHON) bench/channel_check.py $(RUNS)/channel

@@ -139,10 +139,10 @@ def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep"):
     """Settled phase of each loaded slicer clock at every code, one transient of the lane's clock path.
 
     The clock path sees the lane's own loads: six slicers, whose inputs and thresholds are held at their lane
-    levels, and the demux. Leaving out the demux (`drop`) saves little CPU and moves ckdb_s0 by up to 0.14 ps, so
-    it stays. The codes are stepped in the logic's order and end on the first code again, so the step across the
-    wrap is measured too. Returns the rows (code, phase of each column) in sweep order and the wck0 edge they
-    count from."""
+    levels, and the demux. Leaving out the demux (`drop`) saves CPU in proportion to its 376 devices but moves
+    ckdb_s0 by up to 0.14 ps, so it stays. The codes are stepped in the logic's order and end on the first code
+    again, so the step across the wrap is measured too. Returns the rows (code, phase of each column) in sweep
+    order and the wck0 edge they count from."""
     codes = list(range(CODES)) + [0] if codes is None else list(codes)
     starts = [0.0] + [PI_FIRST_HOLD + PI_HOLD * (index - 1) for index in range(1, len(codes))]
     stop = starts[-1] + PI_HOLD + STOP_SKEW

@@ -184,15 +184,17 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - Larger input pairs, or a wider trim range at a step still at most 2 mV.
      - Not covered yet: the ``offset`` bench is pending. A redesign with 16-fin pairs and a gm-tracking trim (not in
        the design) showed that the 6-fin latch pair is the largest term, 24.8 of 29.3 mV sigma at tt, so larger
-       input pairs alone cannot meet the budget, and its kickback rose to 27 to 50 mV (doc/failures.md, slicer).
+       input pairs alone cannot meet the budget, and its kickback rose to 27 to 50 mV (Design failures, Slicer).
    * - R3
      - high
      - The interpolator's largest step is 6.10 ps at ``ff_hot`` without mismatch, already over the 6 ps limit,
        and its 1-fin units add mismatch.
      - Less nonlinearity at ``ff_hot`` and unit devices sized for the mismatch share.
      - ``bench/pi_sweep.py`` shows it without mismatch. With seed-1 mismatch hand runs of ``bench/pi_bench.py``
-       miss 6 ps at every corner (6.37 to 9.05 ps); a pass-gate redesign met 5.11 to 5.22 ps at the four outer
-       corners, but its deck found no operating point at tt. The signoff ``pi`` bench is pending.
+       miss 6 ps at every corner (6.37 to 9.05 ps). A pass-gate redesign, started from a supply ramp, met 4.97
+       to 5.34 ps where it could be measured, but its duty-cycle error broke the lock rule at tt or the edge
+       bits at ss_hot, so it is not in the design (Design failures, Clock path). The signoff ``pi`` bench is
+       pending.
    * - R4
      - medium
      - The -16.2 ps duty-cycle error at ``ss_cold`` puts even and odd samples 8.1 ps either side of their eye
@@ -485,3 +487,106 @@ and in the lane's own transform; calibration cancels the CTLE's and the replica'
 the Q allowance sits on the jittered launch times as the specification reads it, and one 2500-word window covers
 the pattern's ISI; the long run is really sent, within 8 symbols of the jitter's zero crossing, with alternating
 slopes; training reaches data, and running the bench at tt alone matches its rows.
+
+Review of the proposed slicer change
+------------------------------------
+
+To meet the offset budget (R2) we proposed replacing the StrongARM with a double-tail comparator: 16-fin input and
+threshold pairs in a first stage that integrates on two precharged nodes, a second stage with its own tail and
+latch, and a trim DAC of switched copies of the input device so that the step follows the pair's gm. The budget
+would then count the second stage divided by the first stage's gain (taken as at least 4), giving about 13.7 mV
+of slicer sigma and 21 to 24 mV with the CTLE and the replica. A reviewer who had no part in the proposal worked
+it by hand from the specification, the plan, the kit's model card and the datasheet's figures, with no
+simulation. Its gains and overdrives are stated assumptions. The change is not built. Rows C1 to C5 block it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - C1
+     - high
+     - Code 64 is zero, so one side has only 63 steps. 4 sigma of 23.4 mV is 93.6 mV, while 63 steps of
+       1.47 mV give 92.6 mV. A step window of 1.4 to 2.0 mV gives 88.2 mV at its low end, so the step and the
+       range can hold together only with a corner spread of at most 1.35.
+     - State the rule as 63 times the smallest step against 4 sigma at every corner, with sigma recomputed after
+       C2 to C5.
+     - Not covered yet: the ``offset`` bench prints each corner's smallest and largest single step and both
+       one-sided ranges.
+   * - C2
+     - high
+     - The DAC's own mismatch was taken as 2 mV with no derivation. Fins switched beside a 16-fin pair each carry
+       26 mV, about 1.6 mV at the input, and a range of 94 mV needs tens of conducting fins, so the DAC alone
+       could reach 13 mV. Fin weights off by about a quarter make single steps over 2 mV, or backward, at the
+       thermometer boundaries.
+     - Give the DAC's fin count and bias in the plan, count sigma from the conducting fins, and hold the mean
+       step and the largest single step apart.
+     - Not covered yet: the ``offset`` bench with mismatch on the DAC, every boundary's codes in CI and all 128
+       codes in a make target.
+   * - C3
+     - high
+     - Only the second stage's input pair was counted. The latch's NMOS and PMOS pairs also set the trip, and in
+       the StrongARM a latch pair reaches the input with a coefficient of 1.35 to 1.65. The first stage's gain
+       may fall to about 2.8 at ff, and DAC current on the shared tail lowers it further. Then sigma_total is
+       about 25 mV and 4 sigma about 101 mV.
+     - Count every second-stage device with a measured coefficient and use the worst corner's gain.
+     - Not covered yet: +10 mV on each second-stage device in turn, at all five corners and at code 64 and both
+       range ends, printing the gain and the latch term.
+   * - C4
+     - high
+     - The first stage's nodes still swing rail to rail behind 16 fins of gate-drain overlap. Scaled from
+       today's 7.5 mV with 4 fins, kickback would be about 30 mV on each input, and about as much on the
+       reference lines, which have no limit.
+     - Decide whether the 3 mV is per input or differential at the other slicers' instants (the Vertical budget
+       reads it as differential, and today's slicer kicks 0.76 mV differentially). If per input, show a swing
+       limit (tail cut at the decision, or a cascode) before building.
+     - Not covered yet: the slicer bench with the CTLE's own output impedance and six slicers, reading each
+       input, the difference 62.5 and 125 ps later, and the reference lines.
+   * - C5
+     - high
+     - At the working thresholds each threshold device sits 26 to 34 mV off the common mode. The mismatch
+       weights change, and a fixed trim current meets a smaller gm, so the trip moves 4 to 10 mV from where
+       calibration at zero left it. A third to a half of lanes would have a data slicer more than 8 mV off.
+     - A per-slicer correction found by a trim scan on live data after the ``scale`` scan, kept apart from
+       calibration's code, with range left for it.
+     - Not covered yet (pending ``slicer_offset_at_threshold``).
+   * - C6
+     - medium
+     - The Vertical budget's terms (8, 2, 3, 3 and 9 mV) leave 5 mV of a 30 mV half-eye, and decision memory and
+       the shift at threshold add about 13 mV more.
+     - Add both terms and state the eye at which the budget closes.
+     - Not covered yet (pending ``slicer_decision_memory``).
+   * - C7
+     - medium
+     - Clock-to-q has 2.6 ps of margin at ss today, the aperture already misses 4 ps, and a second stage needs a
+       local clock inverter in series with the decision. Power scaled by fins comes to 50 to 65 uW against 60.
+     - Show them before building.
+     - Not covered yet: the slicer bench at both slow corners with 10 mV and 0.1 mV inputs, power at five
+       corners.
+   * - C8
+     - medium
+     - Larger pairs add about 5 fF to each CTLE output and double each slicer's clock load, while the clock
+       buffer's rise already reaches 22 ps at ss_cold against 20 ps. The CTLE's peaking must be tuned again.
+     - List the blocks the change touches.
+     - Not covered yet: the model bench's peaking and the interpolator sweep at ss_cold with the new loads.
+   * - C9
+     - low
+     - The 6.25 mV step at ss_hot is a segment-weight error. The mean step spreads only 1.20 times over corners.
+       4 sigma of the earlier redesign is 134 to 140 mV, not 124.
+     - Correct the reasons for gm tracking.
+     - Not covered yet (with C2).
+   * - C10
+     - medium
+     - Slicers drawn alone never come near the range, and a sigma from 48 draws is known only to within 20 %.
+     - Check the range against 4 times 1.21 times the measured sigma, with a front-end offset of the lane's sigma
+       added to each draw.
+     - Not covered yet: the ``offset`` bench.
+   * - C11
+     - low
+     - Doubling the slicer's devices adds 288 to the lane's 1298, about a fifth more CPU a point.
+     - Keep the device count in the proposal.
+     - The lane's ``cpu_seconds``.

@@ -237,10 +237,11 @@ module rx_bench;
     int from, target, last, moves;
     for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
     to_data(reached);
-    from = dut.code;
-    target = (from + 32) % 64;
+    target = (dut.code + 32) % 64;
     write_register(OVERRIDE_CODE, 16'(target));
     control(CTRL_OVERRIDE, 1'b1);
+    // the loop is live until the override takes over, so the walk starts where the code is now
+    from = dut.code;
     last = from;
     moves = 0;
     for (int w = 0; w < 40; w++) begin
@@ -250,7 +251,8 @@ module rx_bench;
       last = dut.code;
     end
     $display("override from %0d to %0d: %0d moves", from, target, moves);
-    check(dut.code == target && moves == 32, $sformatf("override ended at %0d after %0d moves", dut.code, moves));
+    check(dut.code == target && moves == circular(from, target),
+          $sformatf("override ended at %0d after %0d moves from %0d", dut.code, moves, from));
     control(CTRL_OVERRIDE, 1'b0);
     words(100);
   endtask

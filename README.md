@@ -79,8 +79,10 @@ Measure the model's typical-corner tables on the transistor blocks again, withou
     make model-tables
 
 The table decks run side by side, up to eight at a time, each ngspice run on one thread. Run the interpolator bench
-by hand at one corner (seed-1 mismatch, all 64 codes and the wrap in one transient, about 1150 CPU s):
+(seed-1 mismatch, all 64 codes and the wrap in one transient, about 1150 CPU s a corner) at every corner side by
+side, or at one corner:
 
+    make -j5 pi-bench
     python3 bench/pi_bench.py build/runs/pi --corner ff_cold
 
 Run the measuring code's tests:

@@ -152,7 +152,7 @@ regenerated with the CTLE's new degeneration (431 checks, none failed, 48.3 CPU 
 | `acquire_all` | override to each of the 64 codes, then train | all 64 reach data with the code within 3 of its first lock (modulo one UI), 0 symbol errors in 40 words each |
 | `random_votes` | edge slicers replaced by random bits after calibration | no word of lock in 6000, acquisition time-out, FAIL |
 | `handshake` | far end idling high and answering each go 100 words late, go written 5000 words after each wait begins, one go during calibration | no time-out while waiting, only the early-go flag, `vref_code` 43, 0 symbol errors in 1616 |
-| `override` | code moved by half the codes in data | 32 moves of one code a word, one `sel` wire each |
+| `override` | target half the codes away from the code in data, loop live until the override takes over | one move a word, as many as the codes from the start to the target, one `sel` wire each |
 | `idle` | far end idles high for 500 words in data | code unchanged, checker flags stuck, reseeds on PRBS, 0 errors in 1616 |
 | `burst` | 160 symbols corrupted in data | one reseed, code unchanged, 0 errors in 1616 after it |
 | `edge_stuck` | both edge slicers offset beyond the trim range | CAL_FAIL 110000, FAIL with flag 5, no lock |

@@ -52,6 +52,11 @@ sets a flag.
 **Leaving manual mode kept the lane in data** on trims at 64, `vref_code` 32 and `scale` 9. The sequencer now goes to
 IDLE.
 
+**The override case read its start code before its register writes.** On the tables of a pass-gate interpolator
+that was tried, the loop still moved during the word clocks that the two writes take, so the case saw a jump of
+three codes and 30 moves instead of 32, though the sel monitor found no word with more than one change. The case now
+takes its start code once the override is on and expects as many moves as the codes between it and the target.
+
 ## Lane bench
 
 **Behavioural stand-ins failed their operating point.** B-sources divided by `v(vdd)`, which is zero at the first Newton iteration. They now divide by the parameter `vdd`.
@@ -129,13 +134,29 @@ tried and is not in the design yet:
   below the squaring threshold.
 - Unit inverters into a capacitive mix node drifted with the code, with or without a diode load, and did not settle
   at ss.
-- Pass gates straight into a 10 fF mix node (2-fin PMOS, 1-fin NMOS), with ramp loads made of gate capacitance so the
-  ramp slows at ff with the shapers, met 5.11 to 5.22 ps at ss_hot, ss_cold, ff_hot and ff_cold. Its clock-path deck
-  at tt with seed 1 found no operating point, though it did without mismatch. Every change near it (squaring inverter
-  size, a hold resistor on the mix, the shaper's width) moved the failure between tt and ss_hot. With the shunt
-  conductance of every node raised tenfold (rshunt 1e8) tt converged, at 5.04 ps, but ss_hot and ff_hot lost their
-  operating point. The deck's start needs a defined operating point before this design can be checked at every
-  corner.
+- Pass gates straight into a 10 fF mix node (2-fin PMOS, 1-fin NMOS), with ramp loads made of gate capacitance so
+  the ramp slows at ff with the shapers, met the step at four corners, but its clock-path deck at tt with seed 1
+  found no operating point. Direct Newton, gmin stepping and source stepping all failed, and so did ngspice's
+  transient operating point at its default 100 ns step. Circuit changes near it (squaring inverter size, a hold
+  resistor on the mix, the shaper's width) moved the failure between tt and ss_hot, and a tenfold node shunt moved
+  it to ss_hot and ff_hot.
+- Ramping the supplies over 1 ns and settling for another 1 ns at a 2 ps step (`optran 0 0 0 2p 2n 1n`) gave every
+  corner an operating point, for about 35 CPU s a deck (5 and 10 ps steps failed at tt). The lane deck's logic
+  co-simulation repeats the operating point at each event iteration, over thirty times in one run at tt, so there
+  the ramp can only be a fallback. With it the pass-gate design met 5.04 to 5.22 ps at all five corners, and the
+  lane at tt and the model bench at tt passed. But its squaring inverter, with equal fins, left 8 to 11 ps of
+  duty-cycle error at tt without mismatch, and with those tables the logic's bench failed 72 checks. From half the
+  start codes the loop wandered over codes 48 to 54 with error-free data and never met the lock rule's span.
+- A 3-fin PMOS in the squaring inverter centred the duty cycle at tt (-0.9 to +2.2 ps without mismatch), and the
+  logic's bench (with its override case mended, see Logic), the model bench and the lane at tt passed. With seed 1 the largest step was 4.97 to 5.34 ps at
+  tt, ss_cold, ff_hot and ff_cold. At ss_hot, though, the duty-cycle error reached -24 to -31 ps, the interpolator
+  bench stopped because no data clock had two edges in its measuring window, and the lane at ss_hot with wire
+  loads doubled stopped on an edge bit that disagreed with the CTLE output's sign.
+
+No squaring threshold fixes a duty-cycle error that spreads about 35 ps over the corners, so the pass-gate design
+waits for the duty-cycle correction of review R4 and is not in the design. Each figure above comes from hand runs
+of `bench/pi_bench.py`, `signoff sim` of the lane, model and rtl benches, and short sweeps at tt, all in the design
+session.
 
 ## Demux
 
