@@ -534,8 +534,9 @@ simulation. Its gains and overdrives are stated assumptions. The change is not b
        may fall to about 2.8 at ff, and DAC current on the shared tail lowers it further. Then sigma_total is
        about 25 mV and 4 sigma about 101 mV.
      - Count every second-stage device with a measured coefficient and use the worst corner's gain.
-     - Not covered yet: +10 mV on each second-stage device in turn, at all five corners and at code 64 and both
-       range ends, printing the gain and the latch term.
+     - A trial double tail, measured that way at tt, ss_cold and ff_hot, gave a first-stage gain of 1.1 to 2.1
+       and a latch PMOS term larger than the second stage's input pair (Design failures, Slicer). Not covered
+       for a design yet.
    * - C4
      - high
      - The first stage's nodes still swing rail to rail behind 16 fins of gate-drain overlap. Scaled from
@@ -544,7 +545,8 @@ simulation. Its gains and overdrives are stated assumptions. The change is not b
      - Decide whether the 3 mV is per input or differential at the other slicers' instants (the Vertical budget
        reads it as differential, and today's slicer kicks 0.76 mV differentially). If per input, show a swing
        limit (tail cut at the decision, or a cascode) before building.
-     - Not covered yet: the slicer bench with the CTLE's own output impedance and six slicers, reading each
+     - The trial double tail kicked 12 to 32 mV on each input behind 1 kohm (0.6 to 1.2 mV differentially).
+       Not covered yet: the slicer bench with the CTLE's own output impedance and six slicers, reading each
        input, the difference 62.5 and 125 ps later, and the reference lines.
    * - C5
      - high

@@ -103,6 +103,17 @@ It is not in the design. Its trim taps had to come down to 90 %, because the bit
 reached 2.21 mV there. On the way, trim gates without decoupling swung 100 mV each cycle and made the trim run
 backwards, and a DAC biased from a fixed 0.7 VDD spread the step 1.46 times over corners.
 
+**A double-tail slicer did not meet the offset budget either.** We tried a first stage with 16-fin input,
+threshold and trim pairs on a 4-fin tail, a second stage with a 6-fin input pair and a 6/4-fin latch, and a trim
+that pulls the trim pair's gates apart by resistors, in 44 transistors. Clock-to-q (36 to 42 ps at ss with 10 mV)
+and power (20 to 30 uW) were met, but the first stage's gain at the latch's decision was only 1.1 to 2.1, not the 4
+the budget assumed, and the latch's PMOS pair, not the second stage's input pair, was the largest second-stage term.
+The slicer's own sigma came to about 31 mV at tt, against a range of +-78 mV at ss_cold to +-145 mV at ff_cold. The
+step ran 1.20 to 2.63 mV over corners, because the trim pair sits near weak inversion, and the kickback was 12 to
+32 mV with an aperture of 7.4 ps. Switched copies of the input device on the shared tail compressed (64 fins moved
+the trip only 61 mV and halved the gain), and a stronger tail let the first stage discharge before the latch turned
+on. It is not in the design (slicer bench runs at all five corners, design session).
+
 ## CTLE in the lane
 
 **The CTLE peaked 7.93 dB in the lane's own loading at tt, over the 7.5 dB limit.** Its block bench drives the pad
