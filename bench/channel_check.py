@@ -9,14 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corners import spiceinit  # noqa: E402
+
 BENCH = Path(__file__).resolve().parent
 CHANNEL = BENCH / "channel.sp"
 LOSS_PLOT = BENCH.parent / "doc" / "channel_loss.png"
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-"""
 
 PORT_OHMS = 40.0
 SWEEP_START = 10e6
@@ -52,7 +50,7 @@ def spice_environment(run_folder):
         if not (Path(init_folder) / ".spiceinit").is_file():
             raise CheckError(f"SPICE_USERINIT_DIR is {init_folder} but it holds no .spiceinit")
         return environment
-    (Path(run_folder) / ".spiceinit").write_text(SPICEINIT)
+    (Path(run_folder) / ".spiceinit").write_text(spiceinit())
     environment["SPICE_USERINIT_DIR"] = str(run_folder)
     return environment
 

@@ -12,10 +12,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-OSDI = Path("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
 
-from corners import POINTS  # noqa: E402
+from corners import POINTS, kit_file, spiceinit  # noqa: E402
 
 # speed factor of the behavioural slicer stand-in
 # The stand-in knows the process alone, so at a crossing it ignores the supply and the passives.
@@ -142,7 +140,7 @@ def edge_thresholds(corner, runfolder, wire, slicer):
         inputs = "\n".join(differential("edge_even", levels[0], even_times) + differential("edge_odd", levels[1], odd_times))
         data = runfolder / f"edge_search_{corner}_w{wire}.txt"
         deck = runfolder / f"edge_search_{corner}_w{wire}.sp"
-        deck.write_text(EDGE_DECK.format(models=MODELS / f"7nm_{process}.pm", slicer=slicer, vdd=f"{vdd:.3f}", rfac=rfac,
+        deck.write_text(EDGE_DECK.format(models=kit_file("models", "ngspice", f"7nm_{process}.pm"), slicer=slicer, vdd=f"{vdd:.3f}", rfac=rfac,
                                          cfac=cfac, wire=wire, speed=speed, temp=temp, inputs=inputs,
                                          tstop=odd_times[-1] + 300.0, data=data))
         if data.exists():
@@ -170,7 +168,7 @@ def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
     # deck
     runfolder = Path(runfolder).resolve()
     runfolder.mkdir(parents=True, exist_ok=True)
-    (runfolder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    (runfolder / ".spiceinit").write_text(spiceinit())
 
     tstop = RELEASE + 500.0 * (words + 4)
     symbols = int(tstop / UI) + 2
@@ -186,7 +184,7 @@ def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
     datafile = runfolder / f"demux_bench_{tag}.txt"
     deck = (ROOT / "bench" / "demux_bench.sp").read_text()
     for key, val in {
-        "CORNER": corner, "WIRE": str(wire), "MODELS": str(MODELS / f"7nm_{process}.pm"),
+        "CORNER": corner, "WIRE": str(wire), "MODELS": str(kit_file("models", "ngspice", f"7nm_{process}.pm")),
         "SLICER": str(slicer), "DEMUX": str(ROOT / "analog" / "demux.sp"),
         "VDD": f"{vdd:.3f}", "RFAC": f"{rfac}", "CFAC": f"{cfac}", "SPEED": f"{speed}", "TEMP": str(temp),
         "RELEASE": f"{RELEASE}p", "RELEASE_END": f"{RELEASE + 20}p", "INPUTS": inputs,

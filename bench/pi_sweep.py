@@ -13,9 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 TEMPLATE = Path(__file__).resolve().parent / "pi_sweep.sp.in"
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-from corners import POINTS  # noqa: E402
+from corners import POINTS, kit_file, spiceinit  # noqa: E402
 
 PERIOD = 250e-12
 SEL_EDGE = 20e-12
@@ -167,14 +166,13 @@ def main():
     args = parser.parse_args()
 
     process, vdd, temp, rfac, cfac = POINTS[args.corner]
-    model = f"7nm_{process}.pm"
+    model = kit_file("models", "ngspice", f"7nm_{process}.pm")
     load = args.load
     if load == "auto":
         load = "slicer" if (ANALOG / "slicer.sp").exists() else "cap"
     workdir = args.workdir or Path(tempfile.mkdtemp(prefix=f"pi_sweep_{args.corner}_"))
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    (workdir / ".spiceinit").write_text(spiceinit())
 
     hold = args.hold * 1e-9
     codes = code_sequence()
@@ -185,7 +183,7 @@ def main():
 
     deck = TEMPLATE.read_text()
     fills = {
-        "MODEL": model, "ANALOG": str(ANALOG), "VDD": f"{vdd:.3f}", "RFAC": f"{rfac:.2f}",
+        "MODEL": str(model), "ANALOG": str(ANALOG), "VDD": f"{vdd:.3f}", "RFAC": f"{rfac:.2f}",
         "CFAC": f"{cfac:.2f}", "WIRE": f"{args.wire:g}", "TEMP": str(temp),
         "SLICER_INCLUDE": slicer_include, "SLICER_LOADS": loads, "SEL_SOURCES": sources,
         "SEL_PORTS": " ".join(f"sel{k}" for k in range(31, -1, -1)),

@@ -10,10 +10,8 @@ from pathlib import Path
 import numpy as np
 
 REPO = Path(__file__).resolve().parents[1]
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 
-from corners import CORNERS, POINTS  # noqa: E402
+from corners import CORNERS, POINTS, kit_file, spiceinit  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
@@ -24,8 +22,7 @@ class Bench:
     def __init__(self, run_dir, slicer, extra="", wire=1):
         self.run_dir = Path(run_dir)
         self.run_dir.mkdir(parents=True, exist_ok=True)
-        (self.run_dir / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+        (self.run_dir / ".spiceinit").write_text(spiceinit())
         self.slicer = Path(slicer).resolve()
         self.extra = extra
         self.wire = wire
@@ -36,7 +33,7 @@ class Bench:
         process, vdd, temp, rfac, cfac = POINTS[corner]
         return "\n".join([
             f"* {title}",
-            f".include {MODELS / f'7nm_{process}.pm'}",
+            f".include {kit_file('models', 'ngspice', f'7nm_{process}.pm')}",
             f".include {self.slicer}",
             f".param vdd={vdd} vddq={vdd} rfac={rfac} cfac={cfac} wire={self.wire}",
             self.extra,
