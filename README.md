@@ -35,8 +35,8 @@ that was run.
 | CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | `signoff sim ... model --corner tt`, design session |
 | jitter tolerance at 2 MHz / 100 MHz, tt | 2.58 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate, 1 ps rms random jitter as a 6 ps allowance, tables from the schematic with seed-1 mismatch | same bench, design session |
 | interpolator's largest step over 64 codes, ff_cold | 9.05 ps with seed-1 mismatch, 7.01 ps without | at most 6 ps, every corner | schematic | `bench/pi_bench.py` by `signoff sim`, and `bench/pi_sweep.py`, design session |
-| CPU for one lane point | 944 to 1095 s, with the model's table decks running beside it | aim 600 s | | CI's `signoff run`, commit 5555b43 |
-| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit 5555b43 |
+| CPU for one lane point | 956 to 1117 s, with the model's table decks running beside it | aim 600 s | | CI's `signoff run`, commit eb54332 |
+| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit eb54332 |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
 
 The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design

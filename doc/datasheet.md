@@ -27,25 +27,25 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
 after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-5555b43 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
+eb54332 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
 `rx_logic` in manual mode.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 976 |
-| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.206 | 954 |
-| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1024 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1047 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 960 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 944 |
-| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1095 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1059 |
+| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 989 |
+| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.206 | 991 |
+| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1034 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1036 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 956 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 963 |
+| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1117 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1104 |
 
 The circuits are those of commit 4b19cca, whose CI run gave the same errors, eyes, thresholds and energy at every
 point. That commit moved the CTLE's degeneration from 1500 ohm and 240 fF to 1100 ohm and 270 fF (its peaking in the
 lane's own loading was 7.93 dB, over the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV at
 tt, 134.2 to 154.6 mV at ss_hot and 124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. A point took
-944 to 1095 CPU s in this run, against 724 to 829 s in that of 4b19cca and 503 to 582 s in that of 31ca510, because
+956 to 1117 CPU s in this run, against 724 to 829 s in that of 4b19cca and 503 to 582 s in that of 31ca510, because
 the model bench now runs eight table decks beside the lane points.
 
 So short a run proves no error rate: it shows only that these 192 symbols were decided right. Trims stand at code
@@ -54,20 +54,20 @@ mismatch yet. At those codes the upper threshold sits 9.45 mV and the lower one 
 
 ## Sign-off
 
-CI's test command on commit 5555b43, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 2566 s of wall time
-(43 minutes) on this project's 8-core machine, with one slicer bench of a design session running beside it for
-its first 26 minutes. Its spec check took 1639 s: the lane's rows at all eight points, the logic's rows and the model's
-rows were met, and every row that failed stands on the pending list. The lane points took 944 to 1095 CPU s each,
-the model bench 1963 CPU s (1866 of them in its tables) and the logic's bench 81.3 CPU s (431 checks, none failed,
-0 unknown reset output bits). The model bench at tt gave 7.11 dB of peaking, 2.58 and 0.360 UIpp of tolerance and
-training in 1341 words, as in the runs of 4b19cca and de97fd1.
+CI's test command on commit eb54332, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 2644 s of wall time
+(44 minutes) on this project's 8-core machine. Its spec check took 1568 s: the lane's rows at all eight points, the
+logic's rows and the model's rows were met, and every row that failed stands on the pending list. The lane points
+took 956 to 1117 CPU s each, the model bench 2161 CPU s (2064 of them in its tables) and the logic's bench 80.0 CPU s
+(431 checks, none failed, 0 unknown reset output bits). The model bench at tt gave 7.11 dB of peaking, 2.58 and
+0.360 UIpp of tolerance and training in 1341 words, as in the runs of 4b19cca and de97fd1. The run of the commit
+before it, 5555b43, with the same circuits and benches, took 2566 s.
 
-All three faults were caught, in 813 s: the termination returned to vss by `lane_errors_tt` with 108 symbol errors,
+All three faults were caught, in 960 s: the termination returned to vss by `lane_errors_tt` with 108 symbol errors,
 the early and late votes swapped by `rtl_failures` with 139 failed checks, and the CTLE's degeneration capacitor a
 decade off by `ctle_peaking` at 0.678 dB. With that fault the model does not train, and the model bench prints its
 peaking and tables and stops before the jitter search, whose rows then have no figure.
 
-The 278 tests passed in 101 s. CI's wall time is under the 45-minute limit but over the 30-minute aim: the lane
+The 281 tests passed in 103 s. CI's wall time is just under the 45-minute limit and over the 30-minute aim: the lane
 points and the model's tables are CPU-bound on eight cores. This is listed with the CPU items.
 
 ## Logic
@@ -186,7 +186,7 @@ in the Sign-off section.
 | the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 18.4 / 26.6 ps | 13 / 19 ps budgeted |
 | long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 13.5 ps peak error | |
 | model speed | 208 000 symbols a CPU second, 4.75 million symbols in the bench | |
-| CPU | 1345 s for the tables (1048 s of them in the interpolator sweep of the hand run of the same tables), 78 s for the model; in CI's run of 5555b43, with the tables in parallel beside the lane points, 1866 and 96.8 s | |
+| CPU | 1345 s for the tables (1048 s of them in the interpolator sweep of the hand run of the same tables), 78 s for the model; in CI's run of eb54332, with the tables in parallel beside the lane points, 2064 and 97.1 s | |
 
 The tolerance is an estimate from the model with 1 ps rms random jitter entered as the specification's allowance:
 every symbol is also decided 6 ps before and after its instant, and a disagreement with the symbol sent is an error.
