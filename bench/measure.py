@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import mismatch  # noqa: E402
 import rtl_bench  # noqa: E402
 import sources  # noqa: E402
-from corners import kit_file  # noqa: E402
+from corners import spiceinit  # noqa: E402
 from common import BenchError, compile_run, cpu_seconds  # noqa: E402,F401
 
 UI = 125e-12
@@ -138,8 +138,7 @@ def run_ngspice(corner, name, body, nominal=False, netlist=None):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         init = corner.folder / ".spiceinit"
-        text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                f"osdi {kit_file('models', 'osdi', 'bsimcmg.osdi')}\n")
+        text = spiceinit() + "set norefvalue\n"
         if not init.is_file() or init.read_text() != text:
             # Decks may run side by side in one folder: a half-written init file would lose the device models.
             draft = corner.folder / f".spiceinit.{os.getpid()}"

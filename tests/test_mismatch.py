@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+import corners  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 from mismatch import SIGMA_ONE_FIN, BenchError, draw, transform  # noqa: E402
@@ -233,8 +234,7 @@ def currents(folder, name, circuit):
     models = PDK_ROOT / "asap7" / "models" / "ngspice" / "7nm_TT.pm"
     assert shutil.which("ngspice"), "ngspice is not on the PATH"
     assert models.is_file(), f"no model file {models}"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / ".spiceinit").write_text(corners.spiceinit())
     sources = re.findall(r"^(V\w+)", circuit, flags=re.MULTILINE)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* mismatch check {name}\n.include \"{models}\"\n{circuit}\n.control\nop\n"
