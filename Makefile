@@ -13,8 +13,8 @@ all: rtl
 # the logic, compiled and linted
 rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -s lane_logic -o build/rtl/lane_logic.vvp -I tests/cases bench/lane_logic.sv rtl/*.sv
-	iverilog -g2012 -s acquire -o build/rtl/acquire.vvp bench/acquire.sv rtl/*.sv
+	iverilog -g2012 -s lane_logic -o build/rtl/lane_logic.vvp -I tests/cases bench/parts/lane_logic.sv rtl/*.sv
+	iverilog -g2012 -s acquire -o build/rtl/acquire.vvp bench/parts/acquire.sv rtl/*.sv
 	for module in $(RTL_MODULES); do verilator --lint-only -Wall --top-module $$module rtl/*.sv || exit 1; done
 
 # sign-off on every configuration, then the open items and the measuring code's tests
@@ -38,7 +38,7 @@ lane:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	mkdir -p build
 	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
-	$(PYTHON) bench/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+	$(PYTHON) bench/plots/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
 
 # the logic's bench around the model, as signoff runs it
 logic-bench:
@@ -50,28 +50,35 @@ model:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	mkdir -p build
 	signoff sim signoff/pomtra.toml model --corner $(CORNER) | tee build/model_$(CORNER).log
-	$(PYTHON) bench/plot_model.py build/signoff/pomtra.sim.model/spec/model/$(CORNER) doc/training_$(CORNER).png doc/jtol_$(CORNER).png
+	$(PYTHON) bench/plots/plot_model.py build/signoff/pomtra.sim.model/spec/model/$(CORNER) doc/training_$(CORNER).png doc/jtol_$(CORNER).png
 
-# the model bench at every corner, outside CI (its rows bind at tt alone)
-model-corners:
-	set -e; for corner in $(CORNERS); do $(MAKE) model CORNER=$$corner; done
+# the model bench at every corner by hand, outside CI (its rows bind at tt alone); make -j4 model-corners runs the
+# corners side by side and summarises them in doc/model_corners.md, failures included
+model-corners: $(CORNERS:%=model-corner-%)
+	$(PYTHON) bench/benches/model.py --summary doc/model_corners.md $(CORNERS:%=$(RUNS)/model_%)
+
+# A failing corner must not stop the others, so its exit code is left to the summary.
+model-corner-%:
+	rm -rf $(RUNS)/model_$*
+	mkdir -p $(RUNS)/model_$*
+	-set -o pipefail; $(PYTHON) bench/benches/model.py $(RUNS)/model_$* --corner $* 2>&1 | tee $(RUNS)/model_$*.log
 
 # the model's typical-corner tables for the logic's bench, measured on the transistor blocks
 model-tables:
-	$(PYTHON) bench/tables.py tests/cases/model_tt --corner tt --run $(RUNS)/tables
+	$(PYTHON) bench/lib/tables.py tests/cases/model_tt --corner tt --run $(RUNS)/tables
 
 # the interpolator bench at every corner, outside CI for its CPU; make -j5 pi-bench runs the corners side by side
 pi-bench: $(CORNERS:%=pi-bench-%)
 
 pi-bench-%:
 	mkdir -p $(RUNS)/pi_$*
-	set -o pipefail; $(PYTHON) bench/pi_bench.py $(RUNS)/pi_$* --corner $* | tee $(RUNS)/pi_$*.log
+	set -o pipefail; $(PYTHON) bench/benches/pi.py $(RUNS)/pi_$* --corner $* | tee $(RUNS)/pi_$*.log
 
 channel:
-	$(PYTHON) bench/channel_check.py $(RUNS)/channel
+	$(PYTHON) bench/characterise/channel_check.py $(RUNS)/channel
 
 demux-bench:
-	$(PYTHON) bench/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md --centre-edges
+	$(PYTHON) bench/characterise/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md --centre-edges
 
 clean:
 	rm -rf build

@@ -148,4 +148,22 @@ Cl_rp replica_inp vss {0.15f*wire*cfac}
 Cl_rn replica_inn vss {0.15f*wire*cfac}
 Cl_sp source_p vss {0.15f*wire*cfac}
 Cl_sn source_n vss {0.15f*wire*cfac}
+
+* leg bodies on the code and scale lines
+* Each line feeds megohm DAC legs whose bodies load its driver. Without this the 1-fin buffers' outputs
+* carry little more than device charge, and the ff_cold transient lost convergence at code edges.
+Cb_cd5 code_bit5 vss {1f*cfac}            $ about 1 fF of leg body, estimated
+Cb_cd4 code_bit4 vss {1f*cfac}
+Cb_cd3 code_bit3 vss {1f*cfac}
+Cb_cd2 code_bit2 vss {1f*cfac}
+Cb_cd1 code_bit1 vss {1f*cfac}
+Cb_cd0 code_bit0 vss {1f*cfac}
+Cb_sd3 scale_bit3 vss {1f*cfac}
+Cb_sd2 scale_bit2 vss {1f*cfac}
+Cb_sd1 scale_bit1 vss {1f*cfac}
+Cb_sd0 scale_bit0 vss {1f*cfac}
+Cb_sb3 scale_bar3 vss {1f*cfac}
+Cb_sb2 scale_bar2 vss {1f*cfac}
+Cb_sb1 scale_bar1 vss {1f*cfac}
+Cb_sb0 scale_bar0 vss {1f*cfac}
 .ends references

@@ -39,7 +39,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
        steps moved by the termination's spread: ``vref`` sits 21 mV off the true mid level at ``ss_hot``.
      - ``references`` is a fine-tapped ladder with ``vref_code`` (64 steps of about 1.1 mV) and ``scale``
        (16 steps), both trained.
-     - ``bench/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
+     - ``bench/parts/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
        ``lane_errors_wire2`` is met at every corner, but at the design-default codes. Training: not covered
        yet.
    * - DR4
@@ -55,7 +55,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
        other mismatch than the block decks.
      - A device's draw depends only on the seed and its instance path; the lane bench measures its own
        front-end table.
-     - ``bench/mismatch.py`` draws every device from the seed and its full instance path
+     - ``bench/lib/mismatch.py`` draws every device from the seed and its full instance path
        (``tests/test_mismatch.py``), and the model bench's decks name the lane's blocks as the lane does, so a
        device has the same draw in each of them. The lane deck itself still runs without mismatch
        (pending ``lane_mismatch``).
@@ -83,7 +83,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
        on a dead lane.
      - The checker never seeds from the lock-up state and flags a stuck input; the lane bench compares
        decisions with the symbols sent and prints the checker's count beside its own.
-     - ``tests/test_measure.py`` (an all -1 decision stream against PRBS sent gives errors);
+     - ``tests/test_measurements.py`` (an all -1 decision stream against PRBS sent gives errors);
        ``prbs_check_tb`` (all -1, all +1, all-zero and repeated-word streams never seed and raise ``stuck``,
        for PRBS7, 15 and 31); the lane fails when the two counts disagree.
    * - DR9
@@ -97,7 +97,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - medium
      - Squared phases into the mixer give 7 to 10 ps steps, and unit mismatch adds 1.6 ps.
      - Slew-limited, near-triangular phases from ``wck_rx``.
-     - ``bench/pi_sweep.py`` at tt without mismatch (datasheet). The signoff ``pi`` bench with seed-1
+     - ``bench/characterise/pi_sweep.py`` at tt without mismatch (datasheet). The signoff ``pi`` bench with seed-1
        mismatch: not covered yet.
    * - DR11
      - medium
@@ -120,7 +120,7 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - Replica taps at ``vref`` +- ``scale`` x 87.5 mV are 175 mV apart, so the thresholds come out at the
        +1 level itself rather than the eye centre.
      - Taps at ``vref`` +- ``scale`` x 43.75 mV.
-     - ``bench/references_dc.sp``; rows ``threshold_upper_tt`` and ``threshold_lower_tt`` hold each
+     - ``bench/parts/references_dc.sp``; rows ``threshold_upper_tt`` and ``threshold_lower_tt`` hold each
        threshold within 3 mV of its eye centre in the lane. At the design-default codes the lower one is
        24.5 mV off, so it stands on the pending list until training is built.
    * - S3
@@ -190,7 +190,7 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - The interpolator's largest step is 6.10 ps at ``ff_hot`` without mismatch, already over the 6 ps limit,
        and its 1-fin units add mismatch.
      - Less nonlinearity at ``ff_hot`` and unit devices sized for the mismatch share.
-     - ``bench/pi_sweep.py`` shows it without mismatch. With seed-1 mismatch hand runs of ``bench/pi_bench.py``
+     - ``bench/characterise/pi_sweep.py`` shows it without mismatch. With seed-1 mismatch hand runs of ``bench/benches/pi.py``
        miss 6 ps at every corner (6.37 to 9.05 ps). A pass-gate redesign, started from a supply ramp, met 4.97
        to 5.34 ps where it could be measured, but its duty-cycle error broke the lock rule at tt or the edge
        bits at ss_hot, so it is not in the design (Design failures, Clock path). The signoff ``pi`` bench is
@@ -306,9 +306,9 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - One measuring script holding every bench would pass 2000 lines, with each bench reaching into the
        others' helpers.
      - ``measure.py`` reads the corner and dispatches; each bench is its own module, shared parts in one.
-     - The logic's bench is ``bench/rtl_bench.py``, the model bench ``bench/model_bench.py`` (with the search
-       in ``bench/jtol.py``), the interpolator bench ``bench/pi_bench.py``, and the shared error and tool runner
-       are in ``bench/common.py``; the lane bench and the ngspice runner still live in ``measure.py``.
+     - ``bench/`` is split by role: ``measure.py`` reads the corner and dispatches to one module a sign-off
+       bench in ``bench/benches/``, which draw on the measuring library in ``bench/lib/`` (simulator runner,
+       measurements, tables, mismatch, jitter-tolerance search) and never on each other (V14).
 
 Review of the logic's changes to the plan
 -----------------------------------------
@@ -453,7 +453,7 @@ findings follow; none is covered yet.
        the whole bench.
      - Fewer devices in the interpolator (as L4 asks), or a shorter sweep.
      - Wall time only: the table's sweep now runs in eight parts of eight codes beside the other table decks, and
-       agrees with the single sweep within 0.03 ps at tt (hand run of ``bench/tables.py``, no mismatch). The CPU
+       agrees with the single sweep within 0.03 ps at tt (hand run of ``bench/lib/tables.py``, no mismatch). The CPU
        is not covered yet (pending ``lane_cpu``).
    * - M6
      - low

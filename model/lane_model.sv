@@ -49,8 +49,13 @@ module lane_model (
   longint      data_errors     = 0;
   int          assert_failures = 0;
 
-  // data instants against the pulse peak of the symbol they decide, kept
-  // apart for ckd and ckdb
+  // sampling instants of the last cycle, random jitter included
+  real         data_instant [4] = '{0.0, 0.0, 0.0, 0.0};
+  real         edge_instant [4] = '{0.0, 0.0, 0.0, 0.0};
+
+  // The loop's placement of each data instant against the pulse peak of the
+  // symbol it decides, kept apart for ckd and ckdb. Random jitter is left
+  // out, because the budget carries it as a term of its own.
   bit          track_phase = 1'b0;
   longint      phase_count [2] = '{0, 0};
   real         phase_sum   [2] = '{0.0, 0.0};
@@ -467,17 +472,18 @@ module lane_model (
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
-  // j_k: sinusoidal plus random data jitter
+  // j_k: sinusoidal jitter on the data launch, WCK clean
   function automatic real data_jitter();
-    real jitter;
-    jitter = 0.0;
-    if (sj_hz > 0.0) begin
-      sj_phase += 6.283185307179586 * sj_hz * ui_ps * 1.0e-12;
-      if (sj_phase >= 6.283185307179586) sj_phase -= 6.283185307179586;
-      jitter += 0.5 * sj_uipp * ui_ps * $sin(sj_phase);
-    end
-    if (rj_ps > 0.0) jitter += rj_ps * gaussian();
-    return jitter;
+    if (sj_hz <= 0.0) return 0.0;
+    sj_phase += 6.283185307179586 * sj_hz * ui_ps * 1.0e-12;
+    if (sj_phase >= 6.283185307179586) sj_phase -= 6.283185307179586;
+    return 0.5 * sj_uipp * ui_ps * $sin(sj_phase);
+  endfunction
+
+  // r: random jitter, a fresh draw for every slicer instant
+  function automatic real sample_jitter();
+    if (rj_ps <= 0.0) return 0.0;
+    return rj_ps * gaussian();
   endfunction
 
   // pulse superposition
@@ -559,7 +565,7 @@ module lane_model (
     return int'(sent[cursor & MASK]);
   endfunction
 
-  // instant against the pulse peak of the symbol it decides, jitter included
+  // instant against the pulse peak of the symbol it decides, sinusoidal jitter included
   function automatic real sample_phase(input real t);
     seek(t - pulse_peak_ps + 0.5 * ui_ps);
     return t - launch_time[cursor & MASK] - pulse_peak_ps;
@@ -666,6 +672,7 @@ module lane_model (
     real edge_time [4];
     real y, reference, latest, earliest, upper_trip, lower_trip;
     int  expected;
+    real t;
 
     read_controls(1'b0);
 
@@ -677,9 +684,23 @@ module lane_model (
     fall = data_time[2];
     next_rise = sample_time(CKD, data_time[3]);
 
+    // t = t_nominal + r, the clock chain itself stays clean
+    for (int j = 0; j < 4; j++) begin
+      data_instant[j] = data_time[j] + sample_jitter();
+      edge_instant[j] = edge_time[j] + sample_jitter();
+    end
+
     // far end ahead and ring deep enough
-    latest = edge_time[3] + q_ps;
-    earliest = data_time[0] - q_ps;
+    latest = edge_instant[0];
+    earliest = data_instant[0];
+    for (int j = 0; j < 4; j++) begin
+      if (data_instant[j] > latest) latest = data_instant[j];
+      if (edge_instant[j] > latest) latest = edge_instant[j];
+      if (data_instant[j] < earliest) earliest = data_instant[j];
+      if (edge_instant[j] < earliest) earliest = edge_instant[j];
+    end
+    latest += q_ps;
+    earliest -= q_ps;
     if (launch_time[(generated - 1) & MASK] <= latest)
       stop($sformatf("far end only %f ps ahead, jitter too large", launch_time[(generated - 1) & MASK] - latest));
     if (generated - RING > first_symbol && earliest - launch_time[(generated - RING) & MASK] < pulse_end_ps)
@@ -693,17 +714,18 @@ module lane_model (
     for (int j = 0; j < 4; j++) begin
       upper_trip = trip_now[(j % 2 == 1) ? 2 : 0];
       lower_trip = trip_now[(j % 2 == 1) ? 3 : 1];
-      y = ctle_out(data_time[j]);
-      reference = threshold(data_time[j]);
+      t = data_instant[j];
+      y = ctle_out(t);
+      reference = threshold(t);
       decisions[2 * j]     = decide(y, reference, upper_trip);
       decisions[2 * j + 1] = decide(y, -reference, lower_trip);
 
       // Q allowance, skipped while park or zero keeps the decisions off the symbols
       if (q_allowance && !park_now && !zero_now) begin
-        expected = symbol_sent(data_time[j]);
+        expected = symbol_sent(t);
         if (decisions[2 * j] != (expected > 0) || decisions[2 * j + 1] != (expected >= 0)) data_errors++;
         for (int side = -1; side <= 1; side += 2) begin
-          y = ctle_out(data_time[j] + side * q_ps);
+          y = ctle_out(t + side * q_ps);
           if (decide(y, reference, upper_trip) != (expected > 0)) q_errors++;
           if (decide(y, -reference, lower_trip) != (expected >= 0)) q_errors++;
           q_checked += 2;
@@ -723,7 +745,7 @@ module lane_model (
         edge_state = xorshift(edge_state);
         decisions[8 + j] = edge_state[32];
       end else begin
-        decisions[8 + j] = decide(ctle_out(edge_time[j]), 0.0, trip_now[4 + j % 2]);
+        decisions[8 + j] = decide(ctle_out(edge_instant[j]), 0.0, trip_now[4 + j % 2]);
       end
     end
 

@@ -4,9 +4,9 @@
 
 // The model bench's testbench: the receive logic trains the lane model from
 // reset, then one job runs on the trained lane. Every job prints a TRAINED
-// line, its own result line and a verdict. The Q allowance is on throughout
-// the jobs, so an error is a decision, or either decision 6 ps off its
-// instant, that disagrees with the symbol sent.
+// line, its own result line and a verdict. Random jitter and the Q allowance
+// are on throughout the jobs, so an error is a decision, or either decision
+// 6 ps off its jittered instant, that disagrees with the symbol sent.
 module model_bench;
 
   `include "rx_host.svh"
@@ -18,8 +18,12 @@ module model_bench;
   localparam int TRAIN_LIMIT = 20000;
   localparam int SETTLE_WORDS = 200;
   localparam int REST_WORDS = 500;
+  localparam real RJ_PS = 1.0;
+  localparam logic [30:0] DEFAULT_SEED = 31'h2aaa5555;
 
   string job;
+  logic [30:0] prbs_seed;
+  longint unsigned rj_seed;
 
   task automatic finish();
     check(model.assert_failures == 0, $sformatf("%0d model assertions failed", model.assert_failures));
@@ -146,7 +150,7 @@ module model_bench;
     real peak_ps;
     longint window_errors;
     if (!$value$plusargs("words=%d", count)) count = 2000;
-    send(PRBS31, 31'h2aaa5555);
+    send(PRBS31, prbs_seed);
     words(SETTLE_WORDS);
     rest(count, peak_ps, window_errors);
     $display("REST words=%0d symbols=%0d errors=%0d peak_error_ps=%0.3f ckd_phase_ps=%0.3f ckdb_phase_ps=%0.3f code_low=%0d code_high=%0d",
@@ -166,7 +170,7 @@ module model_bench;
     if (!$value$plusargs("sj_uipp_end=%f", uipp_end)) uipp_end = uipp;
     check(hz > 0.0 && hz_end > 0.0 && uipp >= 0.0 && uipp_end >= 0.0 && count > 0, "trial settings out of range");
 
-    quiet_start(PRBS31, 31'h2aaa5555, rest_peak);
+    quiet_start(PRBS31, prbs_seed, rest_peak);
 
     model.sj_hz = hz;
     model.sj_uipp = uipp;
@@ -339,6 +343,9 @@ module model_bench;
     string trace_name;
     int threshold;
     if (!$value$plusargs("job=%s", job)) job = "none";
+    if (!$value$plusargs("prbs_seed=%h", prbs_seed)) prbs_seed = DEFAULT_SEED;
+    if (!$value$plusargs("rj_seed=%d", rj_seed)) rj_seed = 1;
+    check(prbs_seed != 0, "a PRBS31 seed of zero never leaves zero");
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace_file = $fopen(trace_name, "w");
       if (trace_file == 0) check(1'b0, {"cannot write ", trace_name});
@@ -354,6 +361,8 @@ module model_bench;
     report_training(reached);
     check(reached, $sformatf("training ended in state %0d with flags %0h", dut.state, dut.flags));
     model.q_allowance = 1'b1;
+    model.set_random_jitter(RJ_PS, rj_seed);
+    $display("JITTER rj_ps=%0.3f rj_seed=%0d q_ps=%0.3f prbs31_seed=%08h", model.rj_ps, rj_seed, model.q_ps, prbs_seed);
     if (trace_file != 0) $fclose(trace_file);
     trace_file = 0;
     if (reached) begin

@@ -8,8 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import jtol  # noqa: E402
-from common import BenchError  # noqa: E402
+from lib import jtol  # noqa: E402
+from lib.common import BenchError  # noqa: E402
 
 
 def slew_limited(hz):
@@ -18,22 +18,25 @@ def slew_limited(hz):
 
 
 class StandIn:
-    """Errors once the amplitude passes the curve; a sweep reports where that first happened."""
+    """Errors once the amplitude passes the curve, or a seed's own curve; a sweep reports where that first
+    happened."""
 
-    def __init__(self, curve, steps=400):
+    def __init__(self, curve, steps=400, by_seed=None):
         self.curve = curve
         self.steps = steps
+        self.by_seed = by_seed or {}
         self.calls = []
 
-    def __call__(self, hz, uipp, words, hz_end, uipp_end):
-        self.calls.append((hz, uipp, words, hz_end, uipp_end))
+    def __call__(self, hz, uipp, words, hz_end, uipp_end, seed):
+        self.calls.append((hz, uipp, words, hz_end, uipp_end, seed))
+        curve = self.by_seed.get(seed, self.curve)
         for step in range(self.steps + 1):
             fraction = step / self.steps
             amplitude = uipp + (uipp_end - uipp) * fraction
             frequency = hz * (hz_end / hz) ** fraction
-            if amplitude > self.curve(frequency):
-                return jtol.Trial(words, 16 * words, 10, amplitude, frequency, 99.0, 5.0)
-        return jtol.Trial(words, 16 * words, 0, None, None, 10.0 * max(uipp, uipp_end), 5.0)
+            if amplitude > curve(frequency):
+                return jtol.Trial(words, 16 * words, 10, amplitude, frequency, 99.0, 5.0, seed)
+        return jtol.Trial(words, 16 * words, 0, None, None, 10.0 * max(uipp, uipp_end), 5.0, seed)
 
 
 @pytest.mark.parametrize("hz", [2e6, 100e6])
@@ -56,10 +59,10 @@ def test_fixed_trials_last_ten_periods_and_at_least_the_minimum():
     stand_in = StandIn(slew_limited)
     jtol.Search(stand_in).narrow(1e6, 3.0)
     fixed = [call for call in stand_in.calls if call[0] == call[3] and call[1] == call[4]]
-    assert fixed and all(words == math.ceil(10 / 1e6 / 2e-9) for _, _, words, _, _ in fixed)
+    assert fixed and all(words == math.ceil(10 / 1e6 / 2e-9) for _, _, words, _, _, _ in fixed)
     stand_in = StandIn(slew_limited)
     jtol.Search(stand_in).narrow(100e6, 0.5)
-    assert all(words == jtol.TRIAL_WORDS for _, _, words, _, _ in stand_in.calls)
+    assert all(words == jtol.TRIAL_WORDS for _, _, words, _, _, _ in stand_in.calls)
 
 
 def test_a_start_that_holds_or_fails_is_widened_both_ways():
@@ -104,6 +107,41 @@ def test_the_lowest_first_error_starts_the_narrowing_in_either_order():
         assert result.uipp <= slew_limited(2e6) < result.failing_uipp
 
 
+# seeds
+
+def test_a_trial_that_holds_runs_every_seed_in_turn():
+    stand_in = StandIn(slew_limited)
+    search = jtol.Search(stand_in)
+    held, _ = search.holds(2e6, 1.0)
+    assert held and [call[5] for call in stand_in.calls] == list(jtol.SEEDS)
+    assert len(jtol.SEEDS) >= 4 and (search.trials, search.runs) == (1, len(jtol.SEEDS))
+    assert search.symbols == sum(16 * call[2] for call in stand_in.calls)
+
+
+def test_a_trial_that_fails_on_the_fourth_seed_alone_fails():
+    fourth = jtol.SEEDS[3]
+    stand_in = StandIn(slew_limited, by_seed={fourth: lambda hz: 0.5})
+    search = jtol.Search(stand_in)
+    held, _ = search.holds(2e6, 1.0)
+    assert not held and [call[5] for call in stand_in.calls] == list(jtol.SEEDS[:4])
+    result = search.narrow(2e6, 1.0)
+    assert result.uipp <= 0.5 < result.failing_uipp
+
+
+def test_the_first_seed_that_errs_ends_the_trial():
+    second = jtol.SEEDS[1]
+    stand_in = StandIn(slew_limited, by_seed={second: lambda hz: 0.5})
+    result = jtol.Search(stand_in).trial(2e6, 1.0, 2500)
+    assert [call[5] for call in stand_in.calls] == list(jtol.SEEDS[:2])
+    assert result.errors and result.prbs31_seed == second and result.seeds == 2
+
+
+@pytest.mark.parametrize("seeds", [jtol.SEEDS[:3], (1, 2, 3, 3), (1, 2, 3, 0), (1, 2, 3, 1 << 31)])
+def test_fewer_than_four_different_seeds_are_refused(seeds):
+    with pytest.raises(BenchError, match="seeds"):
+        jtol.Search(StandIn(slew_limited), seeds=seeds)
+
+
 def test_tolerance_needs_a_ramp_at_its_frequency():
     with pytest.raises(BenchError, match="not a ramp frequency"):
         jtol.Search(StandIn(slew_limited)).tolerance(3e6, {2e6: 1.0}, [])
@@ -113,6 +151,7 @@ def test_tolerance_needs_a_ramp_at_its_frequency():
 
 GOOD = """lane_model: tables from t
 TRAINED reached=1 words=1355 code=54
+JITTER rj_ps=1.000 rj_seed=715806037 q_ps=6.000 prbs31_seed=2aaa5555
 TRIAL words=2500 symbols=40000 errors=3 first_error_word=118 first_error_uipp=3.0000 first_error_hz=2e+06 peak_error_ps=79.339 rest_peak_ps=14.229
 VERDICT model_bench job=trial checks=4 failed=0
 """
@@ -122,6 +161,7 @@ def test_a_trial_log_is_read():
     trial = jtol.parse_trial(GOOD)
     assert (trial.words, trial.symbols, trial.errors) == (2500, 40000, 3)
     assert trial.first_error_uipp == 3.0 and trial.first_error_hz == 2e6 and trial.peak_error_ps == 79.339
+    assert (trial.prbs31_seed, trial.rj_ps, trial.q_ps) == (0x2AAA5555, 1.0, 6.0)
     clean = GOOD.replace("errors=3 first_error_word=118", "errors=0 first_error_word=-1")
     assert jtol.parse_trial(clean).first_error_uipp is None
 
@@ -129,10 +169,14 @@ def test_a_trial_log_is_read():
 @pytest.mark.parametrize("broken, message", [
     (GOOD.replace("peak_error_ps=79.339", "peak_error_ps=7x.339"), "0 TRIAL lines"),
     (GOOD.replace("TRIAL", "TRAIL"), "0 TRIAL lines"),
-    (GOOD + GOOD.splitlines()[2] + "\n", "2 TRIAL lines"),
+    (GOOD + GOOD.splitlines()[3] + "\n", "2 TRIAL lines"),
     (GOOD.replace("failed=0", "failed=1") + "FAIL 10: training ended\n", "failed 1 checks"),
     (GOOD.replace("VERDICT model_bench job=trial", "VERDICT model_bench job=rest"), "no verdict"),
     (GOOD.replace("first_error_word=118", "first_error_word=-1"), "disagree"),
+    (GOOD.replace("JITTER", "JITTERS"), "0 JITTER lines"),
+    (GOOD.replace("rj_ps=1.000", "rj_ps=0.000"), "0.0 ps rms"),
+    (GOOD.replace("rj_ps=1.000", "rj_ps=2.000"), "2.0 ps rms"),
+    (GOOD.replace("q_ps=6.000", "q_ps=0.000"), "0.0 ps allowance"),
     ("", "0 TRIAL lines"),
 ])
 def test_a_garbled_or_failed_trial_log_is_refused(broken, message):

@@ -89,7 +89,7 @@ def test_lane_logic_compiles(tmp_path):
     sources = sorted(str(p) for p in RTL.glob("*.sv"))
     build = subprocess.run(
         ["iverilog", "-g2012", "-s", "lane_logic", "-I", str(tmp_path), "-o", str(tmp_path / "lane_logic.vvp"),
-         *sources, str(ROOT / "bench" / "lane_logic.sv")],
+         *sources, str(ROOT / "bench" / "parts" / "lane_logic.sv")],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stderr
@@ -114,7 +114,7 @@ def acquire_image(tmp_path_factory):
     sources = sorted(str(p) for p in RTL.glob("*.sv"))
     image = folder / "acquire.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-s", "acquire", "-o", str(image), *sources, str(ROOT / "bench" / "acquire.sv")],
+        ["iverilog", "-g2012", "-s", "acquire", "-o", str(image), *sources, str(ROOT / "bench" / "parts" / "acquire.sv")],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stderr

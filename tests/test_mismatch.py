@@ -12,10 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import corners  # noqa: E402
-import measure  # noqa: E402
-import mismatch  # noqa: E402
-from mismatch import SIGMA_ONE_FIN, BenchError, draw, transform  # noqa: E402
+from lib import corners, lane_deck, mismatch  # noqa: E402
+from lib.mismatch import SIGMA_ONE_FIN, BenchError, draw, transform  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
@@ -283,7 +281,7 @@ def test_every_lane_transistor_gets_a_draw():
     instances = re.findall(r"^(X\w+) .* (\w+)$", lane, flags=re.MULTILINE)
     assert ("Xslicer3", "slicer") in instances and len(instances) == 14
 
-    result = transform(definitions, measure.lane_instance(), 1)
+    result = transform(definitions, lane_deck.lane_instance(), 1)
     assert len(result.draws) == sum(devices[cell] for _, cell in instances) == 1298
     for instance, cell in instances:
         prefix = f"xlane.{instance.lower()}."
@@ -294,7 +292,7 @@ def test_every_lane_transistor_gets_a_draw():
     assert result.top.endswith(" lane__xlane\n")
     assert "\n.subckt pad pad vddq vss\n" in result.definitions
 
-    again = transform(definitions, measure.lane_instance(), 1)
+    again = transform(definitions, lane_deck.lane_instance(), 1)
     assert (again.definitions, again.top, again.draws) == (result.definitions, result.top, result.draws)
 
 

@@ -11,7 +11,7 @@ import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "bench"
 
-spec = importlib.util.spec_from_file_location("sources", BENCH / "sources.py")
+spec = importlib.util.spec_from_file_location("sources", BENCH / "parts" / "sources.py")
 sources = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sources)
 

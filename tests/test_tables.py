@@ -1,5 +1,6 @@
 """Known answers for the processing behind the lane model's tables."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,8 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import tables  # noqa: E402
-from measure import CODES, WCK_PERIOD, BenchError, Corner  # noqa: E402
+from lib import tables  # noqa: E402
+from lib.common import BenchError  # noqa: E402
+from lib.lane_constants import CODES, WCK_PERIOD  # noqa: E402
+from lib.simulation import Corner  # noqa: E402
 
 
 def fake_corner(tmp_path):
@@ -185,15 +188,6 @@ def test_merged_parts_refuse_a_missing_or_repeated_code_and_a_wandering_edge():
             tables.merge_pi_parts([(whole[:32], edges[0]), (whole[32:], edges[1])])
     with pytest.raises(BenchError, match="no interpolator sweep"):
         tables.merge_pi_parts([])
-
-
-def test_parallel_jobs_return_by_label_and_a_failing_job_fails_the_set():
-    found, cpu = tables.run_parallel([("b", "wrap", (np.array([0.3]), 1.0)), ("a", "wrap", (np.array([0.7]), 1.0))],
-                                     workers=2)
-    assert found["b"] == pytest.approx([0.3]) and found["a"] == pytest.approx([-0.3])
-    assert list(cpu) == ["b", "a"] and all(seconds >= 0 for seconds in cpu.values())
-    with pytest.raises(BenchError, match="garbled"):
-        tables.run_parallel([("a", "wrap", (np.array([0.3]), 1.0)), ("bad", "unwrap_pi", ([[0, 1.0]],))], workers=2)
 
 
 @pytest.mark.parametrize("order", ["up", "down"])
@@ -489,30 +483,45 @@ def test_tables_round_trip(tmp_path):
     assert (tmp_path / "corner.txt").read_text().splitlines()[-1] == "zero_threshold_mv 0.5"
 
 
-def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkeypatch):
-    codes = np.arange(128)
-    known = -61e-3 + 1.15e-3 * codes + 0.6e-3 * np.sin(codes) + np.where(codes >= 64, 2.8e-3, 0.0)
+def fake_measurements(monkeypatch, known):
+    """Every deck of the table set replaced by known answers. Returns the list that each call is logged in, with
+    the process that made it."""
     measured = np.array(tables.TRIM_MEASURED)
     pulse_times = np.arange(0.3e-12, 3000e-12, 0.7e-12)
     pulse_values = 0.25 * np.exp(-((pulse_times - 211e-12) / 40e-12) ** 2) + np.where(
         pulse_times > 300e-12, 0.01 * np.exp(-(pulse_times - 300e-12) / 150e-12), 0)
     x = np.arange(-0.3, 0.3, 0.005)
     rows, _ = wrapped_rows(20e-12)
-    monkeypatch.setattr(tables, "measure_pulse",
-                        lambda corner, before, after: (pulse_times, pulse_values, 0.06, 0.0173))
-    monkeypatch.setattr(tables, "measure_pad_mid", lambda corner: (0.5384, 0.0173))
-    monkeypatch.setattr(tables, "measure_ctle_dc", lambda corner: (x, 0.2 * np.tanh(x / 0.16) + 0.017, 0.5))
-    monkeypatch.setattr(tables, "measure_references",
-                        lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9))
-    monkeypatch.setattr(tables, "measure_trim", lambda corner: (measured, known[measured] - 1.8e-3,
-                                                                known[measured] + 1.8e-3, 0.5076))
-    monkeypatch.setattr(tables, "pi_levels", lambda corner: {net: 0.5 for net in tables.HELD_NETS})
-    monkeypatch.setattr(tables, "measure_pi",
-                        lambda corner, codes, drop, levels, name: ([rows[code] for code in codes], 60.7e-12))
     lane_trips = known[64] + np.array([-12.0, 3.5, 0.0, 20.25, -7.0, 1.0]) * 1e-3
-    monkeypatch.setattr(tables, "measure_slicer_trips",
-                        lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3))
-    monkeypatch.setattr(tables, "measure_zero_threshold", lambda corner: -2.5e-3)
+    answers = {
+        "measure_pulse": lambda corner, before, after: (pulse_times, pulse_values, 0.06, 0.0173),
+        "measure_pad_mid": lambda corner: (0.5384, 0.0173),
+        "measure_ctle_dc": lambda corner: (x, 0.2 * np.tanh(x / 0.16) + 0.017, 0.5),
+        "measure_references": lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9),
+        "measure_trim": lambda corner: (measured, known[measured] - 1.8e-3, known[measured] + 1.8e-3, 0.5076),
+        "pi_levels": lambda corner: {net: 0.5 for net in tables.HELD_NETS},
+        "measure_pi": lambda corner, codes, drop, levels, name: ([rows[code] for code in codes], 60.7e-12),
+        "measure_slicer_trips": lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3),
+        "measure_zero_threshold": lambda corner: -2.5e-3,
+    }
+    calls = []
+
+    def logged(name, answer):
+        def call(*arguments):
+            calls.append((name, os.getpid()))
+            return answer(*arguments)
+        return call
+
+    for name, answer in answers.items():
+        monkeypatch.setattr(tables, name, logged(name, answer))
+    return calls
+
+
+def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    known = -61e-3 + 1.15e-3 * codes + 0.6e-3 * np.sin(codes) + np.where(codes >= 64, 2.8e-3, 0.0)
+    measured = np.array(tables.TRIM_MEASURED)
+    fake_measurements(monkeypatch, known)
     figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
     offsets = np.array(tables.read_table(tmp_path / "out" / "offset.txt"))
     assert offsets[:, 1] == pytest.approx([-12.0, 3.5, 0.0, 20.25, -7.0, 1.0], abs=1e-5)
@@ -528,11 +537,113 @@ def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkey
     assert figures["trim_codes_measured"] == len(measured)
 
 
+def test_table_set_runs_every_deck_in_this_process_one_after_another(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    calls = fake_measurements(monkeypatch, -61e-3 + 1.15e-3 * codes)
+    figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    assert [name for name, _ in calls] == ["pi_levels", *["measure_pi"] * 8, "measure_trim", "measure_references",
+                                           "measure_pulse", "measure_pad_mid", "measure_slicer_trips",
+                                           "measure_ctle_dc", "measure_zero_threshold"]
+    assert {process for _, process in calls} == {os.getpid()}
+    assert {"cpu_pi_s", "cpu_trim_s", "cpu_pulse_s", "cpu_total_s"} <= set(figures)
+    assert "cpu_pi_levels_s" not in figures and "cpu_pi0_s" not in figures
+
+
+def test_table_set_keeps_a_trim_table_that_falls_and_reports_its_worst_step(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    known = -61e-3 + 1.15e-3 * codes
+    known[32:] -= 1.15e-3 + 1.62e-3
+    known[64:] -= 1.15e-3 + 1.01e-3
+    fake_measurements(monkeypatch, known)
+    figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    assert figures["trip_step_min_mv"] == pytest.approx(-1.62)
+    assert figures["trip_step_min_code"] == 31
+    assert figures["trip_step_max_mv"] == pytest.approx(1.15)
+    table = np.array(tables.read_table(tmp_path / "out" / "trim.txt"))
+    assert table[64, 1] - table[63, 1] == pytest.approx(-1.01, abs=1e-5)
+    assert "The smallest step is -1.620 mV, from code 31 to 32." in " ".join(
+        line[2:] for line in (tmp_path / "out" / "trim.txt").read_text().splitlines())
+
+
+def test_table_set_fails_on_a_trip_that_the_search_cannot_resolve(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    known = -61e-3 + 1.15e-3 * codes
+    known[127] += 30e-3
+    wanted = [0, 31, 32, 63, 64, 127]
+
+    def fake_run(corner, name, body, **options):
+        if name.startswith("trim_common"):
+            write_common_mode(tmp_path, name)
+        else:
+            (tmp_path / "trim.txt").write_text(trim_deck_waves(wanted, known - 1.8e-3, known + 1.8e-3))
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    with pytest.raises(BenchError, match="trim code 127: the search never crossed"):
+        tables.measure_trim(fake_corner(tmp_path), wanted)
+
+
+# fingerprint
+
+def project_copy(folder):
+    """The files that the fingerprint reads, and a module that the table generator does not import."""
+    for pattern in ["analog/*.sp", "bench/lib/*.py", "bench/parts/*.py", "bench/parts/*.sp", "signoff/pomtra.toml"]:
+        for path in ROOT.glob(pattern):
+            target = folder / path.relative_to(ROOT)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_bytes(path.read_bytes())
+    return folder
+
+
+def test_fingerprint_covers_the_netlists_the_generator_and_the_options(tmp_path):
+    root = project_copy(tmp_path)
+    names = {path.relative_to(root).as_posix() for path in tables.generator_files(root)}
+    assert {"bench/lib/tables.py", "bench/lib/lane_deck.py", "bench/lib/simulation.py", "bench/lib/mismatch.py",
+            "bench/parts/sources.py"} <= names
+    assert "bench/lib/jtol.py" not in names
+    first = tables.fingerprint(root)
+    assert first == tables.fingerprint(ROOT) and len(first) == 64
+    (root / "bench" / "lib" / "jtol.py").write_text("# not part of the table decks\n")
+    assert tables.fingerprint(root) == first
+    for path, change in [("analog/slicer.sp", lambda text: text + "* one more line\n"),
+                         ("bench/lib/lane_constants.py",
+                          lambda text: text.replace("T_RESET = 600e-12", "T_RESET = 650e-12")),
+                         ("bench/parts/channel.sp", lambda text: text + "* one more line\n"),
+                         ("signoff/pomtra.toml", lambda text: text.replace("rshunt=1e9", "rshunt=1e10"))]:
+        before = (root / path).read_text()
+        (root / path).write_text(change(before))
+        assert tables.fingerprint(root) != first, path
+        (root / path).write_text(before)
+        assert tables.fingerprint(root) == first
+    (root / "analog" / "spare.sp").write_text("* a new block\n")
+    assert tables.fingerprint(root) != first
+
+
+def test_table_set_carries_the_fingerprint_in_every_file(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    fake_measurements(monkeypatch, -61e-3 + 1.15e-3 * codes)
+    tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    assert tables.table_fingerprints(tmp_path / "out") == {name: tables.fingerprint() for name in tables.TABLE_FILES}
+    for name in tables.TABLE_FILES:
+        lines = (tmp_path / "out" / name).read_text().splitlines()
+        assert lines[0].startswith("# Generated by") and lines[1].startswith(f"# {tables.FINGERPRINT_TEXT} ")
+        assert len(tables.read_table(tmp_path / "out" / name)) > 0
+
+
+def test_table_set_refuses_a_netlist_that_changed_while_it_was_measured(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    fake_measurements(monkeypatch, -61e-3 + 1.15e-3 * codes)
+    stamps = iter(["a" * 64, "b" * 64])
+    monkeypatch.setattr(tables, "fingerprint", lambda: next(stamps))
+    with pytest.raises(BenchError, match="changed while the tables were measured"):
+        tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("name, fault, message", [
     ("vref.txt", lambda rows: rows[:-1], "63 rows"),
     ("scale.txt", lambda rows: rows[:5] + [[5, rows[3][1]]] + rows[6:], "does not rise"),
     ("trim.txt", lambda rows: rows[::-1], "codes are not"),
-    ("trim.txt", lambda rows: rows[:40] + [[40, rows[39][1] - 0.2]] + rows[41:], "falls"),
     ("pi.txt", lambda rows: [row[:4] for row in rows], "columns"),
     ("pi.txt", lambda rows: rows[:10] + [rows[10][:3]] + rows[11:], "columns"),
     ("vref.txt", lambda rows: rows[:10] + [[10, "491.1"]] + rows[11:], "not a number"),
@@ -552,11 +663,22 @@ def test_writer_refuses_a_broken_table(tmp_path, name, fault, message):
     assert not (tmp_path / name).exists()
 
 
-def test_trim_table_may_fall_within_the_search_resolution(tmp_path):
+def test_trim_table_that_falls_at_a_carry_is_kept(tmp_path):
     rows = good_tables()["trim.txt"]
-    rows[41][1] = rows[40][1] - 0.02
+    for row in rows[32:]:
+        row[1] -= 1.3 + 1.62
     tables.write_table(tmp_path / "trim.txt", ["Generated by a test"], rows)
-    assert tables.read_table(tmp_path / "trim.txt")[41][1] == pytest.approx(rows[41][1])
+    back = np.array(tables.read_table(tmp_path / "trim.txt"))
+    assert back[32, 1] - back[31, 1] == pytest.approx(-1.62, abs=1e-5)
+    step, code = tables.worst_step(back[:, 1])
+    assert (step, code) == (pytest.approx(-1.62, abs=1e-5), 31)
+
+
+def test_worst_step_keeps_its_sign_and_names_the_code_it_starts_from():
+    assert tables.worst_step([0.0, 1.0, 2.5, 0.88, 2.0]) == (pytest.approx(-1.62), 2)
+    assert tables.worst_step([0.0, 1.0, 1.5, 3.0]) == (pytest.approx(0.5), 1)
+    with pytest.raises(BenchError, match="no step"):
+        tables.worst_step([1.0])
 
 
 def test_reader_refuses_a_garbled_or_missing_table(tmp_path):

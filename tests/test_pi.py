@@ -8,8 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-import pi_bench  # noqa: E402
-from common import BenchError  # noqa: E402
+from benches import pi as pi_bench  # noqa: E402
+from lib.common import BenchError  # noqa: E402
 
 PERIOD = 250e-12
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
-import corners  # noqa: E402
+from lib import corners  # noqa: E402
 
 
 def test_kit_file_is_found_under_pdk_root(tmp_path, monkeypatch):

@@ -10,11 +10,12 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 ANALOG = ROOT / "analog"
-TEMPLATE = Path(__file__).resolve().parent / "pi_sweep.sp.in"
+TEMPLATE = ROOT / "bench" / "parts" / "pi_sweep.sp.in"
 
-from corners import POINTS, kit_file, spiceinit  # noqa: E402
+sys.path.insert(0, str(ROOT / "bench"))
+from lib.corners import POINTS, kit_file, spiceinit  # noqa: E402
 
 PERIOD = 250e-12
 SEL_EDGE = 20e-12

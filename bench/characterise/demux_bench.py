@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-
-from corners import POINTS, kit_file, spiceinit  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "bench"))
+from lib.corners import POINTS, kit_file, spiceinit  # noqa: E402
 
 # speed factor of the behavioural slicer stand-in
 # The stand-in knows the process alone, so at a crossing it ignores the supply and the passives.
@@ -182,7 +182,7 @@ def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
 
     tag = f"{corner}_w{wire}"
     datafile = runfolder / f"demux_bench_{tag}.txt"
-    deck = (ROOT / "bench" / "demux_bench.sp").read_text()
+    deck = (ROOT / "bench" / "parts" / "demux_bench.sp").read_text()
     for key, val in {
         "CORNER": corner, "WIRE": str(wire), "MODELS": str(kit_file("models", "ngspice", f"7nm_{process}.pm")),
         "SLICER": str(slicer), "DEMUX": str(ROOT / "analog" / "demux.sp"),
@@ -354,7 +354,7 @@ def write_table(rows, path, slicer):
     lines = [
         "# Demux bench results",
         "",
-        f"These figures come from `bench/demux_bench.py` with {slicer} at trim code 64, "
+        f"These figures come from `bench/characterise/demux_bench.py` with {slicer} at trim code 64, "
         f"fixed seed {SEED} and wire = {rows[0]['wire']}. "
         "Slack is the margin at a flop's input against its capturing clock edge at VDD/2, less 25 ps. "
         f"The q outputs hold the word sampled {LATENCY} ck2 cycles before the rising ck2 at which they are read, "

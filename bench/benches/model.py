@@ -1,62 +1,24 @@
-"""The model bench: the model's tables measured on transistors at this corner with seed-1 mismatch, the CTLE's
-peaking, then training, the loop at rest, the jitter-tolerance search and the long run on the model."""
+"""The model bench: the model's tables measured on transistors at this corner with seed-1 mismatch, then training,
+the loop at rest, the jitter-tolerance search and the long run on the model."""
 
+import argparse
 import json
 import re
+import textwrap
 import subprocess
 import sys
+import time
 from pathlib import Path
 
-import numpy as np
-
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-import jtol  # noqa: E402
-import tables  # noqa: E402
-from common import NUMBER, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
-from measure import run_ngspice, read_wrdata  # noqa: E402
+from lib import jtol, tables  # noqa: E402
+from lib.common import NUMBER, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
 
 LANE_SEED = 1
 JTOL_HZ = {"2mhz": 2e6, "100mhz": 100e6}
 LONG_RUN = {"hz": 2e6, "uipp": 1.0, "placements": 8}
 REST_WORDS = 2000
-
-
-# ---------------------------------------------------------------- CTLE peaking
-
-AC_POINTS = 50
-AC_START, AC_STOP = 10e6, 60e9
-
-
-def measure_ctle_ac(corner):
-    """CTLE gain from a 40 ohm source at the far end's middle level, through the pad, to outp - outn.
-
-    The front end is loaded as in the lane (six slicers, routes), with vref and scale at their design defaults."""
-    body = "\n".join([
-        *tables.front_end(corner, f"Vsrc src 0 dc {corner.vddq - 0.35} ac 1"),
-        "Rsource src pad 40", "Xpad pad avddq 0 pad", "Croute_pad pad 0 {0.2f*20*wire*cfac}",
-        *tables.bit_sources("vref_code", 6, tables.VREF_CODE_DEFAULT, corner.vdd),
-        *tables.bit_sources("scale", 4, tables.SCALE_CODE_DEFAULT, corner.vdd),
-        ".control", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "set wr_singlescale", "set wr_vecnames",
-        "let gain = mag(v(outp) - v(outn))", "wrdata ctle_ac.txt gain", "echo ANALYSIS_END DONE", ".endc"])
-    run_ngspice(corner, "ctle_ac", body)
-    waves = read_wrdata(corner.folder / "ctle_ac.txt", ["gain"])
-    return peaking(waves["time"], waves["gain"])
-
-
-def peaking(frequency, gain):
-    """Peak gain over the gain at the lowest frequency, in dB, with the peak's frequency."""
-    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
-    if frequency.size < 10 or frequency.size != gain.size or not np.all(np.isfinite(gain)) or np.any(gain <= 0):
-        raise BenchError("the CTLE's AC response is missing or garbled")
-    if np.any(np.diff(frequency) <= 0):
-        raise BenchError("the CTLE's AC frequencies do not rise")
-    peak = int(np.argmax(gain))
-    if peak == frequency.size - 1:
-        raise BenchError("the CTLE's gain still rises at the end of the sweep")
-    dc = 20 * np.log10(gain[0])
-    return {"ctle_peaking_db": 20 * np.log10(gain[peak]) - dc, "ctle_peak_ghz": frequency[peak] / 1e9,
-            "ctle_dc_gain_db": dc}
 
 
 # ---------------------------------------------------------------- model runs
@@ -139,16 +101,30 @@ class Model:
         self.symbols += int(simulated[0])
         return text
 
-    def trial(self, hz, uipp, words, hz_end, uipp_end):
+    def trial(self, hz, uipp, words, hz_end, uipp_end, seed):
         name = f"trial_{self.runs:03d}"
-        return jtol.parse_trial(self.run("trial", name, sj_hz=float(hz), sj_uipp=float(uipp), words=int(words),
-                                         sj_hz_end=float(hz_end), sj_uipp_end=float(uipp_end)))
+        result = jtol.parse_trial(self.run("trial", name, sj_hz=float(hz), sj_uipp=float(uipp), words=int(words),
+                                           sj_hz_end=float(hz_end), sj_uipp_end=float(uipp_end),
+                                           prbs_seed=f"{seed:08x}", rj_seed=int(seed)))
+        if result.prbs31_seed != seed:
+            raise BenchError(f"the model's {name} run used PRBS31 seed {result.prbs31_seed:08x}, not {seed:08x}")
+        return result
 
 
-def write_curve(path, ramps, dips, results):
-    lines = ["# Jitter tolerance on the lane model (bench/model_bench.py): ramps, chirps and the narrowed points",
+def assumptions(search):
+    seeds = " ".join(f"{seed:08x}" for seed in search.seeds)
+    return (f"The jitter tolerances are estimates from the model. They assume {jtol.RJ_PS:g} ps rms of random jitter "
+            f"drawn afresh at every data and edge sampling instant, and an allowance of Q {jtol.Q:.1f} times that, "
+            f"so every symbol is also decided {jtol.Q * jtol.RJ_PS:g} ps before and after its instant. Every trial "
+            f"ran on {len(search.seeds)} PRBS31 seeds ({seeds}) and failed at the first seed that erred: "
+            f"{search.trials} trials, {search.runs} runs and {search.symbols} symbols simulated.")
+
+
+def write_curve(path, ramps, dips, results, note=""):
+    lines = ["# Jitter tolerance on the lane model (bench/benches/model.py): ramps, chirps and the narrowed points",
              "# kind hz uipp (ramp: first error of an amplitude ramp, or the ceiling with none; chirp: first error of",
-             "# a frequency chirp at that amplitude; narrowed: largest amplitude that held)"]
+             "# a frequency chirp at that amplitude; narrowed: largest amplitude that held)",
+             *(f"# {line}" for line in textwrap.wrap(note, 110))]
     for hz, uipp in ramps.items():
         lines.append(f"ramp {hz:.6g} {jtol.CEILING_UIPP if uipp is None else uipp:.4f}")
     for hz, uipp in dips:
@@ -170,17 +146,18 @@ class Figures(dict):
             self[name] = value
 
 
-def bench_model(corner):
+def bench_model(corner, figures=None):
     started = cpu_seconds()
     corner.seed = LANE_SEED
     folder = corner.folder
-    figures = Figures()
+    figures = Figures() if figures is None else figures
     figures["mismatch_seed"] = LANE_SEED
 
-    # tables and peaking, transistors
+    # tables, transistors
     table_folder = folder / "tables"
     table_figures = tables.write_tables(corner, table_folder)
-    figures.update(measure_ctle_ac(corner))
+    (folder / "tables.json").write_text(json.dumps(table_figures, indent=1, default=float))
+    figures.update({name: table_figures[name] for name in ("trip_step_min_mv", "trip_step_min_code")})
     figures["cpu_tables_s"] = cpu_seconds() - started
 
     # training and the loop at rest
@@ -188,11 +165,13 @@ def bench_model(corner):
     model = Model(folder, table_folder)
     text = model.run("rest", "rest", words=REST_WORDS, trace=folder / "trace.txt")
     failed, first = verdict(text, "rest")
+    if not failed:
+        jtol.assumed_jitter(text)
     trained = parse_trained(text)
     figures["train_reached"] = trained["reached"]
     figures["rest_failed_checks"] = failed
     if failed:
-        # A lane that does not train or rest is a result, and its CTLE and tables are still worth printing. The
+        # A lane that does not train or rest is a result, and its tables are still worth printing. The
         # rows that need the trained loop get no figure, which fails them.
         print(f"model bench: {first}; the loop at rest, the jitter tolerance and the long run are not measured",
               file=sys.stderr)
@@ -224,13 +203,20 @@ def bench_model(corner):
         figures[f"row_point_{label}_held"] = int(held)
         figures[f"loop_error_{label}_at_row_ps"] = peak
     figures["jtol_trials"] = search.trials
+    figures["jtol_runs"] = search.runs
     figures["jtol_symbols"] = search.symbols
-    write_curve(folder / "jtol.txt", ramps, dips, results)
+    figures["jtol_seeds"] = len(search.seeds)
+    figures["jtol_rj_ps"] = jtol.RJ_PS
+    figures["jtol_q"] = jtol.Q
+    note = assumptions(search)
+    print(note, flush=True)
+    write_curve(folder / "jtol.txt", ramps, dips, results, note)
 
     # long run
     text = model.run("longrun", "longrun", sj_hz=LONG_RUN["hz"], sj_uipp=LONG_RUN["uipp"],
                      placements=LONG_RUN["placements"])
     passed(text, "longrun")
+    jtol.assumed_jitter(text)
     boundaries, placements, errors, peak, _, fewest = parse_one(LONGRUN, text, "LONGRUN")
     figures.update({"longrun_boundaries": boundaries, "longrun_errors": errors, "longrun_peak_error_ps": peak,
                     "longrun_words_after_step": fewest})
@@ -249,3 +235,109 @@ def bench_model(corner):
     print(budget.stdout, file=sys.stderr)
 
     figures["cpu_seconds"] = cpu_seconds() - started
+
+
+# ---------------------------------------------------------------- hand runs
+
+SUMMARY_FIGURES = [("train_reached", "trained", "{:.0f}"),
+                   ("jtol_2mhz_uipp", "jitter tolerance at 2 MHz (UIpp)", "{:.3f}"),
+                   ("jtol_100mhz_uipp", "jitter tolerance at 100 MHz (UIpp)", "{:.3f}")]
+SUMMARY_COLUMNS = ["corner", "ended", *(label for _, label, _ in SUMMARY_FIGURES), "smallest trim step",
+                   "largest interpolator step (ps)", "CPU (s)", "started"]
+
+
+def run_by_hand(run, corner_name):
+    """The bench in a run folder of its own, with run.json saying how it ended, even when it fails."""
+    folder = Path(run).resolve()
+    figures = Figures()
+    record = {"corner": corner_name, "command": f"python3 bench/benches/model.py {run} --corner {corner_name}",
+              "started": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+    status, error = 1, "the bench stopped before its end"
+    started = cpu_seconds()
+    try:
+        bench_model(tables.corner_from_table(corner_name, folder), figures)
+        status, error = 0, ""
+    except BenchError as failure:
+        error = str(failure)
+        print(f"model.py: {failure}", file=sys.stderr)
+    finally:
+        folder.mkdir(parents=True, exist_ok=True)
+        record.update(exit_code=status, error=error, cpu_s=cpu_seconds() - started, figures=dict(figures))
+        (folder / "run.json").write_text(json.dumps(record, indent=1, default=float))
+    return status
+
+
+def summary_row(folder):
+    """One corner's line of the summary and its failure, empty when it has none."""
+    folder = Path(folder)
+    try:
+        record = json.loads((folder / "run.json").read_text())
+    except (OSError, ValueError):
+        cells = [folder.name, "no"] + [""] * (len(SUMMARY_COLUMNS) - 2)
+        return "| " + " | ".join(cells) + " |", f"{folder.name}: the bench left no run.json in {folder}"
+    figures = record.get("figures", {})
+    table_figures = {}
+    if (folder / "tables.json").is_file():
+        table_figures = json.loads((folder / "tables.json").read_text())
+
+    def shown(value, form):
+        return "" if value is None else form.format(value)
+
+    trim = ""
+    if "trip_step_min_mv" in table_figures:
+        trim = f"{table_figures['trip_step_min_mv']:.2f} at {table_figures['trip_step_min_code']:.0f}"
+    cells = [record["corner"], "yes" if record["exit_code"] == 0 else "no",
+             *(shown(figures.get(name), form) for name, _, form in SUMMARY_FIGURES), trim,
+             shown(table_figures.get("pi_step_max_ps"), "{:.2f}"), f"{record['cpu_s']:.0f}", record["started"]]
+    failure = record["error"]
+    failed = int(figures.get("rest_failed_checks", 0))
+    if not failure and failed:
+        log = folder / "rest.log"
+        first = [line for line in log.read_text().splitlines() if line.startswith("FAIL")][:1] if log.is_file() else []
+        failure = (f"the loop at rest failed {failed} {'check' if failed == 1 else 'checks'}"
+                   + (f" ({first[0]})" if first else "") + ", so the jitter tolerance was not measured")
+    return "| " + " | ".join(cells) + " |", f"{record['corner']}: {failure}" if failure else ""
+
+
+def write_summary(path, folders):
+    """The summary of finished hand runs in a Markdown file. Returns how many corners failed."""
+    rows, failures, commands = [], [], []
+    for folder in folders:
+        row, failure = summary_row(folder)
+        rows.append(row)
+        if failure:
+            failures.append(failure)
+        if (Path(folder) / "run.json").is_file():
+            commands.append(json.loads((Path(folder) / "run.json").read_text())["command"])
+    lines = [
+        "# Model bench at every corner", "",
+        "The model bench measured the model's tables on the transistor blocks at each corner with seed-1 mismatch,",
+        "then trained the logic on the model and searched its jitter tolerance. `make -j4 model-corners` runs the",
+        "corners side by side and writes this page from their run folders. The smallest trim step is in mV, at the",
+        "code it starts from, and may be negative.",
+        "", "| " + " | ".join(SUMMARY_COLUMNS) + " |", "|" + " --- |" * len(SUMMARY_COLUMNS), *rows,
+        "", "## Commands", "",
+        *(f"    {command}" for command in commands), "", "## Failures", ""]
+    lines += [f"- {failure}" for failure in failures] or ["None."]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(failures)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="The model bench at one corner, run by hand.")
+    parser.add_argument("runs", type=Path, nargs="+", help="run folder (with --summary, every corner's run folder)")
+    parser.add_argument("--corner", default="tt", help=f"one of {', '.join(tables.CORNERS)}")
+    parser.add_argument("--summary", type=Path, help="write a summary of the run folders to this file instead")
+    options = parser.parse_args(arguments)
+    if options.summary:
+        failed = write_summary(options.summary, options.runs)
+        print(f"model.py: {failed} of {len(options.runs)} corners failed; see {options.summary}",
+              file=sys.stderr)
+        return 1 if failed else 0
+    if len(options.runs) != 1:
+        parser.error("a run takes one folder")
+    return run_by_hand(options.runs[0], options.corner)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

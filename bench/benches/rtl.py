@@ -4,9 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-from common import BenchError, compile_run, cpu_seconds
+from lib import tables
+from lib.common import BenchError, compile_run, cpu_seconds
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "model_tt"
 
 CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst", "edge_stuck",
@@ -54,11 +55,25 @@ def parse_reset_log(text):
     return outputs, unknown
 
 
+def check_fingerprint(folder, root=ROOT):
+    """Refuse tables measured on other netlists, another table generator or other simulator options than these."""
+    now = tables.fingerprint(root)
+    for name, value in tables.table_fingerprints(folder).items():
+        if value is None:
+            raise BenchError(f"{Path(folder) / name} has no fingerprint line, and the netlists and generator now give "
+                             f"{now}; measure the tables again (make model-tables)")
+        if value != now:
+            raise BenchError(f"{Path(folder) / name} was measured at fingerprint {value}, but the netlists and "
+                             f"generator now give {now}; measure the tables again (make model-tables)")
+    return now
+
+
 def bench_rtl(folder):
     started = cpu_seconds()
     folder = Path(folder)
     if not (TABLES / "corner.txt").is_file():
         raise BenchError(f"no model tables in {TABLES}")
+    print(f"rtl: model tables at fingerprint {check_fingerprint(TABLES)}", file=sys.stderr)
 
     compile_run(["verilator", "--binary", "--timing", "--top-module", "rx_bench", f"-I{ROOT / 'tb'}", "-Mdir", "rx_bench_obj",
                  "-o", "rx_bench", *sources(), str(ROOT / "tb" / "rx_bench.sv")], folder, "rx_bench_build.log")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Checks bench/channel.sp: loss at 4 GHz, and a transient pulse against the one its own S21 predicts."""
+"""Checks bench/parts/channel.sp: loss at 4 GHz, and a transient pulse against the one its own S21 predicts."""
 
 import os
 import resource
@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corners import spiceinit  # noqa: E402
+BENCH = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(BENCH))
+from lib.corners import spiceinit  # noqa: E402
 
-BENCH = Path(__file__).resolve().parent
-CHANNEL = BENCH / "channel.sp"
+CHANNEL = BENCH / "parts" / "channel.sp"
 LOSS_PLOT = BENCH.parent / "doc" / "channel_loss.png"
 
 PORT_OHMS = 40.0
@@ -290,7 +290,7 @@ def check(run_folder, plot_path=LOSS_PLOT):
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 bench/channel_check.py RUNFOLDER", file=sys.stderr)
+        print("usage: python3 bench/characterise/channel_check.py RUNFOLDER", file=sys.stderr)
         return 2
     try:
         failures = check(argv[1])

@@ -7,11 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-import tables  # noqa: E402
-from common import BenchError, cpu_seconds  # noqa: E402
-from measure import CODES, WCK_PERIOD, edge_faults, read_wrdata  # noqa: E402
+from lib import tables  # noqa: E402
+from lib.common import BenchError, cpu_seconds  # noqa: E402
+from lib.lane_constants import CODES, WCK_PERIOD  # noqa: E402
+from lib.measurements import edge_faults  # noqa: E402
+from lib.simulation import read_wrdata  # noqa: E402
 
 LANE_SEED = 1
 # A step shorter than this leaves an interval inside the tolerance; anything else is a missing or an extra edge.
@@ -93,7 +95,7 @@ def main(arguments=None):
     try:
         bench_pi(tables.corner_from_table(options.corner, options.run.resolve()))
     except BenchError as error:
-        print(f"pi_bench.py: {error}", file=sys.stderr)
+        print(f"pi.py: {error}", file=sys.stderr)
         return 1
     return 0
 

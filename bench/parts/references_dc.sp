@@ -5,8 +5,8 @@
 .param vdd=0.700 vddq=0.700 rfac=1.00 cfac=1.00 wire=1
 .temp 25
 
-.include ../analog/references.sp
-.include ../analog/ctle.sp
+.include ../../analog/references.sp
+.include ../../analog/ctle.sp
 
 * defaults: vref code 32 and scale code 9 (scale 1.02)
 .param code_default=32 scale_default=9

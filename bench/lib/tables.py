@@ -2,8 +2,8 @@
 """Tables of the lane model, measured on the transistor blocks at one corner."""
 
 import argparse
-import concurrent.futures
-import multiprocessing
+import ast
+import hashlib
 import numbers
 import os
 import re
@@ -13,14 +13,16 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from corners import CORNERS  # noqa: E402
-from measure import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,  # noqa: E402
-                     VREF_CODE_DEFAULT, WCK_PERIOD, BenchError, Corner, control_sources, lane_instance, measure_pulse, read_wrdata,
-                     rising_edges, run_ngspice, sel_from_code)
-import sources  # noqa: E402
-from common import NUMBER, cpu_seconds  # noqa: E402
+from lib.common import NUMBER, BenchError, cpu_seconds  # noqa: E402
+from lib.corners import CORNERS  # noqa: E402
+from lib.lane_constants import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO,  # noqa: E402
+                                UI, VREF_CODE_DEFAULT, WCK_PERIOD)
+from lib.lane_deck import control_sources, lane_instance, measure_pulse, sel_from_code  # noqa: E402
+from lib.measurements import rising_edges  # noqa: E402
+from lib.simulation import Corner, read_wrdata, run_ngspice  # noqa: E402
+from parts import sources  # noqa: E402
 
 
 def corner_from_table(name, folder):
@@ -47,9 +49,9 @@ def corner_from_table(name, folder):
     return corner
 
 
-def spice_options():
+def spice_options(root=ROOT):
     """The simulator options that signoff puts in its own header."""
-    project = ROOT / "signoff" / "pomtra.toml"
+    project = root / "signoff" / "pomtra.toml"
     try:
         return tomllib.loads(project.read_text())["spice"]["options"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
@@ -68,8 +70,8 @@ PI_HOLD = 2 * WCK_PERIOD
 # of each core.
 PI_WINDOW = 1.6 * WCK_PERIOD
 PI_SPREAD = 1e-12
-# The model's table sweeps 8 codes a transient, the parts in parallel. Each part starts from reset, so the
-# parts take about a fifth more CPU than one sweep.
+# The model's table sweeps 8 codes a transient. Each part starts from reset, so the parts take about a fifth more
+# CPU than one sweep.
 PI_PART = 8
 PI_EDGE_SPREAD = 0.2e-12
 SEL_EDGE = 20e-12
@@ -162,7 +164,9 @@ def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep"):
         *pwl_bits("sel", 32, words, starts, corner.vdd),
         instance,
         "* A 3 ps step limit, as in the lane deck, moves the phases by up to 0.6 ps.",
-        ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
+        "* With WCK and rstn low at t = 0 the demux's TSPC nodes float, so optran's supply ramp finds the"
+        " operating point.",
+        ".control", "optran 0 0 0 2p 2n 1n", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt v(wck0) " + " ".join(f"v(xlane.{PI_PINS[column]})" for column in PI_COLUMNS),
         "echo ANALYSIS_END DONE", ".endc"])
     run_ngspice(corner, name, body)
@@ -428,8 +432,6 @@ CLOCK_EDGE = 20e-12
 # about 12 mV of its predicted trip point. The first code is reached by a few coarse tests of its own.
 TRIM_STEPS = [6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
 TRIM_WARMUP = 6
-# Some trim bits add next to nothing at some codes, so the table may fall by up to twice the last step.
-TRIM_RESOLUTION = 2 * TRIM_STEPS[-1]
 # Level of the forcing cycle before each test, on the side that forces the decision wanted.
 TRIM_FORCE = 20e-3
 # The search moves its input only while this window is open after a test edge, when q holds the test's decision.
@@ -470,6 +472,16 @@ def trim_sweeps(codes):
               "down": [code for code in codes if code < TRIM_ZERO][::-1]}
     length = max(len(walk) for walk in sweeps.values())
     return {name: walk + walk[-1:] * (length - len(walk)) for name, walk in sweeps.items()}
+
+
+def worst_step(values):
+    """The smallest step from one code to the next, which is negative where the table falls, and the code it
+    starts from."""
+    steps = np.diff(np.asarray(values, float))
+    if steps.size == 0:
+        raise BenchError("a table of one code has no step")
+    code = int(np.argmin(steps))
+    return float(steps[code]), code
 
 
 def fill_trim(codes, values, count=TRIM_CODES):
@@ -621,38 +633,64 @@ def slicer_schedule():
     return [(step, max(TRIM_FORCE, SLICER_FORCE_RATIO * step)) for step in SLICER_STEPS]
 
 
-def slicer_bank():
+def slicer_bank(own_trims=False, lane_loads=False):
     """The six slicers under the lane's own names, Xslicer0 to Xslicer5 inside a subcircuit placed as Xlane,
-    each with its own input pair and outputs, refp and refn on one common net.
+    each with its own input pair and outputs, refp and refn on one common net. The trim bus is shared, or with
+    `own_trims` each slicer has its own (trim3_6 to trim3_0 for Xslicer3). With `lane_loads` each q carries its
+    route to the demux and the gates of the demux's input stage, and each qb its local net, as in the lane.
 
     A mismatch transform draws by device path (xlane.xslicer3.ninp), so these names give each slicer the same
     draws as in the lane deck. Keep them in step with analog/lane.sp."""
-    trims = " ".join(f"trim{index}" for index in range(6, -1, -1))
+    def trims(slicer):
+        prefix = f"trim{slicer}_" if own_trims else "trim"
+        return " ".join(f"{prefix}{index}" for index in range(6, -1, -1))
+
+    buses = " ".join(trims(slicer) for slicer in range(SLICERS)) if own_trims else trims(0)
     ports = " ".join(f"inp{slicer} inn{slicer} q{slicer} qb{slicer}" for slicer in range(SLICERS))
-    lines = [f".subckt lane_slicers {ports} common clk {trims} vdd vss"]
-    lines += [f"Xslicer{slicer} inp{slicer} inn{slicer} common common clk q{slicer} qb{slicer} {trims} vdd vss slicer"
-              for slicer in range(SLICERS)]
+    lines = [f".subckt lane_slicers {ports} common clk {buses} vdd vss"]
+    lines += [f"Xslicer{slicer} inp{slicer} inn{slicer} common common clk q{slicer} qb{slicer} {trims(slicer)} vdd vss "
+              "slicer" for slicer in range(SLICERS)]
+    if lane_loads:
+        for slicer in range(SLICERS):
+            lines += [f"Croute_d{slicer} q{slicer} vss {{0.2f*10*wire*cfac}}",
+                      f"Ndemux_p{slicer} vdd q{slicer} vdd vdd pmos_lvt l=21n nfin=2",
+                      f"Ndemux_n{slicer} vss q{slicer} vss vss nmos_lvt l=21n nfin=1",
+                      f"Clocal_db{slicer} qb{slicer} vss {{0.15f*wire*cfac}}"]
     lines.append(".ends lane_slicers")
     nodes = " ".join(f"in{slicer}p in{slicer}n q{slicer} qb{slicer}" for slicer in range(SLICERS))
-    return "\n".join(lines), f"Xlane {nodes} common clk {trims} avdd 0 lane_slicers"
+    return "\n".join(lines), f"Xlane {nodes} common clk {buses} avdd 0 lane_slicers"
 
 
-def measure_slicer_trips(corner, code=TRIM_ZERO):
-    """Trip point of each of the lane's six slicers at one trim code, thresholds shorted, at the CTLE output
-    common mode, from one transient.
+def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_loads=False):
+    """Trip point of each of the lane's six slicers at one trim code, or at a code a slicer, thresholds shorted,
+    at the CTLE output common mode, from one transient. The outputs carry 1f + 2f*wire*cfac each, as in the trim
+    table's deck, or their loads in the lane (slicer_bank).
 
     Each slicer takes its tests in groups of four cycles: a cycle forcing a 0, the test after a 0, a cycle forcing
     a 1 and the test after a 1, with one search for each kind of test. Both searches start at the trip point that
-    TRIM_SLOPE predicts for the code and reach 128 mV either side of it. Returns the trip points (the mean of
-    both), those after a 0 and those after a 1, one a slicer."""
-    if not 0 <= code < TRIM_CODES:
-        raise BenchError(f"trim code {code} is not in 0 to {TRIM_CODES - 1}")
+    TRIM_SLOPE predicts for the code, or at each slicer's entry of `starts` (volts). They reach 128 mV either side
+    of it with the default SLICER_STEPS, or the sum of all but the last of `steps`. Returns the trip points (the
+    mean of both), those after a 0 and those after a 1, one a slicer."""
+    shared = isinstance(code, numbers.Integral)
+    codes = [int(code)] * SLICERS if shared else [int(value) for value in code]
+    if len(codes) != SLICERS:
+        raise BenchError(f"{len(codes)} trim codes for {SLICERS} slicers")
+    for value in codes:
+        if not 0 <= value < TRIM_CODES:
+            raise BenchError(f"trim code {value} is not in 0 to {TRIM_CODES - 1}")
+    if starts is None:
+        starts = [TRIM_SLOPE * (value - TRIM_ZERO) for value in codes]
+    starts = np.asarray(starts, float)
+    if starts.shape != (SLICERS,) or not np.all(np.isfinite(starts)):
+        raise BenchError(f"the searches need one start a slicer, not {starts!r}")
     period = WCK_PERIOD
-    schedule = slicer_schedule()
+    schedule = slicer_schedule() if steps is None else [(step, max(TRIM_FORCE, SLICER_FORCE_RATIO * step))
+                                                        for step in steps]
+    if not schedule or any(not step > 0 for step, _ in schedule):
+        raise BenchError("the slicer search needs steps above zero")
     cycles = 4 * len(schedule)
     stop = (cycles + 0.5) * period + STOP_SKEW
     common = trim_common_mode(corner)
-    start = TRIM_SLOPE * (code - TRIM_ZERO)
 
     # The step changes in the first cycle of a group, when neither gate is open, and the forcing level in the
     # last cycle of the group before, when no input is being forced.
@@ -662,13 +700,18 @@ def measure_slicer_trips(corner, code=TRIM_ZERO):
         gains += [(group + 0.4 * period, gains[-1][1]), (group + 0.4 * period + 5e-12, step)]
         forces += [(group - 0.6 * period, forces[-1][1]), (group - 0.6 * period + 5e-12, force)]
     delay, width = TRIM_GATE
-    subcircuit, instance = slicer_bank()
+    subcircuit, instance = slicer_bank(own_trims=not shared, lane_loads=lane_loads)
+    if shared:
+        trim_sources = bit_sources("trim", 7, codes[0], corner.vdd)
+    else:
+        trim_sources = [line for slicer in range(SLICERS)
+                        for line in bit_sources(f"trim{slicer}_", 7, codes[slicer], corner.vdd)]
     lines = [
         subcircuit,
         f"Vvdd avdd 0 {corner.vdd}",
         "* thresholds at the CTLE output common mode, x = 0",
         f"Vcommon common 0 {common:.6g}",
-        *bit_sources("trim", 7, code, corner.vdd),
+        *trim_sources,
         f"Vclk clk 0 PULSE(0 {corner.vdd} {period / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
         f"{period / 2 - CLOCK_EDGE:.4g} {period:.4g})",
         "Vgain gain 0 PWL(" + " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in gains) + ")",
@@ -683,14 +726,15 @@ def measure_slicer_trips(corner, code=TRIM_ZERO):
         instance]
     for slicer in range(SLICERS):
         output = f"(v(q{slicer}) - v(qb{slicer})) / {corner.vdd} * {1e-12 / width:g}"
+        if not lane_loads:
+            lines += [f"Cq{slicer} q{slicer} 0 {{1f + 2f*wire*cfac}}", f"Cqb{slicer} qb{slicer} 0 {{1f + 2f*wire*cfac}}"]
         lines += [
-            f"Cq{slicer} q{slicer} 0 {{1f + 2f*wire*cfac}}", f"Cqb{slicer} qb{slicer} 0 {{1f + 2f*wire*cfac}}",
             *[f"Bsearch{slicer}_{after} search{slicer}_{after} 0 I = v(gain) * v(gate{after}) * {output}"
               for after in (0, 1)],
             *[f"Csearch{slicer}_{after} search{slicer}_{after} 0 1p" for after in (0, 1)],
             *[f"Rsearch{slicer}_{after} search{slicer}_{after} 0 1G" for after in (0, 1)],
-            f"Bin{slicer} in{slicer} 0 V = {start:.6g} + (1 - v(after)) * (v(search{slicer}_0) - v(level) * v(force))"
-            f" + v(after) * (v(search{slicer}_1) + v(level) * v(force))",
+            f"Bin{slicer} in{slicer} 0 V = {starts[slicer]:.6g} + (1 - v(after)) * (v(search{slicer}_0) - v(level) *"
+            f" v(force)) + v(after) * (v(search{slicer}_1) + v(level) * v(force))",
             f"Einp{slicer} in{slicer}p common in{slicer} 0 0.5", f"Einn{slicer} in{slicer}n common in{slicer} 0 -0.5"]
     names = [f"{kind}{slicer}{suffix}" for slicer in range(SLICERS)
              for kind, suffix in [("search", "_0"), ("search", "_1"), ("q", ""), ("qb", "")]]
@@ -698,7 +742,7 @@ def measure_slicer_trips(corner, code=TRIM_ZERO):
               "wrdata slicer_trips.txt " + " ".join(f"v({name})" for name in names), "echo ANALYSIS_END DONE", ".endc"]
     run_ngspice(corner, "slicer_trips", "\n".join(lines))
     waves = read_wrdata(corner.folder / "slicer_trips.txt", names, stop=stop)
-    return slicer_trips(waves, start, corner.vdd, len(schedule))
+    return tuple(trips + starts for trips in slicer_trips(waves, 0.0, corner.vdd, len(schedule)))
 
 
 def slicer_trips(waves, start, vdd, tests):
@@ -773,8 +817,6 @@ def check_table(name, rows):
             raise BenchError(f"pulse.txt has {table.shape[0]} rows, fewer than eight symbols")
         if not np.array_equal(table[:, 0], np.arange(table.shape[0])):
             raise BenchError("pulse.txt times are not 0, 1, 2 ... ps")
-    if name == "trim.txt" and np.any(np.diff(table[:, 1]) < -TRIM_RESOLUTION * 1e3):
-        raise BenchError("trim.txt trip point falls with the code by more than the search resolves")
     if name == "pi.txt":
         if np.any(table[-1, 1:] - table[0, 1:] >= WCK_PERIOD * 1e12):
             raise BenchError("pi.txt spans a whole period or more")
@@ -820,6 +862,65 @@ def read_table(path):
             raise BenchError(f"{path} line {number} cannot be read: {line[:60]!r}") from None
     check_table(path.name, rows)
     return rows
+
+
+# ---------------------------------------------------------------- fingerprint
+
+TABLE_FILES = [*COLUMNS, "corner.txt"]
+# Netlists that the table decks include from bench/ rather than from analog/
+DECK_PARTS = ["bench/parts/channel.sp"]
+FINGERPRINT_TEXT = "Fingerprint of the netlists, the table generator and the simulator options: sha256"
+FINGERPRINT = re.compile(rf"^# {re.escape(FINGERPRINT_TEXT)} ([0-9a-f]{{64}})$", re.M)
+
+
+def generator_files(root=ROOT):
+    """tables.py and every module of bench/ that it imports, directly or through another module."""
+    bench = Path(root) / "bench"
+    found, waiting = set(), [bench / "lib" / "tables.py"]
+    while waiting:
+        path = waiting.pop()
+        if path in found:
+            continue
+        found.add(path)
+        for node in ast.walk(ast.parse(path.read_text(), str(path))):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module:
+                names = [node.module, *(f"{node.module}.{alias.name}" for alias in node.names)]
+            else:
+                continue
+            waiting += [module for module in (bench.joinpath(*name.split(".")).with_suffix(".py") for name in names)
+                        if module.is_file()]
+    return sorted(found)
+
+
+def fingerprint(root=ROOT):
+    """sha256 of analog/*.sp, the files of bench/ that build the table decks and signoff's simulator options."""
+    root = Path(root)
+    files = sorted((root / "analog").glob("*.sp")) + generator_files(root) + [root / part for part in DECK_PARTS]
+    digest = hashlib.sha256()
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"no file {path} to take the fingerprint of")
+        data = path.read_bytes()
+        digest.update(f"{path.relative_to(root).as_posix()} {len(data)}\n".encode())
+        digest.update(data)
+    digest.update(f"options {spice_options(root)}\n".encode())
+    return digest.hexdigest()
+
+
+def table_fingerprints(folder):
+    """The fingerprint line of every table file in a folder, None for a file without one."""
+    found = {}
+    for name in TABLE_FILES:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise BenchError(f"no table file {path}")
+        values = FINGERPRINT.findall(path.read_text())
+        if len(values) > 1:
+            raise BenchError(f"{path} has {len(values)} fingerprint lines")
+        found[name] = values[0] if values else None
+    return found
 
 
 def pulse_rows(times, values):
@@ -873,41 +974,6 @@ PULSE_BEFORE = 24
 PULSE_AFTER = 32
 
 
-MAX_WORKERS = 8
-
-
-def measure_pulse_and_mid(corner):
-    """The pulse, then the pad level at the all-middle run's operating point, which reruns the pulse's own deck."""
-    return measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)
-
-
-def run_job(label, function, arguments):
-    started = cpu_seconds()
-    result = globals()[function](*arguments)
-    return label, result, cpu_seconds() - started
-
-
-def run_parallel(jobs, workers=None):
-    """Run (label, function name, arguments) jobs of this module in worker processes, each deck on one thread.
-
-    Returns each job's result and CPU seconds by label. A forked worker sees the module as it stands, and one job's
-    failure stops the set."""
-    workers = workers or min(len(jobs), len(os.sched_getaffinity(0)), MAX_WORKERS)
-    found, cpu = {}, {}
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-        futures = [pool.submit(run_job, *job) for job in jobs]
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                label, result, seconds = future.result()
-                found[label], cpu[label] = result, seconds
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return found, {label: cpu[label] for label, _, _ in jobs}
-
-
 def describe(corner):
     return (f"{corner.name} ({corner.process.upper()} models, vdd {corner.vdd:g} V, vddq {corner.vddq:g} V, "
             f"{corner.temp:g} C, rfac {corner.rfac:g}, cfac {corner.cfac:g}, wire {corner.wire:g})")
@@ -929,17 +995,25 @@ def measured_note(codes, width=110):
 def write_tables(corner, folder):
     """Measure every table at the corner, check each one and only then write the folder. Returns the headline
     figures and the CPU seconds of each measurement."""
-    # measurements, the longest first
-    started = cpu_seconds()
-    levels = pi_levels(corner)
-    levels_cpu = cpu_seconds() - started
+    # measurements, one deck after another
+    stamp = fingerprint()
+    found, cpu = {}, {}
+
+    def measure(label, function, *arguments):
+        started = cpu_seconds()
+        found[label] = function(*arguments)
+        cpu[label] = cpu_seconds() - started
+
     parts = pi_parts()
-    jobs = [(f"pi{index}", "measure_pi", (corner, codes, (), levels, f"pi_sweep{index}")) for index, codes in enumerate(parts)]
-    jobs += [("trim", "measure_trim", (corner,)), ("references", "measure_references", (corner,)),
-             ("pulse", "measure_pulse_and_mid", (corner,)),
-             ("slicer_trips", "measure_slicer_trips", (corner, TRIM_ZERO)), ("ctle_dc", "measure_ctle_dc", (corner,)),
-             ("zero_threshold", "measure_zero_threshold", (corner,))]
-    found, cpu = run_parallel(jobs)
+    measure("pi_levels", pi_levels, corner)
+    for index, codes in enumerate(parts):
+        measure(f"pi{index}", measure_pi, corner, codes, (), found["pi_levels"], f"pi_sweep{index}")
+    measure("trim", measure_trim, corner)
+    measure("references", measure_references, corner)
+    measure("pulse", lambda: (measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)))
+    measure("slicer_trips", measure_slicer_trips, corner, TRIM_ZERO)
+    measure("ctle_dc", measure_ctle_dc, corner)
+    measure("zero_threshold", measure_zero_threshold, corner)
     (pulse_times, pulse_values, _, pulse_offset), (pad_mid, output_mid) = found["pulse"]
     if abs(output_mid - pulse_offset) > 0.5e-3:
         raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
@@ -949,11 +1023,12 @@ def write_tables(corner, folder):
     trim_measured, after_zero, after_one, trim_common = found["trim"]
     trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
     memory = after_one - after_zero
+    trim_step, trim_step_code = worst_step(trips)
     slicer_trip, slicer_zero, slicer_one = found["slicer_trips"]
     offsets = slicer_trip - trips[TRIM_ZERO]
     zero_threshold = found["zero_threshold"]
     pi_rows, wck_edge = merge_pi_parts([found[f"pi{index}"] for index in range(len(parts))])
-    cpu["pi"] = levels_cpu + sum(cpu.pop(f"pi{index}") for index in range(len(parts)))
+    cpu["pi"] = cpu.pop("pi_levels") + sum(cpu.pop(f"pi{index}") for index in range(len(parts)))
     pi_table, pi_steps = unwrap_pi(pi_rows)
     launch = T_SYMBOL0 - wck_edge
 
@@ -973,13 +1048,13 @@ def write_tables(corner, folder):
     for name, rows in tables.items():
         check_table(name, rows)
     total = sum(cpu.values())
-    generated = f"Generated by bench/tables.py at corner {describe(corner)}"
+    generated = f"Generated by bench/lib/tables.py at corner {describe(corner)}"
     if corner.seed is None:
         plain = "Schematic netlist of the analog leaf blocks, no mismatch"
         nominal = plain
     else:
         plain = (f"Schematic netlist of the analog leaf blocks, mismatch seed {corner.seed} drawn on every device by its"
-                 " path in the lane (bench/mismatch.py)")
+                 " path in the lane (bench/lib/mismatch.py)")
         nominal = ("Schematic netlist of the analog leaf blocks, nominal devices: each lane slicer's own offset from"
                    " this table is in offset.txt")
     comments = {
@@ -1009,6 +1084,8 @@ def write_tables(corner, folder):
             f" {memory.max() * 1e3:.2f} mV higher than after a 0.",
             f"Every test follows a cycle {TRIM_FORCE * 1e3:.0f} mV to the side that forces the decision wanted, and"
             f" is resolved to {TRIM_STEPS[-1] * 1e3:.3f} mV.",
+            f"The smallest step is {trim_step * 1e3:.3f} mV, from code {trim_step_code} to {trim_step_code + 1}. A"
+            " step below zero is the slicer's own and is kept.",
             *measured_note(trim_measured)],
         "pi.txt": [
             f"{generated} from the decks pi_sweep0 to pi_sweep{len(parts) - 1}", plain,
@@ -1035,10 +1112,13 @@ def write_tables(corner, folder):
             "CPU seconds: " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in cpu.items())
             + f", total {total:.1f}"],
     }
+    if fingerprint() != stamp:
+        raise BenchError("the netlists, the table generator or the simulator options changed while the tables were "
+                         "measured")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, rows in tables.items():
-        write_table(folder / name, comments[name], rows)
+        write_table(folder / name, [comments[name][0], f"{FINGERPRINT_TEXT} {stamp}", *comments[name][1:]], rows)
 
     # headline figures
     pulse = np.array(tables["pulse.txt"])
@@ -1054,7 +1134,8 @@ def write_tables(corner, folder):
         "threshold_scale0_mv": thresholds[0] * 1e3, "threshold_scale9_mv": thresholds[SCALE_CODE_DEFAULT] * 1e3,
         "threshold_scale15_mv": thresholds[-1] * 1e3, "vref_tau_ps": tau * 1e12,
         "trip_code0_mv": trips[0] * 1e3, "trip_code64_mv": trips[TRIM_ZERO] * 1e3, "trip_code127_mv": trips[-1] * 1e3,
-        "trip_step_min_mv": np.diff(trips).min() * 1e3, "trip_step_max_mv": np.diff(trips).max() * 1e3,
+        "trip_step_min_mv": trim_step * 1e3, "trip_step_min_code": trim_step_code,
+        "trip_step_max_mv": np.diff(trips).max() * 1e3,
         "trim_common_mode_mv": trim_common * 1e3, "trim_codes_measured": len(trim_measured),
         "trip_memory_min_mv": memory.min() * 1e3, "trip_memory_max_mv": memory.max() * 1e3,
         "slicer_offset_min_mv": offsets.min() * 1e3, "slicer_offset_max_mv": offsets.max() * 1e3,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Threshold mismatch on a bench's own netlist: python3 bench/mismatch.py --seed N DEFINITIONS... --top TOP --out DIR"""
+"""Threshold mismatch on a bench's own netlist: python3 bench/lib/mismatch.py --seed N DEFINITIONS... --top TOP --out DIR"""
 
 import argparse
 import hashlib
@@ -9,7 +9,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from common import BenchError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from lib.common import BenchError  # noqa: E402
 
 SIGMA_ONE_FIN = 26e-3
 LANE_SEED = 1

@@ -5,13 +5,14 @@ import argparse
 import os
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-REPO = Path(__file__).resolve().parents[1]
-
-from corners import CORNERS, POINTS, kit_file, spiceinit  # noqa: E402
+REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO / "bench"))
+from lib.corners import CORNERS, POINTS, kit_file, spiceinit  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12

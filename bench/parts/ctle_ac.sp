@@ -5,8 +5,8 @@
 .param vdd=0.700 vddq=0.700 rfac=1.00 cfac=1.00 wire=1
 .temp 25
 
-.include ../analog/ctle.sp
-.include ../analog/bias.sp
+.include ../../analog/ctle.sp
+.include ../../analog/bias.sp
 
 * six slicer inputs a side until the slicer reports its own figure
 .param cslicer=1.0f

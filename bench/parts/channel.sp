@@ -1,7 +1,7 @@
 * Pomtra read channel, package to DRAM, 40 ohm single-ended
 
 * The loss sits in six ladder sections, fitted to S21 with the delay taken out, and a
-* lossless line behind them carries the flight delay. Checked by bench/channel_check.py.
+* lossless line behind them carries the flight delay. Checked by bench/characterise/channel_check.py.
 
 * series element of one section, k = 0.5 for the two end halves
 .subckt channel_series a b k=1

@@ -34,7 +34,7 @@ that was run.
 | energy per bit, tt | 0.193 pJ/bit | at most 1.0 pJ/bit | schematic | same run |
 | CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | `signoff sim ... model --corner tt`, design session |
 | jitter tolerance at 2 MHz / 100 MHz, tt | 2.58 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate, 1 ps rms random jitter as a 6 ps allowance, tables from the schematic with seed-1 mismatch | same bench, design session |
-| interpolator's largest step over 64 codes, ff_cold | 9.05 ps with seed-1 mismatch, 7.01 ps without | at most 6 ps, every corner | schematic | `bench/pi_bench.py` by `signoff sim`, and `bench/pi_sweep.py`, design session |
+| interpolator's largest step over 64 codes, ff_cold | 9.05 ps with seed-1 mismatch, 7.01 ps without | at most 6 ps, every corner | schematic | `bench/benches/pi.py` by `signoff sim`, and `bench/characterise/pi_sweep.py`, design session |
 | CPU for one lane point | 956 to 1117 s, with the model's table decks running beside it | aim 600 s | | CI's `signoff run`, commit eb54332 |
 | the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit eb54332 |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
@@ -83,7 +83,7 @@ The table decks run side by side, up to eight at a time, each ngspice run on one
 side, or at one corner:
 
     make -j5 pi-bench
-    python3 bench/pi_bench.py build/runs/pi --corner ff_cold
+    python3 bench/benches/pi.py build/runs/pi --corner ff_cold
 
 Run the measuring code's tests:
 
@@ -102,10 +102,15 @@ channel against its own S21. Both write their results into `doc/`.
 | folder | contents |
 | --- | --- |
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
-| `bench/` | the command benches (`measure.py` dispatches; `rtl_bench.py`; `model_bench.py` with the jitter-tolerance search in `jtol.py`; `pi_bench.py`, not yet in the sign-off), the table measurements in `tables.py`, the mismatch transform `mismatch.py`, bench parts (channel, driver, WCK, `iref`), block benches, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper |
+| `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
+| `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, and `pi`, which is not yet in the sign-off |
+| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
+| `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper `lane_logic.sv` |
+| `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |
+| `bench/plots/` | the eye plot of a lane run and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
 | `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test and the model's own testbench |
-| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/tables.py` measures, and the budgets as equations (`budget.py`) |
+| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/lib/tables.py` measures, and the budgets as equations (`budget.py`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measuring code, the bench parts and the logic; `tests/cases` holds inputs written for them, `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, failure notes, block bench results and plots |

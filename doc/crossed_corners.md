@@ -13,8 +13,8 @@ only, so any change between the two columns comes from those settings.
 | x_ss_hot_fastrc | SS | 0.665 | 100 | 0.85 | 0.90 | ss_hot | rfac and cfac |
 | x_ff_cold_slowrc | FF | 0.735 | 0 | 1.15 | 1.10 | ff_cold | cfac |
 
-VDDQ equals VDD at every point. The crossings are kept in `bench/corners.py` as `CROSSINGS`, next to the sign-off
-`CORNERS`, and `bench/slicer_bench.py`, `bench/pi_sweep.py` and `bench/demux_bench.py` take a crossing by name in
+VDDQ equals VDD at every point. The crossings are kept in `bench/lib/corners.py` as `CROSSINGS`, next to the sign-off
+`CORNERS`, and `bench/characterise/slicer_bench.py`, `bench/characterise/pi_sweep.py` and `bench/characterise/demux_bench.py` take a crossing by name in
 the same place as a corner. No sign-off row reads them and CI does not run them.
 
 Every figure here comes from our own run of the command under its table, with one ngspice thread, on the schematic
@@ -52,7 +52,7 @@ The block bench drives the pad from 40 ohm alone, so its peaking reads about 0.4
 at tt in the model bench).
 
 Command: `SPICE_USERINIT_DIR=RUN ngspice -b ctle_ac_POINT.sp`, run in `RUN/ctle`, where `ctle_ac_POINT.sp` is a
-copy of `bench/ctle_ac.sp` with its model include (`7nm_TT.pm`, `7nm_SS.pm` or `7nm_FF.pm`), `.param` and `.temp`
+copy of `bench/parts/ctle_ac.sp` with its model include (`7nm_TT.pm`, `7nm_SS.pm` or `7nm_FF.pm`), `.param` and `.temp`
 lines set for the point and its two `analog/` includes made absolute. `RUN/.spiceinit` sets `num_threads=1` and
 loads the BSIM-CMG OSDI model.
 
@@ -77,7 +77,7 @@ supply as much as on the process.
 | CPU (s) | 19.3 | 27.8 | 25.8 | 12.9 | 14.1 | 8.7 | 19.7 | 15.6 |
 
 Command: `SPICE_USERINIT_DIR=RUN ngspice -b references_dc_POINT.sp`, run in `RUN/refs`, with the copy of
-`bench/references_dc.sp` edited as for the CTLE. At tt the same deck gives the datasheet's figures again.
+`bench/parts/references_dc.sp` edited as for the CTLE. At tt the same deck gives the datasheet's figures again.
 
 Every point converged (no failed operating point), the vref steps are monotonic everywhere, and with `zero` set
 vthp - vthn stays below 1 uV. The tap spacing depends on VDDQ alone. The thresholds sit closer to the eye centres
@@ -95,7 +95,7 @@ repeats ff_cold.
 | trip point rise after a 1 decision, code 64 (mV) | 1.88 | 2.00 | 7.00 | 6.25 | 5.75 | 6.13 | 2.75 | 2.63 |
 | CPU (s) | 256 | 257 | 256 | 255 | 267 | 209 | 251 | 251 |
 
-Command: `python3 bench/slicer_bench.py --corners POINT --skip timing,aperture,kickback,power,cap --run RUN/slicer/POINT`
+Command: `python3 bench/characterise/slicer_bench.py --corners POINT --skip timing,aperture,kickback,power,cap --run RUN/slicer/POINT`
 (input common mode 0.45 V, refp = refn, the bench's default codes 0, 31, 32, 63, 64, 65, 95, 96 and 127).
 
 The bench steps only the four code pairs above, which hold the segment carries, so the largest single step is the
@@ -125,7 +125,7 @@ decision memory is about 6 mV at 100 C and 2 mV at 0 C, at both processes, which
 | bench verdict | PASS | FAILED (edge count at the end of the run) | FAILED (step) | PASS | PASS | PASS | FAILED (step) | PASS |
 | CPU (s) | 900 | 950 | 1040 | 1068 | 912 | 937 | 970 | 837 |
 
-Command: `python3 bench/pi_sweep.py POINT --workdir RUN/pi/POINT` (all 64 codes and the wrap, codes held 1 ns, 2 ps
+Command: `python3 bench/characterise/pi_sweep.py POINT --workdir RUN/pi/POINT` (all 64 codes and the wrap, codes held 1 ns, 2 ps
 maximum step, the real slicer on the clock pins).
 
 Every crossing meets the interpolator row. At FF the largest steps fall in the middle of each quadrant (codes 5 to
@@ -142,7 +142,7 @@ timing figure passed. The last falling edge of ckd_s0 crosses mid-rail 0.4 ps be
 and has only fallen to 0.31 V by then, so it is counted at mid-rail but never completes its swing. That edge
 belongs to the end of the run and not to the circuit. With each code held 1.00046875 ns the sweep ends at 65.03 ns,
 between edges, and passes with the same figures to 0.01 ps (1123 CPU s). The command was
-`python3 bench/pi_sweep.py x_ss_cold_rhi --hold 1.00046875 --workdir RUN/pi/x_ss_cold_rhi_hold`.
+`python3 bench/characterise/pi_sweep.py x_ss_cold_rhi --hold 1.00046875 --workdir RUN/pi/x_ss_cold_rhi_hold`.
 A first try at 1.01 ns also ended inside an edge and gave no figures (941 CPU s). The bench can fail like this at
 any point where an output edge lands within a few ps of the stop time.
 
@@ -163,7 +163,7 @@ our own run.
 | edge inputs centred on (mV) | 9.93 / 9.93 | 8.51 / 8.51 | | | | | 2.23 / 2.19 | 3.27 / 3.23 |
 | CPU (s) | 245 | 279 | 240 | 283 | 309 | 218 | 311 | 240 |
 
-Command: `python3 bench/demux_bench.py POINT RUN/demux/POINT --centre-edges`, as `make demux-bench` runs it
+Command: `python3 bench/characterise/demux_bench.py POINT RUN/demux/POINT --centre-edges`, as `make demux-bench` runs it
 (transistor slicers at trim code 64, 20 words, seed 20261). Slack has 25 ps already taken off.
 
 Where the bench ran, the demux met both rows, and each crossing's slacks differ from its neighbour's by 5.1 ps at

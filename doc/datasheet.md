@@ -6,7 +6,7 @@ phase: a bang-bang loop in logic moves a 64-code interpolator by at most one cod
 
 Every figure here comes from a pre-layout schematic in ngspice (no block is drawn), from the logic in Icarus, or
 from the logic's closed-loop bench around the real-number model, and names the bench and corner that made it. The
-logic's bench runs the model on tables measured on the transistor blocks at tt with no mismatch (`bench/tables.py`,
+logic's bench runs the model on tables measured on the transistor blocks at tt with no mismatch (`bench/lib/tables.py`,
 kept in `tests/cases/model_tt`); the model bench measures its own at its corner with seed-1 mismatch.
 The lane figures come from the sign-off bench `lane`; the block figures come from the block benches kept in
 `bench/`, run once each while the blocks were designed, not in CI.
@@ -167,9 +167,9 @@ error rate, and the model has no noise yet beyond what a case adds.
 The real-number model (`model/lane_model.sv`) decides each symbol at the instants the interpolator's table gives
 for the current code, from the sum of the symbols' pulse responses put through the CTLE's measured level curve,
 against thresholds that lag their codes with the references' time constant and trips taken from the trim table plus
-each slicer's own offset. The model bench (`bench/model_bench.py`, sign-off bench `model`) measures those tables on
+each slicer's own offset. The model bench (`bench/benches/model.py`, sign-off bench `model`) measures those tables on
 the transistor blocks at its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane
-(`bench/mismatch.py`), then runs the real `rx_logic` on the model in Verilator. Its rows bind at tt, where CI runs
+(`bench/lib/mismatch.py`), then runs the real `rx_logic` on the model in Verilator. Its rows bind at tt, where CI runs
 it. The figures below come from `signoff sim signoff/pomtra.toml model --corner tt` in the design session (tables
 and peaking), whose model part was rerun on the same tables after a testbench include was moved; CI's run is quoted
 in the Sign-off section.
@@ -209,13 +209,13 @@ each model bench run. The loop's wander at rest (14 ps against 6 ps) is the term
 ## Channel and sources
 
 The channel is the project's own: a 40 ohm RLGC ladder of six sections with skin and dielectric branches and a
-lossless line for the rest of the flight delay (`bench/channel.sp`). `bench/channel_check.py` gives S21 of
+lossless line for the rest of the flight delay (`bench/parts/channel.sp`). `bench/characterise/channel_check.py` gives S21 of
 -6.016 dB at 4 GHz and -0.69 dB at DC, and the transient pulse agrees with the inverse FFT of its own S21 within
 0.023 % of the peak. The loss plot is `doc/channel_loss.png`.
 
 ## Blocks
 
-### CTLE and bias (`bench/ctle_ac.sp`, wire 1)
+### CTLE and bias (`bench/parts/ctle_ac.sp`, wire 1)
 
 The block bench drives the pad from 40 ohm with no termination, so its pad pole sits lower than in the lane, where
 the channel's 40 ohm meets the termination, and its peaking reads about 0.45 dB below the model bench's figure of
@@ -236,7 +236,7 @@ corner in the design session, degeneration 1100 ohm and 270 fF.
 
 The level spacings miss the 10 % budget at three corners (see the failure notes).
 
-### Threshold generator (`bench/references_dc.sp`, wire 1, default codes)
+### Threshold generator (`bench/parts/references_dc.sp`, wire 1, default codes)
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -251,7 +251,7 @@ The vref steps are monotonic at every corner. With `zero` set, vthp - vthn is be
 are the CTLE's own DC outputs for a pad at vref +- 87.5 mV; the CTLE's two eyes differ by 7 mV at tt, so one
 symmetric threshold pair cannot sit within 3 mV of both.
 
-### Slicer (`bench/slicer_bench.py`, input common mode 0.45 V, refp = refn)
+### Slicer (`bench/characterise/slicer_bench.py`, input common mode 0.45 V, refp = refn)
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -266,7 +266,7 @@ from a 1 kohm source (0.76 mV differential), against the 3 mV budget. Its apertu
 from a design-session run of the slicer bench with its aperture search mended (that version of the bench is not in the
 project yet; the committed one stops in its second round). The trim step and the ff_cold range miss their budgets.
 
-### Clock path (`bench/pi_sweep.py`, all 64 codes and the wrap, no mismatch, wire 1)
+### Clock path (`bench/characterise/pi_sweep.py`, all 64 codes and the wrap, no mismatch, wire 1)
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Demux bench results
 
-These figures come from `bench/demux_bench.py` with the slicer stand-in `slicer_standin.sp` (not the transistor slicer) at trim code 64, fixed seed 20261 and wire = 1. Slack is the margin at a flop's input against its capturing clock edge at VDD/2, less 25 ps. The q outputs hold the word sampled 2 ck2 cycles before the rising ck2 at which they are read, counted from the ckd edge that samples s0 (that edge also raises ck2). Power is drawn from the demux supply alone, since its clock inputs are charged by the clock buffers.
+These figures come from `bench/characterise/demux_bench.py` with the slicer stand-in `slicer_standin.sp` (not the transistor slicer) at trim code 64, fixed seed 20261 and wire = 1. Slack is the margin at a flop's input against its capturing clock edge at VDD/2, less 25 ps. The q outputs hold the word sampled 2 ck2 cycles before the rising ck2 at which they are read, counted from the ckd edge that samples s0 (that edge also raises ck2). Power is drawn from the demux supply alone, since its clock inputs are charged by the clock buffers.
 
 | corner | setup slack (ps) | hold slack (ps) | q stable before / after ck2 (ps) | bit errors | bits checked | power (mW) | edge slicer c2q max (ps) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -135,7 +135,7 @@ runs on trained codes.
 **The duty-cycle error still depends on the code and the corner** (-16.2 ps at ss_cold, +8.0 ps at ff_hot), and the largest step at ff_hot is 6.10 ps. These are open and listed.
 
 **With seed-1 mismatch the largest step misses 6 ps at every corner**, from 6.37 ps at ss_cold to 9.05 ps at ff_cold
-(hand runs of `bench/pi_bench.py`). The unit inverters switch far faster than the 62.5 ps phase spacing at the fast
+(hand runs of `bench/benches/pi.py`). The unit inverters switch far faster than the 62.5 ps phase spacing at the fast
 corners, so the mix is not a weighted average of two ramps, and 1-fin units add their own spread. A redesign was
 tried and is not in the design yet:
 
@@ -166,7 +166,7 @@ tried and is not in the design yet:
 
 No squaring threshold fixes a duty-cycle error that spreads about 35 ps over the corners, so the pass-gate design
 waits for the duty-cycle correction of review R4 and is not in the design. Each figure above comes from hand runs
-of `bench/pi_bench.py`, `signoff sim` of the lane, model and rtl benches, and short sweeps at tt, all in the design
+of `bench/benches/pi.py`, `signoff sim` of the lane, model and rtl benches, and short sweeps at tt, all in the design
 session.
 
 ## Demux
@@ -180,6 +180,8 @@ session.
 **vref rode the data at 2.5 mV peak to peak** through the CTLE's input pair. The vref network is now 10 kohm with 1 pF.
 
 **DC sweeps over code fell back to gmin stepping and some points returned wrong values.** The bench solves each point as its own operating point, retries, and checks the supply power before it counts a point.
+
+**The model bench's references deck stopped at ff_cold** with "timestep too small" a few ps into a `vref_code` edge, at 1.32 us with seed-1 mismatch and at 4.20 us without. The block alone did the same, and so did a cut-down with only the code buffers and two DAC legs. The 1-fin buffers' outputs carried only the 0.15 fF wire load and device charge while they drive megohm legs, and the Newton iterate went NaN at an edge whose accepted state matched an earlier edge that passed. A larger shunt or trapezoidal integration only moved the failure. Each code and scale line now carries 1 fF for the bodies of the legs it feeds (an estimate), and the deck ends at all five corners with seed 1. At ff_cold its tables lie within 0.04 mV of a run that ended by the larger shunt alone.
 
 ## Model
 
