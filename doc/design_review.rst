@@ -32,7 +32,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        one wire toggles a step.
      - ``phase_loop_tb`` walks all 64 codes and the wrap both ways and checks one ``sel`` wire a step. The
        lane counts every edge of ``ckd``, ``ckdb``, ``cke`` and ``ckeb`` and fails on a missing or extra one
-       (``pi_edge_faults``). The signoff ``pi`` bench is not built yet.
+       (``pi_edge_faults``). The sign-off ``pi`` bench counts every edge of the four clocks over all 64 codes and the
+       wrap at every corner with seed-1 mismatch (none missing or extra in CI's run of 02b2e47).
    * - DR3
      - high
      - ``vref`` and the thresholds were fixed fractions of VDDQ while the pad levels are VDDQ minus fixed
@@ -97,8 +98,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - medium
      - Squared phases into the mixer give 7 to 10 ps steps, and unit mismatch adds 1.6 ps.
      - Slew-limited, near-triangular phases from ``wck_rx``.
-     - ``bench/characterise/pi_sweep.py`` at tt without mismatch (datasheet). The signoff ``pi`` bench with seed-1
-       mismatch: not covered yet.
+     - ``bench/characterise/pi_sweep.py`` at tt without mismatch (datasheet). The sign-off ``pi`` bench with seed-1
+       mismatch at every corner: largest step 6.37 to 9.05 ps against 6 ps (CI's run of 02b2e47), not met.
    * - DR11
      - medium
      - The CI budget was low by 1.7 times; a 200-bit deck cannot hold 86 checked symbols after latency and
@@ -182,7 +183,8 @@ arithmetic and partly with block simulations at the corners. Its findings are be
        the CTLE and replica about 27 mV in the lane. Against a +-60 mV range about 4 % of draws rail, and at
        least one of 48 offset draws does so in 86 % of seed sets.
      - Larger input pairs, or a wider trim range at a step still at most 2 mV.
-     - Not covered yet: the ``offset`` bench is pending. A redesign with 16-fin pairs and a gm-tracking trim (not in
+     - The ``offset`` bench at every corner (CI's run of 02b2e47): sigma 36.9 to 39.7 mV over 48 draws and a worst
+       residual of 28.0 to 50.1 mV against 8 mV, not met. A redesign with 16-fin pairs and a gm-tracking trim (not in
        the design) showed that the 6-fin latch pair is the largest term, 24.8 of 29.3 mV sigma at tt, so larger
        input pairs alone cannot meet the budget, and its kickback rose to 27 to 50 mV (Design failures, Slicer).
    * - R3
@@ -193,8 +195,8 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - ``bench/characterise/pi_sweep.py`` shows it without mismatch. With seed-1 mismatch hand runs of ``bench/benches/pi.py``
        miss 6 ps at every corner (6.37 to 9.05 ps). A pass-gate redesign, started from a supply ramp, met 4.97
        to 5.34 ps where it could be measured, but its duty-cycle error broke the lock rule at tt or the edge
-       bits at ss_hot, so it is not in the design (Design failures, Clock path). The signoff ``pi`` bench is
-       pending.
+       bits at ss_hot, so it is not in the design (Design failures, Clock path). The sign-off ``pi`` bench in CI's run of
+       02b2e47 gives the same 6.37 to 9.05 ps.
    * - R4
      - medium
      - The -16.2 ps duty-cycle error at ``ss_cold`` puts even and odd samples 8.1 ps either side of their eye
@@ -592,3 +594,121 @@ simulation. Its gains and overdrives are stated assumptions. The change is not b
      - Doubling the slicer's devices adds 288 to the lane's 1298, about a fifth more CPU a point.
      - Keep the device count in the proposal.
      - The lane's ``cpu_seconds``.
+
+Review of the logic, the model and the block benches
+----------------------------------------------------
+
+The landed project was read again as a whole: the slicer, references, CTLE and clock-path netlists, the logic, the
+model and its benches, the sign-off configuration and the pending list, with short decks on the slicer and the
+interpolator and trials of the kit's stock flow on the logic. V1 to V8 are answered by revision 2 of the plan
+(slicer trim through the threshold pair, an interpolator of rising edges with current-set ramps, the logic's
+clocking and host port, threshold training on each eye), which is built after every part of the specification
+stands. V9 to V14 are repairs of the benches and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - V1
+     - high
+     - The slicer's own sigma is about 36 mV (pairs 25.7 mV, the latch's NMOS pair 24.8 mV at the input), the
+       worst of 48 draws about 90 mV, while the trim covers -90.9/+71.4 mV at tt and +57.8 mV at ``ff_cold`` with
+       steps up to 6.25 mV at ``ss_hot``.
+     - Revision 2: trim through the threshold pair, an 8-bit DAC a slicer, range at least +-180 mV and step at
+       most 2 mV at every corner.
+     - Not covered yet (revision 2). The ``offset`` bench prints today's raw and trimmed offsets and the trim's
+       step and range at every corner.
+   * - V2
+     - high
+     - At a 120 mV threshold the four pair devices' weights move from 1.0 to 0.76 to 1.34, so a slicer
+       calibrated at zero moves about 7 mV sigma at its working threshold (worst of 32 about 19 mV).
+     - Revision 2: each data slicer's code is scanned on PRBS after pair alignment and set to the middle of its
+       own error-free range.
+     - Not covered yet (revision 2).
+   * - V3
+     - high
+     - The interpolator's units act as comparators on their own ramps, the steps bunch at ff (7.01 ps at
+       ``ff_cold`` without mismatch) and ``ckdb`` rides two thresholds, so its duty cycle spreads -30 to +10 ps.
+     - Revision 2: four rising-edge cores with rotated inputs, ramps set by a mirrored current, a 17-wire ``sel``.
+     - Not covered yet (revision 2). The ``pi`` bench prints today's figures at every corner.
+   * - V4
+     - high
+     - The word clock is a counter bit that its own logic reads, and the stock flow balanced the counter's
+       half-adders as clock sinks.
+     - Revision 2: a divider register that no logic reads, a generated clock, the multicycle in the constraints.
+     - Not covered yet (revision 2, the flow).
+   * - V5
+     - high
+     - Word-clock logic reads ``ck2`` registers and gets half its period; the checker's ripple counts miss by up to
+       1.8 ns at the slow corner.
+     - Revision 2: words re-registered on the word clock, balanced adder trees, a pipelined vote path.
+     - Not covered yet (revision 2, the flow).
+   * - V6
+     - high
+     - The register port samples the host on the word clock, whose phase moves with every step, so writes can
+       split and reads can tear.
+     - Revision 2: a host clock, a synchronised request and acknowledge, toggled pulses, a counter snapshot.
+     - Not covered yet (revision 2).
+   * - V7
+     - medium
+     - The ``scale`` scan holds the loop, so training fails under 2 MHz jitter that data mode holds.
+     - Revision 2: scan with the loop live.
+     - Not covered yet (revision 2).
+   * - V8
+     - medium
+     - The calibration time-out cannot fire, because the successive approximation always ends first.
+     - Revision 2: the time-out on a host-clock watchdog of a word heartbeat.
+     - Not covered yet (revision 2).
+   * - V9
+     - high
+     - No random jitter reached the sampling instants, so the loop's votes never saw the 1 ps rms, and each
+       jitter-tolerance trial ran one PRBS31 seed while seeds alone move the result by more than the search's
+       resolution.
+     - Seeded 1 ps rms jitter on every sampling instant, data and edge, beside the Q allowance; every trial on
+       four PRBS31 seeds, failing if any seed errs; the bench prints what the estimate assumes.
+     - ``tests/test_model.py``: a small bench spreads the sampling instants 1 ps rms within 10 % for a fixed seed
+       (0.994 ps data, 1.002 ps edge over 16 000 instants, design session), 0 with the jitter off, and 2 ps fails
+       the test. ``tests/test_jtol.py``: a trial that errs only on its fourth seed fails. The model bench at tt in
+       CI's run of 02b2e47: 2.57 and 0.352 UIpp on four seeds a trial, printed with what they assume.
+   * - V10
+     - medium
+     - The logic's bench ran on tables that today's generator no longer makes, with nothing tying them to
+       today's netlists.
+     - Tables regenerated, with a fingerprint of the netlists and the generator in every file; the ``rtl`` bench
+       refuses tables whose fingerprint differs.
+     - ``tests/test_tables.py`` and ``tests/test_rtl.py``: a changed netlist changes the fingerprint and the
+       ``rtl`` bench refuses the old tables naming both; a set without the line is refused. ``tests/cases/model_tt``
+       was measured again and the ``rtl`` bench passed on it (431 checks, none failed, design session and CI).
+   * - V11
+     - medium
+     - The CTLE fault failed ``ctle_peaking`` only after the model bench's whole table set, about 2000 s.
+     - A ``ctle`` bench of its own.
+     - The ``ctle`` bench at every corner in CI. In patched copies at tt (design session) the CTLE fault gave
+       0.678 dB and the termination fault 20.9 dB, each in about 2 CPU s; CI's fault check on 02b2e47 caught both on
+       ``ctle_peaking``, with the logic's fault, in 103 s.
+   * - V12
+     - medium
+     - The model bench ran eight table decks beside signoff's own benches, so the same lane decks took 503 to
+       1117 CPU s from one run to another.
+     - Every bench runs its decks one after another; signoff schedules the benches.
+     - The table decks and the ``offset`` bench's decks run one after another in their bench's process; each
+       bench's CPU from CI's whole run of 02b2e47 is in the datasheet (lane points 1066 to 1208 s).
+   * - V13
+     - medium
+     - The lane's own count turns an upper-without-lower decision into a 0, and its correlation has no floor.
+     - An invalid code counts as an error, the correlation needs a floor and the latency must fall in its range.
+     - Not covered yet: it goes with the trained lane.
+   * - V14
+     - low
+     - The energy takes the termination from a typed-in 40 ohm, the lane deck and the table decks ran at
+       different simulator options, ``bench/`` held an import circle, and the symbol counters saturate.
+     - One set of options, ``bench/`` split by role, the termination on its own supply and 32-bit counters.
+     - ``tests/test_layout.py`` (no import circle, the library imports no bench). One set of options: reltol 2e-3
+       in the sign-off's ``[spice]`` line for every deck, after an interpolator part at tt gave phases within
+       0.005 ps of the default for 11 % less CPU (design session). The termination's own supply and the 32-bit
+       counters are not covered yet (the trained lane and revision 2).

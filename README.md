@@ -26,29 +26,32 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 4b19cca |
+| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 02b2e47 |
 | the same at every corner with wire loads doubled | 0 of 168 to 172 at each of the five corners | 0 of at least 86 | schematic with the logic live | same run |
 | the logic checker's count beside it, tt | 0 of 144 | must agree | RTL in `d_cosim` | same run |
 | smaller eye height at the CTLE output, ss_hot / ss_cold | 154.6 / 143.4 mV | at least 30 mV | schematic | same run |
 | narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.768 UI | at least 0.3 UI | schematic | same run |
 | energy per bit, tt | 0.193 pJ/bit | at most 1.0 pJ/bit | schematic | same run |
-| CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | `signoff sim ... model --corner tt`, design session |
-| jitter tolerance at 2 MHz / 100 MHz, tt | 2.58 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate, 1 ps rms random jitter as a 6 ps allowance, tables from the schematic with seed-1 mismatch | same bench, design session |
-| interpolator's largest step over 64 codes, ff_cold | 9.05 ps with seed-1 mismatch, 7.01 ps without | at most 6 ps, every corner | schematic | `bench/benches/pi.py` by `signoff sim`, and `bench/characterise/pi_sweep.py`, design session |
-| CPU for one lane point | 956 to 1117 s, with the model's table decks running beside it | aim 600 s | | CI's `signoff run`, commit eb54332 |
-| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | CI's `signoff run`, commit eb54332 |
+| CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | same run |
+| jitter tolerance at 2 MHz / 100 MHz, tt | 2.57 / 0.352 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | same run |
+| worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | same run |
+| interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
+| CPU for one lane point | 1066 to 1208 s | aim 600 s | | same run |
+| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | same run |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
+| CI's wall time | 4977 s | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit 02b2e47 |
 
 The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design
-defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. Offsets after
-trim on transistors, the interpolator bench in the sign-off, the model's agreement and the logic's flow are not
-built, and stand on the pending list with their reasons.
+defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. The offsets
+after trim and the interpolator's largest step miss their rows at every corner with today's slicer and
+interpolator, whose revision 2 is built after every part of the specification stands. The model's agreement and the
+logic's flow are not built. All of these stand on the pending list with their reasons.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
-and energy), the logic's rows are met (its bench and the reset test), the model's rows are met (CTLE peaking and
-jitter tolerance), and every other row of the specification stands on the pending list (`signoff/pending`) with its
-reason, which CI prints. The lane's 12-word run proves no error rate; it shows that those 192 symbols were decided
-right.
+and energy), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
+count of trimmed slicers and the interpolator's monotonicity and codes are met, and every other row of the
+specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 12-word run
+proves no error rate; it shows that those 192 symbols were decided right.
 
 ## Tools
 
@@ -69,21 +72,33 @@ Run the logic's closed-loop bench, as the sign-off runs it:
 
 Run the model bench at one corner (tables measured with seed-1 mismatch, training, the loop at rest, the
 jitter-tolerance search and the long run), and write its training trace and jitter-tolerance plots
-(`doc/training_tt.png`, `doc/jtol_tt.png`); `make model-corners` runs it at every corner:
+(`doc/training_tt.png`, `doc/jtol_tt.png`):
 
     make model CORNER=tt
 
-Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 1200 CPU s), into
-`tests/cases/model_tt`:
+Run it at every corner side by side, each corner in its own folder under `build/runs`, and write the summary
+`doc/model_corners.md`, failures included (about 2300 CPU s a corner):
+
+    make -j4 model-corners
+
+Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 2200 CPU s), into
+`tests/cases/model_tt`. Every table file carries a fingerprint of the netlists and of the code that measures them,
+and the logic's bench refuses tables whose fingerprint differs from today's, so this runs after every change to a
+block:
 
     make model-tables
 
-The table decks run side by side, up to eight at a time, each ngspice run on one thread. Run the interpolator bench
-(seed-1 mismatch, all 64 codes and the wrap in one transient, about 1150 CPU s a corner) at every corner side by
-side, or at one corner:
+A bench runs its decks one after another, each ngspice run on one thread, so that the sign-off schedules the cores.
+Run one sign-off bench at one corner as the sign-off runs it, for example the interpolator, offset or CTLE bench:
 
-    make -j5 pi-bench
+    signoff sim signoff/pomtra.toml pi --corner ff_cold
+
+The interpolator bench (seed-1 mismatch, all 64 codes and the wrap in one transient, about 1200 CPU s a corner) and
+the offset bench (seeds 1 to 8, about 1050 CPU s a corner) also run by hand, and `make -j5 pi-bench` runs the first at
+every corner side by side:
+
     python3 bench/benches/pi.py build/runs/pi --corner ff_cold
+    python3 bench/benches/offset.py build/runs/offset --corner tt
 
 Run the measuring code's tests:
 
@@ -103,7 +118,7 @@ channel against its own S21. Both write their results into `doc/`.
 | --- | --- |
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
 | `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
-| `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, and `pi`, which is not yet in the sign-off |
+| `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
 | `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
 | `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper `lane_logic.sv` |
 | `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |

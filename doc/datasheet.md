@@ -8,8 +8,9 @@ Every figure here comes from a pre-layout schematic in ngspice (no block is draw
 from the logic's closed-loop bench around the real-number model, and names the bench and corner that made it. The
 logic's bench runs the model on tables measured on the transistor blocks at tt with no mismatch (`bench/lib/tables.py`,
 kept in `tests/cases/model_tt`); the model bench measures its own at its corner with seed-1 mismatch.
-The lane figures come from the sign-off bench `lane`; the block figures come from the block benches kept in
-`bench/`, run once each while the blocks were designed, not in CI.
+The lane figures come from the sign-off bench `lane`, and the interpolator's, the offsets' and the CTLE's peaking
+from the sign-off benches `pi`, `offset` and `ctle`. The other block figures come from the block benches in
+`bench/characterise` and `bench/parts`, run once each while the blocks were designed, not in CI.
 
 ## What changed against the published loop, and why
 
@@ -27,48 +28,58 @@ The lane figures come from the sign-off bench `lane`; the block figures come fro
 
 The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
 after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-eb54332 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
+02b2e47 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
 `rx_logic` in manual mode.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 989 |
-| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.206 | 991 |
-| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1034 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1036 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 956 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 963 |
-| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1117 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1104 |
+| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 1167 |
+| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.207 | 1164 |
+| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1163 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1184 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 1066 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 1071 |
+| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1195 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1208 |
 
-The circuits are those of commit 4b19cca, whose CI run gave the same errors, eyes, thresholds and energy at every
-point. That commit moved the CTLE's degeneration from 1500 ohm and 240 fF to 1100 ohm and 270 fF (its peaking in the
-lane's own loading was 7.93 dB, over the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV at
-tt, 134.2 to 154.6 mV at ss_hot and 124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. A point took
-956 to 1117 CPU s in this run, against 724 to 829 s in that of 4b19cca and 503 to 582 s in that of 31ca510, because
-the model bench now runs eight table decks beside the lane points.
+The errors and eyes are those of CI's runs of 4b19cca and eb54332, and the energy within 0.001 pJ/bit. Commit 4b19cca moved the CTLE's
+degeneration from 1500 ohm and 240 fF to 1100 ohm and 270 fF (its peaking in the lane's own loading was 7.93 dB, over
+the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV at tt, 134.2 to 154.6 mV at ss_hot and
+124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. The eight points ran side by side on the eight
+cores with nothing else beside them and took 1066 to 1208 CPU s each, against 956 to 1117 s in CI's run of eb54332,
+where eight table decks ran beside them.
 
 So short a run proves no error rate: it shows only that these 192 symbols were decided right. Trims stand at code
 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench does not train on the model or add
-mismatch yet. At those codes the upper threshold sits 9.45 mV and the lower one 20.88 mV below its eye centre at tt.
+mismatch yet. At those codes the upper threshold sits 8.14 mV and the lower one 22.18 mV below its eye centre at tt
+(9.45 and 20.88 mV before every deck took reltol 2e-3).
 
 ## Sign-off
 
-CI's test command on commit eb54332, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 2644 s of wall time
-(44 minutes) on this project's 8-core machine. Its spec check took 1568 s: the lane's rows at all eight points, the
-logic's rows and the model's rows were met, and every row that failed stands on the pending list. The lane points
-took 956 to 1117 CPU s each, the model bench 2161 CPU s (2064 of them in its tables) and the logic's bench 80.0 CPU s
-(431 checks, none failed, 0 unknown reset output bits). The model bench at tt gave 7.11 dB of peaking, 2.58 and
-0.360 UIpp of tolerance and training in 1341 words, as in the runs of 4b19cca and de97fd1. The run of the commit
-before it, 5555b43, with the same circuits and benches, took 2566 s.
+CI's test command on commit 02b2e47, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4977 s of wall time
+(83 minutes) on this project's 8-core machine, far over the 45-minute limit and the 30-minute aim. Its spec check took
+4721 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`, `pi_monotonic`,
+`pi_codes` and the jitter-tolerance rows were met, and every row that failed stands on the pending list. The
+faults took 103 s and the 337 tests 137 s.
 
-All three faults were caught, in 960 s: the termination returned to vss by `lane_errors_tt` with 108 symbol errors,
-the early and late votes swapped by `rtl_failures` with 139 failed checks, and the CTLE's degeneration capacitor a
-decade off by `ctle_peaking` at 0.678 dB. With that fault the model does not train, and the model bench prints its
-peaking and tables and stops before the jitter search, whose rows then have no figure.
+| bench | runs | CPU a run (s) |
+| --- | --- | --- |
+| `lane` | 8 points | 1066 to 1208 |
+| `offset` | 5 corners | 993 to 1052 |
+| `pi` | 5 corners | 1168 to 1452 |
+| `model` | tt | 2523 (2403 of them in its tables) |
+| `ctle` | tt | 2.2 |
+| `rtl` | once | 73.9 |
 
-The 281 tests passed in 103 s. CI's wall time is just under the 45-minute limit and over the 30-minute aim: the lane
-points and the model's tables are CPU-bound on eight cores. This is listed with the CPU items.
+The sign-off started the benches in the order of the specification's rows: the eight lane points first, then the
+offset and interpolator benches, and the model bench, the longest, only after 36 minutes, so it ended the spec check
+alone. The CPU comes to about 22 000 s, 46 minutes of eight cores however the benches are ordered. The model's
+tables spend 2000 s of their 2403 in the interpolator sweep, cut into eight parts from reset when the table decks
+ran side by side. This is listed with the CPU items.
+
+All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
+CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
+with the DC gain at -54.9 dB, and 0.678 dB), the early and late votes swapped by `rtl_failures`.
 
 ## Logic
 
@@ -141,12 +152,12 @@ its start code as the reset code.
 The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
 a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
 with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
-stand-in for a mismatch draw). The figures below come from CI's run of commit 4b19cca, on the tt tables
-regenerated with the CTLE's new degeneration (431 checks, none failed, 48.3 CPU s).
+stand-in for a mismatch draw). The figures below come from CI's run of commit 02b2e47, on tt tables measured again with
+`make model-tables` and carrying the fingerprint of today's netlists (431 checks, none failed, 73.9 CPU s).
 
 | case | what it does | result |
 | --- | --- | --- |
-| `train_tt` | whole training, then 200 words of data | data after 1355 words; trims 67, 50, 37, 63, 44, 72 leave -1.01 to -0.07 mV at the CTLE output; `vref_code` 43 (537.8 mV against a 538.4 mV middle level); `scale` 7; code 53; 0 symbol errors |
+| `train_tt` | whole training, then 200 words of data | data after 1355 words; trims 67, 50, 37, 63, 44, 72 leave -0.98 to -0.07 mV at the CTLE output; `vref_code` 43 (537.8 mV against a 538.4 mV middle level); `scale` 7; code 53; 0 symbol errors |
 | `cal_fail` | slicer 3 offset by +120 mV | CAL_FAIL 001000 after 65 words, the other five trimmed |
 | `acquire_all` | override to each of the 64 codes, then train | all 64 reach data with the code within 3 of its first lock (modulo one UI), 0 symbol errors in 40 words each |
 | `random_votes` | edge slicers replaced by random bits after calibration | no word of lock in 6000, acquisition time-out, FAIL |
@@ -169,33 +180,40 @@ for the current code, from the sum of the symbols' pulse responses put through t
 against thresholds that lag their codes with the references' time constant and trips taken from the trim table plus
 each slicer's own offset. The model bench (`bench/benches/model.py`, sign-off bench `model`) measures those tables on
 the transistor blocks at its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane
-(`bench/lib/mismatch.py`), then runs the real `rx_logic` on the model in Verilator. Its rows bind at tt, where CI runs
-it. The figures below come from `signoff sim signoff/pomtra.toml model --corner tt` in the design session (tables
-and peaking), whose model part was rerun on the same tables after a testbench include was moved; CI's run is quoted
-in the Sign-off section.
+(`bench/lib/mismatch.py`), one deck after another, then runs the real `rx_logic` on the model in Verilator. Its rows
+bind at tt. The figures below come from CI's run of commit 02b2e47.
 
 | figure | value at tt | limit |
 | --- | --- | --- |
-| CTLE peaking, behind the channel's 40 ohm, six slicers as load | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB |
-| jitter tolerance at 2 MHz (estimate) | 2.58 UIpp (fails at 2.59) | at least 1.0 UIpp |
-| jitter tolerance at 100 MHz (estimate) | 0.360 UIpp (fails at 0.366) | at least 0.15 UIpp |
-| row points held, 1 UIpp at 2 MHz and 0.15 UIpp at 100 MHz | both, 40 000 symbols each | |
-| training to data | 1341 words | |
-| trained codes | interpolator 23, `vref_code` 44, `scale` 7, trims 67, 72, 58, 18, 79, 54 | |
-| loop's peak sampling error at rest, PRBS31, 2000 words | 14.0 ps (code span 5) | 6 ps budgeted |
-| the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 18.4 / 26.6 ps | 13 / 19 ps budgeted |
-| long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 13.5 ps peak error | |
-| model speed | 208 000 symbols a CPU second, 4.75 million symbols in the bench | |
-| CPU | 1345 s for the tables (1048 s of them in the interpolator sweep of the hand run of the same tables), 78 s for the model; in CI's run of eb54332, with the tables in parallel beside the lane points, 2064 and 97.1 s | |
+| jitter tolerance at 2 MHz (estimate) | 2.57 UIpp (fails at 2.58) | at least 1.0 UIpp |
+| jitter tolerance at 100 MHz (estimate) | 0.352 UIpp (fails at 0.358) | at least 0.15 UIpp |
+| row points held, 1 UIpp at 2 MHz and 0.15 UIpp at 100 MHz | both, on all four seeds | |
+| training to data | 1327 words | |
+| trained codes | interpolator 23, `vref_code` 43, `scale` 7, trims 68, 72, 59, 18, 79, 54 | |
+| largest residual after calibration, at the CTLE output | 4.14 mV | |
+| loop's peak sampling error at rest, PRBS31, 2000 words | 17.2 ps (code span 6) | 6 ps budgeted |
+| the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 20.9 / 27.1 ps | 13 / 19 ps budgeted |
+| long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 15.3 ps peak error | |
+| model speed | 128 000 symbols a CPU second, 7.88 million symbols in the bench | |
+| CPU | 2403 s for the tables, 120 s for the model | |
 
-The tolerance is an estimate from the model with 1 ps rms random jitter entered as the specification's allowance:
-every symbol is also decided 6 ps before and after its instant, and a disagreement with the symbol sent is an error.
-The search ramps the amplitude at eight frequencies from 1 to 200 MHz, chirps the frequency between them just under
-the lower ramp result, then narrows at 2 and 100 MHz to 0.01 UI with trials of ten periods (at least 2500 words)
-from a freshly trained loop. Each trial is PRBS31 from one seed, and the review found the tolerance moves with the
-seed (2.51 to 2.73 UIpp at 2 MHz on its own tables); that is listed. The sampling error is measured from each data
-clock's own mean phase at rest, so it shows the loop's wander and tracking, not its static offset from the eye's
-centre.
+The tolerance is an estimate from the model, and the bench prints what it assumes with it. Random jitter of 1 ps rms
+is drawn, seeded, for every sampling instant of the data and edge slicers, so the loop's votes see it, and at 1e-9 it
+enters again as the specification's allowance: every symbol is also decided 6 ps before and after its instant, and a
+disagreement with the symbol sent is an error. The search ramps the amplitude at eight frequencies from 1 to 200 MHz,
+chirps the frequency between them just under the lower ramp result, then narrows at 2 and 100 MHz to 0.01 UI with
+trials of ten periods (at least 2500 words) from a freshly trained loop. Every trial runs on four PRBS31 seeds, each
+seed also seeding the random jitter, and fails if any seed errs: 34 trials took 70 runs and 5.44 million symbols.
+Before the random jitter reached the instants, the same search on the tt tables then committed gave 2.61 and
+0.388 UIpp on one seed, and with it on four seeds 2.56 and 0.351 UIpp (design session). The sampling error is measured from each data clock's own mean phase at rest, so it
+shows the loop's wander and tracking, not its static offset from the eye's centre.
+
+The model bench also runs by hand at every corner (`make -j4 model-corners`, summary in `doc/model_corners.md`). In
+the design session tt, ss_cold and ff_cold trained and held 2.57 / 0.352, 2.58 / 0.356 and 1.94 / 0.276 UIpp.
+ss_hot stopped on two checks of its tables: the CTLE's level curve falls 0.54 mV near the top of a pad sweep that runs
+past VDDQ, and with seed-1 mismatch `ckdb` sits 21 to 30 ps early against the 25 ps that the interpolator table
+allows. ff_hot did not train, because `vref` training wanted a code above 63 (the top code gives 587.7 mV against a
+587.5 mV pad middle). Both stand on the pending list.
 
 ![Training trace on the model at tt](training_tt.png)
 
@@ -204,7 +222,7 @@ The trace shows calibration, the vref search, acquisition from code 0, the `scal
 ![Jitter tolerance on the model at tt](jtol_tt.png)
 
 `model/budget.py` prints the vertical, horizontal, loop and energy budgets beside these figures at the end of
-each model bench run. The loop's wander at rest (14 ps against 6 ps) is the term most over its allowance.
+each model bench run. The loop's wander at rest (17 ps against 6 ps) is the term most over its allowance.
 
 ## Channel and sources
 
@@ -215,12 +233,27 @@ lossless line for the rest of the flight delay (`bench/parts/channel.sp`). `benc
 
 ## Blocks
 
+### CTLE in the lane's loading (sign-off bench `ctle`, seed-1 mismatch, wire 1)
+
+The bench drives the pad from a 40 ohm source at the far end's middle level, with the termination, the CTLE, the
+references and six slicers as in the lane, and takes the AC gain to `outp - outn` from 10 MHz to 60 GHz. The row
+`ctle_peaking` holds the peaking at tt. The figures come from `signoff sim signoff/pomtra.toml ctle` at each corner in
+the design session (tt also in CI's run of commit 02b2e47, 7.107 dB). DC gain counts from the far end's source, so
+it includes the halving by the source and the termination.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| peaking (dB) | 7.11 | 6.02 | 5.96 | 6.87 | 8.47 |
+| peak frequency (GHz) | 4.50 | 3.25 | 4.10 | 5.67 | 5.16 |
+| DC gain from the source (dB) | -2.48 | -2.86 | -3.94 | -3.38 | -1.16 |
+| CPU (s) | 2.4 | 1.4 | 1.8 | 1.8 | 2.1 |
+
 ### CTLE and bias (`bench/parts/ctle_ac.sp`, wire 1)
 
 The block bench drives the pad from 40 ohm with no termination, so its pad pole sits lower than in the lane, where
-the channel's 40 ohm meets the termination, and its peaking reads about 0.45 dB below the model bench's figure of
-the same CTLE (7.11 dB at tt). The row is held by the model bench. Figures from hand runs of the bench at each
-corner in the design session, degeneration 1100 ohm and 270 fF.
+the channel's 40 ohm meets the termination, and its peaking reads about 0.45 dB below the `ctle` bench's figure of
+the same CTLE (7.11 dB at tt). Figures from hand runs of the bench at each corner in the design session, degeneration
+1100 ohm and 270 fF.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -266,6 +299,26 @@ from a 1 kohm source (0.76 mV differential), against the 3 mV budget. Its apertu
 from a design-session run of the slicer bench with its aperture search mended (that version of the bench is not in the
 project yet; the committed one stops in its second round). The trim step and the ff_cold range miss their budgets.
 
+### Interpolator (sign-off bench `pi`, seed-1 mismatch, wire 1)
+
+The bench runs `wck_rx`, `pi` and `clkbuf` with the lane's own loads (six slicers, whose inputs and thresholds are
+held at their lane levels, and the demux) through all 64 codes and back to code 0 in one transient, each code held
+two WCK periods, `sel` stepped in the logic's order. It counts every edge of the four slicer clocks. The figures come
+from CI's run of commit 02b2e47 (schematic).
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| codes / monotonic | 64 / yes | 64 / yes | 64 / yes | 64 / yes | 64 / yes |
+| largest step (ps) | 6.96 | 6.79 | 6.37 | 8.56 | 9.05 |
+| smallest step (ps) | 1.83 | 2.11 | 2.06 | 1.46 | 1.46 |
+| duty-cycle error, worst over the codes (ps) | +3.9 | -29.9 | -17.4 | +8.6 | +9.8 |
+| data-to-edge error, worst over the codes (ps) | +4.0 | +5.5 | +5.5 | +2.9 | +2.9 |
+| missing or extra edges | 0 | 0 | 0 | 0 | 0 |
+| CPU (s) | 1261 | 1168 | 1252 | 1377 | 1452 |
+
+The largest step misses 6 ps and the duty-cycle error its 2 ps budget at every corner. Both come from the interpolator's units switching as comparators on their own ramps and from `ckdb`
+riding the ramp's centring, which the interpolator's revision 2 answers.
+
 ### Clock path (`bench/characterise/pi_sweep.py`, all 64 codes and the wrap, no mismatch, wire 1)
 
 | figure | tt | ss_cold | ff_hot |
@@ -281,7 +334,7 @@ project yet; the committed one stops in its second round). The trim step and the
 
 Every output edge was counted in these sweeps, and none was missing or extra. ss_hot and ff_cold were not run.
 The step at ff_hot, the duty-cycle error, the quadrature error and the clock buffer rise at ss_cold miss their
-budgets. The sign-off `pi` bench, with seed-1 mismatch at every corner, is not built yet.
+budgets. The sign-off `pi` bench above gives the same sweep with seed-1 mismatch at every corner.
 
 ### Slicers and demux (`make demux-bench`)
 
@@ -300,11 +353,31 @@ slicer (worst setup slack 30.9 ps at ss_cold, worst hold slack 43.0 ps at ss_hot
 
 ## Offsets before and after trim
 
-Not measured on transistors yet: the `offset` bench is not built, so the lane runs with every trim at code 64. On
-the model at tt with seed-1 mismatch, the six lane slicers' own offsets at code 64 and the CTLE's and the replica's
-are trimmed to within 5.3 mV at the CTLE output (trims 67, 72, 58, 18, 79, 54, model bench above), of which about
-4 mV is the replica's offset with `zero` set. The slicer bench above gives the offset at code 64 of one unmismatched
-slicer.
+The sign-off bench `offset` draws seed-1 to seed-8 mismatch on the lane's six slicers, each under its own instance
+path and loaded on `q` and `qb` as in the lane, and measures on transistors where each decision changes with the
+threshold inputs shorted, as during calibration (the offset at trim code 64). The real `offset_cal` then chooses
+every slicer's code on a model of that slicer, the trim's nominal shape at the corner moved through the slicer's own
+trip at code 64 (`tb/offset_bench.sv`), and the bench measures the trip again on transistors at that code. Each
+search brackets its trip within 0.5 mV. The figures come from CI's run of commit 02b2e47 (schematic, 48 slicers a
+corner); the trim's steps and reach come from one slicer without mismatch at 24 measured codes.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- |
+| worst offset before trim (mV) | 106.7 | 114.4 | 119.5 | 112.2 | 108.1 |
+| sigma before trim (mV) | 36.9 | 38.6 | 39.7 | 38.7 | 37.9 |
+| worst residual after trim (mV) | 40.2 | 42.3 | 41.8 | 28.0 | 50.1 |
+| slicers beyond the trim's reach (`cal_fail`) | 2 | 2 | 3 | 1 | 7 |
+| trim step, smallest to largest (mV a code) | 0.09 to 3.72 | 0.59 to 7.97 | 0.88 to 8.82 | -1.70 to 2.31 | -0.13 to 4.37 |
+| trim reach below / above code 64 (mV) | -69.4 / +76.2 | -73.7 / +77.6 | -75.5 / +78.6 | -85.6 / +98.5 | -57.5 / +64.9 |
+| worst miss of the model's predicted trip (mV) | +9.5 | -12.0 | -13.0 | -6.9 | -5.4 |
+| CPU (s) | 1017 | 1047 | 1052 | 993 | 1045 |
+
+The residual misses 8 mV at every corner, on two counts. A sigma of 37 to 40 mV puts the largest of 48 draws
+beyond the trim's reach, and calibration flags those slicers. And calibration runs on the nominal trim shape, while
+each mismatched slicer's own trim DAC differs from it by up to 13 mV at the chosen code, so a slicer that calibration
+did not flag can be left about as far off (9.3 mV at tt in the design session's run of this bench). The slicer's revision 2 trims through its threshold pair with a step that
+follows the pair's gain, which answers both. The trim falls with the code at the carry from 31 to 32 at both fast
+corners, and the smallest and largest steps are a code's mean between measured codes.
 
 ## Margins with wire loads doubled
 

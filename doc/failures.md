@@ -206,3 +206,22 @@ stops before the jitter search, whose rows then have no figure and fail.
 **The model bench took over 20 minutes of wall time.** Its interpolator sweep ran 65 codes in one transient of
 about 1000 CPU s. The table's sweep now runs in eight parts of eight codes, in parallel with the other table decks.
 The interpolator bench keeps its single transient, since it also counts every edge across the codes.
+
+**The model bench stopped at every corner but tt.** At ss_hot the interpolator table's parts 4 and 5 found no
+transient operating point, because the demux's dynamic nodes float with WCK and `rstn` low at t = 0. The
+interpolator decks now ramp the supplies first (`optran`), which moves the phases by under 0.001 ps. At ff_hot the
+trim table was refused because its trip falls 1.70 mV at the carry from code 31 to 32, where the segment resistors
+tuned at tt take over from the binary bits. That fall is the slicer's own, so the table keeps it and the bench prints
+the trim's smallest step with its sign. The references deck at ff_cold is under Threshold generator.
+
+**The model's tables still stop at ss_hot, and ff_hot does not train.** At ss_hot the CTLE's level curve falls
+0.54 mV near the top of a pad sweep that runs to 0.80 V, past VDDQ, and with seed-1 mismatch `ckdb` sits 21 to 30 ps
+early against the 25 ps that the interpolator table's check allows for a swapped column. At ff_hot `vref` training
+wants a code above 63, since the top code gives 587.7 mV against a 587.5 mV pad middle. Not mended yet: the sweep's
+end and the check's allowance are to follow the supply and the duty-cycle error, and the `vref` range is a change
+to the threshold generator.
+
+**Decks side by side made CPU figures unreadable, and the interpolator table's parts stayed.** Each bench now runs
+its decks one after another, so the sign-off schedules the cores. The table's eight parts from reset, made for
+parallel decks, now cost 2000 CPU s where one sweep costs about 1250 s. The model bench, started last, ended CI's
+spec check alone, and CI took 83 minutes (CI's run of 02b2e47). Not mended yet.
