@@ -19,17 +19,6 @@ module lane_jitter_tb;
 
   lane_model model (.*);
 
-  function automatic logic [31:0] decode(input logic [5:0] c);
-    logic [1:0] quadrant, phase;
-    logic [3:0] rest;
-    quadrant = c[5:4];
-    rest     = c[3:0];
-    for (int i = 0; i < 16; i++) begin
-      phase = quadrant + ((4'(i) < rest) ? 2'd1 : 2'd0);
-      decode[2*i +: 2] = {phase[1], phase[1] ^ phase[0]};
-    end
-  endfunction
-
   // The model works out a cycle's instants 50 ps after its ck2 rise, so at the
   // following fall they belong to the last rise.
   real rise;
@@ -126,7 +115,7 @@ module lane_jitter_tb;
   initial begin
     if (!$value$plusargs("rj_ps=%f", rj_ps)) rj_ps = 1.0;
     if (!$value$plusargs("rj_seed=%d", seed)) seed = 11;
-    sel = decode(6'(CENTRE));
+    sel = model.decode(6'(CENTRE));
     #1000 rstn = 1'b1;
     repeat (SETTLE) @(negedge ck2);
 

@@ -4,9 +4,9 @@ the loop at rest, the jitter-tolerance search and the long run on the model."""
 import argparse
 import json
 import re
-import textwrap
 import subprocess
 import sys
+import textwrap
 import time
 from pathlib import Path
 
