@@ -35,15 +35,18 @@ def rows_vertical(measured):
 
 def rows_horizontal(measured, tables):
     """The eye's width at 34 mV must hold the loop's error, random jitter, clock errors and the aperture."""
-    duty = None
+    errors = []
     if "data_to_edge_min_ps" in tables:
         quarter = 250.0 / 4
-        duty = max(abs(tables["data_to_edge_min_ps"] - quarter), abs(tables["data_to_edge_max_ps"] - quarter))
+        errors += [abs(tables["data_to_edge_min_ps"] - quarter), abs(tables["data_to_edge_max_ps"] - quarter)]
+    if "pi_spacing_error_ps" in tables:
+        errors.append(abs(tables["pi_spacing_error_ps"]))
+    duty = max(errors) if errors else None
     terms = [
         ("loop at rest, peak", 6.0, measured.get("loop_error_rest_ps"), "model, PRBS31, loop at rest"),
         ("loop at 1 UIpp, 2 MHz, peak", 13.0, measured.get("loop_error_2mhz_at_row_ps"), "model, PRBS31, 10 periods"),
         ("random jitter, Q x 1 ps", Q * RJ_PS, Q * RJ_PS, "specification's allowance"),
-        ("duty cycle and data to edge", 4.0, duty, "interpolator table, data-to-edge spacing against a quarter period"),
+        ("duty cycle and data to edge", 4.0, duty, "interpolator table, each clock against its quarter period"),
         ("aperture", 4.0, None, "slicer bench"),
     ]
     return terms, 2 * sum(budget for _, budget, _, _ in terms[1:])

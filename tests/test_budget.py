@@ -29,6 +29,17 @@ def test_loop_slew_against_the_jitter_it_must_follow():
     assert slew / need == pytest.approx(2.49, abs=0.01)
 
 
+def test_duty_term_takes_the_duty_cycle_error_when_it_is_the_worse():
+    for spacing in (-29.9, 29.9):
+        terms, _ = budget.rows_horizontal({}, {"data_to_edge_min_ps": 61.0, "data_to_edge_max_ps": 66.2,
+                                               "pi_spacing_error_ps": spacing})
+        assert dict((name, measured) for name, _, measured, _ in terms)["duty cycle and data to edge"] == 29.9
+    terms, _ = budget.rows_horizontal({}, {"data_to_edge_min_ps": 61.0, "data_to_edge_max_ps": 66.2,
+                                           "pi_spacing_error_ps": 2.5})
+    assert dict((name, measured) for name, _, measured, _ in terms)["duty cycle and data to edge"] == \
+        pytest.approx(3.7)
+
+
 def test_duty_term_takes_the_worse_side_in_either_order():
     for low, high in [(60.0, 64.3), (61.0, 58.2)]:
         terms, _ = budget.rows_horizontal({}, {"data_to_edge_min_ps": min(low, high), "data_to_edge_max_ps": max(low, high)})

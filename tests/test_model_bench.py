@@ -17,7 +17,7 @@ TRAINED = ("TRAINED reached=1 words=1355 code=54 vref_code=43 scale=7 flags=0 ca
 LOG = f"lane_model: tables\n{TRAINED}\nJITTER rj_ps=1.000 rj_seed=1 q_ps=6.000 prbs31_seed=2aaa5555\nREST words=2000 symbols=32000 errors=0 peak_error_ps=14.178 " \
       "ckd_phase_ps=15.190 ckdb_phase_ps=16.813 code_low=-4 code_high=1\nsymbols simulated: 57212\n" \
       "VERDICT model_bench job=rest checks=2 failed=0\n"
-TRIM_STEP = {"trip_step_min_mv": -1.62, "trip_step_min_code": 31}
+TRIM_STEP = {"trip_step_min_mv": -1.62, "trip_step_min_code": 31, "pi_spacing_error_ps": -29.93}
 
 
 def test_a_rest_log_is_read():
@@ -78,6 +78,7 @@ def test_a_lane_that_does_not_train_still_prints_its_tables(tmp_path, monkeypatc
     printed = capsys.readouterr()
     assert "train_reached = 0" in printed.out
     assert "trip_step_min_mv = -1.62" in printed.out and "trip_step_min_code = 31" in printed.out
+    assert "pi_spacing_error_ps = -29.93" in printed.out and "vref_code = " in printed.out
     assert '"pulse_peak_mv": 100.0' in (tmp_path / "figures.json").read_text()
     assert "rest_failed_checks = 1" in printed.out
     assert not any(name.startswith(("jtol", "loop_error", "longrun")) for name in figures)

@@ -15,13 +15,18 @@ def fake_bench(outcome):
     def bench(corner, figures):
         figures["mismatch_seed"] = 1
         (corner.folder / "tables.json").write_text(json.dumps({"trip_step_min_mv": -1.62, "trip_step_min_code": 31,
-                                                               "pi_step_max_ps": 5.31}))
+                                                               "pi_step_max_ps": 5.31, "pi_spacing_error_ps": -29.93}))
         figures["trip_step_min_mv"] = -1.62
         if outcome == "fails":
             raise BenchError("ngspice deck references failed: Timestep too small")
         figures["train_reached"] = 1 if outcome == "ends" else 0
+        figures.update({"code": 33, "vref_code": 43 if outcome == "ends" else 63, "scale": 7,
+                        **{f"trim{slicer}": 60 + slicer for slicer in range(6)}, "residual_max_mv": 4.512,
+                        "vref_error_mv": -0.671})
         figures["rest_failed_checks"] = 0 if outcome == "ends" else 2
         if outcome == "ends":
+            figures["loop_error_rest_ps"] = 17.24
+            figures["rest_code_span"] = 6
             figures["jtol_2mhz_uipp"] = 2.58
             figures["jtol_100mhz_uipp"] = 0.36
     return bench
@@ -64,11 +69,16 @@ def test_the_summary_lists_every_corner_and_its_failures(tmp_path, monkeypatch):
     assert model_bench.main(["--summary", str(summary), *folders]) == 1
     lines = summary.read_text().splitlines()
     assert lines[0] == "# Model bench at every corner"
-    rows = [line for line in lines if line.startswith("| ")][2:]
+    tables = [index for index, line in enumerate(lines) if line.startswith("| corner |")]
+    assert len(tables) == 2
+    rows = [line for line in lines[tables[0] + 2:] if line.startswith("| ")][:4]
     assert [row.split(" | ")[0] for row in rows] == ["| tt", "| ss_hot", "| model_ff_hot", "| ff_cold"]
     assert all(row.count("|") == len(model_bench.SUMMARY_COLUMNS) + 1 for row in rows)
-    assert "| tt | yes | 1 | 2.580 | 0.360 | -1.62 at 31 | 5.31 |" in rows[0]
-    assert rows[3].startswith("| ff_cold | no |  |  |  | -1.62 at 31 | 5.31 |")
+    assert "| tt | yes | 1 | 2.580 | 0.360 | 17.2 | -1.62 at 31 | 5.31 | -29.9 |" in rows[0]
+    assert rows[3].startswith("| ff_cold | no |  |  |  |  | -1.62 at 31 | 5.31 | -29.9 |")
+    codes = [line for line in lines[tables[1] + 2:] if line.startswith("| ")]
+    assert codes == ["| tt | 33 | 43 | 7 | 60 61 62 63 64 65 | 4.51 | -0.67 | 6 |",
+                     "| ss_hot | 33 | 63 | 7 | 60 61 62 63 64 65 | 4.51 | -0.67 |  |"]
     text = summary.read_text()
     assert f"    python3 bench/benches/model.py {tmp_path / 'model_ss_hot'} --corner ss_hot" in text
     assert "- ff_cold: ngspice deck references failed: Timestep too small" in text

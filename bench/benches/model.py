@@ -157,7 +157,8 @@ def bench_model(corner, figures=None):
     table_folder = folder / "tables"
     table_figures = tables.write_tables(corner, table_folder)
     (folder / "tables.json").write_text(json.dumps(table_figures, indent=1, default=float))
-    figures.update({name: table_figures[name] for name in ("trip_step_min_mv", "trip_step_min_code")})
+    figures.update({name: table_figures[name] for name in ("trip_step_min_mv", "trip_step_min_code",
+                                                           "pi_spacing_error_ps")})
     figures["cpu_tables_s"] = cpu_seconds() - started
 
     # training and the loop at rest
@@ -169,6 +170,10 @@ def bench_model(corner, figures=None):
         jtol.assumed_jitter(text)
     trained = parse_trained(text)
     figures["train_reached"] = trained["reached"]
+    figures.update({"train_words": trained["words"], "code": trained["code"], "vref_code": trained["vref_code"],
+                    "scale": trained["scale"], **{f"trim{s}": trained[f"trim{s}"] for s in range(6)},
+                    "residual_max_mv": max(abs(trained[f"residual{s}_mv"]) for s in range(6)),
+                    "vref_error_mv": trained["vref_error_mv"]})
     figures["rest_failed_checks"] = failed
     if failed:
         # A lane that does not train or rest is a result, and its tables are still worth printing. The
@@ -182,10 +187,7 @@ def bench_model(corner, figures=None):
     if trained["reached"] != 1:
         raise BenchError("training did not reach data, yet the rest run failed no check")
     words, symbols, errors, peak, ckd, ckdb, low, high = parse_one(REST, text, "REST")
-    figures.update({"train_words": trained["words"], "code": trained["code"], "vref_code": trained["vref_code"],
-                    "scale": trained["scale"], **{f"trim{s}": trained[f"trim{s}"] for s in range(6)},
-                    "residual_max_mv": max(abs(trained[f"residual{s}_mv"]) for s in range(6)),
-                    "vref_error_mv": trained["vref_error_mv"], "rest_symbols": symbols, "rest_errors": errors,
+    figures.update({"rest_symbols": symbols, "rest_errors": errors,
                     "loop_error_rest_ps": peak, "rest_code_span": high - low,
                     "data_phase_ckd_ps": ckd, "data_phase_ckdb_ps": ckdb})
 
@@ -241,9 +243,15 @@ def bench_model(corner, figures=None):
 
 SUMMARY_FIGURES = [("train_reached", "trained", "{:.0f}"),
                    ("jtol_2mhz_uipp", "jitter tolerance at 2 MHz (UIpp)", "{:.3f}"),
-                   ("jtol_100mhz_uipp", "jitter tolerance at 100 MHz (UIpp)", "{:.3f}")]
+                   ("jtol_100mhz_uipp", "jitter tolerance at 100 MHz (UIpp)", "{:.3f}"),
+                   ("loop_error_rest_ps", "loop error at rest (ps)", "{:.1f}")]
 SUMMARY_COLUMNS = ["corner", "ended", *(label for _, label, _ in SUMMARY_FIGURES), "smallest trim step",
-                   "largest interpolator step (ps)", "CPU (s)", "started"]
+                   "largest interpolator step (ps)", "worst clock spacing error (ps)", "CPU (s)", "started"]
+CODE_FIGURES = [("code", "interpolator code", "{:.0f}"), ("vref_code", "vref_code", "{:.0f}"),
+                ("scale", "scale", "{:.0f}"), ("trims", "trims of slicers 0 to 5", "{}"),
+                ("residual_max_mv", "worst residual (mV)", "{:.2f}"), ("vref_error_mv", "vref error (mV)", "{:.2f}"),
+                ("rest_code_span", "code span at rest", "{:.0f}")]
+CODE_COLUMNS = ["corner", *(label for _, label, _ in CODE_FIGURES)]
 
 
 def run_by_hand(run, corner_name):
@@ -267,6 +275,24 @@ def run_by_hand(run, corner_name):
     return status
 
 
+def shown(value, form):
+    return "" if value is None else form.format(value)
+
+
+def code_row(folder):
+    """One corner's trained codes and loop at rest, empty when training printed no codes."""
+    try:
+        record = json.loads((Path(folder) / "run.json").read_text())
+    except (OSError, ValueError):
+        return ""
+    figures = dict(record.get("figures", {}))
+    if "code" not in figures:
+        return ""
+    figures["trims"] = " ".join(f"{figures[f'trim{slicer}']:.0f}" for slicer in range(6))
+    cells = [record["corner"], *(shown(figures.get(name), form) for name, _, form in CODE_FIGURES)]
+    return "| " + " | ".join(cells) + " |"
+
+
 def summary_row(folder):
     """One corner's line of the summary and its failure, empty when it has none."""
     folder = Path(folder)
@@ -280,15 +306,13 @@ def summary_row(folder):
     if (folder / "tables.json").is_file():
         table_figures = json.loads((folder / "tables.json").read_text())
 
-    def shown(value, form):
-        return "" if value is None else form.format(value)
-
     trim = ""
     if "trip_step_min_mv" in table_figures:
         trim = f"{table_figures['trip_step_min_mv']:.2f} at {table_figures['trip_step_min_code']:.0f}"
     cells = [record["corner"], "yes" if record["exit_code"] == 0 else "no",
              *(shown(figures.get(name), form) for name, _, form in SUMMARY_FIGURES), trim,
-             shown(table_figures.get("pi_step_max_ps"), "{:.2f}"), f"{record['cpu_s']:.0f}", record["started"]]
+             shown(table_figures.get("pi_step_max_ps"), "{:.2f}"),
+             shown(table_figures.get("pi_spacing_error_ps"), "{:+.1f}"), f"{record['cpu_s']:.0f}", record["started"]]
     failure = record["error"]
     failed = int(figures.get("rest_failed_checks", 0))
     if not failure and failed:
@@ -302,6 +326,7 @@ def summary_row(folder):
 def write_summary(path, folders):
     """The summary of finished hand runs in a Markdown file. Returns how many corners failed."""
     rows, failures, commands = [], [], []
+    codes = [row for row in map(code_row, folders) if row]
     for folder in folders:
         row, failure = summary_row(folder)
         rows.append(row)
@@ -314,8 +339,13 @@ def write_summary(path, folders):
         "The model bench measured the model's tables on the transistor blocks at each corner with seed-1 mismatch,",
         "then trained the logic on the model and searched its jitter tolerance. `make -j4 model-corners` runs the",
         "corners side by side and writes this page from their run folders. The smallest trim step is in mV, at the",
-        "code it starts from, and may be negative.",
+        "code it starts from, and may be negative. The clock spacing error is the interpolator table's cke, ckdb or",
+        "ckeb furthest from its quarter of a period after ckd, and the loop error at rest is the peak sampling error",
+        "of the data instants with 1 ps rms random jitter on every instant.",
         "", "| " + " | ".join(SUMMARY_COLUMNS) + " |", "|" + " --- |" * len(SUMMARY_COLUMNS), *rows,
+        "", "## Trained codes", "",
+        "The codes that training ended on, also where it did not reach data, and the loop at rest where it ran.",
+        "", "| " + " | ".join(CODE_COLUMNS) + " |", "|" + " --- |" * len(CODE_COLUMNS), *codes,
         "", "## Commands", "",
         *(f"    {command}" for command in commands), "", "## Failures", ""]
     lines += [f"- {failure}" for failure in failures] or ["None."]

@@ -70,10 +70,6 @@ PI_HOLD = 2 * WCK_PERIOD
 # of each core.
 PI_WINDOW = 1.6 * WCK_PERIOD
 PI_SPREAD = 1e-12
-# The model's table sweeps 8 codes a transient. Each part starts from reset, so the parts take about a fifth more
-# CPU than one sweep.
-PI_PART = 8
-PI_EDGE_SPREAD = 0.2e-12
 SEL_EDGE = 20e-12
 # The interpolator deck leaves out the lane's front end and holds the nets it drives into the slicers.
 FRONT_END = ["Xpad", "Xbias", "Xctle", "Xref", "Croute_pad", "Croute_vref", "Clocal_vbn"]
@@ -172,33 +168,6 @@ def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep"):
     run_ngspice(corner, name, body)
     waves = read_wrdata(corner.folder / f"{name}.txt", ["wck0"] + PI_COLUMNS, stop=stop)
     return pi_phases(waves, codes, starts, stop, corner.vdd / 2)
-
-
-def pi_parts(codes=CODES, size=PI_PART):
-    """The table's sweep cut into runs of consecutive codes, each its own transient."""
-    return [list(range(start, min(start + size, codes))) for start in range(0, codes, size)]
-
-
-def merge_pi_parts(parts, period=WCK_PERIOD, codes=CODES):
-    """Rows of every code, in code order, from sweeps run as separate transients.
-
-    Each part counts its phases from its own first wck0 edge, so they are moved onto the first part's edge. The
-    parts' edges may differ by the code's loading on wck0 but must agree within PI_EDGE_SPREAD, and every code must
-    come exactly once."""
-    if not parts:
-        raise BenchError("no interpolator sweep to merge")
-    edges = np.array([edge for _, edge in parts], float)
-    if not np.all(np.isfinite(edges)) or np.ptp(edges) > PI_EDGE_SPREAD:
-        raise BenchError(f"the sweeps' wck0 edges spread by {np.ptp(edges) * 1e12:.3f} ps")
-    reference = float(edges[0])
-    rows = []
-    for part_rows, edge in parts:
-        for row in part_rows:
-            rows.append([int(row[0]), *[(phase + edge - reference) % period for phase in row[1:]]])
-    found = sorted(row[0] for row in rows)
-    if found != list(range(codes)):
-        raise BenchError(f"the sweeps measured codes {found[:4]}... ({len(found)} rows), not each of 0 to {codes - 1} once")
-    return sorted(rows, key=lambda row: row[0]), reference
 
 
 def pi_phases(waves, codes, starts, stop, level):
@@ -393,17 +362,28 @@ def time_constant(times, values, start, stop, upper=0.8, lower=0.02):
 # ---------------------------------------------------------------- CTLE transfer
 
 PAD_SWEEP = (0.25, 0.80, 0.005)
+# The pad rests at VDDQ with the far end idle and rises past it only by the channel's overshoot. Above that the
+# CTLE's level curve flattens and at ss_hot falls above 0.78 V, so the sweep stops 100 mV above VDDQ and the
+# model holds the curve flat beyond it.
+PAD_ABOVE_VDDQ = 0.1
+
+
+def pad_sweep(corner):
+    """First and last pad voltage and the step of the CTLE's level sweep at the corner."""
+    first, last, step = PAD_SWEEP
+    top = min(last, corner.vddq + PAD_ABOVE_VDDQ)
+    return first, first + step * np.floor((top - first) / step + 1e-6), step
 
 
 def measure_ctle_dc(corner):
     """CTLE output (outp - outn) against x = pad - vref at vref code 32, and the output common mode at x = 0."""
-    first, last, step = PAD_SWEEP
+    first, last, step = pad_sweep(corner)
     count = int(round((last - first) / step)) + 1
     body = "\n".join([
         *front_end(corner, f"Vpad pad 0 {first}"),
         *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
         *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
-        ".control", f"dc Vpad {first} {last} {step}", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"dc Vpad {first:g} {last:.6g} {step:g}", "set wr_singlescale", "set wr_vecnames",
         "wrdata ctle_dc.txt v(pad) v(vref) v(outp) v(outn)", "echo ANALYSIS_END DONE", ".endc"])
     run_ngspice(corner, "ctle_dc", body)
     waves = read_wrdata(corner.folder / "ctle_dc.txt", ["pad", "vref", "outp", "outn"])
@@ -820,10 +800,31 @@ def check_table(name, rows):
     if name == "pi.txt":
         if np.any(table[-1, 1:] - table[0, 1:] >= WCK_PERIOD * 1e12):
             raise BenchError("pi.txt spans a whole period or more")
-        # ckdb, cke and ckeb sit a half, a quarter and three quarters of a period after ckd
-        spacing = np.mod(table[:, 2:] - table[:, 1:2], WCK_PERIOD * 1e12) / (WCK_PERIOD * 1e12)
-        if np.any(np.abs(spacing - [0.5, 0.25, 0.75]) > 0.1):
-            raise BenchError("pi.txt columns are not a quarter period apart in the order ckd, cke, ckdb, ckeb")
+        # A swapped or misnamed column breaks the order. The duty-cycle and quadrature errors are the
+        # interpolator's own, judged by its bench, and the model carries them as measured.
+        phases = table[:, 1:] * 1e-12
+        after_ckd = np.mod(phases[:, [2, 1, 3]] - phases[:, :1], WCK_PERIOD)
+        in_order = np.all(np.diff(after_ckd, axis=1) > 0, axis=1) & (after_ckd[:, 0] > 0)
+        if not np.all(in_order) or np.any(np.abs(pi_spacing_error(phases)) >= WCK_PERIOD / 4):
+            raise BenchError("pi.txt columns are not in the order ckd, cke, ckdb, ckeb, each less than a quarter "
+                             "period from its place")
+
+
+def pi_spacing_error(phases, period=WCK_PERIOD):
+    """Each row's cke, ckdb and ckeb against a quarter, a half and three quarters of a period after its ckd, in
+    [-period/2, period/2). Phases are in seconds, columns in the order of PI_COLUMNS."""
+    phases = np.asarray(phases, float)
+    columns = {name: phases[:, index] for index, name in enumerate(PI_COLUMNS)}
+    return np.column_stack([wrap(columns[name] - columns["ckd"] - share * period, period)
+                            for name, share in (("cke", 0.25), ("ckdb", 0.5), ("ckeb", 0.75))])
+
+
+def worst_signed(values):
+    """The value of largest magnitude, its sign kept."""
+    values = np.ravel(np.asarray(values, float))
+    if values.size == 0:
+        raise BenchError("no value to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def write_table(path, comments, rows):
@@ -1004,10 +1005,7 @@ def write_tables(corner, folder):
         found[label] = function(*arguments)
         cpu[label] = cpu_seconds() - started
 
-    parts = pi_parts()
-    measure("pi_levels", pi_levels, corner)
-    for index, codes in enumerate(parts):
-        measure(f"pi{index}", measure_pi, corner, codes, (), found["pi_levels"], f"pi_sweep{index}")
+    measure("pi", lambda: measure_pi(corner))
     measure("trim", measure_trim, corner)
     measure("references", measure_references, corner)
     measure("pulse", lambda: (measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)))
@@ -1019,6 +1017,7 @@ def write_tables(corner, folder):
         raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
                          f"the all-middle run {pulse_offset * 1e3:.2f} mV")
     x, out, common_mode = found["ctle_dc"]
+    pad_first, pad_last, _ = pad_sweep(corner)
     vref, thresholds, tau = found["references"]
     trim_measured, after_zero, after_one, trim_common = found["trim"]
     trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
@@ -1027,8 +1026,7 @@ def write_tables(corner, folder):
     slicer_trip, slicer_zero, slicer_one = found["slicer_trips"]
     offsets = slicer_trip - trips[TRIM_ZERO]
     zero_threshold = found["zero_threshold"]
-    pi_rows, wck_edge = merge_pi_parts([found[f"pi{index}"] for index in range(len(parts))])
-    cpu["pi"] = cpu.pop("pi_levels") + sum(cpu.pop(f"pi{index}") for index in range(len(parts)))
+    pi_rows, wck_edge = found["pi"]
     pi_table, pi_steps = unwrap_pi(pi_rows)
     launch = T_SYMBOL0 - wck_edge
 
@@ -1064,8 +1062,8 @@ def write_tables(corner, folder):
             f"t from the symbol's launch at the driver, cut once it stays below {PULSE_TAIL * 100:g} % of its peak"],
         "ctle_dc.txt": [
             f"{generated} from the deck ctle_dc", plain,
-            f"Pad swept from {PAD_SWEEP[0]:g} to {PAD_SWEEP[1]:g} V at vref code {VREF_CODE_DEFAULT} and scale "
-            f"{SCALE_CODE_DEFAULT}, x = pad - vref, out = outp - outn",
+            f"Pad swept from {pad_first:g} to {pad_last:g} V at vref code {VREF_CODE_DEFAULT} and scale"
+            f" {SCALE_CODE_DEFAULT}, x = pad - vref, out = outp - outn",
             f"Output common mode at x = 0 is {common_mode * 1e3:.1f} mV"],
         "vref.txt": [
             f"{generated} from the deck references", plain,
@@ -1088,14 +1086,14 @@ def write_tables(corner, folder):
             " step below zero is the slicer's own and is kept.",
             *measured_note(trim_measured)],
         "pi.txt": [
-            f"{generated} from the decks pi_sweep0 to pi_sweep{len(parts) - 1}", plain,
+            f"{generated} from the deck pi_sweep", plain,
             "Rising mid-rail crossings of the slicer clocks of the lane's clock path, loaded by the six slicers and",
             "the demux, after the rising mid-rail crossing of wck0 at the lane's pins. The slicer inputs and",
             "thresholds are held at their levels in the whole lane with the pad at 0.75 VDDQ. Code 0 of each column",
             "lies in 0 to 250 ps and each column is unwrapped so that it rises with the code. Code 0 follows code 63",
             f"one period later. Each code is held {PI_HOLD / WCK_PERIOD:g} periods and measured over the last"
-            f" {PI_WINDOW / WCK_PERIOD:g}. The codes are swept {PI_PART} at a time, each part its own transient",
-            "from reset, and every part's phases count from the first part's wck0 edge."],
+            f" {PI_WINDOW / WCK_PERIOD:g}. One transient sweeps the codes in the logic's order and ends on code 0,",
+            "which must agree with its first hold within 1 ps."],
         "offset.txt": [
             f"{generated} from the deck slicer_trips", plain,
             f"Trip point of each lane slicer at trim code {TRIM_ZERO} (mean of after-0 and after-1, refp and refn tied, at the",
@@ -1103,7 +1101,7 @@ def write_tables(corner, folder):
             "slicer s trips at trim(code) + offset(s). The CTLE's and the replica's offsets are in ctle_dc.txt,",
             "scale.txt and zero_threshold_mv."],
         "corner.txt": [
-            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep0", plain,
+            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep", plain,
             f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
             f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
             "pad_mid_mv is the pad voltage at the operating point of the all-middle run",
@@ -1141,6 +1139,7 @@ def write_tables(corner, folder):
         "slicer_offset_min_mv": offsets.min() * 1e3, "slicer_offset_max_mv": offsets.max() * 1e3,
         "zero_threshold_mv": zero_threshold * 1e3,
         "pi_step_min_ps": steps.min(), "pi_step_max_ps": steps.max(),
+        "pi_spacing_error_ps": worst_signed(pi_spacing_error(pi_table)) * 1e12,
         "data_to_edge_min_ps": np.min(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
         "data_to_edge_max_ps": np.max(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
         **{f"cpu_{label}_s": seconds for label, seconds in cpu.items()}, "cpu_total_s": total,

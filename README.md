@@ -77,11 +77,11 @@ jitter-tolerance search and the long run), and write its training trace and jitt
     make model CORNER=tt
 
 Run it at every corner side by side, each corner in its own folder under `build/runs`, and write the summary
-`doc/model_corners.md`, failures included (about 2300 CPU s a corner):
+`doc/model_corners.md`, failures included (about 1800 CPU s a corner):
 
     make -j4 model-corners
 
-Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 2200 CPU s), into
+Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 1700 CPU s), into
 `tests/cases/model_tt`. Every table file carries a fingerprint of the netlists and of the code that measures them,
 and the logic's bench refuses tables whose fingerprint differs from today's, so this runs after every change to a
 block:

@@ -208,12 +208,26 @@ Before the random jitter reached the instants, the same search on the tt tables 
 0.388 UIpp on one seed, and with it on four seeds 2.56 and 0.351 UIpp (design session). The sampling error is measured from each data clock's own mean phase at rest, so it
 shows the loop's wander and tracking, not its static offset from the eye's centre.
 
-The model bench also runs by hand at every corner (`make -j4 model-corners`, summary in `doc/model_corners.md`). In
-the design session tt, ss_cold and ff_cold trained and held 2.57 / 0.352, 2.58 / 0.356 and 1.94 / 0.276 UIpp.
-ss_hot stopped on two checks of its tables: the CTLE's level curve falls 0.54 mV near the top of a pad sweep that runs
-past VDDQ, and with seed-1 mismatch `ckdb` sits 21 to 30 ps early against the 25 ps that the interpolator table
-allows. ff_hot did not train, because `vref` training wanted a code above 63 (the top code gives 587.7 mV against a
-587.5 mV pad middle). Both stand on the pending list.
+The model bench also runs by hand at every corner (`make -j5 model-corners`, summary in `doc/model_corners.md`).
+These figures come from that run on the tree of this datasheet (design session, seed-1 mismatch, tables from the
+schematic, estimates with 1 ps rms random jitter on every instant and the Q = 6 allowance):
+
+| corner | trained codes: interpolator, `vref_code`, `scale`, trims 0 to 5 | residual / `vref` error (mV) | loop error at rest (ps) | jitter tolerance 2 MHz / 100 MHz (UIpp) | clock spacing error (ps) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 23, 43, 7, 68 72 59 18 79 54 | 4.14 / -0.67 | 17.2 | 2.571 / 0.352 | +4.2 | 1785 |
+| ss_hot | 17, 25, 7, 67 68 63 17 73 51 | 3.92 / 0.89 | 24.5 | 0.851 / 0.091 | -29.9 | 1683 |
+| ss_cold | 18, 50, 7, 68 66 63 13 76 50 | 4.27 / 0.66 | 12.0 | 2.579 / 0.356 | -17.4 | 1792 |
+| ff_hot | did not train: 33, 63, 9, 75 75 58 32 72 56 | 4.51 / 0.27 | | | +8.6 | 1689 |
+| ff_cold | 25, 40, 7, 79 79 61 15 80 55 | 4.78 / -0.08 | 17.1 | 1.941 / 0.276 | +9.8 | 1818 |
+
+The specification holds the jitter tolerance at tt alone, where it is met. At ss_hot the interpolator's `ckdb`
+sits 29.9 ps early with seed-1 mismatch, the loop centres the two data clocks about their mean (ckd 8.8 ps late and
+ckdb 17.5 ps early at rest), and the tolerance falls to 0.851 and 0.091 UIpp, below the figures that the
+specification asks at tt. The interpolator's revision 2 answers the duty-cycle error. At ff_hot training stops with
+the `vref` time-out flag, because the pad's mid level (587.5 mV, 0.799 VDDQ, raised by the channel's 6.65 ohm of DC
+resistance) and the front end's own offsets put the wanted `vref` 0.27 mV above the top code (587.7 mV). Both stand
+on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
+tt.
 
 ![Training trace on the model at tt](training_tt.png)
 
