@@ -697,7 +697,7 @@ stands. V9 to V14 are repairs of the benches and the model.
        1117 CPU s from one run to another.
      - Every bench runs its decks one after another; signoff schedules the benches.
      - The table decks and the ``offset`` bench's decks run one after another in their bench's process; each
-       bench's CPU from CI's whole run of 02b2e47 is in the datasheet (lane points 1066 to 1208 s). The model's
+       bench's CPU from CI's whole run of ca4b375 is in the datasheet (lane points 997 to 1130 s). The model's
        interpolator table now takes one sweep of every code and the wrap, 1194 CPU s at tt against 1687 s in eight
        parts from reset (``make model-tables``, design session), with its other tables unchanged to the digit.
    * - V13

@@ -26,7 +26,7 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit 02b2e47 |
+| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit ca4b375 |
 | the same at every corner with wire loads doubled | 0 of 168 to 172 at each of the five corners | 0 of at least 86 | schematic with the logic live | same run |
 | the logic checker's count beside it, tt | 0 of 144 | must agree | RTL in `d_cosim` | same run |
 | smaller eye height at the CTLE output, ss_hot / ss_cold | 154.6 / 143.4 mV | at least 30 mV | schematic | same run |
@@ -36,10 +36,10 @@ that was run.
 | jitter tolerance at 2 MHz / 100 MHz, tt | 2.57 / 0.352 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | same run |
 | worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | same run |
 | interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
-| CPU for one lane point | 1066 to 1208 s | aim 600 s | | same run |
+| CPU for one lane point | 997 to 1130 s | aim 600 s | | same run |
 | the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | same run |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
-| CI's wall time | 4977 s | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit 02b2e47 |
+| CI's wall time | 4606 s | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit ca4b375 |
 
 The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design
 defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. The offsets

@@ -28,26 +28,27 @@ from the sign-off benches `pi`, `offset` and `ctle`. The other block figures com
 
 The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
 after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-02b2e47 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
+ca4b375 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
 `rx_logic` in manual mode.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 1167 |
-| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.207 | 1164 |
-| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1163 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1184 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 1066 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 1071 |
-| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1195 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1208 |
+| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 1081 |
+| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.207 | 1076 |
+| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1078 |
+| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1099 |
+| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 997 |
+| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 1018 |
+| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1130 |
+| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1114 |
 
-The errors and eyes are those of CI's runs of 4b19cca and eb54332, and the energy within 0.001 pJ/bit. Commit 4b19cca moved the CTLE's
+The errors and eyes are those of CI's runs of 4b19cca, eb54332 and 02b2e47, and the energy within 0.001 pJ/bit. Commit 4b19cca moved the CTLE's
 degeneration from 1500 ohm and 240 fF to 1100 ohm and 270 fF (its peaking in the lane's own loading was 7.93 dB, over
 the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV at tt, 134.2 to 154.6 mV at ss_hot and
 124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. The eight points ran side by side on the eight
-cores with nothing else beside them and took 1066 to 1208 CPU s each, against 956 to 1117 s in CI's run of eb54332,
-where eight table decks ran beside them.
+cores and took 997 to 1130 CPU s each, against 1066 to 1208 s in CI's run of 02b2e47 and 956 to 1117 s in that of
+eb54332, where eight table decks ran beside them. During CI's run of ca4b375 one more ngspice process of a design
+review shared the machine, so those points took 1149 to 1285 s of wall time.
 
 So short a run proves no error rate: it shows only that these 192 symbols were decided right. Trims stand at code
 64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench does not train on the model or add
@@ -56,26 +57,28 @@ mismatch yet. At those codes the upper threshold sits 8.14 mV and the lower one 
 
 ## Sign-off
 
-CI's test command on commit 02b2e47, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4977 s of wall time
-(83 minutes) on this project's 8-core machine, far over the 45-minute limit and the 30-minute aim. Its spec check took
-4721 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`, `pi_monotonic`,
+CI's test command on commit ca4b375, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4606 s of wall time
+(77 minutes) on this project's 8-core machine, far over the 45-minute limit and the 30-minute aim. Its spec check took
+4362 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`, `pi_monotonic`,
 `pi_codes` and the jitter-tolerance rows were met, and every row that failed stands on the pending list. The
-faults took 103 s and the 337 tests 137 s.
+faults took 91 s and the 344 tests 138 s. One ngspice process of a design review ran beside it on the same machine
+for part of the spec check.
 
-| bench | runs | CPU a run (s) |
-| --- | --- | --- |
-| `lane` | 8 points | 1066 to 1208 |
-| `offset` | 5 corners | 993 to 1052 |
-| `pi` | 5 corners | 1168 to 1452 |
-| `model` | tt | 2523 (2403 of them in its tables) |
-| `ctle` | tt | 2.2 |
-| `rtl` | once | 73.9 |
+| bench | runs | CPU a run (s) | CPU in all (s) |
+| --- | --- | --- | --- |
+| `lane` | 8 points | 997 to 1130 | 8592 |
+| `offset` | 5 corners | 999 to 1047 | 5162 |
+| `pi` | 5 corners | 1207 to 1408 | 6581 |
+| `model` | tt | 1943 (1829 of them in its tables) | 1943 |
+| `ctle` | 5 corners | 1.4 to 2.3 | 9 |
+| `rtl` | once | 81.1 | 81 |
 
-The sign-off started the benches in the order of the specification's rows: the eight lane points first, then the
-offset and interpolator benches, and the model bench, the longest, only after 36 minutes, so it ended the spec check
-alone. The CPU comes to about 22 000 s, 46 minutes of eight cores however the benches are ordered. The model's
-tables spend 2000 s of their 2403 in the interpolator sweep, cut into eight parts from reset when the table decks
-ran side by side. This is listed with the CPU items.
+The benches come to 22 368 CPU s, 46.6 minutes of eight cores however they are ordered, so the 45-minute limit
+cannot be met by ordering alone. The sign-off starts the benches in the order of the specification's rows: the eight
+lane points first, then the offset and interpolator benches, and the model bench, the longest, only after
+40 minutes, so it ended the spec check alone (it started at 2402 s and ended at 4361 s). Its interpolator table now
+takes one sweep (1194 CPU s at tt when run alone), where its eight parts from reset took 1687 s, and the model bench
+fell from 2523 CPU s (CI's run of 02b2e47) to 1943 s. This is listed with the CPU items.
 
 All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
 CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
@@ -181,7 +184,7 @@ against thresholds that lag their codes with the references' time constant and t
 each slicer's own offset. The model bench (`bench/benches/model.py`, sign-off bench `model`) measures those tables on
 the transistor blocks at its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane
 (`bench/lib/mismatch.py`), one deck after another, then runs the real `rx_logic` on the model in Verilator. Its rows
-bind at tt. The figures below come from CI's run of commit 02b2e47.
+bind at tt. The figures below come from CI's run of commit ca4b375, and all but the CPU are those of 02b2e47.
 
 | figure | value at tt | limit |
 | --- | --- | --- |
@@ -195,7 +198,7 @@ bind at tt. The figures below come from CI's run of commit 02b2e47.
 | the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 20.9 / 27.1 ps | 13 / 19 ps budgeted |
 | long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 15.3 ps peak error | |
 | model speed | 128 000 symbols a CPU second, 7.88 million symbols in the bench | |
-| CPU | 2403 s for the tables, 120 s for the model | |
+| CPU | 1829 s for the tables, 114 s for the model | |
 
 The tolerance is an estimate from the model, and the bench prints what it assumes with it. Random jitter of 1 ps rms
 is drawn, seeded, for every sampling instant of the data and edge slicers, so the loop's votes see it, and at 1e-9 it

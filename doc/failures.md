@@ -236,4 +236,5 @@ generator's range, proposed for review.
 sign-off schedules the cores. The table's eight parts from reset, made for parallel decks, then cost 2000 CPU s
 where one sweep costs about 1250 s, and the model bench, started last, ended CI's spec check alone (83 minutes, CI's
 run of 02b2e47). The table now takes the interpolator bench's single sweep, which ends on code 0 again and must
-agree with its start within 1 ps.
+agree with its start within 1 ps. The model bench fell to 1943 CPU s and CI to 77 minutes (CI's run of ca4b375), still
+over the limit, because the benches add up to 46.6 minutes of eight cores.
