@@ -714,3 +714,66 @@ stands. V9 to V14 are repairs of the benches and the model.
        in the sign-off's ``[spice]`` line for every deck, after an interpolator part at tt gave phases within
        0.005 ps of the default for 11 % less CPU (design session). The termination's own supply and the 32-bit
        counters are not covered yet (the trained lane and revision 2).
+
+Review of the proposed ``vref`` range
+-------------------------------------
+
+The model at every corner found that ``vref`` training stops at ``ff_hot`` on code 63, because the channel's
+6.65 ohm of DC resistance lifts the pad's mid level to 0.799 VDDQ, the top of the references' 0.70 to 0.80 VDDQ. We
+proposed 0.70 to 0.84 VDDQ in the same 64 steps, with the taps' code legs rescaled so that the thresholds stay at
+``vref`` +- ``scale`` x 87.5 mV. A reviewer who had no part in the proposal worked it through on a copy of the
+references netlist in its own run folder: the DAC and pad levels at every corner, the front end's offsets over seeds
+1 to 16, the replica's headroom, the real ``train_seq`` in Icarus against the measured DAC tables, the lane bench at
+``ss_hot`` with wire loads doubled and the model bench at ``ss_hot`` and ``ff_hot`` (seed 1). The change is not
+built. Rows VR1 to VR3 block it as proposed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - VR1
+     - high
+     - The design-default code 32 moves to 0.7715 VDDQ, 21.8 mV above the pad's mid level at ``ss_hot`` (8.2 mV
+       today), so the untrained lane's CTLE output sits at -30.1 mV for the mid level. The lane bench at ``ss_hot``
+       with wire 2 then finds 3 of 155 edge bits against the output's sign and its thresholds 18.1 and 35.2 mV
+       off their eye centres, so ``lane_errors_wire2`` gets no figure there.
+     - Keep the default at today's voltage (code 23 of 0.70 to 0.84 VDDQ, or code 19 of 0.72 to 0.82), the logic's
+       reset and the bench's default together, or run the lane on trained codes.
+     - Not covered yet (the trained lane).
+   * - VR2
+     - medium
+     - Steps of up to 1.557 mV at tt, 1.479 at ss and 1.634 at ff, and a search that ends up to 1.1 steps from its
+       target, give 2.32 mV at ``ss_hot`` and 2.17 mV at ``ss_cold`` at the CTLE output, against the 2 mV that the
+       vertical budget gives ``vref`` after training. The model at ``ss_hot`` trained to 1.635 mV above the pad
+       (2.28 mV at the output).
+     - A range of 0.72 to 0.82 VDDQ, which keeps today's step (0.957 to 1.166 mV) and leaves 11.8 mV at
+       ``ss_hot`` and 15.0 mV at ``ff_hot``, or a 7-bit DAC.
+     - Not covered yet.
+   * - VR3
+     - high
+     - The range alone does not make ``ff_hot`` train. With ``vref`` reached (code 45, 0.6 mV from its target), the
+       CTLE's levels at the output are -209, -1 and +133 mV, so at the reset ``scale`` 9 the +1 level lies 12 mV
+       above the upper threshold, and acquisition and alignment time out (flags 12 after 4412 words).
+     - A lower reset ``scale`` (with 4, ``ff_hot`` trained in 1288 words and rested with no error in 32 000
+       symbols, ``ss_hot`` unchanged, in a copy of the logic), a coarse ``scale`` choice before alignment, or a
+       CTLE whose level spacings agree within their 10 % budget (134 against 208 mV here).
+     - Not covered yet. The pending rows ``scale_before_acquisition`` and ``ctle_linearity`` hold the two causes.
+   * - VR4
+     - low
+     - The pad's +1 level is VDDQ and its swing at least 295 mV, so no mid level lies above about 0.80 VDDQ, yet
+       the codes up to 0.84 VDDQ set the step, and at 0.84 VDDQ the replica's upper input device is in triode at
+       every ``scale`` at ``ff_hot``.
+     - A range that ends near 0.82 VDDQ.
+     - Not covered yet.
+
+The reviewer found these sound: the wider range covers the pad's mid level at every corner with 24 to 30 mV to
+spare; calibration with the CTLE parked and ``zero`` set cancels the CTLE's and the replica's offsets (up to 6.6 and
+10.7 mV raw over 16 seeds), so they move the training target by at most 0.26 mV; the DAC stays monotonic with its
+time constant unchanged; and the search ends within its time-out at every corner (at most 495 words against 1024).
+It did not run the model with the new range at tt, ``ss_cold`` or ``ff_cold``, the lane at other points, the
+0.72 to 0.82 range in the model or the lane, or the block benches at the new default.

@@ -228,8 +228,9 @@ sits 29.9 ps early with seed-1 mismatch, the loop centres the two data clocks ab
 ckdb 17.5 ps early at rest), and the tolerance falls to 0.851 and 0.091 UIpp, below the figures that the
 specification asks at tt. The interpolator's revision 2 answers the duty-cycle error. At ff_hot training stops with
 the `vref` time-out flag, because the pad's mid level (587.5 mV, 0.799 VDDQ, raised by the channel's 6.65 ohm of DC
-resistance) and the front end's own offsets put the wanted `vref` 0.27 mV above the top code (587.7 mV). Both stand
-on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
+resistance) and the data slicers' residual offsets put the wanted `vref` 0.27 mV above the top code (587.7 mV). A wider
+range was reviewed and not built, since training at ff_hot then still stops in acquisition at the reset `scale`
+(Design review, Review of the proposed `vref` range). Both stand on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
 tt.
 
 ![Training trace on the model at tt](training_tt.png)

@@ -229,8 +229,10 @@ table's fall. The bench prints the table's worst spacing error.
 resistance (six sections of 1.109 ohm) adds to the far-end driver's 40 ohm, so the pad's mid level sits at 0.739 VDDQ at ss_hot and
 0.799 VDDQ at ff_hot, against the references' range of 0.70 to 0.80 VDDQ. At ff_hot the top code gives 587.7 mV and
 the `vref` that training wants lies 0.27 mV above it, so the search ends on code 63 with its time-out flag. The
-range has no room for the front end's own offsets at that end. Not mended: it is a change to the threshold
-generator's range, proposed for review.
+range has no room at that end for the data slicers' residual offsets. Not mended. A range of 0.70 to 0.84 VDDQ was
+reviewed and not built, because it moves the untrained lane's default, its steps break the `vref` budget at the
+slow corners, and with `vref` reached ff_hot still fails in acquisition at the reset `scale` (Design review, Review of
+the proposed `vref` range).
 
 **Decks side by side made CPU figures unreadable.** Each bench now runs its decks one after another, so the
 sign-off schedules the cores. The table's eight parts from reset, made for parallel decks, then cost 2000 CPU s
