@@ -1,5 +1,6 @@
 """Known answers for the processing behind the lane model's tables."""
 
+import itertools
 import os
 import sys
 from pathlib import Path
@@ -645,9 +646,18 @@ def test_interpolator_table_keeps_a_duty_cycle_error_and_reports_the_worst(tmp_p
     assert error[:, 1] * 1e12 == pytest.approx(np.full(len(rows), ckdb_ps), abs=1e-4)
 
 
+def swapped(first, second):
+    """The table's rows with two of its phase columns (1 to 4) exchanged."""
+    def fault(rows):
+        out = [list(row) for row in rows]
+        for row in out:
+            row[first], row[second] = row[second], row[first]
+        return out
+    return fault
+
+
 @pytest.mark.parametrize("fault", [
-    lambda rows: [[row[0], row[1], row[4], row[3], row[2]] for row in rows],
-    lambda rows: [[row[0], row[3], row[2], row[1], row[4]] for row in rows],
+    *(swapped(first, second) for first, second in itertools.combinations(range(1, 5), 2)),
     lambda rows: [[row[0], row[1], row[2], row[3] + 70.0, row[4]] for row in rows],
     lambda rows: [[row[0], row[1], row[2] - 63.0, row[3], row[4]] for row in rows],
 ])
