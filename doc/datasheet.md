@@ -79,8 +79,8 @@ lane points first, then the offset and interpolator benches, and the model bench
 40 minutes, so it ended the spec check alone (it started at 2402 s and ended at 4361 s). Its interpolator table now
 takes one sweep (1194 CPU s at tt when run alone), where its eight parts from reset took 1687 s, and the model bench
 fell from 2523 CPU s (CI's run of 02b2e47) to 1943 s. CI's run of 77cf1c7, which changed only tests and documents,
-ended SIGNOFF OPEN in 3716 s with nothing else on the machine: every bench took 5 to 20 % less CPU (lane points 970 to
-1102 s, the model bench 1616 s) and the spec check 3480 s, still over the limit. This is listed with the CPU items.
+ended SIGNOFF OPEN in 3716 s with nothing else on the machine: the lane points took 2 to 5 % less CPU (970 to 1102 s)
+and the other benches 14 to 22 % less (the model bench 1616 s), and the spec check 3480 s, still over the limit. This is listed with the CPU items.
 
 All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
 CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
