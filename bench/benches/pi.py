@@ -37,13 +37,10 @@ def steps_of(rows, period=WCK_PERIOD, codes=CODES):
 def clock_errors(rows, period=WCK_PERIOD):
     """Duty-cycle error (ckdb against half a period after ckd) and data-to-edge error (cke against a quarter
     period after ckd) at every code, each the worst of either sign."""
-    table = np.array(rows, float)[:-1, 1:]
-    columns = {name: table[:, index] for index, name in enumerate(tables.PI_COLUMNS)}
-    duty = tables.wrap(columns["ckdb"] - columns["ckd"] - period / 2, period)
-    edge = tables.wrap(columns["cke"] - columns["ckd"] - period / 4, period)
-    edge_odd = tables.wrap(columns["ckeb"] - columns["ckdb"] - period / 4, period)
-    worst = lambda values: float(values[np.argmax(np.abs(values))])  # noqa: E731
-    return worst(duty), worst(np.concatenate([edge, edge_odd]))
+    spacing = tables.pi_spacing_error(np.array(rows, float)[:-1, 1:], period)
+    edge, duty = spacing[:, 0], spacing[:, 1]
+    edge_odd = tables.wrap(spacing[:, 2] - duty, period)
+    return tables.worst_signed(duty), tables.worst_signed(np.concatenate([edge, edge_odd]))
 
 
 def count_edges(folder, start, stop):
