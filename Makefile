@@ -14,7 +14,6 @@ all: rtl
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -s lane_logic -o build/rtl/lane_logic.vvp -I tests/cases bench/parts/lane_logic.sv rtl/*.sv
-	iverilog -g2012 -s acquire -o build/rtl/acquire.vvp bench/parts/acquire.sv rtl/*.sv
 	for module in $(RTL_MODULES); do verilator --lint-only -Wall --top-module $$module rtl/*.sv || exit 1; done
 
 # sign-off on every configuration, then the open items and the measuring code's tests

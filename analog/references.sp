@@ -53,11 +53,11 @@ Nsd1p scale_bit1 scale_bar1 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k o
 Nsd0n scale_bit0 scale_bar0 vss vss nmos_lvt l=21n nfin=1    $ 1 fin: one 857k or larger leg
 Nsd0p scale_bit0 scale_bar0 vddq vdd pmos_lvt l=21n nfin=1   $ 1 fin: one 857k or larger leg
 
-* vref DAC, 0.70 to 0.80 VDDQ
+* vref DAC, 0.72 to 0.82 VDDQ
 * vref sees 10k and 1 pF, where the taps see 20k. The CTLE input pair couples the data into
 * vref (2.5 mV p-p at tt with 200 fF), and the larger capacitor holds that to about 0.5 mV.
-Rva vddq vref {14.2857k*rfac}
-Rvb vref vss {50k*rfac}
+Rva vddq vref {13.8889k*rfac}       $ 72 uS of the node's 100 uS: code 0 at 0.72 VDDQ
+Rvb vref vss {55.5556k*rfac}        $ 18 uS: brings the node to 100 uS (10k)
 Rv5 code_bit5 vref {196.875k*rfac}
 Rv4 code_bit4 vref {393.75k*rfac}
 Rv3 code_bit3 vref {787.5k*rfac}
@@ -67,8 +67,8 @@ Rv0 code_bit0 vref {6.3meg*rfac}
 Cvref vref vss {1p*cfac}
 
 * upper tap, vref + scale x 0.0625 VDDQ
-Rpa vddq tap_p {27.1186k*rfac}
-Rpb tap_p vss {168.421k*rfac}
+Rpa vddq tap_p {26.4026k*rfac}      $ 37.875 uS of 50 uS: tap rises with vref by 0.02 VDDQ
+Rpb tap_p vss {202.532k*rfac}       $ 4.9375 uS: brings the tap to 50 uS (20k)
 Rp5 code_bit5 tap_p {393.75k*rfac}
 Rp4 code_bit4 tap_p {787.5k*rfac}
 Rp3 code_bit3 tap_p {1.575meg*rfac}
@@ -82,8 +82,8 @@ Rps0 scale_bit0 tap_p {6.857143meg*rfac}
 Ctap_p tap_p vss {50f*cfac}
 
 * lower tap, vref - scale x 0.0625 VDDQ, built on the inverted scale bits
-Rna vddq tap_n {32.3232k*rfac}
-Rnb tap_n vss {84.2105k*rfac}
+Rna vddq tap_n {31.3112k*rfac}      $ 31.9375 uS of 50 uS: tap rises with vref by 0.02 VDDQ
+Rnb tap_n vss {91.954k*rfac}        $ 10.875 uS: brings the tap to 50 uS (20k)
 Rn5 code_bit5 tap_n {393.75k*rfac}
 Rn4 code_bit4 tap_n {787.5k*rfac}
 Rn3 code_bit3 tap_n {1.575meg*rfac}

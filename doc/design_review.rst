@@ -704,7 +704,12 @@ stands. V9 to V14 are repairs of the benches and the model.
      - medium
      - The lane's own count turns an upper-without-lower decision into a 0, and its correlation has no floor.
      - An invalid code counts as an error, the correlation needs a floor and the latency must fall in its range.
-     - Not covered yet: it goes with the trained lane.
+     - ``tests/test_measurements.py``: ``test_swapped_slicer_pair_gives_an_error_for_every_zero`` (an upper and a
+       lower decision swapped in every slot give one error for every 0 sent), ``test_dead_lane_fails_the_correlation_floor``
+       (all -1 and all 0), ``test_stream_with_a_tenth_flipped_fails_the_correlation_floor``,
+       ``test_latency_of_the_typical_run_lies_in_its_range`` (lags -8 and -4 pass, -9 and -3 fail) and
+       ``test_real_lane_log_decodes_aligns_and_meets_its_latency`` on an excerpt of a lane run's log. The lane bench
+       takes the expected latency from its first ``ck2`` cycle and its own pulse peak at every point.
    * - V14
      - low
      - The energy takes the termination from a typed-in 40 ohm, the lane deck and the table decks ran at
@@ -712,8 +717,11 @@ stands. V9 to V14 are repairs of the benches and the model.
      - One set of options, ``bench/`` split by role, the termination on its own supply and 32-bit counters.
      - ``tests/test_layout.py`` (no import circle, the library imports no bench). One set of options: reltol 2e-3
        in the sign-off's ``[spice]`` line for every deck, after an interpolator part at tt gave phases within
-       0.005 ps of the default for 11 % less CPU (design session). The termination's own supply and the 32-bit
-       counters are not covered yet (the trained lane and revision 2).
+       0.005 ps of the default for 11 % less CPU (design session). The lane deck now meters every block, the
+       termination included, on a 0 V source of its own (``tests/test_lane_deck.py``, and a 3 ns deck at tt with the
+       plain and the metered lane side by side in a design session: node voltages within 0.004 mV, the blocks within
+       0.00002 % of the supplies, the termination's own source equal to the typed 40 ohm's figure). The 32-bit
+       counters are not covered yet (revision 2).
 
 Review of the proposed ``vref`` range
 -------------------------------------
@@ -724,8 +732,9 @@ proposed 0.70 to 0.84 VDDQ in the same 64 steps, with the taps' code legs rescal
 ``vref`` +- ``scale`` x 87.5 mV. A reviewer who had no part in the proposal worked it through on a copy of the
 references netlist in its own run folder: the DAC and pad levels at every corner, the front end's offsets over seeds
 1 to 16, the replica's headroom, the real ``train_seq`` in Icarus against the measured DAC tables, the lane bench at
-``ss_hot`` with wire loads doubled and the model bench at ``ss_hot`` and ``ff_hot`` (seed 1). The change is not
-built. Rows VR1 to VR3 block it as proposed.
+``ss_hot`` with wire loads doubled and the model bench at ``ss_hot`` and ``ff_hot`` (seed 1). Rows VR1 to VR3
+blocked it as proposed, and what was built is the review's own fix: 0.72 to 0.82 VDDQ, the default at code 19 and
+acquisition from ``scale`` 4.
 
 .. list-table::
    :header-rows: 1
@@ -744,7 +753,9 @@ built. Rows VR1 to VR3 block it as proposed.
        off their eye centres, so ``lane_errors_wire2`` gets no figure there.
      - Keep the default at today's voltage (code 23 of 0.70 to 0.84 VDDQ, or code 19 of 0.72 to 0.82), the logic's
        reset and the bench's default together, or run the lane on trained codes.
-     - Not covered yet (the trained lane).
+     - Built with 0.72 to 0.82 VDDQ: code 19 (0.750 VDDQ) in ``train_seq``, ``regs`` and the benches' default
+       together, and the lane now runs on the codes that training found on the model at every point (the lane bench
+       in CI). ``tb/train_seq_tb.sv`` checks the reset and reload values, and fails 17 checks against the old ones.
    * - VR2
      - medium
      - Steps of up to 1.557 mV at tt, 1.479 at ss and 1.634 at ff, and a search that ends up to 1.1 steps from its
@@ -753,7 +764,9 @@ built. Rows VR1 to VR3 block it as proposed.
        (2.28 mV at the output).
      - A range of 0.72 to 0.82 VDDQ, which keeps today's step (0.957 to 1.166 mV) and leaves 11.8 mV at
        ``ss_hot`` and 15.0 mV at ``ff_hot``, or a 7-bit DAC.
-     - Not covered yet.
+     - Built. The lane bench's own tables (seed 1, design session) give steps of 1.026 to 1.111 mV at tt and 1.072
+       to 1.166 mV at ``ff_hot`` with wire loads doubled, and codes 0 and 63 at 529.9 and 602.4 mV there around a
+       pad mid level of 587.5 mV; every lane point prints its trained ``vref`` error.
    * - VR3
      - high
      - The range alone does not make ``ff_hot`` train. With ``vref`` reached (code 45, 0.6 mV from its target), the
@@ -762,14 +775,18 @@ built. Rows VR1 to VR3 block it as proposed.
      - A lower reset ``scale`` (with 4, ``ff_hot`` trained in 1288 words and rested with no error in 32 000
        symbols, ``ss_hot`` unchanged, in a copy of the logic), a coarse ``scale`` choice before alignment, or a
        CTLE whose level spacings agree within their 10 % budget (134 against 208 mV here).
-     - Not covered yet. The pending rows ``scale_before_acquisition`` and ``ctle_linearity`` hold the two causes.
+     - Built with the reset ``scale`` at 4. The model bench at ``ff_hot`` trained in 1538 words and rested with no
+       error in 32 000 symbols, and at ``ss_hot`` in 1271 words (seed 1, design session, in a copy with only this
+       change); the lane bench at ``ff_hot`` with wire loads doubled trained in 1545 words and ran its transistor
+       deck with no symbol error (design session). The pending rows ``scale_before_acquisition`` and
+       ``ctle_linearity`` still hold the two causes.
    * - VR4
      - low
      - The pad's +1 level is VDDQ and its swing at least 295 mV, so no mid level lies above about 0.80 VDDQ, yet
        the codes up to 0.84 VDDQ set the step, and at 0.84 VDDQ the replica's upper input device is in triode at
        every ``scale`` at ``ff_hot``.
      - A range that ends near 0.82 VDDQ.
-     - Not covered yet.
+     - Built (0.82 VDDQ at code 63). The replica's headroom at the top code was not measured again.
 
 The reviewer found these sound: the wider range covers the pad's mid level at every corner with 24 to 30 mV to
 spare; calibration with the CTLE parked and ``zero`` set cancels the CTLE's and the replica's offsets (up to 6.6 and

@@ -26,7 +26,7 @@ module lane_model (
   localparam int  ASSERT_PRINTS = 100;
 
   localparam logic [1:0] CKD = 2'd0, CKDB = 2'd1, CKE = 2'd2, CKEB = 2'd3;
-  localparam int PRBS = 0, MID = 1, IDLE_TOP = 2;
+  localparam int PRBS = 0, MID = 1, IDLE_TOP = 2, FROM_FILE = 3;
 
   // impairment controls
   int          pattern      = MID;
@@ -63,6 +63,13 @@ module lane_model (
   real         phase_max   [2] = '{0.0, 0.0};
   int          prbs_start_symbol = -1;
   int          decided_symbol    = -1;
+
+  // pattern read from a file
+  int          listed [$];
+  int          listed_length     = 0;
+  int          listed_next       = 0;
+  int          file_start_symbol = -1;
+  string       listed_name       = "";
 
   // corner and tables
   string folder;
@@ -240,6 +247,34 @@ module lane_model (
     void'($sscanf(token, "%f", value));
     return value;
   endfunction
+
+  // pattern from a file, one symbol a line
+  task automatic send_file(input string name);
+    string line;
+    int    fd, line_number;
+    fd = $fopen(name, "r");
+    if (fd == 0) stop($sformatf("cannot open the symbol file %s", name));
+    listed.delete();
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      split(line);
+      if (token_count == 0) continue;
+      if (token_count != 1)
+        stop($sformatf("%s line %0d: %0d fields, one symbol a line wanted", name, line_number, token_count));
+      if (tokens[0] == "-1") listed.push_back(-1);
+      else if (tokens[0] == "0") listed.push_back(0);
+      else if (tokens[0] == "+1" || tokens[0] == "1") listed.push_back(1);
+      else stop($sformatf("%s line %0d: '%s' is not a symbol (-1, 0 or +1)", name, line_number, tokens[0]));
+    end
+    $fclose(fd);
+    if (listed.size() == 0) stop($sformatf("%s holds no symbol", name));
+    listed_name = name;
+    listed_length = listed.size();
+    listed_next = 0;
+    file_start_symbol = -1;
+    pattern = FROM_FILE;
+  endtask
 
   task automatic read_table(input string name, input int columns, input int rows_wanted);
     string path, line;
@@ -546,6 +581,46 @@ module lane_model (
     return ctle_dc(y_lin(t) / g0 + (pad_mid_mv - v_ref(t)));
   endfunction
 
+  // CTLE output of the file's symbols
+  // The grid runs in 1 ps steps from the launch of the file's first symbol to
+  // 6 UI after its last. The references and park are taken as they stand at
+  // the call, because the model keeps no history of its controls, and every
+  // launch must sit on the symbol grid, because y_lin reads the jittered times.
+  task automatic write_ctle(input string name);
+    int  fd, last, points;
+    real start, finish_time, nominal;
+    if (file_start_symbol < 0) stop("no symbol file has reached the far end");
+    last = file_start_symbol + listed_length - 1;
+    start = launch_ps + file_start_symbol * ui_ps;
+    points = $rtoi($floor((listed_length + 5) * ui_ps + 1.0e-6)) + 1;
+    finish_time = start + (points - 1);
+
+    // far end ahead and ring deep enough
+    if (launch_time[(generated - 1) & MASK] <= finish_time)
+      stop($sformatf("the far end has sent symbols up to %0d only, short of 6 UI after symbol %0d", generated - 1,
+                     last));
+    if (generated - RING > first_symbol && start - launch_time[(generated - RING) & MASK] < pulse_end_ps)
+      stop($sformatf("the symbols before symbol %0d have left the ring", file_start_symbol));
+
+    // launches on the grid and symbols as listed
+    for (int k = file_start_symbol; k < generated && launch_time[k & MASK] <= finish_time; k++) begin
+      nominal = launch_ps + k * ui_ps;
+      if (launch_time[k & MASK] < nominal - 1.0e-6 || launch_time[k & MASK] > nominal + 1.0e-6)
+        stop($sformatf("symbol %0d launched %f ps off the grid, data jitter is on", k,
+                       launch_time[k & MASK] - nominal));
+      if (k <= last && int'(sent[k & MASK]) != listed[k - file_start_symbol])
+        stop($sformatf("symbol %0d was sent as %0d, the file holds %0d", k, sent[k & MASK],
+                       listed[k - file_start_symbol]));
+    end
+
+    fd = $fopen(name, "w");
+    if (fd == 0) stop($sformatf("cannot write %s", name));
+    $fwrite(fd, "# t_ps v_mv, CTLE output of the lane model from the launch of symbol %0d, %0d symbols from %s\n",
+            file_start_symbol, listed_length, listed_name);
+    for (int i = 0; i < points; i++) $fwrite(fd, "%0d %0.6f\n", i, ctle_out(start + i));
+    $fclose(fd);
+  endtask
+
   // slicer decision
   function automatic logic decide(input real y, input real reference, input real trip);
     return (y - reference - trip) > 0.0;
@@ -784,6 +859,15 @@ module lane_model (
       case (pattern)
         PRBS:     s = far_upper[i] ? 1 : (far_lower[i] ? 0 : -1);
         IDLE_TOP: s = 1;
+        FROM_FILE: begin
+          if (listed_next == 0) file_start_symbol = generated;
+          if (listed_next < listed_length) begin
+            s = listed[listed_next];
+            listed_next++;
+          end else begin
+            s = 0;
+          end
+        end
         default:  s = 0;
       endcase
       if (generated >= burst_start && generated - burst_start < burst_count)

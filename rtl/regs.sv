@@ -95,7 +95,7 @@ module regs #(
       lock_window      <= 2'd3;
       override_code    <= 6'd0;
       loop_threshold   <= 4'd2;
-      manual_vref_code <= 6'd32;
+      manual_vref_code <= 6'd19;
       manual_scale     <= 4'd9;
       manual_trim      <= {6{7'd64}};
     end else begin

@@ -8,7 +8,7 @@
 // own sticky flag.
 module train_seq #(
   parameter bit RESET_MANUAL = 0,
-  // A search from code 32 reaches a rail within 480 words of go, but one that
+  // A search from code 19 reaches a rail within 648 words of go, but one that
   // climbs on a late middle level and turns back can take longer, and this
   // time-out ends it. Benches set it shorter to see it fire.
   parameter int VREF_TIMEOUT = 1024
@@ -93,8 +93,13 @@ module train_seq #(
 
   localparam int VREF_HALF = 16 * VREF_COUNT_WORDS;
 
-  localparam logic [5:0] VREF_RESET  = 6'd32;
-  localparam logic [3:0] SCALE_RESET = 4'd9;
+  // Code 19 keeps the untrained vref at 0.750 VDDQ, where code 32 of the old
+  // 0.70 to 0.80 VDDQ range put it. Acquisition starts at scale 4, below the
+  // register default of 9, because at ff_hot the CTLE's +1 level clears the
+  // upper threshold at 9 by only about 12 mV and acquisition and alignment
+  // time out. The scale scan still runs over all 16 codes.
+  localparam logic [5:0] VREF_RESET  = 6'd19;
+  localparam logic [3:0] SCALE_RESET = 4'd4;
 
   // scale scan phases
   localparam logic [1:0] SCAN_SETTLE  = 2'd0;

@@ -6,7 +6,8 @@
 // reset, then one job runs on the trained lane. Every job prints a TRAINED
 // line, its own result line and a verdict. Random jitter and the Q allowance
 // are on throughout the jobs, so an error is a decision, or either decision
-// 6 ps off its jittered instant, that disagrees with the symbol sent.
+// 6 ps off its jittered instant, that disagrees with the symbol sent. The eye
+// job alone runs without them, because its waveform is the deterministic one.
 module model_bench;
 
   `include "rx_host.svh"
@@ -338,6 +339,39 @@ module model_bench;
              run_boundaries, placements, total_errors, worst, rest_peak, fewest_since);
   endtask
 
+  // job eye: the CTLE output on the symbols of +symbols=FILE, written to
+  // +eye=FILE. The references settle on their trained codes and the middle
+  // level clears the channel first, so the waveform depends on the file alone.
+  localparam int TAIL_SYMBOLS = 6;
+
+  task automatic job_eye();
+    string symbols_name, eye_name;
+    int lead, mid_from;
+    if (!$value$plusargs("symbols=%s", symbols_name) || !$value$plusargs("eye=%s", eye_name)) begin
+      check(1'b0, "the eye job needs +symbols and +eye");
+      return;
+    end
+
+    while ($realtime < model.vref_settled) words(1);
+
+    model.send_mid();
+    mid_from = model.generated;
+    lead = $rtoi($ceil(model.pulse_end_ps / model.ui_ps));
+    wait (model.generated >= mid_from + lead);
+
+    // The writer needs every symbol up to 6 UI after the last one, and a word
+    // more is allowed for. Waiting longer would push the first symbols out of
+    // the ring.
+    model.send_file(symbols_name);
+    wait (model.file_start_symbol >= 0);
+    wait (model.generated >= model.file_start_symbol + model.listed_length + TAIL_SYMBOLS + 16);
+    check(model.file_start_symbol >= mid_from + lead,
+          $sformatf("the pattern starts at symbol %0d, inside the middle level from %0d", model.file_start_symbol,
+                    mid_from));
+    model.write_ctle(eye_name);
+    $display("EYE symbols=%0d first_symbol=%0d", model.listed_length, model.file_start_symbol);
+  endtask
+
   initial begin
     bit reached;
     string trace_name;
@@ -360,8 +394,10 @@ module model_bench;
     train(reached);
     report_training(reached);
     check(reached, $sformatf("training ended in state %0d with flags %0h", dut.state, dut.flags));
-    model.q_allowance = 1'b1;
-    model.set_random_jitter(RJ_PS, rj_seed);
+    if (job != "eye") begin
+      model.q_allowance = 1'b1;
+      model.set_random_jitter(RJ_PS, rj_seed);
+    end
     $display("JITTER rj_ps=%0.3f rj_seed=%0d q_ps=%0.3f prbs31_seed=%08h", model.rj_ps, rj_seed, model.q_ps, prbs_seed);
     if (trace_file != 0) $fclose(trace_file);
     trace_file = 0;
@@ -369,6 +405,7 @@ module model_bench;
       if (job == "rest")         job_rest();
       else if (job == "trial")   job_trial();
       else if (job == "longrun") job_longrun();
+      else if (job == "eye")     job_eye();
       else if (job != "train")   check(1'b0, {"unknown job ", job});
     end
     finish();

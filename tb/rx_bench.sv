@@ -326,7 +326,9 @@ module rx_bench;
     control(CTRL_MANUAL, 1'b0);
     words(4);
     check(dut.state == ST_IDLE && !dut.in_data, $sformatf("leaving manual left state %0d", dut.state));
-    check(vref_code == 6'd32 && scale == 4'd9 && trim[20:14] == 7'd64, "leaving manual kept the register values");
+    check(vref_code == 6'd19 && scale == 4'd4 && trim[20:14] == 7'd64,
+          $sformatf("leaving manual gave vref_code %0d, scale %0d, trim2 %0d, not the untrained 19, 4 and 64", vref_code,
+                    scale, trim[20:14]));
   endtask
 
   initial begin

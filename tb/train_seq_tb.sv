@@ -8,6 +8,8 @@ module train_seq_tb;
 
   localparam int SHORT_VREF_TIMEOUT = 200;
   localparam int CAL_SETTLE = 30;
+  localparam logic [5:0] VREF_RESET = 6'd19;
+  localparam logic [3:0] SCALE_RESET = 4'd4;
 
   logic        wclk = 1'b0;
   logic        clock_on = 1'b0;
@@ -81,8 +83,8 @@ module train_seq_tb;
   int        scale_steps [$];
   int        restarts [$];
   logic [3:0] last_state = IDLE;
-  logic [5:0] last_vref = 6'd32;
-  logic [3:0] last_scale = 4'd9;
+  logic [5:0] last_vref = VREF_RESET;
+  logic [3:0] last_scale = SCALE_RESET;
   logic [6:0] last_flags = '0;
   int         flag_rise [7];
   logic [5:0] last_code = '0;
@@ -139,8 +141,8 @@ module train_seq_tb;
   always @(negedge rstn) begin
     cal_start_due = -1;
     last_state = IDLE;
-    last_vref = 6'd32;
-    last_scale = 4'd9;
+    last_vref = VREF_RESET;
+    last_scale = SCALE_RESET;
     last_flags = '0;
   end
 
@@ -198,7 +200,7 @@ module train_seq_tb;
   int settle_words = 0, settle_wait = 30;
   int vref_words = 0;
   logic [3:0] data_state = IDLE;
-  logic [5:0] data_vref = 6'd32;
+  logic [5:0] data_vref = VREF_RESET;
 
   function automatic int ones_for(input int v);
     if (data_mode == DATA_CONSTANT) return constant_ones;
@@ -411,7 +413,7 @@ module train_seq_tb;
     check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
               want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx,
           "no unknown output in reset before the first clock edge");
-    check(state == IDLE && !park && !zero && vref_code == 6'd32 && scale == 4'd9 && !loop_hold &&
+    check(state == IDLE && !park && !zero && vref_code == VREF_RESET && scale == SCALE_RESET && !loop_hold &&
           !search_en && !checker_restart && !cal_start && want_pattern == 2'd0 && !waiting &&
           !provisional && !locked && !in_data && flags == '0, "reset values");
     check(manual_state == DATA && manual_in_data && !manual_search_en && !manual_park && !manual_zero,
@@ -440,8 +442,8 @@ module train_seq_tb;
     cal_done = 1'b1;
     cal_words = 20;
     data_mode = DATA_PAD;
-    pad_low = 40;
-    pad_high = 40;
+    pad_low = 27;
+    pad_high = 27;
     code_mode = CODE_DITHER;
     code_base = 20;
     align_kind = CHECK_GOOD;
@@ -475,8 +477,8 @@ module train_seq_tb;
     pulse_go();
     go_word = n;
     wait_state(WAIT_PRBS, 400);
-    check(vref_code == 6'd40, $sformatf("vref trained to the pad at 40 (%0d)", vref_code));
-    check(vref_steps.size() == 8, $sformatf("8 vref steps from 32 to 40 (%0d)", vref_steps.size()));
+    check(vref_code == 6'd27, $sformatf("vref trained to the pad at 27 (%0d)", vref_code));
+    check(vref_steps.size() == 8, $sformatf("8 vref steps from 19 to 27 (%0d)", vref_steps.size()));
     if (vref_steps.size() > 0)
       check(vref_steps[0] == go_word + 32, $sformatf("first vref step 32 words after go (%0d)", vref_steps[0] - go_word));
     for (int i = 1; i < vref_steps.size(); i++)
@@ -508,48 +510,48 @@ module train_seq_tb;
       check(restarts[17] == entered[DATA], "last restart on entering DATA");
     end
     tick(300);
-    check(state == DATA && vref_code == 6'd40 && scale == 4'd8, "DATA holds with the trained values");
+    check(state == DATA && vref_code == 6'd27 && scale == 4'd8, "DATA holds with the trained values");
 
     // vref down, and the second reversal keeps the code just reached
-    pad_low = 25;
-    pad_high = 25;
+    pad_low = 12;
+    pad_high = 12;
     pulse_start();
-    check(vref_code == 6'd32 && scale == 4'd9, "start reloads vref_code 32 and scale 9");
+    check(vref_code == VREF_RESET && scale == SCALE_RESET, "start reloads vref_code 19 and scale 4");
     wait_state(WAIT_MID, 100);
     clear_log();
     pulse_go();
     wait_state(WAIT_PRBS, 400);
-    check(vref_code == 6'd25 && vref_steps.size() == 7, $sformatf("mostly zeros lower vref to 25 (%0d)", vref_code));
+    check(vref_code == 6'd12 && vref_steps.size() == 7, $sformatf("mostly zeros lower vref to 12 (%0d)", vref_code));
 
-    pad_low = 41;
-    pad_high = 40;
+    pad_low = 28;
+    pad_high = 27;
     pulse_start();
     wait_state(WAIT_MID, 100);
     clear_log();
     pulse_go();
     wait_state(WAIT_PRBS, 400);
-    check(vref_code == 6'd40 && vref_steps.size() == 10 && flags == '0,
-          $sformatf("second reversal stops at 40 after 10 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+    check(vref_code == 6'd27 && vref_steps.size() == 10 && flags == '0,
+          $sformatf("second reversal stops at 27 after 10 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
     check(entered[WAIT_PRBS] == go_word + 32 + 10 * 14,
           $sformatf("approach from below ends %0d words after go", entered[WAIT_PRBS] - go_word));
 
-    pad_low = 25;
-    pad_high = 24;
+    pad_low = 12;
+    pad_high = 11;
     pulse_start();
     wait_state(WAIT_MID, 100);
     clear_log();
     pulse_go();
     wait_state(WAIT_PRBS, 400);
-    check(vref_code == 6'd25 && vref_steps.size() == 9 && flags == '0 &&
+    check(vref_code == 6'd12 && vref_steps.size() == 9 && flags == '0 &&
           entered[WAIT_PRBS] == go_word + 32 + 9 * 14,
-          $sformatf("approach from above stops at 25 after 9 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
+          $sformatf("approach from above stops at 12 after 9 steps (%0d, %0d steps)", vref_code, vref_steps.size()));
 
     // The far end idles at its top level for 110 words, which drives vref up
-    // to 38, and then holds its middle level with the split between 34 and 35.
+    // to 25, and then holds its middle level with the split between 21 and 22.
     data_mode = DATA_LATE;
     late_words = 110;
-    pad_low = 35;
-    pad_high = 34;
+    pad_low = 22;
+    pad_high = 21;
     pulse_start();
     wait_state(WAIT_MID, 100);
     clear_log();
@@ -557,10 +559,10 @@ module train_seq_tb;
     pulse_go();
     wait_state(WAIT_PRBS, 400);
     n = 0;
-    foreach (vref_trace[i]) if (vref_trace[i] != ((i < 6) ? 33 + i : 43 - i)) n++;
+    foreach (vref_trace[i]) if (vref_trace[i] != ((i < 6) ? 20 + i : 30 - i)) n++;
     check(vref_trace.size() == 10 && n == 0,
-          $sformatf("late middle level: up to 38 and down to 34, %0d steps", vref_trace.size()));
-    check(vref_code == 6'd34 && entered[WAIT_PRBS] == go_word + 32 + 10 * 14 && flags == '0,
+          $sformatf("late middle level: up to 25 and down to 21, %0d steps", vref_trace.size()));
+    check(vref_code == 6'd21 && entered[WAIT_PRBS] == go_word + 32 + 10 * 14 && flags == '0,
           $sformatf("late middle level ends within one code of the split (%0d) after two reversals", vref_code));
 
     // margin: 36 and 28 ones of 64 stop at once, 38 and 26 move
@@ -572,7 +574,7 @@ module train_seq_tb;
       clear_log();
       pulse_go();
       wait_state(WAIT_PRBS, 100);
-      check(vref_code == 6'd32 && entered[WAIT_PRBS] == go_word + 32,
+      check(vref_code == VREF_RESET && entered[WAIT_PRBS] == go_word + 32,
             $sformatf("%0d of 64 ones ends vref on the first count", 2 * constant_ones));
     end
 
@@ -584,11 +586,11 @@ module train_seq_tb;
     check(short_state == WAIT_MID, "short instance waits in WAIT_MID too");
     clear_log();
     pulse_go();
-    wait_state(FAIL, 600);
-    check(entered[FAIL] == go_word + 32 + 31 * 14 && vref_code == 6'd63,
+    wait_state(FAIL, 700);
+    check(entered[FAIL] == go_word + 32 + 44 * 14 && vref_code == 6'd63,
           $sformatf("rail 63 ends in FAIL %0d words after go", entered[FAIL] - go_word));
     check(flags == 7'b0000010, $sformatf("rail sets VREF_TIMEOUT (flags %b)", flags));
-    check(vref_steps.size() == 31, "31 steps up to the rail");
+    check(vref_steps.size() == 44, "44 steps up to the rail");
     check(short_state == FAIL && short_flags == 7'b0000010, "short instance fails with VREF_TIMEOUT");
 
     constant_ones = 13;
@@ -605,7 +607,7 @@ module train_seq_tb;
     end
     go = 1'b0;
     check(n == go_word + SHORT_VREF_TIMEOUT, $sformatf("short vref time-out counts from go (%0d words)", n - go_word));
-    check(state == FAIL && vref_code == 6'd0 && entered[FAIL] == go_word + 32 + 32 * 14,
+    check(state == FAIL && vref_code == 6'd0 && entered[FAIL] == go_word + 32 + 19 * 14,
           $sformatf("rail 0 ends in FAIL %0d words after go", entered[FAIL] - go_word));
     check(flags == 7'b1000010, $sformatf("rail 0 sets VREF_TIMEOUT, the go in VREF GO_EARLY (flags %b)", flags));
 
@@ -635,8 +637,8 @@ module train_seq_tb;
     // all the sequencer sees, and training goes on to data.
     check(cal_done && !edge_cal_fail, "calibration ended with edge_cal_fail low");
     data_mode = DATA_PAD;
-    pad_low = 36;
-    pad_high = 36;
+    pad_low = 23;
+    pad_high = 23;
     code_mode = CODE_DITHER;
     code_base = 20;
     align_kind = CHECK_GOOD;
@@ -953,21 +955,21 @@ module train_seq_tb;
     // start in the middle of vref training
     wait_state(WAIT_MID, 100);
     data_mode = DATA_PAD;
-    pad_low = 50;
-    pad_high = 50;
+    pad_low = 37;
+    pad_high = 37;
     pulse_go();
     tick(80);
-    check(vref_code > 6'd32, "vref moving");
+    check(vref_code > VREF_RESET, "vref moving");
     pulse_start();
-    check(state == CAL && vref_code == 6'd32, "start in VREF restarts from CAL with vref_code 32");
+    check(state == CAL && vref_code == VREF_RESET, "start in VREF restarts from CAL with vref_code 19");
 
     // reset with the clock stopped after a training that moved every value
     cal_mode = CAL_TIMES_OUT;
     pulse_start();
     wait_state(WAIT_MID, 100);
     cal_mode = CAL_FINISHES;
-    pad_low = 45;
-    pad_high = 45;
+    pad_low = 32;
+    pad_high = 32;
     pulse_go();
     wait_state(WAIT_PRBS, 400);
     set_scale_kinds(0, 3);
@@ -975,13 +977,13 @@ module train_seq_tb;
     align_kind = CHECK_GOOD;
     pulse_go();
     wait_state(DATA, 1100);
-    check(vref_code == 6'd45 && scale == 4'd1 && flags == 7'b0000001 && locked, "trained before the second reset");
+    check(vref_code == 6'd32 && scale == 4'd1 && flags == 7'b0000001 && locked, "trained before the second reset");
     @(negedge wclk);
     clock_on = 1'b0;
     #3000;
     rstn = 1'b0;
     #500;
-    check(state == IDLE && !search_en && !zero && !park && vref_code == 6'd32 && scale == 4'd9 && flags == '0,
+    check(state == IDLE && !search_en && !zero && !park && vref_code == VREF_RESET && scale == SCALE_RESET && flags == '0,
           "reset with the clock stopped returns to IDLE");
     check(manual_state == DATA && manual_in_data, "RESET_MANUAL instance resets into DATA with manual low");
     check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,

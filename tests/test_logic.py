@@ -1,6 +1,5 @@
 """Unit benches of the lane logic, run in Icarus."""
 
-import math
 import re
 import shutil
 import subprocess
@@ -93,44 +92,3 @@ def test_lane_logic_compiles(tmp_path):
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stderr
-
-
-def write_acquire_case(folder, start_code):
-    # raised-cosine pulse, 120 mV peak 60 ps after the symbol start, 250 ps wide
-    values = []
-    for i in range(600):
-        x = (i - 60.0) / 250.0
-        values.append(120.0 * math.cos(math.pi * x) ** 2 if abs(x) < 0.5 else 0.0)
-    (folder / "pulse.txt").write_text("".join(f"{v:.6f}\n" for v in values))
-    (folder / "acquire.cfg").write_text(
-        "ui_ps 125\nt_sym0_ps 1000\nt_ckd0_ps 1000\npulse_dt_ps 1\npulse_n 600\n"
-        f"thr_mv 60\nwords 160\nloop_threshold 2\nstart_code {start_code}\n"
-    )
-
-
-@pytest.fixture(scope="module")
-def acquire_image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("acquire")
-    sources = sorted(str(p) for p in RTL.glob("*.sv"))
-    image = folder / "acquire.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-s", "acquire", "-o", str(image), *sources, str(ROOT / "bench" / "parts" / "acquire.sv")],
-        capture_output=True, text=True, timeout=120,
-    )
-    assert build.returncode == 0, build.stderr
-    return image
-
-
-# The lock points are 15 and 47 (one symbol apart, both valid); codes 0 to 4
-# start in the zone where only the search step moves the loop.
-@needs_icarus
-@pytest.mark.parametrize("start_code", [0, 10, 30, 50])
-def test_acquire_converges(acquire_image, tmp_path, start_code):
-    write_acquire_case(tmp_path, start_code)
-    run = subprocess.run(["vvp", "-n", str(acquire_image)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=300)
-    result = dict(re.findall(r"^(\w+) = (\d+)$", run.stdout, re.M))
-    assert int(result["start_code"]) % 32 in (15, 16), run.stdout[-500:]
-    assert int(result["lock_span"]) <= 4
-    assert int(result["symbol_errors"]) == 0
-    assert int(result["symbols_checked"]) > 1000

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from benches import lane  # noqa: E402
 from lib import measurements  # noqa: E402
 from lib.common import BenchError  # noqa: E402
-from lib.lane_constants import UI  # noqa: E402
+from lib.lane_constants import T_SYMBOL0, UI  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -39,11 +39,53 @@ def test_empty_logic_log_fails():
 # decisions
 
 def test_cycle_decode_order_and_levels():
-    # s0 = +1 (11), s1 = 0 (upper 0, lower 1), s2 = -1 (00), s3 = invalid upper without lower (10) -> 0
+    # s0 = +1 (11), s1 = 0 (upper 0, lower 1), s2 = -1 (00), s3 = upper without lower (10)
     bits = 0b11 | (0b10 << 2) | (0b00 << 4) | (0b01 << 6) | (0b0101 << 8)
     symbols, edges, _ = measurements.decode_cycles([(0.0, bits)])
-    assert symbols.tolist() == [1, 0, -1, 0]
+    assert symbols.tolist() == [1, 0, -1, measurements.INVALID]
     assert edges.tolist() == [1, 0, 1, 0]
+    assert measurements.INVALID not in (-1, 0, 1)
+
+
+def q_words(symbols, swapped=False, first=1e-9):
+    """Q words of a ck2 cycle each, four slots of (upper, lower) a word, with the pair swapped if asked."""
+    pairs = {1: (1, 1), 0: (0, 1), -1: (0, 0)}
+    cycles = []
+    for start in range(0, len(symbols) - 3, 4):
+        bits = 0
+        for slot, symbol in enumerate(symbols[start:start + 4]):
+            upper, lower = pairs[symbol]
+            if swapped:
+                upper, lower = lower, upper
+            bits |= (upper << (2 * slot)) | (lower << (2 * slot + 1))
+        cycles.append((first + start * UI, bits))
+    return cycles
+
+
+def test_swapped_slicer_pair_gives_an_error_for_every_zero():
+    sent = lane.lane_symbols(300)
+    decided, _, _ = measurements.decode_cycles(q_words(sent[5:5 + 200]))
+    lag, score = measurements.align_by_correlation(decided, sent, 40)
+    assert (lag, score) == (5, 1.0)
+    assert measurements.count_symbol_errors(decided, sent, lag, 0) == (0, 200)
+
+    decided, _, _ = measurements.decode_cycles(q_words(sent[5:5 + 200], swapped=True))
+    lag, score = measurements.align_by_correlation(decided, sent, 40)
+    assert (lag, score) == (5, 1.0)
+    zeros = sent[5:5 + 200].count(0)
+    assert zeros > 40
+    assert measurements.count_symbol_errors(decided, sent, lag, 0) == (zeros, 200)
+
+
+def test_invalid_decisions_never_match_a_level():
+    sent = lane.lane_symbols(300)
+    values = np.array(sent[:200], float) * 0.1
+    decided = np.array(sent[3:200])
+    assert measurements.match_samples(decided, values, 0.05) == 3
+    decided[::4] = measurements.INVALID
+    assert measurements.match_samples(decided, values, 0.05, least=0.7) == 3
+    with pytest.raises(BenchError, match="0.75"):
+        measurements.match_samples(decided, values, 0.05)
 
 
 def test_latency_found_and_errors_counted():
@@ -66,12 +108,68 @@ def test_decisions_ahead_of_the_pattern_give_a_negative_lag():
     assert measurements.count_symbol_errors(decided, sent, lag, 12) == (0, 197)
 
 
-def test_all_minus_one_decisions_give_errors():
+def test_invalid_decisions_count_as_zero_in_the_score():
     sent = lane.lane_symbols(300)
-    decided = np.full(200, -1)
-    lag, _ = measurements.align_by_correlation(decided, sent, 40)
-    errors, checked = measurements.count_symbol_errors(decided, sent, lag, 0)
-    assert checked > 150 and errors > checked / 2
+    decided = np.array(sent[7:7 + 200])
+    nonzero = np.nonzero(decided)[0]
+    decided[nonzero[::20]] = measurements.INVALID
+    lag, score = measurements.align_by_correlation(decided, sent, 40)
+    assert lag == 7 and score == pytest.approx(1 - nonzero[::20].size / nonzero.size)
+    assert 0.94 < score < 0.96
+
+
+@pytest.mark.parametrize("level", [-1, 0])
+def test_dead_lane_fails_the_correlation_floor(level):
+    sent = lane.lane_symbols(300)
+    with pytest.raises(BenchError, match="best correlation .* at lag"):
+        measurements.align_by_correlation(np.full(200, level), sent, 40)
+
+
+def test_stream_with_a_tenth_flipped_fails_the_correlation_floor():
+    sent = lane.lane_symbols(300)
+    decided = np.array(sent[7:7 + 200])
+    nonzero = np.nonzero(decided)[0]
+    decided[nonzero[::40]] *= -1
+    lag, score = measurements.align_by_correlation(decided, sent, 40)
+    assert lag == 7 and score == pytest.approx(1 - 2 * nonzero[::40].size / nonzero.size)
+    decided[nonzero[20::40]] *= -1
+    decided[nonzero[10::20]] *= -1
+    expected = 1 - 2 * nonzero[::10].size / nonzero.size
+    with pytest.raises(BenchError, match=f"best correlation {expected:.3f} at lag 7"):
+        measurements.align_by_correlation(decided, sent, 40)
+
+
+# latency
+
+def test_latency_of_the_typical_run_lies_in_its_range():
+    # first Q line at 911 ps, pulse peak 199 ps: (911 - 1000 - 400 - 199) / 125 = -5.504 symbols
+    assert measurements.check_latency(-6, 911e-12, 199e-12) == (-6, (-8, -4))
+    for lag in (-8, -4):
+        measurements.check_latency(lag, 911e-12, 199e-12)
+    for lag in (-9, -3):
+        with pytest.raises(BenchError, match=f"{lag} symbols .*expected -6"):
+            measurements.check_latency(lag, 911e-12, 199e-12)
+
+
+def test_latency_follows_the_first_cycle_and_the_pulse_peak():
+    first = T_SYMBOL0 + 8 * UI + 199e-12 + 10 * UI
+    assert measurements.check_latency(10, first, 199e-12) == (10, (8, 12))
+    assert measurements.check_latency(8, first + 3 * UI, 199e-12 + 5 * UI) == (8, (6, 10))
+    with pytest.raises(BenchError, match="expected 10"):
+        measurements.check_latency(13, first, 199e-12)
+
+
+def test_real_lane_log_decodes_aligns_and_meets_its_latency():
+    text = (CASES / "lane_count_tt.log").read_text().split("\n", 1)[1]
+    log = measurements.parse_logic_log(text)
+    decided, _, cycle_times = measurements.decode_cycles(log["cycles"])
+    sent = lane.lane_symbols(256)
+    lag, score = measurements.align_by_correlation(decided, sent, 48)
+    assert lag == -6 and score == pytest.approx(1.0)
+    # the same run measured its pulse peak at 213 ps
+    assert measurements.check_latency(lag, log["cycles"][0][0], 213e-12) == (-6, (-8, -4))
+    first = int(np.searchsorted(cycle_times, log["words"][1]["time"], side="right"))
+    assert measurements.count_symbol_errors(decided, sent, lag, first) == (0, len(decided) - first)
 
 
 # eye
@@ -123,6 +221,126 @@ def test_eye_garbled_input_fails():
         measurements.eye_metrics(np.array([0.0]), np.array([0.0, 1.0]), np.array([1, 0, -1]), 0.0)
     with pytest.raises(BenchError, match="levels"):
         measurements.eye_metrics(np.arange(10) * 1e-9, np.zeros(10), np.ones(40, int), 0.0)
+
+
+# the trained lane's eye
+
+def knot_waveform(levels, symbols, ramp, first=100e-12, step=0.5e-12):
+    """Each symbol holds its level after a linear ramp of `ramp` seconds from the previous one, pattern then held."""
+    starts = first + np.arange(len(symbols)) * UI
+    knot_times = np.concatenate([[0.0], np.ravel(np.column_stack([starts, starts + ramp]))])
+    values = [levels[symbol] for symbol in symbols]
+    knot_values = np.concatenate([[values[0]], np.ravel(np.column_stack([[values[0]] + values[:-1], values]))])
+    times = np.arange(0, first + (len(symbols) + 1) * UI, step)
+    return times, np.interp(times, knot_times, knot_values)
+
+
+def ramp_openings(upper, lower, fraction):
+    """Both inner openings and eye centres a fraction of the ramp into each symbol, every transition present."""
+    top, mid_high = -lower + (upper + lower) * fraction, upper * (1 - fraction)
+    mid_low, bottom = -lower * (1 - fraction), upper - (upper + lower) * fraction
+    return top - mid_high, mid_low - bottom, (top + mid_high) / 2, (mid_low + bottom) / 2
+
+
+@pytest.mark.parametrize("upper, lower", [(0.080, 0.120), (0.120, 0.080)])
+def test_eye_middle_of_an_asymmetric_eye(upper, lower):
+    symbols = lane.lane_symbols(200)
+    ramp = 40e-12
+    times, values = knot_waveform({1: upper, 0: 0.0, -1: -lower}, symbols, ramp)
+    phases, upper_opening, lower_opening = measurements.eye_openings(times, values, np.array(symbols), 100e-12)
+    # the smaller eye opens last on the ramp into a symbol and closes first on the ramp out of it
+    small, large = min(upper, lower), max(upper, lower)
+    opens = ramp * (small + large) / (2 * small + large)
+    closes = UI + ramp * small / (2 * small + large)
+    middle = measurements.eye_middle(phases, upper_opening, lower_opening)
+    assert middle == pytest.approx((opens + closes) / 2, abs=1e-12)
+    assert middle == pytest.approx(82.5e-12, abs=1e-12)
+
+
+def test_eye_middle_needs_both_eyes_open_around_the_best_phase():
+    phases = np.arange(0, 300e-12, 1e-12)
+    # upper open from 20 to 100 ps, lower from 40 to 130 ps, and a lesser pair open from 200 to 280 ps
+    upper = np.where((phases >= 20e-12) & (phases <= 100e-12), 0.10, -0.01)
+    lower = np.where((phases >= 40e-12) & (phases <= 130e-12), 0.12, -0.01)
+    upper[(phases >= 200e-12) & (phases <= 280e-12)] = 0.05
+    lower[(phases >= 200e-12) & (phases <= 280e-12)] = 0.05
+    assert measurements.eye_middle(phases, upper, lower) == pytest.approx(70e-12)
+    assert measurements.eye_middle(phases, lower, upper) == pytest.approx(70e-12)
+    with pytest.raises(BenchError, match="no phase opens both"):
+        measurements.eye_middle(phases, np.where(phases < 150e-12, 0.1, -0.1), np.where(phases < 150e-12, -0.1, 0.1))
+    with pytest.raises(BenchError, match="pair up"):
+        measurements.eye_middle(phases, upper[:-1], lower)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.080, 0.120), (0.120, 0.080)])
+def test_openings_at_the_slicers_own_instants(upper, lower):
+    symbols = lane.lane_symbols(200)
+    ramp = 40e-12
+    times, values = knot_waveform({1: upper, 0: 0.0, -1: -lower}, symbols, ramp)
+    # every symbol sampled 30 ps in, three quarters up its ramp, ckd and ckdb edges shuffled together
+    instants = 100e-12 + np.arange(0, 201) * UI + 30e-12
+    np.random.default_rng(1).shuffle(instants)
+    result = measurements.openings_at_instants(instants, times, values, np.array(symbols), 100e-12, 82.5e-12)
+    upper_opening, lower_opening, upper_centre, lower_centre = ramp_openings(upper, lower, 0.75)
+    assert result["count"] == 200 - 16
+    assert result["upper"] == pytest.approx(upper_opening, abs=1e-6)
+    assert result["lower"] == pytest.approx(lower_opening, abs=1e-6)
+    assert result["smaller"] == pytest.approx(0.010, abs=1e-6)
+    assert result["upper_centre"] == pytest.approx(upper_centre, abs=1e-6)
+    assert result["lower_centre"] == pytest.approx(lower_centre, abs=1e-6)
+    assert result["phase"] == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_openings_take_both_clock_phases_and_samples_past_the_boundary():
+    symbols = lane.lane_symbols(200)
+    times, values = knot_waveform({1: 0.08, 0: 0.0, -1: -0.12}, symbols, 40e-12)
+    # even symbols sampled 50 ps in, odd ones 130 ps in, an eighth of the way into the next symbol's ramp
+    even = 100e-12 + np.arange(0, 200, 2) * UI + 50e-12
+    odd = 100e-12 + np.arange(1, 200, 2) * UI + 130e-12
+    result = measurements.openings_at_instants(np.concatenate([odd, even]), times, values, np.array(symbols),
+                                               100e-12, 82.5e-12)
+    assert result["count"] == 184 and result["phase"] == pytest.approx(90e-12, abs=1e-15)
+    assert result["upper"] == pytest.approx(0.08 - 0.28 / 8, abs=1e-6)
+    assert result["lower"] == pytest.approx(0.12 - 0.32 / 8, abs=1e-6)
+    assert result["upper_centre"] == pytest.approx((0.08 - 0.20 / 8 + 0.08 / 8) / 2, abs=1e-6)
+    assert result["lower_centre"] == pytest.approx((-0.12 / 8 - 0.12 + 0.20 / 8) / 2, abs=1e-6)
+
+
+def test_openings_refuse_garbled_or_missing_input():
+    symbols = np.array(lane.lane_symbols(200))
+    times, values = knot_waveform({1: 0.08, 0: 0.0, -1: -0.12}, list(symbols), 40e-12)
+    instants = 100e-12 + np.arange(0, 200) * UI + 80e-12
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.openings_at_instants(instants, times, values[:-1], symbols, 100e-12, 82.5e-12)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.openings_at_instants(np.append(instants, np.nan), times, values, symbols, 100e-12, 82.5e-12)
+    with pytest.raises(BenchError, match="outside the waveform"):
+        measurements.openings_at_instants(np.append(instants, 1e-6), times, values, symbols, 100e-12, 82.5e-12)
+    with pytest.raises(BenchError, match="only 15"):
+        measurements.openings_at_instants(instants[:31], times, values, symbols, 100e-12, 82.5e-12)
+    with pytest.raises(BenchError, match="three levels"):
+        measurements.openings_at_instants(instants, times, values, np.where(symbols == -1, 0, symbols), 100e-12,
+                                          82.5e-12)
+
+
+# interpolator codes
+
+def test_code_excursion_across_the_wrap():
+    assert measurements.code_excursion([60, 62, 1, 3, 2], 60) == 7
+    assert measurements.code_excursion([2, 0, 62, 59, 63], 2) == -7
+    assert measurements.code_excursion([54, 53, 52, 53], 54) == -2
+    assert measurements.code_excursion([0, 32], 0) == -32
+    assert measurements.code_excursion([13, 7], 10) == 3
+    assert measurements.code_excursion([7, 13], 10) == -3
+
+
+def test_code_excursion_refuses_missing_or_foreign_codes():
+    with pytest.raises(BenchError, match="no code"):
+        measurements.code_excursion([], 10)
+    with pytest.raises(BenchError, match="outside"):
+        measurements.code_excursion([10, 64], 10)
+    with pytest.raises(BenchError, match="outside"):
+        measurements.code_excursion([10, 11], -1)
 
 
 # clocks, energy and votes

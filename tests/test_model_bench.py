@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,3 +150,105 @@ def test_the_assumptions_are_printed_with_the_seeds_and_symbols():
     assert "estimates" in note and "1 ps rms" in note and "Q 6.0" in note
     assert f"on {len(model_bench.jtol.SEEDS)} PRBS31 seeds" in note and "2aaa5555" in note
     assert "3 trials, 9 runs and 360000 symbols" in note
+
+
+# the model's eye
+
+EYE_LOG = (f"{TRAINED}\nEYE symbols=88 first_symbol=24560\nsymbols simulated: 24580\n"
+           "VERDICT model_bench job=eye checks=4 failed=0\n")
+TABLES = ROOT / "tests" / "cases" / "model_tt"
+PULSES = [0] * 24 + [1] + [0] * 31 + [-1] + [0] * 31
+
+
+def waveform_text(count, garble=None):
+    lines = ["# t_ps v_mv"] + [f"{t} {0.5 * t:.6f}" for t in range((count + 5) * 125 + 1)]
+    if garble is not None:
+        lines[garble] = "17 1.0x"
+    return "\n".join(lines) + "\n"
+
+
+def test_an_eye_log_and_waveform_are_read():
+    assert model_bench.parse_eye(EYE_LOG, 88) == 24560
+    times, signal = model_bench.parse_waveform(waveform_text(2), 2)
+    assert times.size == 876 and times[-1] == pytest.approx(875e-12) and signal[2] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("log, count, message", [
+    (EYE_LOG.replace("EYE symbols=88 first_symbol=24560\n", ""), 88, "0 EYE lines"),
+    (EYE_LOG, 87, "read 88 symbols, 87 were sent"),
+    (EYE_LOG.replace("first_symbol=24560", "first_symbol=x"), 88, "0 EYE lines"),
+])
+def test_a_bad_eye_line_is_refused(log, count, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.parse_eye(log, count)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "is empty"),
+    (waveform_text(2, garble=18), "line 19 cannot be read"),
+    (waveform_text(2).replace("# t_ps v_mv\n", ""), "lacks its header"),
+    (waveform_text(1), "holds 751 points, 876 wanted"),
+    (waveform_text(2).replace("\n3 1.5", "\n3.5 1.5"), "not on a 1 ps grid"),
+])
+def test_a_bad_waveform_is_refused(text, message):
+    with pytest.raises(BenchError, match=message):
+        model_bench.parse_waveform(text, 2)
+
+
+def load(name):
+    return np.loadtxt(TABLES / name, comments="#")
+
+
+def expected_ctle(symbols, vref_code, times):
+    """The model's equations again on the committed tables: the pulses summed, referred back to the CTLE input by
+    the level curve's slope at zero, and put through the level curve."""
+    pulse, level, vref = load("pulse.txt"), load("ctle_dc.txt"), load("vref.txt")
+    corner = {line.split()[0]: float(line.split()[1]) for line in (TABLES / "corner.txt").read_text().splitlines()
+              if line.strip() and not line.startswith("#")}
+    x, y = level.T
+    above = int(np.searchsorted(x, 0.0))
+    gain = (y[above + 1] - y[above - 1]) / (x[above + 1] - x[above - 1]) if x[above] == 0 else \
+        (y[above] - y[above - 1]) / (x[above] - x[above - 1])
+    linear = sum(symbol * np.interp(times - k * corner["ui_ps"], pulse[:, 0], pulse[:, 1], left=0, right=0)
+                 for k, symbol in enumerate(symbols) if symbol)
+    return np.interp(linear / gain + corner["pad_mid_mv"] - vref[int(vref_code), 1], x, y), x, y, gain
+
+
+@pytest.fixture(scope="session")
+def eye_model(tmp_path_factory):
+    return model_bench.Model(tmp_path_factory.mktemp("model_eye"), TABLES)
+
+
+def test_the_eye_of_two_isolated_pulses_is_the_tables_own(eye_model):
+    times, signal, trained = eye_model.eye(PULSES, "pulses")
+    assert trained["reached"] == 1
+    picoseconds, millivolts = times * 1e12, signal * 1e3
+    expected, x, y, gain = expected_ctle(PULSES, trained["vref_code"], picoseconds)
+
+    # The model drops the pulse table's last row (0.018 mV), so the two agree to a few hundredths of a mV.
+    assert np.max(np.abs(millivolts - expected)) < 0.05
+
+    pulse = load("pulse.txt")
+    peak_ps = pulse[np.argmax(pulse[:, 1]), 0]
+    plus, minus = 24 * 125, 56 * 125
+    assert abs(picoseconds[np.argmax(millivolts)] - plus - peak_ps) <= 1
+    assert abs(picoseconds[np.argmin(millivolts)] - minus - peak_ps) <= 1
+
+    # the -1 against the +1 mirrored about the middle level, within the level curve's own asymmetry
+    middle = millivolts[0]
+    centre = -trained["vref_error_mv"]
+    swing = np.linspace(0, np.abs(pulse[:, 1]).max() / gain, 2001)
+    asymmetry = np.max(np.abs(np.interp(centre + swing, x, y) + np.interp(centre - swing, x, y)
+                              - 2 * np.interp(centre, x, y)))
+    window = np.arange(0, 31 * 125)
+    mirror = (millivolts[plus + window] - middle) + (millivolts[minus + window] - middle)
+    assert np.max(np.abs(mirror)) <= asymmetry + 0.05
+
+
+def test_a_symbol_file_the_model_cannot_read_stops_it(eye_model, tmp_path):
+    with pytest.raises(BenchError, match="failed"):
+        eye_model.run("eye", "garbled", symbols=ROOT / "tests" / "cases" / "model_eye_garbled.txt",
+                      eye=tmp_path / "garbled_ctle.txt")
+    log = (eye_model.folder / "garbled.log").read_text()
+    assert "FAIL lane_model: " in log and "line 4: '2' is not a symbol (-1, 0 or +1)" in log
+    assert not (tmp_path / "garbled_ctle.txt").exists()

@@ -158,6 +158,35 @@ def wrapped_rows(start=0.0):
     return rows, steps
 
 
+@pytest.mark.parametrize("start", [10e-12, 200e-12])
+def test_sweep_of_every_fourth_code_is_filled_in_straight_lines(start):
+    rows, steps = wrapped_rows(start)
+    thinned = [row for row in rows if row[0] % 4 == 0]
+    table, filled_steps = tables.unwrap_pi(tables.fill_pi(thinned, 4))
+    full, _ = tables.unwrap_pi(rows)
+    assert np.allclose(table[::4], full[::4], atol=1e-15)
+    # steps alternate 3 and 5 ps, so each group of four steps is 16 ps and its filled steps are 4 ps
+    group = steps[:4].sum()
+    assert np.allclose(filled_steps[:4, 0], group / 4)
+    assert table[2, 0] - table[0, 0] == pytest.approx(group / 2)
+    assert table[63, 0] - table[60, 0] == pytest.approx(3 * steps[60:].sum() / 4)
+
+
+def test_sweep_of_every_fourth_code_refuses_a_missing_code():
+    rows, _ = wrapped_rows(10e-12)
+    thinned = [row for row in rows if row[0] % 4 == 0 and row[0] != 8]
+    with pytest.raises(BenchError, match="every 4 codes"):
+        tables.fill_pi(thinned, 4)
+
+
+def test_sweep_of_every_fourth_code_refuses_a_step_backwards():
+    rows, _ = wrapped_rows(10e-12)
+    thinned = [row for row in rows if row[0] % 4 == 0]
+    thinned[3] = [thinned[3][0], *thinned[1][1:]]
+    with pytest.raises(BenchError, match="a group of 4 codes"):
+        tables.fill_pi(thinned, 4)
+
+
 @pytest.mark.parametrize("order", ["up", "down"])
 @pytest.mark.parametrize("start", [10e-12, 200e-12])
 def test_unwrap_across_the_wrap_in_both_orders(order, start):
@@ -467,16 +496,16 @@ def fake_measurements(monkeypatch, known):
         "measure_ctle_dc": lambda corner: (x, 0.2 * np.tanh(x / 0.16) + 0.017, 0.5),
         "measure_references": lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9),
         "measure_trim": lambda corner: (measured, known[measured] - 1.8e-3, known[measured] + 1.8e-3, 0.5076),
-        "measure_pi": lambda corner: (rows, 60.7e-12),
+        "measure_pi": lambda corner, every=1: ([row for row in rows if row[0] % every == 0], 60.7e-12),
         "measure_slicer_trips": lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3),
         "measure_zero_threshold": lambda corner: -2.5e-3,
     }
     calls = []
 
     def logged(name, answer):
-        def call(*arguments):
+        def call(*arguments, **keywords):
             calls.append((name, os.getpid()))
-            return answer(*arguments)
+            return answer(*arguments, **keywords)
         return call
 
     for name, answer in answers.items():

@@ -1,71 +1,69 @@
-"""The lane bench: the transistor lane behind the channel, with the logic live in d_cosim."""
+"""The lane bench: the model's tables at this corner, training on the model, then the transistor lane behind the
+channel on the trained codes with seed-1 mismatch and the logic live in d_cosim."""
 
-import re
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from benches.model import Model, parse_trained
+from lib import lane_deck, tables
 from lib.common import BenchError, compile_run, cpu_seconds
-from lib.lane_constants import LOOP_THRESHOLD, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
-from lib.lane_deck import control_sources, lane_instance, measure_clock_delay, measure_pulse
-from lib.measurements import (align_by_correlation, count_symbol_errors, decode_cycles, edge_bit_faults, edge_faults,
-                              energy_per_bit, eye_centres, eye_metrics, match_samples, parse_logic_log, rising_edges)
+from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
+from lib.measurements import (align_by_correlation, check_latency, code_excursion, count_symbol_errors,
+                              decode_cycles, edge_bit_faults, edge_faults, eye_metrics, eye_middle, eye_openings,
+                              match_samples, openings_at_instants, parse_logic_log, rising_edges)
 from lib.simulation import read_wrdata, run_ngspice
 from parts import sources
 
 ROOT = Path(__file__).resolve().parents[2]
 
+LANE_SEED = 1
 WORD_SYMBOLS = 16
-LANE_WORDS = 12
+LANE_WORDS = 8
 EDGE_MARGIN = 10e-3
+# The interpolator's table takes every fourth code, which saves three quarters of its sweep.
+PI_EVERY = 4
+DATA_CLOCKS = {0: "ckd_s0", 1: "ckd_s1", 2: "ckdb_s0", 3: "ckdb_s1"}
+SLICER_NAMES = {0: "upper even", 1: "lower even", 2: "upper odd", 3: "lower odd", 4: "edge even", 5: "edge odd"}
 
 
-# ---------------------------------------------------------------- acquisition on the stand-in
+class Figures(dict):
+    """Figures printed as they are made, so that a later failure still leaves them in the log."""
 
-def find_start_code(corner, pulse_times, pulse_values, threshold, clock_ckd0, words=160):
-    """Run the real deser and phase_loop on the stand-in lane and return the code they settle on."""
-    folder = corner.folder / "acquire"
-    folder.mkdir(exist_ok=True)
-    step = 1e-12
-    grid = np.arange(0, pulse_times[-1], step)
-    values = np.interp(grid, pulse_times, pulse_values) * 1e3
-    (folder / "pulse.txt").write_text("\n".join(f"{value:.6f}" for value in values) + "\n")
-    config = {"ui_ps": UI * 1e12, "t_sym0_ps": T_SYMBOL0 * 1e12, "t_ckd0_ps": clock_ckd0 * 1e12, "pulse_dt_ps": step * 1e12,
-              "pulse_n": len(values), "thr_mv": threshold * 1e3, "words": words, "loop_threshold": LOOP_THRESHOLD,
-              "start_code": 0}
-    (folder / "acquire.cfg").write_text("\n".join(f"{key} {value}" for key, value in config.items()) + "\n")
-    sources_rtl = [str(ROOT / "bench" / "parts" / "acquire.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compile_run(["iverilog", "-g2012", "-s", "acquire", "-o", "acquire.vvp", *sources_rtl], folder, "acquire_compile.log")
-    text = compile_run(["vvp", "-n", "acquire.vvp"], folder, "acquire.log")
-    found = re.search(r"start_code\s*=\s*(\d+)", text)
-    span = re.search(r"lock_span\s*=\s*(\d+)", text)
-    if not found or not span:
-        raise BenchError(f"the acquisition stand-in printed no start code (see {folder / 'acquire.log'})")
-    return int(found[1]), int(span[1])
+    def __setitem__(self, name, value):
+        super().__setitem__(name, value)
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
-
-# ---------------------------------------------------------------- the lane deck
 
 def lane_symbols(count):
     bits = sources.prbs7(3 * ((count + 1) // 2))
     return sources.bits_to_symbols(bits)[:count]
 
 
-def run_lane(corner, start_code, symbols):
+# ---------------------------------------------------------------- the lane deck
+
+def run_lane(corner, trained, symbols):
+    """The whole lane on the trained codes, the loop live from the trained interpolator code."""
     folder = corner.folder
-    (folder / "lane_start.vh").write_text(f"localparam START_CODE = {start_code};\n")
+    (folder / "lane_start.vh").write_text(f"localparam START_CODE = {int(trained['code'])};\n")
     rtl = [str(ROOT / "bench" / "parts" / "lane_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compile_run(["iverilog", "-g2012", "-s", "lane_logic", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder, "lane_logic_compile.log")
+    compile_run(["iverilog", "-g2012", "-s", "lane_logic", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder,
+                "lane_logic_compile.log")
     stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9 + STOP_SKEW
     extra = int((stop - T_SYMBOL0) / UI) + 8 - len(symbols)
     pattern = list(symbols) + lane_symbols(len(symbols) + max(extra, 0))[len(symbols):]
+    metered, meters = lane_deck.metered_lane((ROOT / "analog" / "lane.sp").read_text())
+    trims = [int(trained[f"trim{slicer}"]) for slicer in range(6)]
     # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
     q = " ".join(f"q{index}" for index in range(11, -1, -1))
     sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
     dsel = " ".join(f"dsel{index}" for index in range(31, -1, -1))
+    clocks = ["ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckd_s1", "ckdb_s0", "ckdb_s1", "cke_s", "ckeb_s"]
+    currents = [meter.vector for meter in meters]
     body = "\n".join([
-        ".include \"" + str(ROOT / "analog" / "lane.sp") + "\"",
+        metered,
         ".include \"" + str(ROOT / "bench" / "parts" / "channel.sp") + "\"",
         f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
         sources.driver_spice(pattern, T_SYMBOL0, "drive"),
@@ -73,8 +71,9 @@ def run_lane(corner, start_code, symbols):
         sources.wck_spice(T_WCK0),
         sources.iref_spice("iref"),
         f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
-        control_sources(corner.vdd),
-        lane_instance(),
+        lane_deck.control_sources(corner.vdd, vref_code=int(trained["vref_code"]), scale_code=int(trained["scale"]),
+                                  trim_codes=trims),
+        lane_deck.lane_instance("lane_metered"),
         "* logic: deser, phase loop and checker in Icarus",
         f"Aadc [rstn ck2 {q}] [grstn gck2 g{q.replace(' ', ' g')}] logic_in",
         f"Alogic [grstn gck2 g{q.replace(' ', ' g')}] [{dsel.replace('dsel', 'gsel')}] logic",
@@ -84,79 +83,156 @@ def run_lane(corner, start_code, symbols):
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"] delay=1e-12",
         "* A 3 ps step limit saves CPU. A 5 ps limit ended some runs with \"Timestep too small\".",
         ".control", f"tran 1p {stop:.4g} 0 3p", "rusage all", "set wr_singlescale", "set wr_vecnames",
-        "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb)"
-        " v(xlane.ckd_s0) v(xlane.ckdb_s0) v(xlane.cke_s) v(xlane.ckeb_s) i(vvdd) i(vvddq) v(wck0)",
+        "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) " + " ".join(f"v(xlane.{name})" for name in clocks)
+        + " i(vvdd) i(vvddq) v(wck0) " + " ".join(currents),
         "echo ANALYSIS_END DONE", ".endc"])
     run_ngspice(corner, "lane", body)
-    names = ["outp", "outn", "pad", "ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckdb_s0", "cke_s", "ckeb_s", "ivdd", "ivddq", "wck0"]
+    names = ["outp", "outn", "pad", *clocks, "ivdd", "ivddq", "wck0", *(meter.source for meter in meters)]
     waves = read_wrdata(folder / "lane.txt", names, stop=stop)
     log = folder / "logic.log"
     if not log.is_file():
         raise BenchError("the logic wrote no logic.log; d_cosim did not run it")
-    return waves, parse_logic_log(log.read_text())
+    return waves, parse_logic_log(log.read_text()), meters
+
+
+# ---------------------------------------------------------------- training on the model
+
+def train_on_model(corner, figures, table_folder, symbols):
+    """The real logic trained on the model from reset, and the model's CTLE output on the lane's own pattern."""
+    started = cpu_seconds()
+    model = Model(corner.folder, table_folder)
+
+    def report(trained):
+        figures["train_reached"] = int(trained["reached"])
+        for key in ["words", "code", "vref_code", "scale", "flags", "cal_fail", *(f"trim{s}" for s in range(6))]:
+            figures[f"trained_{key}"] = int(trained[key])
+        figures["trained_vref_error_mv"] = trained["vref_error_mv"]
+        figures["cpu_training_s"] = cpu_seconds() - started
+
+    # A lane that does not train has no codes to run on, but the codes it stopped on are still printed.
+    try:
+        times, signal, trained = model.eye(symbols, "model_eye")
+    except BenchError:
+        log = corner.folder / "model_eye.log"
+        if log.is_file():
+            try:
+                report(parse_trained(log.read_text()))
+            except BenchError:
+                pass
+        raise
+    report(trained)
+    return trained, times, signal
 
 
 # ---------------------------------------------------------------- the lane bench
 
 def bench_lane(corner):
     started = cpu_seconds()
-    pulse_times, pulse_values, threshold, offset = measure_pulse(corner)
-    peak = int(np.argmax(pulse_values))
-    print(f"pulse_peak_mv = {pulse_values[peak] * 1e3:.2f}")
-    print(f"pulse_peak_ps = {pulse_times[peak] * 1e12:.1f}")
-    print(f"threshold_mv = {threshold * 1e3:.2f}")
-    print(f"ctle_offset_mv = {offset * 1e3:.2f}")
-
-    clock_ckd0, data_to_edge = measure_clock_delay(corner)
-    print(f"clock_delay_code0_ps = {(clock_ckd0 - T_WCK0) % WCK_PERIOD * 1e12:.1f}")
-    print(f"data_to_edge_ps = {data_to_edge * 1e12:.1f}")
-
-    start_code, span = find_start_code(corner, pulse_times, pulse_values, threshold, clock_ckd0)
-    print(f"start_code = {start_code}")
-    print(f"start_lock_span = {span}")
-
+    corner.seed = LANE_SEED
+    folder = corner.folder
+    figures = Figures()
+    figures["mismatch_seed"] = LANE_SEED
     count = LANE_WORDS * WORD_SYMBOLS
     sent = lane_symbols(count + 64)
-    waves, logic = run_lane(corner, start_code, sent[:count])
 
+    # tables at this corner, transistors with seed-1 mismatch
+    table_folder = folder / "tables"
+    table_figures = tables.write_tables(corner, table_folder, pi_every=PI_EVERY)
+    (folder / "tables.json").write_text(json.dumps(table_figures, indent=1, default=float))
+    figures["pi_every"] = PI_EVERY
+    figures["pulse_peak_ps"] = table_figures["pulse_peak_ps"]
+    figures["pad_mid_mv"] = table_figures["pad_mid_mv"]
+    figures["cpu_tables_s"] = cpu_seconds() - started
+
+    # training on the model, and the model's eye on the same pattern and codes
+    trained, model_times, model_signal = train_on_model(corner, figures, table_folder, sent[:count])
+
+    # each slicer's own threshold at its working level, transistors
+    trims = [int(trained[f"trim{slicer}"]) for slicer in range(6)]
+    pad_mid = table_figures["pad_mid_mv"] * 1e-3
+    thresholds, levels, scale_threshold = tables.working_thresholds(corner, trims, int(trained["vref_code"]),
+                                                                    int(trained["scale"]), pad_mid)
+    figures["threshold_mv"] = scale_threshold * 1e3
+    for slicer in range(6):
+        figures[f"slicer{slicer}_threshold_mv"] = thresholds[slicer] * 1e3
+
+    # the transistor lane on the trained codes
+    lane_started = cpu_seconds()
+    waves, logic, meters = run_lane(corner, trained, sent[:count])
+    figures["cpu_lane_deck_s"] = cpu_seconds() - lane_started
+
+    # symbols, counted by the bench and by the logic's checker
     decided, edges, cycle_times = decode_cycles(logic["cycles"])
     lag, score = align_by_correlation(decided, sent, largest_lag=48)
+    figures["latency_symbols"] = lag
+    figures["correlation"] = score
+    expected, _ = check_latency(lag, cycle_times[0], table_figures["pulse_peak_ps"] * 1e-12)
+    figures["latency_expected_symbols"] = expected
     updates = [word for word in logic["words"] if word["index"] >= 1]
     if not updates:
         raise BenchError("the loop never updated")
-    first_update = updates[0]["time"]
-    first = int(np.searchsorted(cycle_times, first_update, side="right"))
+    first = int(np.searchsorted(cycle_times, updates[0]["time"], side="right"))
     errors, checked = count_symbol_errors(decided, sent, lag, first)
     last = logic["words"][-1]
-    print(f"latency_symbols = {lag}")
-    print(f"symbol_errors = {errors}")
-    print(f"symbols_checked = {checked}")
-    print(f"checker_symbol_errors = {last['symbol_errors']}")
-    print(f"checker_symbols_checked = {last['symbols_checked']}")
-    print(f"final_code = {last['code']}")
+    figures["symbol_errors"] = errors
+    figures["symbols_checked"] = checked
+    figures["checker_symbol_errors"] = last["symbol_errors"]
+    figures["checker_symbols_checked"] = last["symbols_checked"]
+    figures["start_code"] = int(trained["code"])
+    figures["final_code"] = last["code"]
+    figures["code_excursion"] = code_excursion([word["code"] for word in logic["words"]], int(trained["code"]))
     agree = last["seeded"] == 1 and last["stuck"] == 0 and (errors == 0) == (last["symbol_errors"] == 0)
-    print(f"checker_agrees = {int(agree)}")
+    figures["checker_agrees"] = int(agree)
 
-    # eye at the CTLE output
+    # eyes at the CTLE output, transistors and model, by the same definition on the same symbols
     signal = waves["outp"] - waves["outn"]
-    height, width, phase = eye_metrics(waves["time"], signal, np.array(sent[:count]), T_SYMBOL0)
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.3f}")
-    print(f"eye_phase_ps = {phase * 1e12:.1f}")
-    upper_centre, lower_centre = eye_centres(waves["time"], signal, np.array(sent[:count]), T_SYMBOL0, phase)
-    print(f"threshold_error_upper_mv = {(threshold - upper_centre) * 1e3:.2f}")
-    print(f"threshold_error_lower_mv = {(-threshold - lower_centre) * 1e3:.2f}")
-    np.savez_compressed(corner.folder / "eye.npz", time=waves["time"], signal=signal, symbols=np.array(sent[:count]),
-                        t_first=T_SYMBOL0)
+    symbols = np.array(sent[:count])
+    height, width, phase = eye_metrics(waves["time"], signal, symbols, T_SYMBOL0)
+    figures["eye_height_mv"] = height * 1e3
+    figures["eye_width_ui"] = width
+    figures["eye_phase_ps"] = phase * 1e12
+    middle = eye_middle(*eye_openings(waves["time"], signal, symbols, T_SYMBOL0))
+    figures["eye_middle_ps"] = middle * 1e12
+    model_height, model_width, model_phase = eye_metrics(model_times, model_signal, symbols, 0.0)
+    figures["model_eye_height_mv"] = model_height * 1e3
+    figures["model_eye_width_ui"] = model_width
+    figures["model_eye_phase_ps"] = model_phase * 1e12
+    figures["model_eye_error_signed_pct"] = 100 * (model_height - height) / height
+    figures["model_eye_error_pct"] = abs(figures["model_eye_error_signed_pct"])
+    np.savez_compressed(folder / "eye.npz", time=waves["time"], signal=signal, symbols=symbols, t_first=T_SYMBOL0,
+                        model_time=model_times, model_signal=model_signal)
 
-    # every edge bit against the CTLE output at its own sampling instant
+    # the loop's own sampling instants: the opening there, its distance from the eye's middle and each data
+    # slicer's threshold against its own eye's centre at its own clock's instants
     half = corner.vdd / 2
 
     def clock_edges(*names):
         return sorted(t for name in names for t in rising_edges(waves["time"], waves[name], half) if t > T_RESET)
 
+    after_update = updates[0]["time"]
+    data_instants = [t for t in clock_edges("ckd_s0", "ckdb_s0") if t > after_update]
+    at_loop = openings_at_instants(data_instants, waves["time"], signal, symbols, T_SYMBOL0, middle)
+    figures["loop_opening_mv"] = at_loop["smaller"] * 1e3
+    for clock in ["ckd_s0", "ckdb_s0"]:
+        own = openings_at_instants([t for t in clock_edges(clock) if t > after_update], waves["time"], signal,
+                                   symbols, T_SYMBOL0, middle)
+        figures[f"loop_phase_{clock[:-3]}_ps"] = own["phase"] * 1e12
+    distances = [figures[f"loop_phase_{clock}_ps"] - middle * 1e12 for clock in ["ckd", "ckdb"]]
+    figures["loop_phase_error_ps"] = tables.worst_signed(distances)
+    errors_by_side = {"upper": [], "lower": []}
+    for slicer, clock in DATA_CLOCKS.items():
+        own = openings_at_instants([t for t in clock_edges(clock) if t > after_update], waves["time"], signal,
+                                   symbols, T_SYMBOL0, middle)
+        side = "upper" if slicer % 2 == 0 else "lower"
+        error = thresholds[slicer] - own[f"{side}_centre"]
+        figures[f"slicer{slicer}_threshold_error_mv"] = error * 1e3
+        errors_by_side[side].append(error)
+    figures["threshold_error_upper_mv"] = tables.worst_signed(errors_by_side["upper"]) * 1e3
+    figures["threshold_error_lower_mv"] = tables.worst_signed(errors_by_side["lower"]) * 1e3
+
+    # every edge bit against the CTLE output at its own sampling instant
     data_edges = clock_edges("ckd_s0", "ckdb_s0")
-    offset_index = match_samples(decided, np.interp(data_edges, waves["time"], signal), threshold)
+    offset_index = match_samples(decided, np.interp(data_edges, waves["time"], signal), scale_threshold)
     edge_faults_seen, edge_checks = 0, 0
     for name, label in [("cke_s", "even"), ("ckeb_s", "odd")]:
         edge_clock = np.array(clock_edges(name))
@@ -169,36 +245,38 @@ def bench_lane(corner):
             if after.size:
                 bits.append(edges[index])
                 instants.append(after[0])
-        faults, checked, sampling_delay = edge_bit_faults(bits, instants=instants, times=waves["time"], signal=signal,
-                                                          margin=EDGE_MARGIN)
+        faults, checked_bits, sampling_delay = edge_bit_faults(bits, instants=instants, times=waves["time"],
+                                                               signal=signal, margin=EDGE_MARGIN)
         edge_faults_seen += faults
-        edge_checks += checked
-        print(f"edge_sampling_delay_{label}_ps = {sampling_delay * 1e12:.1f}")
-    print(f"edge_bit_checks = {edge_checks}")
-    print(f"edge_bit_faults = {edge_faults_seen}")
+        edge_checks += checked_bits
+        figures[f"edge_sampling_delay_{label}_ps"] = sampling_delay * 1e12
+    figures["edge_bit_checks"] = edge_checks
+    figures["edge_bit_faults"] = edge_faults_seen
 
     # every interpolator output edge
     edge_fault_total = 0
-    settle = T_RESET + 0.5e-9
-    keep = waves["time"] > settle
+    keep = waves["time"] > T_RESET + 0.5e-9
     for name in ["ckd", "ckdb", "cke", "ckeb"]:
         edges_seen, faults = edge_faults(waves["time"][keep], waves[name][keep], half, WCK_PERIOD, 0.2 * WCK_PERIOD)
-        print(f"pi_edges_{name} = {edges_seen}")
+        figures[f"pi_edges_{name}"] = edges_seen
         edge_fault_total += faults
-    print(f"pi_edge_faults = {edge_fault_total}")
+    figures["pi_edge_faults"] = edge_fault_total
 
-    # energy over whole word clocks of traffic
+    # energy by block over whole word clocks of traffic, the termination on its own source
     word_times = [word["time"] for word in logic["words"]]
-    start, stop = word_times[1], word_times[-1]
-    supply = -(corner.vdd * waves["ivdd"] + corner.vddq * waves["ivddq"])
-    termination = corner.vddq * (corner.vddq - waves["pad"]) / (40 * corner.rfac)
-    energy = energy_per_bit(waves["time"], supply - termination, start, stop)
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"energy_window_words = {len(word_times) - 2}")
+    energy = lane_deck.block_energy(waves, meters, corner.vdd, corner.vddq, word_times[1], word_times[-1])
+    for block, value in energy.blocks.items():
+        if block != "pad":
+            figures[f"energy_{block}_pj_per_bit"] = value * 1e12
+    figures["termination_pj_per_bit"] = energy.termination * 1e12
+    figures["supplies_pj_per_bit"] = energy.total * 1e12
+    figures["energy_pj_per_bit"] = energy.lane * 1e12
+    figures["energy_window_words"] = len(word_times) - 2
 
-    cpu = cpu_seconds() - started
-    print(f"cpu_seconds = {cpu:.1f}")
-    print(f"symbols_simulated = {count}")
+    figures["symbols_simulated"] = count
+    figures["cpu_seconds"] = cpu_seconds() - started
+    (folder / "figures.json").write_text(json.dumps({"corner": corner.name, "tables": table_figures,
+                                                     "lane": dict(figures)}, indent=1, default=float))
 
     # A lane with symbol errors already fails its row. One without must also pass every check of its own
     # integrity, or its zero is not to be trusted and the run fails.

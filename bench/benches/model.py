@@ -10,10 +10,13 @@ import textwrap
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from lib import jtol, tables  # noqa: E402
 from lib.common import NUMBER, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
+from lib.lane_constants import UI  # noqa: E402
 
 LANE_SEED = 1
 JTOL_HZ = {"2mhz": 2e6, "100mhz": 100e6}
@@ -28,6 +31,8 @@ REST = re.compile(rf"^REST words=(\d+) symbols=(\d+) errors=(\d+) peak_error_ps=
                   rf"ckd_phase_ps=({NUMBER}) ckdb_phase_ps=({NUMBER}) code_low=(-?\d+) code_high=(-?\d+)$")
 LONGRUN = re.compile(rf"^LONGRUN boundaries=(\d+) placements=(\d+) errors=(\d+) peak_error_ps=({NUMBER}) "
                      rf"rest_peak_ps=({NUMBER}) fewest_words_after_step=(-?\d+)$")
+EYE = re.compile(r"^EYE symbols=(\d+) first_symbol=(\d+)$")
+EYE_TAIL_UI = 6
 TRAINED_KEYS = ["reached", "words", "code", "vref_code", "scale", "flags", "cal_fail",
                 *[f"trim{s}" for s in range(6)], *[f"residual{s}_mv" for s in range(6)], "vref_error_mv"]
 
@@ -73,6 +78,40 @@ def parse_one(pattern, text, what):
     return [float(value) for value in found[0].groups()]
 
 
+def parse_eye(text, count):
+    """The model's index of the pattern's first symbol, from the one EYE line, which must count every symbol sent."""
+    found = [match for match in map(EYE.match, text.splitlines()) if match]
+    if len(found) != 1:
+        raise BenchError(f"the model printed {len(found)} EYE lines, not one")
+    symbols, first = int(found[0][1]), int(found[0][2])
+    if symbols != count:
+        raise BenchError(f"the model's eye run read {symbols} symbols, {count} were sent")
+    return first
+
+
+def parse_waveform(text, count):
+    """Times in seconds and the CTLE output in volts from the model's waveform file, which must hold a 1 ps grid
+    from the first symbol's launch to 6 UI after the last one's."""
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("the model's waveform file is empty")
+    if not lines[0].startswith("#"):
+        raise BenchError("the model's waveform file lacks its header line")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise BenchError(f"waveform line {number} cannot be read: {line[:80]!r}")
+        rows.append((float(fields[0]), float(fields[1])))
+    points = int(round((count - 1 + EYE_TAIL_UI) * UI * 1e12)) + 1
+    if len(rows) != points:
+        raise BenchError(f"the model's waveform holds {len(rows)} points, {points} wanted for {count} symbols")
+    times, values = np.array(rows).T
+    if np.any(times != np.arange(points)):
+        raise BenchError("the model's waveform is not on a 1 ps grid from 0")
+    return times * 1e-12, values * 1e-3
+
+
 class Model:
     """The model bench's Verilator image and its runs on one table set."""
 
@@ -100,6 +139,25 @@ class Model:
         self.runs += 1
         self.symbols += int(simulated[0])
         return text
+
+    def eye(self, symbols, name):
+        """The model's CTLE output on these symbols after training from reset: times in seconds from the first
+        symbol's launch, the output in volts and the TRAINED fields."""
+        symbols = [int(symbol) for symbol in symbols]
+        if not symbols or any(symbol not in (-1, 0, 1) for symbol in symbols):
+            raise BenchError("the model's eye needs a pattern of -1, 0 and +1")
+        pattern = self.folder / f"{name}_symbols.txt"
+        waveform = self.folder / f"{name}_ctle.txt"
+        pattern.write_text("# symbols sent by the far end, first in time first\n"
+                           + "".join(f"{symbol:+d}\n" if symbol else "0\n" for symbol in symbols))
+        waveform.unlink(missing_ok=True)
+        text = self.run("eye", name, symbols=pattern, eye=waveform)
+        passed(text, "eye")
+        parse_eye(text, len(symbols))
+        if not waveform.is_file():
+            raise BenchError(f"the model's {name} run wrote no {waveform.name}")
+        times, signal = parse_waveform(waveform.read_text(), len(symbols))
+        return times, signal, parse_trained(text)
 
     def trial(self, hz, uipp, words, hz_end, uipp_end, seed):
         name = f"trial_{self.runs:03d}"

@@ -11,7 +11,7 @@ T_RESET = 600e-12
 
 # Design defaults of the register file, before training exists
 TRIM_ZERO = 64
-VREF_CODE_DEFAULT = 32
+VREF_CODE_DEFAULT = 19
 SCALE_CODE_DEFAULT = 9
 LOOP_THRESHOLD = 2
 # Stops a few ps off the symbol grid: a stop on it ended some runs with "Timestep too small".

@@ -1,21 +1,35 @@
-"""Deck pieces of the lane that several benches share: register sources, the lane instance and its timing decks."""
+"""Deck pieces that several lane benches share: register sources, the lane instance, supply meters and timing decks."""
 
+from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
+from lib import mismatch
 from lib.common import BenchError
 from lib.lane_constants import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO, UI,
                                 VREF_CODE_DEFAULT, WCK_PERIOD)
-from lib.measurements import rising_edges
+from lib.measurements import energy_per_bit, rising_edges
 from lib.simulation import read_wrdata, run_ngspice
 from parts import sources
 
 ROOT = Path(__file__).resolve().parents[2]
 
 
-def control_sources(vdd, start_code_sel=None, vref_code=VREF_CODE_DEFAULT, scale_code=SCALE_CODE_DEFAULT, park=0, zero=0):
-    """Static register bits as DC sources at CMOS levels."""
+def control_sources(vdd, start_code_sel=None, vref_code=VREF_CODE_DEFAULT, scale_code=SCALE_CODE_DEFAULT, park=0, zero=0,
+                    trim_codes=None):
+    """Static register bits as DC sources at CMOS levels, with one trim code a slicer (slicer 0 first)."""
+    if trim_codes is None:
+        trim_codes = [TRIM_ZERO] * 6
+    trim_codes = list(trim_codes)
+    if len(trim_codes) != 6:
+        raise BenchError(f"the lane has six slicer trims, {len(trim_codes)} codes were given")
+    for slicer, code in enumerate(trim_codes):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 128:
+            raise BenchError(f"trim code {code!r} of slicer {slicer} is not a 7-bit code")
+
     lines = []
 
     def bit(net, value):
@@ -25,9 +39,9 @@ def control_sources(vdd, start_code_sel=None, vref_code=VREF_CODE_DEFAULT, scale
         bit(f"vref_code{index}", (vref_code >> index) & 1)
     for index in range(4):
         bit(f"scale{index}", (scale_code >> index) & 1)
-    for slicer in range(6):
+    for slicer, code in enumerate(trim_codes):
         for index in range(7):
-            bit(f"trim{slicer}_{index}", (TRIM_ZERO >> index) & 1)
+            bit(f"trim{slicer}_{index}", (int(code) >> index) & 1)
     bit("park", park)
     bit("zero", zero)
     if start_code_sel is not None:
@@ -36,13 +50,13 @@ def control_sources(vdd, start_code_sel=None, vref_code=VREF_CODE_DEFAULT, scale
     return "\n".join(lines)
 
 
-def lane_instance():
+def lane_instance(cell="lane"):
     sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
     vref = " ".join(f"vref_code{index}" for index in range(5, -1, -1))
     scale = " ".join(f"scale{index}" for index in range(3, -1, -1))
     trims = " ".join(f"trim{slicer}_{index}" for slicer in range(6) for index in range(6, -1, -1))
     q = " ".join(f"q{index}" for index in range(11, -1, -1))
-    return (f"Xlane pad wck0 wck90 wck180 wck270 iref {sel} rstn park zero {vref} {scale} {trims} {q} ck2 avdd avddq 0 lane")
+    return (f"Xlane pad wck0 wck90 wck180 wck270 iref {sel} rstn park zero {vref} {scale} {trims} {q} ck2 avdd avddq 0 {cell}")
 
 
 def sel_from_code(code):
@@ -54,6 +68,238 @@ def sel_from_code(code):
         phase = (quadrant + (1 if unit < rest else 0)) % 4
         word |= gray[phase] << (2 * unit)
     return word
+
+
+# ---------------------------------------------------------------- supply meters
+
+SUPPLIES = ("vdd", "vddq")
+
+# terminals that come before the value or model, by element letter
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2,
+                 "e": 4, "g": 4, "n": 4, "m": 4}
+
+
+class Meter(NamedTuple):
+    block: str
+    supply: str
+    source: str
+    vector: str
+
+
+def port_names(header):
+    """Ports of a .subckt statement, lower case, up to its parameters."""
+    names = []
+    for token in header.tokens[2:]:
+        if token.text.lower() == "params:" or mismatch.is_parameter(token.text):
+            break
+        names.append(token.text.lower())
+    return names
+
+
+def block_ports(folder=ROOT / "analog"):
+    """The ports of every subcircuit defined in the folder's SPICE files, by subcircuit name."""
+    ports = {}
+    for path in sorted(Path(folder).glob("*.sp")):
+        for item in mismatch.split(path.read_text(), path.name):
+            if not isinstance(item, mismatch.Statement) or item.keyword != ".subckt":
+                continue
+            if len(item.tokens) < 2:
+                raise BenchError(f"{item.where}: .subckt without a name")
+            key = item.tokens[1].text.lower()
+            if key in ports:
+                raise BenchError(f"{item.where}: subcircuit {key} is defined twice in {folder}")
+            ports[key] = port_names(item)
+    return ports
+
+
+def lane_subcircuit(items, source):
+    """The header, body and .ends of the one lane subcircuit among parsed statements."""
+    starts = [index for index, item in enumerate(items) if isinstance(item, mismatch.Statement)
+              and item.keyword == ".subckt" and len(item.tokens) > 1 and item.tokens[1].text.lower() == "lane"]
+    if len(starts) != 1:
+        raise BenchError(f"{source} defines the subcircuit lane {len(starts)} times, not once")
+    start = starts[0]
+    for end in range(start + 1, len(items)):
+        item = items[end]
+        if not isinstance(item, mismatch.Statement):
+            continue
+        if item.keyword in (".subckt", ".end"):
+            raise BenchError(f"{item.where}: {item.keyword} inside the subcircuit lane")
+        if item.keyword == ".ends":
+            if len(item.tokens) > 1 and item.tokens[1].text.lower() != "lane":
+                raise BenchError(f"{item.where}: .ends {item.tokens[1].text} closes the subcircuit lane")
+            return items[start], items[start + 1:end], item
+    raise BenchError(f"{items[start].where}: the subcircuit lane has no .ends")
+
+
+def metered_lane(text, ports=None, name="lane_metered", instance="xlane", source="analog/lane.sp"):
+    """A copy of the lane subcircuit, with the same ports, in which every block draws vdd and vddq through 0 V
+    sources of its own.
+
+    Supply pins are the ports named vdd or vddq on each block's own .subckt line (`ports`, read from analog/*.sp
+    by default). A block placed once is named after its subcircuit, one placed several times after its instance.
+    Elements of the lane itself on a supply are metered as the block lane. Returns the text and one Meter a block
+    and supply, whose vector is the current that wrdata writes with the copy placed as `instance`."""
+    if ports is None:
+        ports = block_ports()
+    ports = {key.lower(): [pin.lower() for pin in pins] for key, pins in ports.items()}
+    header, body, ends = lane_subcircuit(mismatch.split(text, source), source)
+    lane_ports = port_names(header)
+    missing = [supply for supply in SUPPLIES if supply not in lane_ports]
+    if missing:
+        raise BenchError(f"{header.where}: the lane has no port {', '.join(missing)}")
+
+    statements = [item for item in body if isinstance(item, mismatch.Statement)]
+    nets = {token.text.lower() for item in [header, *statements] for token in item.tokens[1:]}
+    elements = Counter(item.name.lower() for item in statements if item.keyword[:1] != ".")
+    twice = sorted(element for element, count in elements.items() if count > 1)
+    if twice:
+        raise BenchError(f"{header.where}: the lane names {', '.join(twice)} more than once")
+    placed = Counter(mismatch.subcircuit_of(item).text.lower() for item in statements if item.keyword[:1] == "x")
+    owners = {"lane": "the lane's own elements"}
+    meters = {}
+
+    def meter(block, supply, item):
+        if (block, supply) not in meters:
+            net = f"{supply}_{block}"
+            source_name = f"Vmeter_{block}_{supply}"
+            if net in nets or source_name.lower() in elements:
+                raise BenchError(f"{item.where}: the meter of {block} on {supply} would reuse the name {net} "
+                                 f"or {source_name}")
+            meters[(block, supply)] = (net, Meter(block, supply, source_name, f"i(v.{instance}.{source_name.lower()})"))
+        return meters[(block, supply)][0]
+
+    rewritten = []
+    for item in body:
+        if not isinstance(item, mismatch.Statement):
+            rewritten.append(item)
+            continue
+        letter = item.keyword[:1]
+        changes = []
+        if letter == "x":
+            cell = mismatch.subcircuit_of(item)
+            key = cell.text.lower()
+            block = key if placed[key] == 1 else item.name.lower()[1:]
+            if not block:
+                raise BenchError(f"{item.where}: the instance {item.name} has no name to meter it by")
+            if block in owners:
+                raise BenchError(f"{item.where}: {item.name} would be metered as {block}, which {owners[block]} "
+                                 "already is")
+            owners[block] = item.name
+            nodes = item.tokens[1:item.tokens.index(cell)]
+            if key not in ports:
+                raise BenchError(f"{item.where}: {item.name} places {key}, which no block file defines, "
+                                 "so its supply pins cannot be found")
+            pins = ports[key]
+            if len(pins) != len(nodes):
+                raise BenchError(f"{item.where}: {item.name} connects {len(nodes)} nets to {key}, "
+                                 f"whose .subckt line has {len(pins)} ports")
+            if not any(pin in SUPPLIES for pin in pins):
+                raise BenchError(f"{item.where}: {item.name} places {key}, whose .subckt line has no vdd or vddq port")
+            for pin, node in zip(pins, nodes):
+                net = node.text.lower()
+                if pin in SUPPLIES and net not in SUPPLIES:
+                    raise BenchError(f"{item.where}: {item.name} has its {pin} pin on {node.text}, "
+                                     "not on the lane's vdd or vddq")
+                if net in SUPPLIES and pin not in SUPPLIES:
+                    raise BenchError(f"{item.where}: {item.name} has the lane's {net} on its pin {pin}, "
+                                     "which is no supply pin")
+                if net in SUPPLIES:
+                    changes.append((node, meter(block, net, item)))
+        elif letter == ".":
+            if item.keyword in (".include", ".inc", ".lib"):
+                raise BenchError(f"{item.where}: {item.keyword} inside the lane hides what sits on its supplies")
+        else:
+            count = ELEMENT_NODES.get(letter)
+            on_supply = [token for token in item.tokens[1:] if token.text.lower() in SUPPLIES]
+            if count is None and on_supply:
+                raise BenchError(f"{item.where}: {item.name} is on a lane supply, and its terminals cannot be "
+                                 "told from its other fields")
+            if count is not None:
+                if len(item.tokens) <= count:
+                    raise BenchError(f"{item.where}: {item.name} needs {count} terminals")
+                changes += [(node, meter("lane", node.text.lower(), item))
+                            for node in item.tokens[1:count + 1] if node.text.lower() in SUPPLIES]
+        lines = list(item.lines)
+        # right to left, so that earlier tokens on a line keep their columns
+        for token, net in sorted(changes, key=lambda change: (change[0].line, change[0].start), reverse=True):
+            mismatch.replace_token(lines, token, net)
+        rewritten.extend(lines)
+
+    if not meters:
+        raise BenchError(f"{header.where}: nothing in the lane is on vdd or vddq")
+    top = list(header.lines)
+    mismatch.replace_token(top, header.tokens[1], name)
+    bottom = list(ends.lines)
+    if len(ends.tokens) > 1:
+        mismatch.replace_token(bottom, ends.tokens[1], name)
+    else:
+        bottom[-1] = f"{bottom[-1].rstrip()} {name}"
+    sources_text = [f"{meter.source} {meter.supply} {net} 0" for net, meter in meters.values()]
+    lines = [*top, "", "* supply meters", *sources_text, *rewritten, *bottom]
+    return "\n".join(lines) + "\n", [meter for _, meter in meters.values()]
+
+
+@dataclass
+class BlockEnergy:
+    """Energies in joules a bit: each block on its own sources, the supply sources and the termination."""
+    blocks: dict
+    total: float
+    termination: float
+    lane: float
+
+
+def block_energy(waves, meters, vdd, vddq, start, stop, termination=("pad", "vddq"), tolerance=0.01):
+    """Energy a bit of every block over [start, stop], from meter currents keyed by source name and the supply
+    currents ivdd and ivddq (as ngspice signs a source's current). The blocks must add up to the supplies."""
+    levels = {}
+    for supply, level in zip(SUPPLIES, (vdd, vddq)):
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not np.isfinite(level) or level <= 0:
+            raise BenchError(f"the {supply} level {level!r} is not a positive number")
+        levels[supply] = float(level)
+    if not meters:
+        raise BenchError("no supply meters were given")
+    if "time" not in waves:
+        raise BenchError("the waveforms have no time")
+    time = np.asarray(waves["time"], dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise BenchError("the waveforms' time is not a rising run of numbers")
+
+    def column(name):
+        if name not in waves:
+            raise BenchError(f"no waveform of {name}")
+        try:
+            values = np.asarray(waves[name], dtype=float)
+        except (TypeError, ValueError):
+            raise BenchError(f"the waveform of {name} is not numeric") from None
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise BenchError(f"the waveform of {name} does not match the time points or is not finite")
+        return values
+
+    total = energy_per_bit(time, -(levels["vdd"] * column("ivdd") + levels["vddq"] * column("ivddq")), start, stop)
+    if not total > 0:
+        raise BenchError(f"the supplies deliver {total * 1e12:.4f} pJ/bit, no power")
+
+    energies = {}
+    for meter in meters:
+        block, supply, source = meter[:3]
+        if supply not in levels:
+            raise BenchError(f"the meter {source} is on {supply!r}, not on vdd or vddq")
+        if (block, supply) in energies:
+            raise BenchError(f"{block} has two meters on {supply}")
+        energies[(block, supply)] = energy_per_bit(time, levels[supply] * column(source), start, stop)
+    if tuple(termination) not in energies:
+        raise BenchError(f"no meter of {termination[0]} on {termination[1]}, the termination")
+    pad = energies[tuple(termination)]
+    blocks = {}
+    for (block, _), energy in energies.items():
+        blocks[block] = blocks.get(block, 0.0) + energy
+
+    added = sum(blocks.values())
+    if abs(added - total) > tolerance * total:
+        raise BenchError(f"the blocks add up to {added * 1e12:.4f} pJ/bit and the supplies give "
+                         f"{total * 1e12:.4f} pJ/bit, {abs(added - total) / total:.2%} apart")
+    return BlockEnergy(blocks, total, pad, total - pad)
 
 
 # ---------------------------------------------------------------- timing tables from transistors

@@ -3,11 +3,22 @@
 import numpy as np
 
 from lib.common import BenchError
-from lib.lane_constants import UI
+from lib.lane_constants import CODES, T_SYMBOL0, UI
 
 # A boundary whose CTLE output changes sign within this time of its edge slicer's fitted sampling instant is too
 # close to call: 4 ps of aperture and about 2 ps of spread in a StrongARM's decision time with its input's history.
 APERTURE = 6e-12
+
+# An upper decision without its lower one is no thermometer code. It decodes to a value no symbol has, so that a
+# swapped upper and lower slicer pair shows as errors instead of passing for 0.
+INVALID = 2
+
+# A lane that decides the pattern scores 1 and a dead lane about 0.
+CORRELATION_FLOOR = 0.9
+
+# Latency budget of the demux and deser, from the oldest symbol's sample to its ck2 cycle's Q line
+HANDOVER = 8 * UI
+LATENCY_SLACK = 1.5
 
 
 def rising_edges(times, values, level):
@@ -53,7 +64,14 @@ def decode_cycles(cycles):
         for slot in range(4):
             upper = (bits >> (2 * slot)) & 1
             lower = (bits >> (2 * slot + 1)) & 1
-            symbols.append(1 if upper and lower else (-1 if not lower and not upper else 0))
+            if upper and lower:
+                symbols.append(1)
+            elif lower:
+                symbols.append(0)
+            elif upper:
+                symbols.append(INVALID)
+            else:
+                symbols.append(-1)
             edges.append((bits >> (8 + slot)) & 1)
             times.append(when)
     return np.array(symbols), np.array(edges), np.array(times)
@@ -67,21 +85,46 @@ def pairs_at_lag(decided, sent, lag, first=0):
 
 
 def align_by_correlation(decided, sent, largest_lag):
-    """The lag L (decided[i] against sent[i + L]) with the highest correlation, searched over +-largest_lag."""
-    decided, sent = np.asarray(decided, float), np.asarray(sent, float)
+    """The lag L (decided[i] against sent[i + L]) with the highest correlation, searched over +-largest_lag.
+
+    The score is dot(decided, sent) / dot(sent, sent) over the pairs, with INVALID counted as 0."""
+    decided, sent = np.asarray(decided), np.asarray(sent, float)
     if decided.size == 0 or sent.size == 0:
         raise BenchError("nothing to correlate")
+    decided = np.where(decided == INVALID, 0, decided).astype(float)
     best, best_lag = None, None
     for lag in range(-largest_lag, largest_lag + 1):
         start, stop = pairs_at_lag(decided, sent, lag)
         if stop - start < 32:
             continue
-        score = float(np.dot(decided[start:stop], sent[start + lag:stop + lag])) / (stop - start)
+        reference = sent[start + lag:stop + lag]
+        power = float(np.dot(reference, reference))
+        if power == 0:
+            continue
+        score = float(np.dot(decided[start:stop], reference)) / power
         if best is None or score > best:
             best, best_lag = score, lag
     if best_lag is None:
         raise BenchError("too few symbols to find the latency")
+    if best < CORRELATION_FLOOR:
+        raise BenchError(f"the decisions do not follow the pattern: best correlation {best:.3f} at lag {best_lag}, "
+                         f"floor {CORRELATION_FLOOR}")
     return best_lag, best
+
+
+# The deck launches symbol k at T_SYMBOL0 + k * UI, and its slicer samples it at the pulse peak. The oldest symbol of
+# a ck2 cycle reaches the logic two ck2 rises (8 UI) after its sample, so the first Q line names the symbol that
+# decided index 0 should hold. We allow 1.5 symbols either way for the handover's own spread and the rounding.
+def check_latency(lag, first_cycle_time, pulse_peak):
+    """The expected lag and its range (lowest, highest) from the deck's timing. Fails when `lag` lies outside."""
+    expected = int(np.floor((first_cycle_time - HANDOVER - T_SYMBOL0 - pulse_peak) / UI + 0.5))
+    lowest = int(np.floor(expected - LATENCY_SLACK))
+    highest = int(np.ceil(expected + LATENCY_SLACK))
+    if not lowest <= lag <= highest:
+        raise BenchError(f"latency of {lag} symbols lies outside {lowest} to {highest} (expected {expected} from a "
+                         f"first ck2 cycle at {first_cycle_time * 1e12:.0f} ps and a pulse peak at "
+                         f"{pulse_peak * 1e12:.0f} ps)")
+    return expected, (lowest, highest)
 
 
 def count_symbol_errors(decided, sent, lag, first):
@@ -100,11 +143,10 @@ def inner_levels(values, levels):
             values[levels == -1].max())
 
 
-def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
+def eye_openings(times, signal, symbols, t_first, skip=16, step=1e-12):
     """Inner openings of both PAM3 eyes against the sampling phase (seconds after each symbol's launch).
 
-    Returns (height, width_ui, phase): the smaller eye at the phase that maximises it, the narrower eye's
-    span of phase with a positive opening, and that phase."""
+    Returns (phases, upper, lower) over six UI of phase."""
     times, signal, symbols = np.asarray(times), np.asarray(signal), np.asarray(symbols)
     if times.size < 2 or times.size != signal.size:
         raise BenchError("eye: waveform missing or garbled")
@@ -123,6 +165,24 @@ def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
         top, mid_high, mid_low, bottom = inner_levels(np.interp(launch[usable] + phase, times, signal), levels)
         upper[index] = top - mid_high
         lower[index] = mid_low - bottom
+    return phases, upper, lower
+
+
+def open_span(opening, centre):
+    """First and last index of the run of positive openings that contains `centre`."""
+    left = centre
+    while left > 0 and opening[left - 1] > 0:
+        left -= 1
+    right = centre
+    while right < opening.size - 1 and opening[right + 1] > 0:
+        right += 1
+    return left, right
+
+
+def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
+    """The smaller eye at the phase that maximises it, the narrower eye's span of phase with a positive opening in
+    UI, and that phase: (height, width_ui, phase)."""
+    phases, upper, lower = eye_openings(times, signal, symbols, t_first, skip, step)
     smaller = np.minimum(upper, lower)
     best = int(np.argmax(smaller))
     widths = []
@@ -130,14 +190,63 @@ def eye_metrics(times, signal, symbols, t_first, skip=16, step=1e-12):
         if opening[best] <= 0:
             widths.append(0.0)
             continue
-        left = best
-        while left > 0 and opening[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < phases.size - 1 and opening[right + 1] > 0:
-            right += 1
+        left, right = open_span(opening, best)
         widths.append(min((right - left + 1) * step, UI) / UI)
     return float(smaller[best]), float(min(widths)), float(phases[best])
+
+
+def eye_middle(phases, upper, lower):
+    """Middle of the span of phase, around the best phase of the smaller eye, over which both eyes are open."""
+    phases, upper, lower = np.asarray(phases), np.asarray(upper), np.asarray(lower)
+    if phases.size == 0 or phases.size != upper.size or phases.size != lower.size:
+        raise BenchError("eye middle: phases and openings do not pair up")
+    smaller = np.minimum(upper, lower)
+    best = int(np.argmax(smaller))
+    if smaller[best] <= 0:
+        raise BenchError(f"eye middle: no phase opens both eyes (best smaller opening {smaller[best] * 1e3:.1f} mV)")
+    left, right = open_span(smaller, best)
+    return float((phases[left] + phases[right]) / 2)
+
+
+def openings_at_instants(instants, times, signal, symbols, t_first, middle, skip=16):
+    """Both inner openings over the data slicers' own sampling instants, each instant taken as a sample of the
+    symbol whose eye middle lies nearest to it."""
+    instants = np.asarray(instants, float)
+    times, signal, symbols = np.asarray(times), np.asarray(signal), np.asarray(symbols)
+    if times.size < 2 or times.size != signal.size:
+        raise BenchError("openings: waveform missing or garbled")
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise BenchError("openings: sampling instants garbled")
+    if np.any(instants < times[0]) or np.any(instants > times[-1]):
+        raise BenchError("openings: a sampling instant lies outside the waveform")
+
+    # symbol of each instant
+    index = np.rint((instants - t_first - middle) / UI).astype(int)
+    keep = (index >= skip) & (index < symbols.size)
+    instants, index = instants[keep], index[keep]
+    if instants.size < 16:
+        raise BenchError(f"openings: only {instants.size} sampling instants fall on the pattern")
+    levels = symbols[index]
+    if not {-1, 0, 1} <= set(levels.tolist()):
+        raise BenchError("openings: the sampled symbols lack one of the three levels")
+
+    values = np.interp(instants, times, signal)
+    top, mid_high, mid_low, bottom = inner_levels(values, levels)
+    upper, lower = float(top - mid_high), float(mid_low - bottom)
+    return {"upper": upper, "lower": lower, "smaller": min(upper, lower),
+            "phase": float(np.mean(instants - t_first - index * UI)), "count": int(instants.size),
+            "upper_centre": float((top + mid_high) / 2), "lower_centre": float((mid_low + bottom) / 2)}
+
+
+def code_excursion(codes, start):
+    """Signed largest distance of the interpolator codes from the start code, across the wrap (-32 to 31)."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise BenchError("code excursion: no code")
+    if codes.ndim != 1 or not 0 <= start < CODES or np.any((codes < 0) | (codes >= CODES)):
+        raise BenchError(f"code excursion: a code lies outside 0 to {CODES - 1}")
+    distances = (codes.astype(int) - int(start) + CODES // 2) % CODES - CODES // 2
+    return int(distances[int(np.argmax(np.abs(distances)))])
 
 
 def eye_centres(times, signal, symbols, t_first, phase, skip=16):

@@ -133,21 +133,24 @@ def pi_levels(corner):
     return front_end_levels(corner, "lane_levels", f"Vpad pad 0 {0.75 * corner.vddq}", True, HELD_NETS)
 
 
-def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep"):
+def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep", every=1):
     """Settled phase of each loaded slicer clock at every code, one transient of the lane's clock path.
 
     The clock path sees the lane's own loads: six slicers, whose inputs and thresholds are held at their lane
     levels, and the demux. Leaving out the demux (`drop`) saves CPU in proportion to its 376 devices but moves
     ckdb_s0 by up to 0.14 ps, so it stays. The codes are stepped in the logic's order and end on the first code
-    again, so the step across the wrap is measured too. Returns the rows (code, phase of each column) in sweep
-    order and the wck0 edge they count from."""
-    codes = list(range(CODES)) + [0] if codes is None else list(codes)
+    again, so the step across the wrap is measured too. With `every` above 1 the sweep takes every so many codes,
+    each step toggling that many sel wires. Returns the rows (code, phase of each column) in sweep order and the
+    wck0 edge they count from."""
+    if codes is None:
+        codes = list(range(0, CODES, every)) + [0]
+    codes = list(codes)
     starts = [0.0] + [PI_FIRST_HOLD + PI_HOLD * (index - 1) for index in range(1, len(codes))]
     stop = starts[-1] + PI_HOLD + STOP_SKEW
     words = [sel_from_code(code) for code in codes]
     for before, after in zip(words, words[1:]):
-        if bin(before ^ after).count("1") != 1:
-            raise BenchError("a step of the interpolator sweep toggles other than one sel wire")
+        if bin(before ^ after).count("1") != every:
+            raise BenchError(f"a step of the interpolator sweep toggles other than {every} sel wires")
     levels = pi_levels(corner) if levels is None else levels
     subcircuit, instance = clock_lane(levels, drop)
     body = "\n".join([
@@ -244,6 +247,29 @@ def unwrap_pi(rows, period=WCK_PERIOD, codes=CODES):
     return table, steps
 
 
+def fill_pi(rows, every, period=WCK_PERIOD, codes=CODES):
+    """Rows of every code from a sweep of every `every`-th code, each column interpolated in straight lines
+    between its measured codes (the last group runs to the first code one period later)."""
+    measured = {}
+    for row in rows:
+        if len(row) != 1 + len(PI_COLUMNS) or not np.all(np.isfinite(row)):
+            raise BenchError(f"interpolator row {row!r} is garbled")
+        measured.setdefault(int(row[0]), np.array(row[1:], float))
+    wanted = list(range(0, codes, every))
+    if every < 1 or codes % every or sorted(measured) != wanted:
+        raise BenchError(f"a sweep of every {every} codes needs codes {wanted[:3]} ... {wanted[-1]}, "
+                         f"not {sorted(measured)[:3]} ...")
+    phases = np.array([measured[code] for code in wanted])
+    steps = wrap(np.diff(phases, axis=0, append=phases[:1]), period)
+    if np.any(steps <= 0) or np.any(steps >= period / 4):
+        raise BenchError(f"a group of {every} codes steps by {steps.min() * 1e12:.2f} to {steps.max() * 1e12:.2f} ps")
+    filled = []
+    for group, code in enumerate(wanted):
+        for offset in range(every):
+            filled.append([code + offset, *((phases[group] + steps[group] * offset / every) % period)])
+    return filled
+
+
 # ---------------------------------------------------------------- references
 
 VREF_HOLD = 60e-9
@@ -280,15 +306,16 @@ def front_end(corner, pad, loads=True):
     return lines
 
 
-def front_end_levels(corner, name, pad, loads, nets, nominal=False, zero=False):
+def front_end_levels(corner, name, pad, loads, nets, nominal=False, zero=False, vref_code=VREF_CODE_DEFAULT,
+                     scale_code=SCALE_CODE_DEFAULT):
     """Voltages of some nets of the front end at its operating point, the first point of a short transient."""
     lines = front_end(corner, pad, loads)
     if zero:
         lines = [f"Vzero zero 0 {corner.vdd}" if line == "Vzero zero 0 0" else line for line in lines]
     body = "\n".join([
         *lines,
-        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
-        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        *bit_sources("vref_code", 6, vref_code, corner.vdd),
+        *bit_sources("scale", 4, scale_code, corner.vdd),
         ".control", "tran 1p 10p", "set wr_singlescale", "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"v({net})" for net in nets), "echo ANALYSIS_END DONE", ".endc"])
     run_ngspice(corner, name, body, nominal=nominal)
@@ -613,7 +640,13 @@ def slicer_schedule():
     return [(step, max(TRIM_FORCE, SLICER_FORCE_RATIO * step)) for step in SLICER_STEPS]
 
 
-def slicer_bank(own_trims=False, lane_loads=False):
+# Reference pins of each lane slicer in analog/lane.sp: the lower slicers take vthn on their positive pin and the
+# edge slicers take vthp on both.
+LANE_REFERENCES = [("vthp", "vthn"), ("vthn", "vthp"), ("vthp", "vthn"), ("vthn", "vthp"), ("vthp", "vthp"),
+                   ("vthp", "vthp")]
+
+
+def slicer_bank(own_trims=False, lane_loads=False, references=False):
     """The six slicers under the lane's own names, Xslicer0 to Xslicer5 inside a subcircuit placed as Xlane,
     each with its own input pair and outputs, refp and refn on one common net. The trim bus is shared, or with
     `own_trims` each slicer has its own (trim3_6 to trim3_0 for Xslicer3). With `lane_loads` each q carries its
@@ -625,10 +658,14 @@ def slicer_bank(own_trims=False, lane_loads=False):
         prefix = f"trim{slicer}_" if own_trims else "trim"
         return " ".join(f"{prefix}{index}" for index in range(6, -1, -1))
 
+    def pins(slicer):
+        return " ".join(LANE_REFERENCES[slicer]) if references else "common common"
+
     buses = " ".join(trims(slicer) for slicer in range(SLICERS)) if own_trims else trims(0)
     ports = " ".join(f"inp{slicer} inn{slicer} q{slicer} qb{slicer}" for slicer in range(SLICERS))
-    lines = [f".subckt lane_slicers {ports} common clk {buses} vdd vss"]
-    lines += [f"Xslicer{slicer} inp{slicer} inn{slicer} common common clk q{slicer} qb{slicer} {trims(slicer)} vdd vss "
+    thresholds = "vthp vthn " if references else ""
+    lines = [f".subckt lane_slicers {ports} common {thresholds}clk {buses} vdd vss"]
+    lines += [f"Xslicer{slicer} inp{slicer} inn{slicer} {pins(slicer)} clk q{slicer} qb{slicer} {trims(slicer)} vdd vss "
               "slicer" for slicer in range(SLICERS)]
     if lane_loads:
         for slicer in range(SLICERS):
@@ -638,10 +675,11 @@ def slicer_bank(own_trims=False, lane_loads=False):
                       f"Clocal_db{slicer} qb{slicer} vss {{0.15f*wire*cfac}}"]
     lines.append(".ends lane_slicers")
     nodes = " ".join(f"in{slicer}p in{slicer}n q{slicer} qb{slicer}" for slicer in range(SLICERS))
-    return "\n".join(lines), f"Xlane {nodes} common clk {buses} avdd 0 lane_slicers"
+    return "\n".join(lines), f"Xlane {nodes} common {thresholds}clk {buses} avdd 0 lane_slicers"
 
 
-def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_loads=False):
+def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_loads=False, levels=None,
+                         name="slicer_trips"):
     """Trip point of each of the lane's six slicers at one trim code, or at a code a slicer, thresholds shorted,
     at the CTLE output common mode, from one transient. The outputs carry 1f + 2f*wire*cfac each, as in the trim
     table's deck, or their loads in the lane (slicer_bank).
@@ -650,7 +688,10 @@ def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_l
     a 1 and the test after a 1, with one search for each kind of test. Both searches start at the trip point that
     TRIM_SLOPE predicts for the code, or at each slicer's entry of `starts` (volts). They reach 128 mV either side
     of it with the default SLICER_STEPS, or the sum of all but the last of `steps`. Returns the trip points (the
-    mean of both), those after a 0 and those after a 1, one a slicer."""
+    mean of both), those after a 0 and those after a 1, one a slicer.
+
+    With `levels` (volts of vthp, vthn and the inputs' common mode, by name) each slicer takes its references as it
+    does in the lane, so a trip point is that slicer's own threshold at the CTLE output."""
     shared = isinstance(code, numbers.Integral)
     codes = [int(code)] * SLICERS if shared else [int(value) for value in code]
     if len(codes) != SLICERS:
@@ -670,7 +711,8 @@ def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_l
         raise BenchError("the slicer search needs steps above zero")
     cycles = 4 * len(schedule)
     stop = (cycles + 0.5) * period + STOP_SKEW
-    common = trim_common_mode(corner)
+    common = trim_common_mode(corner) if levels is None else levels["common"]
+    thresholds = [] if levels is None else [f"Vvthp vthp 0 {levels['vthp']:.6g}", f"Vvthn vthn 0 {levels['vthn']:.6g}"]
 
     # The step changes in the first cycle of a group, when neither gate is open, and the forcing level in the
     # last cycle of the group before, when no input is being forced.
@@ -680,7 +722,7 @@ def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_l
         gains += [(group + 0.4 * period, gains[-1][1]), (group + 0.4 * period + 5e-12, step)]
         forces += [(group - 0.6 * period, forces[-1][1]), (group - 0.6 * period + 5e-12, force)]
     delay, width = TRIM_GATE
-    subcircuit, instance = slicer_bank(own_trims=not shared, lane_loads=lane_loads)
+    subcircuit, instance = slicer_bank(own_trims=not shared, lane_loads=lane_loads, references=levels is not None)
     if shared:
         trim_sources = bit_sources("trim", 7, codes[0], corner.vdd)
     else:
@@ -689,8 +731,9 @@ def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_l
     lines = [
         subcircuit,
         f"Vvdd avdd 0 {corner.vdd}",
-        "* thresholds at the CTLE output common mode, x = 0",
+        "* inputs, and without levels the thresholds too, at the CTLE output common mode",
         f"Vcommon common 0 {common:.6g}",
+        *thresholds,
         *trim_sources,
         f"Vclk clk 0 PULSE(0 {corner.vdd} {period / 2:.4g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
         f"{period / 2 - CLOCK_EDGE:.4g} {period:.4g})",
@@ -719,10 +762,25 @@ def measure_slicer_trips(corner, code=TRIM_ZERO, starts=None, steps=None, lane_l
     names = [f"{kind}{slicer}{suffix}" for slicer in range(SLICERS)
              for kind, suffix in [("search", "_0"), ("search", "_1"), ("q", ""), ("qb", "")]]
     lines += [".control", f"tran 1p {stop:.6g} 0 2p", "set wr_singlescale", "set wr_vecnames",
-              "wrdata slicer_trips.txt " + " ".join(f"v({name})" for name in names), "echo ANALYSIS_END DONE", ".endc"]
-    run_ngspice(corner, "slicer_trips", "\n".join(lines))
-    waves = read_wrdata(corner.folder / "slicer_trips.txt", names, stop=stop)
+              f"wrdata {name}.txt " + " ".join(f"v({net})" for net in names), "echo ANALYSIS_END DONE", ".endc"]
+    run_ngspice(corner, name, "\n".join(lines))
+    waves = read_wrdata(corner.folder / f"{name}.txt", names, stop=stop)
     return tuple(trips + starts for trips in slicer_trips(waves, 0.0, corner.vdd, len(schedule)))
+
+
+def working_thresholds(corner, trims, vref_code, scale_code, pad):
+    """Each lane slicer's own threshold at the CTLE output with its trim code, its references at their lane levels
+    for vref_code and scale with the pad held at `pad` volts, and the inputs at the CTLE output's common mode there.
+    Returns the thresholds (mean of after-0 and after-1, volts), the levels and the scale's threshold."""
+    levels = front_end_levels(corner, "working_levels", f"Vpad pad 0 {pad:.6g}", True, ["vthp", "vthn", "outp", "outn"],
+                              vref_code=vref_code, scale_code=scale_code)
+    threshold = levels["vthp"] - levels["vthn"]
+    held = {"vthp": levels["vthp"], "vthn": levels["vthn"], "common": (levels["outp"] + levels["outn"]) / 2}
+    sides = [1, -1, 1, -1, 0, 0]
+    starts = [side * threshold + TRIM_SLOPE * (code - TRIM_ZERO) for side, code in zip(sides, trims)]
+    trips, _, _ = measure_slicer_trips(corner, list(trims), starts=starts, lane_loads=True, levels=held,
+                                       name="working_trips")
+    return np.asarray(trips), held, threshold
 
 
 def slicer_trips(waves, start, vdd, tests):
@@ -993,9 +1051,10 @@ def measured_note(codes, width=110):
     return lines
 
 
-def write_tables(corner, folder):
+def write_tables(corner, folder, pi_every=1):
     """Measure every table at the corner, check each one and only then write the folder. Returns the headline
-    figures and the CPU seconds of each measurement."""
+    figures and the CPU seconds of each measurement. With `pi_every` above 1 the interpolator's sweep takes every
+    so many codes and the table fills the codes between in straight lines."""
     # measurements, one deck after another
     stamp = fingerprint()
     found, cpu = {}, {}
@@ -1005,7 +1064,7 @@ def write_tables(corner, folder):
         found[label] = function(*arguments)
         cpu[label] = cpu_seconds() - started
 
-    measure("pi", lambda: measure_pi(corner))
+    measure("pi", lambda: measure_pi(corner, every=pi_every))
     measure("trim", measure_trim, corner)
     measure("references", measure_references, corner)
     measure("pulse", lambda: (measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)))
@@ -1027,6 +1086,8 @@ def write_tables(corner, folder):
     offsets = slicer_trip - trips[TRIM_ZERO]
     zero_threshold = found["zero_threshold"]
     pi_rows, wck_edge = found["pi"]
+    if pi_every > 1:
+        pi_rows = fill_pi(pi_rows, pi_every)
     pi_table, pi_steps = unwrap_pi(pi_rows)
     launch = T_SYMBOL0 - wck_edge
 
@@ -1093,7 +1154,9 @@ def write_tables(corner, folder):
             "lies in 0 to 250 ps and each column is unwrapped so that it rises with the code. Code 0 follows code 63",
             f"one period later. Each code is held {PI_HOLD / WCK_PERIOD:g} periods and measured over the last"
             f" {PI_WINDOW / WCK_PERIOD:g}. One transient sweeps the codes in the logic's order and ends on code 0,",
-            "which must agree with its first hold within 1 ps."],
+            "which must agree with its first hold within 1 ps.",
+            *([f"The sweep took every {pi_every}th code, and the codes between are straight lines between their"
+               " neighbours, so the steps within a group are equal."] if pi_every > 1 else [])],
         "offset.txt": [
             f"{generated} from the deck slicer_trips", plain,
             f"Trip point of each lane slicer at trim code {TRIM_ZERO} (mean of after-0 and after-1, refp and refn tied, at the",
@@ -1138,7 +1201,7 @@ def write_tables(corner, folder):
         "trip_memory_min_mv": memory.min() * 1e3, "trip_memory_max_mv": memory.max() * 1e3,
         "slicer_offset_min_mv": offsets.min() * 1e3, "slicer_offset_max_mv": offsets.max() * 1e3,
         "zero_threshold_mv": zero_threshold * 1e3,
-        "pi_step_min_ps": steps.min(), "pi_step_max_ps": steps.max(),
+        "pi_step_min_ps": steps.min(), "pi_step_max_ps": steps.max(), "pi_every": pi_every,
         "pi_spacing_error_ps": worst_signed(pi_spacing_error(pi_table)) * 1e12,
         "data_to_edge_min_ps": np.min(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,
         "data_to_edge_max_ps": np.max(np.mod(pi_table[:, 2] - pi_table[:, 0], WCK_PERIOD)) * 1e12,

@@ -8,8 +8,8 @@
 .include ../../analog/references.sp
 .include ../../analog/ctle.sp
 
-* defaults: vref code 32 and scale code 9 (scale 1.02)
-.param code_default=32 scale_default=9
+* defaults: vref code 19 and scale code 9 (scale 1.02)
+.param code_default=19 scale_default=9
 .csparam vdd_level={vdd}
 
 * supplies, references on their own sources for power
@@ -59,11 +59,12 @@ set noaskquit
 setplot new
 set results = $curplot
 
-* point list: 64 vref codes at the default scale, 16 scales at five vref codes, then zero
-let npoints = 145
-let point_code = vector(145)*0
-let point_scale = vector(145)*0
-let point_zero = vector(145)*0
+* point list: 64 vref codes at the default scale, 16 scales at five vref codes and at the
+* default code, then zero
+let npoints = 161
+let point_code = vector(161)*0
+let point_scale = vector(161)*0
+let point_zero = vector(161)*0
 let k = 0
 while k < 64
   let point_code[k] = k
@@ -76,24 +77,30 @@ while k < 80
   let point_scale[64 + k] = k - 16*floor(k/16)
   let k = k + 1
 end
-let point_code[144] = 32
-let point_scale[144] = 9
-let point_zero[144] = 1
+let k = 0
+while k < 16
+  let point_code[144 + k] = 19
+  let point_scale[144 + k] = k
+  let k = k + 1
+end
+let point_code[160] = 19
+let point_scale[160] = 9
+let point_zero[160] = 1
 
 * Every point is its own operating point, tried up to three times. DC sweeps with these
 * models fall back to gmin stepping at each code change, and an op now and then fails or
 * returns megaamps in a supply. A point is good only when its supply power lies between
 * 0 and 1 mW, and the last line of the log counts the points that never were.
-let vref_mv = vector(145)*0
-let thr = vector(145)*0
-let eye_up = vector(145)*0
-let eye_dn = vector(145)*0
-let rep_cm = vector(145)*0
-let ctle_cm = vector(145)*0
-let power = vector(145)*0
-let tap = vector(145)*0
-let inp_off = vector(145)*0
-let inn_off = vector(145)*0
+let vref_mv = vector(161)*0
+let thr = vector(161)*0
+let eye_up = vector(161)*0
+let eye_dn = vector(161)*0
+let rep_cm = vector(161)*0
+let ctle_cm = vector(161)*0
+let power = vector(161)*0
+let tap = vector(161)*0
+let inp_off = vector(161)*0
+let inn_off = vector(161)*0
 let vddq_mv = 0
 let failed = 0
 let k = 0
@@ -170,7 +177,7 @@ let lsb_ideal = 0.1*vddq_mv/63
 let dnl = step/lsb_ideal - 1
 let err_up = thr[0,63] - eye_up[0,63]
 let err_dn = (0 - thr[0,63]) - eye_dn[0,63]
-foreach c 0 31 32 63
+foreach c 0 19 31 32 63
   let a1 = vr[$c]
   let a2 = frac[$c]
   let a3 = thr[$c]
@@ -202,9 +209,9 @@ let a2 = vecmax(abs(err_dn))
 let a3 = vecmax(power)
 echo "default scale over all vref codes: worst error up/dn $&a1 $&a2 mV, worst power $&a3 uW"
 
-* tap spacing against scale, and the trained scale, at five vref codes
+* tap spacing against scale, and the trained scale, at six vref codes
 let g = 0
-while g < 5
+while g < 6
   let first = 64 + 16*g
   let last = first + 15
   let c = point_code[first]
@@ -243,10 +250,10 @@ while g < 5
 end
 
 * zero: replica inputs both on vref
-let a1 = thr[144]
-let a2 = rep_cm[144]
-let a3 = inp_off[144]
-let a4 = inn_off[144]
+let a1 = thr[160]
+let a2 = rep_cm[160]
+let a3 = inp_off[160]
+let a4 = inn_off[160]
 echo "zero=1: vthp-vthn $&a1 mV  CM $&a2 mV  replica inputs minus vref $&a3 $&a4 uV"
 echo "failed points: $&failed"
 .endc

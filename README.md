@@ -120,7 +120,7 @@ channel against its own S21. Both write their results into `doc/`.
 | `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
 | `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
 | `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
-| `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks, the acquisition stand-in `acquire.sv` and the logic's `d_cosim` wrapper `lane_logic.sv` |
+| `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
 | `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |
 | `bench/plots/` | the eye plot of a lane run and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |

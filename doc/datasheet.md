@@ -291,18 +291,25 @@ The level spacings miss the 10 % budget at three corners (see the failure notes)
 
 ### Threshold generator (`bench/parts/references_dc.sp`, wire 1, default codes)
 
+The `vref` DAC spans 0.72 to 0.82 VDDQ in 64 codes, 0.02 VDDQ above the first design's range, because the
+channel's DC resistance lifts the pad's mid level to 0.799 VDDQ at ff_hot. The untrained default, code 19, stays at
+0.750 VDDQ, where code 32 of the first range was. The figures come from the block bench at each corner, run once in a design session with the
+new range (schematic, no mismatch).
+
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| vref at code 0 / 32 / 63 (x VDDQ) | 0.7009 / 0.7510 / 0.7997 | 0.7010 / 0.7510 / 0.7996 | 0.7012 / 0.7511 / 0.7995 | 0.7009 / 0.7510 / 0.7997 | 0.7006 / 0.7509 / 0.7998 |
-| vref step, smallest to largest (mV) | 1.025 to 1.111 | 0.955 to 1.056 | 0.940 to 1.056 | 1.072 to 1.167 | 1.105 to 1.167 |
-| tap spacing at scale 0 / 9 / 15 (mV) | 52.7 / 89.2 / 113.6 | 50.1 / 84.7 / 107.9 | 50.1 / 84.7 / 107.9 | 55.3 / 93.7 / 119.3 | 55.2 / 93.7 / 119.4 |
-| vthp - vthn (mV) | 119.7 | 104.9 | 104.6 | 123.2 | 135.9 |
-| threshold minus eye centre, upper / lower (mV) | -0.04 / -7.06 | -5.65 / -1.95 | -8.02 / -3.96 | 11.53 / -10.00 | 8.27 / -12.33 |
-| power at code 32 (uW) | 108 | 84 | 95 | 163 | 114 |
+| vref at code 0 / 19 / 63 (x VDDQ) | 0.7209 / 0.7507 / 0.8197 | 0.7211 / 0.7508 / 0.8196 | 0.7212 / 0.7509 / 0.8196 | 0.7210 / 0.7508 / 0.8197 | 0.7206 / 0.7505 / 0.8198 |
+| vref step, smallest to largest (mV) | 1.026 to 1.111 | 0.956 to 1.056 | 0.941 to 1.056 | 1.072 to 1.167 | 1.106 to 1.167 |
+| tap spacing at scale 0 / 9 / 15 (mV) | 52.7 / 89.2 / 113.6 | 50.1 / 84.7 / 107.9 | 50.1 / 84.7 / 107.9 | 55.3 / 93.6 / 119.3 | 55.2 / 93.7 / 119.4 |
+| vthp - vthn (mV) | 119.6 | 104.9 | 104.6 | 123.2 | 135.9 |
+| threshold minus eye centre, upper / lower (mV) | -13.25 / 4.39 | -16.85 / 7.54 | -19.58 / 4.92 | 0.06 / 1.75 | -6.81 / 1.69 |
+| power at code 19 (uW) | 108 | 84 | 95 | 163 | 114 |
 
-The vref steps are monotonic at every corner. With `zero` set, vthp - vthn is below 1 uV. The eye centres here
-are the CTLE's own DC outputs for a pad at vref +- 87.5 mV; the CTLE's two eyes differ by 7 mV at tt, so one
-symmetric threshold pair cannot sit within 3 mV of both.
+The vref steps are monotonic at every corner, and the tap spacing does not depend on the code (within 0.01 mV). With
+`zero` set, vthp - vthn is below 1 uV (0.65 uV at ss_hot). The eye centres here are the CTLE's own DC outputs for a
+pad at vref +- 87.5 mV, and the CTLE's two eyes differ, so one symmetric threshold pair cannot sit within 3 mV of
+both. The row of threshold errors printed here before came from a run made before the CTLE's degeneration was
+retuned; the same bench on the earlier range gives -13.24 / 4.41 mV at tt today.
 
 ### Slicer (`bench/characterise/slicer_bench.py`, input common mode 0.45 V, refp = refn)
 

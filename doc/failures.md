@@ -229,10 +229,24 @@ table's fall. The bench prints the table's worst spacing error.
 resistance (six sections of 1.109 ohm) adds to the far-end driver's 40 ohm, so the pad's mid level sits at 0.739 VDDQ at ss_hot and
 0.799 VDDQ at ff_hot, against the references' range of 0.70 to 0.80 VDDQ. At ff_hot the top code gives 587.7 mV and
 the `vref` that training wants lies 0.27 mV above it, so the search ends on code 63 with its time-out flag. The
-range has no room at that end for the data slicers' residual offsets. Not mended. A range of 0.70 to 0.84 VDDQ was
+range has no room at that end for the data slicers' residual offsets. A range of 0.70 to 0.84 VDDQ was
 reviewed and not built, because it moves the untrained lane's default, its steps break the `vref` budget at the
 slow corners, and with `vref` reached ff_hot still fails in acquisition at the reset `scale` (Design review, Review of
-the proposed `vref` range).
+the proposed `vref` range). The fix that went in is the review's: the range moved to 0.72 to 0.82 VDDQ in the same
+64 steps, the untrained default moved to code 19 (0.750 VDDQ, where code 32 was), and acquisition starts at `scale`
+4 instead of 9. The model bench at ff_hot then trained in 1538 words on `vref_code` 50, 0.02 mV from the pad's mid
+level, and at ss_hot in 1271 words (design session, seed 1), and the lane bench trained at ff_hot with wire loads
+doubled in 1545 words (design session).
+
+**The model's eye at ff_hot came out 25.6 % larger than the transistors'.** The lane bench now compares the two on
+the same pattern and codes. At tt they agree within 2.7 % (177.5 against 182.4 mV), but at ff_hot with wire loads
+doubled the model gives 124.6 mV where the transistors give 99.2 mV (design-session hand runs). The model takes the
+CTLE output's own pulse, refers the sum of pulses back to the input by the DC gain and puts it through the DC level
+curve. So an outer level is compressed twice (an isolated +1 rises 220 mV in the model at tt against the pulse
+table's 266 mV), and at ff_hot the curve flattens near +-145 mV while the transistors' +1 and -1 samples reach +230
+and -230 mV at speed. The model's +1 level then spreads over 9 mV instead of 96 mV. Its middle level also spreads over
+14 mV instead of 38 mV and sits 14 mV lower, which the compression does not explain. Not mended: the model needs a large-signal term of the CTLE at speed, and the row stays pending
+with its figures.
 
 **Decks side by side made CPU figures unreadable.** Each bench now runs its decks one after another, so the
 sign-off schedules the cores. The table's eight parts from reset, made for parallel decks, then cost 2000 CPU s
