@@ -251,9 +251,16 @@ def test_search_finds_every_trip_point(direction):
     assert found == pytest.approx(trips, abs=0.03e-3)
 
 
+def test_search_reaches_a_jump_of_fifteen_millivolts():
+    trips = 1.3e-3 * np.arange(64)
+    trips[30:] += 15e-3
+    inputs, decisions = run_search(trips)
+    assert tables.search_trips(inputs, decisions, list(range(64))) == pytest.approx(trips, abs=0.03e-3)
+
+
 def test_search_that_never_crosses_fails():
     trips = 1.3e-3 * np.arange(64)
-    trips[30:] += 12e-3
+    trips[30:] += 30e-3
     inputs, decisions = run_search(trips)
     with pytest.raises(BenchError, match="code 30: the search never crossed"):
         tables.search_trips(inputs, decisions, list(range(64)))

@@ -2,6 +2,7 @@
 channel on the trained codes with seed-1 mismatch and the logic live in d_cosim."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 
 from benches.model import Model, parse_trained
 from lib import lane_deck, tables
-from lib.common import BenchError, compile_run, cpu_seconds
+from lib.common import NUMBER, BenchError, compile_run, cpu_seconds
 from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
 from lib.measurements import (align_by_correlation, check_latency, code_excursion, count_symbol_errors,
                               decode_cycles, edge_bit_faults, edge_faults, eye_metrics, eye_middle, eye_openings,
@@ -44,25 +45,47 @@ def lane_symbols(count):
 
 # ---------------------------------------------------------------- the lane deck
 
-def run_lane(corner, trained, symbols):
+def initial_conditions(text):
+    """The node voltages of an operating point in ngspice's ASCII raw format, as .ic lines."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise BenchError("the operating point file is not an ASCII raw file") from None
+    variables = [line.split() for line in lines[names + 1:names + 1 + count]]
+    numbers = " ".join(lines[values + 1:]).split()
+    if len(variables) != count or any(len(fields) != 3 for fields in variables) or len(numbers) != count + 1:
+        raise BenchError(f"the operating point file does not hold {count} variables and their values")
+    found = []
+    for (_, name, kind), value in zip(variables, numbers[1:]):
+        if kind != "voltage":
+            continue
+        if not re.fullmatch(NUMBER, value):
+            raise BenchError(f"the operating point of {name} cannot be read: {value!r}")
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        found.append(f".ic v({node})={value}")
+    if not found:
+        raise BenchError("the operating point holds no node voltage")
+    return found
+
+
+def run_lane(corner, trained, symbols, stop=None):
     """The whole lane on the trained codes, the loop live from the trained interpolator code."""
     folder = corner.folder
     (folder / "lane_start.vh").write_text(f"localparam START_CODE = {int(trained['code'])};\n")
     rtl = [str(ROOT / "bench" / "parts" / "lane_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     compile_run(["iverilog", "-g2012", "-s", "lane_logic", "-I", str(folder), "-o", "lane_logic.vvp", *rtl], folder,
                 "lane_logic_compile.log")
-    stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9 + STOP_SKEW
+    if stop is None:
+        stop = T_SYMBOL0 + LANE_WORDS * WORD_SYMBOLS * UI + 1.5e-9 + STOP_SKEW
     extra = int((stop - T_SYMBOL0) / UI) + 8 - len(symbols)
     pattern = list(symbols) + lane_symbols(len(symbols) + max(extra, 0))[len(symbols):]
     metered, meters = lane_deck.metered_lane((ROOT / "analog" / "lane.sp").read_text())
     trims = [int(trained[f"trim{slicer}"]) for slicer in range(6)]
-    # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
-    q = " ".join(f"q{index}" for index in range(11, -1, -1))
-    sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
-    dsel = " ".join(f"dsel{index}" for index in range(31, -1, -1))
-    clocks = ["ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckd_s1", "ckdb_s0", "ckdb_s1", "cke_s", "ckeb_s"]
-    currents = [meter.vector for meter in meters]
-    body = "\n".join([
+    registers = {"vref_code": int(trained["vref_code"]), "scale_code": int(trained["scale"]), "trim_codes": trims}
+    circuit = [
         metered,
         ".include \"" + str(ROOT / "bench" / "parts" / "channel.sp") + "\"",
         f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
@@ -71,18 +94,38 @@ def run_lane(corner, trained, symbols):
         sources.wck_spice(T_WCK0),
         sources.iref_spice("iref"),
         f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
-        lane_deck.control_sources(corner.vdd, vref_code=int(trained["vref_code"]), scale_code=int(trained["scale"]),
-                                  trim_codes=trims),
-        lane_deck.lane_instance("lane_metered"),
+        lane_deck.lane_instance("lane_metered")]
+
+    # The operating point of the nominal devices with sel at the start code. With mismatch, Newton, gmin and source
+    # stepping and the transient operating point can all fail, even from this point (ss_hot, seed 1), and a supply
+    # ramp settles vref's 10 ns far too slowly. So the mismatched lane starts from the nominal point (uic), which
+    # differs from its own by the offsets that settle within the first of the words that the bench skips.
+    start_sel = lane_deck.sel_from_code(int(trained["code"]))
+    run_ngspice(corner, "lane_op", "\n".join([
+        *circuit, lane_deck.control_sources(corner.vdd, start_code_sel=start_sel, **registers),
+        ".control", "op", "set filetype=ascii", "write lane_op.raw", "echo ANALYSIS_END DONE", ".endc"]), nominal=True)
+    start = initial_conditions((folder / "lane_op.raw").read_text())
+
+    # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
+    q = " ".join(f"q{index}" for index in range(11, -1, -1))
+    sel = " ".join(f"sel{index}" for index in range(31, -1, -1))
+    dsel = " ".join(f"dsel{index}" for index in range(31, -1, -1))
+    clocks = ["ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckd_s1", "ckdb_s0", "ckdb_s1", "cke_s", "ckeb_s"]
+    currents = [meter.vector for meter in meters]
+    body = "\n".join([
+        *circuit, lane_deck.control_sources(corner.vdd, **registers), *start,
         "* logic: deser, phase loop and checker in Icarus",
         f"Aadc [rstn ck2 {q}] [grstn gck2 g{q.replace(' ', ' g')}] logic_in",
         f"Alogic [grstn gck2 g{q.replace(' ', ' g')}] [{dsel.replace('dsel', 'gsel')}] logic",
-        f"Adac [{dsel.replace('dsel', 'gsel')}] [{sel}] logic_out",
+        f"Adac [{dsel.replace('dsel', 'gsel')}] [{dsel}] logic_out",
+        "* sel holds the start code at the operating point, where the logic has not yet driven its outputs",
+        *(f"Bsel{index} sel{index} 0 V = time < 5p ? {corner.vdd if (start_sel >> index) & 1 else 0} : v(dsel{index})"
+          for index in range(32)),
         f".model logic_in adc_bridge(in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd} rise_delay=1p fall_delay=1p)",
         f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=20p t_fall=20p)",
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"] delay=1e-12",
         "* A 3 ps step limit saves CPU. A 5 ps limit ended some runs with \"Timestep too small\".",
-        ".control", f"tran 1p {stop:.4g} 0 3p", "rusage all", "set wr_singlescale", "set wr_vecnames",
+        ".control", f"tran 1p {stop:.4g} 0 3p uic", "rusage all", "set wr_singlescale", "set wr_vecnames",
         "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) " + " ".join(f"v(xlane.{name})" for name in clocks)
         + " i(vvdd) i(vvddq) v(wck0) " + " ".join(currents),
         "echo ANALYSIS_END DONE", ".endc"])

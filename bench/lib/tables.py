@@ -65,6 +65,10 @@ PI_PINS = {"ckd": "ckd_s0", "ckdb": "ckdb_s0", "cke": "cke_s", "ckeb": "ckeb_s"}
 PI_CORES = [("ckd", "ckdb"), ("cke", "ckeb")]
 PI_FIRST_HOLD = 6 * WCK_PERIOD
 PI_HOLD = 2 * WCK_PERIOD
+# A step of several codes moves an edge whose ramp is under way when sel changes by most of the step (17 of
+# 22 ps 100 ps after a step of four codes at ss_hot with wire loads doubled), so a thinned sweep holds each code
+# a period longer and its window starts 350 ps after the step.
+PI_THINNED_HOLD = 3 * WCK_PERIOD
 # An edge 100 ps after a sel change already lies within 0.05 ps of its settled phase at tt (0.15 ps at ss_cold),
 # so the window leaves out the first 0.4 periods of a hold. Its 1.6 periods hold two edges of at least one column
 # of each core.
@@ -145,8 +149,9 @@ def measure_pi(corner, codes=None, drop=(), levels=None, name="pi_sweep", every=
     if codes is None:
         codes = list(range(0, CODES, every)) + [0]
     codes = list(codes)
-    starts = [0.0] + [PI_FIRST_HOLD + PI_HOLD * (index - 1) for index in range(1, len(codes))]
-    stop = starts[-1] + PI_HOLD + STOP_SKEW
+    hold = PI_HOLD if every == 1 else PI_THINNED_HOLD
+    starts = [0.0] + [PI_FIRST_HOLD + hold * (index - 1) for index in range(1, len(codes))]
+    stop = starts[-1] + hold + STOP_SKEW
     words = [sel_from_code(code) for code in codes]
     for before, after in zip(words, words[1:]):
         if bin(before ^ after).count("1") != every:
@@ -436,8 +441,9 @@ def small_signal_gain(x, out, span=0.01):
 TRIM_CODES = 128
 CLOCK_EDGE = 20e-12
 # Search step of each test a code, in volts, halving after the first so that every code is bracketed within
-# about 12 mV of its predicted trip point. The first code is reached by a few coarse tests of its own.
-TRIM_STEPS = [6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
+# about 24 mV of its predicted trip point. The first code is reached by a few coarse tests of its own. The trip
+# at code 96 lies 6.8 mV above its prediction at ss_hot and further with wire loads doubled, past a 12 mV reach.
+TRIM_STEPS = [12e-3, 6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
 TRIM_WARMUP = 6
 # Level of the forcing cycle before each test, on the side that forces the decision wanted.
 TRIM_FORCE = 20e-3
@@ -1152,7 +1158,8 @@ def write_tables(corner, folder, pi_every=1):
             "the demux, after the rising mid-rail crossing of wck0 at the lane's pins. The slicer inputs and",
             "thresholds are held at their levels in the whole lane with the pad at 0.75 VDDQ. Code 0 of each column",
             "lies in 0 to 250 ps and each column is unwrapped so that it rises with the code. Code 0 follows code 63",
-            f"one period later. Each code is held {PI_HOLD / WCK_PERIOD:g} periods and measured over the last"
+            f"one period later. Each code is held {(PI_HOLD if pi_every == 1 else PI_THINNED_HOLD) / WCK_PERIOD:g}"
+            f" periods and measured over the last"
             f" {PI_WINDOW / WCK_PERIOD:g}. One transient sweeps the codes in the logic's order and ends on code 0,",
             "which must agree with its first hold within 1 ps.",
             *([f"The sweep took every {pi_every}th code, and the codes between are straight lines between their"
