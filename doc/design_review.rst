@@ -41,15 +41,16 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - ``references`` is a fine-tapped ladder with ``vref_code`` (64 steps of about 1.1 mV) and ``scale``
        (16 steps), both trained.
      - ``bench/parts/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
-       ``lane_errors_wire2`` is met at every corner, but at the design-default codes. Training: not covered
-       yet.
+       ``lane_errors_wire2`` is met at every corner on the codes that training found on the model, with seed-1
+       mismatch (CI's run of ed822f2: ``vref`` within 1.8 mV of the pad's mid level at every point).
    * - DR4
      - medium
      - ``zero`` shorted the replica's outputs, so the replica's own offset never entered calibration.
      - ``zero`` ties the replica's inputs to ``vref`` and leaves its outputs live.
      - Built in ``references``. The model bench measures the replica's offset with ``zero`` set and seed-1
        mismatch (``zero_threshold_mv``), and calibration on the model trims it with the slicers' and the CTLE's.
-       The lane's residual offset per slicer on transistors needs mismatch in the lane: not covered yet.
+       The lane bench measures each slicer's own threshold on transistors with its trained trim and seed-1
+       mismatch at every point (CI's run of ed822f2).
    * - DR5
      - high
      - The lane ran with trims found on slicer-alone draws, missing the CTLE's offset, and its devices drew
@@ -58,8 +59,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        front-end table.
      - ``bench/lib/mismatch.py`` draws every device from the seed and its full instance path
        (``tests/test_mismatch.py``), and the model bench's decks name the lane's blocks as the lane does, so a
-       device has the same draw in each of them. The lane deck itself still runs without mismatch
-       (pending ``lane_mismatch``).
+       device has the same draw in each of them. The lane deck runs with the same draws on the codes found on
+       its own tables at every point (CI's run of ed822f2).
    * - DR6
      - high
      - Two words of loop latency let the code wander three codes at rest and gave 17 to 21 ps of peak
@@ -122,8 +123,8 @@ gives the failing case, its severity, the fix and the test or run that covers it
        +1 level itself rather than the eye centre.
      - Taps at ``vref`` +- ``scale`` x 43.75 mV.
      - ``bench/parts/references_dc.sp``; rows ``threshold_upper_tt`` and ``threshold_lower_tt`` hold each
-       threshold within 3 mV of its eye centre in the lane. At the design-default codes the lower one is
-       24.5 mV off, so it stands on the pending list until training is built.
+       threshold within 3 mV of its eye centre in the lane. On trained codes the worse upper and lower slicers
+       sit -23.9 and +26.2 mV off at tt (CI's run of ed822f2), because of M1, so both stay pending.
    * - S3
      - high
      - ``rstn`` holds the demux divider, so ``ck2`` stops during reset; synchronous resets then never see
@@ -226,8 +227,8 @@ arithmetic and partly with block simulations at the corners. Its findings are be
      - The typical lane rows are met with design-default codes and no mismatch, while the specification's
        lane uses the codes the logic found on the model, with seed-1 mismatch.
      - Run the lane with trained codes and mismatch.
-     - Open and listed (``lane_training``, ``lane_mismatch``); the typical rows stand on design defaults in
-       this first cut, as stated in the datasheet.
+     - Built: every lane point trains on the model and runs with seed-1 mismatch, and every lane row is met
+       (CI's run of ed822f2).
    * - R8
      - low
      - The checker seeds from one 24-bit word, which cannot seed PRBS31; the lane bench compares the checker's
@@ -272,9 +273,9 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
        against 162 mV. A loop settled 40 ps off would pass every row.
      - The lane and the model print the smaller opening at the loop's own data sampling phase and that
        phase's distance from the middle of the eye's width.
-     - Not covered yet: comes with the trained lane. The model bench prints where the trained loop's data
-       instants sit against the pulse peak (``data_phase_ckd_ps``, ``data_phase_ckdb_ps``), but not yet the
-       opening there.
+     - The lane bench prints ``loop_opening_mv`` and ``loop_phase_error_ps`` at every point: 87.8 to 154.4 mV,
+       and -19.8 to +15.9 ps from the middle of the open span (CI's run of ed822f2). ``tests/test_measurements.py`` covers
+       ``eye_middle`` and ``openings_at_instants`` with asymmetric eyes in both orders.
    * - L2
      - high
      - A loop whose votes or interpolator run the wrong way walks about a code a word; in a 12-word deck that
@@ -282,14 +283,16 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - The model's loop uses the interpolator's measured code-to-delay table; the lane prints the code every
        word and its largest distance from the start.
      - The model takes the sampling instants from the measured interpolator table (``pi.txt``), and the logic
-       fault ``votes_swapped`` (early and late swapped) fails ``rtl_failures``. The lane's largest code
-       distance: not covered yet. The model bench prints the code's span over 2000 words at rest
-       (``rest_code_span``).
+       fault ``votes_swapped`` (early and late swapped) fails ``rtl_failures``. The lane bench prints
+       ``code_excursion``, -4 to +2 codes at the eight points (CI's run of ed822f2), and the model bench the code's span over
+       2000 words at rest (``rest_code_span``).
    * - L3
      - medium
      - Nothing shows which block draws what; the four ramp capacitors of ``wck_rx`` alone may take 1.6 mW.
      - Each block on its own supply source in the lane deck, energy tabulated by block.
-     - Not covered yet.
+     - The lane deck meters every block on a 0 V source of its own and fails when the blocks miss the supplies
+       by 1 % (``tests/test_lane_deck.py``). ``wck_rx`` takes 0.083 to 0.142 pJ/bit of the 0.142 to 0.264
+       pJ/bit (CI's run of ed822f2, datasheet, The lane).
    * - L4
      - medium
      - The lane deck spends its CPU in device evaluation (about 1300 BSIM-CMG devices, 70 % of them in the
@@ -301,8 +304,10 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - Superposition of the pulse alone reads the eye about 16 % high (188 mV against 162 mV at tt), because
        the CTLE's level-dependent gain costs more than the channel's ISI.
      - The model maps each sample through the CTLE's measured DC level curve after superposition.
-     - Built in the model (``ctle_dc.txt``), whose tables the model bench now measures at its own corner;
-       ``model_eye_agreement`` waits for the trained lane.
+     - Built in the model (``ctle_dc.txt``), whose tables the model bench now measures at its own corner. On
+       the lane's own pattern and codes the model's eye lies within -4.2 to +9.4 % of the transistors' at seven
+       points but 25.6 % high at ff_hot with wire loads doubled (CI's run of ed822f2), where the curve compresses the outer
+       levels twice; pending ``model_eye_agreement``.
    * - L6
      - low
      - One measuring script holding every bench would pass 2000 lines, with each bench reaching into the
@@ -365,7 +370,7 @@ modified copies of the demonstration tables. Its findings follow.
      - The transistor deck runs on the reset values of the registers (trims 64, ``vref_code`` 32, ``scale`` 9),
        not on the codes found on the model.
      - Drive the deck's trims, ``vref_code``, ``scale`` and start code from training on the model.
-     - Not covered yet (pending ``lane_training``).
+     - Built: the lane bench trains on its own tables and drives the deck from the codes found (CI's run of ed822f2).
    * - T6
      - medium
      - Both edge slicers beyond the trim range: training went on, declared lock and reached data on a loop that
@@ -424,7 +429,9 @@ findings follow; none is covered yet.
      - Measure each lane slicer's trip with its references at the working thresholds (two or three ``scale``
        codes, edge slicers with both references at ``vthp``) and apply it in the model while ``zero`` is clear;
        decide in the design how calibration covers it.
-     - Not covered yet (pending ``slicer_offset_at_threshold``).
+     - The lane bench measures each slicer's trip with its trained trim and its references at their lane levels at
+       every point and prints it against its own eye's centre (CI's run of ed822f2: up to 43 mV at ss_hot). The
+       model does not apply it yet (pending ``slicer_offset_at_threshold``).
    * - M2
      - medium
      - Each slicer's own mismatch enters only at code 64; at codes 18 and 100 the real trips differ from the

@@ -26,32 +26,36 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 172 compared (192 simulated, 288 bits) | 0 of at least 86 | schematic with the logic live | CI's `signoff run`, commit ca4b375 |
-| the same at every corner with wire loads doubled | 0 of 168 to 172 at each of the five corners | 0 of at least 86 | schematic with the logic live | same run |
-| the logic checker's count beside it, tt | 0 of 144 | must agree | RTL in `d_cosim` | same run |
-| smaller eye height at the CTLE output, ss_hot / ss_cold | 154.6 / 143.4 mV | at least 30 mV | schematic | same run |
-| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.768 UI | at least 0.3 UI | schematic | same run |
-| energy per bit, tt | 0.193 pJ/bit | at most 1.0 pJ/bit | schematic | same run |
+| symbol errors through the channel, tt | 0 of 108 compared (128 simulated, 192 bits) | 0 of at least 86 | schematic with the logic live, trained codes, seed-1 mismatch | CI's `signoff run`, commit ed822f2 |
+| the same at every corner with wire loads doubled | 0 of 104 to 108 at each of the five corners | 0 of at least 86 | same | same run |
+| the logic checker's count beside it, tt | 0 of 80 | must agree | RTL in `d_cosim` | same run |
+| smaller eye height at the CTLE output, ss_hot / ss_cold | 160.8 / 142.5 mV | at least 30 mV | schematic, seed-1 mismatch | same run |
+| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.760 UI | at least 0.3 UI | schematic, seed-1 mismatch | same run |
+| energy per bit, tt | 0.194 pJ/bit | at most 1.0 pJ/bit | schematic, each block on its own source | same run |
+| model's eye against the transistors', wire loads doubled | -4.2 to +9.4 % at four corners, +25.6 % at ff_hot | within 20 % | model on its own tables against the schematic | same run |
+| upper / lower threshold against its own eye's centre, tt | -23.9 / +26.2 mV (worst slicer) | within 3 mV | schematic, trained codes, seed-1 mismatch | same run |
 | CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | same run |
-| jitter tolerance at 2 MHz / 100 MHz, tt | 2.57 / 0.352 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | same run |
+| jitter tolerance at 2 MHz / 100 MHz, tt | 2.46 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | same run |
 | worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | same run |
 | interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
-| CPU for one lane point | 997 to 1130 s | aim 600 s | | same run |
+| CPU for one lane point, tables and training included | 1723 to 1818 s | budget 1200 s, aim 600 s | | same run |
 | the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | same run |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
-| CI's wall time | 4606 s | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit ca4b375 |
+| CI's wall time | 4860 s (81 minutes) | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit ed822f2 |
 
-The lane runs the logic in manual mode with every trim at code 64, `vref_code` and `scale` at their design
-defaults and no mismatch, because the lane bench does not train on the model or add mismatch yet. The offsets
-after trim and the interpolator's largest step miss their rows at every corner with today's slicer and
-interpolator, whose revision 2 is built after every part of the specification stands. The model's agreement and the
-logic's flow are not built. All of these stand on the pending list with their reasons.
+Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
+runs the transistor lane on the codes that training found. The thresholds at their working levels miss their rows at
+tt, because a slicer's trip moves once its references sit at the working thresholds, which neither calibration nor
+the model sees, and the model's eye misses its agreement at ff_hot. The offsets after trim and the interpolator's
+largest step miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after
+every part of the specification stands. The logic's flow is not built. All of these stand on the pending list with
+their reasons.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
 and energy), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
 count of trimmed slicers and the interpolator's monotonicity and codes are met, and every other row of the
-specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 12-word run
-proves no error rate; it shows that those 192 symbols were decided right.
+specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 8-word run
+proves no error rate; it shows that those 128 symbols were decided right.
 
 ## Tools
 

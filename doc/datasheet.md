@@ -26,61 +26,110 @@ from the sign-off benches `pi`, `offset` and `ctle`. The other block figures com
 
 ## The lane
 
-The sign-off bench `lane` runs the whole transistor lane with the logic live: 12 words (192 symbols, 288 bits)
-after reset, at each point below. The figures come from the whole `signoff run` that CI's test command made on commit
-ca4b375 in a clean clone, on this project's 8-core machine (schematic, no layout, no mismatch). The logic runs as
-`rx_logic` in manual mode.
+The sign-off bench `lane` runs at eight points: tt, ss_hot and ss_cold at both wire loads, and ff_hot and ff_cold
+with wire loads doubled. Every point is the lane of the specification, trained and with mismatch:
 
-| corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 172 | 0 / 144 | 180.6 | 0.768 | 0.193 | 1081 |
-| tt | 2 | 0 / 168 | 0 / 144 | 181.0 | 0.768 | 0.207 | 1076 |
-| ss_hot | 1 | 0 / 168 | 0 / 144 | 154.6 | 0.712 | 0.142 | 1078 |
-| ss_hot | 2 | 0 / 168 | 0 / 144 | 155.4 | 0.696 | 0.157 | 1099 |
-| ss_cold | 1 | 0 / 168 | 0 / 144 | 143.4 | 0.768 | 0.153 | 997 |
-| ss_cold | 2 | 0 / 172 | 0 / 128 | 143.8 | 0.752 | 0.168 | 1018 |
-| ff_hot | 2 | 0 / 172 | 0 / 144 | 95.6 | 0.792 | 0.259 | 1130 |
-| ff_cold | 2 | 0 / 172 | 0 / 144 | 163.6 | 0.776 | 0.243 | 1114 |
+1. It measures the model's tables at its own corner and wire load with seed-1 mismatch (the pulse, the CTLE's level
+   curve, the references, the trim table, each slicer's offset, and the interpolator at every fourth code with the
+   codes between filled in straight lines).
+2. The real `rx_logic` trains on the model from reset (Verilator): calibration, `vref`, acquisition, alignment and
+   the `scale` scan.
+3. Each slicer's own threshold is measured on transistors with its trained trim and its references at their lane
+   levels for the trained `vref_code` and `scale`.
+4. The whole transistor lane runs with the same seed-1 mismatch on the trained codes, with the logic live in
+   `d_cosim` from the trained interpolator code: 8 words (128 symbols, 192 bits) through the channel.
+5. The model writes its own CTLE output on the same pattern and codes, and both eyes are measured by the
+   specification's definition.
 
-The errors and eyes are those of CI's runs of 4b19cca, eb54332 and 02b2e47, and the energy within 0.001 pJ/bit. Commit 4b19cca moved the CTLE's
-degeneration from 1500 ohm and 240 fF to 1100 ohm and 270 fF (its peaking in the lane's own loading was 7.93 dB, over
-the limit), and its 0.9 dB more DC gain opened every eye: 161.8 to 180.6 mV at tt, 134.2 to 154.6 mV at ss_hot and
-124.6 to 143.4 mV at ss_cold, against the CI run of commit 31ca510. The eight points ran side by side on the eight
-cores and took 997 to 1130 CPU s each, against 1066 to 1208 s in CI's run of 02b2e47 and 956 to 1117 s in that of
-eb54332, where eight table decks ran beside them. During CI's run of ca4b375 one more ngspice process of a design
-review shared the machine, so those points took 1149 to 1285 s of wall time.
+The bench counts an upper decision without its lower one as a symbol error, refuses a correlation with the
+pattern below 0.9 (a dead lane), and requires the latency to lie within two symbols of the one that the deck's
+timing gives. The energy is taken block by block, each block on a 0 V source of its own, the termination
+included, and the blocks must add up to the supplies within 1 %.
 
-So short a run proves no error rate: it shows only that these 192 symbols were decided right. Trims stand at code
-64, `vref_code` at 32 and `scale` at 9, with no mismatch, because the lane bench does not train on the model or add
-mismatch yet. At those codes the upper threshold sits 8.14 mV and the lower one 22.18 mV below its eye centre at tt
-(9.45 and 20.88 mV before every deck took reltol 2e-3).
+The figures come from the whole `signoff run` that CI's test command made on commit ed822f2 in a clean clone, on
+this project's 8-core machine (schematic, no layout, seed-1 mismatch). The model's eye is the model's own on the same
+pattern and codes, and its error is 100 x (model - transistors) / transistors, the sign kept.
+
+| corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | model eye (mV) | model error (%) | energy (pJ/bit) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 0 / 108 | 0 / 80 | 182.4 | 0.776 | 177.5 | -2.7 | 0.194 | 1780 |
+| tt | 2 | 0 / 104 | 0 / 80 | 182.7 | 0.768 | 178.4 | -2.4 | 0.208 | 1757 |
+| ss_hot | 1 | 0 / 108 | 0 / 64 | 160.8 | 0.712 | 155.2 | -3.4 | 0.142 | 1753 |
+| ss_hot | 2 | 0 / 104 | 0 / 80 | 161.7 | 0.704 | 154.9 | -4.2 | 0.156 | 1731 |
+| ss_cold | 1 | 0 / 108 | 0 / 64 | 142.5 | 0.760 | 147.0 | +3.1 | 0.155 | 1743 |
+| ss_cold | 2 | 0 / 108 | 0 / 64 | 142.6 | 0.760 | 147.4 | +3.3 | 0.171 | 1723 |
+| ff_hot | 2 | 0 / 104 | 0 / 80 | 99.2 | 0.800 | 124.6 | +25.6 | 0.264 | 1810 |
+| ff_cold | 2 | 0 / 104 | 0 / 80 | 160.0 | 0.776 | 175.0 | +9.4 | 0.244 | 1818 |
+
+So short a run proves no error rate: it shows only that these 128 symbols were decided right, on every point. The
+model's eye agrees within 20 % at every point but ff_hot, where it is 25.6 % larger: the model puts the sum of
+pulses through the CTLE's DC level curve, which flattens the outer levels and their spread (Design failures, Model).
+
+Training, the loop's own sampling phase and each data slicer's threshold against its own eye's centre at its own
+clock's instants, on the same run. The opening at the loop's phase is the smaller inner opening over the samples
+that the data slicers' clocks take, and the loop's phase is the worse of ckd's and ckdb's mean phase, against the
+middle of the span over which both eyes are open. The code excursion is the code's largest distance from the
+trained start code during the run.
+
+| corner | wire | trained code / vref_code / scale / words | trims 0 to 5 | opening at the loop's phase (mV) | loop phase from eye middle (ps) | code excursion | threshold errors 0 / 1 / 2 / 3 (mV) | tables / training / deck CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 55 / 31 / 7 / 1341 | 68 72 58 18 79 54 | 154.4 | -5.5 | -4 | -13.3 / +26.2 / -23.9 / +17.0 | 1016 / 64 / 615 |
+| tt | 2 | 52 / 30 / 7 / 1327 | 59 64 47 7 79 49 | 154.4 | -5.4 | -2 | -17.4 / +20.8 / -26.8 / +4.7 | 1011 / 66 / 587 |
+| ss_hot | 1 | 17 / 12 / 7 / 1271 | 67 68 63 17 73 51 | 151.3 | -19.8 | -2 | -21.2 / +25.4 / -43.3 / +11.3 | 994 / 67 / 604 |
+| ss_hot | 2 | 45 / 13 / 7 / 1229 | 53 63 47 1 79 47 | 146.2 | +15.9 | +1 | -29.3 / +19.9 / -32.3 / +17.0 | 978 / 65 / 606 |
+| ss_cold | 1 | 18 / 37 / 7 / 1141 | 68 66 63 13 76 50 | 129.1 | -7.7 | -2 | -10.7 / +13.7 / -21.8 / -4.1 | 1039 / 66 / 549 |
+| ss_cold | 2 | 12 / 37 / 7 / 1397 | 53 63 47 0 75 39 | 130.4 | -13.4 | -3 | -12.4 / +15.1 / -19.5 / -0.2 | 990 / 66 / 577 |
+| ff_hot | 2 | 55 / 50 / 4 / 1551 | 63 70 52 29 75 55 | 87.8 | -6.0 | -2 | +6.3 / +16.4 / -1.1 / +7.0 | 1031 / 66 / 624 |
+| ff_cold | 2 | 55 / 27 / 7 / 1285 | 59 73 47 7 87 55 | 117.9 | -8.9 | +2 | -21.0 / +32.3 / -31.6 / +18.8 | 1030 / 71 / 637 |
+
+The trained thresholds miss their own eyes' centres by up to 43 mV, although calibration on the model leaves every slicer
+within 1 mV of its own zero at tt. A slicer's trip moves once its references sit at the working thresholds, by 1 to
+16 mV at tt, and neither calibration nor the model sees it (pending `threshold_upper_tt`, `threshold_lower_tt`,
+`slicer_offset_at_threshold`); the slicer's revision 2 trains each data threshold on its own eye. At ss_hot the two
+data clocks sit 26 to 28 ps apart around the eye's middle, the interpolator's duty-cycle error (pending
+`pi_duty_cycle`). Edge slicers trip within 5.6 mV of zero at every point.
+
+Energy by block (pJ/bit) over six word clocks of traffic on the same run, each block on its own supply source. The
+blocks add up to the supplies within 1 % at every point, and the total excludes the termination, which is measured
+on the pad's own source. Bias draws nothing from the lane's supplies, because its 50 uA comes from the bench's
+`iref`.
+
+| corner | wire | ctle | references | slicer0 | wck_rx | pi | clkbuf | demux | six slicers | termination | total less termination |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 0.0324 | 0.0094 | 0.0012 | 0.1179 | 0.0077 | 0.0133 | 0.0062 | 0.0075 | 0.2294 | 0.1945 |
+| tt | 2 | 0.0323 | 0.0094 | 0.0017 | 0.1194 | 0.0064 | 0.0201 | 0.0100 | 0.0103 | 0.2288 | 0.2080 |
+| ss_hot | 1 | 0.0232 | 0.0069 | 0.0011 | 0.0830 | 0.0042 | 0.0121 | 0.0058 | 0.0066 | 0.2044 | 0.1417 |
+| ss_hot | 2 | 0.0233 | 0.0069 | 0.0015 | 0.0833 | 0.0054 | 0.0187 | 0.0096 | 0.0092 | 0.2036 | 0.1563 |
+| ss_cold | 1 | 0.0288 | 0.0085 | 0.0011 | 0.0914 | 0.0031 | 0.0118 | 0.0055 | 0.0064 | 0.2348 | 0.1555 |
+| ss_cold | 2 | 0.0288 | 0.0085 | 0.0015 | 0.0918 | 0.0049 | 0.0184 | 0.0093 | 0.0092 | 0.2347 | 0.1708 |
+| ff_hot | 2 | 0.0517 | 0.0147 | 0.0020 | 0.1375 | 0.0147 | 0.0225 | 0.0109 | 0.0121 | 0.2583 | 0.2640 |
+| ff_cold | 2 | 0.0338 | 0.0098 | 0.0018 | 0.1420 | 0.0149 | 0.0219 | 0.0104 | 0.0114 | 0.2250 | 0.2442 |
+
+A lane point took 1723 to 1818 CPU s, of which 978 to 1039 s went to its tables, 64 to 71 s to training and 549 to
+637 s to the lane deck, against the 20-minute budget (pending `lane_cpu`).
 
 ## Sign-off
 
-CI's test command on commit ca4b375, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4606 s of wall time
-(77 minutes) on this project's 8-core machine, far over the 45-minute limit and the 30-minute aim. Its spec check took
-4362 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`, `pi_monotonic`,
-`pi_codes` and the jitter-tolerance rows were met, and every row that failed stands on the pending list. The
-faults took 91 s and the 344 tests 138 s. One ngspice process of a design review ran beside it on the same machine
-for part of the spec check.
+CI's test command on commit ed822f2, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4860 s (81 minutes) of wall time
+on this project's 8-core machine, over the 45-minute limit and the 30-minute aim, with nothing else on the machine.
+Its spec check took 4573 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`,
+`pi_monotonic`, `pi_codes` and the jitter-tolerance rows were met, and every row that failed stands on the pending
+list. The faults took 100 s and the 404 tests 169 s.
 
 | bench | runs | CPU a run (s) | CPU in all (s) |
 | --- | --- | --- | --- |
-| `lane` | 8 points | 997 to 1130 | 8592 |
-| `offset` | 5 corners | 999 to 1047 | 5162 |
-| `pi` | 5 corners | 1207 to 1408 | 6581 |
-| `model` | tt | 1943 (1829 of them in its tables) | 1943 |
-| `ctle` | 5 corners | 1.4 to 2.3 | 9 |
-| `rtl` | once | 81.1 | 81 |
+| `lane` | 8 points, tables and training included | 1723 to 1818 | 14117 |
+| `offset` | 5 corners | 957 to 1021 | 4972 |
+| `pi` | 5 corners | 1190 to 1267 | 6124 |
+| `model` | tt | 1808 | 1808 |
+| `ctle` | 5 corners | 0.8 to 2.6 | 7 |
+| `rtl` | once | 84.0 | 84 |
 
-The benches come to 22 368 CPU s, 46.6 minutes of eight cores however they are ordered, so the 45-minute limit
-cannot be met by ordering alone. The sign-off starts the benches in the order of the specification's rows: the eight
-lane points first, then the offset and interpolator benches, and the model bench, the longest, only after
-40 minutes, so it ended the spec check alone (it started at 2402 s and ended at 4361 s). Its interpolator table now
-takes one sweep (1194 CPU s at tt when run alone), where its eight parts from reset took 1687 s, and the model bench
-fell from 2523 CPU s (CI's run of 02b2e47) to 1943 s. CI's run of 77cf1c7, which changed only tests and documents,
-ended SIGNOFF OPEN in 3716 s with nothing else on the machine: the lane points took 2 to 5 % less CPU (970 to 1102 s)
-and the other benches 14 to 22 % less (the model bench 1616 s), and the spec check 3480 s, still over the limit. This is listed with the CPU items.
+The benches come to 27 112 CPU s, 56.5 minutes of eight cores however they are ordered. Training and mismatch in
+every lane point took each point from 997 to 1130 CPU s (CI's run of ca4b375) to 1723 to 1818 s, of which the tables
+take 978 to 1039 s even with the interpolator at every fourth code. The sign-off starts the benches in the order of
+the specification's rows, so the model bench began after 46 minutes, when the lane points, the offset bench and
+three interpolator corners had ended, and it ended the spec check alone.
 
 All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
 CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
@@ -108,8 +157,8 @@ the values the lane uses (trained, or the register values in manual mode).
 | 0x04 | CODE | 5:0 interpolator code |
 | 0x05 | OVERRIDE_CODE | 5:0 target of the override, reached one code a word the shorter way round |
 | 0x06 | LOOP | 3:0 accumulator threshold (reset 2), 5:4 lock window of 32 x 2^n words (reset 3, 256 words) |
-| 0x07 | VREF | 5:0 `vref_code` (reset 32) |
-| 0x08 | SCALE | 3:0 `scale` (reset 9) |
+| 0x07 | VREF | 5:0 `vref_code` (reset 19) |
+| 0x08 | SCALE | 3:0 `scale` (reset 9; training starts from 4) |
 | 0x09 to 0x0e | TRIM0 to TRIM5 | 6:0 trim code of slicers 0 to 5 (reset 64) |
 | 0x10 | SYMBOL_ERRORS | checker's symbol errors, saturating |
 | 0x11 | BIT_ERRORS | checker's bit errors, saturating |
@@ -150,7 +199,9 @@ A calibration time-out sets flag 0 and training goes on with every trim back at 
 
 In manual mode (CTRL.manual) the sequencer sits in DATA with the register values of the trims, `vref_code` and
 `scale`, and clearing the bit returns it to IDLE. The transistor lane deck runs the logic this way from reset, with
-its start code as the reset code.
+the code that training on the model found as the reset code, and the trims, `vref_code` and `scale` that it found on
+the deck's register sources. Training itself starts acquisition at `scale` 4, below the register default of 9, so
+that at ff_hot the CTLE's +1 level clears the upper threshold while the loop acquires.
 
 ### The logic's bench
 
@@ -228,11 +279,12 @@ schematic, estimates with 1 ps rms random jitter on every instant and the Q = 6 
 The specification holds the jitter tolerance at tt alone, where it is met. At ss_hot the interpolator's `ckdb`
 sits 29.9 ps early with seed-1 mismatch, the loop centres the two data clocks about their mean (ckd 8.8 ps late and
 ckdb 17.5 ps early at rest), and the tolerance falls to 0.851 and 0.091 UIpp, below the figures that the
-specification asks at tt. The interpolator's revision 2 answers the duty-cycle error. At ff_hot training stops with
-the `vref` time-out flag, because the pad's mid level (587.5 mV, 0.799 VDDQ, raised by the channel's 6.65 ohm of DC
-resistance) and the data slicers' residual offsets put the wanted `vref` 0.27 mV above the top code (587.7 mV). A wider
-range was reviewed and not built, since training at ff_hot then still stops in acquisition at the reset `scale`
-(Design review, Review of the proposed `vref` range). Both stand on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
+specification asks at tt. The interpolator's revision 2 answers the duty-cycle error. In the run above ff_hot did not train: the pad's mid level (587.5 mV, 0.799 VDDQ, raised by the channel's 6.65 ohm
+of DC resistance) lay at the top of the references' range of 0.70 to 0.80 VDDQ. The range is now 0.72 to 0.82 VDDQ
+and acquisition starts at `scale` 4 (Design review, Review of the proposed `vref` range). With them the model bench
+at ff_hot trained in 1538 words to 0.02 mV from the pad's mid level and held 2.195 / 0.125 UIpp, and at ss_hot in
+1271 words with 0.851 / 0.091 UIpp (design-session runs in a copy with only that change, not the summary above), and
+every lane point trains (the lane, above). The duty-cycle error stands on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
 tt.
 
 ![Training trace on the model at tt](training_tt.png)

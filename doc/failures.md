@@ -81,6 +81,23 @@ takes its start code once the override is on and expects as many moves as the co
 
 **The planted fault was a crash, not a catch.** With the termination returned to vss the lane decided 108 of 172 symbols wrong, but the bench also stopped because the checker never seeded, and a stopped bench gives no figure. The bench now stops on an integrity check (checker, interpolator edges, edge bits) only when it counts no symbol error; otherwise the error count fails the row.
 
+**The trained lane had no operating point at ss_hot.** With seed-1 mismatch and the trained codes, Newton, gmin
+stepping, source stepping and ngspice's own transient operating point all failed on the whole lane deck at ss_hot
+(CI's first run of the trained lane). Node voltages from the same deck without mismatch did not help as a
+`.nodeset` at ss_hot with wire loads doubled, and a supply ramp left `vref` at 72 mV, because its node settles with
+10 ns. The nominal lane's own operating point converges by source stepping, so the mismatched deck now starts from
+it (`uic`). The two differ by offsets of a few mV that settle within the first word, which the bench does not count.
+
+**The interpolator's thinned sweep did not settle at the slow corners with wire loads doubled.** With every fourth
+code, a step moves four units at once, and an edge whose ramp was under way when `sel` changed came 17 ps into a
+22 ps step 100 ps later (ss_hot). The window of the last 1.6 periods then held an edge of each code (5.4 ps spread).
+A thinned sweep now holds each code three periods, so its window starts 350 ps after the step.
+
+**The trim table's search lost code 96 at ss_hot with wire loads doubled.** The search walks the codes with a
+predicted step of 1.15 mV a code and then brackets the trip within about 12 mV. Across the carry to code 96 the trip
+lies 6.8 mV above its prediction at ss_hot with wire 1 and beyond the search's reach with wire 2. The first step of
+every code is now 12 mV, which brackets 24 mV.
+
 ## Slicer
 
 **PMOS instances named P were not found.** BSIM-CMG instances must start with N.
