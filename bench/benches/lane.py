@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import Model, parse_trained
+from benches.model import Figures, Model, parse_trained
 from lib import lane_deck, tables
 from lib.common import NUMBER, BenchError, compile_run, cpu_seconds
 from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
@@ -27,15 +27,6 @@ EDGE_MARGIN = 10e-3
 # The interpolator's table takes every fourth code, which saves three quarters of its sweep.
 PI_EVERY = 4
 DATA_CLOCKS = {0: "ckd_s0", 1: "ckd_s1", 2: "ckdb_s0", 3: "ckdb_s1"}
-SLICER_NAMES = {0: "upper even", 1: "lower even", 2: "upper odd", 3: "lower odd", 4: "edge even", 5: "edge odd"}
-
-
-class Figures(dict):
-    """Figures printed as they are made, so that a later failure still leaves them in the log."""
-
-    def __setitem__(self, name, value):
-        super().__setitem__(name, value)
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def lane_symbols(count):
