@@ -1,11 +1,12 @@
 `timescale 1ps/1ps
 
-// Real-number model of the analog lane around the logic. The far end, channel
-// and CTLE are a sum of pulse responses put back through the CTLE's level
-// curve, the references lag their codes, six slicers compare against trims and
-// offsets, and the interpolator sets every instant from the decoded sel bus.
-// The model runs from its own ck2 cycle and works out only the four data and
-// four edge instants of each cycle.
+// Real-number model of the analog lane around the logic. The pad is a sum of
+// pulse responses of the far end, channel and termination, the CTLE is its own
+// circuit integrated in time from the pad and vref (ctle_model), the
+// references lag their codes, six slicers compare against trims and offsets,
+// and the interpolator sets every instant from the decoded sel bus. The model
+// runs from its own ck2 cycle and decides only at the four data and four edge
+// instants of each cycle.
 module lane_model (
   input  logic        rstn,
   input  logic [31:0] sel,
@@ -24,6 +25,10 @@ module lane_model (
   localparam real FAR_START_PS  = 10.0;
   localparam real Q_DELAY_PS    = 50.0;
   localparam int  ASSERT_PRINTS = 100;
+  localparam int  HISTORY       = 65536;
+  localparam int  PULSE_CAPACITY = 16384;
+  // the CTLE's pulse response counts as settled below this share of its peak
+  localparam real SETTLED_SHARE = 1.0e-4;
 
   localparam logic [1:0] CKD = 2'd0, CKDB = 2'd1, CKE = 2'd2, CKEB = 2'd3;
   localparam int PRBS = 0, MID = 1, IDLE_TOP = 2, FROM_FILE = 3;
@@ -74,15 +79,18 @@ module lane_model (
   // corner and tables
   string folder;
   real ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps, zero_threshold_mv;
-  real pulse_mv [];
+  real pulse_mv [PULSE_CAPACITY];
   int  pulse_rows;
-  real pulse_start_ps, pulse_end_ps, pulse_peak_ps;
-  real ctle_x_mv [];
-  real ctle_y_mv [];
-  real ctle_slope [];
-  int  ctle_rows;
-  real ctle_index_scale;
-  real g0;
+  real pulse_start_ps, pulse_end_ps, pad_peak_ps;
+  // peak and end of the CTLE output's own pulse response, from its equations
+  real pulse_peak_ps, settle_ps;
+
+  // the CTLE's integration and its output on whole ps
+  bit     ctle_started = 1'b0;
+  longint ctle_time = 0;
+  real    history [HISTORY];
+  int     pad_cursor = 0;
+  int     outside_seen = 0;
   real vref_mv [64];
   real scale_mv [16];
   real trim_mv [128];
@@ -126,10 +134,10 @@ module lane_model (
       $display("MODEL ASSERT %0t: further failures are only counted", $time);
   endtask
 
-  task automatic stop(input string message);
+  function automatic void stop(input string message);
     $display("FAIL lane_model: %s (tables in %s)", message, folder);
     $fatal(1, "lane_model stopped");
-  endtask
+  endfunction
 
   // testbench controls
   // A new pattern leaves the far end at its next word and reaches the pad
@@ -177,76 +185,9 @@ module lane_model (
       $display("lane_model: burst moved from symbol %0d to %0d", start, generated);
   endtask
 
-  // table reading
-  string tokens [8];
-  int    token_count;
-  bit    comment_only;
-  real   cells [$];
-  int    cell_rows;
-
-  function automatic void split(input string line);
-    int cut, start;
-    byte c;
-    cut = line.len();
-    for (int i = 0; i < line.len(); i++)
-      if (line[i] == "#") begin
-        cut = i;
-        break;
-      end
-    token_count = 0;
-    start = -1;
-    for (int i = 0; i <= cut; i++) begin
-      c = (i < cut) ? line[i] : 8'h20;
-      if (c == 8'h20 || c == 8'h09 || c == 8'h0d || c == 8'h0a) begin
-        if (start >= 0) begin
-          if (token_count < 8) tokens[token_count] = line.substr(start, i - 1);
-          token_count++;
-          start = -1;
-        end
-      end else if (start < 0) begin
-        start = i;
-      end
-    end
-    comment_only = (token_count == 0) && (cut < line.len());
-  endfunction
-
-  // Strict number syntax, because $sscanf takes the leading number of "12x"
-  // and its return value at the end of the string differs between simulators.
-  function automatic bit is_number(input string token);
-    int i, digits, exponent_digits;
-    i = 0;
-    digits = 0;
-    if (i < token.len() && (token[i] == "+" || token[i] == "-")) i++;
-    while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
-      i++;
-      digits++;
-    end
-    if (i < token.len() && token[i] == ".") begin
-      i++;
-      while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
-        i++;
-        digits++;
-      end
-    end
-    if (digits == 0) return 1'b0;
-    if (i < token.len() && (token[i] == "e" || token[i] == "E")) begin
-      i++;
-      exponent_digits = 0;
-      if (i < token.len() && (token[i] == "+" || token[i] == "-")) i++;
-      while (i < token.len() && token[i] >= "0" && token[i] <= "9") begin
-        i++;
-        exponent_digits++;
-      end
-      if (exponent_digits == 0) return 1'b0;
-    end
-    return i == token.len();
-  endfunction
-
-  function automatic real number(input string token);
-    real value;
-    void'($sscanf(token, "%f", value));
-    return value;
-  endfunction
+  // tables and the CTLE
+  table_file reader ();
+  ctle_model ctle ();
 
   // pattern from a file, one symbol a line
   task automatic send_file(input string name);
@@ -258,14 +199,14 @@ module lane_model (
     line_number = 0;
     while ($fgets(line, fd) != 0) begin
       line_number++;
-      split(line);
-      if (token_count == 0) continue;
-      if (token_count != 1)
-        stop($sformatf("%s line %0d: %0d fields, one symbol a line wanted", name, line_number, token_count));
-      if (tokens[0] == "-1") listed.push_back(-1);
-      else if (tokens[0] == "0") listed.push_back(0);
-      else if (tokens[0] == "+1" || tokens[0] == "1") listed.push_back(1);
-      else stop($sformatf("%s line %0d: '%s' is not a symbol (-1, 0 or +1)", name, line_number, tokens[0]));
+      reader.split(line);
+      if (reader.token_count == 0) continue;
+      if (reader.token_count != 1)
+        stop($sformatf("%s line %0d: %0d fields, one symbol a line wanted", name, line_number, reader.token_count));
+      if (reader.tokens[0] == "-1") listed.push_back(-1);
+      else if (reader.tokens[0] == "0") listed.push_back(0);
+      else if (reader.tokens[0] == "+1" || reader.tokens[0] == "1") listed.push_back(1);
+      else stop($sformatf("%s line %0d: '%s' is not a symbol (-1, 0 or +1)", name, line_number, reader.tokens[0]));
     end
     $fclose(fd);
     if (listed.size() == 0) stop($sformatf("%s holds no symbol", name));
@@ -276,119 +217,53 @@ module lane_model (
     pattern = FROM_FILE;
   endtask
 
-  task automatic read_table(input string name, input int columns, input int rows_wanted);
-    string path, line;
-    int    fd, line_number;
-    path = {folder, "/", name};
-    fd = $fopen(path, "r");
-    if (fd == 0) stop($sformatf("cannot open %s", name));
-    cells.delete();
-    cell_rows = 0;
-    line_number = 0;
-    while ($fgets(line, fd) != 0) begin
-      line_number++;
-      split(line);
-      if (line_number == 1 && !comment_only)
-        stop($sformatf("%s must begin with a comment line saying what made it", name));
-      if (token_count == 0) continue;
-      if (token_count != columns)
-        stop($sformatf("%s line %0d: %0d fields, %0d wanted", name, line_number, token_count, columns));
-      for (int i = 0; i < columns; i++) begin
-        if (!is_number(tokens[i]))
-          stop($sformatf("%s line %0d: '%s' is not a number", name, line_number, tokens[i]));
-        cells.push_back(number(tokens[i]));
-      end
-      cell_rows++;
-    end
-    $fclose(fd);
-    if (rows_wanted > 0 && cell_rows != rows_wanted)
-      stop($sformatf("%s has %0d rows, %0d wanted", name, cell_rows, rows_wanted));
-    if (cell_rows < 2)
-      stop($sformatf("%s has %0d rows", name, cell_rows));
-  endtask
-
   // rows indexed by code, first column the code itself
   task automatic check_codes(input string name, input int columns);
-    for (int row = 0; row < cell_rows; row++)
-      if (cells[row * columns] != real'(row))
-        stop($sformatf("%s row %0d carries code %f", name, row, cells[row * columns]));
+    for (int row = 0; row < reader.cell_rows; row++)
+      if (reader.cells[row * columns] != real'(row))
+        stop($sformatf("%s row %0d carries code %f", name, row, reader.cells[row * columns]));
   endtask
 
   task automatic read_corner();
-    string path, line, key;
-    int    fd, line_number, seen;
-    real   value;
-    path = {folder, "/corner.txt"};
-    fd = $fopen(path, "r");
-    if (fd == 0) stop("cannot open corner.txt");
-    seen = 0;
-    line_number = 0;
-    while ($fgets(line, fd) != 0) begin
-      line_number++;
-      split(line);
-      if (line_number == 1 && !comment_only)
-        stop("corner.txt must begin with a comment line saying what made it");
-      if (token_count == 0) continue;
-      if (token_count != 2 || !is_number(tokens[1]))
-        stop($sformatf("corner.txt line %0d: expected 'key value'", line_number));
-      key = tokens[0];
-      value = number(tokens[1]);
-      if (key == "ui_ps") begin
-        ui_ps = value;
-        seen |= 1;
-      end else if (key == "wck_period_ps") begin
-        wck_period_ps = value;
-        seen |= 2;
-      end else if (key == "launch_ps") begin
-        launch_ps = value;
-        seen |= 4;
-      end else if (key == "pad_mid_mv") begin
-        pad_mid_mv = value;
-        seen |= 8;
-      end else if (key == "vref_tau_ps") begin
-        vref_tau_ps = value;
-        seen |= 16;
-      end else if (key == "pulse_step_ps") begin
-        pulse_step_ps = value;
-        seen |= 32;
-      end else if (key == "zero_threshold_mv") begin
-        zero_threshold_mv = value;
-        seen |= 64;
-      end else begin
-        stop($sformatf("corner.txt line %0d: unknown key '%s'", line_number, key));
-      end
-    end
-    $fclose(fd);
-    if (seen != 127)
-      stop({"corner.txt lacks a key (ui_ps, wck_period_ps, launch_ps, pad_mid_mv, vref_tau_ps, pulse_step_ps",
-            " and zero_threshold_mv are all required)"});
+    reader.read_keys("corner.txt");
+    reader.expect_keys("corner.txt", "ui_ps wck_period_ps launch_ps pad_mid_mv vref_tau_ps pulse_step_ps zero_threshold_mv");
+    ui_ps             = reader.value_of["ui_ps"];
+    wck_period_ps     = reader.value_of["wck_period_ps"];
+    launch_ps         = reader.value_of["launch_ps"];
+    pad_mid_mv        = reader.value_of["pad_mid_mv"];
+    vref_tau_ps       = reader.value_of["vref_tau_ps"];
+    pulse_step_ps     = reader.value_of["pulse_step_ps"];
+    zero_threshold_mv = reader.value_of["zero_threshold_mv"];
     if (ui_ps <= 0.0 || pulse_step_ps <= 0.0 || vref_tau_ps < 0.0)
       stop("corner.txt: ui_ps and pulse_step_ps must be positive, vref_tau_ps not negative");
     if (wck_period_ps < 2.0 * ui_ps - 1.0e-6 || wck_period_ps > 2.0 * ui_ps + 1.0e-6)
       stop("corner.txt: wck_period_ps must be two UI for a half-rate lane");
+    // the CTLE is integrated on the pulse's own 1 ps grid
+    if (pulse_step_ps != 1.0) stop("corner.txt: pulse_step_ps must be 1, the CTLE's time step");
   endtask
 
   task automatic load_tables();
     real peak;
     if (!$value$plusargs("tables=%s", folder)) stop("no +tables=FOLDER given");
+    reader.folder = folder;
     read_corner();
 
-    // pulse
-    read_table("pulse.txt", 2, 0);
-    pulse_rows = cell_rows;
-    pulse_mv = new[pulse_rows];
-    pulse_start_ps = cells[0];
+    // the pad's pulse
+    reader.read_table("pulse.txt", 2, 0);
+    pulse_rows = reader.cell_rows;
+    if (pulse_rows > PULSE_CAPACITY) stop($sformatf("pulse.txt has %0d rows, at most %0d", pulse_rows, PULSE_CAPACITY));
+    pulse_start_ps = reader.cells[0];
     if (pulse_start_ps < 0.0) stop("pulse.txt starts before the launch");
     peak = 0.0;
     for (int i = 0; i < pulse_rows; i++) begin
       real expected;
       expected = pulse_start_ps + i * pulse_step_ps;
-      if (cells[2 * i] < expected - 0.01 * pulse_step_ps || cells[2 * i] > expected + 0.01 * pulse_step_ps)
-        stop($sformatf("pulse.txt row %0d at %f ps, %f ps wanted", i, cells[2 * i], expected));
-      pulse_mv[i] = cells[2 * i + 1];
+      if (reader.cells[2 * i] < expected - 0.01 * pulse_step_ps || reader.cells[2 * i] > expected + 0.01 * pulse_step_ps)
+        stop($sformatf("pulse.txt row %0d at %f ps, %f ps wanted", i, reader.cells[2 * i], expected));
+      pulse_mv[i] = reader.cells[2 * i + 1];
       if (pulse_mv[i] > peak) begin
         peak = pulse_mv[i];
-        pulse_peak_ps = cells[2 * i];
+        pad_peak_ps = reader.cells[2 * i];
       end
     end
     pulse_end_ps = pulse_start_ps + (pulse_rows - 1) * pulse_step_ps;
@@ -399,54 +274,31 @@ module lane_model (
     if (pulse_end_ps + FAR_LEAD_PS + 8.0 * wck_period_ps > RING * ui_ps)
       stop($sformatf("pulse.txt lasts %f ps, too long for the symbol ring", pulse_end_ps));
 
-    // level curve
-    read_table("ctle_dc.txt", 2, 0);
-    ctle_rows = cell_rows;
-    ctle_x_mv = new[ctle_rows];
-    ctle_y_mv = new[ctle_rows];
-    for (int i = 0; i < ctle_rows; i++) begin
-      ctle_x_mv[i] = cells[2 * i];
-      ctle_y_mv[i] = cells[2 * i + 1];
-      if (i > 0 && ctle_x_mv[i] <= ctle_x_mv[i - 1])
-        stop($sformatf("ctle_dc.txt row %0d: x_mv does not increase", i));
-    end
-    ctle_slope = new[ctle_rows];
-    for (int i = 0; i < ctle_rows - 1; i++)
-      ctle_slope[i] = (ctle_y_mv[i + 1] - ctle_y_mv[i]) / (ctle_x_mv[i + 1] - ctle_x_mv[i]);
-    ctle_index_scale = (ctle_rows - 1) / (ctle_x_mv[ctle_rows - 1] - ctle_x_mv[0]);
-    if (ctle_x_mv[0] >= 0.0 || ctle_x_mv[ctle_rows - 1] <= 0.0)
-      stop("ctle_dc.txt must span x = 0");
-    for (int i = 1; i < ctle_rows; i++)
-      if (ctle_y_mv[i] <= ctle_y_mv[i - 1])
-        report_assert($sformatf("level order: ctle_dc.txt not monotonic at x = %f mV", ctle_x_mv[i]));
-    g0 = small_signal_gain();
-    if (g0 <= 0.0) stop($sformatf("ctle_dc.txt slope at x = 0 is %f", g0));
-
     // references and trims
-    read_table("vref.txt", 2, 64);
+    reader.read_table("vref.txt", 2, 64);
     check_codes("vref.txt", 2);
-    for (int i = 0; i < 64; i++) vref_mv[i] = cells[2 * i + 1];
+    for (int i = 0; i < 64; i++) vref_mv[i] = reader.cells[2 * i + 1];
 
-    read_table("scale.txt", 2, 16);
+    reader.read_table("scale.txt", 2, 16);
     check_codes("scale.txt", 2);
-    for (int i = 0; i < 16; i++) scale_mv[i] = cells[2 * i + 1];
+    for (int i = 0; i < 16; i++) scale_mv[i] = reader.cells[2 * i + 1];
 
-    read_table("trim.txt", 2, 128);
+    reader.read_table("trim.txt", 2, 128);
     check_codes("trim.txt", 2);
-    for (int i = 0; i < 128; i++) trim_mv[i] = cells[2 * i + 1];
+    for (int i = 0; i < 128; i++) trim_mv[i] = reader.cells[2 * i + 1];
 
     // Each slicer's own trip at trim code 64 against the table's, so a bench
     // that adds its own offsets adds them to these.
-    read_table("offset.txt", 2, 6);
+    reader.read_table("offset.txt", 2, 6);
     check_codes("offset.txt", 2);
-    for (int s = 0; s < 6; s++) offset_mv[s] = cells[2 * s + 1];
+    for (int s = 0; s < 6; s++) offset_mv[s] = reader.cells[2 * s + 1];
 
     // interpolator
-    read_table("pi.txt", 5, 64);
+    reader.read_table("pi.txt", 5, 64);
     check_codes("pi.txt", 5);
     for (int i = 0; i < 64; i++)
       for (int column = 0; column < 4; column++) begin
-        pi_ps[column][i] = cells[5 * i + column + 1];
+        pi_ps[column][i] = reader.cells[5 * i + column + 1];
         if (i > 0 && pi_ps[column][i] <= pi_ps[column][i - 1])
           stop($sformatf("pi.txt column %0d does not increase at code %0d", column + 1, i));
       end
@@ -454,7 +306,13 @@ module lane_model (
       if (pi_ps[column][63] - pi_ps[column][0] >= wck_period_ps)
         stop($sformatf("pi.txt column %0d spans more than one WCK period", column + 1));
 
-    $display("lane_model: tables from %s, pulse peak %f mV at %f ps, g0 %f", folder, peak, pulse_peak_ps, g0);
+    // the CTLE
+    ctle.load(folder);
+    check_level_order();
+    ctle_pulse();
+
+    $display("lane_model: tables from %s, pad pulse peak %f mV at %f ps, CTLE pulse peak at %f ps, settled by %f ps",
+             folder, peak, pad_peak_ps, pulse_peak_ps, settle_ps);
   endtask
 
   // The exact zeros before the channel delay and after the tail are dropped
@@ -462,28 +320,77 @@ module lane_model (
   // the symbols that can add to it.
   task automatic trim_pulse();
     int first, last;
-    real kept [];
     first = 0;
     while (first < pulse_rows - 1 && pulse_mv[first + 1] == 0.0) first++;
     last = pulse_rows - 1;
     while (last > first + 1 && pulse_mv[last - 1] == 0.0) last--;
-    kept = new[last - first + 1];
-    for (int i = first; i <= last; i++) kept[i - first] = pulse_mv[i];
-    pulse_mv = kept;
+    for (int i = first; i <= last; i++) pulse_mv[i - first] = pulse_mv[i];
     pulse_rows = last - first + 1;
     pulse_start_ps += first * pulse_step_ps;
     pulse_end_ps = pulse_start_ps + (pulse_rows - 1) * pulse_step_ps;
   endtask
 
-  // slope of the level curve at x = 0, from the rows around it
-  function automatic real small_signal_gain();
-    for (int i = 0; i < ctle_rows - 1; i++) begin
-      if (ctle_x_mv[i] == 0.0 && i > 0)
-        return (ctle_y_mv[i + 1] - ctle_y_mv[i - 1]) / (ctle_x_mv[i + 1] - ctle_x_mv[i - 1]);
-      if (ctle_x_mv[i] < 0.0 && ctle_x_mv[i + 1] > 0.0)
-        return (ctle_y_mv[i + 1] - ctle_y_mv[i]) / (ctle_x_mv[i + 1] - ctle_x_mv[i]);
+  // The CTLE's DC output must rise with the pad over the pad's range, here
+  // with vref at the middle of its codes.
+  task automatic check_level_order();
+    real previous, output_mv, pad_mv, low_mv, high_mv;
+    bit  solved;
+    low_mv = pad_mid_mv - 250.0;
+    high_mv = pad_mid_mv + 250.0;
+    previous = 0.0;
+    for (int i = 0; i <= 50; i++) begin
+      pad_mv = low_mv + (high_mv - low_mv) * i / 50.0;
+      output_mv = ctle.dc_output_mv(pad_mv * 1.0e-3, vref_mv[32] * 1.0e-3, 1'b0, solved);
+      if (!solved) stop($sformatf("the CTLE has no operating point with the pad at %f mV", pad_mv));
+      if (i > 0 && output_mv <= previous)
+        report_assert($sformatf("level order: the CTLE's DC output falls at a pad of %f mV", pad_mv));
+      previous = output_mv;
     end
-    return 0.0;
+  endtask
+
+  // The CTLE's own response to one +1 symbol at the pad, vref at the pad's
+  // middle level: its peak sets which symbol an instant decides, and its end
+  // how long the middle level must last to clear the lane.
+  task automatic ctle_pulse();
+    real rest, response, peak, pad;
+    int  steps;
+    bit  solved;
+    if (!ctle.dc(pad_mid_mv * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0, 1'b1)) stop("the CTLE has no operating point at the middle level");
+    rest = ctle.output_mv();
+    steps = $rtoi(pulse_end_ps) + 4000;
+    peak = 0.0;
+    settle_ps = pulse_end_ps;
+    for (int t = 1; t <= steps; t++) begin
+      pad = pad_mid_mv + pulse_at(real'(t));
+      if (!ctle.step(pad * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0)) stop("the CTLE's equations are singular on its pulse");
+      response = ctle.output_mv() - rest;
+      if (response > peak) begin
+        peak = response;
+        pulse_peak_ps = t;
+      end
+    end
+    if (peak <= 0.0) stop("the CTLE's output has no positive pulse");
+
+    // again, for the last instant above the settled share of the peak
+    solved = ctle.dc(pad_mid_mv * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0, 1'b1);
+    for (int t = 1; t <= steps; t++) begin
+      pad = pad_mid_mv + pulse_at(real'(t));
+      void'(ctle.step(pad * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0));
+      response = ctle.output_mv() - rest;
+      if (response > SETTLED_SHARE * peak || response < -SETTLED_SHARE * peak) settle_ps = t;
+    end
+    if (settle_ps >= steps - 100) stop($sformatf("the CTLE's pulse response has not settled %0d ps after the launch", steps));
+    ctle_started = 1'b0;
+  endtask
+
+  // the pad's pulse at t after a symbol's launch
+  function automatic real pulse_at(input real t);
+    real position;
+    int  i;
+    position = (t - pulse_start_ps) / pulse_step_ps;
+    if (position < 0.0 || position >= pulse_rows - 1) return 0.0;
+    i = $rtoi(position);
+    return pulse_mv[i] + (position - i) * (pulse_mv[i + 1] - pulse_mv[i]);
   endfunction
 
   // random numbers
@@ -522,22 +429,30 @@ module lane_model (
   endfunction
 
   // pulse superposition
-  // A long park skips y_lin, so the cursor can fall out of the ring; it
-  // restarts from the oldest symbol the ring still holds.
-  function automatic void seek(input real t);
-    if (cursor < generated - RING + 1) cursor = generated - RING + 1;
-    while (cursor + 1 < generated && launch_time[(cursor + 1) & MASK] <= t) cursor++;
-    while (cursor > first_symbol && launch_time[cursor & MASK] > t) cursor--;
+  // A long idle stretch leaves a cursor behind, and it can fall out of the
+  // ring; it restarts from the oldest symbol the ring still holds.
+  function automatic int seek_from(input int from, input real t);
+    int k;
+    k = (from < generated - RING + 1) ? generated - RING + 1 : from;
+    while (k + 1 < generated && launch_time[(k + 1) & MASK] <= t) k++;
+    while (k > first_symbol && launch_time[k & MASK] > t) k--;
+    return k;
   endfunction
 
+  function automatic void seek(input real t);
+    cursor = seek_from(cursor, t);
+  endfunction
+
+  // pad voltage above its middle level
   function automatic real y_lin(input real t);
     real sum, position;
     int  oldest, i;
-    seek(t - pulse_start_ps);
+    pad_cursor = seek_from(pad_cursor, t - pulse_start_ps);
     oldest = (generated - RING > first_symbol) ? generated - RING : first_symbol;
     sum = 0.0;
-    for (int k = cursor; k >= oldest; k--) begin
-      position = (t - launch_time[k & MASK] - pulse_start_ps) / pulse_step_ps;
+    // pulse_step_ps is 1, so the position needs no division
+    for (int k = pad_cursor; k >= oldest; k--) begin
+      position = t - launch_time[k & MASK] - pulse_start_ps;
       if (position >= pulse_rows - 1) break;
       if (sent[k & MASK] != 0 && position >= 0.0) begin
         i = $rtoi(position);
@@ -545,18 +460,6 @@ module lane_model (
       end
     end
     return sum;
-  endfunction
-
-  // level curve, clamped beyond the table
-  function automatic real ctle_dc(input real x);
-    int i;
-    if (x <= ctle_x_mv[0]) return ctle_y_mv[0];
-    if (x >= ctle_x_mv[ctle_rows - 1]) return ctle_y_mv[ctle_rows - 1];
-    i = $rtoi((x - ctle_x_mv[0]) * ctle_index_scale);
-    if (i > ctle_rows - 2) i = ctle_rows - 2;
-    while (i > 0 && x < ctle_x_mv[i]) i--;
-    while (i < ctle_rows - 2 && x >= ctle_x_mv[i + 1]) i++;
-    return ctle_y_mv[i] + (x - ctle_x_mv[i]) * ctle_slope[i];
   endfunction
 
   // vref and threshold lag
@@ -576,16 +479,75 @@ module lane_model (
   endfunction
 
   // CTLE output y(t)
+  // The CTLE is integrated on whole ps up to just past t, with the controls
+  // as they stand, and its output kept for HISTORY ps so that instants and the
+  // waveform writer can look back.
+  // HISTORY is a power of two, so the slot survives the truncation to int
+  function automatic int slot(input longint t);
+    return int'(t) & (HISTORY - 1);
+  endfunction
+
+  function automatic void advance(input real t);
+    longint target;
+    real    pad, reference, decay, remaining;
+    bit     lagging;
+    target = longint'($floor(t)) + 1;
+    if (!ctle_started) begin
+      ctle_time = target - 1;
+      pad = pad_mid_mv + y_lin(real'(ctle_time));
+      if (!ctle.dc(pad * 1.0e-3, v_ref(real'(ctle_time)) * 1.0e-3, park_now, 1'b1))
+        stop($sformatf("the CTLE has no operating point at %0d ps", ctle_time));
+      history[slot(ctle_time)] = ctle.output_mv();
+      ctle_started = 1'b1;
+    end
+
+    // vref's lag decays by the same factor every ps, so it is stepped rather
+    // than taken from an exponential at every step
+    lagging = real'(ctle_time) + 1.0 < vref_settled && real'(ctle_time) + 1.0 > vref_since;
+    decay = (vref_tau_ps > 0.0) ? $exp(-1.0 / vref_tau_ps) : 0.0;
+    remaining = lagging ? (v_ref(real'(ctle_time)) - vref_target) : 0.0;
+    while (ctle_time < target) begin
+      ctle_time++;
+      pad = pad_mid_mv + y_lin(real'(ctle_time));
+      if (lagging && real'(ctle_time) < vref_settled) begin
+        remaining *= decay;
+        reference = vref_target + remaining;
+      end else begin
+        reference = v_ref(real'(ctle_time));
+      end
+      if (!ctle.step(pad * 1.0e-3, reference * 1.0e-3, park_now))
+        stop($sformatf("the CTLE's equations are singular at %0d ps", ctle_time));
+      history[slot(ctle_time)] = ctle.output_mv();
+    end
+  endfunction
+
+  // A caller advances the CTLE past its latest instant first, so that the
+  // integration is written out once in the model and not at every reading.
   function automatic real ctle_out(input real t);
-    if (park_now) return ctle_dc(0.0);
-    return ctle_dc(y_lin(t) / g0 + (pad_mid_mv - v_ref(t)));
+    longint below;
+    real    fraction;
+    below = longint'($floor(t));
+    if (below + 1 > ctle_time) stop($sformatf("the CTLE's output at %f ps is read before it is integrated", t));
+    if (below <= ctle_time - longint'(HISTORY) + 1)
+      stop($sformatf("the CTLE's output at %f ps has left its history", t));
+    fraction = t - real'(below);
+    return history[slot(below)] + fraction * (history[slot(below + 1)] - history[slot(below)]);
+  endfunction
+
+  // the CTLE output parked, both inputs at vref, at its operating point
+  function automatic real parked_output_mv();
+    bit  solved;
+    real value;
+    value = ctle.dc_output_mv(v_ref($realtime) * 1.0e-3, v_ref($realtime) * 1.0e-3, 1'b1, solved);
+    if (!solved) stop("the parked CTLE has no operating point");
+    return value;
   endfunction
 
   // CTLE output of the file's symbols
   // The grid runs in 1 ps steps from the launch of the file's first symbol to
-  // 6 UI after its last. The references and park are taken as they stand at
-  // the call, because the model keeps no history of its controls, and every
-  // launch must sit on the symbol grid, because y_lin reads the jittered times.
+  // 6 UI after its last, read from the CTLE's history and integrated on from
+  // there. Every launch must sit on the symbol grid, because y_lin reads the
+  // jittered times.
   task automatic write_ctle(input string name);
     int  fd, last, points;
     real start, finish_time, nominal;
@@ -617,6 +579,7 @@ module lane_model (
     if (fd == 0) stop($sformatf("cannot write %s", name));
     $fwrite(fd, "# t_ps v_mv, CTLE output of the lane model from the launch of symbol %0d, %0d symbols from %s\n",
             file_start_symbol, listed_length, listed_name);
+    advance(finish_time);
     for (int i = 0; i < points; i++) $fwrite(fd, "%0d %0.6f\n", i, ctle_out(start + i));
     $fclose(fd);
   endtask
@@ -781,9 +744,12 @@ module lane_model (
     if (generated - RING > first_symbol && earliest - launch_time[(generated - RING) & MASK] < pulse_end_ps)
       stop("symbol ring too short for this pulse and jitter");
 
-    // level order
-    if (!zero_now && threshold(data_time[3]) <= 0.0)
-      report_assert($sformatf("level order: upper threshold %f mV not above the lower one", threshold(data_time[3])));
+    advance(latest);
+
+    // Level order, judged on the threshold's target: leaving zero, the lag
+    // starts from the replica's zeroed offset, which can lie below zero.
+    if (!zero_now && threshold_target <= 0.0)
+      report_assert($sformatf("level order: upper threshold %f mV not above the lower one", threshold_target));
 
     decisions = '0;
     for (int j = 0; j < 4; j++) begin
@@ -822,6 +788,11 @@ module lane_model (
       end else begin
         decisions[8 + j] = decide(ctle_out(edge_instant[j]), 0.0, trip_now[4 + j % 2]);
       end
+    end
+
+    if (ctle.outside_grid != outside_seen) begin
+      report_assert($sformatf("the CTLE left its device tables' grid %0d times", ctle.outside_grid - outside_seen));
+      outside_seen = ctle.outside_grid;
     end
 
     seek(data_time[3] - pulse_peak_ps + 0.5 * ui_ps);

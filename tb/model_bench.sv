@@ -64,7 +64,7 @@ module model_bench;
   endtask
 
   function automatic real trip_residual(input int s);
-    return model.trim_mv[trim[7*s +: 7]] + model.offset_mv[s] - model.ctle_dc(0.0);
+    return model.trim_mv[trim[7*s +: 7]] + model.offset_mv[s] - model.parked_output_mv();
   endfunction
 
   task automatic report_training(input bit reached);
@@ -356,7 +356,7 @@ module model_bench;
 
     model.send_mid();
     mid_from = model.generated;
-    lead = $rtoi($ceil(model.pulse_end_ps / model.ui_ps));
+    lead = $rtoi($ceil(model.settle_ps / model.ui_ps));
     wait (model.generated >= mid_from + lead);
 
     // The writer needs every symbol up to 6 UI after the last one, and a word

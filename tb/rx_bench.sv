@@ -99,7 +99,7 @@ module rx_bench;
   task automatic check_trims(input logic [5:0] skip);
     real parked, trip, step;
     int t;
-    parked = model.ctle_dc(0.0);
+    parked = model.parked_output_mv();
     for (int s = 0; s < 6; s++) if (!skip[s]) begin
       t = trim[7*s +: 7];
       trip = model.trim_mv[t] + model.offset_mv[s];

@@ -304,44 +304,53 @@ def block_energy(waves, meters, vdd, vddq, start, stop, termination=("pad", "vdd
 
 # ---------------------------------------------------------------- timing tables from transistors
 
-def measure_pulse(corner, symbols_before=24, symbols_after=24):
-    """Pulse response of one +1 symbol through driver, channel, pad and CTLE, against the all-mid pattern."""
-    total = symbols_before + 1 + symbols_after
+def measure_pulse(corner, symbols_before=24, symbols_after=32, symbols_step=16):
+    """The pad's and the CTLE output's response to one +1 symbol among middle-level ones, then to a step to +1,
+    through driver, channel, pad and CTLE with the references and six slicers as its load (clocks low).
+
+    The symbols before the pulse are the middle level, so the deck's operating point is the all-middle one and the
+    responses are taken against it, up to the step. Returns times from the pulse's launch, the pad's and the CTLE
+    output's responses to the pulse, the levels at the operating point (pad, vref, outp, outn, vthp, vthn) and the
+    whole record on a 1 ps grid from t = 0 (time, pad, vref and outp - outn), all in seconds and volts."""
+    total = symbols_before + 1 + symbols_after + symbols_step
     stop = T_SYMBOL0 + total * UI + STOP_SKEW
-    waves = {}
     # the pattern runs two symbols past the stop so that no driver corner lands on the last time point
-    for label, pattern in [("mid", [0] * (total + 2)), ("pulse", [0] * symbols_before + [1] + [0] * (symbols_after + 2))]:
-        body = "\n".join([
-            ".include \"" + str(ROOT / "bench" / "parts" / "channel.sp") + "\"",
-            f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
-            sources.driver_spice(pattern, T_SYMBOL0, "drive"),
-            "Xchannel drive pad channel",
-            "Xpad pad avddq 0 pad",
-            sources.iref_spice("iref"),
-            "Xbias iref vbn avdd 0 bias",
-            "Xctle pad vref park outp outn vbn avdd 0 ctle",
-            "Xref avddq vref vthp vthn " + " ".join(f"vref_code{index}" for index in range(5, -1, -1)) + " "
-            + " ".join(f"scale{index}" for index in range(3, -1, -1)) + " zero vbn avdd 0 references",
-            "* slicer inputs as the CTLE's load",
-            *[f"Xslicer{slicer} outp outn vthp vthn vss_clk d{slicer} db{slicer} "
-              + " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1)) + " avdd 0 slicer" for slicer in range(6)],
-            "Vclk vss_clk 0 0",
-            "Cpad pad 0 {0.2f*20*wire*cfac}", "Coutp outp 0 {0.2f*15*wire*cfac}", "Coutn outn 0 {0.2f*15*wire*cfac}",
-            control_sources(corner.vdd),
-            ".control", f"tran 1p {stop:.4g} 0 2p", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {label}.txt v(outp) v(outn) v(vthp) v(vthn)", "echo ANALYSIS_END DONE", ".endc"])
-        run_ngspice(corner, f"pulse_{label}", body)
-        waves[label] = read_wrdata(corner.folder / f"{label}.txt", ["outp", "outn", "vthp", "vthn"], stop=stop)
+    pattern = [0] * symbols_before + [1] + [0] * symbols_after + [1] * (symbols_step + 2)
+    nets = ["pad", "vref", "outp", "outn", "vthp", "vthn"]
+    body = "\n".join([
+        ".include \"" + str(ROOT / "bench" / "parts" / "channel.sp") + "\"",
+        f"Vvdd avdd 0 {corner.vdd}", f"Vvddq avddq 0 {corner.vddq}",
+        sources.driver_spice(pattern, T_SYMBOL0, "drive"),
+        "Xchannel drive pad channel",
+        "Xpad pad avddq 0 pad",
+        sources.iref_spice("iref"),
+        "Xbias iref vbn avdd 0 bias",
+        "Xctle pad vref park outp outn vbn avdd 0 ctle",
+        "Xref avddq vref vthp vthn " + " ".join(f"vref_code{index}" for index in range(5, -1, -1)) + " "
+        + " ".join(f"scale{index}" for index in range(3, -1, -1)) + " zero vbn avdd 0 references",
+        "* slicer inputs as the CTLE's load",
+        *[f"Xslicer{slicer} outp outn vthp vthn vss_clk d{slicer} db{slicer} "
+          + " ".join(f"trim{slicer}_{index}" for index in range(6, -1, -1)) + " avdd 0 slicer" for slicer in range(6)],
+        "Vclk vss_clk 0 0",
+        "Cpad pad 0 {0.2f*20*wire*cfac}", "Coutp outp 0 {0.2f*15*wire*cfac}", "Coutn outn 0 {0.2f*15*wire*cfac}",
+        control_sources(corner.vdd),
+        ".control", f"tran 1p {stop:.4g} 0 1p", "set wr_singlescale", "set wr_vecnames",
+        "wrdata pulse.txt " + " ".join(f"v({net})" for net in nets), "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "pulse", body)
+    waves = read_wrdata(corner.folder / "pulse.txt", nets, stop=stop)
+    if waves["time"][0] != 0.0:
+        raise BenchError("the pulse deck's waveform does not start at its operating point")
+    levels = {net: float(waves[net][0]) for net in nets}
+    launch = T_SYMBOL0 + symbols_before * UI
+    step = launch + (1 + symbols_after) * UI
     grid = np.arange(0, stop, 1e-12)
-    mid = np.interp(grid, waves["mid"]["time"], waves["mid"]["outp"] - waves["mid"]["outn"])
-    pulse = np.interp(grid, waves["pulse"]["time"], waves["pulse"]["outp"] - waves["pulse"]["outn"])
-    response = pulse - mid
-    start = T_SYMBOL0 + symbols_before * UI
-    keep = grid >= start
-    times, values = grid[keep] - start, response[keep]
-    threshold = float(np.median(waves["mid"]["vthp"] - waves["mid"]["vthn"]))
-    offset = float(np.median(mid[grid > T_SYMBOL0 + 8 * UI]))
-    return times, values, threshold, offset
+    pad = np.interp(grid, waves["time"], waves["pad"])
+    vref = np.interp(grid, waves["time"], waves["vref"])
+    out = np.interp(grid, waves["time"], waves["outp"] - waves["outn"])
+    keep = (grid >= launch) & (grid < step)
+    record = {"time": grid, "pad": pad, "vref": vref, "out": out}
+    return (grid[keep] - launch, pad[keep] - levels["pad"], out[keep] - (levels["outp"] - levels["outn"]), levels,
+            record)
 
 
 def measure_clock_delay(corner, start_code=0, duration=2.0e-9 + STOP_SKEW):

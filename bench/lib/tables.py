@@ -19,6 +19,7 @@ from lib.common import NUMBER, BenchError, cpu_seconds  # noqa: E402
 from lib.corners import CORNERS  # noqa: E402
 from lib.lane_constants import (CODES, SCALE_CODE_DEFAULT, STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, TRIM_ZERO,  # noqa: E402
                                 UI, VREF_CODE_DEFAULT, WCK_PERIOD)
+from lib import ctle_tables  # noqa: E402
 from lib.lane_deck import control_sources, lane_instance, measure_pulse, sel_from_code  # noqa: E402
 from lib.measurements import rising_edges  # noqa: E402
 from lib.simulation import Corner, read_wrdata, run_ngspice  # noqa: E402
@@ -389,51 +390,6 @@ def time_constant(times, values, start, stop, upper=0.8, lower=0.02):
     if not slope < 0:
         raise BenchError("time constant: the step does not decay")
     return float(-1 / slope)
-
-
-# ---------------------------------------------------------------- CTLE transfer
-
-PAD_SWEEP = (0.25, 0.80, 0.005)
-# The pad rests at VDDQ with the far end idle and rises past it only by the channel's overshoot. Above that the
-# CTLE's level curve flattens and at ss_hot falls above 0.78 V, so the sweep stops 100 mV above VDDQ and the
-# model holds the curve flat beyond it.
-PAD_ABOVE_VDDQ = 0.1
-
-
-def pad_sweep(corner):
-    """First and last pad voltage and the step of the CTLE's level sweep at the corner."""
-    first, last, step = PAD_SWEEP
-    top = min(last, corner.vddq + PAD_ABOVE_VDDQ)
-    return first, first + step * np.floor((top - first) / step + 1e-6), step
-
-
-def measure_ctle_dc(corner):
-    """CTLE output (outp - outn) against x = pad - vref at vref code 32, and the output common mode at x = 0."""
-    first, last, step = pad_sweep(corner)
-    count = int(round((last - first) / step)) + 1
-    body = "\n".join([
-        *front_end(corner, f"Vpad pad 0 {first}"),
-        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
-        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
-        ".control", f"dc Vpad {first:g} {last:.6g} {step:g}", "set wr_singlescale", "set wr_vecnames",
-        "wrdata ctle_dc.txt v(pad) v(vref) v(outp) v(outn)", "echo ANALYSIS_END DONE", ".endc"])
-    run_ngspice(corner, "ctle_dc", body)
-    waves = read_wrdata(corner.folder / "ctle_dc.txt", ["pad", "vref", "outp", "outn"])
-    if waves["pad"].size != count:
-        raise BenchError(f"the pad sweep gave {waves['pad'].size} points, not {count}")
-    x = waves["pad"] - waves["vref"]
-    out = waves["outp"] - waves["outn"]
-    common_mode = float(np.interp(0.0, x, (waves["outp"] + waves["outn"]) / 2))
-    return x, out, common_mode
-
-
-def small_signal_gain(x, out, span=0.01):
-    """Slope of the transfer at x = 0, from a straight line over +-span."""
-    x, out = np.asarray(x), np.asarray(out)
-    near = np.abs(x) <= span
-    if np.count_nonzero(near) < 3:
-        raise BenchError("too few points of the CTLE transfer near x = 0")
-    return float(np.polyfit(x[near], out[near], 1)[0])
 
 
 # ---------------------------------------------------------------- slicer trim
@@ -810,19 +766,97 @@ def slicer_trips(waves, start, vdd, tests):
     return (after_zero + after_one) / 2, after_zero, after_one
 
 
+# ---------------------------------------------------------------- the CTLE's load
+
+LOAD_HZ = 1e9
+
+
+def measure_load(corner, common, thresholds):
+    """Capacitance on outp and on outn of the routes to the slicers and the six slicers' inputs, clocks low and trims
+    at 64, at the CTLE output's common mode and the references' levels (volts), from one AC run each (farads).
+    The slicers carry the draws of the lane's own."""
+    subcircuit, instance = slicer_bank(lane_loads=True, references=True)
+    inputs = " ".join(f"in{slicer}p in{slicer}n q{slicer} qb{slicer}" for slicer in range(SLICERS))
+    if inputs not in instance:
+        raise BenchError("the slicer bank's instance does not list its inputs as expected")
+    instance = instance.replace(inputs, " ".join(f"outp outn q{slicer} qb{slicer}" for slicer in range(SLICERS)))
+    found = {}
+    for side in ("outp", "outn"):
+        lines = [subcircuit, f"Vvdd avdd 0 {corner.vdd}",
+                 f"Voutp outp 0 DC {common:.6g}" + (" AC 1" if side == "outp" else ""),
+                 f"Voutn outn 0 DC {common:.6g}" + (" AC 1" if side == "outn" else ""),
+                 f"Vcommon common 0 {common:.6g}",
+                 f"Vvthp vthp 0 {thresholds[0]:.6g}", f"Vvthn vthn 0 {thresholds[1]:.6g}", "Vclk clk 0 0",
+                 *bit_sources("trim", 7, TRIM_ZERO, corner.vdd),
+                 instance,
+                 "Croute_outp outp 0 {0.2f*15*wire*cfac}", "Croute_outn outn 0 {0.2f*15*wire*cfac}",
+                 ".control", f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+                 f"let load = imag(i(v{side})) / (2 * pi * {LOAD_HZ:g})", "echo LOAD $&load",
+                 "echo ANALYSIS_END DONE", ".endc"]
+        text = run_ngspice(corner, f"ctle_load_{side}", "\n".join(lines))
+        value = re.findall(rf"^LOAD ({NUMBER})\s*$", text, re.M)
+        if len(value) != 1:
+            raise BenchError(f"the ctle_load_{side} deck printed no load")
+        # the source sinks the capacitors' current, so it reads negative
+        found[side] = -float(value[0])
+        if not found[side] > 0:
+            raise BenchError(f"the load on {side} reads {found[side]:.3g} F")
+    return found
+
+
+# vref codes and pad range of the CTLE's DC record: the ends and the middle of vref's range, and the pad from 100 mV
+# below the lowest level to the top of the pad's swing
+SWEEP_CODES = (0, 32, 63)
+SWEEP_PAD = (-0.45, 0.05, 0.01)
+
+
+def measure_ctle_sweep(corner):
+    """The CTLE output at DC against the pad at a few vref codes, the front end with its loads: rows of pad, vref and
+    outp - outn (volts)."""
+    below, above, step = SWEEP_PAD
+    first, last = corner.vddq + below, corner.vddq + above
+    count = int(round((last - first) / step)) + 1
+    rows = []
+    for code in SWEEP_CODES:
+        name = f"ctle_sweep_{code}"
+        body = "\n".join([
+            *front_end(corner, f"Vpad pad 0 {first:.6g}"),
+            *bit_sources("vref_code", 6, code, corner.vdd),
+            *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+            ".control", f"dc Vpad {first:.6g} {last:.6g} {step:g}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.txt v(pad) v(vref) v(outp) v(outn)", "echo ANALYSIS_END DONE", ".endc"])
+        run_ngspice(corner, name, body)
+        waves = ctle_tables.read_sweep(corner.folder / f"{name}.txt", ["pad", "vref", "outp", "outn"])
+        if waves["sweep"].size != count:
+            raise BenchError(f"the {name} sweep gave {waves['sweep'].size} points, not {count}")
+        rows += [[pad, vref, outp - outn] for pad, vref, outp, outn in
+                 zip(waves["pad"], waves["vref"], waves["outp"], waves["outn"])]
+    return rows
+
+
 # ---------------------------------------------------------------- table files
 
 COLUMNS = {
     "pulse.txt": ["t_ps", "v_mv"],
-    "ctle_dc.txt": ["x_mv", "out_mv"],
+    "ctle_n1.txt": ["id_ua", "qg_fc", "qd_fc", "qs_fc"],
+    "ctle_n2.txt": ["id_ua", "qg_fc", "qd_fc", "qs_fc"],
+    "ctle_switch.txt": ["i_ua", "q_fc"],
+    "ctle_step.txt": ["t_ps", "pad_mv", "vref_mv", "out_mv"],
+    "ctle_sweep.txt": ["pad_mv", "vref_mv", "out_mv"],
     "vref.txt": ["code", "vref_mv"],
     "scale.txt": ["code", "threshold_mv"],
     "trim.txt": ["code", "trip_mv"],
     "pi.txt": ["code", "ckd_ps", "ckdb_ps", "cke_ps", "ckeb_ps"],
     "offset.txt": ["slicer", "offset_mv"],
 }
-ROWS = {"vref.txt": CODES, "scale.txt": SCALES, "trim.txt": TRIM_CODES, "pi.txt": CODES, "offset.txt": SLICERS}
+ROWS = {"vref.txt": CODES, "scale.txt": SCALES, "trim.txt": TRIM_CODES, "pi.txt": CODES, "offset.txt": SLICERS,
+        "ctle_n1.txt": int(np.prod([count for _, _, count in ctle_tables.PAIR_AXES.values()])),
+        "ctle_n2.txt": int(np.prod([count for _, _, count in ctle_tables.PAIR_AXES.values()]))}
 CORNER_KEYS = ["ui_ps", "wck_period_ps", "launch_ps", "pad_mid_mv", "vref_tau_ps", "pulse_step_ps", "zero_threshold_mv"]
+CTLE_KEYS = ["vdd_mv", *ctle_tables.ELEMENTS, "c_outp_ff", "c_outn_ff",
+             *(f"pair_{name}_{part}" for name in ctle_tables.PAIR_AXES for part in ("first_mv", "step_mv", "count")),
+             "switch_first_mv", "switch_step_mv", "switch_count"]
+KEY_FILES = {"corner.txt": CORNER_KEYS, "ctle.txt": CTLE_KEYS}
 # The pulse table ends once the response stays below this share of its peak.
 PULSE_TAIL = 1e-4
 PULSE_QUIET = 4 * UI
@@ -830,12 +864,12 @@ PULSE_QUIET = 4 * UI
 
 def check_table(name, rows):
     """Refuse a table that the model could not use: wrong shape, a number missing, or out of order."""
-    if name == "corner.txt":
+    if name in KEY_FILES:
         keys = [row[0] if len(row) == 2 else None for row in rows]
-        if keys != CORNER_KEYS:
-            raise BenchError(f"corner.txt holds {keys}, expected {CORNER_KEYS}")
+        if keys != KEY_FILES[name]:
+            raise BenchError(f"{name} holds {keys}, expected {KEY_FILES[name]}")
         if not all(isinstance(value, numbers.Real) and np.isfinite(value) for _, value in rows):
-            raise BenchError("corner.txt holds a value that is not a number")
+            raise BenchError(f"{name} holds a value that is not a number")
         return
     if name not in COLUMNS:
         raise BenchError(f"no table is called {name}")
@@ -850,9 +884,11 @@ def check_table(name, rows):
     if name in ROWS:
         if table.shape[0] != ROWS[name]:
             raise BenchError(f"{name} has {table.shape[0]} rows, expected {ROWS[name]}")
-        if not np.array_equal(table[:, 0], np.arange(ROWS[name])):
+        if not name.startswith("ctle_") and not np.array_equal(table[:, 0], np.arange(ROWS[name])):
             raise BenchError(f"{name} codes are not 0 to {ROWS[name] - 1} in order")
-    rising = {"ctle_dc.txt": [0, 1], "vref.txt": [1], "scale.txt": [1], "pi.txt": [1, 2, 3, 4]}
+    if name == "ctle_switch.txt" and round(np.sqrt(table.shape[0])) ** 2 != table.shape[0]:
+        raise BenchError(f"ctle_switch.txt has {table.shape[0]} rows, not a square grid")
+    rising = {"vref.txt": [1], "scale.txt": [1], "pi.txt": [1, 2, 3, 4]}
     for column in rising.get(name, []):
         if np.any(np.diff(table[:, column]) <= 0):
             raise BenchError(f"{name} column {COLUMNS[name][column]} does not rise at every row")
@@ -896,13 +932,15 @@ def write_table(path, comments, rows):
     path = Path(path)
     check_table(path.name, rows)
     lines = [f"# {line}" for line in comments]
-    if path.name == "corner.txt":
-        lines += [f"{key} {value:.6g}" for key, value in rows]
+    if path.name in KEY_FILES:
+        lines += [f"{key} {value:.7g}" for key, value in rows]
+    elif path.name.startswith("ctle_"):
+        lines.append("# " + " ".join(COLUMNS[path.name]))
+        lines += [" ".join(f"{value:.7g}" for value in row) for row in rows]
     else:
         lines.append("# " + " ".join(COLUMNS[path.name]))
         for row in rows:
-            lines.append(" ".join(f"{int(value)}" if index == 0 and path.name != "ctle_dc.txt" else f"{value:.6f}"
-                                  for index, value in enumerate(row)))
+            lines.append(" ".join(f"{int(value)}" if index == 0 else f"{value:.6f}" for index, value in enumerate(row)))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -917,7 +955,7 @@ def read_table(path):
         if not words:
             continue
         try:
-            if path.name == "corner.txt":
+            if path.name in KEY_FILES:
                 if len(words) != 2:
                     raise ValueError
                 rows.append((words[0], float(words[1])))
@@ -931,7 +969,7 @@ def read_table(path):
 
 # ---------------------------------------------------------------- fingerprint
 
-TABLE_FILES = [*COLUMNS, "corner.txt"]
+TABLE_FILES = [*COLUMNS, *KEY_FILES]
 # Netlists that the table decks include from bench/ rather than from analog/
 DECK_PARTS = ["bench/parts/channel.sp"]
 FINGERPRINT_TEXT = "Fingerprint of the netlists, the table generator and the simulator options: sha256"
@@ -1007,32 +1045,6 @@ def pulse_rows(times, values):
     return [[int(t), value * 1e3] for t, value in zip(grid[:keep], samples[:keep])]
 
 
-# ---------------------------------------------------------------- pad level
-
-def measure_pad_mid(corner):
-    """Pad voltage and CTLE output of the all-middle run, from the operating point of that very deck.
-
-    The all-middle run of measure_pulse records no pad voltage. Its deck holds still at its operating point, so
-    the deck is run again here with an operating point in place of its transient."""
-    deck = corner.folder / "pulse_mid.sp"
-    if not deck.is_file():
-        raise BenchError(f"no all-middle deck {deck}; the pulse is measured first")
-    lines = deck.read_text().splitlines()
-    if ".control" not in lines or not lines[1].startswith(".include") or not lines[2].startswith(".include"):
-        raise BenchError(f"{deck} is not laid out as run_ngspice writes a deck")
-    circuit = lines[3:lines.index(".control")]
-    netlist = re.fullmatch(r'\.include "(.+)"', lines[2])
-    if not netlist:
-        raise BenchError(f"{deck} does not include its netlist on its third line")
-    body = "\n".join(circuit + [".control", "op", "let pad_level = v(pad)", "let output = v(outp) - v(outn)",
-                                "echo PAD_MID $&pad_level $&output", "echo ANALYSIS_END DONE", ".endc"])
-    text = run_ngspice(corner, "pad_mid", body, netlist=Path(netlist[1]))
-    found = re.search(rf"^PAD_MID ({NUMBER}) ({NUMBER})\s*$", text, re.M)
-    if not found:
-        raise BenchError(f"the pad_mid deck printed no pad level (see {corner.folder / 'pad_mid.log'})")
-    return float(found[1]), float(found[2])
-
-
 # ---------------------------------------------------------------- the table set
 
 PULSE_BEFORE = 24
@@ -1073,16 +1085,17 @@ def write_tables(corner, folder, pi_every=1):
     measure("pi", lambda: measure_pi(corner, every=pi_every))
     measure("trim", measure_trim, corner)
     measure("references", measure_references, corner)
-    measure("pulse", lambda: (measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)))
+    measure("pulse", measure_pulse, corner, PULSE_BEFORE, PULSE_AFTER)
     measure("slicer_trips", measure_slicer_trips, corner, TRIM_ZERO)
-    measure("ctle_dc", measure_ctle_dc, corner)
+    measure("ctle_devices", ctle_tables.measure_devices, corner)
+    pulse_times, pad_pulse, ctle_pulse, levels, record = found["pulse"]
+    common = (levels["outp"] + levels["outn"]) / 2
+    measure("ctle_load", measure_load, corner, common, (levels["vthp"], levels["vthn"]))
     measure("zero_threshold", measure_zero_threshold, corner)
-    (pulse_times, pulse_values, _, pulse_offset), (pad_mid, output_mid) = found["pulse"]
-    if abs(output_mid - pulse_offset) > 0.5e-3:
-        raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
-                         f"the all-middle run {pulse_offset * 1e3:.2f} mV")
-    x, out, common_mode = found["ctle_dc"]
-    pad_first, pad_last, _ = pad_sweep(corner)
+    measure("ctle_sweep", measure_ctle_sweep, corner)
+    pad_mid = levels["pad"]
+    elements, pair, switch, (switch_first, switch_step, switch_count) = found["ctle_devices"]
+    load = found["ctle_load"]
     vref, thresholds, tau = found["references"]
     trim_measured, after_zero, after_one, trim_common = found["trim"]
     trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
@@ -1098,9 +1111,23 @@ def write_tables(corner, folder, pi_every=1):
     launch = T_SYMBOL0 - wck_edge
 
     # tables
+    ctle_values = [("vdd_mv", corner.vdd * 1e3)]
+    ctle_values += [(key, value * (1e15 if key.endswith("_ff") else 1.0)) for key, value in elements.items()]
+    ctle_values += [("c_outp_ff", load["outp"] * 1e15), ("c_outn_ff", load["outn"] * 1e15)]
+    for name, (first, step, count) in ctle_tables.PAIR_AXES.items():
+        ctle_values += [(f"pair_{name}_first_mv", first * 1e3), (f"pair_{name}_step_mv", step * 1e3),
+                        (f"pair_{name}_count", count)]
+    ctle_values += [("switch_first_mv", switch_first * 1e3), ("switch_step_mv", switch_step * 1e3),
+                    ("switch_count", switch_count)]
     tables = {
-        "pulse.txt": pulse_rows(pulse_times, pulse_values),
-        "ctle_dc.txt": [[a * 1e3, b * 1e3] for a, b in zip(x, out)],
+        "pulse.txt": pulse_rows(pulse_times, pad_pulse),
+        "ctle.txt": ctle_values,
+        "ctle_n1.txt": (pair["n1"] * [1e6, 1e15, 1e15, 1e15]).tolist(),
+        "ctle_n2.txt": (pair["n2"] * [1e6, 1e15, 1e15, 1e15]).tolist(),
+        "ctle_switch.txt": (switch * [1e6, 1e15]).tolist(),
+        "ctle_step.txt": [[t * 1e12, pad * 1e3, vref * 1e3, out * 1e3]
+                          for t, pad, vref, out in zip(record["time"], record["pad"], record["vref"], record["out"])],
+        "ctle_sweep.txt": [[pad * 1e3, vref * 1e3, out * 1e3] for pad, vref, out in found["ctle_sweep"]],
         "vref.txt": [[code, value * 1e3] for code, value in enumerate(vref)],
         "scale.txt": [[code, value * 1e3] for code, value in enumerate(thresholds)],
         "trim.txt": [[code, value * 1e3] for code, value in enumerate(trips)],
@@ -1122,16 +1149,44 @@ def write_tables(corner, folder, pi_every=1):
                  " path in the lane (bench/lib/mismatch.py)")
         nominal = ("Schematic netlist of the analog leaf blocks, nominal devices: each lane slicer's own offset from"
                    " this table is in offset.txt")
+    vgs, vds, vsb = (ctle_tables.PAIR_AXES[name] for name in ("vgs", "vds", "vsb"))
+    pair_grid = (f"on a grid of vgs from {vgs[0]:g} V in {vgs[2]} steps of {vgs[1] * 1e3:g} mV (fastest), vds from "
+                 f"{vds[0]:g} V in {vds[2]} steps of {vds[1] * 1e3:g} mV and vsb from {vsb[0]:g} V in {vsb[2]} steps of "
+                 f"{vsb[1] * 1e3:g} mV, body at ground")
     comments = {
         "pulse.txt": [
-            f"{generated} from the decks pulse_pulse and pulse_mid", plain,
-            "CTLE output (outp - outn) of one +1 symbol minus that of the all-middle pattern, six slicers as its load,",
-            f"t from the symbol's launch at the driver, cut once it stays below {PULSE_TAIL * 100:g} % of its peak"],
-        "ctle_dc.txt": [
-            f"{generated} from the deck ctle_dc", plain,
-            f"Pad swept from {pad_first:g} to {pad_last:g} V at vref code {VREF_CODE_DEFAULT} and scale"
-            f" {SCALE_CODE_DEFAULT}, x = pad - vref, out = outp - outn",
-            f"Output common mode at x = 0 is {common_mode * 1e3:.1f} mV"],
+            f"{generated} from the deck pulse", plain,
+            "Pad voltage of one +1 symbol among middle-level ones minus the all-middle operating point, through the",
+            "far-end driver, channel and pad with the CTLE, references and six slicers on it, t from the symbol's",
+            f"launch at the driver, cut once it stays below {PULSE_TAIL * 100:g} % of its peak"],
+        "ctle.txt": [
+            f"{generated} from the decks ctle_devices, ctle_load_outp and ctle_load_outn", plain,
+            "The ctle's resistors and capacitors at the corner, as ngspice evaluates them in analog/ctle.sp, the",
+            "capacitance of the routes and the six slicers' inputs on each output (AC at 1 GHz, slicer clocks low,",
+            f"outputs at their common mode of {common * 1e3:.1f} mV), and the grids of the device tables"],
+        "ctle_n1.txt": [
+            f"{generated} from the deck ctle_devices", plain,
+            f"The ctle's input device N1 (gate behind the pad switch): DC drain current and terminal charges {pair_grid}"],
+        "ctle_n2.txt": [
+            f"{generated} from the deck ctle_devices", plain,
+            f"The ctle's reference device N2 (gate on vref): DC drain current and terminal charges {pair_grid}"],
+        "ctle_switch.txt": [
+            f"{generated} from the deck ctle_devices", plain,
+            "The pad switch (Nsn, Nsp) and the open park switch (Npn, Npp, vref side at "
+            f"{ctle_tables.PARK_VREF_SHARE:g} VDDQ): DC current into",
+            f"the pad_gate node and the switches' charge there, on a grid of pad_gate (fastest) and pad from"
+            f" {switch_first:g} V in {switch_count} steps of {switch_step * 1e3:g} mV"],
+        "ctle_step.txt": [
+            f"{generated} from the deck pulse", plain,
+            "Record of the transistors for the model's checks, not read by the model: pad, vref and CTLE output",
+            "(outp - outn) on a 1 ps grid from the operating point of the all-middle pattern, through one +1 symbol",
+            f"launched at {(T_SYMBOL0 + PULSE_BEFORE * UI) * 1e12:.0f} ps and a step to +1 at"
+            f" {(T_SYMBOL0 + (PULSE_BEFORE + 1 + PULSE_AFTER) * UI) * 1e12:.0f} ps"],
+        "ctle_sweep.txt": [
+            f"{generated} from the deck ctle_sweep", plain,
+            "Record of the transistors for the model's checks, not read by the model: CTLE output (outp - outn) at DC",
+            f"against the pad and vref, the pad swept at vref codes {', '.join(str(code) for code in SWEEP_CODES)}, the"
+            " references, six slicers (clocks low) and routes as the load"],
         "vref.txt": [
             f"{generated} from the deck references", plain,
             f"vref at the end of a {VREF_HOLD * 1e9:.0f} ns hold a code at scale {SCALE_CODE_DEFAULT},"
@@ -1168,13 +1223,13 @@ def write_tables(corner, folder, pi_every=1):
             f"{generated} from the deck slicer_trips", plain,
             f"Trip point of each lane slicer at trim code {TRIM_ZERO} (mean of after-0 and after-1, refp and refn tied, at the",
             f"CTLE output common mode) minus the trim table's at that code ({trips[TRIM_ZERO] * 1e3:.3f} mV), so that",
-            "slicer s trips at trim(code) + offset(s). The CTLE's and the replica's offsets are in ctle_dc.txt,",
-            "scale.txt and zero_threshold_mv."],
+            "slicer s trips at trim(code) + offset(s). The CTLE's own offset is in its device tables, the replica's",
+            "in scale.txt and zero_threshold_mv."],
         "corner.txt": [
-            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep", plain,
+            f"{generated} from the decks pulse, references, zero_threshold and pi_sweep", plain,
             f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
             f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
-            "pad_mid_mv is the pad voltage at the operating point of the all-middle run",
+            "pad_mid_mv is the pad voltage at the operating point of the all-middle pattern",
             f"vref_tau_ps is a first-order fit to vref after its code jumps from {CODES - 1} to 0",
             "zero_threshold_mv is vthp - vthn with zero set and the pad at 0.75 VDDQ",
             "CPU seconds: " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in cpu.items())
@@ -1189,14 +1244,16 @@ def write_tables(corner, folder, pi_every=1):
         write_table(folder / name, [comments[name][0], f"{FINGERPRINT_TEXT} {stamp}", *comments[name][1:]], rows)
 
     # headline figures
-    pulse = np.array(tables["pulse.txt"])
-    peak = int(np.argmax(pulse[:, 1]))
+    pad = np.array(tables["pulse.txt"])
+    pad_peak = int(np.argmax(pad[:, 1]))
+    ctle_peak = int(np.argmax(ctle_pulse))
     steps = pi_steps * 1e12
     return {
-        "pulse_peak_mv": pulse[peak, 1], "pulse_peak_ps": pulse[peak, 0], "pulse_rows": len(pulse),
+        "pulse_peak_mv": ctle_pulse[ctle_peak] * 1e3, "pulse_peak_ps": pulse_times[ctle_peak] * 1e12,
+        "pad_pulse_peak_mv": pad[pad_peak, 1], "pad_pulse_peak_ps": pad[pad_peak, 0], "pulse_rows": len(pad),
         "pad_mid_mv": pad_mid * 1e3, "launch_ps": launch * 1e12, "wck0_edge_ps": wck_edge * 1e12,
-        "ctle_gain_g0": small_signal_gain(x, out), "ctle_out_at_0_mv": float(np.interp(0.0, x, out)) * 1e3,
-        "ctle_common_mode_mv": common_mode * 1e3,
+        "ctle_output_mid_mv": (levels["outp"] - levels["outn"]) * 1e3, "ctle_common_mode_mv": common * 1e3,
+        "ctle_load_outp_ff": load["outp"] * 1e15, "ctle_load_outn_ff": load["outn"] * 1e15,
         "vref_code0_mv": vref[0] * 1e3, "vref_code63_mv": vref[-1] * 1e3,
         "vref_step_min_mv": np.diff(vref).min() * 1e3, "vref_step_max_mv": np.diff(vref).max() * 1e3,
         "threshold_scale0_mv": thresholds[0] * 1e3, "threshold_scale9_mv": thresholds[SCALE_CODE_DEFAULT] * 1e3,
