@@ -323,6 +323,227 @@ def test_openings_refuse_garbled_or_missing_input():
                                           82.5e-12)
 
 
+# levels and crossings, model against transistors
+
+LEVELS = {1: 0.20, 0: 0.01, -1: -0.30}
+DELAY = 60e-12
+MIDDLE = 142.5e-12
+
+
+def held_waveform(held, ramp, first, step=0.5e-12):
+    """Each symbol ramps linearly from the previous held value to its own over `ramp` seconds after its boundary."""
+    starts = first + np.arange(len(held)) * UI
+    knot_times = np.concatenate([[0.0], np.ravel(np.column_stack([starts, starts + ramp]))])
+    knot_values = np.concatenate([[held[0]], np.ravel(np.column_stack([[held[0]] + list(held[:-1]), held]))])
+    times = np.arange(0, first + (len(held) + 1) * UI, step)
+    return times, np.interp(times, knot_times, knot_values)
+
+
+def with_memory(symbols):
+    """Held values with a tenth of the previous symbol's level added, so that every level has a spread."""
+    return [LEVELS[symbol] + 0.1 * LEVELS[previous] for previous, symbol in zip([symbols[0]] + symbols[:-1], symbols)]
+
+
+def even_instants(t_first):
+    """A data clock on the even symbols, alternately 130 and 140 ps after each launch, past the 40 ps ramp."""
+    return t_first + DELAY + np.arange(0, 200, 2) * UI + np.tile([70e-12, 80e-12], 50)
+
+
+def test_levels_at_a_clocks_own_instants():
+    symbols = lane.lane_symbols(200)
+    times, values = held_waveform(with_memory(symbols), 40e-12, T_SYMBOL0 + DELAY)
+    result = measurements.levels_at_instants(even_instants(T_SYMBOL0), times, values, np.array(symbols), T_SYMBOL0,
+                                             MIDDLE)
+
+    # every level follows both outer levels among the sampled symbols, so its spread is known
+    pairs = {(symbols[k - 1], symbols[k]) for k in range(16, 200, 2)}
+    assert {(-1, level) for level in LEVELS} | {(1, level) for level in LEVELS} <= pairs
+    expected = {"plus_top": 0.22, "plus_bottom": 0.17, "zero_top": 0.03, "zero_bottom": -0.02, "minus_top": -0.28,
+                "minus_bottom": -0.33, "upper_height": 0.14, "upper_centre": 0.10, "lower_height": 0.26,
+                "lower_centre": -0.15}
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, abs=1e-9), name
+    assert result["count"] == 92 and result["symbols"].tolist() == list(range(16, 200, 2))
+    assert result["phase"] == pytest.approx(135e-12, abs=1e-16)
+
+    # a waveform of the wrong sign closes both eyes
+    inverted = measurements.levels_at_instants(even_instants(T_SYMBOL0), times, -values, np.array(symbols),
+                                               T_SYMBOL0, MIDDLE)
+    assert inverted["plus_top"] == pytest.approx(-0.17, abs=1e-9)
+    assert inverted["upper_height"] < 0 and inverted["lower_height"] < 0
+
+
+def test_model_is_read_at_the_transistors_phases_on_its_own_launch_times():
+    symbols = lane.lane_symbols(200)
+    instants = even_instants(T_SYMBOL0)
+    times, values = held_waveform(with_memory(symbols), 40e-12, T_SYMBOL0 + DELAY)
+    model_times, model_values = held_waveform(with_memory(symbols), 40e-12, DELAY)
+    measured = measurements.levels_at_instants(instants, times, values, np.array(symbols), T_SYMBOL0, MIDDLE)
+    modelled = measurements.levels_at_instants(instants, model_times, 0.8 * model_values, np.array(symbols),
+                                               T_SYMBOL0, MIDDLE, read_first=0.0)
+    for name in ["plus_top", "zero_bottom", "minus_bottom", "upper_centre", "lower_height"]:
+        assert modelled[name] == pytest.approx(0.8 * measured[name], abs=1e-9), name
+    assert modelled["phase"] == measured["phase"]
+    assert modelled["symbols"].tolist() == measured["symbols"].tolist()
+
+    # read on the transistors' launch times, the model is sampled 400 ps late
+    late = measurements.levels_at_instants(instants[:90], model_times, model_values, np.array(symbols), T_SYMBOL0,
+                                           MIDDLE)
+    assert late["upper_centre"] != pytest.approx(measured["upper_centre"], abs=1e-3)
+    with pytest.raises(BenchError, match="outside the waveform"):
+        measurements.levels_at_instants(instants, model_times, model_values, np.array(symbols), T_SYMBOL0, MIDDLE)
+
+
+def test_levels_refuse_garbled_or_missing_input():
+    symbols = np.array(lane.lane_symbols(200))
+    times, values = knot_waveform(LEVELS, list(symbols), 40e-12, first=T_SYMBOL0 + DELAY)
+    instants = even_instants(T_SYMBOL0)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.levels_at_instants(instants, times, values[:-1], symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.levels_at_instants(instants, times, np.where(times > 1e-9, np.nan, values), symbols,
+                                        T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.levels_at_instants(np.append(instants, np.nan), times, values, symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.levels_at_instants(["late"] * 100, times, values, symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="only 0"):
+        measurements.levels_at_instants([], times, values, symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="other than"):
+        measurements.levels_at_instants(instants, times, values, np.where(symbols == 1, 2, symbols), T_SYMBOL0,
+                                        MIDDLE)
+    with pytest.raises(BenchError, match="three levels"):
+        measurements.levels_at_instants(instants, times, values, np.where(symbols == 1, 0, symbols), T_SYMBOL0,
+                                        MIDDLE)
+    with pytest.raises(BenchError, match="outside the waveform"):
+        measurements.levels_at_instants(instants, times[times < 10e-9], values[times < 10e-9], symbols, T_SYMBOL0,
+                                        MIDDLE)
+
+
+def outer_boundaries(symbols, later):
+    rising = sum(1 for k in later if (symbols[k - 1], symbols[k]) == (-1, 1))
+    falling = sum(1 for k in later if (symbols[k - 1], symbols[k]) == (1, -1))
+    return rising, falling
+
+
+def test_outer_crossings_by_direction():
+    symbols = lane.lane_symbols(200)
+    times, values = knot_waveform(LEVELS, symbols, 40e-12, first=T_SYMBOL0 + DELAY)
+    result = measurements.outer_crossings(times, values, np.array(symbols), T_SYMBOL0, MIDDLE)
+
+    # zero lies 0.3 / 0.5 of the way up a rising ramp and 0.2 / 0.5 of the way down a falling one
+    rising, falling = outer_boundaries(symbols, range(16, 200))
+    assert (result["rising_count"], result["falling_count"], result["count"]) == (rising, falling, rising + falling)
+    assert rising > 5 and falling > 5
+    assert result["rising"] == pytest.approx(84e-12, abs=1e-15)
+    assert result["falling"] == pytest.approx(76e-12, abs=1e-15)
+    assert result["both"] == pytest.approx((84e-12 * rising + 76e-12 * falling) / (rising + falling), abs=1e-15)
+
+    # the model on its own launch times, and one clock's own boundaries
+    model_times, model_values = knot_waveform(LEVELS, symbols, 40e-12, first=DELAY + 2e-12)
+    model = measurements.outer_crossings(model_times, model_values, np.array(symbols), 0.0, MIDDLE)
+    assert model["rising"] == pytest.approx(86e-12, abs=1e-15)
+    assert model["falling"] == pytest.approx(78e-12, abs=1e-15)
+    even = measurements.outer_crossings(times, values, np.array(symbols), T_SYMBOL0, MIDDLE,
+                                        later=np.arange(16, 200, 2))
+    assert (even["rising_count"], even["falling_count"]) == outer_boundaries(symbols, range(16, 200, 2))
+    assert even["rising"] == pytest.approx(84e-12, abs=1e-15)
+
+
+def test_outer_crossing_nearest_the_boundary_is_taken():
+    # a rising boundary that crosses zero up at 75 ps, down at 85 ps and up again at 96.7 ps, and a plain falling one
+    symbols = [-1] * 20 + [1] * 20 + [-1] * 20
+    times = np.arange(0, T_SYMBOL0 + 61 * UI, 0.5e-12)
+    rising, falling = T_SYMBOL0 + 20 * UI, T_SYMBOL0 + 40 * UI
+    knots = np.concatenate([rising + np.array([60e-12, 80e-12, 90e-12, 110e-12]),
+                            falling + np.array([60e-12, 100e-12])])
+    values = np.interp(times, knots, [-0.3, 0.1, -0.1, 0.2, 0.2, -0.3])
+    result = measurements.outer_crossings(times, values, np.array(symbols), T_SYMBOL0, MIDDLE)
+    assert (result["rising_count"], result["falling_count"]) == (1, 1)
+    assert result["rising"] == pytest.approx(75e-12, abs=1e-15)
+    assert result["falling"] == pytest.approx(76e-12, abs=1e-15)
+    with pytest.raises(BenchError, match="0 falling"):
+        measurements.outer_crossings(times, values, np.array(symbols), T_SYMBOL0, MIDDLE, later=[20])
+
+
+def test_outer_crossings_refuse_a_boundary_without_a_crossing():
+    symbols = lane.lane_symbols(200)
+    times, values = knot_waveform(LEVELS, symbols, 40e-12, first=T_SYMBOL0 + DELAY)
+
+    # a waveform of the wrong sign crosses every outer boundary the wrong way
+    with pytest.raises(BenchError, match="does not cross zero"):
+        measurements.outer_crossings(times, -values, np.array(symbols), T_SYMBOL0, MIDDLE)
+
+    # one +1 after a -1 that the waveform never reaches
+    stuck = list(symbols)
+    k = next(k for k in range(40, 200) if (symbols[k - 1], symbols[k]) == (-1, 1))
+    stuck[k] = -1
+    stuck_times, stuck_values = knot_waveform(LEVELS, stuck, 40e-12, first=T_SYMBOL0 + DELAY)
+    with pytest.raises(BenchError, match=f"rising boundary into symbol {k} "):
+        measurements.outer_crossings(stuck_times, stuck_values, np.array(symbols), T_SYMBOL0, MIDDLE)
+
+
+def test_outer_crossings_refuse_garbled_or_missing_input():
+    symbols = np.array(lane.lane_symbols(200))
+    times, values = knot_waveform(LEVELS, list(symbols), 40e-12, first=T_SYMBOL0 + DELAY)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.outer_crossings(times[:-1], values, symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.outer_crossings(times[::-1], values, symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="garbled"):
+        measurements.outer_crossings([], [], symbols, T_SYMBOL0, MIDDLE)
+    with pytest.raises(BenchError, match="other than"):
+        measurements.outer_crossings(times, values, [], T_SYMBOL0, MIDDLE)
+    for later in ([], [0, 20], [20, 200], [20.0, 21.0]):
+        with pytest.raises(BenchError, match="indices"):
+            measurements.outer_crossings(times, values, symbols, T_SYMBOL0, MIDDLE, later=later)
+    zeros = [k for k in range(16, 200) if symbols[k] == 0]
+    with pytest.raises(BenchError, match="0 rising and 0 falling"):
+        measurements.outer_crossings(times, values, symbols, T_SYMBOL0, MIDDLE, later=zeros)
+    with pytest.raises(BenchError, match="outside the waveform"):
+        measurements.outer_crossings(times[times < 10e-9], values[times < 10e-9], symbols, T_SYMBOL0, MIDDLE)
+
+
+def test_clock_levels_give_the_models_errors_with_their_sign():
+    symbols = lane.lane_symbols(200)
+    instants = even_instants(T_SYMBOL0)
+    times, values = knot_waveform(LEVELS, symbols, 40e-12, first=T_SYMBOL0 + DELAY)
+    measured = lane.clock_levels(instants, times, values, np.array(symbols), T_SYMBOL0, MIDDLE)
+
+    # the model's 0 level 10 mV high and its transitions 2 ps late
+    model_times, model_values = knot_waveform({**LEVELS, 0: 0.02}, symbols, 40e-12, first=DELAY + 2e-12)
+    modelled = lane.clock_levels(instants, model_times, model_values, np.array(symbols), T_SYMBOL0, MIDDLE,
+                                 read_first=0.0)
+    errors = lane.model_errors(measured, modelled)
+    expected = {"upper_centre": 0.005, "lower_centre": 0.005, "upper_height": -0.01, "lower_height": 0.01,
+                "zero_top": 0.01, "zero_bottom": 0.01, "plus_top": 0.0, "minus_bottom": 0.0,
+                "crossing": 2e-12, "crossing_rising": 2e-12, "crossing_falling": 2e-12}
+    for kind, value in expected.items():
+        assert errors[kind] == pytest.approx(value, abs=1e-12), kind
+    assert set(errors) == set(lane.COMPARED)
+    counts = (measured["crossings_rising"], measured["crossings_falling"])
+    assert counts == outer_boundaries(symbols, range(16, 200, 2))
+    with pytest.raises(BenchError, match="lacks crossing"):
+        lane.model_errors({key: value for key, value in measured.items() if key != "crossing"}, modelled)
+
+
+@pytest.mark.parametrize("order", [("ckd", "ckdb"), ("ckdb", "ckd")])
+def test_worst_model_error_over_the_clocks_in_both_orders(order):
+    by_clock = {"ckd": {"upper_centre": -0.8e-3, "crossing": 0.3e-12},
+                "ckdb": {"upper_centre": 0.5e-3, "crossing": -0.9e-12}}
+    worst = lane.worst_model_errors({clock: by_clock[clock] for clock in order})
+    assert worst == {"upper_centre": -0.8e-3, "crossing": -0.9e-12}
+
+
+def test_worst_model_error_refuses_missing_clocks_or_kinds():
+    with pytest.raises(BenchError, match="no data clock"):
+        lane.worst_model_errors({})
+    with pytest.raises(BenchError, match="same kinds"):
+        lane.worst_model_errors({"ckd": {"upper_centre": 1e-3, "crossing": 0.0}, "ckdb": {"upper_centre": 2e-3}})
+    with pytest.raises(BenchError, match="same kinds"):
+        lane.worst_model_errors({"ckd": {}, "ckdb": {}})
+
+
 # interpolator codes
 
 def test_code_excursion_across_the_wrap():

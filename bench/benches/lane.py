@@ -14,7 +14,8 @@ from lib.common import NUMBER, BenchError, compile_run, cpu_seconds
 from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
 from lib.measurements import (align_by_correlation, check_latency, code_excursion, count_symbol_errors,
                               decode_cycles, edge_bit_faults, edge_faults, eye_metrics, eye_middle, eye_openings,
-                              match_samples, openings_at_instants, parse_logic_log, rising_edges)
+                              levels_at_instants, match_samples, openings_at_instants, outer_crossings,
+                              parse_logic_log, rising_edges)
 from lib.simulation import read_wrdata, run_ngspice
 from parts import sources
 
@@ -27,6 +28,25 @@ EDGE_MARGIN = 10e-3
 # The interpolator's table takes every fourth code, which saves three quarters of its sweep.
 PI_EVERY = 4
 DATA_CLOCKS = {0: "ckd_s0", 1: "ckd_s1", 2: "ckdb_s0", 3: "ckdb_s1"}
+
+# Level figures held between the model and the transistors: the figure's name, the name of the model's error and
+# its unit. The worst error of each kind over the data clocks goes to the rows.
+COMPARED = {
+    "upper_centre": ("eye_centre_upper", "centre_error_upper", "mv"),
+    "lower_centre": ("eye_centre_lower", "centre_error_lower", "mv"),
+    "upper_height": ("eye_height_upper", "height_error_upper", "mv"),
+    "lower_height": ("eye_height_lower", "height_error_lower", "mv"),
+    "plus_top": ("level_plus_top", "outer_error_top", "mv"),
+    "plus_bottom": ("level_plus_bottom", "level_error_plus_bottom", "mv"),
+    "zero_top": ("level_zero_top", "level_error_zero_top", "mv"),
+    "zero_bottom": ("level_zero_bottom", "level_error_zero_bottom", "mv"),
+    "minus_top": ("level_minus_top", "level_error_minus_top", "mv"),
+    "minus_bottom": ("level_minus_bottom", "outer_error_bottom", "mv"),
+    "crossing": ("crossing", "crossing_error", "ps"),
+    "crossing_rising": ("crossing_rising", "crossing_error_rising", "ps"),
+    "crossing_falling": ("crossing_falling", "crossing_error_falling", "ps"),
+}
+SCALES = {"mv": 1e3, "ps": 1e12}
 
 
 def lane_symbols(count):
@@ -156,6 +176,38 @@ def train_on_model(corner, figures, table_folder, symbols):
         raise
     report(trained)
     return trained, times, signal
+
+
+# ---------------------------------------------------------------- the model against the transistors
+
+def clock_levels(instants, times, signal, symbols, t_first, middle, read_first=None):
+    """Levels, eyes and outer crossings of one waveform at one data clock's instants, the crossings taken on the
+    boundaries into the symbols that clock samples."""
+    levels = levels_at_instants(instants, times, signal, symbols, t_first, middle, read_first=read_first)
+    first = t_first if read_first is None else read_first
+    crossings = outer_crossings(times, signal, symbols, first, middle, later=levels["symbols"])
+    levels.update(crossing=crossings["both"], crossing_rising=crossings["rising"],
+                  crossing_falling=crossings["falling"], crossings_rising=crossings["rising_count"],
+                  crossings_falling=crossings["falling_count"])
+    return levels
+
+
+def model_errors(measured, modelled):
+    """The model's figure minus the transistors' for every compared kind."""
+    missing = [kind for kind in COMPARED if kind not in measured or kind not in modelled]
+    if missing:
+        raise BenchError(f"the model's comparison lacks {', '.join(missing)}")
+    return {kind: modelled[kind] - measured[kind] for kind in COMPARED}
+
+
+def worst_model_errors(errors):
+    """The worst signed model error of each kind over the data clocks, from {clock: {kind: error}}."""
+    if not errors:
+        raise BenchError("no data clock to compare the model on")
+    kinds = set(next(iter(errors.values())))
+    if not kinds or any(set(own) != kinds for own in errors.values()):
+        raise BenchError("the data clocks' model errors do not cover the same kinds")
+    return {kind: tables.worst_signed([own[kind] for own in errors.values()]) for kind in sorted(kinds)}
 
 
 # ---------------------------------------------------------------- the lane bench
@@ -306,6 +358,25 @@ def bench_lane(corner):
     figures["supplies_pj_per_bit"] = energy.total * 1e12
     figures["energy_pj_per_bit"] = energy.lane * 1e12
     figures["energy_window_words"] = len(word_times) - 2
+
+    # the model against the transistors at each data clock's own instants, the model read at the same phases
+    errors = {}
+    for clock in ["ckd_s0", "ckdb_s0"]:
+        name = clock[:-3]
+        instants = [t for t in clock_edges(clock) if t > after_update]
+        measured = clock_levels(instants, waves["time"], signal, symbols, T_SYMBOL0, middle)
+        modelled = clock_levels(instants, model_times, model_signal, symbols, T_SYMBOL0, middle, read_first=0.0)
+        errors[name] = model_errors(measured, modelled)
+        figures[f"level_samples_{name}"] = measured["count"]
+        figures[f"crossings_rising_{name}"] = measured["crossings_rising"]
+        figures[f"crossings_falling_{name}"] = measured["crossings_falling"]
+        for kind, (figure, error, unit) in COMPARED.items():
+            figures[f"{figure}_{name}_{unit}"] = measured[kind] * SCALES[unit]
+            figures[f"model_{figure}_{name}_{unit}"] = modelled[kind] * SCALES[unit]
+            figures[f"model_{error}_{name}_{unit}"] = errors[name][kind] * SCALES[unit]
+    for kind, worst in worst_model_errors(errors).items():
+        _, error, unit = COMPARED[kind]
+        figures[f"model_{error}_{unit}"] = worst * SCALES[unit]
 
     figures["symbols_simulated"] = count
     figures["cpu_seconds"] = cpu_seconds() - started

@@ -1,4 +1,4 @@
-"""Measurements of the lane's runs: the logic's log, decisions, eyes, clock edges and energy."""
+"""Measurements of the lane's runs: the logic's log, decisions, eyes, levels, clock edges and energy."""
 
 import numpy as np
 
@@ -208,11 +208,79 @@ def eye_middle(phases, upper, lower):
     return float((phases[left] + phases[right]) / 2)
 
 
+def checked_waveform(times, signal, what):
+    """Times and values of a waveform as float arrays, refused when they are missing, unpaired or not finite."""
+    try:
+        times, signal = np.asarray(times, float), np.asarray(signal, float)
+    except (TypeError, ValueError):
+        raise BenchError(f"{what}: waveform missing or garbled") from None
+    if (times.ndim != 1 or times.size < 2 or times.shape != signal.shape or not np.all(np.isfinite(times))
+            or not np.all(np.isfinite(signal)) or np.any(np.diff(times) < 0)):
+        raise BenchError(f"{what}: waveform missing or garbled")
+    return times, signal
+
+
+def checked_pattern(symbols, what):
+    """The sent symbols as an integer array, refused unless every one is -1, 0 or +1."""
+    symbols = np.asarray(symbols)
+    if symbols.ndim != 1 or symbols.size == 0 or not np.all(np.isin(symbols, (-1, 0, 1))):
+        raise BenchError(f"{what}: the pattern is missing or holds a symbol other than -1, 0 and +1")
+    return symbols.astype(int)
+
+
+LEVEL_NAMES = {1: "plus", 0: "zero", -1: "minus"}
+
+
+def levels_at_instants(instants, times, signal, symbols, t_first, middle, skip=16, read_first=None):
+    """Top and bottom of each level, centre and height of each inner eye, and the instants' mean phase after their
+    symbols' launch, at one clock's own sampling instants.
+
+    Each instant samples the symbol whose eye middle lies nearest it, symbol k being launched at t_first + k * UI.
+    The waveform is read at that same phase after the symbol's launch on its own time axis, where symbol 0 is
+    launched at read_first (t_first unless given). That way a model run on the same symbols is read exactly where
+    the transistors were sampled. Instants before symbol `skip` or past the pattern are left out, and their symbol
+    indices are returned as "symbols"."""
+    times, signal = checked_waveform(times, signal, "levels")
+    symbols = checked_pattern(symbols, "levels")
+    try:
+        instants = np.asarray(instants, float)
+    except (TypeError, ValueError):
+        raise BenchError("levels: sampling instants garbled") from None
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise BenchError("levels: sampling instants garbled")
+
+    # symbol and phase of each instant
+    index = np.rint((instants - t_first - middle) / UI).astype(int)
+    keep = (index >= skip) & (index < symbols.size)
+    index = index[keep]
+    if index.size < 16:
+        raise BenchError(f"levels: only {index.size} sampling instants fall on the pattern")
+    phases = instants[keep] - t_first - index * UI
+    reads = (t_first if read_first is None else read_first) + index * UI + phases
+    if np.any(reads < times[0]) or np.any(reads > times[-1]):
+        raise BenchError("levels: a sampling instant lies outside the waveform")
+    levels = symbols[index]
+    if not {-1, 0, 1} <= set(levels.tolist()):
+        raise BenchError("levels: the sampled symbols lack one of the three levels")
+
+    values = np.interp(reads, times, signal)
+    result = {}
+    for level, name in LEVEL_NAMES.items():
+        result[f"{name}_top"] = float(values[levels == level].max())
+        result[f"{name}_bottom"] = float(values[levels == level].min())
+    result["upper_height"] = result["plus_bottom"] - result["zero_top"]
+    result["upper_centre"] = (result["plus_bottom"] + result["zero_top"]) / 2
+    result["lower_height"] = result["zero_bottom"] - result["minus_top"]
+    result["lower_centre"] = (result["zero_bottom"] + result["minus_top"]) / 2
+    result.update(phase=float(np.mean(phases)), count=int(index.size), symbols=index)
+    return result
+
+
 def openings_at_instants(instants, times, signal, symbols, t_first, middle, skip=16):
     """Both inner openings over the data slicers' own sampling instants, each instant taken as a sample of the
     symbol whose eye middle lies nearest to it."""
     instants = np.asarray(instants, float)
-    times, signal, symbols = np.asarray(times), np.asarray(signal), np.asarray(symbols)
+    times, signal = np.asarray(times), np.asarray(signal)
     if times.size < 2 or times.size != signal.size:
         raise BenchError("openings: waveform missing or garbled")
     if instants.ndim != 1 or not np.all(np.isfinite(instants)):
@@ -220,22 +288,61 @@ def openings_at_instants(instants, times, signal, symbols, t_first, middle, skip
     if np.any(instants < times[0]) or np.any(instants > times[-1]):
         raise BenchError("openings: a sampling instant lies outside the waveform")
 
-    # symbol of each instant
-    index = np.rint((instants - t_first - middle) / UI).astype(int)
-    keep = (index >= skip) & (index < symbols.size)
-    instants, index = instants[keep], index[keep]
-    if instants.size < 16:
-        raise BenchError(f"openings: only {instants.size} sampling instants fall on the pattern")
-    levels = symbols[index]
-    if not {-1, 0, 1} <= set(levels.tolist()):
-        raise BenchError("openings: the sampled symbols lack one of the three levels")
+    levels = levels_at_instants(instants, times, signal, symbols, t_first, middle, skip)
+    upper, lower = levels["upper_height"], levels["lower_height"]
+    return {"upper": upper, "lower": lower, "smaller": min(upper, lower), "phase": levels["phase"],
+            "count": levels["count"], "upper_centre": levels["upper_centre"], "lower_centre": levels["lower_centre"]}
 
-    values = np.interp(instants, times, signal)
-    top, mid_high, mid_low, bottom = inner_levels(values, levels)
-    upper, lower = float(top - mid_high), float(mid_low - bottom)
-    return {"upper": upper, "lower": lower, "smaller": min(upper, lower),
-            "phase": float(np.mean(instants - t_first - index * UI)), "count": int(instants.size),
-            "upper_centre": float((top + mid_high) / 2), "lower_centre": float((mid_low + bottom) / 2)}
+
+def outer_crossings(times, signal, symbols, t_first, middle, later=None, skip=16):
+    """Mean zero crossing of the outer transitions after the later symbol's launch: rising (-1 to +1), falling
+    (+1 to -1) and both, with their counts.
+
+    A boundary's window runs from the earlier symbol's eye middle to the later one's, and the crossing taken is the
+    one in the transition's own direction nearest the window's centre. Only boundaries into the symbols listed in
+    `later` count (every symbol from `skip` on unless given)."""
+    times, signal = checked_waveform(times, signal, "crossings")
+    symbols = checked_pattern(symbols, "crossings")
+    later = np.arange(skip, symbols.size) if later is None else np.asarray(later)
+    if (later.ndim != 1 or later.size == 0 or not np.issubdtype(later.dtype, np.integer) or np.any(later < 1)
+            or np.any(later >= symbols.size)):
+        raise BenchError("crossings: the later symbols' indices are missing or garbled")
+
+    found = {1: [], -1: []}
+    for k in np.unique(later):
+        direction = int(symbols[k])
+        if direction == 0 or symbols[k - 1] != -direction:
+            continue
+        launch = t_first + k * UI
+        start, end = launch + middle - UI, launch + middle
+        if start < times[0] or end > times[-1]:
+            raise BenchError(f"crossings: the boundary into symbol {k} lies outside the waveform")
+        first = max(int(np.searchsorted(times, start, side="right")) - 1, 0)
+        last = int(np.searchsorted(times, end, side="left"))
+        window_times, window_values = times[first:last + 1], signal[first:last + 1]
+        above = window_values >= 0
+        steps = np.nonzero((~above[:-1] & above[1:]) if direction == 1 else (above[:-1] & ~above[1:]))[0]
+        t0, t1 = window_times[steps], window_times[steps + 1]
+        v0, v1 = window_values[steps], window_values[steps + 1]
+        crossings = t0 - v0 * (t1 - t0) / (v1 - v0)
+        crossings = crossings[(crossings >= start) & (crossings <= end)]
+
+        # A transition that never reaches the other side has no crossing to average, so it fails rather than
+        # leaving the mean to the boundaries that did cross.
+        if crossings.size == 0:
+            kind = "rising" if direction == 1 else "falling"
+            raise BenchError(f"crossings: the {kind} boundary into symbol {k} does not cross zero between its eye "
+                             f"middles")
+        centre = launch + middle - UI / 2
+        found[direction].append(float(crossings[np.argmin(np.abs(crossings - centre))] - launch))
+
+    if not found[1] or not found[-1]:
+        raise BenchError(f"crossings: {len(found[1])} rising and {len(found[-1])} falling outer boundaries, "
+                         f"both kinds needed")
+    both = found[1] + found[-1]
+    return {"rising": float(np.mean(found[1])), "rising_count": len(found[1]),
+            "falling": float(np.mean(found[-1])), "falling_count": len(found[-1]),
+            "both": float(np.mean(both)), "count": len(both)}
 
 
 def code_excursion(codes, start):
