@@ -42,7 +42,9 @@ ELEMENTS = {"r_tail_pad_ohm": "rtail_pad", "r_tail_ref_ohm": "rtail_ref", "r_deg
 
 # Grids of the device tables, in volts: (first, step, count). The pair's grid is relative to its source, which
 # sits at vsb above ground, since the current and charges vary mostly with vgs and vds and little with the body.
-PAIR_AXES = {"vgs": (0.05, 0.01, 71), "vds": (0.0, 0.025, 33), "vsb": (0.0, 0.05, 11)}
+# With the pad at its top the input device sits near the edge of saturation, where a 25 mV step in vds put the DC
+# output 1.6 mV off the transistors' at tt and 12.5 mV steps 1.1 mV.
+PAIR_AXES = {"vgs": (0.05, 0.01, 71), "vds": (0.0, 0.0125, 65), "vsb": (0.0, 0.05, 11)}
 SWITCH_STEP = 0.01
 SWITCH_BELOW = 0.25
 SWITCH_ABOVE_VDDQ = 0.15
