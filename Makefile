@@ -6,7 +6,8 @@ PYTHON ?= python3
 RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
-.PHONY: all check rtl signoff pending test lane logic-bench model model-corners model-tables pi-bench channel demux-bench clean
+.PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel demux-bench
+.PHONY: clean
 
 all: rtl
 
@@ -29,27 +30,43 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
-# one lane point through signoff, and its eye plot
-lane:
+# the Python packages that the benches and plots import
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# One lane point through signoff and its eye plot. The plot is drawn whatever the bench's verdict, and the target
+# then ends with the bench's own exit status.
+lane: packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	mkdir -p build
-	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log
-	$(PYTHON) bench/plots/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png
+	set -o pipefail; status=0; \
+	signoff sim signoff/pomtra.toml lane --corner $(CORNER) | tee build/lane_$(CORNER).log || status=$$?; \
+	$(PYTHON) bench/plots/plot_eye.py build/signoff/pomtra.sim.lane/spec/lane/$(CORNER) doc/eye_$(CORNER).png; \
+	exit $$status
+
+# The model's CTLE output over the transistors' at tt and at the lane point where the model's eye centres miss most,
+# from the lane folders of a whole sign-off run (LANE_RUNS, tt first)
+LANE_RUNS ?= $(sort $(wildcard build/signoff/pomtra/spec/lane/*))
+model-vs-lane: packages
+	$(PYTHON) bench/plots/plot_model_vs_lane.py doc/model_vs_lane.png $(filter %/tt,$(LANE_RUNS)) $(filter-out %/tt,$(LANE_RUNS))
 
 # the logic's bench around the model, as signoff runs it
 logic-bench:
 	mkdir -p build
-	signoff sim signoff/pomtra.toml rtl | tee build/rtl.log
+	set -o pipefail; signoff sim signoff/pomtra.toml rtl | tee build/rtl.log
 
 # the model bench at one corner through signoff, with its training trace and jitter-tolerance plots
-model:
+model: packages
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; one of: $(CORNERS)"; exit 2;; esac
 	mkdir -p build
-	signoff sim signoff/pomtra.toml model --corner $(CORNER) | tee build/model_$(CORNER).log
-	$(PYTHON) bench/plots/plot_model.py build/signoff/pomtra.sim.model/spec/model/$(CORNER) doc/training_$(CORNER).png doc/jtol_$(CORNER).png
+	set -o pipefail; status=0; \
+	signoff sim signoff/pomtra.toml model --corner $(CORNER) | tee build/model_$(CORNER).log || status=$$?; \
+	$(PYTHON) bench/plots/plot_model.py build/signoff/pomtra.sim.model/spec/model/$(CORNER) doc/training_$(CORNER).png \
+	  doc/jtol_$(CORNER).png; \
+	exit $$status
 
 # the model bench at every corner by hand, outside CI (its rows bind at tt alone); make -j4 model-corners runs the
 # corners side by side and summarises them in doc/model_corners.md, failures included

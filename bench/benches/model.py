@@ -22,6 +22,8 @@ LANE_SEED = 1
 JTOL_HZ = {"2mhz": 2e6, "100mhz": 100e6}
 LONG_RUN = {"hz": 2e6, "uipp": 1.0, "placements": 8}
 REST_WORDS = 2000
+# the interpolator's sweep takes every code; the lane bench's takes every fourth
+PI_EVERY = 1
 
 
 # ---------------------------------------------------------------- model runs
@@ -204,16 +206,17 @@ class Figures(dict):
             self[name] = value
 
 
-def bench_model(corner, figures=None):
+def bench_model(corner, figures=None, pi_every=PI_EVERY):
     started = cpu_seconds()
     corner.seed = LANE_SEED
     folder = corner.folder
     figures = Figures() if figures is None else figures
     figures["mismatch_seed"] = LANE_SEED
+    figures["pi_every"] = pi_every
 
     # tables, transistors
     table_folder = folder / "tables"
-    table_figures = tables.write_tables(corner, table_folder)
+    table_figures = tables.write_tables(corner, table_folder, pi_every=pi_every)
     (folder / "tables.json").write_text(json.dumps(table_figures, indent=1, default=float))
     figures.update({name: table_figures[name] for name in ("trip_step_min_mv", "trip_step_min_code",
                                                            "pi_spacing_error_ps")})
@@ -250,6 +253,7 @@ def bench_model(corner, figures=None):
                     "data_phase_ckd_ps": ckd, "data_phase_ckdb_ps": ckdb})
 
     # jitter tolerance
+    search_started = cpu_seconds()
     search = jtol.Search(model.trial, log=lambda line: print(f"jtol: {line}", file=sys.stderr))
     ramps, dips = search.curve()
     results = []
@@ -268,6 +272,7 @@ def bench_model(corner, figures=None):
     figures["jtol_seeds"] = len(search.seeds)
     figures["jtol_rj_ps"] = jtol.RJ_PS
     figures["jtol_q"] = jtol.Q
+    figures["cpu_jtol_s"] = cpu_seconds() - search_started
     note = assumptions(search)
     print(note, flush=True)
     write_curve(folder / "jtol.txt", ramps, dips, results, note)
@@ -312,16 +317,17 @@ CODE_FIGURES = [("code", "interpolator code", "{:.0f}"), ("vref_code", "vref_cod
 CODE_COLUMNS = ["corner", *(label for _, label, _ in CODE_FIGURES)]
 
 
-def run_by_hand(run, corner_name):
+def run_by_hand(run, corner_name, pi_every=PI_EVERY):
     """The bench in a run folder of its own, with run.json saying how it ended, even when it fails."""
     folder = Path(run).resolve()
     figures = Figures()
-    record = {"corner": corner_name, "command": f"python3 bench/benches/model.py {run} --corner {corner_name}",
+    command = f"python3 bench/benches/model.py {run} --corner {corner_name}"
+    record = {"corner": corner_name, "command": command + ("" if pi_every == PI_EVERY else f" --pi-every {pi_every}"),
               "started": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     status, error = 1, "the bench stopped before its end"
     started = cpu_seconds()
     try:
-        bench_model(tables.corner_from_table(corner_name, folder), figures)
+        bench_model(tables.corner_from_table(corner_name, folder), figures, pi_every)
         status, error = 0, ""
     except BenchError as failure:
         error = str(failure)
@@ -416,6 +422,8 @@ def main(arguments=None):
     parser.add_argument("runs", type=Path, nargs="+", help="run folder (with --summary, every corner's run folder)")
     parser.add_argument("--corner", default="tt", help=f"one of {', '.join(tables.CORNERS)}")
     parser.add_argument("--summary", type=Path, help="write a summary of the run folders to this file instead")
+    parser.add_argument("--pi-every", type=int, default=PI_EVERY,
+                        help="the interpolator's sweep takes every so many codes, the rest filled in straight lines")
     options = parser.parse_args(arguments)
     if options.summary:
         failed = write_summary(options.summary, options.runs)
@@ -424,7 +432,7 @@ def main(arguments=None):
         return 1 if failed else 0
     if len(options.runs) != 1:
         parser.error("a run takes one folder")
-    return run_by_hand(options.runs[0], options.corner)
+    return run_by_hand(options.runs[0], options.corner, options.pi_every)
 
 
 if __name__ == "__main__":
