@@ -2,6 +2,7 @@
 
 import itertools
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from lib import tables  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 from lib.lane_constants import CODES, WCK_PERIOD  # noqa: E402
 from lib.simulation import Corner  # noqa: E402
+from parts import sources  # noqa: E402
 
 
 def fake_corner(tmp_path):
@@ -49,6 +51,203 @@ def test_time_constant_refuses_a_step_that_has_not_settled():
         tables.time_constant(times, values, 20e-9, 400e-9)
     with pytest.raises(BenchError, match="too small"):
         tables.time_constant(times, np.full(times.size, 0.5), 20e-9, 300e-9)
+
+
+# references at operating points
+
+def ramp_vref(step=1.1e-3):
+    return 0.504 + step * np.arange(CODES)
+
+
+@pytest.mark.parametrize("level, code", [(0.5384, 31), (0.504 + 30.49e-3 * 1.1, 30), (0.504 + 30.51e-3 * 1.1, 31),
+                                         (0.504 - 0.9e-3, 0), (0.504 + 63.9e-3 * 1.1, 63)])
+def test_nearest_vref_code_of_a_known_table(level, code):
+    assert tables.nearest_vref_code(ramp_vref(), level) == code
+
+
+def test_nearest_vref_code_takes_the_lower_code_on_a_tie():
+    assert tables.nearest_vref_code(0.5 + np.arange(CODES) / 1024, 0.5 + 10.5 / 1024) == 10
+    vref = ramp_vref()
+    assert tables.nearest_vref_code(vref, (vref[40] + vref[41]) / 2) == 40
+    assert tables.nearest_vref_code(vref, (vref[40] + vref[41]) / 2 + 1e-9) == 41
+
+
+def test_nearest_vref_code_refuses_a_level_out_of_reach_or_a_garbled_table():
+    vref = ramp_vref()
+    for level in [vref[0] - 1.2e-3, vref[-1] + 1.2e-3, float("nan")]:
+        with pytest.raises(BenchError, match="mid level"):
+            tables.nearest_vref_code(vref, level)
+    swapped = vref.copy()
+    swapped[[20, 21]] = swapped[[21, 20]]
+    for table in [vref[:-1], np.where(np.arange(CODES) == 7, np.nan, vref), swapped]:
+        with pytest.raises(BenchError, match="vref table"):
+            tables.nearest_vref_code(table, 0.5384)
+
+
+def test_printed_rows_are_read_strictly():
+    text = ("Note: Starting dynamic gmin stepping\nREFERENCES 0 9 0.504599 0.121654 0.000457777\nREFERENCESX 1\n"
+            "REFERENCES 1 9 0.50571 0.12178 0.000458966\n")
+    assert tables.printed_rows(text, "REFERENCES", 5) == [[0, 9, 0.504599, 0.121654, 0.000457777],
+                                                          [1, 9, 0.50571, 0.12178, 0.000458966]]
+    assert tables.printed_rows(text, "PAD_LEVEL", 1) == []
+    for line, message in [("REFERENCES 2 9 0.5x 0.12 0.0004", "cannot be read"), ("REFERENCES 2 9 0.5 0.12", "5 numbers"),
+                          ("REFERENCES 2 9 nan 0.12 0.0004", "5 numbers")]:
+        with pytest.raises(BenchError, match=message):
+            tables.printed_rows(text + line + "\n", "REFERENCES", 5)
+
+
+def reference_levels(code, scale):
+    """vref, vthp - vthn and supply power of a made-up front end, each depending on the bits it should."""
+    return (0.504 + 1.1e-3 * code + 0.2e-3 * np.sin(code), 0.0757 + 5.45e-3 * scale + 0.3e-3 * (code - 19),
+            0.46e-3 + 1.2e-6 * code)
+
+
+def replay_sweep(folder, body, levels=reference_levels, vdd=0.7):
+    """Write the points that a sweep deck would: every echo gives the levels at the register bits that the deck's
+    sources and alters have set by then."""
+    bits = {}
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 4 and re.fullmatch(r"V(vref_code|scale)\d", words[0]):
+            bits[words[0]] = float(words[3]) > vdd / 2
+        elif words[:1] == ["alter"]:
+            bits[words[1]] = float(words[-1]) > vdd / 2
+        elif words[:2] == ["echo", "REFERENCES"]:
+            code = sum(1 << bit for bit in range(6) if bits[f"Vvref_code{bit}"])
+            scale = sum(1 << bit for bit in range(4) if bits[f"Vscale{bit}"])
+            values = " ".join(f"{value:.6g}" for value in levels(code, scale))
+            with open(folder / words[-1], "a") as points:
+                points.write(f"REFERENCES {words[2]} {words[3]} {values}\n")
+
+
+def test_reference_sweep_alters_the_bits_of_every_setting(tmp_path, monkeypatch):
+    bodies = {}
+
+    def fake_run(corner, name, body, **options):
+        bodies[name] = body
+        replay_sweep(tmp_path, body)
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    corner = fake_corner(tmp_path)
+    settings = [(code, 9) for code in range(CODES)] + [(31, scale) for scale in range(16)] + [(0, 15), (63, 0)]
+    vref, thresholds = tables.reference_sweep(corner, "sweep", 0.5384, settings)
+    expected = np.array([reference_levels(code, scale) for code, scale in settings])
+    assert vref == pytest.approx(expected[:, 0], abs=1e-6)
+    assert thresholds == pytest.approx(expected[:, 1], abs=1e-6)
+    body = bodies["sweep"]
+    assert body.count("\nop\n") == len(settings) and "Vpad pad 0 0.5384" in body and "Xslicer" not in body
+    assert "alter Vvref_code5 dc = 0.7" in body and "alter Vvref_code0 dc = 0" in body
+
+
+def test_reference_sweep_refuses_a_lost_garbled_or_stale_point(tmp_path, monkeypatch):
+    corner = fake_corner(tmp_path)
+    settings = [(code, 9) for code in range(CODES)]
+
+    def running(levels=reference_levels, keep=lambda line: True):
+        def fake_run(corner, name, body, **options):
+            replay_sweep(tmp_path, "\n".join(line for line in body.splitlines() if keep(line)), levels)
+            return "ANALYSIS_END"
+        return fake_run
+
+    monkeypatch.setattr(tables, "run_ngspice", running(keep=lambda line: "REFERENCES 40 " not in line))
+    with pytest.raises(BenchError, match="63 points, not its 64 settings"):
+        tables.reference_sweep(corner, "sweep", 0.5384, settings)
+
+    def megaamps(code, scale):
+        vref, threshold, power = reference_levels(code, scale)
+        return vref, threshold, 4e5 if code == 17 else power
+
+    monkeypatch.setattr(tables, "run_ngspice", running(megaamps))
+    with pytest.raises(BenchError, match="vref code 17, scale 9 draws"):
+        tables.reference_sweep(corner, "sweep", 0.5384, settings)
+    monkeypatch.setattr(tables, "run_ngspice", running(keep=lambda line: "REFERENCES" not in line))
+    (tmp_path / "sweep.txt").write_text("REFERENCES 0 9 0.5 0.1 0.0005\n")
+    with pytest.raises(BenchError, match="wrote no points"):
+        tables.reference_sweep(corner, "sweep", 0.5384, [(0, 9)])
+    with pytest.raises(BenchError, match="reference settings"):
+        tables.reference_sweep(corner, "sweep", 0.5384, [(64, 9)])
+
+
+def vref_step(tau, stop, before=0.5738, after=0.5046, step=0.25e-9):
+    times = np.append(np.arange(0, stop, step), stop)
+    values = np.where(times < tables.JUMP_START, before,
+                      after + (before - after) * np.exp(-(times - tables.JUMP_START) / tau))
+    return "time v(vref)\n" + "".join(f"{time:.9e} {value:.9e}\n" for time, value in zip(times, values))
+
+
+def test_references_take_the_scales_at_the_code_nearest_the_pad(tmp_path, monkeypatch):
+    bodies = {}
+
+    def fake_run(corner, name, body, **options):
+        bodies[name] = body
+        if name == "vref_tau":
+            (tmp_path / "vref_tau.txt").write_text(vref_step(10.08e-9, tables.JUMP_START + tables.JUMP_WINDOW))
+        else:
+            replay_sweep(tmp_path, body)
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    vref, code, thresholds, tau = tables.measure_references(fake_corner(tmp_path), 0.5384)
+    assert code == 31
+    assert vref == pytest.approx([reference_levels(code, 9)[0] for code in range(CODES)], abs=1e-6)
+    assert thresholds == pytest.approx([reference_levels(31, scale)[1] for scale in range(16)], abs=1e-6)
+    assert tau == pytest.approx(10.08e-9, rel=0.005)
+    assert sorted(bodies) == ["references_scale", "references_vref", "vref_tau"]
+    assert all("Vpad pad 0 0.5384" in body for body in bodies.values())
+
+
+def test_vref_time_constant_needs_a_settled_step(tmp_path, monkeypatch):
+    def fake_run(corner, name, body, **options):
+        (tmp_path / "vref_tau.txt").write_text(vref_step(40e-9, tables.JUMP_START + tables.JUMP_WINDOW))
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    with pytest.raises(BenchError, match="settled"):
+        tables.measure_vref_tau(fake_corner(tmp_path), 0.5384)
+
+
+def test_pad_level_comes_from_driver_channel_and_termination(tmp_path, monkeypatch):
+    bodies = {}
+
+    def writing(text):
+        def fake_run(corner, name, body, **options):
+            bodies[name] = body
+            if text is not None:
+                (tmp_path / "pad_level.txt").write_text(text)
+            return "ANALYSIS_END"
+        return fake_run
+
+    corner = fake_corner(tmp_path)
+    monkeypatch.setattr(tables, "run_ngspice", writing("PAD_LEVEL 0.538437\n"))
+    assert tables.measure_pad_level(corner) == pytest.approx(0.538437)
+    body = bodies["pad_level"]
+    assert sources.driver_spice([0], 0.0, "drive") in body and "bench/parts/channel.sp" in body
+    assert "Xchannel drive pad channel" in body and "Xpad pad avddq 0 pad" in body and "Xctle pad vref" in body
+    assert "Vpad" not in body and "Xslicer" not in body
+    for text, message in [(None, "wrote no points"), ("PAD_LEVEL 0.5384\nPAD_LEVEL 0.5384\n", "2 pad levels"),
+                          ("PAD_LEVEL 0.71\n", "lies outside"), ("PAD_LEVEL 0.34\n", "lies outside"),
+                          ("PAD_LEVEL 0.53x\n", "cannot be read")]:
+        monkeypatch.setattr(tables, "run_ngspice", writing(text))
+        with pytest.raises(BenchError, match=message):
+            tables.measure_pad_level(corner)
+
+
+def test_zero_threshold_is_taken_at_the_given_code_and_pad(tmp_path, monkeypatch):
+    bodies = {}
+
+    def fake_run(corner, name, body, **options):
+        bodies[name] = body
+        (tmp_path / f"{name}.txt").write_text("time v(vthp) v(vthn)\n0 0.4561 0.4520\n5e-12 0.4561 0.4520\n"
+                                              "1e-11 0.4561 0.4520\n")
+        return "ANALYSIS_END"
+
+    monkeypatch.setattr(tables, "run_ngspice", fake_run)
+    assert tables.measure_zero_threshold(fake_corner(tmp_path), 31, 0.538437) == pytest.approx(4.1e-3)
+    lines = bodies["zero_threshold"].splitlines()
+    assert "Vpad pad 0 0.538437" in lines and "Vzero zero 0 0.7" in lines
+    assert [line for line in lines if line.startswith("Vvref_code")] == [
+        f"Vvref_code{bit} vref_code{bit} 0 {0.7 if (31 >> bit) & 1 else 0}" for bit in range(6)]
 
 
 # CTLE slope
@@ -248,14 +447,22 @@ def test_search_finds_every_trip_point(direction):
     trips[40:] += direction * 4e-3
     inputs, decisions = run_search(trips)
     found = tables.search_trips(inputs, decisions, list(range(64)))
-    assert found == pytest.approx(trips, abs=0.03e-3)
+    assert found == pytest.approx(trips, abs=0.1e-3 + 1e-9)
+
+
+def test_search_resolves_every_trip_point_to_a_tenth_of_a_millivolt():
+    assert tables.TRIM_STEPS[-1] == min(tables.TRIM_STEPS) == pytest.approx(0.1e-3)
+    trips = 1.15e-3 * np.arange(64) + np.random.default_rng(3).uniform(-1e-3, 1e-3, 64)
+    inputs, decisions = run_search(trips)
+    errors = np.abs(np.array(tables.search_trips(inputs, decisions, list(range(64)))) - trips)
+    assert 0.08e-3 < errors.max() <= 0.1e-3 + 1e-9
 
 
 def test_search_reaches_a_jump_of_fifteen_millivolts():
     trips = 1.3e-3 * np.arange(64)
     trips[30:] += 15e-3
     inputs, decisions = run_search(trips)
-    assert tables.search_trips(inputs, decisions, list(range(64))) == pytest.approx(trips, abs=0.03e-3)
+    assert tables.search_trips(inputs, decisions, list(range(64))) == pytest.approx(trips, abs=0.1e-3 + 1e-9)
 
 
 def test_search_that_never_crosses_fails():
@@ -356,8 +563,8 @@ def test_trim_deck_reads_each_measured_codes_trip_points(tmp_path, monkeypatch, 
     monkeypatch.setattr(tables, "run_ngspice", fake_run)
     measured, zero, one, common = tables.measure_trim(fake_corner(tmp_path), codes)
     assert list(measured) == sorted(wanted)
-    assert zero == pytest.approx(after_zero[measured], abs=0.03e-3)
-    assert one == pytest.approx(after_one[measured], abs=0.03e-3)
+    assert zero == pytest.approx(after_zero[measured], abs=0.1e-3 + 1e-9)
+    assert one == pytest.approx(after_one[measured], abs=0.1e-3 + 1e-9)
     assert common == pytest.approx(0.505)
 
 
@@ -501,11 +708,13 @@ def fake_measurements(monkeypatch, known):
         "measure_pulse": lambda corner, before, after: (pulse_times, pulse_values, 0.06, 0.0173),
         "measure_pad_mid": lambda corner: (0.5384, 0.0173),
         "measure_ctle_dc": lambda corner: (x, 0.2 * np.tanh(x / 0.16) + 0.017, 0.5),
-        "measure_references": lambda corner: (0.49 + 1.1e-3 * np.arange(64), 0.071 + 5.4e-3 * np.arange(16), 10e-9),
+        "measure_pad_level": lambda corner: 0.53844,
+        "measure_references": lambda corner, pad: (0.504 + 1.1e-3 * np.arange(64), 31, 0.071 + 5.4e-3 * np.arange(16),
+                                                   10e-9),
         "measure_trim": lambda corner: (measured, known[measured] - 1.8e-3, known[measured] + 1.8e-3, 0.5076),
         "measure_pi": lambda corner, every=1: ([row for row in rows if row[0] % every == 0], 60.7e-12),
         "measure_slicer_trips": lambda corner, code: (lane_trips, lane_trips - 1.7e-3, lane_trips + 1.7e-3),
-        "measure_zero_threshold": lambda corner: -2.5e-3,
+        "measure_zero_threshold": lambda corner, code, pad: -2.5e-3 + 0.1e-3 * (code - 31) + (pad - 0.53844),
     }
     calls = []
 
@@ -540,11 +749,27 @@ def test_table_set_fills_the_trim_table_from_its_measured_codes(tmp_path, monkey
     assert figures["trim_codes_measured"] == len(measured)
 
 
+def test_table_set_says_where_the_references_were_taken(tmp_path, monkeypatch):
+    codes = np.arange(128)
+    fake_measurements(monkeypatch, -61e-3 + 1.15e-3 * codes)
+    figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
+    assert figures["reference_vref_code"] == 31 and figures["pad_level_mv"] == pytest.approx(538.44)
+    assert figures["threshold_scale9_mv"] == pytest.approx(71 + 9 * 5.4)
+    comments = {name: " ".join(line[2:] for line in (tmp_path / "out" / name).read_text().splitlines()
+                               if line.startswith("# ")) for name in ["vref.txt", "scale.txt", "corner.txt", "trim.txt"]}
+    assert "operating point of each code" in comments["vref.txt"] and "(538.4 mV" in comments["vref.txt"]
+    assert "operating point of each scale" in comments["scale.txt"]
+    assert "at vref code 31, the code nearest the pad's mid level" in comments["scale.txt"]
+    assert "zero set at vref code 31" in comments["corner.txt"] and " ns hold" not in comments["scale.txt"]
+    assert "resolved to 0.100 mV" in comments["trim.txt"]
+    assert dict(tables.read_table(tmp_path / "out" / "corner.txt"))["zero_threshold_mv"] == pytest.approx(-2.5)
+
+
 def test_table_set_runs_every_deck_in_this_process_one_after_another(tmp_path, monkeypatch):
     codes = np.arange(128)
     calls = fake_measurements(monkeypatch, -61e-3 + 1.15e-3 * codes)
     figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
-    assert [name for name, _ in calls] == ["measure_pi", "measure_trim", "measure_references",
+    assert [name for name, _ in calls] == ["measure_pi", "measure_trim", "measure_pad_level", "measure_references",
                                            "measure_pulse", "measure_pad_mid", "measure_slicer_trips",
                                            "measure_ctle_dc", "measure_zero_threshold"]
     assert {process for _, process in calls} == {os.getpid()}
@@ -760,7 +985,9 @@ def test_missing_waveform_file_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="no waveform file"):
         tables.measure_ctle_dc(corner)
     with pytest.raises(BenchError, match="no waveform file"):
-        tables.measure_references(corner)
+        tables.measure_vref_tau(corner, 0.5384)
+    with pytest.raises(BenchError, match="wrote no points"):
+        tables.measure_references(corner, 0.5384)
     with pytest.raises(BenchError, match="no waveform file"):
         tables.measure_pi(corner, [0, 1])
 

@@ -277,11 +277,14 @@ def fill_pi(rows, every, period=WCK_PERIOD, codes=CODES):
 
 # ---------------------------------------------------------------- references
 
-VREF_HOLD = 60e-9
-JUMP_HOLD = 200e-9
-SCALE_FIRST_HOLD = 60e-9
-SCALE_HOLD = 20e-9
 SCALES = 16
+# The time constant's fit takes its final value from the last 5 % of the window, so a window shorter than about
+# nine time constants reads low. At ss_hot (12.8 ns with seed 1) a 100 ns window reads 0.5 % low and 120 ns 0.1 %.
+JUMP_START = 1e-9
+JUMP_WINDOW = 120e-9
+# Sweeps over code once fell back to gmin stepping and returned megaamps in a supply at some points, so every
+# operating point of a sweep must draw within a factor of two of the sweep's median supply power.
+SWEEP_POWER_RATIO = 2.0
 
 
 def bit_sources(name, width, value, vdd):
@@ -328,32 +331,137 @@ def front_end_levels(corner, name, pad, loads, nets, nominal=False, zero=False, 
     return {net: float(waves[net][0]) for net in nets}
 
 
-def measure_references(corner):
-    """vref at every code, the threshold at every scale and vref's time constant, from one transient.
+def printed_rows(text, label, width):
+    """Every line of the text that starts with `label`, as `width` numbers. A line under the label that does not
+    hold exactly `width` finite numbers is refused."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != label:
+            continue
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{label} line cannot be read: {line.strip()[:80]!r}") from None
+        if len(row) != width or not np.all(np.isfinite(row)):
+            raise BenchError(f"{label} line does not hold {width} numbers: {line.strip()[:80]!r}")
+        rows.append(row)
+    return rows
 
-    The vref codes are stepped at scale 9, then the code jumps from 63 to 0 for the time constant, then the scales
-    are stepped at vref code 32."""
-    events = [(code, SCALE_CODE_DEFAULT, VREF_HOLD) for code in range(CODES)]
-    events.append((0, SCALE_CODE_DEFAULT, JUMP_HOLD))
-    events += [(VREF_CODE_DEFAULT, scale, SCALE_FIRST_HOLD if scale == 0 else SCALE_HOLD) for scale in range(SCALES)]
-    starts = np.concatenate([[0.0], np.cumsum([hold for _, _, hold in events])])
-    stop = starts[-1]
+
+def deck_points(corner, name, lines, label, width):
+    """Run a deck whose .control section appends one line under `label` to {name}.txt at each of its points, and
+    read the points back. The log is no place for them, because ngspice's notes on stderr can split a line of its
+    own output."""
+    points = corner.folder / f"{name}.txt"
+    points.unlink(missing_ok=True)
+    run_ngspice(corner, name, "\n".join(lines))
+    if not points.is_file():
+        raise BenchError(f"the {name} deck wrote no points (see {corner.folder / (name + '.log')})")
+    return printed_rows(points.read_text(), label, width)
+
+
+def measure_pad_level(corner):
+    """Pad voltage with the far end at its middle level, from one operating point of driver, channel, termination
+    and the CTLE's input."""
+    pad = "\n".join([f'.include "{ROOT / "bench" / "parts" / "channel.sp"}"',
+                     sources.driver_spice([0], 0.0, "drive"), "Xchannel drive pad channel", "Xpad pad avddq 0 pad"])
+    lines = [
+        *front_end(corner, pad, loads=False),
+        *bit_sources("vref_code", 6, VREF_CODE_DEFAULT, corner.vdd),
+        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
+        ".control", "op", "let level = v(pad)", "echo PAD_LEVEL $&level >> pad_level.txt", "echo ANALYSIS_END DONE",
+        ".endc"]
+    rows = deck_points(corner, "pad_level", lines, "PAD_LEVEL", 1)
+    if len(rows) != 1:
+        raise BenchError(f"the pad_level deck wrote {len(rows)} pad levels, not one")
+    level = rows[0][0]
+    low = corner.vddq - sources.LEVEL_STEP
+    if not low < level < corner.vddq:
+        raise BenchError(f"the pad's mid level {level * 1e3:.1f} mV lies outside {low * 1e3:.1f} to {corner.vddq * 1e3:.1f} mV")
+    return level
+
+
+def nearest_vref_code(vref, level):
+    """The vref code whose vref lies nearest `level` (volts), the lower code on a tie. The table holds every code,
+    rising, and a level more than a step beyond either end is refused."""
+    vref = np.asarray(vref, float)
+    if vref.shape != (CODES,) or not np.all(np.isfinite(vref)) or np.any(np.diff(vref) <= 0):
+        raise BenchError(f"the vref table must hold {CODES} finite values that rise with the code")
+    if not np.isfinite(level):
+        raise BenchError("the pad's mid level is not a number")
+    if level < 2 * vref[0] - vref[1] or level > 2 * vref[-1] - vref[-2]:
+        raise BenchError(f"the pad's mid level {level * 1e3:.1f} mV lies beyond vref's range of {vref[0] * 1e3:.1f} to "
+                         f"{vref[-1] * 1e3:.1f} mV")
+    # a tie within a picovolt goes to the lower code, whatever the rounding
+    distance = np.abs(vref - level)
+    return int(np.flatnonzero(distance <= distance.min() + 1e-12)[0])
+
+
+def reference_sweep(corner, name, pad, settings):
+    """vref and vthp - vthn at each (vref code, scale) of `settings`, each from its own operating point in one deck,
+    the pad held at `pad` volts and the CTLE as the load. Returns both in volts, one entry a setting.
+
+    The slicers are left out. With their clocks low they draw no DC current from the references, and a sweep with
+    them agrees within 1 uV, but their floating tails send every operating point into gmin stepping at ten times
+    the CPU and now and then leave a threshold 0.05 mV off."""
+    settings = [(int(code), int(scale)) for code, scale in settings]
+    if not settings or any(not (0 <= code < CODES and 0 <= scale < SCALES) for code, scale in settings):
+        raise BenchError(f"reference settings must be vref codes below {CODES} and scales below {SCALES}")
+    first_code, first_scale = settings[0]
+    lines = [*front_end(corner, f"Vpad pad 0 {pad:.6g}", loads=False),
+             *bit_sources("vref_code", 6, first_code, corner.vdd),
+             *bit_sources("scale", 4, first_scale, corner.vdd),
+             ".control"]
+
+    # each point alters only the bits that change
+    previous = settings[0]
+    for code, scale in settings:
+        for source, width, now, before in [("vref_code", 6, code, previous[0]), ("scale", 4, scale, previous[1])]:
+            lines += [f"alter V{source}{bit} dc = {corner.vdd if (now >> bit) & 1 else 0}"
+                      for bit in range(width) if ((now ^ before) >> bit) & 1]
+        previous = (code, scale)
+        lines += ["op", "let vref_level = v(vref)", "let threshold = v(vthp) - v(vthn)",
+                  f"let power = -({corner.vdd} * i(Vvdd) + {corner.vddq} * i(Vvddq))",
+                  f"echo REFERENCES {code} {scale} $&vref_level $&threshold $&power >> {name}.txt"]
+    lines += ["echo ANALYSIS_END DONE", ".endc"]
+    rows = deck_points(corner, name, lines, "REFERENCES", 5)
+    if [(int(row[0]), int(row[1])) for row in rows] != settings:
+        raise BenchError(f"the {name} deck wrote {len(rows)} points, not its {len(settings)} settings in order "
+                         f"(see {corner.folder / (name + '.txt')})")
+
+    table = np.array(rows)
+    power = table[:, 4]
+    median = np.median(power)
+    outside = np.flatnonzero(~((power > median / SWEEP_POWER_RATIO) & (power < median * SWEEP_POWER_RATIO)))
+    if not median > 0 or outside.size:
+        worst = int(outside[0]) if outside.size else 0
+        raise BenchError(f"{name}: the operating point at vref code {settings[worst][0]}, scale {settings[worst][1]} "
+                         f"draws {power[worst] * 1e3:.3f} mW against the sweep's median of {median * 1e3:.3f} mW")
+    return table[:, 2], table[:, 3]
+
+
+def measure_vref_tau(corner, pad):
+    """vref's time constant after its code jumps from 63 to 0, the pad held at `pad` volts."""
+    stop = JUMP_START + JUMP_WINDOW
     body = "\n".join([
-        *front_end(corner, f"Vpad pad 0 {0.75 * corner.vddq}"),
-        *pwl_bits("vref_code", 6, [code for code, _, _ in events], starts[:-1], corner.vdd),
-        *pwl_bits("scale", 4, [scale for _, scale, _ in events], starts[:-1], corner.vdd),
+        *front_end(corner, f"Vpad pad 0 {pad:.6g}"),
+        *pwl_bits("vref_code", 6, [CODES - 1, 0], [0.0, JUMP_START], corner.vdd),
+        *bit_sources("scale", 4, SCALE_CODE_DEFAULT, corner.vdd),
         ".control", f"tran 10p {stop:.6g} 0 500p", "set wr_singlescale", "set wr_vecnames",
-        "wrdata references.txt v(vref) v(vthp) v(vthn)", "echo ANALYSIS_END DONE", ".endc"])
-    run_ngspice(corner, "references", body)
-    waves = read_wrdata(corner.folder / "references.txt", ["vref", "vthp", "vthn"], stop=stop)
-    ends = starts[1:] - 50e-12
-    vref = np.interp(ends[:CODES], waves["time"], waves["vref"])
-    threshold = np.interp(ends[CODES + 1:], waves["time"], waves["vthp"] - waves["vthn"])
-    jump = starts[CODES]
-    tau = time_constant(waves["time"], waves["vref"], jump, jump + JUMP_HOLD)
-    if 4 * tau > VREF_HOLD:
-        raise BenchError(f"vref's time constant of {tau * 1e9:.1f} ns is too long for its {VREF_HOLD * 1e9:.0f} ns hold a code")
-    return vref, threshold, tau
+        "wrdata vref_tau.txt v(vref)", "echo ANALYSIS_END DONE", ".endc"])
+    run_ngspice(corner, "vref_tau", body)
+    waves = read_wrdata(corner.folder / "vref_tau.txt", ["vref"], stop=stop)
+    return time_constant(waves["time"], waves["vref"], JUMP_START, stop)
+
+
+def measure_references(corner, pad):
+    """vref at every code, the code nearest the pad's mid level `pad` (volts), the threshold at every scale at that
+    code and vref's time constant. The levels are operating points with the pad held at `pad`."""
+    vref, _ = reference_sweep(corner, "references_vref", pad, [(code, SCALE_CODE_DEFAULT) for code in range(CODES)])
+    code = nearest_vref_code(vref, pad)
+    _, thresholds = reference_sweep(corner, "references_scale", pad, [(code, scale) for scale in range(SCALES)])
+    return vref, code, thresholds, measure_vref_tau(corner, pad)
 
 
 def time_constant(times, values, start, stop, upper=0.8, lower=0.02):
@@ -408,7 +516,8 @@ def pad_sweep(corner):
 
 
 def measure_ctle_dc(corner):
-    """CTLE output (outp - outn) against x = pad - vref at vref code 32, and the output common mode at x = 0."""
+    """CTLE output (outp - outn) against x = pad - vref at the default vref code, and the output common mode at
+    x = 0."""
     first, last, step = pad_sweep(corner)
     count = int(round((last - first) / step)) + 1
     body = "\n".join([
@@ -443,7 +552,9 @@ CLOCK_EDGE = 20e-12
 # Search step of each test a code, in volts, halving after the first so that every code is bracketed within
 # about 24 mV of its predicted trip point. The first code is reached by a few coarse tests of its own. The trip
 # at code 96 lies 6.8 mV above its prediction at ss_hot and further with wire loads doubled, past a 12 mV reach.
-TRIM_STEPS = [12e-3, 6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3]
+# The last step only carries the input on to the next code. A code's last two tests lie 0.2 mV apart, so its trip
+# point, halfway between the nearest 0 and 1, is resolved to 0.1 mV.
+TRIM_STEPS = [12e-3, 6e-3, 3e-3, 1.5e-3, 0.75e-3, 0.4e-3, 0.2e-3, 0.1e-3]
 TRIM_WARMUP = 6
 # Level of the forcing cycle before each test, on the side that forces the decision wanted.
 TRIM_FORCE = 20e-3
@@ -515,10 +626,11 @@ def trim_common_mode(corner, nominal=False):
     return (levels["outp"] + levels["outn"]) / 2
 
 
-def measure_zero_threshold(corner):
-    """vthp - vthn with zero set, at the pad's middle level: the replica's own offset, which calibration trims."""
-    levels = front_end_levels(corner, "zero_threshold", f"Vpad pad 0 {0.75 * corner.vddq}", True, ["vthp", "vthn"],
-                              zero=True)
+def measure_zero_threshold(corner, vref_code, pad):
+    """vthp - vthn with zero set at `vref_code`, the pad held at `pad` volts: the replica's own offset, which
+    calibration trims."""
+    levels = front_end_levels(corner, "zero_threshold", f"Vpad pad 0 {pad:.6g}", True, ["vthp", "vthn"], zero=True,
+                              vref_code=vref_code)
     return levels["vthp"] - levels["vthn"]
 
 
@@ -1072,18 +1184,20 @@ def write_tables(corner, folder, pi_every=1):
 
     measure("pi", lambda: measure_pi(corner, every=pi_every))
     measure("trim", measure_trim, corner)
-    measure("references", measure_references, corner)
+    measure("pad_level", measure_pad_level, corner)
+    measure("references", measure_references, corner, found["pad_level"])
     measure("pulse", lambda: (measure_pulse(corner, PULSE_BEFORE, PULSE_AFTER), measure_pad_mid(corner)))
     measure("slicer_trips", measure_slicer_trips, corner, TRIM_ZERO)
     measure("ctle_dc", measure_ctle_dc, corner)
-    measure("zero_threshold", measure_zero_threshold, corner)
+    measure("zero_threshold", lambda: measure_zero_threshold(corner, found["references"][1], found["pad_level"]))
     (pulse_times, pulse_values, _, pulse_offset), (pad_mid, output_mid) = found["pulse"]
     if abs(output_mid - pulse_offset) > 0.5e-3:
         raise BenchError(f"the all-middle operating point gives {output_mid * 1e3:.2f} mV at the CTLE output, "
                          f"the all-middle run {pulse_offset * 1e3:.2f} mV")
     x, out, common_mode = found["ctle_dc"]
     pad_first, pad_last, _ = pad_sweep(corner)
-    vref, thresholds, tau = found["references"]
+    pad_level = found["pad_level"]
+    vref, reference_code, thresholds, tau = found["references"]
     trim_measured, after_zero, after_one, trim_common = found["trim"]
     trips = fill_trim(trim_measured, (after_zero + after_one) / 2)
     memory = after_one - after_zero
@@ -1133,13 +1247,16 @@ def write_tables(corner, folder, pi_every=1):
             f" {SCALE_CODE_DEFAULT}, x = pad - vref, out = outp - outn",
             f"Output common mode at x = 0 is {common_mode * 1e3:.1f} mV"],
         "vref.txt": [
-            f"{generated} from the deck references", plain,
-            f"vref at the end of a {VREF_HOLD * 1e9:.0f} ns hold a code at scale {SCALE_CODE_DEFAULT},"
-            " CTLE and six slicers as the load, slicer clocks low"],
+            f"{generated} from the decks pad_level and references_vref", plain,
+            f"vref at the operating point of each code at scale {SCALE_CODE_DEFAULT} with the CTLE as the load (the slicers,"
+            " clocks low, draw no DC",
+            f"current and are left out), the pad held at its mid level ({pad_level * 1e3:.1f} mV from driver, channel and"
+            " termination)"],
         "scale.txt": [
-            f"{generated} from the deck references", plain,
-            f"vthp - vthn at vref code {VREF_CODE_DEFAULT} with zero clear, at the end of a {SCALE_HOLD * 1e9:.0f} ns"
-            " hold a code, six slicers as the load, slicer clocks low"],
+            f"{generated} from the decks pad_level, references_vref and references_scale", plain,
+            f"vthp - vthn at the operating point of each scale with zero clear at vref code {reference_code}, the code"
+            " nearest the pad's mid",
+            f"level, the pad held there ({pad_level * 1e3:.1f} mV), the CTLE as the load and the slicers left out"],
         "trim.txt": [
             f"{generated} from the deck trim", nominal,
             "Differential input at which a slicer's decision changes, refp and refn tied, clocked at 4 GHz,",
@@ -1171,12 +1288,13 @@ def write_tables(corner, folder, pi_every=1):
             "slicer s trips at trim(code) + offset(s). The CTLE's and the replica's offsets are in ctle_dc.txt,",
             "scale.txt and zero_threshold_mv."],
         "corner.txt": [
-            f"{generated} from the decks pulse_mid, pad_mid, references, zero_threshold and pi_sweep", plain,
+            f"{generated} from the decks pulse_mid, pad_mid, vref_tau, zero_threshold and pi_sweep", plain,
             f"launch_ps is the launch of symbol 0 at the driver ({T_SYMBOL0 * 1e12:.0f} ps in every lane deck) minus",
             f"the first rising mid-rail crossing of wck0 at the lane's pins ({wck_edge * 1e12:.2f} ps), the zero of pi.txt",
             "pad_mid_mv is the pad voltage at the operating point of the all-middle run",
             f"vref_tau_ps is a first-order fit to vref after its code jumps from {CODES - 1} to 0",
-            "zero_threshold_mv is vthp - vthn with zero set and the pad at 0.75 VDDQ",
+            f"zero_threshold_mv is vthp - vthn with zero set at vref code {reference_code}, the code nearest the pad's"
+            f" mid level, the pad held there ({pad_level * 1e3:.1f} mV)",
             "CPU seconds: " + ", ".join(f"{label} {seconds:.1f}" for label, seconds in cpu.items())
             + f", total {total:.1f}"],
     }
@@ -1197,6 +1315,7 @@ def write_tables(corner, folder, pi_every=1):
         "pad_mid_mv": pad_mid * 1e3, "launch_ps": launch * 1e12, "wck0_edge_ps": wck_edge * 1e12,
         "ctle_gain_g0": small_signal_gain(x, out), "ctle_out_at_0_mv": float(np.interp(0.0, x, out)) * 1e3,
         "ctle_common_mode_mv": common_mode * 1e3,
+        "pad_level_mv": pad_level * 1e3, "reference_vref_code": reference_code,
         "vref_code0_mv": vref[0] * 1e3, "vref_code63_mv": vref[-1] * 1e3,
         "vref_step_min_mv": np.diff(vref).min() * 1e3, "vref_step_max_mv": np.diff(vref).max() * 1e3,
         "threshold_scale0_mv": thresholds[0] * 1e3, "threshold_scale9_mv": thresholds[SCALE_CODE_DEFAULT] * 1e3,
