@@ -59,8 +59,8 @@ def ramp_vref(step=1.1e-3):
     return 0.504 + step * np.arange(CODES)
 
 
-@pytest.mark.parametrize("level, code", [(0.5384, 31), (0.504 + 30.49e-3 * 1.1, 30), (0.504 + 30.51e-3 * 1.1, 31),
-                                         (0.504 - 0.9e-3, 0), (0.504 + 63.9e-3 * 1.1, 63)])
+@pytest.mark.parametrize("level, code", [(0.5384, 31), (0.504 + 30.49 * 1.1e-3, 30), (0.504 + 30.51 * 1.1e-3, 31),
+                                         (0.504 - 0.9e-3, 0), (0.504 + 63.9 * 1.1e-3, 63)])
 def test_nearest_vref_code_of_a_known_table(level, code):
     assert tables.nearest_vref_code(ramp_vref(), level) == code
 
