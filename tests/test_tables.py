@@ -90,8 +90,8 @@ def test_printed_rows_are_read_strictly():
     assert tables.printed_rows(text, "REFERENCES", 5) == [[0, 9, 0.504599, 0.121654, 0.000457777],
                                                           [1, 9, 0.50571, 0.12178, 0.000458966]]
     assert tables.printed_rows(text, "PAD_LEVEL", 1) == []
-    for line, message in [("REFERENCES 2 9 0.5x 0.12 0.0004", "cannot be read"), ("REFERENCES 2 9 0.5 0.12", "5 numbers"),
-                          ("REFERENCES 2 9 nan 0.12 0.0004", "5 numbers")]:
+    for line, message in [("REFERENCES 2 9 0.5x 0.12 0.0004", "cannot be read"),
+                          ("REFERENCES 2 9 0.5 0.12", "5 numbers"), ("REFERENCES 2 9 nan 0.12 0.0004", "5 numbers")]:
         with pytest.raises(BenchError, match=message):
             tables.printed_rows(text + line + "\n", "REFERENCES", 5)
 
@@ -755,8 +755,10 @@ def test_table_set_says_where_the_references_were_taken(tmp_path, monkeypatch):
     figures = tables.write_tables(fake_corner(tmp_path), tmp_path / "out")
     assert figures["reference_vref_code"] == 31 and figures["pad_level_mv"] == pytest.approx(538.44)
     assert figures["threshold_scale9_mv"] == pytest.approx(71 + 9 * 5.4)
-    comments = {name: " ".join(line[2:] for line in (tmp_path / "out" / name).read_text().splitlines()
-                               if line.startswith("# ")) for name in ["vref.txt", "scale.txt", "corner.txt", "trim.txt"]}
+    comments = {}
+    for name in ["vref.txt", "scale.txt", "corner.txt", "trim.txt"]:
+        lines = (tmp_path / "out" / name).read_text().splitlines()
+        comments[name] = " ".join(line[2:] for line in lines if line.startswith("# "))
     assert "operating point of each code" in comments["vref.txt"] and "(538.4 mV" in comments["vref.txt"]
     assert "operating point of each scale" in comments["scale.txt"]
     assert "at vref code 31, the code nearest the pad's mid level" in comments["scale.txt"]
