@@ -3,7 +3,8 @@
 // The model's CTLE alone, driven by a recorded pad and vref on a 1 ps grid
 // (+drive=FILE, lines 't_ps pad_mv vref_mv'), its output written to
 // +out=FILE. It starts from the operating point of the first line, parked
-// with +park. +dc=FILE instead writes the operating points of every line.
+// with +park. +dc=FILE instead writes the operating points of every line, and
+// +nodes adds the five node voltages to every output line.
 module ctle_model_tb;
 
   ctle_model ctle ();
@@ -12,9 +13,10 @@ module ctle_model_tb;
     string tables, drive, out, dc_name, line;
     int    input_file, output_file, line_number, parked;
     real   t, pad, reference, expected_t, value;
-    bit    solved, started;
+    bit    solved, started, nodes;
     if (!$value$plusargs("tables=%s", tables)) ctle.reader.stop("no +tables=FOLDER given");
     if (!$value$plusargs("park=%d", parked)) parked = 0;
+    nodes = $test$plusargs("nodes");
     ctle.load(tables);
     if ($value$plusargs("dc=%s", dc_name)) drive = dc_name;
     else if (!$value$plusargs("drive=%s", drive)) ctle.reader.stop("no +drive=FILE or +dc=FILE given");
@@ -23,7 +25,8 @@ module ctle_model_tb;
     if (input_file == 0) ctle.reader.stop($sformatf("cannot open %s", drive));
     output_file = $fopen(out, "w");
     if (output_file == 0) ctle.reader.stop($sformatf("cannot write %s", out));
-    $fwrite(output_file, "# t_ps out_mv, the model's CTLE on %s\n", drive);
+    $fwrite(output_file, "# t_ps out_mv%s, the model's CTLE on %s\n",
+            nodes ? " pad_gate_mv source_pad_mv source_ref_mv outp_mv outn_mv" : "", drive);
     line_number = 0;
     started = 1'b0;
     while ($fgets(line, input_file) != 0) begin
@@ -39,6 +42,8 @@ module ctle_model_tb;
       if (dc_name != "") begin
         value = ctle.dc_output_mv(pad, reference, parked != 0, solved);
         if (!solved) ctle.reader.stop($sformatf("%s line %0d: no operating point", drive, line_number));
+        // dc_output_mv leaves the state as it was, so the nodes need their own solve
+        if (nodes) void'(ctle.dc(pad, reference, parked != 0, 1'b1));
       end else begin
         if (started && t != expected_t)
           ctle.reader.stop($sformatf("%s line %0d: %f ps, %f ps wanted on the 1 ps grid", drive, line_number, t,
@@ -53,7 +58,10 @@ module ctle_model_tb;
         value = ctle.output_mv();
         expected_t = t + 1.0;
       end
-      $fwrite(output_file, "%0.1f %0.6f\n", t, value);
+      $fwrite(output_file, "%0.1f %0.6f", t, value);
+      if (nodes)
+        for (int k = 0; k < ctle.NODES; k++) $fwrite(output_file, " %0.6f", 1.0e3 * ctle.v[k]);
+      $fwrite(output_file, "\n");
     end
     $fclose(input_file);
     $fclose(output_file);

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from lib import lane_deck, mismatch  # noqa: E402
 from lib.common import BenchError  # noqa: E402
-from lib.lane_constants import TRIM_ZERO  # noqa: E402
+from lib.lane_constants import T_SYMBOL0, TRIM_ZERO, UI  # noqa: E402
+from lib.simulation import Corner  # noqa: E402
 
 
 def test_sel_decode_toggles_one_wire_a_step():
@@ -189,3 +190,46 @@ def test_missing_or_garbled_energy_inputs_fail():
         lane_deck.block_energy(waves_for(powers), meters, VDD, VDDQ, 0, 3e-9)
     with pytest.raises(BenchError, match="level"):
         lane_deck.block_energy(waves_for(powers), meters, float("nan"), VDDQ, 0, 2e-9)
+
+
+# the pad's and the CTLE's pulse
+
+def pulse_deck(folder, start=0.0):
+    """run_ngspice for the pulse deck: a 100 mV bump on the pad 200 ps after the pulse's launch, seen at the CTLE
+    output as 80 mV on top of its 20 mV offset, and the step to +1 later on."""
+    launch = T_SYMBOL0 + 24 * UI
+
+    def run(corner, name, body, **options):
+        times = np.arange(start, 9.54e-9, 0.5e-12)
+        pad = 0.54 + 0.1 * np.exp(-((times - launch - 200e-12) / 50e-12) ** 2) + 0.15 * (times > launch + 33 * UI)
+        outp, outn = 0.51 + 0.5 * (pad - 0.54), 0.49 - 0.3 * (pad - 0.54)
+        rows = np.column_stack([times, pad, np.full(times.size, 0.525), outp, outn, np.full(times.size, 0.56),
+                                np.full(times.size, 0.45)])
+        np.savetxt(folder / "pulse.txt", rows, fmt="%.9e", comments="",
+                   header="time v(pad) v(vref) v(outp) v(outn) v(vthp) v(vthn)")
+        return "ANALYSIS_END"
+    return run
+
+
+def corner_in(folder):
+    return Corner("tt", "tt", 0.7, 0.7, 25, 1.0, 1.0, 1.0, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def test_pulse_deck_gives_both_pulses_against_the_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_deck, "run_ngspice", pulse_deck(tmp_path))
+    times, pad, ctle, levels, record = lane_deck.measure_pulse(corner_in(tmp_path))
+    assert times[0] == 0 and np.allclose(np.diff(times), 1e-12) and times.size == 33 * 125
+    assert times[np.argmax(pad)] == pytest.approx(200e-12) and pad.max() == pytest.approx(0.1, rel=1e-6)
+    assert times[np.argmax(ctle)] == pytest.approx(200e-12) and ctle.max() == pytest.approx(0.08, rel=1e-6)
+    assert levels["pad"] == pytest.approx(0.54) and levels["outp"] - levels["outn"] == pytest.approx(0.02)
+    assert record["time"][0] == 0 and record["out"][0] == pytest.approx(0.02)
+    assert record["pad"][-1] == pytest.approx(0.69) and record["vref"][-1] == pytest.approx(0.525)
+
+
+def test_pulse_deck_refuses_a_missing_or_late_waveform(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane_deck, "run_ngspice", lambda corner, name, body, **options: "ANALYSIS_END")
+    with pytest.raises(BenchError, match="no waveform file"):
+        lane_deck.measure_pulse(corner_in(tmp_path))
+    monkeypatch.setattr(lane_deck, "run_ngspice", pulse_deck(tmp_path, start=1e-12))
+    with pytest.raises(BenchError, match="does not start at its operating point"):
+        lane_deck.measure_pulse(corner_in(tmp_path))

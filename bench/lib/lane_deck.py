@@ -347,10 +347,11 @@ def measure_pulse(corner, symbols_before=24, symbols_after=32, symbols_step=16):
     pad = np.interp(grid, waves["time"], waves["pad"])
     vref = np.interp(grid, waves["time"], waves["vref"])
     out = np.interp(grid, waves["time"], waves["outp"] - waves["outn"])
-    keep = (grid >= launch) & (grid < step)
+    # The grid is cut by index, because the launch, a sum of UIs, can lie a rounding error above its own grid point.
+    keep = slice(int(round(launch * 1e12)), int(round(step * 1e12)))
     record = {"time": grid, "pad": pad, "vref": vref, "out": out}
-    return (grid[keep] - launch, pad[keep] - levels["pad"], out[keep] - (levels["outp"] - levels["outn"]), levels,
-            record)
+    return (grid[keep] - grid[keep][0], pad[keep] - levels["pad"], out[keep] - (levels["outp"] - levels["outn"]),
+            levels, record)
 
 
 def measure_clock_delay(corner, start_code=0, duration=2.0e-9 + STOP_SKEW):
