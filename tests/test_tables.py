@@ -505,7 +505,6 @@ def fake_measurements(monkeypatch, known):
     levels = {"pad": 0.5384, "vref": 0.5255, "outp": 0.512, "outn": 0.4925, "vthp": 0.56, "vthn": 0.45}
     record = {"time": np.arange(0, 800e-12, 1e-12)}
     record.update(pad=np.full(800, 0.5384), vref=np.full(800, 0.5255), out=np.full(800, 0.0195))
-    vgs, vds, vsb = (count for _, _, count in tables.ctle_tables.PAIR_AXES.values())
     pair = np.array(pair_rows()) * [1e-6, 1e-15, 1e-15, 1e-15]
     switch = np.array(good_tables()["ctle_switch.txt"]) * [1e-6, 1e-15]
     elements = {key: 1e-13 if key.endswith("_ff") else 700.0 for key in tables.ctle_tables.ELEMENTS}
