@@ -27,6 +27,7 @@ module lane_model (
   localparam int  ASSERT_PRINTS = 100;
   localparam int  HISTORY       = 65536;
   localparam int  PULSE_CAPACITY = 16384;
+  localparam int  RESTART_PS    = 8192;
   // the CTLE's pulse response counts as settled below this share of its peak
   localparam real SETTLED_SHARE = 1.0e-4;
 
@@ -446,7 +447,7 @@ module lane_model (
   // pad voltage above its middle level
   function automatic real y_lin(input real t);
     real sum, position;
-    int  oldest, i;
+    int  oldest, i, level;
     pad_cursor = seek_from(pad_cursor, t - pulse_start_ps);
     oldest = (generated - RING > first_symbol) ? generated - RING : first_symbol;
     sum = 0.0;
@@ -454,9 +455,12 @@ module lane_model (
     for (int k = pad_cursor; k >= oldest; k--) begin
       position = t - launch_time[k & MASK] - pulse_start_ps;
       if (position >= pulse_rows - 1) break;
-      if (sent[k & MASK] != 0 && position >= 0.0) begin
+      // The symbol is widened to int first, because Verilator converts a byte to real through its slow
+      // wide-integer path.
+      level = int'(sent[k & MASK]);
+      if (level != 0 && position >= 0.0) begin
         i = $rtoi(position);
-        sum += sent[k & MASK] * (pulse_mv[i] + (position - i) * (pulse_mv[i + 1] - pulse_mv[i]));
+        sum += level * (pulse_mv[i] + (position - i) * (pulse_mv[i + 1] - pulse_mv[i]));
       end
     end
     return sum;
@@ -492,8 +496,12 @@ module lane_model (
     real    pad, reference, decay, remaining;
     bit     lagging;
     target = longint'($floor(t)) + 1;
+
+    // After a long pause (a reset), the integration starts again from the operating point RESTART_PS
+    // before the target: the CTLE forgets its start within a few of its 0.3 ns time constants.
+    if (ctle_started && target - ctle_time > longint'(HISTORY) / 2) ctle_started = 1'b0;
     if (!ctle_started) begin
-      ctle_time = target - 1;
+      ctle_time = target - longint'(RESTART_PS);
       pad = pad_mid_mv + y_lin(real'(ctle_time));
       if (!ctle.dc(pad * 1.0e-3, v_ref(real'(ctle_time)) * 1.0e-3, park_now, 1'b1))
         stop($sformatf("the CTLE has no operating point at %0d ps", ctle_time));
