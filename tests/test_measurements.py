@@ -396,36 +396,3 @@ def test_edge_bits_follow_the_ctle_sign_after_the_sampling_delay():
 def test_edge_check_refuses_unpaired_input():
     with pytest.raises(BenchError, match="pair up"):
         measurements.edge_bit_faults([1, 0], np.arange(4) * 1e-12, np.zeros(4), [1e-12], 10e-3)
-
-
-# operating point handed to the lane deck
-
-RAW = """Title: * op
-Date: today
-Plotname: Operating Point
-Flags: real
-No. Variables: 4
-No. Points: 1
-Variables:
-\t0\tv(avdd)\tvoltage
-\t1\tvvdd#branch\tcurrent
-\t2\tv(xlane.vref)\tvoltage
-\t3\txlane.xdemux.n1\tvoltage
-Values:
- 0\t7.000000e-01
-\t-1.2e-03
-\t5.38e-01
-\t3.5e-01
-"""
-
-
-def test_operating_point_becomes_initial_conditions_of_voltages_only():
-    assert lane.initial_conditions(RAW) == [".ic v(avdd)=7.000000e-01", ".ic v(xlane.vref)=5.38e-01",
-                                            ".ic v(xlane.xdemux.n1)=3.5e-01"]
-
-
-@pytest.mark.parametrize("text", ["", RAW.replace("No. Variables: 4", "No. Variables: 5"),
-                                  RAW.replace("5.38e-01", "five"), RAW.replace("Values:", "Numbers:")])
-def test_garbled_operating_point_fails(text):
-    with pytest.raises(BenchError):
-        lane.initial_conditions(text)

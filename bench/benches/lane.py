@@ -14,7 +14,7 @@ from lib.common import NUMBER, BenchError, compile_run, cpu_seconds
 from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
 from lib.measurements import (align_by_correlation, check_latency, code_excursion, count_symbol_errors,
                               decode_cycles, edge_bit_faults, edge_faults, eye_metrics, eye_middle, eye_openings,
-                              match_samples, openings_at_instants, parse_logic_log, rising_edges)
+                              match_samples, openings_at_instants, pairs_at_lag, parse_logic_log, rising_edges)
 from lib.simulation import read_wrdata, run_ngspice
 from parts import sources
 
@@ -34,10 +34,19 @@ def lane_symbols(count):
     return sources.bits_to_symbols(bits)[:count]
 
 
-# ---------------------------------------------------------------- the lane deck
+# ---------------------------------------------------------------- the lane deck's starting point
 
-def initial_conditions(text):
-    """The node voltages of an operating point in ngspice's ASCII raw format, as .ic lines."""
+# Blocks and nets of the front end whose voltages the lane deck takes from the mismatched front end alone. iref is
+# a port of the lane, so both decks name it at their top level.
+SETTLED_BLOCKS = ("xref", "xbias", "xctle")
+SETTLED_NETS = ("vref", "vthp", "vthn", "vbn", "outp", "outn")
+SETTLED_PORTS = ("iref",)
+# ngspice's echo prints six digits, which is 1 uV on these nodes
+START_TOLERANCE = 1e-5
+
+
+def operating_point(text):
+    """The node voltages of an operating point in ngspice's ASCII raw format, by node name."""
     lines = text.splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
@@ -49,20 +58,104 @@ def initial_conditions(text):
     numbers = " ".join(lines[values + 1:]).split()
     if len(variables) != count or any(len(fields) != 3 for fields in variables) or len(numbers) != count + 1:
         raise BenchError(f"the operating point file does not hold {count} variables and their values")
-    found = []
+    point = {}
     for (_, name, kind), value in zip(variables, numbers[1:]):
         if kind != "voltage":
             continue
         if not re.fullmatch(NUMBER, value):
             raise BenchError(f"the operating point of {name} cannot be read: {value!r}")
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        found.append(f".ic v({node})={value}")
-    if not found:
+        node = (name[2:-1] if name.startswith("v(") and name.endswith(")") else name).lower()
+        # A device's own nodes (n.xlane.xctle.n1#di) take no .ic, so the transient's operating point solves them.
+        if "#" not in node:
+            point[node] = float(value)
+    if not point:
         raise BenchError("the operating point holds no node voltage")
-    return found
+    return point
 
 
-def run_lane(corner, trained, symbols, stop=None):
+def initial_conditions(point):
+    return [f".ic v({node})={value:.12g}" for node, value in point.items()]
+
+
+def lane_node(name, place="xlane"):
+    """The lane deck's name for a node of the front-end deck that the start takes, None for one it leaves."""
+    if name in SETTLED_PORTS:
+        return name
+    if name in SETTLED_NETS or ("." in name and name.split(".", 1)[0] in SETTLED_BLOCKS):
+        return f"{place}.{name}"
+    return None
+
+
+def settled_start(lane_point, front_point):
+    """The nominal lane's operating point with every node of the references, the bias and the CTLE taken from the
+    mismatched front end's own. Returns the start and the lane nodes that came from the front end."""
+    missing = [net for net in (*SETTLED_NETS, *SETTLED_PORTS) if net not in front_point]
+    missing += [f"any node of {block}" for block in SETTLED_BLOCKS
+                if not any(name.startswith(f"{block}.") for name in front_point)]
+    if missing:
+        raise BenchError(f"the front end's operating point lacks {', '.join(missing)}")
+    taken = {}
+    for name, value in front_point.items():
+        node = lane_node(name)
+        if node is None:
+            continue
+        if node not in lane_point:
+            raise BenchError(f"the front end's node {name} would be {node} in the lane, which has no such node")
+        taken[node] = value
+    return {**lane_point, **taken}, list(taken)
+
+
+def start_probes(nodes):
+    """Control lines that print each node's voltage at the transient's first point."""
+    lines = []
+    for index, node in enumerate(nodes):
+        lines += [f"let start{index} = v({node})[0]", f"echo START {node} $&start{index}"]
+    return lines
+
+
+def check_start(text, wanted, tolerance=START_TOLERANCE):
+    """Refuse a lane deck whose log does not show every wanted node at its initial condition at time zero."""
+    if not wanted:
+        raise BenchError("no node of the start to check")
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "START":
+            continue
+        if len(fields) != 3 or not re.fullmatch(NUMBER, fields[2]):
+            raise BenchError(f"the lane deck's start line cannot be read: {line[:80]!r}")
+        if fields[1] in found:
+            raise BenchError(f"the lane deck prints the start of {fields[1]} twice")
+        found[fields[1]] = float(fields[2])
+    for node, value in wanted.items():
+        if node not in found:
+            raise BenchError(f"the lane deck prints no start for {node}")
+        if abs(found[node] - value) > tolerance:
+            raise BenchError(f"{node} starts at {found[node] * 1e3:.3f} mV in the lane deck, not at its initial "
+                             f"condition of {value * 1e3:.3f} mV")
+    return len(wanted)
+
+
+def front_end_deck(corner, registers, pad):
+    """The front end alone, as the tables measure it, on the lane's register codes with the pad held at `pad` volts,
+    and an operating point written as ASCII raw."""
+    controls = lane_deck.control_sources(corner.vdd, **registers)
+    own = {line.split()[0].lower() for line in controls.splitlines()}
+    lines = [line.strip() for line in tables.front_end(corner, f"Vpad pad 0 {pad:.12g}")
+             if line.split()[0].lower() not in own]
+    return "\n".join([*lines, controls, ".control", "op", "set filetype=ascii", "write front_end_op.raw",
+                      "echo ANALYSIS_END DONE", ".endc"])
+
+
+def front_end_point(corner, registers, pad):
+    """The front end's own operating point with the corner's mismatch, which draws each device as in the lane."""
+    run_ngspice(corner, "front_end_op", front_end_deck(corner, registers, pad))
+    return operating_point((corner.folder / "front_end_op.raw").read_text())
+
+
+# ---------------------------------------------------------------- the lane deck
+
+def run_lane(corner, trained, symbols, figures, stop=None):
     """The whole lane on the trained codes, the loop live from the trained interpolator code."""
     folder = corner.folder
     (folder / "lane_start.vh").write_text(f"localparam START_CODE = {int(trained['code'])};\n")
@@ -87,15 +180,21 @@ def run_lane(corner, trained, symbols, stop=None):
         f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
         lane_deck.lane_instance("lane_metered")]
 
-    # The operating point of the nominal devices with sel at the start code. With mismatch, Newton, gmin and source
-    # stepping and the transient operating point can all fail, even from this point (ss_hot, seed 1), and a supply
-    # ramp settles vref's 10 ns far too slowly. So the mismatched lane starts from the nominal point (uic), which
-    # differs from its own by the offsets that settle within the first of the words that the bench skips.
+    # The whole mismatched lane finds no operating point at ss_hot, even with the nominal one as a nodeset. So an .ic
+    # holds every node at the nominal lane's point (sel at the start code), and the references, bias and CTLE at the
+    # mismatched front end's own, and the transient's operating point solves only the devices' internal nodes. We
+    # avoid uic, which starts those nodes at 0 V: the kick took vref 10 ns to recover (Design failures, Lane bench).
     start_sel = lane_deck.sel_from_code(int(trained["code"]))
     run_ngspice(corner, "lane_op", "\n".join([
         *circuit, lane_deck.control_sources(corner.vdd, start_code_sel=start_sel, **registers),
         ".control", "op", "set filetype=ascii", "write lane_op.raw", "echo ANALYSIS_END DONE", ".endc"]), nominal=True)
-    start = initial_conditions((folder / "lane_op.raw").read_text())
+    lane_point = operating_point((folder / "lane_op.raw").read_text())
+    if "pad" not in lane_point:
+        raise BenchError("the nominal lane's operating point has no pad voltage")
+    front_started = cpu_seconds()
+    front_point = front_end_point(corner, registers, lane_point["pad"])
+    figures["cpu_front_end_op_s"] = cpu_seconds() - front_started
+    start, settled = settled_start(lane_point, front_point)
 
     # d_cosim fills a Verilog vector from its most significant bit, so the lists run MSB first
     q = " ".join(f"q{index}" for index in range(11, -1, -1))
@@ -104,7 +203,7 @@ def run_lane(corner, trained, symbols, stop=None):
     clocks = ["ckd", "ckdb", "cke", "ckeb", "ckd_s0", "ckd_s1", "ckdb_s0", "ckdb_s1", "cke_s", "ckeb_s"]
     currents = [meter.vector for meter in meters]
     body = "\n".join([
-        *circuit, lane_deck.control_sources(corner.vdd, **registers), *start,
+        *circuit, lane_deck.control_sources(corner.vdd, **registers), *initial_conditions(start),
         "* logic: deser, phase loop and checker in Icarus",
         f"Aadc [rstn ck2 {q}] [grstn gck2 g{q.replace(' ', ' g')}] logic_in",
         f"Alogic [grstn gck2 g{q.replace(' ', ' g')}] [{dsel.replace('dsel', 'gsel')}] logic",
@@ -116,17 +215,51 @@ def run_lane(corner, trained, symbols, stop=None):
         f".model logic_out dac_bridge(out_low=0 out_high={corner.vdd} out_undef={corner.vdd / 2} t_rise=20p t_fall=20p)",
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"lane_logic.vvp\"] delay=1e-12",
         "* A 3 ps step limit saves CPU. A 5 ps limit ended some runs with \"Timestep too small\".",
-        ".control", f"tran 1p {stop:.4g} 0 3p uic", "rusage all", "set wr_singlescale", "set wr_vecnames",
-        "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) " + " ".join(f"v(xlane.{name})" for name in clocks)
-        + " i(vvdd) i(vvddq) v(wck0) " + " ".join(currents),
+        ".control", f"tran 1p {stop:.4g} 0 3p", "rusage all", *start_probes(settled),
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata lane.txt v(xlane.outp) v(xlane.outn) v(pad) v(xlane.vref) "
+        + " ".join(f"v(xlane.{name})" for name in clocks) + " i(vvdd) i(vvddq) v(wck0) " + " ".join(currents),
         "echo ANALYSIS_END DONE", ".endc"])
-    run_ngspice(corner, "lane", body)
-    names = ["outp", "outn", "pad", *clocks, "ivdd", "ivddq", "wck0", *(meter.source for meter in meters)]
+    # ngspice ignores an .ic on a misspelt node inside a subcircuit without a warning
+    check_start(run_ngspice(corner, "lane", body), {node: start[node] for node in settled})
+    names = ["outp", "outn", "pad", "vref", *clocks, "ivdd", "ivddq", "wck0", *(meter.source for meter in meters)]
     waves = read_wrdata(folder / "lane.txt", names, stop=stop)
     log = folder / "logic.log"
     if not log.is_file():
         raise BenchError("the logic wrote no logic.log; d_cosim did not run it")
     return waves, parse_logic_log(log.read_text()), meters
+
+
+# ---------------------------------------------------------------- vref over the compared symbols
+
+def window_mean(times, values, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    inside = (times > start) & (times < stop)
+    edges = np.concatenate([[start], times[inside], [stop]])
+    levels = np.concatenate([[np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]])
+    return float(np.sum((levels[1:] + levels[:-1]) / 2 * np.diff(edges)) / (stop - start))
+
+
+def reference_drift(times, values, first, stop, delay, word=WORD_SYMBOLS, t_first=T_SYMBOL0):
+    """A waveform's mean over sent symbols first to stop - 1, and its mean over the last word of them minus its mean
+    over the first word. Each symbol spans the UI centred `delay` after its launch."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.size < 2 or values.shape != times.shape:
+        raise BenchError("vref: waveform missing or garbled")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)) or np.any(np.diff(times) < 0):
+        raise BenchError("vref: the waveform is not finite or its time does not rise")
+    if not np.isfinite(delay):
+        raise BenchError(f"vref: the sampling delay {delay!r} is not a number")
+    if stop - first < 2 * word:
+        raise BenchError(f"vref: {stop - first} compared symbols do not hold two separate words of {word}")
+
+    def mean(begin, end):
+        start, finish = (t_first + symbol * UI + delay - UI / 2 for symbol in (begin, end))
+        if start < times[0] or finish > times[-1]:
+            raise BenchError(f"vref: symbols {begin} to {end - 1} lie outside the waveform")
+        return window_mean(times, values, start, finish)
+
+    return mean(first, stop), mean(stop - word, stop) - mean(first, first + word)
 
 
 # ---------------------------------------------------------------- training on the model
@@ -192,8 +325,8 @@ def bench_lane(corner):
 
     # the transistor lane on the trained codes
     lane_started = cpu_seconds()
-    waves, logic, meters = run_lane(corner, trained, sent[:count])
-    figures["cpu_lane_deck_s"] = cpu_seconds() - lane_started
+    waves, logic, meters = run_lane(corner, trained, sent[:count], figures)
+    figures["cpu_lane_deck_s"] = cpu_seconds() - lane_started - figures["cpu_front_end_op_s"]
 
     # symbols, counted by the bench and by the logic's checker
     decided, edges, cycle_times = decode_cycles(logic["cycles"])
@@ -207,6 +340,7 @@ def bench_lane(corner):
         raise BenchError("the loop never updated")
     first = int(np.searchsorted(cycle_times, updates[0]["time"], side="right"))
     errors, checked = count_symbol_errors(decided, sent, lag, first)
+    start, stop = pairs_at_lag(decided, sent, lag, first)
     last = logic["words"][-1]
     figures["symbol_errors"] = errors
     figures["symbols_checked"] = checked
@@ -217,6 +351,13 @@ def bench_lane(corner):
     figures["code_excursion"] = code_excursion([word["code"] for word in logic["words"]], int(trained["code"]))
     agree = last["seeded"] == 1 and last["stuck"] == 0 and (errors == 0) == (last["symbol_errors"] == 0)
     figures["checker_agrees"] = int(agree)
+
+    # vref over the compared symbols, and against the pad's mid level from this point's own tables
+    vref, drift = reference_drift(waves["time"], waves["vref"], start + lag, stop + lag,
+                                  table_figures["pulse_peak_ps"] * 1e-12)
+    figures["vref_lane_mv"] = vref * 1e3
+    figures["vref_drift_mv"] = drift * 1e3
+    figures["vref_minus_pad_mid_mv"] = vref * 1e3 - table_figures["pad_mid_mv"]
 
     # eyes at the CTLE output, transistors and model, by the same definition on the same symbols
     signal = waves["outp"] - waves["outn"]

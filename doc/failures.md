@@ -85,8 +85,29 @@ takes its start code once the override is on and expects as many moves as the co
 stepping, source stepping and ngspice's own transient operating point all failed on the whole lane deck at ss_hot
 (CI's first run of the trained lane). Node voltages from the same deck without mismatch did not help as a
 `.nodeset` at ss_hot with wire loads doubled, and a supply ramp left `vref` at 72 mV, because its node settles with
-10 ns. The nominal lane's own operating point converges by source stepping, so the mismatched deck now starts from
-it (`uic`). The two differ by offsets of a few mV that settle within the first word, which the bench does not count.
+10 ns. The nominal lane's own operating point converges by source stepping, so the mismatched deck started from it
+(`uic`), on the view that the two differ by offsets of a few mV that settle within the first word. They did not, as
+the next two entries show.
+
+**The whole mismatched lane found no operating point from a nodeset either.** We tried it again at ss_hot with wire
+loads doubled, seed 1 and the trained codes (`vref_code` 13, `scale` 7). With the nominal lane's point as a
+`.nodeset` on every node, Newton, dynamic and true gmin stepping, source stepping and the transient operating point
+all failed, the last with "Timestep too small" after 237 CPU s. The same nodeset with the front end's nodes taken
+from its own mismatched operating point failed the same way (249 CPU s), and so did `gminsteps=50 srcsteps=50
+itl1=500` on top of it (307 CPU s). The supply branches read NaN at the end and the node that ngspice blamed moved
+from run to run (`xlane.ckd_s0`, `pad`, `xlane.xslicer0.tail`), so the iterate went NaN somewhere in the lane, and a
+closer start for the front end did not reach it (hand runs of the lane bench's deck).
+
+**Mismatched front-end values under `uic` left `vref` drifting.** Taking the nodes of the references, the bias and
+the CTLE from the mismatched front end alone moved `vref`'s start by only 0.006 mV at ss_hot with wire loads
+doubled (`vthn` by 3.1 mV, `outp` and `outn` by 1.0 and 1.6 mV), and `vref`'s drift over the compared symbols stayed
+at -0.61 mV, as from the nominal start. The cause was `uic` itself. ngspice takes no `.ic` on a BSIM-CMG device's own
+nodes (it warns "IC on non-existent node" for `n.xlane.xctle.n1#di` and 2599 others), so they started at 0 V, and
+the first time step moved `vref` from its initial condition of 493.03 mV to 494.26 mV, `iref` to -10 mV and the
+CTLE's outputs by 60 to 100 mV. `vref` then recovered with its 10 ns over the compared symbols. The lane deck now
+runs without `uic`. Its `.ic` lines hold every node through the transient's operating point, which then solves only
+the devices' own nodes. The drift fell to -0.03 mV at that point and -0.04 mV at tt, and the deck took slightly
+fewer Newton iterations than from `uic` (33 194 against 33 407 at ss_hot, lane bench runs side by side).
 
 **The interpolator's thinned sweep did not settle at the slow corners with wire loads doubled.** With every fourth
 code, a step moves four units at once, and an edge whose ramp was under way when `sel` changed came 17 ps into a
