@@ -688,10 +688,16 @@ module lane_model (
     target = zero ? zero_threshold_mv : scale_mv[scale];
     // The lag is dropped 50 time constants after a change, when it is
     // below any table's resolution.
+    // The first codes hold from the start, also for the CTLE's integration,
+    // which begins some ns before the first instant.
     if (!references_set) begin
       vref_target = vref_mv[vref_code];
+      vref_start = vref_target;
+      vref_since = now;
       vref_settled = now;
       threshold_target = target;
+      threshold_start = target;
+      threshold_since = now;
       threshold_settled = now;
       references_set = 1'b1;
     end else begin

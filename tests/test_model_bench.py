@@ -73,7 +73,7 @@ def test_a_lane_that_does_not_train_still_prints_its_tables(tmp_path, monkeypatc
         seed = None
 
     monkeypatch.setattr(model_bench.tables, "write_tables",
-                        lambda corner, folder: {"pulse_peak_mv": 100.0, **TRIM_STEP})
+                        lambda corner, folder, pi_every: {"pulse_peak_mv": 100.0, **TRIM_STEP})
     monkeypatch.setattr(model_bench, "Model", Untrained)
     figures = model_bench.bench_model(Corner())
     printed = capsys.readouterr()
@@ -99,7 +99,7 @@ def test_a_trained_lane_whose_rest_run_prints_no_rest_line_fails(tmp_path, monke
         folder = tmp_path
         seed = None
 
-    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder: TRIM_STEP)
+    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder, pi_every: TRIM_STEP)
     monkeypatch.setattr(model_bench, "Model", Trained)
     with pytest.raises(BenchError, match="0 REST lines"):
         model_bench.bench_model(Corner())
@@ -118,7 +118,7 @@ def test_a_rest_run_without_the_random_jitter_fails(tmp_path, monkeypatch):
         folder = tmp_path
         seed = None
 
-    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder: TRIM_STEP)
+    monkeypatch.setattr(model_bench.tables, "write_tables", lambda corner, folder, pi_every: TRIM_STEP)
     monkeypatch.setattr(model_bench, "Model", Clean)
     with pytest.raises(BenchError, match="0.0 ps rms of random jitter"):
         model_bench.bench_model(Corner())

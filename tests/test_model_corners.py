@@ -12,7 +12,8 @@ from lib.common import BenchError  # noqa: E402
 
 def fake_bench(outcome):
     """A model bench that prints a few figures, writes tables.json and then ends as `outcome` says."""
-    def bench(corner, figures):
+    def bench(corner, figures, pi_every):
+        assert pi_every == 1
         figures["mismatch_seed"] = 1
         (corner.folder / "tables.json").write_text(json.dumps({"trip_step_min_mv": -1.62, "trip_step_min_code": 31,
                                                                "pi_step_max_ps": 5.31, "pi_spacing_error_ps": -29.93}))
