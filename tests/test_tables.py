@@ -1080,17 +1080,22 @@ def test_ctle_sweep_refuses_a_garbled_or_short_sweep(tmp_path, monkeypatch):
         tables.measure_ctle_sweep(fake_corner(tmp_path))
 
 
-def test_load_is_read_on_each_output(tmp_path, monkeypatch):
+def test_load_is_the_mean_of_both_clock_states_on_each_output(tmp_path, monkeypatch):
     decks = {}
+    readings = {"ctle_load_outp_low": 3.529e-15, "ctle_load_outp_high": 4.565e-15, "ctle_load_outn_low": 3.61e-15,
+                "ctle_load_outn_high": 4.51e-15}
 
     def run(corner, name, body, **options):
         decks[name] = body
-        return {"ctle_load_outp": "LOAD -3.529e-15\n", "ctle_load_outn": "LOAD -3.61e-15\n"}[name] + "ANALYSIS_END"
+        return f"LOAD {-readings[name]:.4g}\nANALYSIS_END"
 
     monkeypatch.setattr(tables, "run_ngspice", run)
-    assert tables.measure_load(fake_corner(tmp_path), 0.5, (0.56, 0.45)) == {"outp": 3.529e-15, "outn": 3.61e-15}
-    assert "Voutp outp 0 DC 0.5 AC 1" in decks["ctle_load_outp"] and "Voutn outn 0 DC 0.5\n" in decks["ctle_load_outp"]
-    assert "Voutn outn 0 DC 0.5 AC 1" in decks["ctle_load_outn"]
+    found = tables.measure_load(fake_corner(tmp_path), 0.5, (0.56, 0.45))
+    assert found["outp"] == pytest.approx(4.047e-15, rel=1e-6) and found["outn"] == pytest.approx(4.06e-15, rel=1e-6)
+    assert "Voutp outp 0 DC 0.5 AC 1" in decks["ctle_load_outp_low"]
+    assert "Voutn outn 0 DC 0.5\n" in decks["ctle_load_outp_low"]
+    assert "Voutn outn 0 DC 0.5 AC 1" in decks["ctle_load_outn_high"]
+    assert "Vclk clk 0 0\n" in decks["ctle_load_outp_low"] and "Vclk clk 0 0.7\n" in decks["ctle_load_outp_high"]
 
 
 @pytest.mark.parametrize("printed, message", [("ANALYSIS_END", "printed no load"),

@@ -883,9 +883,10 @@ LOAD_HZ = 1e9
 
 
 def measure_load(corner, common, thresholds):
-    """Capacitance on outp and on outn of the routes to the slicers and the six slicers' inputs, clocks low and trims
-    at 64, at the CTLE output's common mode and the references' levels (volts), from one AC run each (farads).
-    The slicers carry the draws of the lane's own."""
+    """Capacitance on outp and on outn of the routes to the slicers and the six slicers' inputs, trims at 64, at the
+    CTLE output's common mode and the references' levels (volts), from AC runs (farads). A slicer's input capacitance
+    is about three times larger while its clock is high, and each clock is high for half of its period, so the load is
+    the mean of the runs with the clocks low and high. The slicers carry the draws of the lane's own."""
     subcircuit, instance = slicer_bank(lane_loads=True, references=True)
     inputs = " ".join(f"in{slicer}p in{slicer}n q{slicer} qb{slicer}" for slicer in range(SLICERS))
     if inputs not in instance:
@@ -893,25 +894,30 @@ def measure_load(corner, common, thresholds):
     instance = instance.replace(inputs, " ".join(f"outp outn q{slicer} qb{slicer}" for slicer in range(SLICERS)))
     found = {}
     for side in ("outp", "outn"):
-        lines = [subcircuit, f"Vvdd avdd 0 {corner.vdd}",
-                 f"Voutp outp 0 DC {common:.6g}" + (" AC 1" if side == "outp" else ""),
-                 f"Voutn outn 0 DC {common:.6g}" + (" AC 1" if side == "outn" else ""),
-                 f"Vcommon common 0 {common:.6g}",
-                 f"Vvthp vthp 0 {thresholds[0]:.6g}", f"Vvthn vthn 0 {thresholds[1]:.6g}", "Vclk clk 0 0",
-                 *bit_sources("trim", 7, TRIM_ZERO, corner.vdd),
-                 instance,
-                 "Croute_outp outp 0 {0.2f*15*wire*cfac}", "Croute_outn outn 0 {0.2f*15*wire*cfac}",
-                 ".control", f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
-                 f"let load = imag(i(v{side})) / (2 * pi * {LOAD_HZ:g})", "echo LOAD $&load",
-                 "echo ANALYSIS_END DONE", ".endc"]
-        text = run_ngspice(corner, f"ctle_load_{side}", "\n".join(lines))
-        value = re.findall(rf"^LOAD ({NUMBER})\s*$", text, re.M)
-        if len(value) != 1:
-            raise BenchError(f"the ctle_load_{side} deck printed no load")
-        # the source sinks the capacitors' current, so it reads negative
-        found[side] = -float(value[0])
-        if not found[side] > 0:
-            raise BenchError(f"the load on {side} reads {found[side]:.3g} F")
+        readings = []
+        for clock, level in (("low", 0.0), ("high", corner.vdd)):
+            name = f"ctle_load_{side}_{clock}"
+            lines = [subcircuit, f"Vvdd avdd 0 {corner.vdd}",
+                     f"Voutp outp 0 DC {common:.6g}" + (" AC 1" if side == "outp" else ""),
+                     f"Voutn outn 0 DC {common:.6g}" + (" AC 1" if side == "outn" else ""),
+                     f"Vcommon common 0 {common:.6g}",
+                     f"Vvthp vthp 0 {thresholds[0]:.6g}", f"Vvthn vthn 0 {thresholds[1]:.6g}", f"Vclk clk 0 {level:g}",
+                     *bit_sources("trim", 7, TRIM_ZERO, corner.vdd),
+                     instance,
+                     "Croute_outp outp 0 {0.2f*15*wire*cfac}", "Croute_outn outn 0 {0.2f*15*wire*cfac}",
+                     ".control", f"ac lin 1 {LOAD_HZ:g} {LOAD_HZ:g}",
+                     f"let load = imag(i(v{side})) / (2 * pi * {LOAD_HZ:g})", "echo LOAD $&load",
+                     "echo ANALYSIS_END DONE", ".endc"]
+            text = run_ngspice(corner, name, "\n".join(lines))
+            value = re.findall(rf"^LOAD ({NUMBER})\s*$", text, re.M)
+            if len(value) != 1:
+                raise BenchError(f"the {name} deck printed no load")
+            # the source sinks the capacitors' current, so it reads negative
+            reading = -float(value[0])
+            if not reading > 0:
+                raise BenchError(f"the load on {side} with the clocks {clock} reads {reading:.3g} F")
+            readings.append(reading)
+        found[side] = sum(readings) / len(readings)
     return found
 
 
@@ -1276,10 +1282,11 @@ def write_tables(corner, folder, pi_every=1):
             "far-end driver, channel and pad with the CTLE, references and six slicers on it, t from the symbol's",
             f"launch at the driver, cut once it stays below {PULSE_TAIL * 100:g} % of its peak"],
         "ctle.txt": [
-            f"{generated} from the decks ctle_devices, ctle_load_outp and ctle_load_outn", plain,
+            f"{generated} from the decks ctle_devices and ctle_load_*", plain,
             "The ctle's resistors and capacitors at the corner, as ngspice evaluates them in analog/ctle.sp, the",
-            "capacitance of the routes and the six slicers' inputs on each output (AC at 1 GHz, slicer clocks low,",
-            f"outputs at their common mode of {common * 1e3:.1f} mV), and the grids of the device tables"],
+            "capacitance of the routes and the six slicers' inputs on each output (AC at 1 GHz, the mean of the slicer",
+            f"clocks low and high, outputs at their common mode of {common * 1e3:.1f} mV), and the grids of the device",
+            "tables"],
         "ctle_n1.txt": [
             f"{generated} from the deck ctle_devices", plain,
             f"The ctle's input device N1 (gate behind the pad switch): DC drain current and terminal charges {pair_grid}"],
