@@ -371,6 +371,8 @@ module lane_model_tb;
     cycles(4);
     check(step_errors == 0, $sformatf("%0d code steps without a one-code change of the ck2 period", step_errors));
     check(model.assert_failures == 0, $sformatf("%0d model assertions in normal operation", model.assert_failures));
+    check(model.ctle.outside_grid == 0, $sformatf("the CTLE left its device tables' grid %0d times",
+                                                  model.ctle.outside_grid));
 
     // illegal sel bus
     baseline = model.assert_failures;

@@ -26,8 +26,13 @@ module model_bench;
   logic [30:0] prbs_seed;
   longint unsigned rj_seed;
 
+  // Only the jitter trials, whose ramps run far past their first error, may take the CTLE off its tables.
   task automatic finish();
     check(model.assert_failures == 0, $sformatf("%0d model assertions failed", model.assert_failures));
+    $display("CTLE grid_exits=%0d first_exit_ps=%0.0f", model.ctle.outside_grid, model.first_grid_exit_ps);
+    if (job != "trial")
+      check(model.ctle.outside_grid == 0, $sformatf("the CTLE left its device tables' grid %0d times from %0.0f ps",
+                                                    model.ctle.outside_grid, model.first_grid_exit_ps));
     $display("symbols simulated: %0d", model.symbols);
     $display("VERDICT model_bench job=%s checks=%0d failed=%0d", job, checks, failed);
     $finish;
@@ -162,7 +167,7 @@ module model_bench;
   // (amplitude) or geometrically (frequency) from start to end over the words
   task automatic job_trial();
     real hz, hz_end, uipp, uipp_end, peak_ps, rest_peak, first_uipp, first_hz;
-    int count, first_word;
+    int count, first_word, exit_word;
     if (!$value$plusargs("sj_hz=%f", hz) || !$value$plusargs("sj_uipp=%f", uipp) || !$value$plusargs("words=%d", count)) begin
       check(1'b0, "a trial needs +sj_hz, +sj_uipp and +words");
       return;
@@ -179,6 +184,7 @@ module model_bench;
     first_word = -1;
     first_uipp = 0.0;
     first_hz = 0.0;
+    exit_word = -1;
     for (int w = 0; w < count; w++) begin
       real fraction;
       fraction = (count > 1) ? real'(w) / real'(count - 1) : 0.0;
@@ -190,7 +196,11 @@ module model_bench;
         first_uipp = model.sj_uipp;
         first_hz   = model.sj_hz;
       end
+      if (exit_word < 0 && model.ctle.outside_grid != 0) exit_word = w;
     end
+    check(exit_word < 0 || (first_word >= 0 && exit_word >= first_word),
+          $sformatf("the CTLE left its device tables' grid at word %0d, before the trial's first error (word %0d)",
+                    exit_word, first_word));
     model.track_phase = 1'b0;
     peak_ps = peak();
     model.sj_uipp = 0.0;

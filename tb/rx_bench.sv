@@ -358,6 +358,8 @@ module rx_bench;
 
     check(sel_faults == 0, $sformatf("%0d sel faults in %0d changes", sel_faults, sel_changes));
     check(model.assert_failures == 0, $sformatf("%0d model assertions failed", model.assert_failures));
+    check(model.ctle.outside_grid == 0, $sformatf("the CTLE left its device tables' grid %0d times",
+                                                  model.ctle.outside_grid));
     $display("symbols simulated: %0d", model.symbols);
     $display("VERDICT %s checks=%0d failed=%0d", case_name, checks, failed);
     $finish;
