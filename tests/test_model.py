@@ -330,8 +330,10 @@ def test_linear_ctle_step_catches_twice_the_capacitance(ctle_image, tmp_path, ke
 
 # against the transistor CTLE
 
-# On the tt tables without mismatch the model misses the transistors' step by 1.47 mV at most and 0.40 mV rms, and by
-# 8.4 mV and 1.13 mV rms with c_deg 10 % high, so the limits leave room for a new measurement and still catch that.
+# On the tt tables without mismatch the model misses the transistors' step by 1.89 mV at most and 0.35 mV rms. The
+# record's slicers sit with their clocks low, and the model's outputs carry the mean of clocks low and high, 0.5 fF
+# more; with the clocks-low load it missed by 1.47 and 0.40 mV, and by 8.4 mV and 1.13 mV rms with c_deg 10 % high, so
+# the limits leave room for a new measurement and still catch that.
 TRANSISTOR_LARGEST_MV = 2.5
 TRANSISTOR_RMS_MV = 0.6
 
