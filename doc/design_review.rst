@@ -801,3 +801,148 @@ spare; calibration with the CTLE parked and ``zero`` set cancels the CTLE's and 
 time constant unchanged; and the search ends within its time-out at every corner (at most 495 words against 1024).
 It did not run the model with the new range at tt, ``ss_cold`` or ``ff_cold``, the lane at other points, the
 0.72 to 0.82 range in the model or the lane, or the block benches at the new default.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read again as a whole at a design review: the lane bench and its tables, the model's front end,
+the references and the training logic, the sign-off configuration and the pending list, with a whole CI run in a
+clean clone and short decks at ``ff_hot`` with wire loads doubled. TL1 to TL5 are answered by revision 3 of the plan
+(the model's CTLE as an equation model of its own circuit, and the references' tables at the operating point), TL10
+by a settled lane deck. The figures in the last column come from ``signoff sim`` of the lane at all eight points on
+commit ecaf6dd (schematic, seed-1 mismatch, trained codes) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - TL1
+     - high
+     - The model's eye height agreed while its levels did not: at tt its outer levels reached about +-225 mV where
+       the transistors' reach +-290 mV, and at ``ff_hot`` with wire loads doubled its eye was 25.6 % too large. A
+       static level curve behind a linear filter cannot give the CTLE's level-dependent gain at speed.
+     - Revision 3: the CTLE in the model is its own circuit (``model/ctle_model.sv``), five nodes integrated by BDF2
+       at 1 ps from the netlist's resistors and capacitors and the devices' DC currents and terminal charges.
+     - The lane bench prints both waveforms' eye centres, heights, level edges and outer crossings at each data
+       clock's own instants, held by project rows at every point. ``model_eye_agreement`` is met at every point with
+       wire loads doubled (0.14 to 0.67 %; it was +25.6 % at ``ff_hot``). Heights are within 1.9 mV, outer edges
+       within 2.1 mV and crossings within 0.2 ps at every point. The upper eye's centre misses its 1 mV at three
+       points (1.05 to 1.29 mV, pending ``model_centre_upper_wire1`` and ``_wire2``).
+   * - TL2
+     - high
+     - Every front-end table was measured at ``vref_code`` 19, while training puts the lane at codes 12 to 50, and
+       the CTLE's curve and the threshold of ``scale`` 7 move with the code.
+     - ``vref`` is an input of the model's CTLE equations, and the ``scale`` and zero-threshold tables are taken at
+       the code nearest the pad's mid level, which is measured first.
+     - ``tests/test_model.py``: the model's operating points against the transistors' DC sweep at codes 0, 32 and 63
+       within 2.5 mV (1.6 mV at most, at the top of the pad's swing, on the tt tables), and the output's move between
+       codes against the sweep's within 1 mV (0.54 mV). The table comments name the code. A side-by-side run at tt
+       and ``ss_hot`` moved the ``scale`` table by +0.6 to +1.3 and -0.5 to -1.0 mV.
+   * - TL3
+     - high
+     - The trained thresholds lean toward zero, 13 to 43 mV from their eyes' centres.
+     - Revision 3 first, then the slicer's revision 2, which trains each data threshold on its own eye.
+     - ``threshold_upper_tt`` and ``threshold_lower_tt``, still pending (-30.1 and +26.9 mV at tt); the lane prints
+       every data slicer's error at every point. The model's centres now sit within 1.3 mV of the transistors', so
+       what remains is the slicers' trip at their working thresholds, which revision 2 trains out.
+   * - TL4
+     - medium
+     - The agreement's pending reason quoted figures that no bench prints.
+     - The lane bench prints the level edges and eye centres of both waveforms; pending reasons quote printed
+       figures only.
+     - Read in ``signoff/pending``: every model row's reason names its run and figures printed there.
+   * - TL5
+     - medium
+     - The trained ``vref`` was checked against the model only.
+     - The lane prints the trained ``vref`` on transistors minus the pad's mid level measured on transistors at the
+       same point.
+     - ``vref_at_pad_mid_wire1`` and ``_wire2`` at every point: -0.84 to +1.84 mV.
+   * - TL6
+     - medium
+     - CPU moves with the machine, and the interpolator's sweeps dominate.
+     - The references by operating points, the trim search to 0.1 mV, the CTLE's tables from one DC deck in place of
+       the pulse-mid and level-curve decks, and the lane's CPU by deck in the datasheet.
+     - Side-by-side runs on one machine: the references' decks from 33 to 6 CPU s and the trim deck from 86 to 65 s at
+       tt, the tables moving by at most 0.003 mV (``vref``) and 0.1 mV (trim). The model bench's interpolator at every
+       fourth code: see the datasheet. The model itself costs more (pending ``model_cpu``).
+   * - TL7
+     - medium
+     - ``pi.sp`` and ``demux.sp`` are written by programs, and the lane bench imports the model bench's runner.
+     - With the interpolator's revision 2, hand-written hierarchical netlists.
+     - Not covered yet (comes with the interpolator's revision 2).
+   * - TL8
+     - low
+     - ``make lane`` and ``make model`` reported success when the bench failed.
+     - Both keep the bench's exit status (the plot is still drawn), and ``make lane``, ``make model`` and ``make test``
+       install the Python packages first.
+     - Read in the Makefile; ``make model-vs-lane`` draws ``doc/model_vs_lane.png``.
+   * - TL9
+     - high
+     - With a negative zeroed threshold the model's level-order check fired on the lag out of ``zero`` and stopped
+       the lane bench before its deck.
+     - The check judges the threshold's target.
+     - ``tests/test_model.py``: leaving ``zero`` from -20 mV gives no assertion, and a ``scale`` whose threshold is
+       negative still gives one.
+   * - TL10
+     - high
+     - The lane deck started with ``uic`` from the nominal lane's point, so ``vref`` drifted over the compared
+       symbols (-0.61 mV at ``ss_hot`` with wire loads doubled, -0.97 mV at tt).
+     - The deck runs without ``uic``, every node held by ``.ic`` (the front end from its own mismatched operating
+       point), so the transient's operating point solves only the devices' internal nodes (Design failures, Lane
+       bench).
+     - ``vref_drift_wire1`` and ``_wire2`` at every point: -0.02 to -0.09 mV against 0.1 mV.
+
+Review of revision 3
+--------------------
+
+Revision 3 was reviewed before it was built (rows R3-1 to R3-4, the last three superseded by the equation model),
+and the prototypes that changed it added R3-5 and R3-6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R3-1
+     - high
+     - Inner level edges allowed +-5 mV let both edges of an eye move its centre 5 mV, and the threshold-placement
+       terms then add to about 7.4 mV against 3 mV.
+     - Each eye's centre within +-1 mV and height within +-5 mV at each data clock's own instants, outer edges
+       +-10 mV, crossing +-1 ps; the terms in the threshold-placement line.
+     - The lane's project rows at every point (figures under TL1). The threshold-placement sum is in the datasheet.
+   * - R3-2
+     - high
+     - (superseded) A transition set at one ``vref`` code misses the lane at the trained code.
+     - The equation model takes ``vref`` as an input.
+     - Covered by TL2's tests.
+   * - R3-3
+     - high
+     - (superseded) A sum of step responses integrates their residuals.
+     - The equation model integrates the circuit.
+     - Superseded.
+   * - R3-4
+     - low
+     - (superseded) Six chained response decks cost three times today's pulse decks.
+     - One DC deck of the devices.
+     - The ``ctle_devices`` deck takes 5 to 10 CPU s a corner (table figures ``cpu_ctle_devices_s``).
+   * - R3-5
+     - high
+     - The lane deck started off its mismatched point.
+     - The lane starts from its own mismatched front end.
+     - As TL10.
+   * - R3-6
+     - medium
+     - Without the pad switch and the pair's bias-dependent capacitances the model's centres were 5 to 14 mV off.
+     - Both are in the equation model: the switches' current and charge against pad and gate, the pair's
+       terminal charges against bias.
+     - ``tests/test_model.py``: the transistors' step at tt (within 2.5 mV, 0.6 mV rms), which a copy with ``c_deg``
+       10 % high fails; the lane's centre and height rows.

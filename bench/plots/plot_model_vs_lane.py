@@ -45,10 +45,10 @@ def panel(axes, data, record):
         if centre + UI > times[-1] or index * UI + phase + UI > model_times[-1]:
             break
         colour = COLOURS[int(symbols[index])]
-        axes.plot(offsets * 1e12, np.interp(centre + offsets, times, signal) * 1e3, color=colour, linewidth=0.5,
-                  alpha=0.5)
+        axes.plot(offsets * 1e12, np.interp(centre + offsets, times, signal) * 1e3, color=colour, linewidth=1.2,
+                  alpha=0.25)
         axes.plot(offsets * 1e12, np.interp(index * UI + phase + offsets, model_times, model_signal) * 1e3,
-                  color="black", linewidth=0.4, alpha=0.35, linestyle="--")
+                  color="black", linewidth=0.5, alpha=0.6, linestyle=(0, (3, 2)))
     for slicer in (0, 1):
         axes.axhline(lane[f"slicer{slicer}_threshold_mv"], color="tab:purple", linewidth=0.8, linestyle="--")
     for side in ("upper", "lower"):
@@ -74,8 +74,9 @@ def main(arguments):
     for place, (data, record) in zip(axes, shown):
         panel(place, data, record)
     axes[0].set_ylabel("outp - outn (mV)", fontsize=8)
-    figure.suptitle("CTLE output: transistors in colour, model dashed; thresholds of slicers 0 and 1 dashed, "
-                    "eye centres dotted (transistors orange, model black)", fontsize=7)
+    figure.suptitle("CTLE output on the same symbols: transistors in broad colour, model in black dashes\n"
+                    "thresholds of slicers 0 and 1 in purple, eye centres dotted (transistors orange, model black)",
+                    fontsize=7)
     figure.tight_layout()
     figure.savefig(arguments[0])
     print(f"wrote {arguments[0]} from {', '.join(arguments[1:])}")

@@ -26,33 +26,37 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 108 compared (128 simulated, 192 bits) | 0 of at least 86 | schematic with the logic live, trained codes, seed-1 mismatch | CI's `signoff run`, commit ed822f2 |
+| symbol errors through the channel, tt | 0 of 108 compared (128 simulated, 192 bits) | 0 of at least 86 | schematic with the logic live, trained codes, seed-1 mismatch | `signoff sim` of the lane at all eight points, commit ecaf6dd |
 | the same at every corner with wire loads doubled | 0 of 104 to 108 at each of the five corners | 0 of at least 86 | same | same run |
-| the logic checker's count beside it, tt | 0 of 80 | must agree | RTL in `d_cosim` | same run |
-| smaller eye height at the CTLE output, ss_hot / ss_cold | 160.8 / 142.5 mV | at least 30 mV | schematic, seed-1 mismatch | same run |
+| the logic checker's count beside it, tt | 0 of 64 | must agree | RTL in `d_cosim` | same run |
+| smaller eye height at the CTLE output, ss_hot / ss_cold | 160.0 / 143.4 mV | at least 30 mV | schematic, seed-1 mismatch | same run |
 | narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.760 UI | at least 0.3 UI | schematic, seed-1 mismatch | same run |
-| energy per bit, tt | 0.194 pJ/bit | at most 1.0 pJ/bit | schematic, each block on its own source | same run |
-| model's eye against the transistors', wire loads doubled | -4.2 to +9.4 % at four corners, +25.6 % at ff_hot | within 20 % | model on its own tables against the schematic | same run |
-| upper / lower threshold against its own eye's centre, tt | -23.9 / +26.2 mV (worst slicer) | within 3 mV | schematic, trained codes, seed-1 mismatch | same run |
-| CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | same run |
-| jitter tolerance at 2 MHz / 100 MHz, tt | 2.46 / 0.360 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | same run |
-| worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | same run |
+| energy per bit, tt | 0.195 pJ/bit | at most 1.0 pJ/bit | schematic, each block on its own source | same run |
+| model's eye against the transistors', wire loads doubled | -0.51 to +0.67 % at the five corners | within 20 % | model on its own tables against the schematic | same run |
+| model's eye centres against the transistors', every point | upper +0.26 to +1.29 mV, lower -0.52 to +0.39 mV | within 1 mV | model against the schematic at each data clock's own instants | same run |
+| model's eye heights, outer level edges and outer crossing, every point | within 1.9 mV, 2.1 mV and 0.20 ps | 5 mV, 10 mV, 1 ps | same | same run |
+| trained `vref` on transistors against the pad's mid level, and its drift, every point | -0.84 to +1.84 mV, drift -0.02 to -0.09 mV | within 2 mV, 0.1 mV | schematic, trained codes, seed-1 mismatch | same run |
+| upper / lower threshold against its own eye's centre, tt | -30.1 / +26.9 mV (worst slicer) | within 3 mV | schematic, trained codes, seed-1 mismatch | same run |
+| CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | CI's `signoff run`, commit ed822f2 |
+| jitter tolerance at 2 MHz / 100 MHz, tt | 2.60 / 0.346 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | hand run of the model bench at tt, commit abe791f |
+| worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | CI's `signoff run`, commit ed822f2 |
 | interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
-| CPU for one lane point, tables and training included | 1723 to 1818 s | budget 1200 s, aim 600 s | | same run |
-| the logic's bench: failed checks / runs | 0 of 431 / 10 | 0 / at least 8 | RTL around the model, tt tables | same run |
+| CPU for one lane point, tables and training included | 656 to 703 s | budget 1200 s, aim 600 s | this machine, up to eleven simulations at a time | `signoff sim` of the lane at all eight points, commit ecaf6dd |
+| the logic's bench: failed checks / runs | 0 of 441 / 10 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 7593d0d |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
 | CI's wall time | 4860 s (81 minutes) | under 45 minutes, 30 aimed | 8 cores | CI's test command, commit ed822f2 |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
-runs the transistor lane on the codes that training found. The thresholds at their working levels miss their rows at
-tt, because a slicer's trip moves once its references sit at the working thresholds, which neither calibration nor
-the model sees, and the model's eye misses its agreement at ff_hot. The offsets after trim and the interpolator's
-largest step miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after
-every part of the specification stands. The logic's flow is not built. All of these stand on the pending list with
-their reasons.
+runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time
+from its devices' currents and charges measured at the corner, and its eye now agrees with the transistors' within
+1 % at every point; its upper eye's centre is up to 1.29 mV off at three points against 1 mV. The thresholds at their
+working levels miss their rows at tt, because a slicer's trip moves once its references sit at the working
+thresholds, which neither calibration nor the model sees. The offsets after trim and the interpolator's largest step
+miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after every part of
+the specification stands. The logic's flow is not built. All of these stand on the pending list with their reasons.
 
-The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes
-and energy), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
+The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes,
+energy and the model's eye agreement), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
 count of trimmed slicers and the interpolator's monotonicity and codes are met, and every other row of the
 specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 8-word run
 proves no error rate; it shows that those 128 symbols were decided right.
@@ -61,14 +65,23 @@ proves no error rate; it shows that those 128 symbols were decided right.
 
 The project needs the `signoff` command, which is installed on the project's machines and is its sign-off. Only
 SIGNOFF PASS is signed off. It also needs ngspice 45 with OSDI and XSPICE `d_cosim`, Icarus Verilog 13, Verilator,
-Yosys and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages (`requirements.txt`) and the
-Debian packages it uses, then runs the test command below.
+Yosys and the ASAP7 kit under `$PDK_ROOT`. The real-number model is written for Verilator and its benches and tests
+build it there; Icarus runs the logic's unit testbenches, the reset test and the logic inside the transistor lane.
+`.ci/run` installs the Python packages (`requirements.txt`) and the Debian packages it uses, then runs the test
+command below. `make lane`, `make model` and `make test` install the Python packages too, so the lane at tt and the
+tests also run on a fresh machine by these commands alone.
 
 ## Commands
 
-Run the lane at the typical corner and write its eye plot (`doc/eye_tt.png`):
+Run the lane at the typical corner and write its eye plot (`doc/eye_tt.png`). The target ends with the bench's own
+exit status, which is 1 while a pending row is missed:
 
     make lane CORNER=tt
+
+Draw the model's CTLE output over the transistors' at tt and at the lane point where the model's eye centres miss
+most (`doc/model_vs_lane.png`), from the lane folders of a whole sign-off run:
+
+    make model-vs-lane
 
 Run the logic's closed-loop bench, as the sign-off runs it:
 
@@ -81,11 +94,11 @@ jitter-tolerance search and the long run), and write its training trace and jitt
     make model CORNER=tt
 
 Run it at every corner side by side, each corner in its own folder under `build/runs`, and write the summary
-`doc/model_corners.md`, failures included (about 1800 CPU s a corner):
+`doc/model_corners.md`, failures included (about 1500 CPU s a corner at tt on this machine):
 
     make -j4 model-corners
 
-Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 1700 CPU s), into
+Measure the model's typical-corner tables on the transistor blocks again, without mismatch (about 700 CPU s), into
 `tests/cases/model_tt`. Every table file carries a fingerprint of the netlists and of the code that measures them,
 and the logic's bench refuses tables whose fingerprint differs from today's, so this runs after every change to a
 block:
@@ -123,13 +136,13 @@ channel against its own S21. Both write their results into `doc/`.
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
 | `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
 | `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
-| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
+| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
 | `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
 | `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |
-| `bench/plots/` | the eye plot of a lane run and the model bench's training and jitter-tolerance plots |
+| `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors' and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
-| `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test and the model's own testbench |
-| `model/` | the real-number model of the analog lane (`lane_model.sv`), read from tables that `bench/lib/tables.py` measures, and the budgets as equations (`budget.py`) |
+| `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test, and the model's own testbenches (the lane model, its jitter and thresholds, and the CTLE alone on a recorded pad, `ctle_model_tb.sv`) |
+| `model/` | the real-number model of the analog lane (`lane_model.sv`), its CTLE as a circuit (`ctle_model.sv`) and its table reader (`table_file.sv`), read from tables that `bench/lib/tables.py` measures, and the budgets as equations (`budget.py`) |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | tests of the measuring code, the bench parts and the logic; `tests/cases` holds inputs written for them, `tests/faults` the planted faults |
+| `tests/` | tests of the measuring code, the bench parts, the model and the logic; `tests/cases` holds inputs written for them (the model's demonstration and broken table sets come from `tests/cases/generate_model_cases.py`), `tests/faults` the planted faults |
 | `doc/` | datasheet, design review, failure notes, block bench results and plots |

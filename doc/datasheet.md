@@ -29,41 +29,72 @@ from the sign-off benches `pi`, `offset` and `ctle`. The other block figures com
 The sign-off bench `lane` runs at eight points: tt, ss_hot and ss_cold at both wire loads, and ff_hot and ff_cold
 with wire loads doubled. Every point is the lane of the specification, trained and with mismatch:
 
-1. It measures the model's tables at its own corner and wire load with seed-1 mismatch (the pulse, the CTLE's level
-   curve, the references, the trim table, each slicer's offset, and the interpolator at every fourth code with the
-   codes between filled in straight lines).
+1. It measures the model's tables at its own corner and wire load with seed-1 mismatch: the pad's pulse, the CTLE's
+   element values and device tables, the references at the `vref_code` nearest the pad's measured mid level, the
+   trim table, each slicer's offset, and the interpolator at every fourth code with the codes between filled in
+   straight lines.
 2. The real `rx_logic` trains on the model from reset (Verilator): calibration, `vref`, acquisition, alignment and
    the `scale` scan.
 3. Each slicer's own threshold is measured on transistors with its trained trim and its references at their lane
    levels for the trained `vref_code` and `scale`.
 4. The whole transistor lane runs with the same seed-1 mismatch on the trained codes, with the logic live in
-   `d_cosim` from the trained interpolator code: 8 words (128 symbols, 192 bits) through the channel.
-5. The model writes its own CTLE output on the same pattern and codes, and both eyes are measured by the
-   specification's definition.
+   `d_cosim` from the trained interpolator code: 8 words (128 symbols, 192 bits) through the channel. The deck
+   starts from an operating point that holds every node, the references, bias and CTLE at their own mismatched
+   point, so `vref` does not drift over the compared symbols.
+5. The model writes its own CTLE output on the same pattern and codes, and both are measured by the specification's
+   definition and, at each data clock's own sampling instants, level by level.
 
 The bench counts an upper decision without its lower one as a symbol error, refuses a correlation with the
 pattern below 0.9 (a dead lane), and requires the latency to lie within two symbols of the one that the deck's
 timing gives. The energy is taken block by block, each block on a 0 V source of its own, the termination
 included, and the blocks must add up to the supplies within 1 %.
 
-The figures come from the whole `signoff run` that CI's test command made on commit ed822f2 in a clean clone, on
-this project's 8-core machine (schematic, no layout, seed-1 mismatch). The model's eye is the model's own on the same
-pattern and codes, and its error is 100 x (model - transistors) / transistors, the sign kept.
+The figures below come from `signoff sim signoff/pomtra.toml lane` at all eight points on commit ecaf6dd, on this
+project's 8-core machine with up to eleven simulations at a time (schematic, no layout, seed-1 mismatch). The model's
+eye is the model's own on the same pattern and codes, and its error is 100 x (model - transistors) / transistors, the
+sign kept.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | model eye (mV) | model error (%) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 108 | 0 / 80 | 182.4 | 0.776 | 177.5 | -2.7 | 0.194 | 1780 |
-| tt | 2 | 0 / 104 | 0 / 80 | 182.7 | 0.768 | 178.4 | -2.4 | 0.208 | 1757 |
-| ss_hot | 1 | 0 / 108 | 0 / 64 | 160.8 | 0.712 | 155.2 | -3.4 | 0.142 | 1753 |
-| ss_hot | 2 | 0 / 104 | 0 / 80 | 161.7 | 0.704 | 154.9 | -4.2 | 0.156 | 1731 |
-| ss_cold | 1 | 0 / 108 | 0 / 64 | 142.5 | 0.760 | 147.0 | +3.1 | 0.155 | 1743 |
-| ss_cold | 2 | 0 / 108 | 0 / 64 | 142.6 | 0.760 | 147.4 | +3.3 | 0.171 | 1723 |
-| ff_hot | 2 | 0 / 104 | 0 / 80 | 99.2 | 0.800 | 124.6 | +25.6 | 0.264 | 1810 |
-| ff_cold | 2 | 0 / 104 | 0 / 80 | 160.0 | 0.776 | 175.0 | +9.4 | 0.244 | 1818 |
+| tt | 1 | 0 / 108 | 0 / 64 | 182.5 | 0.776 | 181.7 | -0.46 | 0.195 | 674 |
+| tt | 2 | 0 / 104 | 0 / 80 | 182.8 | 0.768 | 182.3 | -0.28 | 0.208 | 669 |
+| ss_hot | 1 | 0 / 108 | 0 / 64 | 160.0 | 0.712 | 161.3 | +0.81 | 0.142 | 672 |
+| ss_hot | 2 | 0 / 104 | 0 / 80 | 160.7 | 0.704 | 161.8 | +0.67 | 0.156 | 656 |
+| ss_cold | 1 | 0 / 108 | 0 / 64 | 143.4 | 0.760 | 143.8 | +0.23 | 0.156 | 658 |
+| ss_cold | 2 | 0 / 108 | 0 / 64 | 143.6 | 0.760 | 143.9 | +0.20 | 0.171 | 659 |
+| ff_hot | 2 | 0 / 104 | 0 / 80 | 99.2 | 0.800 | 99.0 | -0.14 | 0.264 | 689 |
+| ff_cold | 2 | 0 / 104 | 0 / 80 | 160.5 | 0.776 | 159.7 | -0.51 | 0.244 | 703 |
 
 So short a run proves no error rate: it shows only that these 128 symbols were decided right, on every point. The
-model's eye agrees within 20 % at every point but ff_hot, where it is 25.6 % larger: the model puts the sum of
-pulses through the CTLE's DC level curve, which flattens the outer levels and their spread (Design failures, Model).
+model's eye agrees within 0.81 % at every point (it was up to 25.6 % off at ff_hot, CI's run of ed822f2, before the
+model's CTLE became its own circuit).
+
+The model is also held to the transistors' levels. At each data clock's own sampling instants (ckd's and ckdb's, the
+model read at the same phases after the same symbols' launches), the bench takes each eye's centre and height, the top
+of +1 and the bottom of -1, and the outer transitions' mean zero crossing, on both waveforms. The table gives the
+model minus the transistors, the worse clock of the two, and `vref` on transistors over the compared symbols.
+
+| corner | wire | upper / lower centre (mV) | upper / lower height (mV) | top of +1 / bottom of -1 (mV) | crossing (ps) | vref drift (mV) | vref - pad mid (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | +1.07 / +0.19 | -0.24 / +1.35 | +1.69 / -1.45 | -0.17 | -0.037 | +0.27 |
+| tt | 2 | +0.59 / +0.14 | -0.47 / +0.99 | +0.87 / -1.36 | -0.17 | -0.068 | -0.84 |
+| ss_hot | 1 | +0.60 / -0.23 | -0.35 / +1.06 | +1.34 / -1.26 | -0.08 | -0.021 | +0.79 |
+| ss_hot | 2 | +0.34 / -0.27 | -0.50 / +0.93 | +1.07 / -1.25 | -0.10 | -0.055 | +1.84 |
+| ss_cold | 1 | +0.38 / +0.39 | -0.38 / +0.61 | +0.99 / -0.41 | -0.20 | -0.031 | +0.58 |
+| ss_cold | 2 | +0.26 / +0.24 | -0.45 / +0.39 | +0.37 / -0.38 | -0.18 | -0.031 | +0.58 |
+| ff_hot | 2 | +1.05 / +0.16 | +0.33 / +1.39 | +1.51 / -0.62 | -0.19 | -0.067 | +0.03 |
+| ff_cold | 2 | +1.29 / -0.52 | -0.93 / +1.88 | +1.96 / -2.06 | -0.16 | -0.088 | -0.30 |
+| budget | | +-1 | +-5 | +-10 | +-1 | +-0.1 | +-2 |
+
+Every figure meets its budget but the upper eye's centre at tt with nominal wire loads, ff_hot and ff_cold (1.05 to
+1.29 mV, pending `model_centre_upper_wire1` and `model_centre_upper_wire2`). At those points the top of the model's 0
+level sits 0.8 to 1.8 mV above the transistors' while its outer levels agree within 2.1 mV. The model has no term yet
+for the slicers' kickback, which the plan puts at 0.5 to 1.3 mV of eye centre (Pomtra architecture, Revision 3). The
+lane's own integration tolerance (`reltol=2e-3`) moves the
+transistors' DC output by up to 0.8 mV against a run at `reltol=1e-5` (the CTLE's DC sweep at tt, design session),
+so part of a 1 mV budget is the simulator's.
+
+![The model's CTLE output over the transistors' at tt and at ff_cold with wire loads doubled](model_vs_lane.png)
 
 Training, the loop's own sampling phase and each data slicer's threshold against its own eye's centre at its own
 clock's instants, on the same run. The opening at the loop's phase is the smaller inner opening over the samples
@@ -71,28 +102,40 @@ that the data slicers' clocks take, and the loop's phase is the worse of ckd's a
 middle of the span over which both eyes are open. The code excursion is the code's largest distance from the
 trained start code during the run.
 
-| corner | wire | trained code / vref_code / scale / words | trims 0 to 5 | opening at the loop's phase (mV) | loop phase from eye middle (ps) | code excursion | threshold errors 0 / 1 / 2 / 3 (mV) | tables / training / deck CPU (s) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 55 / 31 / 7 / 1341 | 68 72 58 18 79 54 | 154.4 | -5.5 | -4 | -13.3 / +26.2 / -23.9 / +17.0 | 1016 / 64 / 615 |
-| tt | 2 | 52 / 30 / 7 / 1327 | 59 64 47 7 79 49 | 154.4 | -5.4 | -2 | -17.4 / +20.8 / -26.8 / +4.7 | 1011 / 66 / 587 |
-| ss_hot | 1 | 17 / 12 / 7 / 1271 | 67 68 63 17 73 51 | 151.3 | -19.8 | -2 | -21.2 / +25.4 / -43.3 / +11.3 | 994 / 67 / 604 |
-| ss_hot | 2 | 45 / 13 / 7 / 1229 | 53 63 47 1 79 47 | 146.2 | +15.9 | +1 | -29.3 / +19.9 / -32.3 / +17.0 | 978 / 65 / 606 |
-| ss_cold | 1 | 18 / 37 / 7 / 1141 | 68 66 63 13 76 50 | 129.1 | -7.7 | -2 | -10.7 / +13.7 / -21.8 / -4.1 | 1039 / 66 / 549 |
-| ss_cold | 2 | 12 / 37 / 7 / 1397 | 53 63 47 0 75 39 | 130.4 | -13.4 | -3 | -12.4 / +15.1 / -19.5 / -0.2 | 990 / 66 / 577 |
-| ff_hot | 2 | 55 / 50 / 4 / 1551 | 63 70 52 29 75 55 | 87.8 | -6.0 | -2 | +6.3 / +16.4 / -1.1 / +7.0 | 1031 / 66 / 624 |
-| ff_cold | 2 | 55 / 27 / 7 / 1285 | 59 73 47 7 87 55 | 117.9 | -8.9 | +2 | -21.0 / +32.3 / -31.6 / +18.8 | 1030 / 71 / 637 |
+| corner | wire | trained code / vref_code / scale / words | opening at the loop's phase (mV) | loop phase from eye middle (ps) | code excursion | threshold errors 0 / 1 / 2 / 3 (mV) | tables / training / front-end op / deck CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 23 / 31 / 7 / 1085 | 151.9 | -2.7 | -2 | -11.6 / +26.9 / -30.1 / +13.1 | 334 / 57 / 0.4 / 256 |
+| tt | 2 | 51 / 30 / 7 / 1355 | 150.2 | -5.2 | -2 | -20.8 / +20.0 / -30.8 / +2.0 | 328 / 58 / 0.4 / 256 |
+| ss_hot | 1 | 18 / 12 / 7 / 1271 | 151.7 | -16.8 | -2 | -22.6 / +24.3 / -41.7 / +13.0 | 325 / 58 / 1.0 / 259 |
+| ss_hot | 2 | 12 / 13 / 7 / 1229 | 153.9 | -18.5 | -1 | -24.9 / +22.5 / -42.2 / +10.1 | 314 / 58 / 0.6 / 255 |
+| ss_cold | 1 | 19 / 37 / 7 / 1169 | 129.6 | +7.7 | -3 | -11.2 / +12.3 / -23.9 / -4.4 | 328 / 57 / 0.5 / 244 |
+| ss_cold | 2 | 13 / 37 / 7 / 1425 | 131.0 | -12.8 | -4 | -13.4 / +14.1 / -21.7 / -1.0 | 322 / 58 / 0.9 / 249 |
+| ff_hot | 2 | 55 / 50 / 5 / 1535 | 87.9 | -6.0 | -2 | +10.3 / +10.1 / +2.4 / +1.8 | 329 / 59 / 0.5 / 272 |
+| ff_cold | 2 | 56 / 27 / 8 / 1284 | 121.9 | -6.2 | -1 | -13.9 / +25.0 / -27.5 / +16.9 | 336 / 58 / 0.5 / 282 |
 
-The trained thresholds miss their own eyes' centres by up to 43 mV, although calibration on the model leaves every slicer
-within 1 mV of its own zero at tt. A slicer's trip moves once its references sit at the working thresholds, by 1 to
-16 mV at tt, and neither calibration nor the model sees it (pending `threshold_upper_tt`, `threshold_lower_tt`,
-`slicer_offset_at_threshold`); the slicer's revision 2 trains each data threshold on its own eye. At ss_hot the two
-data clocks sit 26 to 28 ps apart around the eye's middle, the interpolator's duty-cycle error (pending
-`pi_duty_cycle`). Edge slicers trip within 5.6 mV of zero at every point.
+The trained thresholds still miss their own eyes' centres by up to 42 mV, although the model's eye centres now sit
+within 1.3 mV of the transistors'. What is left is the slicers' own trip at their working thresholds, which moves by
+1 to 16 mV at tt once the references sit there and which neither calibration nor the model sees (pending
+`threshold_upper_tt`, `threshold_lower_tt`, `slicer_offset_at_threshold`); the slicer's revision 2 trains each data
+threshold on its own eye. The plan's threshold-placement line of 3 mV holds four terms, which the table sets beside
+what this run measured:
 
-Energy by block (pJ/bit) over six word clocks of traffic on the same run, each block on its own supply source. The
-blocks add up to the supplies within 1 % at every point, and the total excludes the termination, which is measured
-on the pad's own source. Bias draws nothing from the lane's supplies, because its 50 uA comes from the bench's
-`iref`.
+| term | plan | measured here |
+| --- | --- | --- |
+| the model's eye centre | 1 mV | up to 1.29 mV (ff_cold, wire 2) |
+| half a trim step | at most 1 mV (the slicer's revision 2) | up to 3.1 mV with today's trim, whose step reaches 6.25 mV at ss_hot |
+| the crossing's share | about 0.4 mV a ps at the best phase, 1.3 mV a ps 15 ps from it | crossing within 0.20 ps, so 0.08 mV at the best phase and 0.26 mV 15 ps from it |
+| the training scan's pattern | 0.5 mV | not built (the slicer's revision 2) |
+| sum | 3 mV | 3.05 mV with the revision-2 step, 5.2 mV with today's trim |
+| threshold error on transistors | within 3 mV | -42.2 to +26.9 mV, today's calibration at zero |
+
+At ss_hot the two data clocks sit 26.1 and 26.5 ps apart (wire 1 and 2) around the eye's middle, the interpolator's
+duty-cycle error (pending `pi_duty_cycle`).
+
+Energy by block (pJ/bit) over six word clocks of traffic in CI's run of ed822f2, each block on its own supply source.
+The totals in the first table moved by at most 0.001 pJ/bit since. The blocks add up to the supplies within 1 % at
+every point, and the total excludes the termination, which is measured on the pad's own source. Bias draws nothing
+from the lane's supplies, because its 50 uA comes from the bench's `iref`.
 
 | corner | wire | ctle | references | slicer0 | wck_rx | pi | clkbuf | demux | six slicers | termination | total less termination |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -105,8 +148,11 @@ on the pad's own source. Bias draws nothing from the lane's supplies, because it
 | ff_hot | 2 | 0.0517 | 0.0147 | 0.0020 | 0.1375 | 0.0147 | 0.0225 | 0.0109 | 0.0121 | 0.2583 | 0.2640 |
 | ff_cold | 2 | 0.0338 | 0.0098 | 0.0018 | 0.1420 | 0.0149 | 0.0219 | 0.0104 | 0.0114 | 0.2250 | 0.2442 |
 
-A lane point took 1723 to 1818 CPU s, of which 978 to 1039 s went to its tables, 64 to 71 s to training and 549 to
-637 s to the lane deck, against the 20-minute budget (pending `lane_cpu`).
+A lane point took 656 to 703 CPU s in the run above, of which 314 to 336 s went to its tables, 57 to 59 s to training
+(most of it Verilator's build of the model) and 244 to 282 s to the lane deck, within the 20-minute budget and over the
+600 s aim on this machine (pending `lane_cpu`). The same trees side by side on this machine gave 737 to 807 s a point
+before the lane's settled start and 721 to 808 s after it, and CI's run of ed822f2 gave 1723 to 1818 s on another
+machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
@@ -130,6 +176,11 @@ every lane point took each point from 997 to 1130 CPU s (CI's run of ca4b375) to
 take 978 to 1039 s even with the interpolator at every fourth code. The sign-off starts the benches in the order of
 the specification's rows, so the model bench began after 46 minutes, when the lane points, the offset bench and
 three interpolator corners had ended, and it ended the spec check alone.
+
+The model whose CTLE is its own circuit changes these sums. On this machine, in the runs named in the sections
+above, a lane point took 656 to 703 CPU s, the model bench at tt 1481 s (1191 s with the interpolator at every
+fourth code, not taken) and the logic's bench 204 s, where the former model's model bench took 782 s and its logic
+bench 41 s side by side. CI's run of this tree is not in this datasheet.
 
 All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
 CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
@@ -208,8 +259,11 @@ that at ff_hot the CTLE's +1 level clears the upper threshold while the loop acq
 The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
 a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
 with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
-stand-in for a mismatch draw). The figures below come from CI's run of commit 02b2e47, on tt tables measured again with
-`make model-tables` and carrying the fingerprint of today's netlists (431 checks, none failed, 73.9 CPU s).
+stand-in for a mismatch draw). The figures below come from CI's run of commit 02b2e47, on the former model and its tt
+tables (431 checks, none failed, 73.9 CPU s). On the model whose CTLE is its own circuit and its tt tables, measured
+again with `make model-tables`, the bench passed all 441 checks in 204.4 CPU s (`signoff sim` of the rtl bench,
+commit 7593d0d); each case now also holds the CTLE on its device tables' grid. Its case figures were not copied into
+the table below.
 
 | case | what it does | result |
 | --- | --- | --- |
@@ -232,26 +286,42 @@ error rate, and the model has no noise yet beyond what a case adds.
 ## Model
 
 The real-number model (`model/lane_model.sv`) decides each symbol at the instants the interpolator's table gives
-for the current code, from the sum of the symbols' pulse responses put through the CTLE's measured level curve,
-against thresholds that lag their codes with the references' time constant and trips taken from the trim table plus
-each slicer's own offset. The model bench (`bench/benches/model.py`, sign-off bench `model`) measures those tables on
-the transistor blocks at its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane
-(`bench/lib/mismatch.py`), one deck after another, then runs the real `rx_logic` on the model in Verilator. Its rows
-bind at tt. The figures below come from CI's run of commit ca4b375, and all but the CPU are those of 02b2e47.
+for the current code, from the CTLE's output, against thresholds that lag their codes with the references' time
+constant and trips taken from the trim table plus each slicer's own offset. The pad is the sum of the symbols' pad
+pulses, since driver, channel and termination are linear. The CTLE is its own circuit (`model/ctle_model.sv`): the
+input device's gate behind the pad switch, both sources and both outputs, with the pad and `vref` as its inputs. Each
+node sums the currents and charges of the netlist's resistors and capacitors at the corner and of the devices' tables:
+the input pair's DC drain current and terminal charges on a grid of vgs, vds and vsb (10, 12.5 and 50 mV steps), and
+the switches' current into the gate node and their charge there on a grid of pad and gate. The outputs carry the
+routes and the six slicers' inputs, the mean of their clocks low and high. The nodal equations are integrated by BDF2
+at 1 ps with one Newton iteration a step, and the parked input and the `vref` search read the same equations at their
+operating point.
 
-| figure | value at tt | limit |
-| --- | --- | --- |
-| jitter tolerance at 2 MHz (estimate) | 2.57 UIpp (fails at 2.58) | at least 1.0 UIpp |
-| jitter tolerance at 100 MHz (estimate) | 0.352 UIpp (fails at 0.358) | at least 0.15 UIpp |
-| row points held, 1 UIpp at 2 MHz and 0.15 UIpp at 100 MHz | both, on all four seeds | |
-| training to data | 1327 words | |
-| trained codes | interpolator 23, `vref_code` 43, `scale` 7, trims 68, 72, 59, 18, 79, 54 | |
-| largest residual after calibration, at the CTLE output | 4.14 mV | |
-| loop's peak sampling error at rest, PRBS31, 2000 words | 17.2 ps (code span 6) | 6 ps budgeted |
-| the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 20.9 / 27.1 ps | 13 / 19 ps budgeted |
-| long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 15.3 ps peak error | |
-| model speed | 128 000 symbols a CPU second, 7.88 million symbols in the bench | |
-| CPU | 1829 s for the tables, 114 s for the model | |
+The model bench (`bench/benches/model.py`, sign-off bench `model`) measures those tables on the transistor blocks at
+its own corner with seed-1 mismatch on every device, drawn by the device's path in the lane (`bench/lib/mismatch.py`),
+one deck after another: the CTLE's devices come from one DC deck of those very devices with their draws (5 to 10 CPU
+s), then the real `rx_logic` runs on the model in Verilator. Its rows bind at tt. The figures below come from hand runs
+of the model bench at tt on this machine, side by side, on commit abe791f (the model of this datasheet, the
+interpolator at every code as the sign-off runs it) and on commit 37ed82c (the former model).
+
+| figure | value at tt | former model | limit |
+| --- | --- | --- | --- |
+| jitter tolerance at 2 MHz (estimate) | 2.60 UIpp (fails at 2.61) | 2.46 UIpp | at least 1.0 UIpp |
+| jitter tolerance at 100 MHz (estimate) | 0.346 UIpp (fails at 0.352) | 0.360 UIpp | at least 0.15 UIpp |
+| row points held, 1 UIpp at 2 MHz and 0.15 UIpp at 100 MHz | both, on all four seeds | both | |
+| training to data | 1085 words | 1341 words | |
+| trained codes | interpolator 23, `vref_code` 31, `scale` 7, trims 68, 72, 58, 18, 78, 54 | 55, 31, 7, 68, 72, 58, 18, 79, 54 | |
+| largest residual after calibration, at the CTLE output | 5.13 mV | 4.92 mV | |
+| loop's peak sampling error at rest, PRBS31, 2000 words | 13.6 ps (code span 5) | 14.5 ps | 6 ps budgeted |
+| the same at 1 UIpp, 2 MHz / 0.15 UIpp, 100 MHz | 18.9 / 26.6 ps | 21.0 / 26.5 ps | 13 / 19 ps budgeted |
+| long run: PRBS15's 27 boundaries without a usable edge at the steepest slope of 1 UIpp, 2 MHz | 0 errors, 18.1 ps peak error | 14.4 ps | |
+| model speed | 10 158 symbols a CPU second, 7.91 million symbols in the bench | 296 045, 8.81 million | |
+| CPU | 640 s for the tables, 766 s for the jitter-tolerance search, 841 s for the model in all | 723, 29 and 59 s | twice the former's search (pending `model_cpu`) |
+
+The same bench with the interpolator's table at every fourth code, side by side, gave 2.581 and 0.365 UIpp, 0.021 and
+0.019 UIpp from the table of every code, so the model bench keeps every code (its tables took 355 against 640 CPU s).
+The logic's bench took 204 CPU s against 41 s on the former model, side by side (`signoff sim` of the rtl bench,
+commits 3f04f0a and 37ed82c).
 
 The tolerance is an estimate from the model, and the bench prints what it assumes with it. Random jitter of 1 ps rms
 is drawn, seeded, for every sampling instant of the data and edge slicers, so the loop's votes see it, and at 1e-9 it
@@ -259,14 +329,16 @@ enters again as the specification's allowance: every symbol is also decided 6 ps
 disagreement with the symbol sent is an error. The search ramps the amplitude at eight frequencies from 1 to 200 MHz,
 chirps the frequency between them just under the lower ramp result, then narrows at 2 and 100 MHz to 0.01 UI with
 trials of ten periods (at least 2500 words) from a freshly trained loop. Every trial runs on four PRBS31 seeds, each
-seed also seeding the random jitter, and fails if any seed errs: 34 trials took 70 runs and 5.44 million symbols.
-Before the random jitter reached the instants, the same search on the tt tables then committed gave 2.61 and
-0.388 UIpp on one seed, and with it on four seeds 2.56 and 0.351 UIpp (design session). The sampling error is measured from each data clock's own mean phase at rest, so it
-shows the loop's wander and tracking, not its static offset from the eye's centre.
+seed also seeding the random jitter, and fails if any seed errs: 34 trials took 82 runs and 5.40 million symbols. The
+ramps run to 8 UIpp whatever their first error, and at 200 MHz overlapping pulses then take the pad beyond its swing
+and the CTLE off its device tables, which a trial allows only after its first error. The sampling error is measured
+from each data clock's own mean phase at rest, so it shows the loop's wander and tracking, not its static offset from
+the eye's centre.
 
 The model bench also runs by hand at every corner (`make -j5 model-corners`, summary in `doc/model_corners.md`).
-These figures come from that run on the tree of this datasheet (design session, seed-1 mismatch, tables from the
-schematic, estimates with 1 ps rms random jitter on every instant and the Q = 6 allowance):
+These figures come from that run with the former model, whose CTLE was a level curve behind a sum of pulses (design
+session, seed-1 mismatch, tables from the schematic, estimates with 1 ps rms random jitter on every instant and the
+Q = 6 allowance). The corners were not run again with the model of this datasheet.
 
 | corner | trained codes: interpolator, `vref_code`, `scale`, trims 0 to 5 | residual / `vref` error (mV) | loop error at rest (ps) | jitter tolerance 2 MHz / 100 MHz (UIpp) | clock spacing error (ps) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -284,8 +356,9 @@ of DC resistance) lay at the top of the references' range of 0.70 to 0.80 VDDQ. 
 and acquisition starts at `scale` 4 (Design review, Review of the proposed `vref` range). With them the model bench
 at ff_hot trained in 1538 words to 0.02 mV from the pad's mid level and held 2.195 / 0.125 UIpp, and at ss_hot in
 1271 words with 0.851 / 0.091 UIpp (design-session runs in a copy with only that change, not the summary above), and
-every lane point trains (the lane, above). The duty-cycle error stands on the pending list. A table set takes 1566 to 1701 CPU s a corner, 1194 s of it the interpolator's single sweep at
-tt.
+every lane point trains (the lane, above). The duty-cycle error stands on the pending list. A table set took 1566 to
+1701 CPU s a corner in that run, 1194 s of it the interpolator's single sweep at tt, and 640 s at tt in the hand run
+above.
 
 ![Training trace on the model at tt](training_tt.png)
 
@@ -294,7 +367,7 @@ The trace shows calibration, the vref search, acquisition from code 0, the `scal
 ![Jitter tolerance on the model at tt](jtol_tt.png)
 
 `model/budget.py` prints the vertical, horizontal, loop and energy budgets beside these figures at the end of
-each model bench run. The loop's wander at rest (17 ps against 6 ps) is the term most over its allowance.
+each model bench run. The loop's wander at rest (13.6 ps against 6 ps) is the term most over its allowance.
 
 ## Channel and sources
 

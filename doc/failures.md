@@ -283,8 +283,10 @@ CTLE output's own pulse, refers the sum of pulses back to the input by the DC ga
 curve. So an outer level is compressed twice (an isolated +1 rises 220 mV in the model at tt against the pulse
 table's 266 mV), and at ff_hot the curve flattens near +-145 mV while the transistors' +1 and -1 samples reach +230
 and -230 mV at speed. The model's +1 level then spreads over 9 mV instead of 96 mV. Its middle level also spreads over
-14 mV instead of 38 mV and sits 14 mV lower, which the compression does not explain. Not mended: the model needs a large-signal term of the CTLE at speed, and the row stays pending
-with its figures.
+14 mV instead of 38 mV and sits 14 mV lower, which the compression does not explain. Mended by making the model's
+CTLE its own circuit, integrated in time from its devices' DC currents and terminal charges measured at the corner
+(`model/ctle_model.sv`). The same comparison then gave 99.0 against 99.2 mV at ff_hot with wire loads doubled
+(-0.14 %) and agreed within 0.81 % at every point (`signoff sim` of the lane at every point, commit ecaf6dd).
 
 **Decks side by side made CPU figures unreadable.** Each bench now runs its decks one after another, so the
 sign-off schedules the cores. The table's eight parts from reset, made for parallel decks, then cost 2000 CPU s
@@ -292,3 +294,41 @@ where one sweep costs about 1250 s, and the model bench, started last, ended CI'
 run of 02b2e47). The table now takes the interpolator bench's single sweep, which ends on code 0 again and must
 agree with its start within 1 ps. The model bench fell to 1943 CPU s and CI to 77 minutes (CI's run of ca4b375), still
 over the limit, because the benches add up to 46.6 minutes of eight cores.
+
+**The equation model's outputs first carried the slicers' input capacitance with their clocks low.** The AC run gave
+3.53 fF on each output at tt, routes included, and 4.57 fF with the clocks high, because a StrongARM's input pair
+conducts while its clock is high. Driven by the transistor lane's own pad and `vref` at tt, the model's CTLE alone
+missed the lane's output by 1.87 mV rms with the clocks-low load and by 1.39 mV rms with the mean of both, which is
+what a clock high for half its period gives (design session, on the lane deck's record of commit f900574). The load is
+now that mean. The rest of the gap is the slicers' kickback on their clock edges, which the model does not carry.
+
+**A 25 mV step in vds left the model's DC output 1.6 mV off at the top of the pad's swing.** With the pad near VDDQ
+the CTLE's input device sits near the edge of saturation, where its current bends fastest in vds. Against the
+transistors' DC sweep at tt the model missed by 1.60 mV at most with 25 mV steps, 1.10 mV with 12.5 mV steps and
+1.02 mV with 5 mV steps in vgs as well, all at a pad of 660 to 690 mV (design session). The pair's table now steps
+vds by 12.5 mV (50 765 points a device). The transistors' own DC solution moves by up to 0.8 mV between the sign-off's
+`reltol=2e-3` and `reltol=1e-5` at the same points, so a sweep at the sign-off's tolerance carries that much of its own.
+
+**The model became 20 to 30 times slower.** The old model summed pulses at the four data and four edge instants of a
+cycle; the new one integrates five nodes at every ps, each step a trilinear reading of two pair tables, a bilinear
+reading of the switch table, a 5 by 5 solve and the pad's pulse sum. In Verilator's code one step takes about 6300
+instructions (callgrind on a training run, design session), and the model fell from 296 000 to about 11 000 symbols
+a CPU second. Compiling Verilator's fast and slow code at -O2 in place of -Os and -O0 gained about 10 %, converting
+each symbol to int before it meets a real (Verilator takes a byte to real through its wide-integer routine) 7 %, and
+one call site for the integration in place of one for every reading nothing measurable; moving the integration into
+an event-triggered block made it slower. The jitter-tolerance search and the logic's bench stand over their budget of
+twice their former CPU (pending `model_cpu`).
+
+**The first integration read `vref` as 0 before the first code.** The CTLE's integration starts some ns before the
+first instant, and `vref`'s lag had no start value until a code changed, so the model's demonstration set left its
+device tables' grid 53 085 times before its first cycle (the model's own test). The first codes now hold from the
+start of the integration.
+
+**The pulse window started 1 ps late.** The pulse's launch is a sum of UIs that lands a rounding error above its grid
+point, so the window's first row repeated the next one (the pulse deck's own test). The window is now cut by index.
+
+**The jitter search's ramps took the CTLE off its tables.** A ramp runs to 8 UIpp whatever its first error, and at
+200 MHz overlapping pulses take the pad beyond its swing, so the model's grid check stopped the model bench at tt in
+its last ramp, long after that ramp's first error (word 724 of 10 000). Steps off the grid are now counted, held at
+zero by every job but the trials, and a trial fails only when the CTLE leaves its tables before its first error.
+
