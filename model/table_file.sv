@@ -82,22 +82,36 @@ module table_file;
     return value;
   endfunction
 
-  // rows of numbers into cells, row by row
-  task automatic read_table(input string name, input int columns, input int rows_wanted);
-    string path, line;
-    int    fd, line_number;
-    path = {folder, "/", name};
-    fd = $fopen(path, "r");
+  // a table file of the folder, opened for reading
+  function automatic int open_table(input string name);
+    int fd;
+    fd = $fopen({folder, "/", name}, "r");
     if (fd == 0) stop($sformatf("cannot open %s", name));
-    cells.delete();
-    cell_rows = 0;
-    line_number = 0;
+    return fd;
+  endfunction
+
+  // The next line that holds fields, split into tokens; 0 at the end of the
+  // file. The first line must be a comment saying what made the file.
+  function automatic bit next_fields(input int fd, input string name, inout int line_number);
+    string line;
     while ($fgets(line, fd) != 0) begin
       line_number++;
       split(line);
       if (line_number == 1 && !comment_only)
         stop($sformatf("%s must begin with a comment line saying what made it", name));
-      if (token_count == 0) continue;
+      if (token_count != 0) return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // rows of numbers into cells, row by row
+  task automatic read_table(input string name, input int columns, input int rows_wanted);
+    int fd, line_number;
+    fd = open_table(name);
+    cells.delete();
+    cell_rows = 0;
+    line_number = 0;
+    while (next_fields(fd, name, line_number)) begin
       if (token_count != columns)
         stop($sformatf("%s line %0d: %0d fields, %0d wanted", name, line_number, token_count, columns));
       for (int i = 0; i < columns; i++) begin
@@ -116,20 +130,12 @@ module table_file;
 
   // 'key value' lines into value_of, each key once
   task automatic read_keys(input string name);
-    string path, line;
-    int    fd, line_number;
-    path = {folder, "/", name};
-    fd = $fopen(path, "r");
-    if (fd == 0) stop($sformatf("cannot open %s", name));
+    int fd, line_number;
+    fd = open_table(name);
     value_of.delete();
     key_order.delete();
     line_number = 0;
-    while ($fgets(line, fd) != 0) begin
-      line_number++;
-      split(line);
-      if (line_number == 1 && !comment_only)
-        stop($sformatf("%s must begin with a comment line saying what made it", name));
-      if (token_count == 0) continue;
+    while (next_fields(fd, name, line_number)) begin
       if (token_count != 2 || !is_number(tokens[1]))
         stop($sformatf("%s line %0d: expected 'key value'", name, line_number));
       if (value_of.exists(tokens[0]))
