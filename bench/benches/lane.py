@@ -287,7 +287,8 @@ def reference_drift(times, values, first, stop, delay, word=WORD_SYMBOLS, t_firs
 def train_on_model(corner, figures, table_folder, symbols):
     """The real logic trained on the model from reset, and the model's CTLE output on the lane's own pattern."""
     started = cpu_seconds()
-    model = Model(corner.folder, table_folder)
+    # The lane runs the model for some 20 000 symbols, so its build is not worth optimising.
+    model = Model(corner.folder, table_folder, optimised=False)
 
     def report(trained):
         figures["train_reached"] = int(trained["reached"])

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from lib import jtol, tables  # noqa: E402
-from lib.common import NUMBER, VERILATOR, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
+from lib.common import NUMBER, OPTIMISED, VERILATOR, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
 from lib.lane_constants import UI  # noqa: E402
 
 LANE_SEED = 1
@@ -117,14 +117,15 @@ def parse_waveform(text, count):
 class Model:
     """The model bench's Verilator image and its runs on one table set."""
 
-    def __init__(self, folder, table_folder):
+    def __init__(self, folder, table_folder, optimised=True):
         self.folder = Path(folder)
         self.tables = Path(table_folder)
         self.runs = 0
         self.symbols = 0
         self.cpu = 0.0
         sources = sorted((ROOT / "rtl").glob("*.sv")) + sorted((ROOT / "model").glob("*.sv"))
-        compile_run([*VERILATOR, "--top-module", "model_bench", f"-I{ROOT / 'tb'}", "-Mdir", "model_bench_obj",
+        flags = OPTIMISED if optimised else []
+        compile_run([*VERILATOR, *flags, "--top-module", "model_bench", f"-I{ROOT / 'tb'}", "-Mdir", "model_bench_obj",
                      "-o", "model_bench", *map(str, sources), str(ROOT / "tb" / "model_bench.sv")], self.folder,
                     "model_bench_build.log")
 

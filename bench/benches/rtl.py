@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from lib import tables
-from lib.common import VERILATOR, BenchError, compile_run, cpu_seconds
+from lib.common import OPTIMISED, VERILATOR, BenchError, compile_run, cpu_seconds
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "model_tt"
@@ -75,7 +75,7 @@ def bench_rtl(folder):
         raise BenchError(f"no model tables in {TABLES}")
     print(f"rtl: model tables at fingerprint {check_fingerprint(TABLES)}", file=sys.stderr)
 
-    compile_run([*VERILATOR, "--top-module", "rx_bench", f"-I{ROOT / 'tb'}", "-Mdir", "rx_bench_obj",
+    compile_run([*VERILATOR, *OPTIMISED, "--top-module", "rx_bench", f"-I{ROOT / 'tb'}", "-Mdir", "rx_bench_obj",
                  "-o", "rx_bench", *sources(), str(ROOT / "tb" / "rx_bench.sv")], folder, "rx_bench_build.log")
     total_checks, total_failed, runs = 0, 0, 0
     for case in CASES:

@@ -7,9 +7,10 @@ import time
 # a number as the tools print it
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# Verilator's own make flags compile the model's code at -Os, and code run once at -O0. The model integrates the CTLE
-# at every ps from that code, so both are compiled at -O2.
-VERILATOR = ["verilator", "--binary", "--timing", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"]
+VERILATOR = ["verilator", "--binary", "--timing"]
+# Verilator's own make flags compile the model's code at -Os and code run once at -O0. The model integrates the CTLE
+# at every ps, so the long runs compile both at -O2, about 10 % faster for twice the build.
+OPTIMISED = ["-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"]
 
 
 class BenchError(Exception):
