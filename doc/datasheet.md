@@ -150,8 +150,10 @@ from the lane's supplies, because its 50 uA comes from the bench's `iref`.
 
 A lane point took 656 to 703 CPU s in the run above, of which 314 to 336 s went to its tables, 57 to 59 s to training
 (most of it Verilator's build of the model) and 244 to 282 s to the lane deck, within the 20-minute budget and over the
-600 s aim on this machine (pending `lane_cpu`). The same trees side by side on this machine gave 737 to 807 s a point
-before the lane's settled start and 721 to 808 s after it, and CI's run of ed822f2 gave 1723 to 1818 s on another
+600 s aim on this machine (pending `lane_cpu`). Side by side at tt with nominal wire loads, this tree (commit
+f2df439, with the training's model built at Verilator's own flags) took 886 CPU s and the tree before the
+model's revision (commit 37ed82c) 882 s: tables 498 against 519 s, training 48 against 29 s, the lane deck 307 against
+302 s, a difference within what two such pairs differ by. CI's run of ed822f2 gave 1723 to 1818 s a point on another
 machine, so CPU figures are compared only within one run.
 
 ## Sign-off
