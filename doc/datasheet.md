@@ -158,6 +158,14 @@ machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
+CI's test command on commit 4a60f60, run in a clean clone with an empty HOME on this project's 8-core machine with
+nothing else running, ended SIGNOFF OPEN in 2797 s (46.6 minutes), over the 45-minute limit: the spec check took
+1925 s (35 of 47 items passed, every failed row on the pending list), the faults 557 s (3 of 3 caught) and the 484
+tests 302 s. Its lane, model and logic figures equal those of the hand runs in this datasheet. Its benches took
+14 020 CPU s: eight lane points of 796 to 909 s, five interpolator corners of 590 to 645 s, five offset corners of 400
+to 434 s, the model bench 1683 s (its jitter-tolerance search 779 s) and the logic's bench 230 s. The run below is the
+one before the model's revision.
+
 CI's test command on commit ed822f2, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4860 s (81 minutes) of wall time
 on this project's 8-core machine, over the 45-minute limit and the 30-minute aim, with nothing else on the machine.
 Its spec check took 4573 s: the lane's rows at all eight points, the logic's rows, `ctle_peaking`, `offset_draws`,
@@ -179,10 +187,9 @@ take 978 to 1039 s even with the interpolator at every fourth code. The sign-off
 the specification's rows, so the model bench began after 46 minutes, when the lane points, the offset bench and
 three interpolator corners had ended, and it ended the spec check alone.
 
-The model whose CTLE is its own circuit changes these sums. On this machine, in the runs named in the sections
-above, a lane point took 656 to 703 CPU s, the model bench at tt 1481 s (1191 s with the interpolator at every
-fourth code, not taken) and the logic's bench 204 s, where the former model's model bench took 782 s and its logic
-bench 41 s side by side. CI's run of this tree is not in this datasheet.
+The model whose CTLE is its own circuit changes these sums. On this machine, in the hand runs named in the sections
+above, the model bench at tt took 1481 s (1191 s with the interpolator at every fourth code, not taken) and the
+logic's bench 204 s, where the former model's model bench took 782 s and its logic bench 41 s side by side.
 
 All three faults were caught on the shortest bench their mechanism reaches: the termination returned to vss and the
 CTLE's degeneration capacitor a decade off by `ctle_peaking` (in patched copies at tt in the design session, 20.9 dB
