@@ -356,12 +356,15 @@ module lane_model (
   task automatic ctle_pulse();
     real rest, response, peak, pad;
     int  steps;
-    bit  solved;
     if (!ctle.dc(pad_mid_mv * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0, 1'b1)) stop("the CTLE has no operating point at the middle level");
     rest = ctle.output_mv();
     steps = $rtoi(pulse_end_ps) + 4000;
     peak = 0.0;
     settle_ps = pulse_end_ps;
+
+    // The last instant above the settled share of the running peak is the
+    // last one above that of the whole peak, since the response at the peak
+    // itself is above it and the running peak no longer moves after it.
     for (int t = 1; t <= steps; t++) begin
       pad = pad_mid_mv + pulse_at(real'(t));
       if (!ctle.step(pad * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0)) stop("the CTLE's equations are singular on its pulse");
@@ -370,17 +373,9 @@ module lane_model (
         peak = response;
         pulse_peak_ps = t;
       end
-    end
-    if (peak <= 0.0) stop("the CTLE's output has no positive pulse");
-
-    // again, for the last instant above the settled share of the peak
-    solved = ctle.dc(pad_mid_mv * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0, 1'b1);
-    for (int t = 1; t <= steps; t++) begin
-      pad = pad_mid_mv + pulse_at(real'(t));
-      void'(ctle.step(pad * 1.0e-3, pad_mid_mv * 1.0e-3, 1'b0));
-      response = ctle.output_mv() - rest;
       if (response > SETTLED_SHARE * peak || response < -SETTLED_SHARE * peak) settle_ps = t;
     end
+    if (peak <= 0.0) stop("the CTLE's output has no positive pulse");
     if (settle_ps >= steps - 100) stop($sformatf("the CTLE's pulse response has not settled %0d ps after the launch", steps));
     ctle_started = 1'b0;
   endtask
