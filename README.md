@@ -44,7 +44,7 @@ that was run.
 | CPU for one lane point, tables and training included | 656 to 703 s | budget 1200 s, aim 600 s | this machine, up to eleven simulations at a time | `signoff sim` of the lane at all eight points, commit ecaf6dd |
 | the logic's bench: failed checks / runs | 0 of 441 / 10 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 7593d0d |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
-| CI's wall time | 2797 s (46.6 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 4a60f60 |
+| CI's wall time | 2510 s (41.8 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 309ee9b |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
 runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time

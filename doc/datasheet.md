@@ -158,13 +158,25 @@ machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
-CI's test command on commit 4a60f60, run in a clean clone with an empty HOME on this project's 8-core machine with
-nothing else running, ended SIGNOFF OPEN in 2797 s (46.6 minutes), over the 45-minute limit: the spec check took
-1925 s (35 of 47 items passed, every failed row on the pending list), the faults 557 s (3 of 3 caught) and the 484
-tests 302 s. Its lane, model and logic figures equal those of the hand runs in this datasheet. Its benches took
-14 020 CPU s: eight lane points of 796 to 909 s, five interpolator corners of 590 to 645 s, five offset corners of 400
-to 434 s, the model bench 1683 s (its jitter-tolerance search 779 s) and the logic's bench 230 s. The run below is the
-one before the model's revision.
+CI's test command on commit 309ee9b, run in a clean clone with an empty HOME on this project's 8-core machine with
+nothing else running, ended SIGNOFF OPEN in 2510 s (41.8 minutes), under the 45-minute limit and over the 30-minute
+aim: the spec check took 1679 s (35 of 47 items passed, every failed row on the pending list), the faults 551 s (3 of
+3 caught) and the 484 tests 267 s. Its lane, model and logic figures equal those of the hand runs in this datasheet.
+Each bench ran its own decks one after another, one ngspice thread each, so these CPU figures compare within the run:
+
+| bench | runs | CPU a run (s) | CPU in all (s) |
+| --- | --- | --- | --- |
+| `lane` | 8 points, tables and training included | 696 to 745 | 5728 |
+| `offset` | 5 corners | 395 to 417 | 2016 |
+| `pi` | 5 corners | 541 to 598 | 2847 |
+| `model` | tt (tables 679, jitter-tolerance search 751) | 1494 | 1494 |
+| `ctle` | 5 corners | 0.5 to 0.8 | 3 |
+| `rtl` | once | 227.7 | 228 |
+
+The benches come to 12 317 CPU s. The run of commit 4a60f60 before it, whose code differs only by the model's CTLE pulse
+integrated twice (a few thousand steps), ended OPEN in 2797 s with 14 020 CPU s of benches on the same machine (lane
+points of 796 to 909 s): whole runs on this machine differ by about a tenth from one to the next. The run below is the one before the model's
+revision.
 
 CI's test command on commit ed822f2, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4860 s (81 minutes) of wall time
 on this project's 8-core machine, over the 45-minute limit and the 30-minute aim, with nothing else on the machine.
