@@ -1121,6 +1121,8 @@ def test_hand_run_writes_its_own_header_and_netlist(tmp_path, monkeypatch):
     assert "rshunt=1e9" in header
     netlist = corner.netlist.read_text()
     assert "analog/slicer.sp" in netlist and "analog/pi.sp" in netlist and "lane.sp" not in netlist
+    doubled = tables.corner_from_table("ss_cold", tmp_path / "doubled", wire=2)
+    assert doubled.wire == 2.0 and "cfac=1.1 wire=2\n" in doubled.header.read_text()
 
 
 def test_hand_run_refuses_an_unknown_corner_or_kit(tmp_path, monkeypatch, capsys):

@@ -208,9 +208,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="The offset bench at one corner, run by hand.")
     parser.add_argument("run", type=Path, help="folder for the decks, waveforms and logs")
     parser.add_argument("--corner", default="tt", help=f"one of {', '.join(tables.CORNERS)}")
+    parser.add_argument("--wire", type=float, choices=(1.0, 2.0), default=1.0, help="wire-load factor")
     options = parser.parse_args(arguments)
     try:
-        bench_offset(tables.corner_from_table(options.corner, options.run.resolve()))
+        bench_offset(tables.corner_from_table(options.corner, options.run.resolve(), options.wire))
     except BenchError as error:
         print(f"offset.py: {error}", file=sys.stderr)
         return 1

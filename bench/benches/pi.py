@@ -88,9 +88,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="The interpolator bench at one corner, run by hand.")
     parser.add_argument("run", type=Path, help="folder for the deck, waveforms and log")
     parser.add_argument("--corner", default="tt", help=f"one of {', '.join(tables.CORNERS)}")
+    parser.add_argument("--wire", type=float, choices=(1.0, 2.0), default=1.0, help="wire-load factor")
     options = parser.parse_args(arguments)
     try:
-        bench_pi(tables.corner_from_table(options.corner, options.run.resolve()))
+        bench_pi(tables.corner_from_table(options.corner, options.run.resolve(), options.wire))
     except BenchError as error:
         print(f"pi.py: {error}", file=sys.stderr)
         return 1
