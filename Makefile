@@ -7,6 +7,7 @@ RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
 .PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel demux-bench
+.PHONY: margins margin-points
 .PHONY: clean
 
 all: rtl
@@ -95,6 +96,30 @@ channel:
 
 demux-bench:
 	$(PYTHON) bench/characterise/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md --centre-edges
+
+# Every margin at every corner and both wire loads, each point in its own run folder with one ngspice at a time,
+# side by side on MARGIN_JOBS cores, longest benches first. A point that fails is recorded and the others go on;
+# the table, the demux record and the margin scan are then written from whatever the points left.
+MARGINS ?= build/margins
+MARGIN_JOBS ?= $(shell nproc)
+MARGIN_BENCHES := lane pi offset demux slicer references ctle
+MARGIN_POINTS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
+
+margins: packages
+	rm -rf $(MARGINS)
+	mkdir -p $(MARGINS)
+	echo "$$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" > $(MARGINS)/run.txt
+	-$(MAKE) -k -j $(MARGIN_JOBS) margin-points
+	$(PYTHON) bench/margins.py $(MARGINS) --datasheet doc/datasheet.md
+
+margin-points: $(MARGIN_POINTS:%=$(MARGINS)/%.status)
+
+$(MARGINS)/%.status:
+	set -- $(subst -, ,$*); folder=$(MARGINS)/$*; \
+	case $$1 in \
+	  lane|pi|offset|ctle) signoff sim signoff/pomtra.toml $$1 --corner $$2 --at wire=$$3 -j 1 --out $$folder;; \
+	  *) mkdir -p $$folder && $(PYTHON) bench/characterise/$$1_bench.py $$folder --corner $$2 --wire $$3;; \
+	esac > $(MARGINS)/$*.log 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
