@@ -41,3 +41,88 @@ def test_a_broken_ac_response_is_refused(broken, message):
     frequency = np.logspace(7, np.log10(60e9), 400)
     with pytest.raises(BenchError, match=message):
         ctle_bench.peaking(*broken(frequency, ctle(frequency)))
+
+
+# ---------------------------------------------------------------- level spacings
+
+def levels(outputs, pads=(0.377, 0.538, 0.700), symbols=(-1, 0, 1)):
+    return [[symbol, pad, output] for symbol, pad, output in zip(symbols, pads, outputs)]
+
+
+def test_spacings_of_known_levels():
+    figures = ctle_bench.level_spacings(levels([-0.100, 0.0, 0.120]))
+    assert figures["upper_spacing_mv"] == pytest.approx(120, abs=1e-9)
+    assert figures["lower_spacing_mv"] == pytest.approx(100, abs=1e-9)
+    assert figures["spacing_mismatch_pct"] == pytest.approx(100 * 20 / 110)
+
+
+def test_a_larger_lower_spacing_gives_a_negative_mismatch():
+    figures = ctle_bench.level_spacings(levels([-0.120, 0.0, 0.100]))
+    assert figures["upper_spacing_mv"] == pytest.approx(100)
+    assert figures["lower_spacing_mv"] == pytest.approx(120)
+    assert figures["spacing_mismatch_pct"] == pytest.approx(-100 * 20 / 110)
+
+
+def test_an_offset_does_not_move_the_spacings():
+    shifted = ctle_bench.level_spacings(levels([0.030, 0.130, 0.250]))
+    assert shifted == pytest.approx(ctle_bench.level_spacings(levels([-0.100, 0.0, 0.120])))
+
+
+@pytest.mark.parametrize("rows, message", [
+    (levels([-0.1, 0.0])[:2], "missing or garbled"),
+    ([], "missing or garbled"),
+    (levels([-0.1, float("nan"), 0.12]), "missing or garbled"),
+    (levels([-0.1, 0.0, 0.12], symbols=(1, 0, -1)), "symbols"),
+    (levels([-0.1, 0.0, 0.12], pads=(0.700, 0.538, 0.377)), "pad does not rise"),
+    (levels([0.12, 0.0, -0.1]), "does not rise"),
+    (levels([-0.1, 0.0, 0.0]), "does not rise"),
+])
+def test_broken_level_rows_are_refused(rows, message):
+    with pytest.raises(BenchError, match=message):
+        ctle_bench.level_spacings(rows)
+
+
+# ---------------------------------------------------------------- the code nearest the mid level
+
+def vref_of(codes, base=0.504, step=1.1e-3):
+    return base + step * np.asarray(codes, float)
+
+
+def test_the_nearest_code_of_a_window():
+    codes = list(range(28, 35))
+    vref = vref_of(codes)
+    assert ctle_bench.window_nearest_code(codes, vref, vref[3] + 0.4e-3) == 31
+    assert ctle_bench.window_nearest_code(codes, vref, vref[3] - 0.4e-3) == 31
+    assert ctle_bench.window_nearest_code(codes, vref, vref[3] + 0.7e-3) == 32
+    # halfway between two codes goes to the lower one
+    assert ctle_bench.window_nearest_code(codes, vref, (vref[3] + vref[4]) / 2) == 31
+
+
+def test_the_ends_of_the_range_are_codes_of_their_own():
+    assert ctle_bench.window_nearest_code(range(0, 7), vref_of(range(0, 7)), 0.504 - 0.5e-3) == 0
+    assert ctle_bench.window_nearest_code(range(57, 64), vref_of(range(57, 64)), vref_of(63) + 0.5e-3) == 63
+
+
+@pytest.mark.parametrize("codes, level, message", [
+    (range(28, 35), vref_of(28) - 0.2e-3, "edge"),
+    (range(28, 35), vref_of(34) + 0.2e-3, "edge"),
+    (range(0, 7), 0.504 - 1.5e-3, "below vref's range"),
+    (range(57, 64), vref_of(63) + 1.5e-3, "above vref's range"),
+    (range(28, 35), float("nan"), "not a number"),
+])
+def test_a_level_outside_the_window_is_refused(codes, level, message):
+    with pytest.raises(BenchError, match=message):
+        ctle_bench.window_nearest_code(codes, vref_of(codes), level)
+
+
+@pytest.mark.parametrize("codes, vref, message", [
+    ([30], [0.537], "missing or garbled"),
+    (range(28, 35), vref_of(range(28, 34)), "missing or garbled"),
+    (range(28, 35), np.where(np.arange(7) == 2, np.nan, vref_of(range(28, 35))), "missing or garbled"),
+    ([28, 29, 31, 32], vref_of([28, 29, 31, 32]), "not consecutive"),
+    (range(60, 66), vref_of(range(60, 66)), "not consecutive"),
+    (range(28, 35), vref_of(range(28, 35))[::-1], "does not rise"),
+])
+def test_a_broken_window_is_refused(codes, vref, message):
+    with pytest.raises(BenchError, match=message):
+        ctle_bench.window_nearest_code(list(codes), vref, 0.538)

@@ -129,6 +129,10 @@ pending list and then runs the tests:
 `make demux-bench` runs the slicer-and-demux block bench at the five corners and `make channel` checks the
 channel against its own S21. Both write their results into `doc/`.
 
+The references' block bench runs at one corner and wire-load factor, for example
+`python3 bench/characterise/references_bench.py RUN --corner ss_hot --wire 2`, and writes its decks, logs and
+`figures.txt` into RUN.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -138,7 +142,7 @@ channel against its own S21. Both write their results into `doc/`.
 | `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
 | `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
 | `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
-| `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |
+| `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep, references |
 | `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors' and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
 | `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test, and the model's own testbenches (the lane model, its jitter and thresholds, and the CTLE alone on a recorded pad, `ctle_model_tb.sv`) |
