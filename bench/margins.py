@@ -184,6 +184,14 @@ MARGINS = [
     Margin("ctle", "upper eye's level spacing", "mV", "upper_spacing_mv"),
     Margin("ctle", "lower eye's level spacing", "mV", "lower_spacing_mv"),
     Margin("ctle", "level spacing mismatch", "%", "spacing_mismatch_pct", low=-10, high=10),
+    Margin("references", "vref step, smallest", "mV", "vref_step_min_mv", digits=3),
+    Margin("references", "vref step, largest", "mV", "vref_step_max_mv", digits=3),
+    Margin("references", "vref monotonic", "", "vref_monotonic", low=1, digits=0),
+    Margin("references", "vref minus the pad's mid level, nearest code", "mV", "vref_minus_mid_mv",
+           low=-2, high=2, digits=2),
+    Margin("references", "threshold spacing at the default scale", "mV", "threshold_default_mv"),
+    Margin("references", "vthp - vthn with zero set", "mV", "threshold_zero_mv", digits=4),
+    Margin("references", "power", "uW", "power_uw", high=300, digits=0),
 ]
 
 
@@ -239,6 +247,7 @@ SOURCES = {
     "offset": "the offset bench (`offset`), 48 slicers a corner with seeds 1 to 8",
     "pi": "the interpolator bench (`pi`), seed-1 mismatch",
     "ctle": "the CTLE bench (`ctle`), seed-1 mismatch, in the lane's loading",
+    "references": "the references' block bench, nominal devices, at the code nearest the pad's mid level",
 }
 
 

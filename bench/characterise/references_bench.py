@@ -146,11 +146,11 @@ def main(arguments=None):
     except BenchError as error:
         print(f"references_bench: {error}", file=sys.stderr)
         return 1
+    figures["cpu_seconds"] = cpu_seconds() - started
     lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
              for name, value in figures.items()]
     figures_file.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    print(f"cpu_seconds = {cpu_seconds() - started:.3g}")
     return 0
 
 
