@@ -374,12 +374,29 @@ module model_bench;
     // the ring.
     model.send_file(symbols_name);
     wait (model.file_start_symbol >= 0);
+
+    // The loop's phase is taken over the cycles that decide the pattern. A
+    // window opens and closes on a cycle, so up to three decisions at either
+    // end can fall outside the pattern.
+    wait (model.decided_symbol >= model.file_start_symbol - 1);
+    open_window();
+
     wait (model.generated >= model.file_start_symbol + model.listed_length + TAIL_SYMBOLS + 16);
     check(model.file_start_symbol >= mid_from + lead,
           $sformatf("the pattern starts at symbol %0d, inside the middle level from %0d", model.file_start_symbol,
                     mid_from));
     model.write_ctle(eye_name);
     $display("EYE symbols=%0d first_symbol=%0d", model.listed_length, model.file_start_symbol);
+
+    // phase after the launch of the decided symbol, as the lane bench reads it
+    wait (model.decided_symbol >= model.file_start_symbol + model.listed_length - 1);
+    model.track_phase = 1'b0;
+    check(model.phase_count[0] > 0 && model.phase_count[1] > 0, "no data decision while the pattern passed");
+    if (model.phase_count[0] > 0 && model.phase_count[1] > 0)
+      $display("EYE_LOOP ckd_ps=%0.3f ckdb_ps=%0.3f decisions=%0d code_low=%0d code_high=%0d",
+               model.phase_sum[0] / model.phase_count[0] + model.pulse_peak_ps,
+               model.phase_sum[1] / model.phase_count[1] + model.pulse_peak_ps,
+               model.phase_count[0] + model.phase_count[1], code_low, code_high);
   endtask
 
   initial begin

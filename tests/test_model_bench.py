@@ -1,5 +1,6 @@
 """Known answers for the model bench's own reading of its runs."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from benches import model as model_bench  # noqa: E402
 from lib.common import VERILATOR, BenchError, compile_run  # noqa: E402
+from lib.lane_constants import UI  # noqa: E402
 
 
 TRAINED = ("TRAINED reached=1 words=1355 code=54 vref_code=43 scale=7 flags=0 cal_fail=0 trim0=57 trim1=60 trim2=55 "
@@ -231,7 +233,7 @@ def eye_model(tmp_path_factory):
 
 
 def test_the_eye_of_two_isolated_pulses_is_the_ctles_own(eye_model, ctle_image, tmp_path):
-    times, signal, trained = eye_model.eye(PULSES, "pulses")
+    times, signal, trained, loop = eye_model.eye(PULSES, "pulses")
     assert trained["reached"] == 1
     picoseconds, millivolts = times * 1e12, signal * 1e3
     alone = ctle_alone(ctle_image, tmp_path, PULSES, trained["vref_code"], picoseconds.size)
@@ -243,6 +245,20 @@ def test_the_eye_of_two_isolated_pulses_is_the_ctles_own(eye_model, ctle_image, 
     plus, minus, span = 24 * 125, 56 * 125, 31 * 125
     assert plus <= np.argmax(millivolts) < plus + span
     assert minus <= np.argmin(millivolts) < minus + span
+
+
+def test_the_eye_run_prints_its_loops_phase_over_the_pattern(eye_model):
+    loop = eye_model.eye(PULSES, "pulses_loop")[3]
+    log = (eye_model.folder / "pulses_loop.log").read_text()
+
+    # one decision a symbol, shared by the two data clocks, give or take a cycle's four at each end
+    assert abs(loop["decisions"] - len(PULSES)) <= 8
+
+    # each clock decides the symbol whose pulse peak lies within half a UI of its instant
+    peak = float(re.search(r"CTLE pulse peak at ([0-9.]+) ps", log)[1]) * 1e-12
+    for clock in ("ckd", "ckdb"):
+        assert peak - UI / 2 <= loop[clock] <= peak + UI / 2
+    assert loop["code_low"] <= 0 <= loop["code_high"]
 
 
 def test_a_symbol_file_the_model_cannot_read_stops_it(eye_model, tmp_path):

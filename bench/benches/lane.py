@@ -12,6 +12,7 @@ from benches.model import Figures, Model, parse_trained
 from lib import lane_deck, tables
 from lib.common import NUMBER, BenchError, compile_run, cpu_seconds
 from lib.lane_constants import STOP_SKEW, T_RESET, T_SYMBOL0, T_WCK0, UI, WCK_PERIOD
+from lib.margin_scan import CLOCKS, side_scan
 from lib.measurements import (align_by_correlation, check_latency, code_excursion, count_symbol_errors,
                               decode_cycles, edge_bit_faults, edge_faults, eye_metrics, eye_middle, eye_openings,
                               levels_at_instants, match_samples, openings_at_instants, outer_crossings,
@@ -285,7 +286,8 @@ def reference_drift(times, values, first, stop, delay, word=WORD_SYMBOLS, t_firs
 # ---------------------------------------------------------------- training on the model
 
 def train_on_model(corner, figures, table_folder, symbols):
-    """The real logic trained on the model from reset, and the model's CTLE output on the lane's own pattern."""
+    """The real logic trained on the model from reset, and the model's CTLE output and its loop's phases on the
+    lane's own pattern."""
     started = cpu_seconds()
     # The lane runs the model for some 20 000 symbols, so its build is not worth optimising.
     model = Model(corner.folder, table_folder, optimised=False)
@@ -299,7 +301,7 @@ def train_on_model(corner, figures, table_folder, symbols):
 
     # A lane that does not train has no codes to run on, but the codes it stopped on are still printed.
     try:
-        times, signal, trained = model.eye(symbols, "model_eye")
+        times, signal, trained, loop = model.eye(symbols, "model_eye")
     except BenchError:
         log = corner.folder / "model_eye.log"
         if log.is_file():
@@ -309,10 +311,23 @@ def train_on_model(corner, figures, table_folder, symbols):
                 pass
         raise
     report(trained)
-    return trained, times, signal
+    return trained, times, signal, loop
 
 
 # ---------------------------------------------------------------- the model against the transistors
+
+def model_loop_figures(loop, times, signal, symbols):
+    """The model's eye middle, its loop's phase of each data clock taken into the UI around that middle, the worst
+    distance between them, the smaller opening at the loop's phase and the code's walk over the pattern."""
+    scan = side_scan(times, signal, symbols, 0.0, loop)
+    distances = [(scan["loop"][clock] - scan["middle"]) * 1e12 for clock in CLOCKS]
+    figures = {"model_eye_middle_ps": scan["middle"] * 1e12}
+    figures.update({f"model_loop_phase_{clock}_ps": scan["loop"][clock] * 1e12 for clock in CLOCKS})
+    figures["model_loop_phase_error_ps"] = tables.worst_signed(distances)
+    figures["model_loop_opening_mv"] = scan["opening"] * 1e3
+    figures["model_loop_code_span"] = loop["code_high"] - loop["code_low"]
+    return figures
+
 
 def clock_levels(instants, times, signal, symbols, t_first, middle, read_first=None):
     """Levels, eyes and outer crossings of one waveform at one data clock's instants, the crossings taken on the
@@ -365,7 +380,7 @@ def bench_lane(corner):
     figures["cpu_tables_s"] = cpu_seconds() - started
 
     # training on the model, and the model's eye on the same pattern and codes
-    trained, model_times, model_signal = train_on_model(corner, figures, table_folder, sent[:count])
+    trained, model_times, model_signal, model_loop = train_on_model(corner, figures, table_folder, sent[:count])
 
     # each slicer's own threshold at its working level, transistors
     trims = [int(trained[f"trim{slicer}"]) for slicer in range(6)]
@@ -427,6 +442,7 @@ def bench_lane(corner):
     figures["model_eye_phase_ps"] = model_phase * 1e12
     figures["model_eye_error_signed_pct"] = 100 * (model_height - height) / height
     figures["model_eye_error_pct"] = abs(figures["model_eye_error_signed_pct"])
+    figures.update(model_loop_figures(model_loop, model_times, model_signal, symbols))
     np.savez_compressed(folder / "eye.npz", time=waves["time"], signal=signal, symbols=symbols, t_first=T_SYMBOL0,
                         model_time=model_times, model_signal=model_signal)
 

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from lib import jtol, tables  # noqa: E402
 from lib.common import NUMBER, OPTIMISED, VERILATOR, BenchError, children_cpu, compile_run, cpu_seconds  # noqa: E402
 from lib.lane_constants import UI  # noqa: E402
+from lib.margin_scan import parse_eye_loop  # noqa: E402
 
 LANE_SEED = 1
 JTOL_HZ = {"2mhz": 2e6, "100mhz": 100e6}
@@ -145,7 +146,7 @@ class Model:
 
     def eye(self, symbols, name):
         """The model's CTLE output on these symbols after training from reset: times in seconds from the first
-        symbol's launch, the output in volts and the TRAINED fields."""
+        symbol's launch, the output in volts, the TRAINED fields and the loop's phases over the pattern."""
         symbols = [int(symbol) for symbol in symbols]
         if not symbols or any(symbol not in (-1, 0, 1) for symbol in symbols):
             raise BenchError("the model's eye needs a pattern of -1, 0 and +1")
@@ -160,7 +161,7 @@ class Model:
         if not waveform.is_file():
             raise BenchError(f"the model's {name} run wrote no {waveform.name}")
         times, signal = parse_waveform(waveform.read_text(), len(symbols))
-        return times, signal, parse_trained(text)
+        return times, signal, parse_trained(text), parse_eye_loop(text)
 
     def trial(self, hz, uipp, words, hz_end, uipp_end, seed):
         name = f"trial_{self.runs:03d}"

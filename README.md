@@ -83,6 +83,18 @@ most (`doc/model_vs_lane.png`), from the lane folders of a whole sign-off run:
 
     make model-vs-lane
 
+Draw the smaller of the two eye openings against the data sampling phase, transistors beside the model, for one
+corner at wire 1 and wire 2. The loop's settled phase of each data clock (`ckd`, `ckdb`) is marked on each curve and
+the eye's middle is dotted. With `--pick` and several folder pairs, the script prints every pair's figures and plots
+the corner whose transistors have the smallest opening at the loop's phase:
+
+    python3 bench/plots/plot_margin_scan.py OUTPUT.png LANE_WIRE1 LANE_WIRE2
+    python3 bench/plots/plot_margin_scan.py OUTPUT.png --pick TT_WIRE1 TT_WIRE2 SS_HOT_WIRE1 SS_HOT_WIRE2 ...
+
+The model's phase comes from the lane's `model_loop_phase_ckd_ps` and `model_loop_phase_ckdb_ps`, or from the
+`EYE_LOOP` line of `model_eye.log` for a folder made before the lane printed them. Both phases are taken into the UI
+centred on that side's own eye middle, so they read against the same axis as the curve.
+
 Run the logic's closed-loop bench, as the sign-off runs it:
 
     make logic-bench
@@ -136,10 +148,10 @@ channel against its own S21. Both write their results into `doc/`.
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
 | `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
 | `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
-| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py` and the jitter-tolerance search `jtol.py` |
+| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py`, the jitter-tolerance search `jtol.py` and the opening against phase of a lane run `margin_scan.py` |
 | `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
 | `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep |
-| `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors' and the model bench's training and jitter-tolerance plots |
+| `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors', the margin scan against sampling phase and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
 | `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test, and the model's own testbenches (the lane model, its jitter and thresholds, and the CTLE alone on a recorded pad, `ctle_model_tb.sv`) |
 | `model/` | the real-number model of the analog lane (`lane_model.sv`), its CTLE as a circuit (`ctle_model.sv`) and its table reader (`table_file.sv`), read from tables that `bench/lib/tables.py` measures, and the budgets as equations (`budget.py`) |
