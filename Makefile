@@ -111,6 +111,8 @@ margins: packages
 	echo "$$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" > $(MARGINS)/run.txt
 	-$(MAKE) -k -j $(MARGIN_JOBS) margin-points
 	$(PYTHON) bench/margins.py $(MARGINS) --datasheet doc/datasheet.md
+	$(PYTHON) bench/plots/plot_margin_scan.py doc/margin_scan.png --pick \
+	  $(foreach corner,$(CORNERS),$(foreach wire,1 2,$(MARGINS)/lane-$(corner)-$(wire)/spec/lane/$(corner)_wire_$(wire).0))
 
 margin-points: $(MARGIN_POINTS:%=$(MARGINS)/%.status)
 

@@ -157,6 +157,8 @@ MARGINS = [
     Margin("lane", "eye width", "UI", "eye_width_ui", low=0.3, digits=3),
     Margin("lane", "smaller opening at the loop's phase", "mV", "loop_opening_mv"),
     Margin("lane", "loop phase from the eye's middle", "ps", "loop_phase_error_ps"),
+    Margin("lane", "model: smaller opening at its loop's phase", "mV", "model_loop_opening_mv"),
+    Margin("lane", "model: loop phase from its eye's middle", "ps", "model_loop_phase_error_ps"),
     Margin("lane", "upper threshold minus its eye centre", "mV", "threshold_error_upper_mv", low=-3, high=3),
     Margin("lane", "lower threshold minus its eye centre", "mV", "threshold_error_lower_mv", low=-3, high=3),
     Margin("lane", "vref minus the pad's mid level", "mV", "vref_minus_pad_mid_mv", low=-2, high=2, digits=2),
