@@ -108,7 +108,7 @@ MARGIN_POINTS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(CORNERS),$
 margins: packages
 	rm -rf $(MARGINS)
 	mkdir -p $(MARGINS)
-	echo "$$(git rev-parse --short HEAD) $$(date -u +%Y-%m-%d) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" > $(MARGINS)/run.txt
+	date -u +%Y-%m-%d > $(MARGINS)/run.txt
 	-$(MAKE) -k -j $(MARGIN_JOBS) margin-points
 	$(PYTHON) bench/margins.py $(MARGINS) --datasheet doc/datasheet.md
 	$(PYTHON) bench/plots/plot_margin_scan.py doc/margin_scan.png --pick \
@@ -117,6 +117,8 @@ margins: packages
 margin-points: $(MARGIN_POINTS:%=$(MARGINS)/%.status)
 
 $(MARGINS)/%.status:
+	echo "$$(git rev-parse --short HEAD) $$(git status --porcelain --untracked-files=no | grep -q . && echo dirty)" \
+	  > $(MARGINS)/$*.commit
 	set -- $(subst -, ,$*); folder=$(MARGINS)/$*; \
 	case $$1 in \
 	  lane|pi|offset|ctle) signoff sim signoff/pomtra.toml $$1 --corner $$2 --at wire=$$3 -j 1 --out $$folder;; \

@@ -29,6 +29,7 @@ class Point:
     figures: dict
     problem: str = ""
     notes: tuple = ()
+    commit: str = ""
 
     @property
     def measured(self):
@@ -71,6 +72,17 @@ def last_line(path):
     return lines[-1] if lines else f"{path} is missing or empty"
 
 
+def point_commit(runs, name):
+    """The commit a point ran on, as make margins records it before the point starts."""
+    path = Path(runs) / f"{name}.commit"
+    if not path.is_file():
+        return ""
+    words = path.read_text().split()
+    if not words or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]) or words[1:] not in ([], ["dirty"]):
+        raise BenchError(f"{path} does not hold a commit: {path.read_text().strip()!r}")
+    return words[0] + (" with uncommitted changes" if words[1:] else "")
+
+
 def read_point(runs, bench, corner, wire):
     """One point of the sweep. A point whose bench stopped keeps the figures it printed and says why it stopped;
     the bench's own messages (its standard error, which signoff keeps in the command log) are its notes."""
@@ -78,6 +90,9 @@ def read_point(runs, bench, corner, wire):
     status_file = Path(runs) / f"{name}.status"
     if not status_file.is_file():
         return Point(bench, corner, wire, {}, problem="the point was never run to its end (no exit status)")
+    commit = point_commit(runs, name)
+    if not commit:
+        raise BenchError(f"{name} has an exit status but no record of its commit")
     status = status_file.read_text().strip()
     if not re.fullmatch(r"\d+", status):
         raise BenchError(f"{status_file} holds no exit status: {status!r}")
@@ -85,14 +100,15 @@ def read_point(runs, bench, corner, wire):
         figures, messages = parse_figures(figures_file(Path(runs) / name, bench).read_text(), name)
     except BenchError as error:
         reason = last_line(Path(runs) / f"{name}.log")
-        return Point(bench, corner, wire, {}, problem=f"{error}; its log ends: {reason}")
+        return Point(bench, corner, wire, {}, problem=f"{error}; its log ends: {reason}", commit=commit)
     if "cpu_seconds" not in figures:
         reason = messages[-1] if messages else last_line(Path(runs) / f"{name}.log")
-        return Point(bench, corner, wire, figures, problem=f"the bench stopped before its last figure: {reason}")
+        return Point(bench, corner, wire, figures, problem=f"the bench stopped before its last figure: {reason}",
+                     commit=commit)
     notes = tuple(messages)
     if bench in BLOCK_BENCHES and status != "0":
         notes += (f"exit status {status}",)
-    return Point(bench, corner, wire, figures, notes=notes)
+    return Point(bench, corner, wire, figures, notes=notes, commit=commit)
 
 
 def read_sweep(runs):
@@ -259,6 +275,9 @@ def table(points, run, margins=MARGINS):
     for margin in margins:
         if margin.bench not in benches:
             benches.append(margin.bench)
+    commits = sorted({point.commit for point in points.values() if point.commit and point.bench in benches})
+    run = f"{run} on commit {commits[0]}" if len(commits) == 1 else f"{run} on commits {', '.join(commits)} " \
+        "(each bench's commit is named in its heading)"
     lines = [BEGIN, "",
              f"Every figure below comes from {run}, on the schematic with estimated wire loads. Each cell gives "
              "the figure at `wire = 1` and at `wire = 2`, with the change in brackets. A figure in bold misses "
@@ -267,7 +286,11 @@ def table(points, run, margins=MARGINS):
     lines.append("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " |")
     for bench in benches:
         group = [margin for margin in margins if margin.bench == bench] + [cpu_margin(bench)]
-        lines.append(f"| *{SOURCES.get(bench, bench)}* | | | " + " | ".join("" for _ in CORNERS) + " |")
+        heading = SOURCES.get(bench, bench)
+        own = sorted({point.commit for point in points.values() if point.bench == bench and point.commit})
+        if len(commits) > 1 and own:
+            heading += f", commit {', '.join(own)}"
+        lines.append(f"| *{heading}* | | | " + " | ".join("" for _ in CORNERS) + " |")
         for margin in group:
             cells = " | ".join(cell(margin, corner, points) for corner in CORNERS)
             lines.append(f"| {margin.label} | {margin.unit} | {margin.budget()} | {cells} |")
@@ -296,15 +319,14 @@ def insert(datasheet, text):
 
 
 def run_name(runs):
-    """The sweep's own record of the tree it ran on, written by make margins before its first point."""
+    """The sweep's own record of the day it started, written by make margins before its first point."""
     path = Path(runs) / "run.txt"
     if not path.is_file():
-        raise BenchError(f"{path} is missing, so the sweep's commit is unknown")
-    words = path.read_text().split()
-    if len(words) < 2 or not re.fullmatch(r"[0-9a-f]{7,40}", words[0]):
-        raise BenchError(f"{path} does not start with a commit and a date")
-    state = " with uncommitted changes" if "dirty" in words[2:] else ""
-    return f"the run of `make margins` on commit {words[0]}{state} ({words[1]})"
+        raise BenchError(f"{path} is missing, so the sweep's date is unknown")
+    text = path.read_text().strip()
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", text):
+        raise BenchError(f"{path} does not hold the sweep's date: {text!r}")
+    return f"the run of `make margins` of {text}"
 
 
 def main(arguments=None):

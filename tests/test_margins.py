@@ -9,8 +9,9 @@ import margins  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 
 
-def write_point(runs, bench, corner, wire, text, status=0):
+def write_point(runs, bench, corner, wire, text, status=0, commit="643a59e"):
     name = f"{bench}-{corner}-{wire}"
+    (runs / f"{name}.commit").write_text(f"{commit}\n")
     if bench in margins.SIGNOFF_BENCHES:
         folder = runs / name / "spec" / bench / f"{corner}_wire_{wire}.0"
         folder.mkdir(parents=True)
@@ -133,23 +134,38 @@ def test_the_table_replaces_only_what_lies_between_its_markers(tmp_path):
 def test_the_run_is_named_from_its_own_record(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         margins.run_name(tmp_path)
-    (tmp_path / "run.txt").write_text("643a59e 2026-12-22 dirty\n")
-    assert margins.run_name(tmp_path) == \
-        "the run of `make margins` on commit 643a59e with uncommitted changes (2026-12-22)"
+    (tmp_path / "run.txt").write_text("2026-12-22\n")
+    assert margins.run_name(tmp_path) == "the run of `make margins` of 2026-12-22"
     (tmp_path / "run.txt").write_text("yesterday\n")
-    with pytest.raises(BenchError, match="commit"):
+    with pytest.raises(BenchError, match="date"):
         margins.run_name(tmp_path)
 
 
-def test_a_whole_sweep_makes_a_table_with_its_failed_points(tmp_path):
+def test_each_point_names_its_commit(tmp_path):
+    write_point(tmp_path, "ctle", "tt", 1, "cpu_seconds = 1\n", commit="abc1234 dirty")
+    assert margins.read_point(tmp_path, "ctle", "tt", 1).commit == "abc1234 with uncommitted changes"
+    (tmp_path / "ctle-tt-1.commit").unlink()
+    with pytest.raises(BenchError, match="no record of its commit"):
+        margins.read_point(tmp_path, "ctle", "tt", 1)
+    (tmp_path / "ctle-tt-1.commit").write_text("HEAD\n")
+    with pytest.raises(BenchError, match="does not hold a commit"):
+        margins.read_point(tmp_path, "ctle", "tt", 1)
+
+
+def test_a_whole_sweep_makes_a_table_with_its_failed_points_and_commits(tmp_path):
     write_point(tmp_path, "lane", "tt", 1, "eye_height_mv = 160\ncpu_seconds = 700\n")
     write_point(tmp_path, "lane", "tt", 2, "eye_height_mv = 150\ncpu_seconds = 710\n")
-    (tmp_path / "run.txt").write_text("643a59e 2026-12-22\n")
+    (tmp_path / "run.txt").write_text("2026-12-22\n")
     sheet = tmp_path / "datasheet.md"
     sheet.write_text(f"{margins.BEGIN}\n{margins.END}\n")
     assert margins.main([str(tmp_path), "--datasheet", str(sheet)]) == 0
     text = sheet.read_text()
     assert "| smaller eye height | mV | ≥ 30 | 160.0 / 150.0 (-10.0) |" in text
     assert "- lane at ss_hot, wire 1: the point was never run to its end" in text
-    assert "commit 643a59e (2026-12-22)" in text
+    assert "the run of `make margins` of 2026-12-22 on commit 643a59e," in text
+    write_point(tmp_path, "ctle", "tt", 1, "peaking_db = 7\ncpu_seconds = 1\n", commit="bcd2345")
+    assert margins.main([str(tmp_path), "--datasheet", str(sheet)]) == 0
+    text = sheet.read_text()
+    assert "on commits 643a59e, bcd2345 (each bench's commit is named in its heading)" in text
+    assert "in the lane's loading, commit bcd2345* |" in text
     assert margins.main([str(tmp_path / "none")]) == 1
