@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Slicer-and-demux block bench: timing slack of every demux flop, output stability and bit check."""
+"""Slicer-and-demux block bench: the lane's six transistor slicers into the demux, every flop timed."""
+
 import argparse
-import os
 import random
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,410 +11,658 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from lib.corners import POINTS, kit_file, spiceinit  # noqa: E402
+from lib import tables  # noqa: E402
+from lib.common import BenchError, cpu_seconds  # noqa: E402
+from lib.corners import CORNERS  # noqa: E402
+from lib.simulation import read_wrdata, run_ngspice  # noqa: E402
 
-# speed factor of the behavioural slicer stand-in
-# The stand-in knows the process alone, so at a crossing it ignores the supply and the passives.
-STANDIN_SPEED = {"tt": 1.00, "ss_hot": 1.25, "ss_cold": 1.25, "ff_hot": 0.85, "ff_cold": 0.85,
-                 "x_ss_cold_rhi": 1.25, "x_ff_hot_low": 0.85, "x_ss_hot_fastrc": 1.25, "x_ff_cold_slowrc": 0.85}
-
-UI = 125.0
-FIRST_EDGE = 100.0
-RELEASE = 900.0
+LANE_SEED = 1
 SEED = 20261
-MARGIN = 25.0
-OUTPUT_WINDOW = 75.0
-LATENCY = 2
+WORDS = 20
 
-STREAMS = ["even_up", "even_lo", "odd_up", "odd_lo", "even_edge", "odd_edge"]
-SLICER_PIN = {"even_up": "d0", "even_lo": "d1", "odd_up": "d2", "odd_lo": "d3", "even_edge": "d4", "odd_edge": "d5"}
-RANK1 = {"even_up": "ckdb", "even_lo": "ckdb", "odd_up": "ckd", "odd_lo": "ckd", "even_edge": "ckeb_late", "odd_edge": "cke_late"}
-RANK2 = {"even_up": "ckd", "even_lo": "ckd", "odd_up": "ckdb", "odd_lo": "ckdb", "even_edge": "ckdb", "odd_edge": "ckeb"}
+PERIOD = 250e-12
+CLOCK_EDGE = 20e-12
+CLOCK_DELAY = 90e-12
+CLOCK_OHMS = 50
+INPUT_EDGE = 20e-12
+RELEASE = 900e-12
+STOP_SKEW = 7.3e-12
+
+COMMON = 0.45
+THRESHOLD = 20e-3
+PAM_STEP = 80e-3
+PAM_SPREAD = 15e-3
+DATA_TRIP = 40e-3
+FORCE = tables.TRIM_FORCE
+TINY = 0.1e-3
+TINY_SHARE = 0.5
+
+SEARCH_STEPS = tables.SLICER_STEPS
+SEARCH_FORCE_RATIO = tables.SLICER_FORCE_RATIO
+# Delay after a test's clock edge and width of the window in which its decision moves the search. A decision at
+# 0.1 mV can take most of a cycle, so the window lies late in the cycle. By then the input has moved on to the
+# next forcing level, which belongs to the other search, so the move never disturbs an input being sampled.
+SEARCH_GATE = (170e-12, 30e-12)
+
+MARGIN = 25e-12
+LATENCIES = range(5)
+SETTLE_CYCLES = 2
+
+CLOCK_PHASES = {"ckd": 0.0, "cke": PERIOD / 4, "ckdb": PERIOD / 2, "ckeb": 3 * PERIOD / 4}
+# name, demux pin, clock phase, the slicer's clock net in the lane, refp, refn, nominal trip
+SLICERS = [
+    ("even_up", "d0", "ckd", "ckd_s0", "vthp", "vthn", DATA_TRIP),
+    ("even_lo", "d1", "ckd", "ckd_s1", "vthn", "vthp", -DATA_TRIP),
+    ("odd_up", "d2", "ckdb", "ckdb_s0", "vthp", "vthn", DATA_TRIP),
+    ("odd_lo", "d3", "ckdb", "ckdb_s1", "vthn", "vthp", -DATA_TRIP),
+    ("even_edge", "d4", "cke", "cke_s", "vthp", "vthp", 0.0),
+    ("odd_edge", "d5", "ckeb", "ckeb_s", "vthp", "vthp", 0.0),
+]
+EDGE_SLICERS = (4, 5)
+DEMUX_CLOCKS = {"ckd": "ckd_m", "ckdb": "ckdb_m", "cke": "cke_m", "ckeb": "ckeb_m"}
+# q bit: the slicer that feeds it and its place among that slicer's two decisions of a ck2 cycle
+BITS = [(0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (1, 1), (2, 1), (3, 1), (4, 0), (5, 0), (4, 1), (5, 1)]
+DEMUX_PORTS = ["d5", "d4", "d3", "d2", "d1", "d0", "ckd", "ckdb", "cke", "ckeb", "rstn",
+               *[f"q{bit}" for bit in range(11, -1, -1)], "ck2", "vdd", "vss"]
 
 
-def node(name):
-    return name if re.fullmatch(r"(d\d|q\d+|ck2|ckd|ckdb|cke|ckeb|rstn)", name) else f"xdemux.{name}"
+# ---------------------------------------------------------------- measuring
+
+def checked_wave(times, values, what):
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise BenchError(f"{what}: times and values do not pair up")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise BenchError(f"{what}: the waveform is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise BenchError(f"{what}: time does not rise")
+    return times, values
 
 
-def flop_list():
-    flops = [("divider", "ck2d", "ckd"), ("retime", "ck2", "ckdb")]
-    for s in STREAMS:
-        flops.append((f"{s}_rank1", SLICER_PIN[s], RANK1[s]))
-        flops.append((f"{s}_rank2", f"{s}_rank1", RANK2[s]))
-        if s in ("even_up", "even_lo"):
-            flops.append((f"{s}_early", f"{s}_rank2", "ck2db"))
-            flops.append((f"{s}_late", f"{s}_rank2", "ck2d"))
-            flops.append((f"{s}_out1", f"{s}_early", "ck2b"))
-            flops.append((f"{s}_out2", f"{s}_late", "ck2b"))
-        else:
-            flops.append((f"{s}_early", f"{s}_rank2", "ck2"))
-            flops.append((f"{s}_out1", f"{s}_early", "ck2b"))
-            flops.append((f"{s}_out2", f"{s}_rank2", "ck2b"))
+def crossings(times, values, level, what="waveform"):
+    """Times at which a waveform crosses a level either way, by linear interpolation, and whether each rises."""
+    times, values = checked_wave(times, values, what)
+    above = values >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1, v0, v1 = times[index], times[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), above[index + 1]
+
+
+def rising(times, values, level, what="clock"):
+    found, up = crossings(times, values, level, what)
+    return found[up]
+
+
+def flop_slack(data, edges, margin=MARGIN, what="flop"):
+    """Worst setup and hold slack of one flop, less the margin: setup from the last input transition before each
+    capturing edge, hold from the edge to the next transition. An edge without a transition on that side gives
+    no figure, and a flop with no figure on a side fails."""
+    data, edges = np.sort(np.asarray(data, float)), np.asarray(edges, float)
+    if not (np.all(np.isfinite(data)) and np.all(np.isfinite(edges))):
+        raise BenchError(f"{what}: a transition or clock edge is not finite")
+    if edges.size == 0:
+        raise BenchError(f"{what}: no capturing clock edge")
+    if data.size == 0:
+        raise BenchError(f"{what}: no transition at its input, so its slack is undefined")
+    setup, hold = [], []
+    for edge in edges:
+        before = data[data <= edge]
+        after = data[data > edge]
+        if before.size:
+            setup.append(edge - before[-1])
+        if after.size:
+            hold.append(after[0] - edge)
+    if not setup or not hold:
+        raise BenchError(f"{what}: no transition {'before' if not setup else 'after'} any capturing edge, "
+                         "so its slack is undefined")
+    return min(setup) - margin, min(hold) - margin
+
+
+def worst_slack(slacks):
+    """The worst setup slack and the worst hold slack over every flop, each with its flop (the first of equals)."""
+    if not slacks:
+        raise BenchError("no flop to take the worst slack of")
+    names = list(slacks)
+    setup = min(names, key=lambda name: slacks[name][0])
+    hold = min(names, key=lambda name: slacks[name][1])
+    return (slacks[setup][0], setup), (slacks[hold][1], hold)
+
+
+def decisions(times, q, clock_edges, level, what="slicer"):
+    """Each decision of a slicer, read from q as the slicer samples again, and whether q had a logic level then.
+    The last edge has no later one and gives no decision."""
+    times, q = checked_wave(times, q, what)
+    edges = np.asarray(clock_edges, float)
+    if edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{what}: fewer than two clock edges")
+    held = np.interp(edges[1:], times, q)
+    resolved = np.abs(held - level) > 0.6 * level
+    return held > level, resolved
+
+
+def compare_outputs(word_times, words, reference, slicer_edges, slicer_decisions, latency, bits=BITS):
+    """Bits compared and bits that disagree with the slicers' decisions, the q word read at each rising ck2 taken
+    against the ck2 cycle `latency` cycles before.
+
+    The first data symbol of a word is sampled by the reference clock (ckd) edge 2 * latency edges before the last
+    one at or before its ck2 edge. Each q bit carries decision 0 or 1 of its slicer's edges from that one on. A
+    word whose decisions fall outside the run is not compared."""
+    word_times = np.asarray(word_times, float)
+    words = np.asarray(words, bool)
+    reference = np.asarray(reference, float)
+    if words.ndim != 2 or words.shape != (word_times.size, len(bits)):
+        raise BenchError(f"the q words do not pair up with their {word_times.size} ck2 edges and {len(bits)} bits")
+    if len(slicer_edges) != len(slicer_decisions) or reference.size == 0:
+        raise BenchError("the slicers' edges and decisions do not pair up")
+    if isinstance(latency, bool) or not isinstance(latency, (int, np.integer)) or latency < 0:
+        raise BenchError(f"latency {latency!r} is not a whole number of ck2 cycles")
+    compared = disagree = 0
+    for when, word in zip(word_times, words):
+        last = int(np.searchsorted(reference, when, side="right")) - 1 - 2 * latency
+        if last < 0:
+            continue
+        start = reference[last] - PERIOD / 8
+        wanted = []
+        for slicer, slot in bits:
+            index = int(np.searchsorted(slicer_edges[slicer], start)) + slot
+            if index >= len(slicer_decisions[slicer]):
+                break
+            wanted.append(slicer_decisions[slicer][index])
+        if len(wanted) < len(bits):
+            continue
+        compared += len(bits)
+        disagree += int(np.sum(np.asarray(wanted, bool) != word))
+    return compared, disagree
+
+
+def find_latency(word_times, words, reference, slicer_edges, slicer_decisions, latencies=LATENCIES):
+    """The latency with the fewest disagreeing bits (the shortest of equals), its bits compared and disagreeing."""
+    found = []
+    for latency in latencies:
+        compared, disagree = compare_outputs(word_times, words, reference, slicer_edges, slicer_decisions, latency)
+        if compared:
+            found.append((disagree / compared, latency, compared, disagree))
+    if not found:
+        raise BenchError("no q word could be compared at any latency")
+    _, latency, compared, disagree = min(found)
+    return latency, compared, disagree
+
+
+def valid_window(transitions, edges):
+    """Shortest time q held still before and after a rising ck2, over every bit and edge."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise BenchError("no rising ck2 to time q against")
+    before, after = [], []
+    for times in transitions:
+        times = np.sort(np.asarray(times, float))
+        if not np.all(np.isfinite(times)):
+            raise BenchError("a q transition is not finite")
+        for edge in edges:
+            earlier, later = times[times <= edge], times[times > edge]
+            if earlier.size:
+                before.append(edge - earlier[-1])
+            if later.size:
+                after.append(later[0] - edge)
+    if not before or not after:
+        raise BenchError("q does not change around the rising ck2 edges, so its valid window is undefined")
+    return min(before), min(after)
+
+
+# ---------------------------------------------------------------- decks
+
+def sample_times(slicer, count):
+    first = CLOCK_DELAY + CLOCK_EDGE / 2 + CLOCK_PHASES[SLICERS[slicer][2]]
+    return first + PERIOD * np.arange(count)
+
+
+def held_pwl(name, slicer, values):
+    """A PWL source that holds one value a cycle around each of the slicer's sampling instants."""
+    times = sample_times(slicer, len(values))
+    points = [(0.0, values[0])]
+    for when, before, after in zip(times[1:], values, values[1:]):
+        middle = when - PERIOD / 2
+        points += [(middle - INPUT_EDGE / 2, before), (middle + INPUT_EDGE / 2, after)]
+    return f"V{name} {name} 0 PWL(" + " ".join(f"{when * 1e12:.3f}p {value:.7g}" for when, value in points) + ")"
+
+
+def circuit(vdd):
+    """Clocks, slicers, demux and their loads as in the lane. Each slicer's differential input is node x<n>."""
+    lines = [
+        "* supplies",
+        f"Vslicers vdd_slicers 0 {vdd}",
+        f"Vdemux vdd_demux 0 {vdd}",
+        f"Vtrim trim_one 0 {vdd}",
+        f"Vrstn rstn 0 PWL(0 0 {RELEASE * 1e12:.1f}p 0 {RELEASE * 1e12 + 20:.1f}p {vdd})",
+        f"Vcommon common 0 {COMMON}",
+        f"Vthp vthp 0 {COMMON + THRESHOLD:.6g}",
+        f"Vthn vthn 0 {COMMON - THRESHOLD:.6g}",
+        "",
+        "* clock buffer outputs",
+    ]
+    nets = [(SLICERS[slicer][3], SLICERS[slicer][2]) for slicer in range(len(SLICERS))]
+    nets += [(net, phase) for phase, net in DEMUX_CLOCKS.items()]
+    for net, phase in nets:
+        delay = CLOCK_DELAY + CLOCK_PHASES[phase]
+        high = PERIOD / 2 - CLOCK_EDGE
+        lines += [f"V{net} {net}_source 0 PULSE(0 {vdd} {delay * 1e12:.2f}p {CLOCK_EDGE * 1e12:g}p "
+                  f"{CLOCK_EDGE * 1e12:g}p {high * 1e12:g}p {PERIOD * 1e12:g}p)",
+                  f"R{net} {net}_source {net} {CLOCK_OHMS}",
+                  f"Croute_{net} {net} 0 {{0.2f*20*wire*cfac}}"]
+    lines += ["", "* slicers at trim code 64"]
+    for slicer, (name, pin, _, clock, refp, refn, _) in enumerate(SLICERS):
+        lines += [f"Einp{slicer} inp{slicer} common x{slicer} 0 0.5",
+                  f"Einn{slicer} inn{slicer} common x{slicer} 0 -0.5",
+                  f"Xslicer{slicer} inp{slicer} inn{slicer} {refp} {refn} {clock} {pin} db{slicer} "
+                  f"trim_one 0 0 0 0 0 0 vdd_slicers 0 slicer",
+                  f"Croute_{pin} {pin} 0 {{0.2f*10*wire*cfac}}",
+                  f"Clocal_db{slicer} db{slicer} 0 {{0.15f*wire*cfac}}"]
+    ports = {"vdd": "vdd_demux", "vss": "0", **DEMUX_CLOCKS}
+    lines += ["", "* demux", "Xdemux " + " ".join(ports.get(port, port) for port in DEMUX_PORTS) + " demux"]
+    lines += [f"Croute_q{bit} q{bit} 0 {{0.2f*30*wire*cfac}}" for bit in range(12)]
+    lines.append("Croute_ck2 ck2 0 {0.2f*30*wire*cfac}")
+    return lines
+
+
+def control(stop, data, vectors):
+    return [".control", f"tran 1p {stop * 1e12:.1f}p 0 2p", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data} " + " ".join(f"v({vector})" if not vector.startswith("i(") else vector
+                                        for vector in vectors),
+            "echo ANALYSIS_END DONE", ".endc"]
+
+
+def search_schedule():
+    """Step and forcing level of each group of four cycles: force a 0, test, force a 1, test."""
+    return [(step, max(FORCE, SEARCH_FORCE_RATIO * step)) for step in SEARCH_STEPS]
+
+
+def search_deck(corner, starts):
+    """Each slicer's trip point after a 0 and after a 1, searched in the bench's own circuit.
+
+    Cycle 0 forces a 0 while the circuit starts. Group g then takes cycles 1 + 4g to 4 + 4g, each test after a
+    cycle that forces its decision, so the decision memory is part of the trip. Once the steps are fine the forcing
+    level is the run's own, 20 mV beyond the trip."""
+    schedule = search_schedule()
+    cycles = 1 + 4 * len(schedule)
+    delay, width = SEARCH_GATE
+    lines = circuit(corner.vdd) + ["", "* trip searches, one for each decision before the test"]
+    for slicer, start in enumerate(starts):
+        after_zero, level = [1.0], [-schedule[0][1]]
+        for _, force in schedule:
+            after_zero += [1.0, 1.0, 0.0, 0.0]
+            level += [-force, 0.0, force, 0.0]
+        times = sample_times(slicer, cycles + 1)
+        gates = {0: [], 1: []}
+        for group in range(len(schedule)):
+            for after, test in ((0, 2 + 4 * group), (1, 4 + 4 * group)):
+                opened = times[test] + delay
+                gates[after] += [(opened - 5e-12, 0.0), (opened, 1.0), (opened + width - 5e-12, 1.0),
+                                 (opened + width, 0.0)]
+        # the step moves at each group's first sample, when neither gate is open
+        steps = [(0.0, schedule[0][0])]
+        for group in range(1, len(schedule)):
+            moved = times[1 + 4 * group]
+            steps += [(moved - 5e-12, schedule[group - 1][0]), (moved, schedule[group][0])]
+        lines += [held_pwl(f"after_zero{slicer}", slicer, after_zero), held_pwl(f"level{slicer}", slicer, level)]
+        for after in (0, 1):
+            points = " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in [(0.0, 0.0)] + gates[after])
+            lines += [f"Vgate{slicer}_{after} gate{slicer}_{after} 0 PWL({points})",
+                      f"Bsearch{slicer}_{after} search{slicer}_{after} 0 I = v(gain{slicer}) * v(gate{slicer}_{after})"
+                      f" * (v({SLICERS[slicer][1]}) - v(db{slicer})) / {corner.vdd} * {1e-12 / width:g}",
+                      f"Csearch{slicer}_{after} search{slicer}_{after} 0 1p",
+                      f"Rsearch{slicer}_{after} search{slicer}_{after} 0 1G"]
+        lines += [f"Vgain{slicer} gain{slicer} 0 PWL("
+                  + " ".join(f"{when * 1e12:.3f}p {value:g}" for when, value in steps) + ")",
+                  f"Bx{slicer} x{slicer} 0 V = {start:.7g} + v(after_zero{slicer}) * v(search{slicer}_0)"
+                  f" + (1 - v(after_zero{slicer})) * v(search{slicer}_1) + v(level{slicer})"]
+    stop = sample_times(0, cycles + 2)[-1] + STOP_SKEW
+    vectors = [f"x{slicer}" for slicer in range(len(SLICERS))] + [entry[1] for entry in SLICERS]
+    vectors += [entry[3] for entry in SLICERS]
+    lines += control(stop, "trip_search.txt", vectors)
+    run_ngspice(corner, "trip_search", "\n".join(lines))
+    waves = read_wrdata(corner.folder / "trip_search.txt", vectors, stop=stop)
+    return search_trips(waves, corner.vdd, len(schedule))
+
+
+def search_trips(waves, vdd, groups):
+    """Trip points after a 0 and after a 1 of every slicer, from the search's waveforms."""
+    after_zero, after_one = [], []
+    for slicer, (name, pin, _, clock, _, _, _) in enumerate(SLICERS):
+        edges = rising(waves["time"], waves[clock], vdd / 2, clock)
+        if edges.size < 2 + 4 * groups:
+            raise BenchError(f"{clock} has {edges.size} edges in the trip search, fewer than its "
+                             f"{2 + 4 * groups} cycles")
+        held, resolved = decisions(waves["time"], waves[pin], edges[:2 + 4 * groups], vdd / 2, name)
+        if not np.all(resolved[1:]):
+            raise BenchError(f"{name}: a decision of the trip search did not resolve within its cycle")
+        held = held[1:]
+        if np.any(held[0::4]) or not np.all(held[2::4]):
+            raise BenchError(f"{name}: a forcing cycle of the trip search did not give the decision wanted")
+        inputs = np.interp(edges[1:1 + 4 * groups], waves["time"], waves[f"x{slicer}"])
+        after_zero.append(tables.trip_point(inputs[1::4], held[1::4], f"{name} after a 0"))
+        after_one.append(tables.trip_point(inputs[3::4], held[3::4], f"{name} after a 1"))
+    return np.array(after_zero), np.array(after_one)
+
+
+def stimulus(after_zero, after_one, cycles):
+    """Each slicer's input a cycle and, for the edge slicers, which cycles carry a tiny input and its sign.
+
+    The data slicers see PAM3 levels placed on their own trip points, 25 mV from them at least. An edge slicer's
+    tiny input always follows a forcing cycle, so the trip point it is centred on is the one after that known
+    decision."""
+    generator = random.Random(SEED)
+    trips = (np.asarray(after_zero) + np.asarray(after_one)) / 2
+    values = [[] for _ in SLICERS]
+    tiny = {slicer: [] for slicer in EDGE_SLICERS}
+    for upper, lower in ((0, 1), (2, 3)):
+        for _ in range(cycles):
+            level = PAM_STEP * generator.choice((-1, 0, 1)) + generator.uniform(-PAM_SPREAD, PAM_SPREAD)
+            values[upper].append(trips[upper] + level - DATA_TRIP)
+            values[lower].append(trips[lower] + level + DATA_TRIP)
+    for slicer in EDGE_SLICERS:
+        last = None
+        for cycle in range(cycles):
+            if last is not None and generator.random() < TINY_SHARE:
+                sign = generator.choice((-1, 1))
+                values[slicer].append((after_one if last else after_zero)[slicer] + sign * TINY)
+                tiny[slicer].append((cycle, sign > 0))
+                last = None
+            else:
+                last = generator.random() < 0.5
+                values[slicer].append(after_one[slicer] + FORCE if last else after_zero[slicer] - FORCE)
+    return values, tiny
+
+
+def demux_flops(netlist=ROOT / "analog" / "demux.sp"):
+    """Every TSPC flop of the demux as (name, input net, clock net), read from its input stack: the gate of
+    <name>_p1 is the input and the gate of <name>_p2 the clock."""
+    gates = {}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][:1] in "Nn" and len(fields) > 3:
+            gates[fields[0][1:].lower()] = fields[2].lower()
+    flops = [(name[:-3], gate, gates.get(name[:-3] + "_p2")) for name, gate in gates.items() if name.endswith("_p1")]
+    if not flops or any(clock is None for _, _, clock in flops):
+        raise BenchError(f"{netlist}: the flops' input stacks cannot be read")
     return flops
 
 
-def pwl(points):
-    return " ".join(f"{t:.1f}p {v:.7f}" for t, v in points)
+def node(net):
+    """A demux net as the bench names it: ports by the nets they meet, the rest inside Xdemux."""
+    ports = {"vdd": "vdd_demux", "vss": "0", **DEMUX_CLOCKS}
+    if net in DEMUX_PORTS:
+        return ports.get(net, net)
+    return f"xdemux.{net}"
 
 
-def differential(name, levels, times, cm=0.45):
-    """Hold each level for one WCK period centred on its sample time, 20 ps steps between."""
-    plus, minus = [(0.0, cm + levels[0] / 2)], [(0.0, cm - levels[0] / 2)]
-    for level, t in zip(levels, times):
-        start, end = max(t - 115.0, 1.0), t + 115.0
-        if start <= plus[-1][0]:
-            start = plus[-1][0] + 1.0
-        plus += [(start, cm + level / 2), (end, cm + level / 2)]
-        minus += [(start, cm - level / 2), (end, cm - level / 2)]
-    return [f"V{name}_p {name}_p 0 pwl({pwl(plus)})", f"V{name}_n {name}_n 0 pwl({pwl(minus)})"]
+def run_deck(corner, after_zero, after_one, words=WORDS):
+    stop = RELEASE + 2 * PERIOD * (words + 4) + STOP_SKEW
+    cycles = int(stop / PERIOD) + 2
+    values, tiny = stimulus(after_zero, after_one, cycles)
+    flops = demux_flops()
+    lines = circuit(corner.vdd) + ["", "* slicer inputs"]
+    for slicer in range(len(SLICERS)):
+        lines.append(held_pwl(f"x{slicer}", slicer, values[slicer]))
+    nets = [entry[1] for entry in SLICERS] + [entry[3] for entry in SLICERS] + list(DEMUX_CLOCKS.values())
+    nets += ["ck2"] + [f"q{bit}" for bit in range(12)]
+    nets += [node(net) for _, data, clock in flops for net in (data, clock)]
+    nets = list(dict.fromkeys(nets))
+    vectors = nets + ["i(vdemux)"]
+    lines += control(stop, "demux_run.txt", vectors)
+    run_ngspice(corner, "demux_run", "\n".join(lines))
+    waves = read_wrdata(corner.folder / "demux_run.txt", nets + ["supply"], stop=stop)
+    return waves, flops, tiny, stop
 
 
-def stimulus(symbols, centre=(0.0, 0.0)):
-    # PAM3 at 0 and +-80 mV with +-15 mV spread, against thresholds at +-40 mV
-    rng = random.Random(SEED)
-    pam = [rng.choice((-1, 0, 1)) for _ in range(symbols)]
-    data = [0.080 * p + rng.uniform(-0.015, 0.015) for p in pam]
-    edge = [rng.choice((-1, 1)) * rng.choice((1e-4, 1e-4, 1e-4, 1e-4, 3e-4, 1e-3, 1e-2)) for _ in range(symbols)]
-    times = [FIRST_EDGE + UI * k for k in range(symbols)]
-    lines = []
-    lines += differential("even", data[0::2], times[0::2])
-    lines += differential("odd", data[1::2], times[1::2])
-    lines += differential("edge_even", [centre[0] + e for e in edge[0::2]], [t + UI / 2 for t in times[0::2]])
-    lines += differential("edge_odd", [centre[1] + e for e in edge[1::2]], [t + UI / 2 for t in times[1::2]])
-    return "\n".join(lines), data, edge
+def measure(corner, waves, flops, tiny, stop):
+    level = corner.vdd / 2
+    time = waves["time"]
+    ck2 = rising(time, waves["ck2"], level, "ck2")
+    ck2 = ck2[ck2 > RELEASE]
+    if ck2.size < SETTLE_CYCLES + 4:
+        raise BenchError(f"ck2 rose {ck2.size} times after rstn, too few to time the demux")
+    start, end = ck2[SETTLE_CYCLES], stop - PERIOD
+    figures = {}
+
+    # flops
+    slacks, counts = {}, {}
+    for name, data, clock in flops:
+        edges = rising(time, waves[node(clock)], level, clock)
+        edges = edges[(edges >= start) & (edges <= end)]
+        moves, _ = crossings(time, waves[node(data)], level, data)
+        counts[name] = int(np.sum((moves >= start) & (moves <= end)))
+        slacks[name] = flop_slack(moves, edges, what=name)
+    (setup, setup_flop), (hold, hold_flop) = worst_slack(slacks)
+    figures["setup_slack_ps"] = setup * 1e12
+    figures["setup_slack_flop"] = setup_flop
+    figures["hold_slack_ps"] = hold * 1e12
+    figures["hold_slack_flop"] = hold_flop
+
+    # outputs around the rising ck2
+    read = ck2[(ck2 >= start) & (ck2 <= end)]
+    transitions = [crossings(time, waves[f"q{bit}"], level, f"q{bit}")[0] for bit in range(12)]
+    before, after = valid_window(transitions, read)
+    figures["q_valid_before_ck2_ps"] = before * 1e12
+    figures["q_valid_after_ck2_ps"] = after * 1e12
+
+    # outputs against the slicers' own decisions
+    slicer_edges, slicer_decisions, unresolved, clock_to_q = [], [], 0, {"data": 0.0, "edge": 0.0}
+    for slicer, (name, pin, _, clock, _, _, _) in enumerate(SLICERS):
+        edges = rising(time, waves[clock], level, clock)
+        held, resolved = decisions(time, waves[pin], edges, level, name)
+        slicer_edges.append(edges[:-1])
+        slicer_decisions.append(held)
+        late = (edges[:-1] >= start) & (edges[:-1] <= end)
+        unresolved += int(np.sum(~resolved[late]))
+        moves, _ = crossings(time, waves[pin], level, pin)
+        kind = "edge" if slicer in EDGE_SLICERS else "data"
+        for move in moves[(moves >= start) & (moves <= end)]:
+            earlier = edges[edges < move]
+            if earlier.size:
+                clock_to_q[kind] = max(clock_to_q[kind], move - earlier[-1])
+    words = np.array([[np.interp(when, time, waves[f"q{bit}"]) > level for bit in range(12)] for when in read])
+    latency, compared, disagree = find_latency(read, words, slicer_edges[0], slicer_edges, slicer_decisions)
+    figures["latency_ck2_cycles"] = latency
+    figures["bits_compared"] = compared
+    figures["bits_disagreeing"] = disagree
+    figures["slicer_decisions_unresolved"] = unresolved
+    figures["slicer_clock_to_q_data_max_ps"] = clock_to_q["data"] * 1e12
+    figures["slicer_clock_to_q_edge_max_ps"] = clock_to_q["edge"] * 1e12
+
+    # tiny edge inputs
+    total = ones = agree = 0
+    for slicer in EDGE_SLICERS:
+        for cycle, positive in tiny[slicer]:
+            if cycle < len(slicer_decisions[slicer]) and start <= slicer_edges[slicer][cycle] <= end:
+                decided = bool(slicer_decisions[slicer][cycle])
+                total += 1
+                ones += decided
+                agree += decided == positive
+    if not total:
+        raise BenchError("no tiny edge input fell in the timed window")
+    figures["edge_tiny_decisions"] = total
+    figures["edge_tiny_ones"] = ones
+    figures["edge_tiny_with_input_sign"] = agree
+
+    # power
+    window = (time >= read[0]) & (time <= read[-1])
+    figures["demux_power_uw"] = float(-np.trapezoid(waves["supply"][window], time[window])
+                                      / (time[window][-1] - time[window][0]) * corner.vdd * 1e6)
+
+    fewest = min(counts, key=counts.get)
+    figures["input_transitions_fewest"] = counts[fewest]
+    figures["input_transitions_fewest_flop"] = fewest
+    for name in sorted(counts):
+        figures[f"input_transitions_{name}"] = counts[name]
+    return figures, slacks
 
 
-def crossings(t, v, level):
-    above = v > level
-    idx = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
-    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    rising = above[idx + 1]
-    return times, rising
+def bench(corner_name, folder, wire, words=WORDS):
+    started = cpu_seconds()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("figures.txt", "failure.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    (folder / "point.txt").write_text(f"corner = {corner_name}\nwire = {wire:g}\n")
+    corner = tables.corner_from_table(corner_name, folder, wire)
+    corner.seed = LANE_SEED
+
+    starts = [entry[6] for entry in SLICERS]
+    after_zero, after_one = search_deck(corner, starts)
+    waves, flops, tiny, stop = run_deck(corner, after_zero, after_one, words)
+    figures, slacks = measure(corner, waves, flops, tiny, stop)
+
+    trips = {"mismatch_seed": LANE_SEED}
+    for slicer in EDGE_SLICERS:
+        name = SLICERS[slicer][0]
+        trips[f"trip_{name}_after_0_mv"] = after_zero[slicer] * 1e3
+        trips[f"trip_{name}_after_1_mv"] = after_one[slicer] * 1e3
+    figures = {**trips, **figures, "cpu_seconds": cpu_seconds() - started}
+
+    table = [f"{'flop':18s} {'setup slack ps':>15s} {'hold slack ps':>14s}"]
+    table += [f"{name:18s} {setup * 1e12:15.1f} {hold * 1e12:14.1f}" for name, (setup, hold) in slacks.items()]
+    (folder / "flops.txt").write_text("\n".join(table) + "\n")
+    text = "\n".join(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+                     for name, value in figures.items()) + "\n"
+    print(text, end="")
+    (folder / "figures.txt").write_text(text)
 
 
-def value_at(t, v, when):
-    return float(np.interp(when, t, v))
+# ---------------------------------------------------------------- record
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+# figure, row label, format; a pair of figures shares one row
+RECORD_ROWS = [
+    (("setup_slack_ps", "setup_slack_flop"), "worst setup slack (ps)", "{:.1f} ({})"),
+    (("hold_slack_ps", "hold_slack_flop"), "worst hold slack (ps)", "{:.1f} ({})"),
+    (("q_valid_before_ck2_ps", "q_valid_after_ck2_ps"), "q valid before / after the rising ck2 (ps)",
+     "{:.0f} / {:.0f}"),
+    (("bits_disagreeing", "bits_compared"), "bits disagreeing / compared", "{:.0f} / {:.0f}"),
+    (("latency_ck2_cycles",), "latency (ck2 cycles)", "{:.0f}"),
+    (("input_transitions_fewest", "input_transitions_fewest_flop"), "fewest transitions at a flop input",
+     "{:.0f} ({})"),
+    (("trip_even_edge_after_0_mv", "trip_even_edge_after_1_mv"), "even edge slicer trip after a 0 / 1 (mV)",
+     "{:.2f} / {:.2f}"),
+    (("trip_odd_edge_after_0_mv", "trip_odd_edge_after_1_mv"), "odd edge slicer trip after a 0 / 1 (mV)",
+     "{:.2f} / {:.2f}"),
+    (("edge_tiny_ones", "edge_tiny_decisions"), "edge decisions at 0.1 mV that gave a 1", "{:.0f} of {:.0f}"),
+    (("slicer_clock_to_q_data_max_ps", "slicer_clock_to_q_edge_max_ps"), "slicer clock-to-q, data / edge (ps)",
+     "{:.1f} / {:.1f}"),
+    (("demux_power_uw",), "demux power (uW)", "{:.1f}"),
+    (("cpu_seconds",), "CPU (s)", "{:.0f}"),
+]
 
 
-EDGE_DECK = """* edge slicer threshold search
-.include {models}
-.include {slicer}
-.param vdd={vdd} vddq={vdd} rfac={rfac} cfac={cfac} wire={wire} standin_speed={speed}
-.param cm=0.45 vth=20m
-.temp {temp}
-Vslicer vdds 0 {{vdd}}
-Vthp vthp 0 {{cm+vth}}
-Vcke cke 0 pulse(0 {{vdd}} 152.5p 20p 20p 105p 250p)
-Vckeb ckeb 0 pulse(0 {{vdd}} 277.5p 20p 20p 105p 250p)
-{inputs}
-Xeven_edge edge_even_p edge_even_n vthp vthp cke d4 d4b vdds 0 0 0 0 0 0 vdds 0 slicer
-Xodd_edge edge_odd_p edge_odd_n vthp vthp ckeb d5 d5b vdds 0 0 0 0 0 0 vdds 0 slicer
-Cd4 d4 0 {{2f*wire*cfac}}
-Cd5 d5 0 {{2f*wire*cfac}}
-.tran 1p {tstop}p uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {data} v(d4) v(d5)
-echo "bench finished"
-quit
-.endc
-.end
-"""
+def read_figures(path):
+    """The figures of one run, by name. A line that is not `name = value` fails."""
+    figures = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"{path} line {number} is not a figure: {line[:60]!r}")
+        figures[match[1]] = match[2]
+    if not figures:
+        raise BenchError(f"{path} holds no figure")
+    return figures
 
 
-def edge_thresholds(corner, runfolder, wire, slicer):
-    """Find each edge slicer's switching input at trim code 64 with two staircase passes."""
-    process, vdd, temp, rfac, cfac = POINTS[corner]
-    speed = STANDIN_SPEED[corner]
-    centre = [0.0, 0.0]
-    for span, step in ((20e-3, 5e-4), (6e-4, 4e-5)):
-        count = int(round(2 * span / step)) + 1
-        levels = [[c - span + step * j for j in range(count)] for c in centre]
-        even_times = [FIRST_EDGE + UI / 2 + 250.0 * j for j in range(count)]
-        odd_times = [t + UI for t in even_times]
-        inputs = "\n".join(differential("edge_even", levels[0], even_times) + differential("edge_odd", levels[1], odd_times))
-        data = runfolder / f"edge_search_{corner}_w{wire}.txt"
-        deck = runfolder / f"edge_search_{corner}_w{wire}.sp"
-        deck.write_text(EDGE_DECK.format(models=kit_file("models", "ngspice", f"7nm_{process}.pm"), slicer=slicer, vdd=f"{vdd:.3f}", rfac=rfac,
-                                         cfac=cfac, wire=wire, speed=speed, temp=temp, inputs=inputs,
-                                         tstop=odd_times[-1] + 300.0, data=data))
-        if data.exists():
-            data.unlink()
-        env = dict(os.environ, SPICE_USERINIT_DIR=str(runfolder))
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=runfolder, env=env, capture_output=True, text=True)
-        if proc.returncode != 0 or "bench finished" not in proc.stdout + proc.stderr or not data.exists():
-            raise RuntimeError(f"{corner}: edge slicer threshold search failed")
-        table = np.loadtxt(data, skiprows=1)
-        t = table[:, 0] * 1e12
-        for i, (pin, times) in enumerate(((1, even_times), (2, odd_times))):
-            ones = [value_at(t, table[:, pin], ts + 245.0) > vdd / 2 for ts in times]
-            if all(ones) or not any(ones):
-                raise RuntimeError(f"{corner}: edge slicer {i} does not switch within {span * 1e3:.1f} mV of its guess")
-            # near its threshold a slicer may toggle, so count zeros rather than look for one step
-            zeros = ones.count(False)
-            centre[i] = levels[i][0] + step * (zeros - 0.5)
-    return tuple(centre)
+def read_point(folder):
+    """Corner, wire, figures (None for a failed run) and the failure's own line, if it left one."""
+    folder = Path(folder)
+    point = folder / "point.txt"
+    if point.is_file():
+        named = read_figures(point)
+        if named.get("corner") not in CORNERS or named.get("wire") not in ("1", "2"):
+            raise BenchError(f"{point} names no corner and wire of the bench")
+        corner, wire = named["corner"], named["wire"]
+    else:
+        corner, wire = folder.name, "?"
+    failure = folder / "failure.txt"
+    reason = failure.read_text().strip() if failure.is_file() else "no figures.txt"
+    figures = read_figures(folder / "figures.txt") if (folder / "figures.txt").is_file() else None
+    return corner, wire, figures, reason
 
 
-def run_corner(corner, runfolder, wire, slicer, words, centre_edges=False):
-    process, vdd, temp, rfac, cfac = POINTS[corner]
-    speed = STANDIN_SPEED[corner]
-
-    # deck
-    runfolder = Path(runfolder).resolve()
-    runfolder.mkdir(parents=True, exist_ok=True)
-    (runfolder / ".spiceinit").write_text(spiceinit())
-
-    tstop = RELEASE + 500.0 * (words + 4)
-    symbols = int(tstop / UI) + 2
-    centre = edge_thresholds(corner, runfolder, wire, slicer) if centre_edges else (0.0, 0.0)
-    inputs, data, edge = stimulus(symbols, centre)
-
-    flops = flop_list()
-    nets = ["ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db", "rstn"] + [f"q{i}" for i in range(12)]
-    nets = list(dict.fromkeys(nets + [d for _, d, _ in flops]))
-    vectors = " ".join(f"v({node(n)})" for n in nets) + " i(vdemux)"
-
-    tag = f"{corner}_w{wire}"
-    datafile = runfolder / f"demux_bench_{tag}.txt"
-    deck = (ROOT / "bench" / "parts" / "demux_bench.sp").read_text()
-    for key, val in {
-        "CORNER": corner, "WIRE": str(wire), "MODELS": str(kit_file("models", "ngspice", f"7nm_{process}.pm")),
-        "SLICER": str(slicer), "DEMUX": str(ROOT / "analog" / "demux.sp"),
-        "VDD": f"{vdd:.3f}", "RFAC": f"{rfac}", "CFAC": f"{cfac}", "SPEED": f"{speed}", "TEMP": str(temp),
-        "RELEASE": f"{RELEASE}p", "RELEASE_END": f"{RELEASE + 20}p", "INPUTS": inputs,
-        "TSTOP": f"{tstop}p", "DATA": str(datafile), "VECTORS": vectors,
-    }.items():
-        deck = deck.replace(f"@{key}@", val)
-    deckfile = runfolder / f"demux_bench_{tag}.sp"
-    deckfile.write_text(deck)
-    if datafile.exists():
-        datafile.unlink()
-
-    # run
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(runfolder))
-    proc = subprocess.run(["ngspice", "-b", deckfile.name], cwd=runfolder, env=env, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout + proc.stderr
-    (runfolder / f"demux_bench_{tag}.log").write_text(log)
-
-    # an aborted ngspice run can still exit 0
-    if proc.returncode != 0 or "bench finished" not in log or re.search(r"(?i)timestep too small|aborted|fatal", log):
-        raise RuntimeError(f"{corner}: simulation failed, see {runfolder}/demux_bench_{tag}.log")
-    if not datafile.exists():
-        raise RuntimeError(f"{corner}: no waveform data written")
-    table = np.loadtxt(datafile, skiprows=1)
-    names = datafile.read_text().split("\n", 1)[0].split()
-    col = {n: table[:, i] for i, n in enumerate(names)}
-    t = col["time"] * 1e12
-    if t[-1] < tstop * 0.999:
-        raise RuntimeError(f"{corner}: transient stopped at {t[-1]:.0f} ps of {tstop:.0f} ps")
-
-    def wave(n):
-        return col[f"v({node(n)})"]
-
-    # clock edges
-    half = vdd / 2
-    edges = {}
-    for n in ("ckd", "ckdb", "cke", "ckeb", "cke_late", "ckeb_late", "ck2", "ck2b", "ck2d", "ck2db"):
-        times, rising = crossings(t, wave(n), half)
-        edges[n] = times[rising]
-
-    ck2_rise = edges["ck2"][edges["ck2"] > RELEASE]
-    in_reset = (t > 300.0) & (t < RELEASE)
-    if wave("ck2")[in_reset].max() > half:
-        raise RuntimeError(f"{corner}: ck2 toggles while rstn is low")
-    if len(ck2_rise) < words:
-        raise RuntimeError(f"{corner}: only {len(ck2_rise)} rising ck2 edges")
-    start = ck2_rise[0] + 500.0
-    checked = ck2_rise[(ck2_rise >= ck2_rise[0] + 500.0 * (LATENCY + 1)) & (ck2_rise <= tstop - 100.0)]
-
-    # setup and hold at every flop
-    results = []
-    for name, dnet, clk in flops:
-        dtimes, _ = crossings(t, wave(dnet), half)
-        setup, hold = [], []
-        for edge_time in edges[clk][(edges[clk] > start) & (edges[clk] < tstop - 300.0)]:
-            prior = dtimes[dtimes <= edge_time]
-            later = dtimes[dtimes > edge_time]
-            if len(prior):
-                setup.append(edge_time - prior[-1])
-            if len(later):
-                hold.append(later[0] - edge_time)
-        if not setup or not hold:
-            raise RuntimeError(f"{corner}: no transitions at the input of {name}")
-        results.append((name, clk, min(setup) - MARGIN, min(hold) - MARGIN))
-
-    # output stability around each rising ck2 at the pins
-    before_ck2, after_ck2 = [], []
-    for i in range(12):
-        qt, _ = crossings(t, wave(f"q{i}"), half)
-        for edge_time in checked:
-            prior = qt[qt <= edge_time]
-            later = qt[qt > edge_time]
-            if len(prior):
-                before_ck2.append(edge_time - prior[-1])
-            if len(later):
-                after_ck2.append(later[0] - edge_time)
-    if not before_ck2 or not after_ck2:
-        raise RuntimeError(f"{corner}: q never changes in the check window")
-
-    # slicer decisions read just before each slicer samples again
-    def decision(pin, sample):
-        return value_at(t, wave(pin), sample + 245.0) > half
-
-    symbol_times = np.array([FIRST_EDGE + UI * k for k in range(symbols)])
-    errors = bits = mismatches = 0
-    for edge_time in checked:
-        raising = edges["ckd"][edges["ckd"] <= edge_time]
-        if not len(raising) or edge_time - raising[-1] > 120.0:
-            raise RuntimeError(f"{corner}: cannot find the ckd edge under ck2 at {edge_time:.0f} ps")
-        s0 = raising[-1] - 500.0 * LATENCY
-        k0 = int(round((s0 - FIRST_EDGE) / UI))
-        expect = []
-        for i in range(4):
-            ts = symbol_times[k0 + i]
-            up, lo = ("d0", "d1") if i % 2 == 0 else ("d2", "d3")
-            expect += [decision(up, ts), decision(lo, ts)]
-        for i in range(4):
-            expect.append(decision("d4" if i % 2 == 0 else "d5", symbol_times[k0 + i] + UI / 2))
-        for i, want in enumerate(expect):
-            got = value_at(t, wave(f"q{i}"), edge_time) > half
-            if got != want:
-                errors += 1
-                print(f"  bit error: q{i} at {edge_time:.0f} ps, wanted {int(want)}")
-            bits += 1
-        for i in range(4):
-            k = k0 + i
-            level = data[k]
-            mismatches += expect[2 * i] != (level > 0.040)
-            mismatches += expect[2 * i + 1] != (level > -0.040)
-            mismatches += expect[8 + i] != (edge[k] > 0)
-
-    # slicer clock-to-q at the demux pins
-    def clock_to_q(pin, clk):
-        dt, _ = crossings(t, wave(pin), half)
-        ce = edges[clk]
-        worst = 0.0
-        for x in dt[dt > start]:
-            prior = ce[ce < x]
-            if len(prior):
-                worst = max(worst, x - prior[-1])
-        return worst
-
-    c2q_data = max(clock_to_q("d0", "ckd"), clock_to_q("d1", "ckd"), clock_to_q("d2", "ckdb"), clock_to_q("d3", "ckdb"))
-    c2q_edge = max(clock_to_q("d4", "cke"), clock_to_q("d5", "ckeb"))
-
-    window = (t >= checked[0]) & (t <= checked[-1])
-    current = -col["i(vdemux)"]
-    power = np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0]) * vdd * 1e3
-
-    return {
-        "corner": corner, "wire": wire, "flops": results, "cpu": cpu,
-        "setup": min(r[2] for r in results), "hold": min(r[3] for r in results),
-        "worst_setup_flop": min(results, key=lambda r: r[2])[0], "worst_hold_flop": min(results, key=lambda r: r[3])[0],
-        "q_before": min(before_ck2), "q_after": min(after_ck2), "errors": errors, "bits": bits,
-        "mismatches": mismatches, "power_mw": power, "c2q_data": c2q_data, "c2q_edge": c2q_edge,
-        "deck": str(deckfile), "centre": centre,
-        "devices": sum(1 for line in (ROOT / "analog" / "demux.sp").read_text().splitlines() if line.startswith(("N", "n"))),
-    }
+def record_cell(figures, names, style):
+    if figures is None:
+        return "failed"
+    values = []
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"the figure {name} is missing from a run's figures.txt")
+        text = figures[name]
+        if name.endswith("_flop"):
+            values.append(text)
+            continue
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise BenchError(f"the figure {name} is not a number: {text!r}") from None
+    return style.format(*values)
 
 
-def report(r):
-    print(f"corner {r['corner']} wire {r['wire']} deck {r['deck']}")
-    print(f"{'flop':20s} {'clock':6s} {'setup slack ps':>15s} {'hold slack ps':>14s}")
-    for name, clk, setup, hold in r["flops"]:
-        print(f"{name:20s} {clk:6s} {setup:15.1f} {hold:14.1f}")
-    print(f"demux_setup_slack_ps = {r['setup']:.1f} ({r['worst_setup_flop']})")
-    print(f"demux_hold_slack_ps = {r['hold']:.1f} ({r['worst_hold_flop']})")
-    print(f"demux_q_stable_before_ck2_ps = {r['q_before']:.1f}")
-    print(f"demux_q_stable_after_ck2_ps = {r['q_after']:.1f}")
-    print(f"demux_q_stable_slack_ps = {min(r['q_before'], r['q_after']) - OUTPUT_WINDOW:.1f}")
-    print(f"demux_bit_errors = {r['errors']}")
-    print(f"demux_bits_checked = {r['bits']}")
-    print(f"demux_latency_ck2_cycles = {LATENCY}")
-    print(f"demux_power_mw = {r['power_mw']:.3f}")
-    print(f"slicer_c2q_max_data_ps = {r['c2q_data']:.1f}")
-    print(f"slicer_c2q_max_edge_ps = {r['c2q_edge']:.1f}")
-    print(f"slicer_decision_mismatches = {r['mismatches']}")
-    print(f"edge_inputs_centred_on_mv = {r['centre'][0] * 1e3:.3f} {r['centre'][1] * 1e3:.3f}")
-    print(f"demux_devices = {r['devices']}")
-    print(f"cpu_seconds = {r['cpu']:.1f}")
-    sys.stdout.flush()
-
-
-def write_table(rows, path, slicer):
+def write_record(path, folders, command):
+    if not folders:
+        raise BenchError("the record needs at least one run folder")
+    points = [read_point(folder) for folder in folders]
+    order = list(CORNERS)
+    ranked = sorted(range(len(points)), key=lambda index: (order.index(points[index][0])
+                                                          if points[index][0] in order else len(order),
+                                                          points[index][1]))
+    points = [points[index] for index in ranked]
+    heads = [f"{corner} wire {wire}" for corner, wire, _, _ in points]
     lines = [
-        "# Demux bench results",
+        "# Slicer-and-demux bench",
         "",
-        f"These figures come from `bench/characterise/demux_bench.py` with {slicer} at trim code 64, "
-        f"fixed seed {SEED} and wire = {rows[0]['wire']}. "
-        "Slack is the margin at a flop's input against its capturing clock edge at VDD/2, less 25 ps. "
-        f"The q outputs hold the word sampled {LATENCY} ck2 cycles before the rising ck2 at which they are read, "
-        "counted from the ckd edge that samples s0 (that edge also raises ck2). "
-        "Power is drawn from the demux supply alone, since its clock inputs are charged by the clock buffers.",
+        f"Generated by `{command}` from the run folders "
+        + ", ".join(f"`{folder}`" for folder in folders) + ". Edit the bench, not this file.",
         "",
-        "| corner | setup slack (ps) | hold slack (ps) | q stable before / after ck2 (ps) | bit errors | bits checked "
-        "| power (mW) | edge slicer c2q max (ps) | CPU (s) |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "The bench clocks the lane's six transistor slicers and the demux from real-edge clocks, with seed-1 mismatch "
+        "drawn under the lane's own instance paths and every load as in the lane. It first searches each slicer's "
+        "trip point after a forced 0 and after a forced 1 in that same circuit. The run then puts the data slicers' "
+        "PAM3 levels at least 25 mV from their own trips and gives the edge slicers 0.1 mV inputs centred on the "
+        "trip after the forcing cycle before them, so those decisions come late and go either way.",
+        "",
+        "Slack is the margin at a flop's input against its capturing clock edge at VDD/2 less 25 ps, so a flop "
+        "meets its budget at zero or more. The q outputs are compared bit for bit with each slicer's q as it samples "
+        "again, at the latency with the fewest disagreements. A point whose run stopped is shown as failed.",
+        "",
+        "| figure | " + " | ".join(heads) + " |",
+        "| --- |" + " --- |" * len(heads),
+        "| status | " + " | ".join("measured" if figures is not None else f"failed: {reason}"
+                                   for _, _, figures, reason in points) + " |",
     ]
-    for r in rows:
-        lines.append(
-            f"| {r['corner']} | {r['setup']:.1f} ({r['worst_setup_flop']}) | {r['hold']:.1f} ({r['worst_hold_flop']}) "
-            f"| {r['q_before']:.0f} / {r['q_after']:.0f} | {r['errors']} | {r['bits']} | {r['power_mw']:.3f} "
-            f"| {r['c2q_edge']:.0f} | {r['cpu']:.0f} |"
-        )
-    lines += ["", "## Worst slack of each flop over the corners", "",
-              "| flop | clock | setup slack (ps) | hold slack (ps) |", "| --- | --- | --- | --- |"]
-    for i, (name, clk, _, _) in enumerate(rows[0]["flops"]):
-        setup = min(r["flops"][i][2] for r in rows)
-        hold = min(r["flops"][i][3] for r in rows)
-        lines.append(f"| {name} | {clk} | {setup:.1f} | {hold:.1f} |")
+    for names, label, style in RECORD_ROWS:
+        lines.append(f"| {label} | " + " | ".join(record_cell(figures, names, style)
+                                                  for _, _, figures, _ in points) + " |")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", choices=sorted(POINTS))
-    parser.add_argument("runfolder", nargs="?")
-    parser.add_argument("--all", metavar="RUNFOLDER")
-    parser.add_argument("--table", metavar="PATH")
-    parser.add_argument("--wire", type=int, choices=(1, 2), default=1)
-    parser.add_argument("--slicer", default=str(ROOT / "analog" / "slicer.sp"))
-    parser.add_argument("--words", type=int, default=20)
-    parser.add_argument("--centre-edges", action="store_true",
-                        help="centre the +-0.1 mV edge inputs on each edge slicer's own threshold at trim code 64")
-    args = parser.parse_args()
-
-    slicer = Path(args.slicer).resolve()
-    if not slicer.exists():
-        sys.exit(f"slicer netlist {slicer} not found (give one with --slicer)")
-
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="The slicer-and-demux bench at one corner, or its record.")
+    parser.add_argument("folders", nargs="+", type=Path, help="run folder, or with --record every run folder")
+    parser.add_argument("--corner", choices=list(CORNERS))
+    parser.add_argument("--wire", type=float, choices=(1.0, 2.0))
+    parser.add_argument("--record", type=Path, metavar="PATH", help="write the record of the run folders to PATH")
+    options = parser.parse_args(arguments)
     try:
-        if args.all:
-            rows = []
-            for corner in ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"):
-                r = run_corner(corner, args.all, args.wire, slicer, args.words, args.centre_edges)
-                report(r)
-                rows.append(r)
-            if args.table:
-                if slicer == ROOT / "analog" / "slicer.sp":
-                    about = "the slicer netlist `analog/slicer.sp`"
-                else:
-                    about = f"the slicer stand-in `{slicer.name}` (not the transistor slicer)"
-                write_table(rows, args.table, about)
-        elif args.corner and args.runfolder:
-            report(run_corner(args.corner, args.runfolder, args.wire, slicer, args.words, args.centre_edges))
-        else:
-            parser.error("give CORNER RUNFOLDER, or --all RUNFOLDER")
-    except RuntimeError as err:
-        sys.exit(f"demux bench: {err}")
+        if options.record:
+            command = " ".join(["python3 bench/characterise/demux_bench.py", "--record", str(options.record),
+                                *map(str, options.folders)])
+            write_record(options.record, options.folders, command)
+            return 0
+        if len(options.folders) != 1 or options.corner is None or options.wire is None:
+            parser.error("a run takes one folder, --corner and --wire")
+        try:
+            bench(options.corner, options.folders[0], options.wire)
+        except BenchError as error:
+            (options.folders[0] / "failure.txt").write_text(f"{error}\n")
+            raise
+    except BenchError as error:
+        print(f"demux_bench.py: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

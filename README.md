@@ -126,8 +126,11 @@ pending list and then runs the tests:
 
     make check
 
-`make demux-bench` runs the slicer-and-demux block bench at the five corners and `make channel` checks the
-channel against its own S21. Both write their results into `doc/`.
+`make channel` checks the channel against its own S21 and writes its result into `doc/`. The slicer-and-demux
+block bench runs one point at a time, for example
+`python3 bench/characterise/demux_bench.py build/runs/demux_ss_hot_w2 --corner ss_hot --wire 2`, and
+`python3 bench/characterise/demux_bench.py --record doc/demux_bench.md RUNFOLDER...` writes its record from the
+run folders given, showing a point that stopped as failed.
 
 ## Layout of the repository
 
