@@ -180,12 +180,21 @@ def test_output_comparison_refuses_garbled_words():
         demux.find_latency(times[:0], words[:0], edges[0], edges, decided)
 
 
+def test_latency_is_found_on_either_side_of_the_scan():
+    edges, decided = lane_streams(60)
+    for latency in (0, 1, 3, 4):
+        times, words = words_at(latency, edges, decided, 10)
+        assert demux.find_latency(times, words, edges[0], edges, decided) == (latency, 120, 0)
+
+
 def test_valid_window_before_and_after_the_rising_ck2():
     edges = np.array([500, 1000]) * PS
-    transitions = [np.array([300, 760]) * PS, np.array([430, 1210]) * PS, np.array([])]
-    before, after = demux.valid_window(transitions, edges)
-    assert before == pytest.approx(70 * PS)
-    assert after == pytest.approx(210 * PS)
+    # bit 0 changes 60 ps before the second edge, bit 1 210 ps after it
+    transitions = [np.array([300, 940]) * PS, np.array([430, 1210]) * PS, np.array([])]
+    for order in (transitions, transitions[::-1]):
+        before, after = demux.valid_window(order, edges)
+        assert before == pytest.approx(60 * PS)
+        assert after == pytest.approx(210 * PS)
     with pytest.raises(BenchError):
         demux.valid_window([np.array([])] * 12, edges)
     with pytest.raises(BenchError):
