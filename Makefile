@@ -6,7 +6,7 @@ PYTHON ?= python3
 RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
-.PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel demux-bench
+.PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel
 .PHONY: margins margin-points
 .PHONY: clean
 
@@ -94,9 +94,6 @@ pi-bench-%:
 channel:
 	$(PYTHON) bench/characterise/channel_check.py $(RUNS)/channel
 
-demux-bench:
-	$(PYTHON) bench/characterise/demux_bench.py --all $(RUNS)/demux --table doc/demux_bench.md --centre-edges
-
 # Every margin at every corner and both wire loads, each point in its own run folder with one ngspice at a time,
 # side by side on MARGIN_JOBS cores, longest benches first. A point that fails is recorded and the others go on;
 # the table, the demux record and the margin scan are then written from whatever the points left.
@@ -111,6 +108,8 @@ margins: packages
 	date -u +%Y-%m-%d > $(MARGINS)/run.txt
 	-$(MAKE) -k -j $(MARGIN_JOBS) margin-points
 	$(PYTHON) bench/margins.py $(MARGINS) --datasheet doc/datasheet.md
+	$(PYTHON) bench/characterise/demux_bench.py --record doc/demux_bench.md \
+	  $(foreach corner,$(CORNERS),$(foreach wire,1 2,$(MARGINS)/demux-$(corner)-$(wire)))
 	$(PYTHON) bench/plots/plot_margin_scan.py doc/margin_scan.png --pick \
 	  $(foreach corner,$(CORNERS),$(foreach wire,1 2,$(MARGINS)/lane-$(corner)-$(wire)/spec/lane/$(corner)_wire_$(wire).0))
 

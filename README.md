@@ -138,15 +138,20 @@ pending list and then runs the tests:
 
     make check
 
-`make channel` checks the channel against its own S21 and writes its result into `doc/`. The slicer-and-demux
-block bench runs one point at a time, for example
-`python3 bench/characterise/demux_bench.py build/runs/demux_ss_hot_w2 --corner ss_hot --wire 2`, and
-`python3 bench/characterise/demux_bench.py --record doc/demux_bench.md RUNFOLDER...` writes its record from the
-run folders given, showing a point that stopped as failed.
+Run every margin at every corner and both wire loads: the trained lane, the interpolator, offset and CTLE benches
+through `signoff sim`, and the slicer, slicer-and-demux and references block benches, each point in its own folder
+under `build/margins` with one ngspice process, side by side on the cores (about 30 000 CPU s, a little over an hour
+on 8 cores). It writes the margin table into the datasheet, the slicer-and-demux record `doc/demux_bench.md` and the
+margin scan `doc/margin_scan.png`, failed points included:
 
-The references' block bench runs at one corner and wire-load factor, for example
-`python3 bench/characterise/references_bench.py RUN --corner ss_hot --wire 2`, and writes its decks, logs and
-`figures.txt` into RUN.
+    make margins
+
+Each block bench also runs alone at one corner and wire-load factor, writing its decks, logs and `figures.txt` into
+its run folder, for example:
+
+    python3 bench/characterise/references_bench.py RUN --corner ss_hot --wire 2
+
+`make channel` checks the channel against its own S21 and writes its result into `doc/`.
 
 ## Layout of the repository
 

@@ -554,9 +554,13 @@ corners, and the smallest and largest steps are a code's mean between measured c
 
 ## Margins with wire loads doubled
 
-With wire loads doubled the lane's eye at the CTLE output barely moves: 180.6 to 181.0 mV at tt, 154.6 to
-155.4 mV at ss_hot and 143.4 to 143.8 mV at ss_cold, while the eye width falls from 0.712 to 0.696 UI at ss_hot
-and from 0.768 to 0.752 UI at ss_cold (CI's run of commit 4b19cca). The energy rises from 0.193 to 0.206 pJ/bit at
-tt. The fast corners were run at wire 2 only (table above). Of the blocks, with its earlier degeneration (1500 ohm, 240 fF) the CTLE's
-peaking at tt fell from 7.45 to 7.26 dB and its output pole from 12.9 to 11.1 GHz with wire loads doubled (not rerun
-since), and the demux's worst hold slack falls to 15.5 ps at ss_hot (behavioural slicer).
+No analog block is drawn on ASAP7, so doubled wire loads (`wire = 2`) stand in for the layout: every local net
+carries twice its estimated 0.15 fF and every route twice its 0.2 fF/um. `make margins` runs the trained lane, the
+interpolator, offset and CTLE benches through `signoff sim`, and the slicer, slicer-and-demux and references block
+benches by hand, at every corner and both wire loads, each point in its own folder under `build/margins` with one
+ngspice process, side by side on the machine's cores (about 30 000 CPU s in all). It then writes the table below,
+the slicer-and-demux record (`doc/demux_bench.md`) and the margin scan (`doc/margin_scan.png`). A point that fails
+is kept in the table as failed.
+
+<!-- margin table: written by bench/margins.py from a run of make margins; edit the generator, not this -->
+<!-- end of margin table -->
