@@ -46,9 +46,13 @@ def parse_figures(text, source):
                 messages.append(line.strip())
             continue
         name, value = match.groups()
-        if not re.fullmatch(NUMBER, value) and value.lower() not in ("nan", "inf", "-inf"):
-            raise BenchError(f"{source}: figure {name} is not a number: {value!r}")
-        figures[name] = float(value)
+        if re.fullmatch(NUMBER, value) or value.lower() in ("nan", "inf", "-inf"):
+            figures[name] = float(value)
+        elif re.fullmatch(r"[A-Za-z_]\w*", value):
+            # a name beside a figure, such as the flop that sets the worst slack
+            figures[name] = value
+        else:
+            raise BenchError(f"{source}: figure {name} is neither a number nor a name: {value!r}")
     return figures, messages
 
 
@@ -202,6 +206,14 @@ MARGINS = [
     Margin("ctle", "upper eye's level spacing", "mV", "upper_spacing_mv"),
     Margin("ctle", "lower eye's level spacing", "mV", "lower_spacing_mv"),
     Margin("ctle", "level spacing mismatch", "%", "spacing_mismatch_pct", low=-10, high=10),
+    Margin("demux", "worst setup slack beyond 25 ps", "ps", "setup_slack_ps", low=0),
+    Margin("demux", "worst hold slack beyond 25 ps", "ps", "hold_slack_ps", low=0),
+    Margin("demux", "q valid before the rising ck2", "ps", "q_valid_before_ck2_ps", low=150),
+    Margin("demux", "q valid after the rising ck2", "ps", "q_valid_after_ck2_ps", low=150),
+    Margin("demux", "bits against the slicers' own decisions, wrong", "", "bits_disagreeing", high=0, digits=0),
+    Margin("demux", "bits compared", "", "bits_compared", digits=0),
+    Margin("demux", "edge slicer's clock-to-q at 0.1 mV, longest", "ps", "slicer_clock_to_q_edge_max_ps"),
+    Margin("demux", "power", "uW", "demux_power_uw", high=600, digits=0),
     Margin("references", "vref step, smallest", "mV", "vref_step_min_mv", digits=3),
     Margin("references", "vref step, largest", "mV", "vref_step_max_mv", digits=3),
     Margin("references", "vref monotonic", "", "vref_monotonic", low=1, digits=0),
@@ -265,6 +277,8 @@ SOURCES = {
     "offset": "the offset bench (`offset`), 48 slicers a corner with seeds 1 to 8",
     "pi": "the interpolator bench (`pi`), seed-1 mismatch",
     "ctle": "the CTLE bench (`ctle`), seed-1 mismatch, in the lane's loading",
+    "demux": "the slicer-and-demux block bench, transistor slicers and demux with seed-1 mismatch, edge inputs of "
+             "0.1 mV on each edge slicer's own trip",
     "references": "the references' block bench, nominal devices, at the code nearest the pad's mid level",
 }
 

@@ -40,8 +40,10 @@ def test_figures_and_messages_are_told_apart():
     assert messages == ["measure.py lane: stopped"]
 
 
-def test_a_garbled_figure_fails():
-    with pytest.raises(BenchError, match="not a number"):
+def test_a_name_beside_a_figure_is_kept_and_a_garbled_figure_fails():
+    figures, _ = margins.parse_figures("setup_slack_ps = 27.5\nsetup_slack_flop = retime\n", "x")
+    assert figures == {"setup_slack_ps": 27.5, "setup_slack_flop": "retime"}
+    with pytest.raises(BenchError, match="neither a number nor a name"):
         margins.parse_figures("a = 1.2.3\n", "x")
 
 
