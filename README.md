@@ -117,6 +117,11 @@ every corner side by side:
     python3 bench/benches/pi.py build/runs/pi --corner ff_cold
     python3 bench/benches/offset.py build/runs/offset --corner tt
 
+The slicer's block bench runs one corner and one wire load a call (about 400 CPU s) and writes its figures to
+`figures.txt` in its folder. Its help lists the trim codes it measures:
+
+    python3 bench/characterise/slicer_bench.py build/runs/slicer/ss_hot_w2 --corner ss_hot --wire 2
+
 Run the measuring code's tests:
 
     make test
