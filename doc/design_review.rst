@@ -21,9 +21,12 @@ gives the failing case, its severity, the fix and the test or run that covers it
        25 ps setup and hold the keep-outs cover the whole 250 ps, so no sampling phase is legal.
      - First rank captures each slicer half a WCK after its own clock, with a resolving stage on the edge
        path, then 1:2 onto ``ck2``. ``clkbuf`` gives the demux four phases.
-     - ``make demux-bench``: six loaded slicers and the demux at five corners, edge inputs down to 0.1 mV,
-       every flop's setup and hold slack, outputs bit for bit (results in the datasheet). The lane's
-       ``lane_errors_tt``. Wire loads doubled: not covered yet.
+     - ``bench/characterise/demux_bench.py`` in ``make margins``: six transistor slicers with seed-1 mismatch and
+       the demux at every corner and both wire loads, edge inputs of 0.1 mV on each edge slicer's own trip,
+       every flop's setup and hold slack and the outputs against the slicers' own decisions bit for bit. In
+       the sweep of ``make margins`` of 2026-12-22 every flop kept 14.6 ps or more beyond its 25 ps and no bit differed (``doc/demux_bench.md``).
+       ``tests/test_demux_bench.py`` covers the slack, the comparison at a latency and the record. The lane's
+       error rows.
    * - DR2
      - high
      - A binary code decoded inside the interpolator toggles six bits at 31 to 32 and 63 to 0; skew shows a
@@ -40,7 +43,9 @@ gives the failing case, its severity, the fix and the test or run that covers it
        steps moved by the termination's spread: ``vref`` sits 21 mV off the true mid level at ``ss_hot``.
      - ``references`` is a fine-tapped ladder with ``vref_code`` (64 steps of about 1.1 mV) and ``scale``
        (16 steps), both trained.
-     - ``bench/parts/references_dc.sp`` at five corners (``vref`` against code, tap spacing against ``scale``).
+     - ``bench/characterise/references_bench.py`` in ``make margins`` at every corner and both wire loads
+       (``vref`` against code, tap spacing against ``scale``, ``vref`` at the code nearest the pad's mid level
+       through the channel's DC path and the spread termination, within 0.51 mV in the sweep of ``make margins`` of 2026-12-22).
        ``lane_errors_wire2`` is met at every corner on the codes that training found on the model, with seed-1
        mismatch (CI's run of ed822f2: ``vref`` within 1.8 mV of the pad's mid level at every point).
    * - DR4
@@ -93,14 +98,17 @@ gives the failing case, its severity, the fix and the test or run that covers it
      - A 6-bit trim with a 2 mV step covers only 28 to 41 mV at ``ff_cold`` because the pair's gm spreads
        1.5 to 2.2 times over corners, short of the CTLE's and replica's offsets.
      - 7-bit trim, code 64 as zero, step about 1.3 mV, thermometer MSBs.
-     - The slicer's block bench prints step and range at five corners (datasheet). The signoff ``offset``
-       bench: not covered yet.
+     - The slicer's block bench prints step and range at every corner and both wire loads, and the ``offset``
+       bench the trim's steps and reach with seeds 1 to 8, both in ``make margins`` (margin table of the
+       datasheet, the sweep of ``make margins`` of 2026-12-22). Both miss their budgets (pending ``slicer_budgets``, ``offset_trimmed``).
    * - DR10
      - medium
      - Squared phases into the mixer give 7 to 10 ps steps, and unit mismatch adds 1.6 ps.
      - Slew-limited, near-triangular phases from ``wck_rx``.
      - ``bench/characterise/pi_sweep.py`` at tt without mismatch (datasheet). The sign-off ``pi`` bench with seed-1
-       mismatch at every corner: largest step 6.37 to 9.05 ps against 6 ps (CI's run of 02b2e47), not met.
+       mismatch at every corner: largest step 6.37 to 9.05 ps against 6 ps (CI's run of 02b2e47), not met. With
+       wire loads doubled 6.42 to 8.53 ps, and the bench stops at ss_hot on its settling check (the sweep of ``make margins`` of 2026-12-22, pending
+       ``pi_bench_ss_hot_wire2``).
    * - DR11
      - medium
      - The CI budget was low by 1.7 times; a 200-bit deck cannot hold 86 checked symbols after latency and
@@ -275,7 +283,10 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
        phase's distance from the middle of the eye's width.
      - The lane bench prints ``loop_opening_mv`` and ``loop_phase_error_ps`` at every point: 87.8 to 154.4 mV,
        and -19.8 to +15.9 ps from the middle of the open span (CI's run of ed822f2). ``tests/test_measurements.py`` covers
-       ``eye_middle`` and ``openings_at_instants`` with asymmetric eyes in both orders.
+       ``eye_middle`` and ``openings_at_instants`` with asymmetric eyes in both orders. The lane also prints the
+       model's own loop phase and its opening there (``model_loop_opening_mv``), and ``doc/margin_scan.png``
+       draws the smaller opening against sampling phase, transistors beside the model, at both wire loads of the
+       corner where it is smallest at the loop's phase (ff_hot, 82.4 mV, in the sweep of ``make margins`` of 2026-12-22; ``tests/test_margin_scan.py``).
    * - L2
      - high
      - A loop whose votes or interpolator run the wrong way walks about a code a word; in a 12-word deck that
@@ -292,7 +303,9 @@ the sign-off configuration, and the waveforms of a whole CI run at the typical c
      - Each block on its own supply source in the lane deck, energy tabulated by block.
      - The lane deck meters every block on a 0 V source of its own and fails when the blocks miss the supplies
        by 1 % (``tests/test_lane_deck.py``). ``wck_rx`` takes 0.083 to 0.142 pJ/bit of the 0.142 to 0.264
-       pJ/bit (CI's run of ed822f2, datasheet, The lane).
+       pJ/bit (CI's run of ed822f2, datasheet, The lane). The margin table gives every block's energy against
+       its share of the budget at every corner and both wire loads (the sweep of ``make margins`` of 2026-12-22); ``wck_rx`` misses its share at
+       both fast corners (pending ``wck_rx_energy``).
    * - L4
      - medium
      - The lane deck spends its CPU in device evaluation (about 1300 BSIM-CMG devices, 70 % of them in the
@@ -555,6 +568,9 @@ simulation. Its gains and overdrives are stated assumptions. The change is not b
        reads it as differential, and today's slicer kicks 0.76 mV differentially). If per input, show a swing
        limit (tail cut at the decision, or a cascode) before building.
      - The trial double tail kicked 12 to 32 mV on each input behind 1 kohm (0.6 to 1.2 mV differentially).
+       Today's slicer, read differentially at the CTLE output with the real CTLE driving it, in the slicer's
+       block bench at every corner and both wire loads (the sweep of ``make margins`` of 2026-12-22, margin table of the datasheet). The reference
+       lines are held by ideal sources there, so their kickback is not covered yet.
        Not covered yet: the slicer bench with the CTLE's own output impedance and six slicers, reading each
        input, the difference 62.5 and 125 ps later, and the reference lines.
    * - C5
@@ -576,8 +592,9 @@ simulation. Its gains and overdrives are stated assumptions. The change is not b
      - Clock-to-q has 2.6 ps of margin at ss today, the aperture already misses 4 ps, and a second stage needs a
        local clock inverter in series with the decision. Power scaled by fins comes to 50 to 65 uW against 60.
      - Show them before building.
-     - Not covered yet: the slicer bench at both slow corners with 10 mV and 0.1 mV inputs, power at five
-       corners.
+     - The slicer's block bench in ``make margins`` prints clock-to-q with 10 mV and 0.1 mV in, the aperture and
+       the power at every corner and both wire loads (the sweep of ``make margins`` of 2026-12-22, margin table of the datasheet). The aperture and,
+       at ss_hot with wire loads doubled, the clock-to-q miss (pending ``slicer_budgets``).
    * - C8
      - medium
      - Larger pairs add about 5 fF to each CTLE output and double each slicer's clock load, while the clock

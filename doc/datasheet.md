@@ -399,20 +399,16 @@ lossless line for the rest of the flight delay (`bench/parts/channel.sp`). `benc
 
 ## Blocks
 
-### CTLE in the lane's loading (sign-off bench `ctle`, seed-1 mismatch, wire 1)
+### CTLE in the lane's loading (sign-off bench `ctle`, seed-1 mismatch)
 
 The bench drives the pad from a 40 ohm source at the far end's middle level, with the termination, the CTLE, the
-references and six slicers as in the lane, and takes the AC gain to `outp - outn` from 10 MHz to 60 GHz. The row
-`ctle_peaking` holds the peaking at tt. The figures come from `signoff sim signoff/pomtra.toml ctle` at each corner in
-the design session (tt also in CI's run of commit 02b2e47, 7.107 dB). DC gain counts from the far end's source, so
-it includes the halving by the source and the termination.
-
-| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-| --- | --- | --- | --- | --- | --- |
-| peaking (dB) | 7.11 | 6.02 | 5.96 | 6.87 | 8.47 |
-| peak frequency (GHz) | 4.50 | 3.25 | 4.10 | 5.67 | 5.16 |
-| DC gain from the source (dB) | -2.48 | -2.86 | -3.94 | -3.38 | -1.16 |
-| CPU (s) | 2.4 | 1.4 | 1.8 | 1.8 | 2.1 |
+references and six slicers as in the lane, and takes the AC gain to `outp - outn` from 10 MHz to 60 GHz. DC gain
+counts from the far end's source, so it includes the halving by the source and the termination. The same bench then
+holds the pad at each of the far end's three DC levels through the channel's DC path and the termination, with
+`vref` at the code nearest the pad's mid level, and prints the two eyes' level spacings at the CTLE output. The row
+`ctle_peaking` holds the peaking at tt. Every corner at both wire loads is in the margin table (Margins with wire
+loads doubled). The spacings miss the 10 % budget at ss_cold and at both fast corners, worst -46.7 % at ff_hot
+where the upper eye's spacing is 129.5 mV against the lower eye's 208.4 mV.
 
 ### CTLE and bias (`bench/parts/ctle_ac.sp`, wire 1)
 
@@ -435,49 +431,37 @@ the same CTLE (7.11 dB at tt). Figures from hand runs of the bench at each corne
 
 The level spacings miss the 10 % budget at three corners (see the failure notes).
 
-### Threshold generator (`bench/parts/references_dc.sp`, wire 1, default codes)
+### Threshold generator (`bench/characterise/references_bench.py`, nominal devices)
 
 The `vref` DAC spans 0.72 to 0.82 VDDQ in 64 codes, 0.02 VDDQ above the first design's range, because the
-channel's DC resistance lifts the pad's mid level to 0.799 VDDQ at ff_hot. The untrained default, code 19, stays at
-0.750 VDDQ, where code 32 of the first range was. The figures come from the block bench at each corner, run once in a design session with the
-new range (schematic, no mismatch).
+channel's DC resistance lifts the pad's mid level to 0.799 VDDQ at ff_hot. The block bench runs the references with
+the CTLE and the routes as in the lane, by operating points only: `vref` at every code, the threshold taps at
+`scale` 0, 9 (the default) and 15 at the code nearest the pad's mid level, `zero`, and the references' own supply.
+The pad's mid level is found as the model's tables find it, with the far end holding its middle level through the
+channel's DC path and the spread termination. Every corner at both wire loads is in the margin table. The `vref`
+steps are monotonic at every corner, 0.94 to 1.17 mV, the nearest code lies within 0.51 mV of the pad's mid level,
+and the references draw 82 to 175 uW. With `zero` set, vthp - vthn stays below 1.1 uV. The trained thresholds
+against their own eyes' centres are read in the lane, on transistors.
 
-| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-| --- | --- | --- | --- | --- | --- |
-| vref at code 0 / 19 / 63 (x VDDQ) | 0.7209 / 0.7507 / 0.8197 | 0.7211 / 0.7508 / 0.8196 | 0.7212 / 0.7509 / 0.8196 | 0.7210 / 0.7508 / 0.8197 | 0.7206 / 0.7505 / 0.8198 |
-| vref step, smallest to largest (mV) | 1.026 to 1.111 | 0.956 to 1.056 | 0.941 to 1.056 | 1.072 to 1.167 | 1.106 to 1.167 |
-| tap spacing at scale 0 / 9 / 15 (mV) | 52.7 / 89.2 / 113.6 | 50.1 / 84.7 / 107.9 | 50.1 / 84.7 / 107.9 | 55.3 / 93.6 / 119.3 | 55.2 / 93.7 / 119.4 |
-| vthp - vthn (mV) | 119.6 | 104.9 | 104.6 | 123.2 | 135.9 |
-| threshold minus eye centre, upper / lower (mV) | -13.25 / 4.39 | -16.85 / 7.54 | -19.58 / 4.92 | 0.06 / 1.75 | -6.81 / 1.69 |
-| power at code 19 (uW) | 108 | 84 | 95 | 163 | 114 |
+### Slicer (`bench/characterise/slicer_bench.py`, nominal devices, lane loads)
 
-The vref steps are monotonic at every corner, and the tap spacing does not depend on the code (within 0.01 mV). With
-`zero` set, vthp - vthn is below 1 uV (0.65 uV at ss_hot). The eye centres here are the CTLE's own DC outputs for a
-pad at vref +- 87.5 mV, and the CTLE's two eyes differ, so one symmetric threshold pair cannot sit within 3 mV of
-both. The row of threshold errors printed here before came from a run made before the CTLE's degeneration was
-retuned; the same bench on the earlier range gives -13.24 / 4.41 mV at tt today.
+The block bench loads `q` with the route and the demux's input gates, as in the lane, and reads the common mode at
+the CTLE's output. It finds the trip at 41 trim codes (both sides of every carry of the binary and thermometer
+parts, and the ends), the clock-to-q with 10 mV and 0.1 mV in, the aperture as the 10 to 90 % width of the window
+swept by a 20 mV step moved across the clock edge, the differential kickback at the CTLE output with the real CTLE,
+references and bias driving the slicer's inputs, and the power at 4 GHz with `q` toggling. The 0.1 mV clock-to-q
+uses trips searched with the same forced history as its own deck, because a weak decision two cycles earlier moves
+the trip by 0.4 to 0.8 mV at ss_hot with wire loads doubled. Every corner at both wire loads is in the margin table,
+where the trim's step, reach and monotonicity, the aperture and the kickback's peak miss their budgets at some
+corners (pending `slicer_budgets`).
 
-### Slicer (`bench/characterise/slicer_bench.py`, input common mode 0.45 V, refp = refn)
-
-| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-| --- | --- | --- | --- | --- | --- |
-| offset at trim code 0 / 64 / 127 (mV) | -71.4 / 2.94 / 90.9 | -70.2 / 6.69 / 91.1 | -80.0 / 7.06 / 107.1 | -89.8 / -2.81 / 102.6 | -57.8 / 0.44 / not run |
-| mean trim step (mV) | 1.28 | 1.27 | 1.47 | 1.52 | not run |
-| largest single step (mV) | 2.13 | 6.25 | 4.75 | 1.5 (not monotonic) | not run |
-| clock-to-q, 10 mV in, cm 0.35 / 0.45 / 0.55 (ps) | | 42.4 / 39.1 / 38.4 | 42.2 / 38.0 / 37.1 | | |
-| clock-to-q, 0.1 mV in (ps) | | 45.8 / 40.9 / 39.2 | 50.7 / 44.2 / 42.2 | | |
-
-At tt the slicer draws 21 uW at 4 GHz with its output toggling every cycle. Its kickback is 7.5 mV on each input
-from a 1 kohm source (0.76 mV differential), against the 3 mV budget. Its aperture is 4.88 ps at tt against 4 ps,
-from a design-session run of the slicer bench with its aperture search mended (that version of the bench is not in the
-project yet; the committed one stops in its second round). The trim step and the ff_cold range miss their budgets.
-
-### Interpolator (sign-off bench `pi`, seed-1 mismatch, wire 1)
+### Interpolator (sign-off bench `pi`, seed-1 mismatch)
 
 The bench runs `wck_rx`, `pi` and `clkbuf` with the lane's own loads (six slicers, whose inputs and thresholds are
 held at their lane levels, and the demux) through all 64 codes and back to code 0 in one transient, each code held
 two WCK periods, `sel` stepped in the logic's order. It counts every edge of the four slicer clocks. The figures come
-from CI's run of commit 02b2e47 (schematic).
+from CI's run of commit 02b2e47 (schematic), and the sweep of `make margins` of 2026-12-22 gave the same at wire 1.
+The margin table gives both wire loads and each point's CPU.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -487,7 +471,6 @@ from CI's run of commit 02b2e47 (schematic).
 | duty-cycle error, worst over the codes (ps) | +3.9 | -29.9 | -17.4 | +8.6 | +9.8 |
 | data-to-edge error, worst over the codes (ps) | +4.0 | +5.5 | +5.5 | +2.9 | +2.9 |
 | missing or extra edges | 0 | 0 | 0 | 0 | 0 |
-| CPU (s) | 1261 | 1168 | 1252 | 1377 | 1452 |
 
 The largest step misses 6 ps and the duty-cycle error its 2 ps budget at every corner. Both come from the interpolator's units switching as comparators on their own ramps and from `ckdb`
 riding the ramp's centring, which the interpolator's revision 2 answers.
@@ -509,20 +492,19 @@ Every output edge was counted in these sweeps, and none was missing or extra. ss
 The step at ff_hot, the duty-cycle error, the quadrature error and the clock buffer rise at ss_cold miss their
 budgets. The sign-off `pi` bench above gives the same sweep with seed-1 mismatch at every corner.
 
-### Slicers and demux (`make demux-bench`)
+### Slicers and demux (`bench/characterise/demux_bench.py`, seed-1 mismatch)
 
-The bench clocks six loaded slicers and the demux from ideal-edge clocks and drives the edge slicers with
-inputs as small as +-0.1 mV around their own thresholds. With the transistor slicer it ran at tt (trim code 64,
-wire 1, 10 words): the worst setup slack is 58.6 ps and the worst hold slack 58.4 ps over every flop (25 ps
-already taken off), q is stable 191 ps before and 301 ps after each rising `ck2`, the outputs equal the slicers'
-own decisions in all 240 bits at a latency of 2 `ck2` cycles, the demux draws 0.069 mW, and the run took 321
-CPU s. The edge slicers' thresholds were found at +5.5 mV, and 34 of their decisions at +-0.1 mV disagree with
-the intended sign, so the centring is coarser than the inputs.
-
-At ss_hot the bench stopped with no transition at the input of one edge flop. An edge slicer's decisions carry
-2 to 7 mV of memory of the previous one, so inputs of +-0.1 mV cannot be centred on its threshold, and the
-remaining corners were not reached. The five-corner results in `doc/demux_bench.md` were made with a behavioural
-slicer (worst setup slack 30.9 ps at ss_cold, worst hold slack 43.0 ps at ss_hot, no bit error).
+The bench runs six transistor slicers and the demux with seed-1 mismatch under the lane's own instance names, each
+of the ten clock nets driven through 50 ohm with 20 ps edges, the slicers' outputs and the supplies loaded as in the
+lane. It first searches each edge slicer's trip after a forced 0 and after a forced 1 in the same circuit, then feeds
+each edge slicer 0.1 mV inputs on the trip for the decision before, always after a forcing cycle, so that such a
+slicer resolves late and at random as it would in the lane. The data levels sit at least 25 mV from each data
+slicer's own trip. The demux is judged by every flop's setup and hold slack, with 25 ps taken off, and by its
+outputs against the slicers' own decisions read from `q` at their next sampling, bit for bit, at the latency found.
+`doc/demux_bench.md` holds the record of every point, and the margin table the worst figures. Every flop holds its
+25 ps at every corner and both wire loads, and no output bit differs from its slicer's decision. With wire loads
+doubled at both slow corners `q` is valid only 111.6 ps (ss_hot) and 120.4 ps (ss_cold) before the rising `ck2`,
+against the 150 ps that the demux's budget asks on each side of that edge (pending `demux_output_window`).
 
 ## Offsets before and after trim
 

@@ -213,6 +213,29 @@ session.
 
 **Edge rank-1 setup slack was 15 ps at tt.** A tiny input makes the edge slicer late. The edge flops now capture on cke and ckeb delayed by four inverters.
 
+**With wire loads doubled, q is valid only 111.6 ps before the rising ck2 at ss_hot** (120.4 ps at ss_cold),
+against 150 ps on each side of that edge, while 359.7 ps follow it. At wire 1 the window is 163.5 ps before and
+318.9 ps after, so with the doubled loads it keeps nearly its width (471 against 482 ps) and moves about 50 ps
+later. Every flop still holds its 25 ps of setup and hold. This is open and listed (slicer-and-demux bench in the
+sweep of `make margins` of 2026-12-22).
+
+## Block benches
+
+**The slicer-and-demux bench stopped at ss_hot with no transition at one edge flop's input.** It centred the edge
+slicers' 0.1 mV inputs on a threshold found by a plain search, while an edge slicer's trip moves 2 to 7 mV with its
+previous decision. The bench now searches each edge slicer's trip after a forced 0 and after a forced 1 in its own
+circuit, and places every 0.1 mV input on the trip for the decision before, right after a forcing cycle.
+
+**The slicer bench's 0.1 mV clock-to-q decided wrong at ss_hot with wire loads doubled.** A weak decision two
+cycles earlier moves the next trip by 0.4 to 0.8 mV. Each trip for that test is now searched with the same forced
+history as the timing deck, and a toggling 0.1 mV pattern starts with a forced 0, because it could otherwise lock
+into the wrong phase inside the 1.15 mV decision memory.
+
+**The slicer bench's aperture search left its window in its second round.** A trip moves by up to 1 mV between
+decks with the time steps, and the second round had no margin. The search now reaches 32 mV either side of its
+trip, each aperture point is set against its own deck's outer balances, and the bench fails with a message if the
+window lies outside the shifts.
+
 ## Threshold generator
 
 **vref rode the data at 2.5 mV peak to peak** through the CTLE's input pair. The vref network is now 10 kohm with 1 pF.
