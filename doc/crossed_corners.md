@@ -14,8 +14,11 @@ only, so any change between the two columns comes from those settings.
 | x_ff_cold_slowrc | FF | 0.735 | 0 | 1.15 | 1.10 | ff_cold | cfac |
 
 VDDQ equals VDD at every point. The crossings are kept in `bench/lib/corners.py` as `CROSSINGS`, next to the sign-off
-`CORNERS`, and `bench/characterise/slicer_bench.py`, `bench/characterise/pi_sweep.py` and `bench/characterise/demux_bench.py` take a crossing by name in
-the same place as a corner. No sign-off row reads them and CI does not run them.
+`CORNERS`, and `bench/characterise/pi_sweep.py` takes a crossing by name in the same place as a corner. No sign-off
+row reads them and CI does not run them. The slicer and slicer-and-demux results below were made with the versions of
+`bench/characterise/slicer_bench.py` and `bench/characterise/demux_bench.py` at commit 02b2e47, whose commands are
+quoted under each table. Both benches now run one sign-off corner and wire load a point for `make margins` and no
+longer take a crossing.
 
 Every figure here comes from our own run of the command under its table, with one ngspice thread, on the schematic
 with no mismatch and wire 1. The neighbouring sign-off corners were rerun with the same commands, and wherever the

@@ -513,19 +513,20 @@ path and loaded on `q` and `qb` as in the lane, and measures on transistors wher
 threshold inputs shorted, as during calibration (the offset at trim code 64). The real `offset_cal` then chooses
 every slicer's code on a model of that slicer, the trim's nominal shape at the corner moved through the slicer's own
 trip at code 64 (`tb/offset_bench.sv`), and the bench measures the trip again on transistors at that code. Each
-search brackets its trip within 0.5 mV. The figures come from CI's run of commit 02b2e47 (schematic, 48 slicers a
-corner); the trim's steps and reach come from one slicer without mismatch at 24 measured codes.
+search brackets its trip within 0.5 mV. The figures come from the sweep of `make margins` of 2026-12-22 at wire 1
+(commit 7675b35, schematic, 48 slicers a corner), and the margin table gives them with wire loads doubled too; the
+trim's steps and reach come from one slicer without mismatch at 24 measured codes.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
 | worst offset before trim (mV) | 106.7 | 114.4 | 119.5 | 112.2 | 108.1 |
 | sigma before trim (mV) | 36.9 | 38.6 | 39.7 | 38.7 | 37.9 |
-| worst residual after trim (mV) | 40.2 | 42.3 | 41.8 | 28.0 | 50.1 |
+| worst residual after trim (mV) | 40.2 | 42.3 | 42.0 | 28.1 | 50.0 |
 | slicers beyond the trim's reach (`cal_fail`) | 2 | 2 | 3 | 1 | 7 |
-| trim step, smallest to largest (mV a code) | 0.09 to 3.72 | 0.59 to 7.97 | 0.88 to 8.82 | -1.70 to 2.31 | -0.13 to 4.37 |
-| trim reach below / above code 64 (mV) | -69.4 / +76.2 | -73.7 / +77.6 | -75.5 / +78.6 | -85.6 / +98.5 | -57.5 / +64.9 |
-| worst miss of the model's predicted trip (mV) | +9.5 | -12.0 | -13.0 | -6.9 | -5.4 |
-| CPU (s) | 1017 | 1047 | 1052 | 993 | 1045 |
+| trim step, smallest to largest (mV a code) | 0.21 to 3.73 | 0.58 to 7.97 | 0.87 to 8.74 | -1.70 to 2.31 | -0.12 to 4.37 |
+| trim reach below / above code 64 (mV) | -69.4 / +76.2 | -73.7 / +77.5 | -75.5 / +78.6 | -85.5 / +98.5 | -57.6 / +64.9 |
+| worst miss of the model's predicted trip (mV) | +9.5 | -11.8 | -13.0 | -6.9 | -5.9 |
+| CPU (s) | 408 | 408 | 405 | 382 | 390 |
 
 The residual misses 8 mV at every corner, on two counts. A sigma of 37 to 40 mV puts the largest of 48 draws
 beyond the trim's reach, and calibration flags those slicers. And calibration runs on the nominal trim shape, while
@@ -542,7 +543,120 @@ interpolator, offset and CTLE benches through `signoff sim`, and the slicer, sli
 benches by hand, at every corner and both wire loads, each point in its own folder under `build/margins` with one
 ngspice process, side by side on the machine's cores (about 30 000 CPU s in all). It then writes the table below,
 the slicer-and-demux record (`doc/demux_bench.md`) and the margin scan (`doc/margin_scan.png`). A point that fails
-is kept in the table as failed.
+is kept in the table as failed. The sweep of 2026-12-22 ran the same 70 points through `make margin-points` in four
+parts, each from a worktree of the commit named in its bench's heading, into one folder and at most eight
+simulations at a time, and the table, the record and the scan were then written by the commands that
+`make margins` runs. The references' and the CTLE's DC figures do not depend on the wire loads, and the table shows
+them at both only to make that plain.
+
+With wire loads doubled the lane still makes no symbol error at any corner, and its eyes barely move: the smaller
+eye's height changes by +0.2 to +0.8 mV, its width by at most one sample step (0.008 UI), and the smaller opening
+at the loop's own phase by -1.8 to +7.3 mV. The energy rises by 0.013 to 0.017 pJ/bit, most of it in the clock
+buffers and the demux. The blocks move more. The slicer's trim loses monotonicity at tt, its largest step grows to
+6.8 to 15.1 mV and its reach falls below +-60 mV at four corners, and its aperture grows by 0.6 to 1.2 ps, while its
+differential kickback at the CTLE output falls by 0.8 to 1.8 mV. The demux's hold slack falls by up to 28 ps at the
+slow corners, to 14.6 ps beyond its 25 ps at ss_hot, and there `q` settles about 50 ps later against the rising
+`ck2`. The
+offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its figure.
+
+![Smaller eye opening against data sampling phase at ff_hot, transistors and model, both wire loads](margin_scan.png)
+
+The margin scan shows the smaller opening against the data sampling phase at ff_hot, where the opening at the loop's
+phase is smallest (82.4 mV at wire 1 on transistors, read at each clock's mean phase), with the loop's settled phase
+of each data clock marked. The model's best opening agrees with the transistors' within 0.4 mV (98.5 against
+98.9 mV at wire 1), and its loop settles 4 to 7 ps later than theirs at both wire loads (the scan's printed
+figures for that pair of folders).
 
 <!-- margin table: written by bench/margins.py from a run of make margins; edit the generator, not this -->
+
+Every figure below comes from the sweep of `make margins` of 2026-12-22 on commits 6dd3706, 7675b35, d8920ba (each bench's commit is named in its heading), on the schematic with estimated wire loads. Each cell gives the figure at `wire = 1` and at `wire = 2`, with the change in brackets. A figure in bold misses its budget, and `failed` marks a point whose bench gave no figure.
+
+| margin | unit | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| *the trained lane bench (`lane`), transistors with seed-1 mismatch on codes trained on the model, commit 7675b35* | | |  |  |  |  |  |
+| symbol errors |  | ≤ 0 | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) |
+| symbols checked |  | ≥ 86 | 108 / 104 (-4) | 108 / 104 (-4) | 108 / 108 (0) | 108 / 104 (-4) | 108 / 104 (-4) |
+| smaller eye height | mV | ≥ 30 | 182.5 / 182.8 (+0.2) | 160.0 / 160.7 (+0.7) | 143.4 / 143.6 (+0.2) | 98.9 / 99.2 (+0.3) | 159.8 / 160.5 (+0.8) |
+| eye width | UI | ≥ 0.3 | 0.776 / 0.768 (-0.008) | 0.712 / 0.704 (-0.008) | 0.760 / 0.760 (0) | 0.800 / 0.800 (0) | 0.784 / 0.776 (-0.008) |
+| smaller opening at the loop's phase | mV |  | 151.9 / 150.2 (-1.8) | 151.7 / 153.9 (+2.3) | 129.6 / 131.0 (+1.4) | 86.2 / 87.9 (+1.8) | 114.6 / 121.9 (+7.3) |
+| loop phase from the eye's middle | ps |  | -2.7 / -5.2 (-2.4) | -16.8 / -18.5 (-1.7) | 7.7 / -12.8 (-20.5) | -5.0 / -6.0 (-1.0) | -6.6 / -6.2 (+0.4) |
+| model: smaller opening at its loop's phase | mV |  | 148.1 / 149.5 (+1.5) | 140.9 / 125.6 (-15.3) | 129.1 / 130.1 (+1.0) | 87.2 / 88.2 (+1.0) | 112.8 / 115.1 (+2.3) |
+| model: loop phase from its eye's middle | ps |  | 2.8 / 3.1 (+0.3) | -23.0 / -25.7 (-2.7) | -10.7 / -6.8 (+3.8) | 7.3 / 7.2 (-0.1) | 4.6 / 5.2 (+0.6) |
+| slicer 0 (even upper) threshold minus its eye centre | mV | within ±3 | **-11.6** / **-20.8** (-9.2) | **-22.6** / **-24.9** (-2.3) | **-11.2** / **-13.4** (-2.1) | **19.0** / **10.3** (-8.7) | **-5.9** / **-13.9** (-8.1) |
+| slicer 1 (even lower) threshold minus its eye centre | mV | within ±3 | **26.9** / **20.0** (-6.9) | **24.3** / **22.5** (-1.8) | **12.3** / **14.1** (+1.8) | **12.7** / **10.1** (-2.6) | **27.6** / **25.0** (-2.6) |
+| slicer 2 (odd upper) threshold minus its eye centre | mV | within ±3 | **-30.1** / **-30.8** (-0.7) | **-41.7** / **-42.2** (-0.5) | **-23.9** / **-21.7** (+2.1) | **4.9** / 2.4 (-2.5) | **-28.7** / **-27.5** (+1.3) |
+| slicer 3 (odd lower) threshold minus its eye centre | mV | within ±3 | **13.1** / 2.0 (-11.1) | **13.0** / **10.1** (-2.8) | **-4.4** / -1.0 (+3.4) | 1.6 / 1.8 (+0.2) | **15.6** / **16.9** (+1.2) |
+| vref minus the pad's mid level | mV | within ±2 | 0.27 / -0.84 (-1.11) | 0.79 / 1.84 (+1.05) | 0.58 / 0.58 (0) | 0.03 / 0.03 (0) | -0.30 / -0.30 (0) |
+| model's eye height error | % | within ±20 | -0.5 / -0.3 (+0.2) | 0.8 / 0.7 (-0.1) | 0.2 / 0.2 (0) | -0.3 / -0.1 (+0.2) | -0.8 / -0.5 (+0.2) |
+| energy, lane | pJ/bit | ≤ 1 | 0.195 / 0.208 (+0.013) | 0.142 / 0.156 (+0.014) | 0.156 / 0.171 (+0.015) | 0.248 / 0.264 (+0.016) | 0.228 / 0.244 (+0.017) |
+| energy, CTLE | pJ/bit | ≤ 0.125 | 0.032 / 0.032 (0) | 0.023 / 0.023 (0) | 0.029 / 0.029 (0) | 0.052 / 0.052 (0) | 0.034 / 0.034 (0) |
+| energy, references and bias | pJ/bit | ≤ 0.033 | 0.009 / 0.009 (0) | 0.007 / 0.007 (0) | 0.008 / 0.008 (0) | 0.015 / 0.015 (0) | 0.010 / 0.010 (0) |
+| energy, six slicers | pJ/bit | ≤ 0.033 | 0.007 / 0.010 (+0.003) | 0.007 / 0.009 (+0.002) | 0.006 / 0.009 (+0.003) | 0.009 / 0.012 (+0.003) | 0.009 / 0.011 (+0.003) |
+| energy, wck_rx | pJ/bit | ≤ 0.125 | 0.118 / 0.119 (+0.001) | 0.083 / 0.083 (0) | 0.091 / 0.092 (0) | **0.134** / **0.138** (+0.003) | **0.138** / **0.142** (+0.004) |
+| energy, interpolator | pJ/bit | ≤ 0.167 | 0.008 / 0.006 (-0.002) | 0.004 / 0.006 (+0.002) | 0.003 / 0.005 (+0.002) | 0.015 / 0.015 (0) | 0.015 / 0.015 (0) |
+| energy, clock buffers | pJ/bit | ≤ 0.125 | 0.013 / 0.020 (+0.007) | 0.012 / 0.019 (+0.007) | 0.012 / 0.018 (+0.007) | 0.016 / 0.022 (+0.006) | 0.015 / 0.022 (+0.007) |
+| energy, demux | pJ/bit | ≤ 0.05 | 0.006 / 0.010 (+0.004) | 0.006 / 0.009 (+0.004) | 0.006 / 0.009 (+0.004) | 0.007 / 0.011 (+0.004) | 0.007 / 0.011 (+0.004) |
+| CPU | s |  | 753 / 752 (-2) | 743 / 724 (-20) | 711 / 716 (+4) | 784 / 753 (-31) | 773 / 757 (-16) |
+| *the offset bench (`offset`), 48 slicers a corner with seeds 1 to 8, commit 7675b35* | | |  |  |  |  |  |
+| worst offset before trim | mV |  | 106.7 / 106.7 (0) | 114.4 / 113.4 (-1.0) | 119.5 / 114.1 (-5.4) | 112.2 / 108.6 (-3.6) | 108.1 / 100.3 (-7.8) |
+| offset sigma before trim | mV |  | 36.9 / 34.6 (-2.3) | 38.6 / 35.6 (-3.1) | 39.7 / 36.0 (-3.7) | 38.7 / 35.2 (-3.5) | 37.9 / 33.2 (-4.8) |
+| worst residual after trim | mV | ≤ 8 | **40.2** / **49.5** (+9.4) | **42.3** / **56.3** (+14.0) | **42.0** / **53.6** (+11.6) | **28.1** / **34.4** (+6.3) | **50.0** / **53.4** (+3.4) |
+| slicers beyond the trim's reach |  | ≤ 0 | **2** / **7** (+5) | **2** / **8** (+6) | **3** / **8** (+5) | **1** / **2** (+1) | **7** / **8** (+1) |
+| CPU | s |  | 408 / 381 (-27) | 408 / 418 (+10) | 405 / 416 (+11) | 382 / 380 (-2) | 390 / 414 (+25) |
+| *the interpolator bench (`pi`), seed-1 mismatch, commit 7675b35* | | |  |  |  |  |  |
+| largest step | ps | ≤ 6 | **6.96** / **6.80** (-0.17) | **6.79** / failed | **6.37** / **6.42** (+0.05) | **8.56** / **8.37** (-0.19) | **9.05** / **8.53** (-0.52) |
+| duty-cycle error | ps | within ±2 | **3.9** / **-4.3** (-8.2) | **-29.9** / failed | **-17.4** / **-19.2** (-1.8) | **8.6** / **8.0** (-0.6) | **9.8** / **9.8** (0) |
+| data-to-edge error | ps | within ±4 | 4.0 / **4.1** (+0.1) | **5.5** / failed | **5.5** / **6.3** (+0.8) | 2.9 / 3.5 (+0.6) | 2.9 / 3.4 (+0.5) |
+| missing or extra edges |  | ≤ 0 | 0 / 0 (0) | 0 / failed | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) |
+| CPU | s |  | 556 / 511 (-45) | 573 / failed | 584 / 569 (-16) | 587 / 560 (-27) | 593 / 596 (+3) |
+| *the CTLE bench (`ctle`), seed-1 mismatch, in the lane's loading, commit 7675b35* | | |  |  |  |  |  |
+| peaking | dB | 6.5 to 7.5 at tt | 7.11 / 6.93 (-0.18) | 6.02 / 5.87 (-0.15) | 5.96 / 5.81 (-0.15) | 6.87 / 6.71 (-0.17) | 8.47 / 8.25 (-0.22) |
+| peak frequency | GHz |  | 4.50 / 4.29 (-0.20) | 3.25 / 3.10 (-0.15) | 4.10 / 3.91 (-0.19) | 5.67 / 5.41 (-0.26) | 5.16 / 4.93 (-0.23) |
+| DC gain from the far end's source | dB |  | -2.48 / -2.48 (0) | -2.86 / -2.86 (0) | -3.94 / -3.94 (0) | -3.38 / -3.38 (0) | -1.16 / -1.16 (0) |
+| upper eye's level spacing | mV |  | 199.5 / 199.5 (0) | 204.0 / 204.0 (0) | 201.7 / 201.7 (0) | 129.5 / 129.5 (0) | 197.3 / 197.3 (0) |
+| lower eye's level spacing | mV |  | 213.8 / 213.8 (0) | 191.1 / 191.1 (0) | 173.6 / 173.6 (0) | 208.4 / 208.4 (0) | 254.0 / 254.0 (0) |
+| level spacing mismatch | % | within ±10 | -6.9 / -6.9 (0) | 6.5 / 6.5 (0) | **15.0** / **15.0** (0) | **-46.7** / **-46.7** (0) | **-25.1** / **-25.1** (0) |
+| CPU | s |  | 2 / 3 (+1) | 2 / 2 (0) | 3 / 2 (-1) | 1 / 2 (+1) | 2 / 2 (-1) |
+| *the slicer's block bench, nominal devices, lane loads, input at the CTLE output's common mode, commit 6dd3706* | | |  |  |  |  |  |
+| trim reach below code 64 | mV | ≤ -60 | -69.5 / **-58.2** (+11.3) | -73.8 / **-58.6** (+15.2) | -75.6 / -62.0 (+13.5) | -85.8 / -75.4 (+10.4) | **-57.6** / **-48.5** (+9.1) |
+| trim reach above code 64 | mV | ≥ 60 | 76.3 / **59.0** (-17.3) | 77.7 / **57.2** (-20.5) | 78.7 / **58.6** (-20.1) | 98.7 / 80.7 (-18.0) | 65.0 / **51.0** (-14.0) |
+| trim step, mean | mV |  | 1.15 / 0.92 (-0.23) | 1.19 / 0.91 (-0.28) | 1.22 / 0.95 (-0.26) | 1.45 / 1.23 (-0.22) | 0.97 / 0.78 (-0.18) |
+| trim step, largest | mV | ≤ 2 | **3.71** / **10.92** (+7.21) | **8.00** / **15.09** (+7.09) | **8.94** / **14.53** (+5.59) | **4.14** / **8.69** (+4.55) | **4.41** / **6.79** (+2.38) |
+| trim monotonic |  | ≥ 1 | 1 / **0** (-1) | **0** / **0** (0) | **0** / **0** (0) | **0** / **0** (0) | **0** / **0** (0) |
+| trip's move with the previous decision | mV |  | 1.15 / 1.29 (+0.14) | 3.18 / 3.15 (-0.03) | 0.73 / 0.87 (+0.14) | 3.18 / 3.26 (+0.07) | 0.42 / 0.79 (+0.37) |
+| clock-to-q, 10 mV in | ps | ≤ 45 at ss_hot, ss_cold | 25.2 / 32.5 (+7.3) | 34.3 / 45.0 (+10.7) | 33.2 / 43.1 (+9.9) | 20.9 / 26.4 (+5.5) | 19.6 / 24.2 (+4.7) |
+| clock-to-q, 0.1 mV in | ps |  | 36.2 / 45.6 (+9.4) | 52.1 / 63.8 (+11.7) | 49.7 / 63.3 (+13.5) | 32.2 / 38.8 (+6.5) | 28.2 / 33.4 (+5.2) |
+| aperture, 10 to 90 % | ps | ≤ 4 | 3.75 / **4.79** (+1.04) | **5.24** / **6.39** (+1.15) | **4.40** / **5.58** (+1.18) | 3.57 / **4.37** (+0.80) | 3.09 / 3.71 (+0.62) |
+| kickback, differential peak at the CTLE output | mV | ≤ 3 | **3.40** / 2.17 (-1.23) | 2.48 / 1.55 (-0.92) | 2.28 / 1.45 (-0.83) | **3.35** / 2.29 (-1.06) | **5.14** / **3.36** (-1.78) |
+| kickback left at the lane's sampling instants | mV |  | 0.23 / 0.29 (+0.06) | 0.31 / 0.33 (+0.02) | 0.19 / 0.23 (+0.04) | 0.62 / 0.28 (-0.34) | 0.43 / 0.32 (-0.11) |
+| power at 4 GHz | uW | ≤ 60 | 17.5 / 24.2 (+6.7) | 16.0 / 22.1 (+6.1) | 15.1 / 21.7 (+6.6) | 22.3 / 29.0 (+6.7) | 20.2 / 26.7 (+6.5) |
+| CPU | s |  | 414 / 452 (+39) | 434 / 460 (+26) | 416 / 462 (+46) | 422 / 438 (+17) | 448 / 456 (+8) |
+| *the slicer-and-demux block bench, transistor slicers and demux with seed-1 mismatch, edge inputs of 0.1 mV on each edge slicer's own trip, commit d8920ba* | | |  |  |  |  |  |
+| worst setup slack beyond 25 ps | ps | ≥ 0 | 59.1 / 48.6 (-10.5) | 50.0 / 27.5 (-22.6) | 53.1 / 32.1 (-21.0) | 55.4 / 59.0 (+3.6) | 53.8 / 61.0 (+7.1) |
+| worst hold slack beyond 25 ps | ps | ≥ 0 | 58.3 / 39.0 (-19.3) | 42.7 / 14.6 (-28.1) | 45.8 / 18.2 (-27.6) | 61.2 / 52.3 (-8.8) | 59.4 / 55.2 (-4.2) |
+| q valid before the rising ck2 | ps | ≥ 150 | 188.6 / 155.7 (-32.9) | 163.5 / **111.6** (-51.9) | 168.7 / **120.4** (-48.3) | 200.9 / 177.9 (-23.0) | 204.0 / 182.5 (-21.6) |
+| q valid after the rising ck2 | ps | ≥ 150 | 299.5 / 328.0 (+28.5) | 318.9 / 359.7 (+40.9) | 316.0 / 356.0 (+40.1) | 289.0 / 309.8 (+20.8) | 286.7 / 306.6 (+19.9) |
+| bits against the slicers' own decisions, wrong |  | ≤ 0 | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) | 0 / 0 (0) |
+| bits compared |  |  | 264 / 264 (0) | 264 / 252 (-12) | 264 / 252 (-12) | 264 / 264 (0) | 264 / 264 (0) |
+| edge slicer's clock-to-q at 0.1 mV, longest | ps |  | 37.8 / 45.7 (+7.9) | 53.0 / 78.7 (+25.7) | 49.8 / 64.8 (+15.0) | 32.8 / 37.3 (+4.5) | 28.5 / 34.7 (+6.2) |
+| power | uW | ≤ 600 | 73 / 117 (+43) | 69 / 114 (+45) | 66 / 108 (+42) | 87 / 131 (+44) | 82 / 125 (+42) |
+| CPU | s |  | 195 / 196 (+1) | 211 / 212 (+1) | 195 / 198 (+3) | 206 / 207 (+1) | 185 / 187 (+2) |
+| *the references' block bench, nominal devices, at the code nearest the pad's mid level, commit 7675b35* | | |  |  |  |  |  |
+| vref at code 0 | % VDDQ |  | 72.09 / 72.09 (0) | 72.10 / 72.10 (0) | 72.12 / 72.12 (0) | 72.09 / 72.09 (0) | 72.06 / 72.06 (0) |
+| vref at code 63 | % VDDQ |  | 81.97 / 81.97 (0) | 81.96 / 81.96 (0) | 81.95 / 81.95 (0) | 81.97 / 81.97 (0) | 81.98 / 81.98 (0) |
+| vref step, smallest | mV |  | 1.025 / 1.025 (0) | 0.956 / 0.956 (0) | 0.941 / 0.941 (0) | 1.072 / 1.072 (0) | 1.105 / 1.105 (0) |
+| vref step, largest | mV |  | 1.111 / 1.111 (0) | 1.056 / 1.056 (0) | 1.056 / 1.056 (0) | 1.167 / 1.167 (0) | 1.167 / 1.167 (0) |
+| vref monotonic |  | ≥ 1 | 1 / 1 (0) | 1 / 1 (0) | 1 / 1 (0) | 1 / 1 (0) | 1 / 1 (0) |
+| vref minus the pad's mid level, nearest code | mV | within ±2 | 0.22 / 0.22 (0) | -0.29 / -0.29 (0) | -0.51 / -0.51 (0) | -0.02 / -0.02 (0) | -0.37 / -0.37 (0) |
+| vthp - vthn at scale 0 | mV |  | 71.6 / 71.6 (0) | 61.8 / 61.8 (0) | 63.4 / 63.4 (0) | 72.7 / 72.7 (0) | 80.8 / 80.8 (0) |
+| vthp - vthn at the default scale | mV |  | 120.7 / 120.7 (0) | 104.1 / 104.1 (0) | 106.6 / 106.6 (0) | 120.7 / 120.7 (0) | 136.4 / 136.4 (0) |
+| vthp - vthn at scale 15 | mV |  | 152.9 / 152.9 (0) | 131.9 / 131.9 (0) | 135.1 / 135.1 (0) | 150.3 / 150.3 (0) | 172.7 / 172.7 (0) |
+| vthp - vthn with zero set | mV |  | 0.0000 / 0.0000 (0) | 0.0005 / 0.0005 (0) | 0.0000 / 0.0000 (0) | 0.0011 / 0.0011 (0) | 0.0000 / 0.0000 (0) |
+| power | uW | ≤ 300 | 112 / 112 (0) | 82 / 82 (0) | 101 / 101 (0) | 175 / 175 (0) | 117 / 117 (0) |
+| CPU | s |  | 6 / 4 (-2) | 4 / 4 (0) | 5 / 5 (0) | 4 / 4 (-1) | 5 / 5 (0) |
+
+Points that gave no complete set of figures:
+
+- pi at ss_hot, wire 2: the bench stopped before its last figure: measure.py pi: code 6: neither ckd_s0 nor ckdb_s0 has two settled edges to compare
+
 <!-- end of margin table -->
