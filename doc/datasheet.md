@@ -556,8 +556,10 @@ buffers and the demux. The blocks move more. The slicer's trim loses monotonicit
 6.8 to 15.1 mV and its reach falls below +-60 mV at four corners, and its aperture grows by 0.6 to 1.2 ps, while its
 differential kickback at the CTLE output falls by 0.8 to 1.8 mV. The demux's hold slack falls by up to 28 ps at the
 slow corners, to 14.6 ps beyond its 25 ps at ss_hot, and there `q` settles about 50 ps later against the rising
-`ck2`. The
-offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its figure.
+`ck2`. The offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its
+figure. At ss_hot the two data clocks settle about 26 ps apart (the interpolator's duty-cycle error), and the
+model's own loop puts `ckdb` 6 to 7 ps earlier than the transistors' loop does, where its curve is steeper, so the
+model's opening at its loop's phase falls by 15.3 mV with wire loads doubled while the transistors' rises by 2.3 mV.
 
 ![Smaller eye opening against data sampling phase at ff_hot, transistors and model, both wire loads](margin_scan.png)
 
