@@ -558,7 +558,7 @@ differential kickback at the CTLE output falls by 0.8 to 1.8 mV. The demux's hol
 slow corners, to 14.6 ps beyond its 25 ps at ss_hot, and there `q` settles about 50 ps later against the rising
 `ck2`. The offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its
 figure. At ss_hot the two data clocks settle about 26 ps apart (the interpolator's duty-cycle error), and the
-model's own loop puts `ckdb` 6 to 7 ps earlier than the transistors' loop does, where its curve is steeper, so the
+model's own loop puts `ckdb` 5.7 ps (wire 1) and 7.2 ps (wire 2) earlier than the transistors' loop does, where its curve is steeper, so the
 model's opening at its loop's phase falls by 15.3 mV with wire loads doubled while the transistors' rises by 2.3 mV.
 
 ![Smaller eye opening against data sampling phase at ff_hot, transistors and model, both wire loads](margin_scan.png)
