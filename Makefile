@@ -99,7 +99,7 @@ channel:
 # the table, the demux record and the margin scan are then written from whatever the points left.
 MARGINS ?= build/margins
 MARGIN_JOBS ?= $(shell nproc)
-MARGIN_BENCHES := lane pi offset demux slicer references ctle
+MARGIN_BENCHES := lane pi offset demux slicer references ctle ctle_levels
 MARGIN_POINTS := $(foreach bench,$(MARGIN_BENCHES),$(foreach corner,$(CORNERS),$(foreach wire,1 2,$(bench)-$(corner)-$(wire))))
 
 margins: packages

@@ -15,7 +15,7 @@ from lib.corners import CORNERS  # noqa: E402
 
 WIRES = (1, 2)
 SIGNOFF_BENCHES = ("lane", "pi", "offset", "ctle")
-BLOCK_BENCHES = ("demux", "slicer", "references")
+BLOCK_BENCHES = ("demux", "slicer", "references", "ctle_levels")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 BEGIN = "<!-- margin table: written by bench/margins.py from a run of make margins; edit the generator, not this -->"
 END = "<!-- end of margin table -->"
@@ -204,9 +204,9 @@ MARGINS = [
     Margin("ctle", "peaking", "dB", "peaking_db", low=6.5, high=7.5, corners=("tt",), digits=2),
     Margin("ctle", "peak frequency", "GHz", "peak_ghz", digits=2),
     Margin("ctle", "DC gain from the far end's source", "dB", "dc_gain_db", digits=2),
-    Margin("ctle", "upper eye's level spacing", "mV", "upper_spacing_mv"),
-    Margin("ctle", "lower eye's level spacing", "mV", "lower_spacing_mv"),
-    Margin("ctle", "level spacing mismatch", "%", "spacing_mismatch_pct", low=-10, high=10),
+    Margin("ctle_levels", "upper eye's level spacing", "mV", "upper_spacing_mv"),
+    Margin("ctle_levels", "lower eye's level spacing", "mV", "lower_spacing_mv"),
+    Margin("ctle_levels", "level spacing mismatch", "%", "spacing_mismatch_pct", low=-10, high=10),
     Margin("slicer", "trim reach below code 64", "mV", "trim_range_below_mv", high=-60),
     Margin("slicer", "trim reach above code 64", "mV", "trim_range_above_mv", low=60),
     Margin("slicer", "trim step, mean", "mV", "trim_step_mean_mv", digits=2),
@@ -294,6 +294,8 @@ SOURCES = {
     "offset": "the offset bench (`offset`), 48 slicers a corner with seeds 1 to 8",
     "pi": "the interpolator bench (`pi`), seed-1 mismatch",
     "ctle": "the CTLE bench (`ctle`), seed-1 mismatch, in the lane's loading",
+    "ctle_levels": "the CTLE's level spacings at DC, seed-1 mismatch, the pad at the far end's three levels through "
+                   "the channel, vref at the code nearest the pad's mid level",
     "slicer": "the slicer's block bench, nominal devices, lane loads, input at the CTLE output's common mode",
     "demux": "the slicer-and-demux block bench, transistor slicers and demux with seed-1 mismatch, edge inputs of "
              "0.1 mV on each edge slicer's own trip",

@@ -1,4 +1,4 @@
-"""Known answers for the CTLE bench's peaking."""
+"""Known answers for the CTLE bench's peaking and the CTLE's level spacings."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 from benches import ctle as ctle_bench  # noqa: E402
+from characterise import ctle_levels_bench as levels_bench  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 
 
@@ -50,22 +51,22 @@ def levels(outputs, pads=(0.377, 0.538, 0.700), symbols=(-1, 0, 1)):
 
 
 def test_spacings_of_known_levels():
-    figures = ctle_bench.level_spacings(levels([-0.100, 0.0, 0.120]))
+    figures = levels_bench.level_spacings(levels([-0.100, 0.0, 0.120]))
     assert figures["upper_spacing_mv"] == pytest.approx(120, abs=1e-9)
     assert figures["lower_spacing_mv"] == pytest.approx(100, abs=1e-9)
     assert figures["spacing_mismatch_pct"] == pytest.approx(100 * 20 / 110)
 
 
 def test_a_larger_lower_spacing_gives_a_negative_mismatch():
-    figures = ctle_bench.level_spacings(levels([-0.120, 0.0, 0.100]))
+    figures = levels_bench.level_spacings(levels([-0.120, 0.0, 0.100]))
     assert figures["upper_spacing_mv"] == pytest.approx(100)
     assert figures["lower_spacing_mv"] == pytest.approx(120)
     assert figures["spacing_mismatch_pct"] == pytest.approx(-100 * 20 / 110)
 
 
 def test_an_offset_does_not_move_the_spacings():
-    shifted = ctle_bench.level_spacings(levels([0.030, 0.130, 0.250]))
-    assert shifted == pytest.approx(ctle_bench.level_spacings(levels([-0.100, 0.0, 0.120])))
+    shifted = levels_bench.level_spacings(levels([0.030, 0.130, 0.250]))
+    assert shifted == pytest.approx(levels_bench.level_spacings(levels([-0.100, 0.0, 0.120])))
 
 
 @pytest.mark.parametrize("rows, message", [
@@ -79,7 +80,7 @@ def test_an_offset_does_not_move_the_spacings():
 ])
 def test_broken_level_rows_are_refused(rows, message):
     with pytest.raises(BenchError, match=message):
-        ctle_bench.level_spacings(rows)
+        levels_bench.level_spacings(rows)
 
 
 # ---------------------------------------------------------------- the code nearest the mid level
@@ -91,16 +92,16 @@ def vref_of(codes, base=0.504, step=1.1e-3):
 def test_the_nearest_code_of_a_window():
     codes = list(range(28, 35))
     vref = vref_of(codes)
-    assert ctle_bench.window_nearest_code(codes, vref, vref[3] + 0.4e-3) == 31
-    assert ctle_bench.window_nearest_code(codes, vref, vref[3] - 0.4e-3) == 31
-    assert ctle_bench.window_nearest_code(codes, vref, vref[3] + 0.7e-3) == 32
+    assert levels_bench.window_nearest_code(codes, vref, vref[3] + 0.4e-3) == 31
+    assert levels_bench.window_nearest_code(codes, vref, vref[3] - 0.4e-3) == 31
+    assert levels_bench.window_nearest_code(codes, vref, vref[3] + 0.7e-3) == 32
     # halfway between two codes goes to the lower one
-    assert ctle_bench.window_nearest_code(codes, vref, (vref[3] + vref[4]) / 2) == 31
+    assert levels_bench.window_nearest_code(codes, vref, (vref[3] + vref[4]) / 2) == 31
 
 
 def test_the_ends_of_the_range_are_codes_of_their_own():
-    assert ctle_bench.window_nearest_code(range(0, 7), vref_of(range(0, 7)), 0.504 - 0.5e-3) == 0
-    assert ctle_bench.window_nearest_code(range(57, 64), vref_of(range(57, 64)), vref_of(63) + 0.5e-3) == 63
+    assert levels_bench.window_nearest_code(range(0, 7), vref_of(range(0, 7)), 0.504 - 0.5e-3) == 0
+    assert levels_bench.window_nearest_code(range(57, 64), vref_of(range(57, 64)), vref_of(63) + 0.5e-3) == 63
 
 
 @pytest.mark.parametrize("codes, level, message", [
@@ -112,7 +113,7 @@ def test_the_ends_of_the_range_are_codes_of_their_own():
 ])
 def test_a_level_outside_the_window_is_refused(codes, level, message):
     with pytest.raises(BenchError, match=message):
-        ctle_bench.window_nearest_code(codes, vref_of(codes), level)
+        levels_bench.window_nearest_code(codes, vref_of(codes), level)
 
 
 @pytest.mark.parametrize("codes, vref, message", [
@@ -125,4 +126,22 @@ def test_a_level_outside_the_window_is_refused(codes, level, message):
 ])
 def test_a_broken_window_is_refused(codes, vref, message):
     with pytest.raises(BenchError, match=message):
-        ctle_bench.window_nearest_code(list(codes), vref, 0.538)
+        levels_bench.window_nearest_code(list(codes), vref, 0.538)
+
+
+def test_the_levels_bench_writes_its_figures_or_fails_with_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(levels_bench.hand_corner, "corner_at",
+                        lambda name, folder, wire: type("Corner", (), {"seed": None})())
+    monkeypatch.setattr(levels_bench, "measure_level_spacings",
+                        lambda corner: {"upper_spacing_mv": 200.0, "lower_spacing_mv": 180.0,
+                                        "spacing_mismatch_pct": 10.53})
+    assert levels_bench.main([str(tmp_path), "--corner", "tt", "--wire", "2"]) == 0
+    text = (tmp_path / "figures.txt").read_text()
+    assert "upper_spacing_mv = 200\n" in text and "cpu_seconds = " in text
+
+    def refuse(corner):
+        raise BenchError("the pad's mid level 161.6 mV lies outside 350.0 to 700.0 mV")
+    monkeypatch.setattr(levels_bench, "measure_level_spacings", refuse)
+    assert levels_bench.main([str(tmp_path), "--corner", "tt", "--wire", "1"]) == 1
+    assert not (tmp_path / "figures.txt").exists()
+    assert capsys.readouterr().err.strip().count("\n") == 0

@@ -99,8 +99,8 @@ def test_a_cell_gives_both_wire_loads_and_the_change_in_either_order():
 
 def test_a_figure_not_printed_by_a_complete_point_is_missing_and_a_failed_point_failed():
     spacing = next(margin for margin in margins.MARGINS if margin.value == "upper_spacing_mv")
-    points = points_of("ctle", 1.0, 1.0, name="peaking_db")
-    points[("ctle", "tt", 2)] = margins.Point("ctle", "tt", 2, {}, problem="crashed")
+    points = points_of("ctle_levels", 1.0, 1.0, name="lower_spacing_mv")
+    points[("ctle_levels", "tt", 2)] = margins.Point("ctle_levels", "tt", 2, {}, problem="crashed")
     assert margins.cell(spacing, "tt", points) == "missing / failed"
 
 

@@ -368,7 +368,7 @@ def test_search_deck_refuses_a_wrong_count_or_code(tmp_path):
 
 
 def test_bench_writes_its_figures_or_fails_with_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(slicer.tables, "corner_from_table", lambda name, folder, wire: fake_corner(folder))
+    monkeypatch.setattr(slicer.hand_corner, "corner_at", lambda name, folder, wire: fake_corner(folder))
     monkeypatch.setattr(slicer, "measure", lambda corner: {"power_uw": 17.6, "aperture_ps": 4.9})
     assert slicer.main([str(tmp_path), "--corner", "ss_hot", "--wire", "2"]) == 0
     lines = (tmp_path / "figures.txt").read_text().splitlines()

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from lib import tables  # noqa: E402
+from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 from lib.lane_constants import CODES, WCK_PERIOD  # noqa: E402
 from lib.simulation import Corner  # noqa: E402
@@ -1121,8 +1121,16 @@ def test_hand_run_writes_its_own_header_and_netlist(tmp_path, monkeypatch):
     assert "rshunt=1e9" in header
     netlist = corner.netlist.read_text()
     assert "analog/slicer.sp" in netlist and "analog/pi.sp" in netlist and "lane.sp" not in netlist
-    doubled = tables.corner_from_table("ss_cold", tmp_path / "doubled", wire=2)
+    doubled = hand_corner.corner_at("ss_cold", tmp_path / "doubled", wire=2)
     assert doubled.wire == 2.0 and "cfac=1.1 wire=2\n" in doubled.header.read_text()
+    assert "wire=1" not in doubled.header.read_text()
+    with pytest.raises(BenchError, match="positive"):
+        hand_corner.corner_at("ss_cold", tmp_path / "none", wire=0)
+
+
+def test_the_hand_corner_keeps_the_tables_fingerprint():
+    assert "bench/lib/hand_corner.py" not in [path.relative_to(tables.ROOT).as_posix()
+                                              for path in tables.generator_files()]
 
 
 def test_hand_run_refuses_an_unknown_corner_or_kit(tmp_path, monkeypatch, capsys):
@@ -1132,3 +1140,8 @@ def test_hand_run_refuses_an_unknown_corner_or_kit(tmp_path, monkeypatch, capsys
     assert tables.main([str(tmp_path / "out"), "--corner", "tt", "--run", str(tmp_path / "run")]) == 1
     assert "no model file" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_the_committed_typical_tables_match_todays_netlists_and_generator():
+    found = tables.table_fingerprints(tables.ROOT / "tests" / "cases" / "model_tt")
+    assert set(found.values()) == {tables.fingerprint()}

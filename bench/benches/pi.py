@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from lib import tables  # noqa: E402
+from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError, cpu_seconds  # noqa: E402
 from lib.lane_constants import CODES, WCK_PERIOD  # noqa: E402
 from lib.measurements import edge_faults  # noqa: E402
@@ -91,7 +91,7 @@ def main(arguments=None):
     parser.add_argument("--wire", type=float, choices=(1.0, 2.0), default=1.0, help="wire-load factor")
     options = parser.parse_args(arguments)
     try:
-        bench_pi(tables.corner_from_table(options.corner, options.run.resolve(), options.wire))
+        bench_pi(hand_corner.corner_at(options.corner, options.run.resolve(), options.wire))
     except BenchError as error:
         print(f"pi.py: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from lib import tables  # noqa: E402
+from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError, cpu_seconds  # noqa: E402
 from lib.corners import CORNERS  # noqa: E402
 from lib.simulation import read_wrdata, run_ngspice  # noqa: E402
@@ -504,7 +504,7 @@ def bench(corner_name, folder, wire, words=WORDS):
     for stale in ("figures.txt", "failure.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "point.txt").write_text(f"corner = {corner_name}\nwire = {wire:g}\n")
-    corner = tables.corner_from_table(corner_name, folder, wire)
+    corner = hand_corner.corner_at(corner_name, folder, wire)
     corner.seed = LANE_SEED
 
     starts = [entry[6] for entry in SLICERS]

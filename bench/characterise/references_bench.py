@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from lib import tables  # noqa: E402
+from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError, cpu_seconds  # noqa: E402
 from lib.corners import CORNERS  # noqa: E402
 from lib.lane_constants import CODES, SCALE_CODE_DEFAULT  # noqa: E402
@@ -141,7 +141,7 @@ def main(arguments=None):
     try:
         if not options.wire > 0:
             raise BenchError(f"the wire-load factor must be positive, not {options.wire}")
-        corner = tables.corner_from_table(options.corner, options.folder, options.wire)
+        corner = hand_corner.corner_at(options.corner, options.folder, options.wire)
         figures = bench_references(corner)
     except BenchError as error:
         print(f"references_bench: {error}", file=sys.stderr)

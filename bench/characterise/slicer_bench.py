@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-from lib import tables  # noqa: E402
+from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError, cpu_seconds  # noqa: E402
 from lib.corners import CORNERS  # noqa: E402
 from lib.lane_constants import SCALE_CODE_DEFAULT, STOP_SKEW, TRIM_ZERO, UI, VREF_CODE_DEFAULT, WCK_PERIOD  # noqa: E402
@@ -524,7 +524,7 @@ def main(arguments=None):
     figures_file = options.folder / "figures.txt"
     figures_file.unlink(missing_ok=True)
     try:
-        figures = measure(tables.corner_from_table(options.corner, options.folder.resolve(), options.wire))
+        figures = measure(hand_corner.corner_at(options.corner, options.folder.resolve(), options.wire))
     except BenchError as error:
         print(f"slicer bench at {options.corner}, wire {options.wire:g}: {error}", file=sys.stderr)
         return 1

@@ -26,7 +26,7 @@ from lib.simulation import Corner, read_wrdata, run_ngspice  # noqa: E402
 from parts import sources  # noqa: E402
 
 
-def corner_from_table(name, folder, wire=1.0):
+def corner_from_table(name, folder):
     """A Corner for a hand run, with its own header and netlist written in the run folder."""
     if name not in CORNERS:
         raise BenchError(f"unknown corner {name}; one of {', '.join(CORNERS)}")
@@ -40,7 +40,7 @@ def corner_from_table(name, folder, wire=1.0):
     folder.mkdir(parents=True, exist_ok=True)
 
     # The corner table holds no VDDQ, and every corner of the specification runs VDDQ at VDD.
-    corner = Corner(name, process.lower(), vdd, vdd, temp, rfac, cfac, float(wire), folder / "header.spice",
+    corner = Corner(name, process.lower(), vdd, vdd, temp, rfac, cfac, 1.0, folder / "header.spice",
                     folder / "cells.spice", folder)
     corner.header.write_text("\n".join([
         f"* {name}", f".include {models}", f".option {spice_options()}", f".temp {temp}",
