@@ -145,7 +145,7 @@ pending list and then runs the tests:
     make check
 
 Run every margin at every corner and both wire loads: the trained lane, the interpolator, offset and CTLE benches
-through `signoff sim`, and the slicer, slicer-and-demux and references block benches, each point in its own folder
+through `signoff sim`, and the slicer, slicer-and-demux, references and CTLE level block benches, each point in its own folder
 under `build/margins` with one ngspice process, side by side on the cores (about 30 000 CPU s, a little over an hour
 on 8 cores). It writes the margin table into the datasheet, the slicer-and-demux record `doc/demux_bench.md` and the
 margin scan `doc/margin_scan.png`, failed points included:
@@ -168,7 +168,7 @@ its run folder, for example:
 | `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
 | `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py`, the jitter-tolerance search `jtol.py` and the opening against phase of a lane run `margin_scan.py` |
 | `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
-| `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep, references |
+| `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep, references, CTLE levels |
 | `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors', the margin scan against sampling phase and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
 | `tb/` | the logic's unit testbenches, its closed-loop bench around the model (`rx_bench.sv`), the model bench's testbench (`model_bench.sv`), the reset test, and the model's own testbenches (the lane model, its jitter and thresholds, and the CTLE alone on a recorded pad, `ctle_model_tb.sv`) |

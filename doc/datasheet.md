@@ -403,12 +403,14 @@ lossless line for the rest of the flight delay (`bench/parts/channel.sp`). `benc
 
 The bench drives the pad from a 40 ohm source at the far end's middle level, with the termination, the CTLE, the
 references and six slicers as in the lane, and takes the AC gain to `outp - outn` from 10 MHz to 60 GHz. DC gain
-counts from the far end's source, so it includes the halving by the source and the termination. The same bench then
-holds the pad at each of the far end's three DC levels through the channel's DC path and the termination, with
-`vref` at the code nearest the pad's mid level, and prints the two eyes' level spacings at the CTLE output. The row
-`ctle_peaking` holds the peaking at tt. Every corner at both wire loads is in the margin table (Margins with wire
-loads doubled). The spacings miss the 10 % budget at ss_cold and at both fast corners, worst -46.7 % at ff_hot
-where the upper eye's spacing is 129.5 mV against the lower eye's 208.4 mV.
+counts from the far end's source, so it includes the halving by the source and the termination. The row
+`ctle_peaking` holds the peaking at tt. A block bench of its own (`bench/characterise/ctle_levels_bench.py`, seed-1
+mismatch) holds the pad at each of the far end's three DC levels through the channel's DC path and the termination,
+with `vref` at the code nearest the pad's mid level, and gives the two eyes' level spacings at the CTLE output. It is
+kept out of the sign-off bench because a circuit fault that moves the pad far from its mid level must still leave
+the peaking measured. Every corner at both wire loads is in the margin table (Margins with wire loads doubled),
+whose run these figures come from. The spacings miss the 10 % budget at ss_cold and at both fast corners, worst
+-46.7 % at ff_hot, where the upper eye's spacing is 129.5 mV against the lower eye's 208.4 mV.
 
 ### CTLE and bias (`bench/parts/ctle_ac.sp`, wire 1)
 
@@ -539,11 +541,11 @@ corners, and the smallest and largest steps are a code's mean between measured c
 
 No analog block is drawn on ASAP7, so doubled wire loads (`wire = 2`) stand in for the layout: every local net
 carries twice its estimated 0.15 fF and every route twice its 0.2 fF/um. `make margins` runs the trained lane, the
-interpolator, offset and CTLE benches through `signoff sim`, and the slicer, slicer-and-demux and references block
-benches by hand, at every corner and both wire loads, each point in its own folder under `build/margins` with one
+interpolator, offset and CTLE benches through `signoff sim`, and the slicer, slicer-and-demux, references and CTLE
+level block benches by hand, at every corner and both wire loads, each point in its own folder under `build/margins` with one
 ngspice process, side by side on the machine's cores (about 30 000 CPU s in all). It then writes the table below,
 the slicer-and-demux record (`doc/demux_bench.md`) and the margin scan (`doc/margin_scan.png`). A point that fails
-is kept in the table as failed. The sweep of 2026-12-22 ran the same 70 points through `make margin-points` in four
+is kept in the table as failed. The sweep of 2026-12-22 ran the same 80 points through `make margin-points` in five
 parts, each from a worktree of the commit named in its bench's heading, into one folder and at most eight
 simulations at a time, and the table, the record and the scan were then written by the commands that
 `make margins` runs. The references' and the CTLE's DC figures do not depend on the wire loads, and the table shows
@@ -571,7 +573,7 @@ figures for that pair of folders).
 
 <!-- margin table: written by bench/margins.py from a run of make margins; edit the generator, not this -->
 
-Every figure below comes from the sweep of `make margins` of 2026-12-22 on commits 6dd3706, 7675b35, d8920ba (each bench's commit is named in its heading), on the schematic with estimated wire loads. Each cell gives the figure at `wire = 1` and at `wire = 2`, with the change in brackets. A figure in bold misses its budget, and `failed` marks a point whose bench gave no figure.
+Every figure below comes from the sweep of `make margins` of 2026-12-22 on commits 6dd3706, 7675b35, ac3719c, d8920ba (each bench's commit is named in its heading), on the schematic with estimated wire loads. Each cell gives the figure at `wire = 1` and at `wire = 2`, with the change in brackets. A figure in bold misses its budget, and `failed` marks a point whose bench gave no figure.
 
 | margin | unit | budget | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -615,10 +617,12 @@ Every figure below comes from the sweep of `make margins` of 2026-12-22 on commi
 | peaking | dB | 6.5 to 7.5 at tt | 7.11 / 6.93 (-0.18) | 6.02 / 5.87 (-0.15) | 5.96 / 5.81 (-0.15) | 6.87 / 6.71 (-0.17) | 8.47 / 8.25 (-0.22) |
 | peak frequency | GHz |  | 4.50 / 4.29 (-0.20) | 3.25 / 3.10 (-0.15) | 4.10 / 3.91 (-0.19) | 5.67 / 5.41 (-0.26) | 5.16 / 4.93 (-0.23) |
 | DC gain from the far end's source | dB |  | -2.48 / -2.48 (0) | -2.86 / -2.86 (0) | -3.94 / -3.94 (0) | -3.38 / -3.38 (0) | -1.16 / -1.16 (0) |
+| CPU | s |  | 2 / 3 (+1) | 2 / 2 (0) | 3 / 2 (-1) | 1 / 2 (+1) | 2 / 2 (-1) |
+| *the CTLE's level spacings at DC, seed-1 mismatch, the pad at the far end's three levels through the channel, vref at the code nearest the pad's mid level, commit ac3719c* | | |  |  |  |  |  |
 | upper eye's level spacing | mV |  | 199.5 / 199.5 (0) | 204.0 / 204.0 (0) | 201.7 / 201.7 (0) | 129.5 / 129.5 (0) | 197.3 / 197.3 (0) |
 | lower eye's level spacing | mV |  | 213.8 / 213.8 (0) | 191.1 / 191.1 (0) | 173.6 / 173.6 (0) | 208.4 / 208.4 (0) | 254.0 / 254.0 (0) |
 | level spacing mismatch | % | within ±10 | -6.9 / -6.9 (0) | 6.5 / 6.5 (0) | **15.0** / **15.0** (0) | **-46.7** / **-46.7** (0) | **-25.1** / **-25.1** (0) |
-| CPU | s |  | 2 / 3 (+1) | 2 / 2 (0) | 3 / 2 (-1) | 1 / 2 (+1) | 2 / 2 (-1) |
+| CPU | s |  | 1 / 1 (0) | 2 / 2 (0) | 2 / 1 (0) | 1 / 1 (0) | 2 / 1 (0) |
 | *the slicer's block bench, nominal devices, lane loads, input at the CTLE output's common mode, commit 6dd3706* | | |  |  |  |  |  |
 | trim reach below code 64 | mV | ≤ -60 | -69.5 / **-58.2** (+11.3) | -73.8 / **-58.6** (+15.2) | -75.6 / -62.0 (+13.5) | -85.8 / -75.4 (+10.4) | **-57.6** / **-48.5** (+9.1) |
 | trim reach above code 64 | mV | ≥ 60 | 76.3 / **59.0** (-17.3) | 77.7 / **57.2** (-20.5) | 78.7 / **58.6** (-20.1) | 98.7 / 80.7 (-18.0) | 65.0 / **51.0** (-14.0) |

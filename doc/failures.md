@@ -236,6 +236,15 @@ decks with the time steps, and the second round had no margin. The search now re
 trip, each aperture point is set against its own deck's outer balances, and the bench fails with a message if the
 window lies outside the shifts.
 
+**The logic's bench refused its typical tables in CI.** The wire-load option of the hand runs went into
+`corner_from_table` in `bench/lib/tables.py`, which is part of the tables' fingerprint, so the committed tables in
+`tests/cases/model_tt` no longer matched. The option now lives in `bench/lib/hand_corner.py`, outside the
+fingerprint, and a test compares the committed tables' fingerprint with today's.
+
+**The CTLE fault no longer reached `ctle_peaking`.** The CTLE's level spacings had joined the sign-off `ctle`
+bench, and with the termination tied to ground the pad's mid level (161.6 mV) lies outside `vref`'s range, so the
+whole bench stopped and the peaking gave no value. The spacings now have their own block bench.
+
 ## Threshold generator
 
 **vref rode the data at 2.5 mV peak to peak** through the CTLE's input pair. The vref network is now 10 kohm with 1 pF.
