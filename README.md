@@ -45,7 +45,7 @@ that was run.
 | the logic's bench: failed checks / runs | 0 of 441 / 10 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 7593d0d |
 | unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
 | margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV; worst demux hold slack 14.6 ps beyond its 25 ps (ss_hot) | printed, budgets in the datasheet's margin table | schematic: lane and demux with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
-| CI's wall time | 2510 s (41.8 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 309ee9b |
+| CI's wall time | 2268 s (37.8 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 77707b7 |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
 runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time
