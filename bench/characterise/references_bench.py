@@ -136,21 +136,15 @@ def main(arguments=None):
     parser.add_argument("--wire", type=float, required=True, help="wire-load factor, 1 or 2")
     options = parser.parse_args(arguments)
     started = cpu_seconds()
-    figures_file = options.folder / "figures.txt"
-    figures_file.unlink(missing_ok=True)
+    (options.folder / "figures.txt").unlink(missing_ok=True)
     try:
-        if not options.wire > 0:
-            raise BenchError(f"the wire-load factor must be positive, not {options.wire}")
         corner = hand_corner.corner_at(options.corner, options.folder, options.wire)
         figures = bench_references(corner)
     except BenchError as error:
         print(f"references_bench: {error}", file=sys.stderr)
         return 1
     figures["cpu_seconds"] = cpu_seconds() - started
-    lines = [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
-             for name, value in figures.items()]
-    figures_file.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    hand_corner.write_figures(options.folder, figures)
     return 0
 
 

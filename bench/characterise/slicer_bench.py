@@ -521,17 +521,14 @@ def main(arguments=None):
     parser.add_argument("--wire", required=True, type=float, choices=[1.0, 2.0], help="wire-load factor")
     options = parser.parse_args(arguments)
     options.folder.mkdir(parents=True, exist_ok=True)
-    figures_file = options.folder / "figures.txt"
-    figures_file.unlink(missing_ok=True)
+    (options.folder / "figures.txt").unlink(missing_ok=True)
     try:
         figures = measure(hand_corner.corner_at(options.corner, options.folder.resolve(), options.wire))
     except BenchError as error:
         print(f"slicer bench at {options.corner}, wire {options.wire:g}: {error}", file=sys.stderr)
         return 1
     figures["cpu_seconds"] = cpu_seconds()
-    text = "".join(f"{name} = {value:.4g}\n" for name, value in figures.items())
-    print(text, end="")
-    figures_file.write_text(text)
+    hand_corner.write_figures(options.folder, figures, digits=4)
     return 0
 
 

@@ -1,6 +1,8 @@
-"""A hand run's corner at either wire load, kept apart from the table generator so its fingerprint stays put."""
+"""A block bench's hand run: its corner at either wire load and its figures file, kept apart from the table
+generator so the tables' fingerprint stays put."""
 
 import re
+from pathlib import Path
 
 from lib import tables
 from lib.common import BenchError
@@ -21,3 +23,12 @@ def corner_at(name, folder, wire=1.0):
     corner.header.write_text(text)
     corner.wire = wire
     return corner
+
+
+def write_figures(folder, figures, digits=6):
+    """The figures as `name = value` lines, printed and written to the run folder's figures.txt."""
+    lines = [f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}"
+             for name, value in figures.items()]
+    text = "\n".join(lines) + "\n"
+    (Path(folder) / "figures.txt").write_text(text)
+    print(text, end="")
