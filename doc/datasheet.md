@@ -158,24 +158,27 @@ machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
-CI's test command on commit 309ee9b, run in a clean clone with an empty HOME on this project's 8-core machine with
-nothing else running, ended SIGNOFF OPEN in 2510 s (41.8 minutes), under the 45-minute limit and over the 30-minute
-aim: the spec check took 1679 s (35 of 47 items passed, every failed row on the pending list), the faults 551 s (3 of
-3 caught) and the 484 tests 267 s. Its lane, model and logic figures equal those of the hand runs in this datasheet.
-Each bench ran its own decks one after another, one ngspice thread each, so these CPU figures compare within the run:
+CI's test command on commit 77707b7, run in a clean clone with an empty HOME on this project's 8-core machine with
+nothing else running, ended SIGNOFF OPEN in 2268 s (37.8 minutes), under the 45-minute limit and over the 30-minute
+aim: the spec check took 1516 s (35 of 47 items passed, every failed row on the pending list), the faults 499 s (3 of
+3 caught) and the 658 tests 245 s. Each bench ran its own decks one after another, one ngspice thread each, so these
+CPU figures compare within the run:
 
 | bench | runs | CPU a run (s) | CPU in all (s) |
 | --- | --- | --- | --- |
-| `lane` | 8 points, tables and training included | 696 to 745 | 5728 |
-| `offset` | 5 corners | 395 to 417 | 2016 |
-| `pi` | 5 corners | 541 to 598 | 2847 |
-| `model` | tt (tables 679, jitter-tolerance search 751) | 1494 | 1494 |
-| `ctle` | 5 corners | 0.5 to 0.8 | 3 |
-| `rtl` | once | 227.7 | 228 |
+| `lane` | 8 points, tables and training included | 652 to 730 | 5397 |
+| `offset` | 5 corners | 349 to 356 | 1768 |
+| `pi` | 5 corners | 468 to 531 | 2485 |
+| `model` | tt (tables 631, jitter-tolerance search 697) | 1391 | 1391 |
+| `ctle` | 5 corners | 0.5 to 0.9 | 3 |
+| `rtl` | once | 203.0 | 203 |
 
-The benches come to 12 317 CPU s. The run of commit 4a60f60 before it, whose code differs only by the model's CTLE pulse
-integrated twice (a few thousand steps), ended OPEN in 2797 s with 14 020 CPU s of benches on the same machine (lane
-points of 796 to 909 s): whole runs on this machine differ by about a tenth from one to the next. The run below is the one before the model's
+The benches come to 11 247 CPU s. The run of commit 309ee9b before it ended OPEN in 2510 s with 12 317 CPU s of
+benches on the same machine (lane points of 696 to 745 s), with the same jitter tolerance (2.60264 and 0.345881 UIpp)
+and model eye-centre errors (1.06973 mV at tt, 1.28629 mV at ff_cold with wire loads doubled).
+The run of commit 4a60f60 before those, whose code differs only by the model's CTLE pulse integrated twice (a few
+thousand steps), ended OPEN in 2797 s with 14 020 CPU s of benches (lane points of 796 to 909 s): whole runs on this
+machine differ by about a tenth from one to the next. The run below is the one before the model's
 revision.
 
 CI's test command on commit ed822f2, in a clean clone with an empty HOME, ended SIGNOFF OPEN in 4860 s (81 minutes) of wall time
