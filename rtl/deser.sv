@@ -1,10 +1,12 @@
 `timescale 1ps/1ps
 
 // Gathers four ck2 cycles of demux output (16 symbols) into one word and
-// divides ck2 by four to make the word clock. Early/late votes come from
-// outer-level transitions only (+1 to -1 or -1 to +1). The 16 boundaries of a
-// word are those that end at each of its symbols, so the first one is the
-// boundary between the last symbol of the previous word and symbol 0.
+// divides ck2 by four for the word clock. The word is registered again on the
+// word clock for the checker, the sequencer and calibration, while the votes
+// go straight to the phase loop: the counts of the first three cycles plus the
+// last cycle's own vote bits, which the loop adds up. Votes come from
+// outer-level transitions only (+1 to -1 or -1 to +1), and the 16 boundaries
+// of a word are those that end at each of its symbols.
 module deser (
   input  logic        ck2,
   input  logic        rstn,
@@ -13,8 +15,10 @@ module deser (
   output logic [15:0] upper,
   output logic [15:0] lower,
   output logic [15:0] edge_sample,
-  output logic [4:0]  early,
-  output logic [4:0]  late
+  output logic [3:0]  early_partial,
+  output logic [3:0]  late_partial,
+  output logic [3:0]  early_last,
+  output logic [3:0]  late_last
 );
 
   // reset release
@@ -22,23 +26,32 @@ module deser (
 
   reset_sync reset_i (.clk(ck2), .rstn, .rst_n);
 
-  // capture and cycle count
+  // capture, word phase and divider
   logic [11:0] q_reg;
-  logic [1:0]  cycle;
+  logic [3:0]  slot;
+  logic [1:0]  divider;
 
+  // The divider is a Johnson pair that nothing but the clock buffer reads, so
+  // the clock tree never sees logic as a sink. divider[1] rises two cycles
+  // after the word registers load (slot 3 to slot 0), which gives the words and
+  // votes two ck2 cycles of setup and of hold at the word clock.
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
-      q_reg <= '0;
-      cycle <= 2'd0;
+      q_reg   <= '0;
+      slot    <= 4'b0001;
+      divider <= 2'b00;
     end else begin
-      q_reg <= q;
-      cycle <= cycle + 2'd1;
+      q_reg   <= q;
+      slot    <= {slot[2:0], slot[3]};
+      divider <= {divider[0], ~divider[1]};
     end
   end
 
-  // The word updates as cycle wraps 3 -> 0 and wclk rises two ck2 cycles
-  // later, so the word has two ck2 cycles of setup and of hold at wclk.
-  assign wclk = cycle[1];
+`ifdef SYNTHESIS
+  BUFx4_ASAP7_75t_R word_clock_buffer (.A(divider[1]), .Y(wclk));
+`else
+  assign wclk = divider[1];
+`endif
 
   // symbol and vote decode
   logic [3:0] upper_now, lower_now, edge_now;
@@ -46,7 +59,6 @@ module deser (
   logic [4:0] run_upper, run_lower;
   logic [3:0] boundary_edge;
   logic [3:0] vote_early, vote_late;
-  logic [2:0] early_inc, late_inc;
 
   assign upper_now     = {q_reg[6], q_reg[4], q_reg[2], q_reg[0]};
   assign lower_now     = {q_reg[7], q_reg[5], q_reg[3], q_reg[1]};
@@ -70,67 +82,100 @@ module deser (
     end
   end
 
-  assign early_inc = 3'(vote_early[0]) + 3'(vote_early[1]) + 3'(vote_early[2]) + 3'(vote_early[3]);
-  assign late_inc  = 3'(vote_late[0]) + 3'(vote_late[1]) + 3'(vote_late[2]) + 3'(vote_late[3]);
+  // vote pipeline: the bits of one cycle, then a running count
+  function automatic logic [2:0] ones4(input logic [3:0] bits);
+    return 3'({1'b0, bits[0]} + {1'b0, bits[1]}) + 3'({1'b0, bits[2]} + {1'b0, bits[3]});
+  endfunction
+
+  logic [3:0] early_bits, late_bits;
+  logic [3:0] early_count, late_count, early_sum, late_sum;
+
+  assign early_sum = early_count + 4'(ones4(early_bits));
+  assign late_sum  = late_count + 4'(ones4(late_bits));
 
   // word assembly
   logic [11:0] upper_part, lower_part, edge_part;
-  logic [4:0]  early_count, late_count;
+  logic [15:0] upper_word, lower_word, edge_word;
 
   always_ff @(posedge ck2 or negedge rst_n) begin
     if (!rst_n) begin
-      last_upper  <= 1'b0;
-      last_lower  <= 1'b0;
-      last_edge   <= 1'b0;
-      last_valid  <= 1'b0;
-      upper_part  <= '0;
-      lower_part  <= '0;
-      edge_part   <= '0;
-      early_count <= '0;
-      late_count  <= '0;
-      upper       <= '0;
-      lower       <= '0;
-      edge_sample <= '0;
-      early       <= '0;
-      late        <= '0;
+      last_upper    <= 1'b0;
+      last_lower    <= 1'b0;
+      last_edge     <= 1'b0;
+      last_valid    <= 1'b0;
+      early_bits    <= '0;
+      late_bits     <= '0;
+      early_count   <= '0;
+      late_count    <= '0;
+      upper_part    <= '0;
+      lower_part    <= '0;
+      edge_part     <= '0;
+      upper_word    <= '0;
+      lower_word    <= '0;
+      edge_word     <= '0;
+      early_partial <= '0;
+      late_partial  <= '0;
+      early_last    <= '0;
+      late_last     <= '0;
     end else begin
       last_upper <= q_reg[6];
       last_lower <= q_reg[7];
       last_edge  <= q_reg[11];
       last_valid <= 1'b1;
+      early_bits <= vote_early;
+      late_bits  <= vote_late;
 
-      case (cycle)
-        2'd0: begin
-          upper_part[3:0] <= upper_now;
-          lower_part[3:0] <= lower_now;
-          edge_part[3:0]  <= edge_now;
-        end
-        2'd1: begin
-          upper_part[7:4] <= upper_now;
-          lower_part[7:4] <= lower_now;
-          edge_part[7:4]  <= edge_now;
-        end
-        2'd2: begin
-          upper_part[11:8] <= upper_now;
-          lower_part[11:8] <= lower_now;
-          edge_part[11:8]  <= edge_now;
-        end
-        default: begin
-          upper       <= {upper_now, upper_part};
-          lower       <= {lower_now, lower_part};
-          edge_sample <= {edge_now, edge_part};
-          early       <= early_count + 5'(early_inc);
-          late        <= late_count + 5'(late_inc);
-        end
-      endcase
-
-      if (cycle == 2'd0) begin
-        early_count <= 5'(early_inc);
-        late_count  <= 5'(late_inc);
+      // The bits of cycle 0 arrive in slot 1 and restart the count, the last
+      // cycle's bits are taken straight from the decode at the word's edge.
+      if (slot[1]) begin
+        early_count <= 4'(ones4(early_bits));
+        late_count  <= 4'(ones4(late_bits));
       end else begin
-        early_count <= early_count + 5'(early_inc);
-        late_count  <= late_count + 5'(late_inc);
+        early_count <= early_sum;
+        late_count  <= late_sum;
       end
+
+      if (slot[0]) begin
+        upper_part[3:0] <= upper_now;
+        lower_part[3:0] <= lower_now;
+        edge_part[3:0]  <= edge_now;
+      end
+      if (slot[1]) begin
+        upper_part[7:4] <= upper_now;
+        lower_part[7:4] <= lower_now;
+        edge_part[7:4]  <= edge_now;
+      end
+      if (slot[2]) begin
+        upper_part[11:8] <= upper_now;
+        lower_part[11:8] <= lower_now;
+        edge_part[11:8]  <= edge_now;
+      end
+      if (slot[3]) begin
+        upper_word    <= {upper_now, upper_part};
+        lower_word    <= {lower_now, lower_part};
+        edge_word     <= {edge_now, edge_part};
+        early_partial <= early_sum;
+        late_partial  <= late_sum;
+        early_last    <= vote_early;
+        late_last     <= vote_late;
+      end
+    end
+  end
+
+  // words on the word clock
+  logic word_rst_n;
+
+  reset_sync word_reset_i (.clk(wclk), .rstn, .rst_n(word_rst_n));
+
+  always_ff @(posedge wclk or negedge word_rst_n) begin
+    if (!word_rst_n) begin
+      upper       <= '0;
+      lower       <= '0;
+      edge_sample <= '0;
+    end else begin
+      upper       <= upper_word;
+      lower       <= lower_word;
+      edge_sample <= edge_word;
     end
   end
 

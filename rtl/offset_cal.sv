@@ -3,12 +3,13 @@
 // Slicer offset calibration on the word clock, run with the CTLE input parked
 // and the thresholds zeroed. All six trims go through a 7-step successive
 // approximation from code 0 together: each step sets the next bit, lets
-// FLUSH_WORDS words of decisions made at the old trim drain, and keeps the bit
+// FLUSH_WORDS words of decisions made at the old trim drain (the demux, the
+// deser and the word register hold three), and keeps the bit
 // when at least 8 of the slicer's next 16 decisions are 1. One more pass at
 // the found code flags a slicer that is still on the wrong side at code 0 or
 // at code 127, because its offset is beyond the trim range.
 module offset_cal #(
-  parameter int FLUSH_WORDS   = 2,
+  parameter int FLUSH_WORDS   = 3,
   parameter int TIMEOUT_WORDS = 512
 ) (
   input  logic        wclk,
@@ -25,15 +26,20 @@ module offset_cal #(
 );
 
   // Seven bit steps and the rail check take STEP_WORDS each, so done comes
-  // 8 * (FLUSH_WORDS + 2) words after start (32 with the default flush).
+  // 8 * (FLUSH_WORDS + 2) words after start (40 with the default flush).
   localparam int STEP_WORDS   = FLUSH_WORDS + 2;
   localparam int WORD_BITS    = $clog2(STEP_WORDS);
   localparam int ELAPSED_BITS = $clog2(TIMEOUT_WORDS + 1);
   localparam logic [6:0] MID  = 7'd64;
 
+  // one slicer's eight decisions, added as a tree
   function automatic logic [3:0] ones(input logic [15:0] word, input logic odd);
-    ones = '0;
-    for (int k = 0; k < 8; k++) ones = ones + 4'(word[2*k + int'(odd)]);
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+    for (int k = 0; k < 4; k++)
+      pairs[k] = 2'(word[4*k + int'(odd)]) + 2'(word[4*k + 2 + int'(odd)]);
+    for (int k = 0; k < 2; k++) quads[k] = 3'(pairs[2*k]) + 3'(pairs[2*k + 1]);
+    return 4'(quads[0]) + 4'(quads[1]);
   endfunction
 
   // reset release

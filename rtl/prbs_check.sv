@@ -13,10 +13,10 @@ module prbs_check (
   input  logic        restart,
   input  logic [15:0] upper,
   input  logic [15:0] lower,
-  output logic [15:0] symbol_errors,
-  output logic [15:0] bit_errors,
-  output logic [15:0] symbols_checked,
-  output logic [15:0] invalid_symbols,
+  output logic [31:0] symbol_errors,
+  output logic [31:0] bit_errors,
+  output logic [31:0] symbols_checked,
+  output logic [31:0] invalid_symbols,
   output logic [4:0]  word_errors,
   output logic        word_valid,
   output logic        seeded,
@@ -63,10 +63,21 @@ module prbs_check (
     endcase
   endfunction
 
-  function automatic logic [15:0] add_sat(input logic [15:0] count, input logic [5:0] step);
-    logic [16:0] sum;
-    sum = {1'b0, count} + 17'(step);
-    return sum[16] ? 16'hffff : sum[15:0];
+  function automatic logic [31:0] add_sat(input logic [31:0] count, input logic [5:0] step);
+    logic [32:0] sum;
+    sum = {1'b0, count} + 33'(step);
+    return sum[32] ? '1 : sum[31:0];
+  endfunction
+
+  // sixteen flags added as a tree
+  function automatic logic [4:0] ones16(input logic [15:0] flags);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] octets [2];
+    for (int k = 0; k < 8; k++) pairs[k] = 2'(flags[2*k]) + 2'(flags[2*k + 1]);
+    for (int k = 0; k < 4; k++) quads[k] = 3'(pairs[2*k]) + 3'(pairs[2*k + 1]);
+    for (int k = 0; k < 2; k++) octets[k] = 4'(quads[2*k]) + 4'(quads[2*k + 1]);
+    return 5'(octets[0]) + 5'(octets[1]);
   endfunction
 
   // reset release
@@ -197,26 +208,29 @@ module prbs_check (
   end
 
   // comparison
-  logic [4:0] word_symbol_errors, word_invalid;
-  logic [5:0] word_bit_errors;
+  logic [4:0]  word_symbol_errors, word_invalid;
+  logic [5:0]  word_bit_errors;
+  logic [15:0] symbol_wrong;
+  logic [1:0]  pair_wrong [8];
+  logic [2:0]  pair_quads [4];
+  logic [3:0]  pair_halves [2];
 
   always_comb begin
-    word_symbol_errors = '0;
-    word_bit_errors    = '0;
-    word_invalid       = '0;
-    for (int k = 0; k < 16; k++) begin
-      if (window[phase][k] != want[k]) word_symbol_errors = word_symbol_errors + 5'd1;
-      if (window_invalid[phase][k])    word_invalid = word_invalid + 5'd1;
-    end
+    for (int k = 0; k < 16; k++) symbol_wrong[k] = window[phase][k] != want[k];
     // a pair with no code, (0,0), counts as three wrong bits
     for (int j = 0; j < 8; j++) begin
-      if (!rx_valid[phase][j]) begin
-        word_bit_errors = word_bit_errors + 6'd3;
-      end else begin
-        for (int b = 0; b < 3; b++)
-          if (rx_bits[phase][3*j+b] != want_bits[3*j+b]) word_bit_errors = word_bit_errors + 6'd1;
-      end
+      if (!rx_valid[phase][j])
+        pair_wrong[j] = 2'd3;
+      else
+        pair_wrong[j] = 2'(rx_bits[phase][3*j] != want_bits[3*j])
+                      + 2'(rx_bits[phase][3*j+1] != want_bits[3*j+1])
+                      + 2'(rx_bits[phase][3*j+2] != want_bits[3*j+2]);
     end
+    for (int j = 0; j < 4; j++) pair_quads[j] = 3'(pair_wrong[2*j]) + 3'(pair_wrong[2*j + 1]);
+    for (int j = 0; j < 2; j++) pair_halves[j] = 4'(pair_quads[2*j]) + 4'(pair_quads[2*j + 1]);
+    word_bit_errors    = 6'(pair_halves[0]) + 6'(pair_halves[1]);
+    word_symbol_errors = ones16(symbol_wrong);
+    word_invalid       = ones16(window_invalid[phase]);
   end
 
   // A constant word stream (all -1 gives the all-zero lock-up state) never

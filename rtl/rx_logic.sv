@@ -2,9 +2,10 @@
 
 // Receive logic of one Pomtra lane. The deserialiser turns the demux's 2 GHz
 // stream into words and votes, and everything else runs on the word clock it
-// makes: the phase loop drives the interpolator's sel bus, the checker counts
-// errors, and the sequencer trains trims, vref_code and scale. With manual set
-// the lane runs on the register values instead of the trained ones.
+// makes: the phase loop drives the interpolator's sel bus from the votes, and
+// the checker, the sequencer and calibration read the words registered on the
+// word clock. With manual set the lane runs on the register values instead of
+// the trained ones.
 module rx_logic #(
   parameter int RESET_CODE   = 0,
   parameter bit RESET_MANUAL = 0
@@ -31,10 +32,11 @@ module rx_logic #(
 
   // words and votes
   logic [15:0] upper, lower, edge_sample;
-  logic [4:0]  early, late;
+  logic [3:0]  early_partial, late_partial, early_last, late_last;
 
   deser deser_i (
-    .ck2, .rstn, .q, .wclk, .upper, .lower, .edge_sample, .early, .late
+    .ck2, .rstn, .q, .wclk, .upper, .lower, .edge_sample,
+    .early_partial, .late_partial, .early_last, .late_last
   );
 
   // registers
@@ -59,7 +61,10 @@ module rx_logic #(
   logic [5:0]  code;
   logic        search_step;
 
-  logic [15:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
+  // the register port reads the low halves until it takes the snapshot
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [4:0]  word_errors;
   logic        word_valid, seeded, stuck;
   logic [7:0]  reseeds;
@@ -71,7 +76,8 @@ module rx_logic #(
     .override_code, .loop_threshold, .manual_vref_code, .manual_scale, .manual_trim,
     .state, .want_pattern, .waiting, .provisional, .locked, .in_data, .seeded, .stuck,
     .cal_busy, .cal_done, .flags, .cal_fail, .code, .vref_code, .scale, .trim,
-    .symbol_errors, .bit_errors, .symbols_checked, .invalid_symbols, .reseeds
+    .symbol_errors(symbol_errors[15:0]), .bit_errors(bit_errors[15:0]),
+    .symbols_checked(symbols_checked[15:0]), .invalid_symbols(invalid_symbols[15:0]), .reseeds
   );
 
   // training
@@ -96,7 +102,7 @@ module rx_logic #(
 
   // phase loop
   phase_loop #(.RESET_CODE(RESET_CODE)) loop_i (
-    .wclk, .rstn, .early, .late, .threshold(loop_threshold),
+    .wclk, .rstn, .early_partial, .late_partial, .early_last, .late_last, .threshold(loop_threshold),
     .hold(hold | loop_hold), .search_en(search_en & ~manual),
     .override_en, .override_code, .code, .sel, .search_step
   );

@@ -159,11 +159,17 @@ module train_seq #(
     return l;
   endfunction
 
+  // ones in both words, added as a tree
   function automatic logic [5:0] ones_of(input logic [15:0] a, input logic [15:0] b);
-    logic [5:0] n;
-    n = '0;
-    for (int k = 0; k < 16; k++) n = n + 6'(a[k]) + 6'(b[k]);
-    return n;
+    logic [1:0] pairs [16];
+    logic [2:0] quads [8];
+    logic [3:0] octets [4];
+    logic [4:0] halves [2];
+    for (int k = 0; k < 16; k++) pairs[k] = 2'(a[k]) + 2'(b[k]);
+    for (int k = 0; k < 8; k++) quads[k] = 3'(pairs[2*k]) + 3'(pairs[2*k + 1]);
+    for (int k = 0; k < 4; k++) octets[k] = 4'(quads[2*k]) + 4'(quads[2*k + 1]);
+    for (int k = 0; k < 2; k++) halves[k] = 5'(octets[2*k]) + 5'(octets[2*k + 1]);
+    return 6'(halves[0]) + 6'(halves[1]);
   endfunction
 
   // reset release

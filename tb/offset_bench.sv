@@ -41,11 +41,12 @@ module offset_bench;
     return int'(bus[7*s +: 7]);
   endfunction
 
-  // Words are made at a falling edge and reach the logic two words later, as
-  // behind the demux and deser, so the flush words really carry old decisions.
-  logic [47:0] pipe [2];
+  // Words are made at a falling edge and reach the logic three words later, as
+  // behind the demux, the deser and its word register, so the flush words
+  // really carry old decisions.
+  logic [47:0] pipe [3];
 
-  initial for (int i = 0; i < 2; i++) pipe[i] = '0;
+  initial for (int i = 0; i < 3; i++) pipe[i] = '0;
 
   always @(negedge wclk) begin
     logic [15:0] row [3];
@@ -56,7 +57,8 @@ module offset_bench;
       for (int j = 0; j < 8; j++)
         row[(s < 4) ? s % 2 : 2][2 * j + ((s == 2 || s == 3 || s == 5) ? 1 : 0)] = decision;
     end
-    {edge_sample, lower, upper} <= pipe[1];
+    {edge_sample, lower, upper} <= pipe[2];
+    pipe[2] <= pipe[1];
     pipe[1] <= pipe[0];
     pipe[0] <= {row[2], row[1], row[0]};
   end

@@ -2,7 +2,7 @@
 
 module offset_cal_tb;
 
-  localparam int FLUSH = 2;
+  localparam int FLUSH = 3;
   localparam int CAL_WORDS = 8 * (FLUSH + 2);
   localparam int SHORT_TIMEOUT = 20;
   localparam real STEP_MV = 1.3;
@@ -68,14 +68,14 @@ module offset_cal_tb;
     return offset_mv[s] + STEP_MV * (code - 64);
   endfunction
 
-  // A word made at negedge n is taken at posedge n + 3, so the first two
+  // A word made at negedge n is taken at posedge n + 4, so the first three
   // words after a trim change still carry decisions made at the old trim.
-  logic [47:0] pipe [2];
+  logic [47:0] pipe [3];
   logic [41:0] trim_seen;
 
   assign trim_seen = use_short ? short_trim : trim;
 
-  initial for (int i = 0; i < 2; i++) pipe[i] = '0;
+  initial for (int i = 0; i < 3; i++) pipe[i] = '0;
 
   always @(negedge wclk) begin
     logic [47:0] word;
@@ -97,12 +97,13 @@ module offset_cal_tb;
     end
     word = {row[2], row[1], row[0]};
     if (mode == 0) begin
-      {edge_sample, lower, upper} <= pipe[1];
+      {edge_sample, lower, upper} <= pipe[2];
+      pipe[2] = pipe[1];
       pipe[1] = pipe[0];
       pipe[0] = word;
     end else begin
       {edge_sample, lower, upper} <= word;
-      for (int i = 0; i < 2; i++) pipe[i] = word;
+      for (int i = 0; i < 3; i++) pipe[i] = word;
     end
   end
 

@@ -44,12 +44,12 @@ module lane_logic (
 
   logic [5:0]  code;
   logic [4:0]  early, late;
-  logic [15:0] symbol_errors, symbols_checked;
+  logic [31:0] symbol_errors, symbols_checked;
   logic        seeded, stuck;
 
   assign code            = rx_i.code;
-  assign early           = rx_i.early;
-  assign late            = rx_i.late;
+  assign early           = rx_i.early_partial + $countones(rx_i.early_last);
+  assign late            = rx_i.late_partial + $countones(rx_i.late_last);
   assign symbol_errors   = rx_i.symbol_errors;
   assign symbols_checked = rx_i.symbols_checked;
   assign seeded          = rx_i.seeded;
