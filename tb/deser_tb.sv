@@ -10,9 +10,13 @@ module deser_tb;
   logic [11:0] q = '0;
   logic        wclk;
   logic [15:0] upper, lower, edge_sample;
+  logic [3:0]  early_partial, late_partial, early_last, late_last;
   logic [4:0]  early, late;
 
   deser dut (.*);
+
+  assign early = 5'(early_partial) + 5'($countones(early_last));
+  assign late  = 5'(late_partial) + 5'($countones(late_last));
 
   int passed = 0;
   int failed = 0;
@@ -88,6 +92,29 @@ module deser_tb;
 
   always #HALF if (rstn) ck2 = ~ck2;
 
+  // The word clock takes the ck2 word and vote registers two ck2 cycles after
+  // they load, and they must hold for two cycles after its edge.
+  realtime word_loaded = 0;
+  realtime wclk_rose = 0;
+  int      window_checks = 0;
+
+  always @({dut.upper_word, dut.lower_word, dut.edge_word, early_partial, late_partial, early_last, late_last})
+    if (running) begin
+      word_loaded = $realtime;
+      if (wclk_rose > 0 && word_loaded - wclk_rose < 4 * HALF - 1) begin
+        check(1'b0, $sformatf("word registers changed %0t ps after the word clock", word_loaded - wclk_rose));
+      end
+    end
+
+  always @(posedge wclk) if (running) begin
+    wclk_rose = $realtime;
+    if (word_loaded > 0) begin
+      window_checks++;
+      check(wclk_rose - word_loaded > 4 * HALF - 1,
+            $sformatf("word clock %0t ps after the word registers", wclk_rose - word_loaded));
+    end
+  end
+
   // word reference
   function automatic int level(input logic [11:0] v, input int i);
     if (v[2*i] && v[2*i+1]) return 1;
@@ -159,6 +186,7 @@ module deser_tb;
     mode = 0;
     run_cycles(400);
     check(total_early > 0 && total_late > 0 && non_outer > 0, "random stream has early, late and ignored transitions");
+    check(window_checks > 50, $sformatf("word clock judged against the word registers %0d times", window_checks));
 
     mode = 1;
     run_cycles(12);

@@ -9,7 +9,7 @@ module phase_loop_tb;
   logic [11:0] q = '0;
   logic        wclk;
   logic [15:0] upper, lower, edge_sample;
-  logic [4:0]  deser_early, deser_late;
+  logic [3:0]  deser_early_partial, deser_late_partial, deser_early_last, deser_late_last;
 
   logic [4:0]  early = '0, late = '0;
   logic        use_deser = 1'b0;
@@ -22,17 +22,36 @@ module phase_loop_tb;
   logic [31:0] sel;
   logic        search_step;
   logic [4:0]  early_in, late_in;
+  logic [3:0]  early_partial, late_partial, early_last, late_last;
 
   deser deser_i (
     .ck2, .rstn, .q, .wclk, .upper, .lower, .edge_sample,
-    .early(deser_early), .late(deser_late)
+    .early_partial(deser_early_partial), .late_partial(deser_late_partial),
+    .early_last(deser_early_last), .late_last(deser_late_last)
   );
 
-  assign early_in = use_deser ? deser_early : early;
-  assign late_in  = use_deser ? deser_late : late;
+  // a direct vote count splits into the first three cycles' count and the last cycle's bits
+  function automatic logic [7:0] split(input logic [4:0] votes);
+    logic [3:0] partial;
+    partial = (votes > 5'd12) ? 4'd12 : 4'(votes);
+    return {partial, 4'((1 << (votes - 5'(partial))) - 1)};
+  endfunction
+
+  always_comb begin
+    if (use_deser) begin
+      {early_partial, early_last} = {deser_early_partial, deser_early_last};
+      {late_partial, late_last}   = {deser_late_partial, deser_late_last};
+    end else begin
+      {early_partial, early_last} = split(early);
+      {late_partial, late_last}   = split(late);
+    end
+  end
+
+  assign early_in = 5'(early_partial) + 5'($countones(early_last));
+  assign late_in  = 5'(late_partial) + 5'($countones(late_last));
 
   phase_loop #(.RESET_CODE(START)) dut (
-    .wclk, .rstn, .early(early_in), .late(late_in),
+    .wclk, .rstn, .early_partial, .late_partial, .early_last, .late_last,
     .threshold, .hold, .search_en, .override_en, .override_code, .code, .sel, .search_step
   );
 

@@ -1,5 +1,7 @@
 """Unit benches of the lane logic, run in Icarus."""
 
+import functools
+import os
 import re
 import shutil
 import subprocess
@@ -23,10 +25,13 @@ MODULES = ["reset_sync", "deser", "phase_loop", "prbs_gen", "prbs_check", "offse
 
 VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 
-needs_icarus = pytest.mark.skipif(
-    shutil.which("iverilog") is None or shutil.which("vvp") is None,
-    reason="Icarus Verilog is not installed",
-)
+def needs_icarus(test):
+    """A missing simulator fails the test rather than skipping it."""
+    @functools.wraps(test)
+    def run(*args, **kwargs):
+        assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+        return test(*args, **kwargs)
+    return run
 
 
 def run_bench(name, tmp_path):
@@ -58,7 +63,6 @@ def test_bench(name, tmp_path):
     assert passed > 0
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
 @pytest.mark.parametrize("module", MODULES)
 def test_lint(module):
     lint = subprocess.run(
@@ -69,14 +73,20 @@ def test_lint(module):
     assert "%Warning" not in lint.stderr, lint.stderr
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="Yosys is not installed")
+# The word clock's buffer is a cell of the kit, read as a black box.
+BUFFERS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM" / \
+    "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz"
+
+
 @pytest.mark.parametrize("module", MODULES)
 def test_synth_no_latch(module, tmp_path):
+    assert BUFFERS.is_file(), f"no buffer library {BUFFERS}"
     log = tmp_path / "yosys.log"
     sources = " ".join(str(p) for p in sorted(RTL.glob("*.sv")))
     synth = subprocess.run(
         ["yosys", "-q", "-l", str(log), "-p",
-         f"read_slang --top {module} {sources}; synth -top {module}; select -assert-none t:$_DLATCH* t:$dlatch*"],
+         f"read_liberty -lib {BUFFERS}; read_slang --top {module} {sources}; synth -top {module}; "
+         "select -assert-none t:$_DLATCH* t:$dlatch*"],
         capture_output=True, text=True, timeout=300,
     )
     assert synth.returncode == 0, synth.stderr[-2000:] + log.read_text()[-2000:]
