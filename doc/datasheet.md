@@ -218,6 +218,35 @@ PRBS checker and generator, offset calibration, the training sequencer and the r
 asynchronously to a known value with its release synchronised, so the logic comes out of reset right with `ck2`
 stopped, as it is while the demux holds its divider.
 
+### Clocking
+
+The word clock is `ck2` divided by four in a Johnson pair that nothing but one kit buffer reads
+(`deser_i.word_clock_buffer`), so the clock tree sees no logic as a sink and the constraints can name the buffer's
+output as a generated clock. The deserialiser's `ck2` registers load a word, its vote counts and the last cycle's
+vote bits once every four cycles, two `ck2` cycles before the word clock rises, and hold them for four. Every path
+from `ck2` to the word clock therefore has two `ck2` cycles of setup and three of hold, counted from the launch, and
+the constraints say so with a multicycle. The deserialiser's testbench checks that window at every word.
+
+| path | launched on | captured on | time allowed |
+| --- | --- | --- | --- |
+| demux `q` to the deserialiser | demux flops | `ck2` | one `ck2` cycle, 500 ps |
+| vote decode, vote bits, running counts | `ck2` | `ck2` | 500 ps each stage |
+| word and votes into the word domain | `ck2` | word clock | 1000 ps (multicycle) |
+| votes to `code` and `sel` | `ck2` | word clock | 1000 ps (multicycle) |
+| checker, sequencer, calibration, registers | word clock | word clock | 2000 ps |
+
+The checker, the sequencer and calibration read each word once more registered on the word clock, so their logic
+has the whole word period. Their counts (ones in a word, errors in a word) are adder trees. The votes alone go
+straight to the loop, which adds the three cycles' counts and the last cycle's bits and compares the sum against
+levels made from its own accumulator and threshold registers. The `sel` words of the codes on either side come from
+the code register too, so only the vote sum, two compares and a multiplexer lie between the `ck2` registers and
+`sel`. The code moves on the word clock edge two `ck2` cycles after the word's votes are complete, three `ck2` cycles
+after the last bits of the word reach the deserialiser (`tb/phase_loop_tb.sv` measures 1500 ps from that capture to
+the `sel` change).
+
+Calibration sees each word one word later than before, so it now lets three words of decisions at the old trim go
+by after each step (40 words a calibration).
+
 ### Registers
 
 Writes take effect at the next word clock, reads are immediate. VREF, SCALE and TRIM0 to TRIM5 are read back as
