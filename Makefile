@@ -4,7 +4,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CORNER ?= tt
 PYTHON ?= python3
 RUNS ?= build/runs
-RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
+RTL_MODULES := reset_sync synchroniser deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
 .PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel
 .PHONY: margins margin-points

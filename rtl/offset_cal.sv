@@ -8,8 +8,7 @@
 // the found code flags a slicer that is still on the wrong side at code 0 or
 // at code 127, because its offset is beyond the trim range.
 module offset_cal #(
-  parameter int FLUSH_WORDS   = 2,
-  parameter int TIMEOUT_WORDS = 512
+  parameter int FLUSH_WORDS = 2
 ) (
   input  logic        wclk,
   input  logic        rstn,
@@ -20,16 +19,14 @@ module offset_cal #(
   output logic [41:0] trim,
   output logic        busy,
   output logic        done,
-  output logic [5:0]  cal_fail,
-  output logic        timeout
+  output logic [5:0]  cal_fail
 );
 
   // Seven bit steps and the rail check take STEP_WORDS each, so done comes
   // 8 * (FLUSH_WORDS + 2) words after start (32 with the default flush).
-  localparam int STEP_WORDS   = FLUSH_WORDS + 2;
-  localparam int WORD_BITS    = $clog2(STEP_WORDS);
-  localparam int ELAPSED_BITS = $clog2(TIMEOUT_WORDS + 1);
-  localparam logic [6:0] MID  = 7'd64;
+  localparam int STEP_WORDS  = FLUSH_WORDS + 2;
+  localparam int WORD_BITS   = $clog2(STEP_WORDS);
+  localparam logic [6:0] MID = 7'd64;
 
   function automatic logic [3:0] ones(input logic [15:0] word, input logic odd);
     ones = '0;
@@ -52,15 +49,13 @@ module offset_cal #(
   assign word_ones[5] = ones(edge_sample, 1'b1);
 
   // step timing
-  logic [2:0]              step;
-  logic [WORD_BITS-1:0]    word;
-  logic [ELAPSED_BITS-1:0] elapsed;
-  logic                    sampling, last_word, finishing, expired;
+  logic [2:0]           step;
+  logic [WORD_BITS-1:0] word;
+  logic                 sampling, last_word, finishing;
 
   assign sampling  = 32'(word) >= FLUSH_WORDS;
   assign last_word = 32'(word) == STEP_WORDS - 1;
   assign finishing = last_word && (step == 3'd7);
-  assign expired   = 32'(elapsed) + 1 >= TIMEOUT_WORDS;
 
   // bit decisions and rail check
   logic [4:0] count [6];
@@ -90,26 +85,21 @@ module offset_cal #(
       trim     <= {6{MID}};
       busy     <= 1'b0;
       done     <= 1'b0;
-      timeout  <= 1'b0;
       cal_fail <= '0;
       step     <= '0;
       word     <= '0;
-      elapsed  <= '0;
       for (int s = 0; s < 6; s++) count[s] <= '0;
     end else if (start) begin
       // bit 6 on code 0 is the first trial
       trim     <= {6{MID}};
       busy     <= 1'b1;
       done     <= 1'b0;
-      timeout  <= 1'b0;
       cal_fail <= '0;
       step     <= '0;
       word     <= '0;
-      elapsed  <= '0;
       for (int s = 0; s < 6; s++) count[s] <= '0;
     end else if (busy) begin
-      elapsed <= elapsed + ELAPSED_BITS'(1);
-      word    <= last_word ? '0 : word + WORD_BITS'(1);
+      word <= last_word ? '0 : word + WORD_BITS'(1);
       for (int s = 0; s < 6; s++)
         if (last_word)     count[s] <= '0;
         else if (sampling) count[s] <= total[s];
@@ -123,13 +113,6 @@ module offset_cal #(
         busy     <= 1'b0;
         done     <= 1'b1;
         cal_fail <= rail_fail;
-      end else if (expired) begin
-        // No slicer has been judged yet, so every one fails and goes back
-        // to zero trim rather than keep a half-searched code.
-        busy     <= 1'b0;
-        timeout  <= 1'b1;
-        cal_fail <= '1;
-        trim     <= {6{MID}};
       end
     end
   end

@@ -13,10 +13,10 @@ module prbs_check (
   input  logic        restart,
   input  logic [15:0] upper,
   input  logic [15:0] lower,
-  output logic [15:0] symbol_errors,
-  output logic [15:0] bit_errors,
-  output logic [15:0] symbols_checked,
-  output logic [15:0] invalid_symbols,
+  output logic [31:0] symbol_errors,
+  output logic [31:0] bit_errors,
+  output logic [31:0] symbols_checked,
+  output logic [31:0] invalid_symbols,
   output logic [4:0]  word_errors,
   output logic        word_valid,
   output logic        seeded,
@@ -63,10 +63,10 @@ module prbs_check (
     endcase
   endfunction
 
-  function automatic logic [15:0] add_sat(input logic [15:0] count, input logic [5:0] step);
-    logic [16:0] sum;
-    sum = {1'b0, count} + 17'(step);
-    return sum[16] ? 16'hffff : sum[15:0];
+  function automatic logic [31:0] add_sat(input logic [31:0] count, input logic [5:0] step);
+    logic [32:0] sum;
+    sum = {1'b0, count} + 33'(step);
+    return sum[32] ? 32'hffffffff : sum[31:0];
   endfunction
 
   // reset release

@@ -1,10 +1,11 @@
 `timescale 1ps/1ps
 
 // Receive logic of one Pomtra lane. The deserialiser turns the demux's 2 GHz
-// stream into words and votes, and everything else runs on the word clock it
-// makes: the phase loop drives the interpolator's sel bus, the checker counts
-// errors, and the sequencer trains trims, vref_code and scale. With manual set
-// the lane runs on the register values instead of the trained ones.
+// stream into words and votes, and the rest runs on the word clock it makes:
+// the phase loop drives the interpolator's sel bus, the checker counts errors,
+// and the sequencer trains trims, vref_code and scale. Only the host side of
+// the register port runs on hclk. With manual set the lane runs on the
+// register values instead of the trained ones.
 module rx_logic #(
   parameter int RESET_CODE   = 0,
   parameter bit RESET_MANUAL = 0
@@ -14,10 +15,13 @@ module rx_logic #(
   input  logic [11:0] q,
   output logic        wclk,
 
+  input  logic        hclk,
   input  logic        reg_write,
+  input  logic        reg_read,
   input  logic [4:0]  reg_address,
-  input  logic [15:0] reg_write_data,
-  output logic [15:0] reg_read_data,
+  input  logic [31:0] reg_write_data,
+  output logic [31:0] reg_read_data,
+  output logic        reg_busy,
 
   output logic [31:0] sel,
   output logic [41:0] trim,
@@ -50,7 +54,8 @@ module rx_logic #(
   logic [1:0]  want_pattern;
   logic        waiting, provisional, locked, in_data;
   logic [6:0]  flags;
-  logic        cal_start, cal_busy, cal_done, cal_timeout;
+  logic        cal_start, cal_busy, cal_done;
+  logic [6:0]  abort_flags;
   logic [5:0]  cal_fail;
   logic [41:0] cal_trim;
   logic [5:0]  trained_vref_code;
@@ -59,16 +64,17 @@ module rx_logic #(
   logic [5:0]  code;
   logic        search_step;
 
-  logic [15:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
+  logic [31:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
   logic [4:0]  word_errors;
   logic        word_valid, seeded, stuck;
   logic [7:0]  reseeds;
 
   regs #(.RESET_MANUAL(RESET_MANUAL)) regs_i (
-    .wclk, .rstn,
-    .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
+    .hclk, .wclk, .rstn,
+    .write(reg_write), .read(reg_read), .address(reg_address), .write_data(reg_write_data),
+    .read_data(reg_read_data), .busy(reg_busy),
     .start, .go, .manual, .hold, .override_en, .checker_restart(reg_restart), .prbs_select, .lock_window,
-    .override_code, .loop_threshold, .manual_vref_code, .manual_scale, .manual_trim,
+    .override_code, .loop_threshold, .manual_vref_code, .manual_scale, .manual_trim, .abort_flags,
     .state, .want_pattern, .waiting, .provisional, .locked, .in_data, .seeded, .stuck,
     .cal_busy, .cal_done, .flags, .cal_fail, .code, .vref_code, .scale, .trim,
     .symbol_errors, .bit_errors, .symbols_checked, .invalid_symbols, .reseeds
@@ -78,7 +84,7 @@ module rx_logic #(
   train_seq #(.RESET_MANUAL(RESET_MANUAL)) train_i (
     .wclk, .rstn, .start, .go, .manual, .lock_window,
     .upper, .lower, .code, .search_step,
-    .cal_done, .cal_timeout, .edge_cal_fail(|cal_fail[5:4]), .seeded, .word_errors, .word_valid,
+    .cal_done, .abort_flags, .edge_cal_fail(|cal_fail[5:4]), .seeded, .word_errors, .word_valid,
     .cal_start, .park, .zero,
     .vref_code(trained_vref_code), .scale(trained_scale),
     .loop_hold, .search_en, .checker_restart(train_restart),
@@ -87,7 +93,7 @@ module rx_logic #(
 
   offset_cal cal_i (
     .wclk, .rstn, .start(cal_start), .upper, .lower, .edge_sample,
-    .trim(cal_trim), .busy(cal_busy), .done(cal_done), .cal_fail, .timeout(cal_timeout)
+    .trim(cal_trim), .busy(cal_busy), .done(cal_done), .cal_fail
   );
 
   assign trim      = manual ? manual_trim : cal_trim;

@@ -24,7 +24,7 @@ module train_seq #(
   input  logic [5:0]  code,
   input  logic        search_step,
   input  logic        cal_done,
-  input  logic        cal_timeout,
+  input  logic [6:0]  abort_flags,
   input  logic        edge_cal_fail,
   input  logic        seeded,
   input  logic [4:0]  word_errors,
@@ -61,8 +61,7 @@ module train_seq #(
 
   localparam logic [3:0] RESET_STATE = RESET_MANUAL ? DATA : IDLE;
 
-  // flag bits
-  localparam int CAL_TIMEOUT_FLAG   = 0;
+  // flag bits, of which bit 0 (calibration time-out) comes only with abort_flags
   localparam int VREF_TIMEOUT_FLAG  = 1;
   localparam int ACQ_TIMEOUT_FLAG   = 2;
   localparam int ALIGN_TIMEOUT_FLAG = 3;
@@ -292,6 +291,12 @@ module train_seq #(
       vref_code_next = VREF_RESET;
       scale_next     = SCALE_RESET;
       timer_next     = '0;
+    end else if (abort_flags != '0) begin
+      // The host's watchdog lost the word clock in this step and has shown
+      // these time-out flags since, so the step ends here with them.
+      flags_next  = flags | abort_flags;
+      state_next  = FAIL;
+      locked_next = 1'b0;
     end else if (manual_before) begin
       state_next  = IDLE;
     end else begin
@@ -305,12 +310,11 @@ module train_seq #(
         // cal_start, so that word still shows the last calibration.
         CAL: begin
           if (32'(timer) == CAL_SETTLE - 1) cal_start_next = 1'b1;
-          if (32'(timer) > CAL_SETTLE && (cal_done || cal_timeout)) begin
-            if (cal_timeout) flags_next[CAL_TIMEOUT_FLAG] = 1'b1;
+          if (32'(timer) > CAL_SETTLE && cal_done) begin
             state_next = SETTLE;
             count_next = '0;
             // without both edge slicers the loop cannot lock on real votes
-            if (cal_done && edge_cal_fail) begin
+            if (edge_cal_fail) begin
               flags_next[EDGE_CAL_FLAG] = 1'b1;
               state_next = FAIL;
             end

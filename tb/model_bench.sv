@@ -50,10 +50,12 @@ module model_bench;
   end
 
   task automatic train(output bit reached);
-    logic [15:0] status;
+    logic [31:0] status;
+    int first_word;
     reached = 1'b0;
     control(CTRL_START, 1'b1);
-    for (train_words = 0; train_words < TRAIN_LIMIT; train_words++) begin
+    first_word = word_count;
+    for (train_words = 0; train_words < TRAIN_LIMIT; train_words = word_count - first_word) begin
       read_register(STATUS, status);
       if (status[9]) begin
         reached = 1'b1;
@@ -66,6 +68,7 @@ module model_bench;
         control(CTRL_GO, 1'b1);
       end
     end
+    train_words = word_count - first_word;
   endtask
 
   function automatic real trip_residual(input int s);

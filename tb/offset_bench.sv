@@ -15,7 +15,7 @@ module offset_bench;
   logic        start = 1'b0;
   logic [15:0] upper = '0, lower = '0, edge_sample = '0;
   logic [41:0] trim;
-  logic        busy, done, timeout;
+  logic        busy, done;
   logic [5:0]  cal_fail;
 
   // parameters as rx_logic places it
@@ -70,12 +70,12 @@ module offset_bench;
     @(negedge wclk);
     start = 1'b0;
     words = 0;
-    while (!done && !timeout && words < CAL_LIMIT) begin
+    while (!done && words < CAL_LIMIT) begin
       @(posedge wclk);
       #10;
       words++;
     end
-    check(done && !timeout, $sformatf("sample %0d: no done after %0d words (timeout %0d)", sample, words, timeout));
+    check(done, $sformatf("sample %0d: no done after %0d words", sample, words));
 
     // The code's own trial decided 1 and the code above it decided 0, so a
     // slicer fails only at a rail whose own decision is still wrong.

@@ -4,7 +4,6 @@ module offset_cal_tb;
 
   localparam int FLUSH = 2;
   localparam int CAL_WORDS = 8 * (FLUSH + 2);
-  localparam int SHORT_TIMEOUT = 20;
   localparam real STEP_MV = 1.3;
   localparam real NOISE_MV = 0.5;
 
@@ -14,21 +13,10 @@ module offset_cal_tb;
 
   logic        start = 1'b0;
   logic [41:0] trim;
-  logic        busy, done, timeout;
+  logic        busy, done;
   logic [5:0]  cal_fail;
 
-  logic        short_start = 1'b0;
-  logic [41:0] short_trim;
-  logic        short_busy, short_done, short_timeout;
-  logic [5:0]  short_cal_fail;
-
   offset_cal #(.FLUSH_WORDS(FLUSH)) dut (.*);
-
-  offset_cal #(.FLUSH_WORDS(FLUSH), .TIMEOUT_WORDS(SHORT_TIMEOUT)) short_dut (
-    .wclk, .rstn, .start(short_start), .upper, .lower, .edge_sample,
-    .trim(short_trim), .busy(short_busy), .done(short_done),
-    .cal_fail(short_cal_fail), .timeout(short_timeout)
-  );
 
   int passed = 0;
   int failed = 0;
@@ -62,7 +50,6 @@ module offset_cal_tb;
   // slicer row behind the demux and deser
   real offset_mv [6];
   int  mode = 0;      // 0 live, stopped with 1 all ones, 2 all zeros, 3 half ones
-  bit  use_short = 1'b0;
 
   function automatic real trip_mv(input int s, input int code);
     return offset_mv[s] + STEP_MV * (code - 64);
@@ -71,10 +58,6 @@ module offset_cal_tb;
   // A word made at negedge n is taken at posedge n + 3, so the first two
   // words after a trim change still carry decisions made at the old trim.
   logic [47:0] pipe [2];
-  logic [41:0] trim_seen;
-
-  assign trim_seen = use_short ? short_trim : trim;
-
   initial for (int i = 0; i < 2; i++) pipe[i] = '0;
 
   always @(negedge wclk) begin
@@ -90,7 +73,7 @@ module offset_cal_tb;
           1: decision = 1'b1;
           2: decision = 1'b0;
           3: decision = j[0];
-          default: decision = (trip_mv(s, int'(trim_seen[7*s +: 7])) + NOISE_MV * gauss()) < 0.0;
+          default: decision = (trip_mv(s, int'(trim[7*s +: 7])) + NOISE_MV * gauss()) < 0.0;
         endcase
         row[(s < 4) ? s % 2 : 2][k] = decision;
       end
@@ -117,7 +100,7 @@ module offset_cal_tb;
     start = 1'b1;
     @(negedge wclk);
     start = 1'b0;
-    check(trim == {6{7'd64}} && busy && !done && cal_fail == 0 && !timeout,
+    check(trim == {6{7'd64}} && busy && !done && cal_fail == 0,
           "start: trims at 64, busy, flags clear");
     last_trim = trim;
     for (int k = 1; k <= 2 * CAL_WORDS; k++) begin
@@ -129,12 +112,12 @@ module offset_cal_tb;
         words = k;
         break;
       end
-      if (!busy || timeout) busy_ok = 1'b0;
+      if (!busy) busy_ok = 1'b0;
     end
     check(steady, "trims change only at step boundaries");
     check(busy_ok, "busy and no time-out until done");
     check(words == CAL_WORDS, $sformatf("done after %0d words (%0d expected)", words, CAL_WORDS));
-    check(done && !busy && !timeout, "done, not busy, no time-out");
+    check(done && !busy, "done, not busy");
   endtask
 
   function automatic int code_of(input logic [41:0] bus, input int s);
@@ -188,10 +171,8 @@ module offset_cal_tb;
     #100;
     rstn = 1'b0;
     #500;
-    check((^{trim, busy, done, cal_fail, timeout} !== 1'bx) && trim == {6{7'd64}} &&
-          !busy && !done && cal_fail == 0 && !timeout, "reset: trims at 64, flags clear");
-    check((^{short_trim, short_busy, short_done, short_cal_fail, short_timeout} !== 1'bx),
-          "reset: short time-out instance known");
+    check((^{trim, busy, done, cal_fail} !== 1'bx) && trim == {6{7'd64}} &&
+          !busy && !done && cal_fail == 0, "reset: trims at 64, flags clear");
     #3000;
     rstn = 1'b1;
 
@@ -257,32 +238,6 @@ module offset_cal_tb;
     check(cal_fail == 6'b111111 && trim == {6{7'd127}}, "half ones: every slicer keeps every bit and fails at 127");
     mode = 0;
 
-    // The step count does not depend on the data, so a time-out needs a
-    // shorter limit than a calibration.
-    use_short = 1'b1;
-    use_offsets(0);
-    @(negedge wclk);
-    short_start = 1'b1;
-    @(negedge wclk);
-    short_start = 1'b0;
-    words = -1;
-    for (int k = 1; k <= 2 * CAL_WORDS; k++) begin
-      @(posedge wclk);
-      #10;
-      if (short_timeout && words < 0) words = k;
-      check(!short_done, $sformatf("no done after the time-out (word %0d)", k));
-    end
-    check(words == SHORT_TIMEOUT, $sformatf("time-out after %0d words (%0d expected)", words, SHORT_TIMEOUT));
-    check(short_timeout && !short_busy && short_cal_fail == 6'b111111 && short_trim == {6{7'd64}},
-          "time-out: not busy, every slicer fails, trims back at 64");
-    @(negedge wclk);
-    short_start = 1'b1;
-    @(negedge wclk);
-    short_start = 1'b0;
-    check(!short_timeout && short_busy && short_cal_fail == 0, "start clears the time-out");
-    use_short = 1'b0;
-
-    check(!timeout, "no time-out on the main instance");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

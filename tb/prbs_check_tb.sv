@@ -10,7 +10,7 @@ module prbs_check_tb;
   logic [1:0]  select = '0;
   logic        restart = 1'b0;
   logic [15:0] upper = '0, lower = '0;
-  logic [15:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
+  logic [31:0] symbol_errors, bit_errors, symbols_checked, invalid_symbols;
   logic [4:0]  word_errors;
   logic        word_valid;
   logic        seeded, stuck;
@@ -171,13 +171,14 @@ module prbs_check_tb;
   // they were registered with.
   int monitor_words = 0;
   int monitor_wrong = 0;
+  bit presetting = 1'b0;
 
-  function automatic logic [15:0] saturate(input int count);
-    return (count > 65535) ? 16'hffff : 16'(count);
+  function automatic logic [31:0] saturate(input longint count);
+    return (count > 64'hffffffff) ? 32'hffffffff : 32'(count);
   endfunction
 
   always @(posedge wclk) begin
-    logic [15:0] errors_before, checked_before;
+    logic [31:0] errors_before, checked_before;
     logic        seeded_before, restart_before, rstn_before;
     errors_before  = symbol_errors;
     checked_before = symbols_checked;
@@ -185,11 +186,11 @@ module prbs_check_tb;
     restart_before = restart;
     rstn_before    = rstn;
     #20;
-    if (rstn_before && rstn && !restart_before) begin
+    if (rstn_before && rstn && !restart_before && !presetting) begin
       monitor_words++;
       if (word_valid !== seeded_before ||
-          (word_valid && (symbol_errors != saturate(errors_before + word_errors) ||
-                          symbols_checked != saturate(checked_before + 16))) ||
+          (word_valid && (symbol_errors != saturate(longint'(errors_before) + word_errors) ||
+                          symbols_checked != saturate(longint'(checked_before) + 16))) ||
           (!word_valid && (word_errors != 0 || symbol_errors != errors_before ||
                            symbols_checked != checked_before))) begin
         if (monitor_wrong < 5)
@@ -498,10 +499,24 @@ module prbs_check_tb;
     put_word(16, STREAM);
     sample();
     check(seeded, "seeded before the saturation run");
+
+    // Counters are preset near the top between two words, since 32 bits never
+    // fill in a bench and a missed word would lose the seed.
+    presetting = 1'b1;
+    force dut.symbol_errors = 32'hffff_f000;
+    force dut.bit_errors = 32'hffff_f000;
+    force dut.invalid_symbols = 32'hffff_f000;
+    force dut.symbols_checked = 32'hffff_f000;
+    #10;
+    release dut.symbol_errors;
+    release dut.bit_errors;
+    release dut.invalid_symbols;
+    release dut.symbols_checked;
+    #20 presetting = 1'b0;
     wrong_words = 0;
     next_word = 2;
-    while (next_word < 16000 && (symbol_errors != 16'hffff || bit_errors != 16'hffff ||
-                                 invalid_symbols != 16'hffff || symbols_checked != 16'hffff)) begin
+    while (next_word < 16000 && (symbol_errors != '1 || bit_errors != '1 || invalid_symbols != '1 ||
+                                 symbols_checked != '1)) begin
       if (bit_errors <= symbol_errors && bit_errors <= invalid_symbols) put_word(16 * next_word, MIDDLE);
       else if (invalid_symbols <= symbol_errors)                        put_word(16 * next_word, NO_CODE);
       else                                                              put_word(16 * next_word, ROTATE);
@@ -517,8 +532,7 @@ module prbs_check_tb;
     sample();
     $display("counters saturated after %0d bad words", wrong_words);
     check(seeded && reseeds == 0, "seed held through isolated bad words");
-    check(symbol_errors == 16'hffff && bit_errors == 16'hffff && invalid_symbols == 16'hffff &&
-          symbols_checked == 16'hffff,
+    check(symbol_errors == '1 && bit_errors == '1 && invalid_symbols == '1 && symbols_checked == '1,
           $sformatf("every counter saturates after %0d bad words (%h %h %h %h)",
                     wrong_words, symbol_errors, bit_errors, invalid_symbols, symbols_checked));
 

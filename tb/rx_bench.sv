@@ -12,8 +12,8 @@ module rx_bench;
   `include "rx_host.svh"
 
   // registers
-  localparam logic [4:0] FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04, OVERRIDE_CODE = 5'h05, VREF = 5'h07,
-                         SCALE = 5'h08, TRIM0 = 5'h09, SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
+  localparam logic [4:0] FLAGS = 5'h02, CAL_FAIL = 5'h03, CODE = 5'h04, OVERRIDE_CODE = 5'h05, LOOP = 5'h06,
+                         VREF = 5'h07, SCALE = 5'h08, TRIM0 = 5'h09, SYMBOL_ERRORS = 5'h10, SYMBOLS = 5'h12, RESEEDS = 5'h14;
   localparam int CTRL_MANUAL = 2, CTRL_OVERRIDE = 4;
   localparam int ST_IDLE = 0, ST_ACQ = 6, ST_DATA = 9, ST_FAIL = 15;
   localparam int WANT_MID = 1;
@@ -59,15 +59,16 @@ module rx_bench;
   endtask
 
   task automatic train(input int limit, output bit reached, output int used);
-    logic [15:0] status;
-    int state, want;
+    logic [31:0] status;
+    int state, want, first_word;
     reached = 1'b0;
     control(CTRL_START, 1'b1);
+    first_word = word_count;
     if (early_go) begin
       words(10);
       control(CTRL_GO, 1'b1);
     end
-    for (used = 0; used < limit; used++) begin
+    while (word_count - first_word < limit) begin
       read_register(STATUS, status);
       state = status[3:0];
       want  = status[5:4];
@@ -78,7 +79,7 @@ module rx_bench;
       if (state == ST_FAIL) break;
       if (status[6]) begin
         if (go_delay > 0) begin
-          logic [15:0] flags;
+          logic [31:0] flags;
           words(go_delay);
           read_register(STATUS, status);
           read_register(FLAGS, flags);
@@ -93,6 +94,7 @@ module rx_bench;
         end
       end
     end
+    used = word_count - first_word;
   endtask
 
   // calibration residual against the CTLE output at park (the model's own tables)
@@ -119,7 +121,7 @@ module rx_bench;
 
   // data: no error over a run of words
   task automatic check_data(input int count, input string what);
-    logic [15:0] errors_before, errors_after, symbols_before, symbols_after;
+    logic [31:0] errors_before, errors_after, symbols_before, symbols_after;
     read_register(SYMBOL_ERRORS, errors_before);
     read_register(SYMBOLS, symbols_before);
     words(count);
@@ -159,12 +161,12 @@ module rx_bench;
     model.offset_mv[3] = 120.0;
     control(CTRL_START, 1'b1);
     waited = 0;
-    while (!dut.cal_done && !dut.cal_timeout && waited < 600) begin
+    while (!dut.cal_done && waited < 600) begin
       words(1);
       waited++;
     end
     $display("calibration ended after %0d words, cal_fail %06b", waited, dut.cal_fail);
-    check(dut.cal_done && waited <= 512, $sformatf("calibration took %0d words", waited));
+    check(dut.cal_done && waited < 600, $sformatf("calibration took %0d words", waited));
     check(dut.cal_fail == 6'b001000, $sformatf("cal_fail %06b, wanted slicer 3 alone", dut.cal_fail));
     check_trims(6'b001000);
   endtask
@@ -282,7 +284,7 @@ module rx_bench;
 
   task automatic case_burst();
     bit reached;
-    logic [15:0] reseeds_before, reseeds_after;
+    logic [31:0] reseeds_before, reseeds_after;
     int home;
     for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
     to_data(reached);
@@ -313,7 +315,7 @@ module rx_bench;
   endtask
 
   task automatic case_manual();
-    logic [15:0] value;
+    logic [31:0] value;
     write_register(VREF, 16'd40);
     write_register(SCALE, 16'd5);
     write_register(TRIM0 + 5'd2, 16'd90);
@@ -329,6 +331,317 @@ module rx_bench;
     check(vref_code == 6'd19 && scale == 4'd4 && trim[20:14] == 7'd64,
           $sformatf("leaving manual gave vref_code %0d, scale %0d, trim2 %0d, not the untrained 19, 4 and 64", vref_code,
                     scale, trim[20:14]));
+  endtask
+
+  // host port monitors: the hclk edge that takes each access as a phase of
+  // the word clock, and what the word domain does with it
+  localparam int PHASE_BINS = 20;
+  localparam int WORD_PS = 2000;
+  localparam int WATCHDOG_CYCLES = 64;
+
+  time last_wclk_rise = 0;
+  int  phase_hits [PHASE_BINS];
+  int  takes = 0, write_takes = 0, go_pulses = 0, restart_pulses = 0, start_pulses = 0;
+  bit  record_symbols = 1'b0;
+  logic [31:0] symbols_history [$];
+
+  initial for (int b = 0; b < PHASE_BINS; b++) phase_hits[b] = 0;
+
+  always @(posedge wclk) last_wclk_rise = $time;
+
+  always @(posedge hclk) if (reg_write || reg_read)
+    phase_hits[int'((($time - last_wclk_rise) % WORD_PS) * PHASE_BINS / WORD_PS)]++;
+
+  // Sampled mid-word, so each count sees a one-word pulse exactly once.
+  always @(negedge wclk) begin
+    if (dut.regs_i.take) begin
+      takes++;
+      if (dut.regs_i.command_write) write_takes++;
+    end
+    if (dut.start) start_pulses++;
+    if (dut.go) go_pulses++;
+    if (dut.reg_restart) restart_pulses++;
+    if (record_symbols) symbols_history.push_back(dut.symbols_checked);
+  end
+
+  int unsigned random_state = 32'd1733;
+
+  function automatic int unsigned next_random();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return random_state;
+  endfunction
+
+  // A write of a register that leaves the lane alone outside manual mode,
+  // checked against the word domain's copy as soon as busy falls. Bits above
+  // the field are random, and must be dropped.
+  task automatic random_manual_write(output int writes);
+    int unsigned r, field;
+    int slot;
+    r = next_random();
+    field = next_random();
+    writes = 1;
+    case (r % 4)
+      0: begin
+        write_register(OVERRIDE_CODE, field);
+        check(dut.override_code == field[5:0], $sformatf("OVERRIDE_CODE write %08h landed as %0d", field,
+                                                          dut.override_code));
+      end
+      1: begin
+        write_register(VREF, field);
+        check(dut.manual_vref_code == field[5:0], $sformatf("VREF write %08h landed as %0d", field,
+                                                             dut.manual_vref_code));
+      end
+      2: begin
+        write_register(SCALE, field);
+        check(dut.manual_scale == field[3:0], $sformatf("SCALE write %08h landed as %0d", field, dut.manual_scale));
+      end
+      default: begin
+        slot = (r >> 8) % 6;
+        write_register(TRIM0 + 5'(slot), field);
+        check(dut.manual_trim[7*slot +: 7] == field[6:0], $sformatf("TRIM%0d write %08h landed as %0d", slot, field,
+                                                                    dut.manual_trim[7*slot +: 7]));
+      end
+    endcase
+  endtask
+
+  // The host clock runs at 1733 ps against the word clock's 2000 ps, which
+  // share no factor, so the access edges walk through every phase of the word.
+  task automatic case_host_async();
+    localparam int ACCESSES = 600;
+    bit reached;
+    int writes, reads, go_wanted, restart_wanted, takes_before, write_takes_before;
+    int first_index, carry_reads, symbol_reads, written;
+    logic [5:0] override_copy;
+    logic [5:0] loop_copy;
+    logic [31:0] value, last_value;
+    int unsigned r;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    check(host_period == 1733, $sformatf("host clock at %0d ps", host_period));
+
+    // random writes and reads in IDLE, go and checker restart among them
+    writes = 0;
+    reads = 0;
+    go_wanted = 0;
+    restart_wanted = 0;
+    takes_before = takes;
+    write_takes_before = write_takes;
+    go_pulses = 0;
+    restart_pulses = 0;
+    start_pulses = 0;
+    override_copy = dut.override_code;
+    loop_copy = {dut.lock_window, dut.loop_threshold};
+    for (int n = 0; n < ACCESSES; n++) begin
+      repeat (next_random() % 8) @(negedge hclk);
+      r = next_random();
+      case (r % 8)
+        0: begin
+          value = next_random() & 32'hffff_fc22;
+          write_register(CTRL, value);
+          writes++;
+          go_wanted += value[1];
+          restart_wanted += value[5];
+        end
+        1: begin
+          value = next_random();
+          write_register(LOOP, value);
+          writes++;
+          loop_copy = value[5:0];
+          check({dut.lock_window, dut.loop_threshold} == loop_copy, $sformatf("LOOP write %08h landed as %02h",
+                value, {dut.lock_window, dut.loop_threshold}));
+        end
+        2, 3: begin
+          random_manual_write(written);
+          writes += written;
+          override_copy = dut.override_code;
+        end
+        4: begin
+          read_register(CTRL, value);
+          reads++;
+          check(value == 32'd0, $sformatf("CTRL read %08h", value));
+        end
+        5: begin
+          read_register(OVERRIDE_CODE, value);
+          reads++;
+          check(value == 32'(override_copy), $sformatf("OVERRIDE_CODE read %08h, written %0d", value, override_copy));
+        end
+        6: begin
+          read_register(LOOP, value);
+          reads++;
+          check(value == 32'(loop_copy), $sformatf("LOOP read %08h, written %02h", value, loop_copy));
+        end
+        default: begin
+          read_register(STATUS, value);
+          reads++;
+          check(value[3:0] == 4'(ST_IDLE) && value[31:14] == '0, $sformatf("STATUS read %08h in IDLE", value));
+        end
+      endcase
+    end
+    words(4);
+    $display("host_async: %0d writes and %0d reads in IDLE, %0d go and %0d restart pulses", writes, reads, go_pulses,
+             restart_pulses);
+    check(takes - takes_before == writes + reads && write_takes - write_takes_before == writes,
+          $sformatf("%0d accesses taken (%0d writes) for %0d issued (%0d writes)", takes - takes_before,
+                    write_takes - write_takes_before, writes + reads, writes));
+    check(go_pulses == go_wanted && restart_pulses == restart_wanted && start_pulses == 0,
+          $sformatf("%0d go and %0d restart pulse words for %0d and %0d written, %0d start", go_pulses,
+                    restart_pulses, go_wanted, restart_wanted, start_pulses));
+    write_register(LOOP, 32'h32);
+
+    // SYMBOLS in data up past the carry into bit 16, read at random phases
+    to_data(reached);
+    record_symbols = 1'b1;
+    last_value = '0;
+    carry_reads = 0;
+    symbol_reads = 0;
+    for (int n = 0; n < 20000 && last_value < 32'h0001_0200 && reached; n++) begin
+      repeat (next_random() % 8) @(negedge hclk);
+      if (next_random() % 4 == 0) begin
+        random_manual_write(written);
+        continue;
+      end
+      first_index = symbols_history.size() - 1;
+      read_register(SYMBOLS, value);
+      symbol_reads++;
+      begin
+        bit held;
+        held = 1'b0;
+        for (int i = (first_index < 0 ? 0 : first_index); i < symbols_history.size(); i++)
+          if (symbols_history[i] == value) held = 1'b1;
+        check(held, $sformatf("SYMBOLS read %08h, a value the counter never held during the read", value));
+        if (first_index >= 0 && symbols_history[first_index] < 32'h0001_0000 &&
+            symbols_history[symbols_history.size() - 1] >= 32'h0001_0000) begin
+          carry_reads++;
+          $display("read across the carry: %08h to %08h during the read, %08h read", symbols_history[first_index],
+                   symbols_history[symbols_history.size() - 1], value);
+        end
+      end
+      check(value >= last_value, $sformatf("SYMBOLS went back from %08h to %08h", last_value, value));
+      last_value = value;
+    end
+    record_symbols = 1'b0;
+    $display("host_async: %0d SYMBOLS reads in data up to %08h, %0d across the carry", symbol_reads, last_value,
+             carry_reads);
+    check(last_value >= 32'h0001_0000 && carry_reads > 0,
+          $sformatf("SYMBOLS reached %08h with %0d reads across the carry", last_value, carry_reads));
+
+    for (int b = 0; b < PHASE_BINS; b++) begin
+      $display("access phase %4d to %4d ps: %0d", b * WORD_PS / PHASE_BINS, (b + 1) * WORD_PS / PHASE_BINS,
+               phase_hits[b]);
+      check(phase_hits[b] >= 10, $sformatf("only %0d accesses at %0d ps into the word", phase_hits[b],
+                                           b * WORD_PS / PHASE_BINS));
+    end
+  endtask
+
+  // Stop ck2 during calibration, with a read in flight. The host must see
+  // the calibration time-out and the lost clock within the watchdog's limit,
+  // plus the synchronisers and its own reads, and each later access must end
+  // at once.
+  task automatic case_clock_stop_cal();
+    logic [31:0] value, flags_seen;
+    time stopped;
+    int cycles, longest;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    write_register(OVERRIDE_CODE, 32'd17);
+    control(CTRL_START, 1'b1);
+    for (int w = 0; w < 200 && !dut.cal_busy; w++) words(1);
+    words(5);
+    check(dut.cal_busy && dut.state == 4'd1, $sformatf("calibration not running (state %0d)", dut.state));
+
+    fork
+      read_register(SYMBOLS, value);
+      begin
+        repeat (2) @(negedge hclk);
+        stop_ck2();
+        stopped = $time;
+      end
+    join
+    check(host_cycles < WATCHDOG_CYCLES + 20, $sformatf("the read in flight was released after %0d hclk cycles",
+                                                        host_cycles));
+
+    flags_seen = '0;
+    while (!(flags_seen[0] && flags_seen[7]) && $time - stopped < 400 * host_period) read_register(FLAGS, flags_seen);
+    cycles = int'(($time - stopped) / host_period);
+    $display("clock stopped in CAL: FLAGS %02h after %0d hclk cycles", flags_seen, cycles);
+    check(flags_seen[0] && flags_seen[7], $sformatf("FLAGS %02h with ck2 stopped in calibration", flags_seen));
+    check(cycles <= WATCHDOG_CYCLES + 26, $sformatf("time-out shown %0d hclk cycles after the stop", cycles));
+
+    longest = 0;
+    for (int n = 0; n < 40; n++) begin
+      case (n % 4)
+        0: read_register(FLAGS, value);
+        1: read_register(STATUS, value);
+        2: read_register(SYMBOLS, value);
+        default: write_register(OVERRIDE_CODE, 32'd40);
+      endcase
+      if (host_cycles > longest) longest = host_cycles;
+      if (n % 4 == 0) check(value[7:0] == 8'h81, $sformatf("FLAGS %02h while stopped", value[7:0]));
+      if (n % 4 == 1) check(value[14], $sformatf("STATUS %08h while stopped shows no lost clock", value));
+    end
+    check(longest <= 3, $sformatf("an access took %0d hclk cycles while the clock was lost", longest));
+    check(dut.state == 4'd1 && ck2 === 1'b0, "state or ck2 moved while stopped");
+
+    run_ck2();
+    words(20);
+    $display("clock back: state %0d, flags %02h, override code %0d", dut.state, dut.flags, dut.override_code);
+    check(dut.state == 4'(ST_FAIL) && dut.flags == 7'b0000001,
+          $sformatf("state %0d, flags %02h after the clock returned", dut.state, dut.flags));
+    check(dut.override_code == 6'd17, "a write made while the clock was lost landed");
+    read_register(FLAGS, value);
+    check(value == 32'h81, $sformatf("FLAGS %08h after the clock returned", value));
+    read_register(STATUS, value);
+    check(value[3:0] == 4'(ST_FAIL) && !value[14], $sformatf("STATUS %08h after the clock returned", value));
+
+    control(CTRL_START, 1'b1);
+    read_register(FLAGS, value);
+    check(value == 32'h0, $sformatf("FLAGS %08h after a new start", value));
+    read_register(STATUS, value);
+    check(value[3:0] == 4'd1, $sformatf("STATUS %08h after a new start", value));
+  endtask
+
+  // Reset with ck2 held stopped: outputs known, the host port answering and
+  // the lost clock flagged, then the clock starts and the port works.
+  task automatic case_clock_stop_reset();
+    logic [31:0] value;
+    int longest;
+    stop_ck2();
+    @(negedge hclk);
+    rstn = 1'b0;
+    #20000;
+    check(!$isunknown({sel, trim, vref_code, scale, zero, park, reg_read_data, reg_busy}) && !reg_busy,
+          "unknown output or busy with rstn low and ck2 stopped");
+    rstn = 1'b1;
+    repeat (4) @(negedge hclk);
+    check(!$isunknown({sel, trim, vref_code, scale, zero, park, reg_read_data, reg_busy}),
+          "unknown output after release with ck2 stopped");
+
+    longest = 0;
+    for (int a = 0; a < 32; a++) begin
+      read_register(5'(a), value);
+      if (host_cycles > longest) longest = host_cycles;
+      check(!$isunknown(value), $sformatf("read of %02h unknown with ck2 stopped", a));
+    end
+    write_register(OVERRIDE_CODE, 32'd9);
+    if (host_cycles > longest) longest = host_cycles;
+    check(longest < WATCHDOG_CYCLES + 20, $sformatf("an access held busy %0d hclk cycles with ck2 stopped", longest));
+    read_register(FLAGS, value);
+    check(value == 32'h80, $sformatf("FLAGS %08h with ck2 stopped through reset", value));
+    read_register(STATUS, value);
+    check(value == 32'h4000, $sformatf("STATUS %08h with ck2 stopped through reset", value));
+    check(!$isunknown({sel, trim, vref_code, scale, zero, park, reg_read_data, reg_busy}),
+          "unknown output after the reads with ck2 stopped");
+
+    run_ck2();
+    words(20);
+    read_register(STATUS, value);
+    check(value[3:0] == 4'(ST_IDLE) && !value[14], $sformatf("STATUS %08h once ck2 runs", value));
+    read_register(FLAGS, value);
+    check(value == 32'h80, $sformatf("FLAGS %08h once ck2 runs, the lost clock kept", value));
+    check(dut.override_code == 6'd0, "a write made while the clock was lost landed");
+    write_register(OVERRIDE_CODE, 32'd9);
+    read_register(OVERRIDE_CODE, value);
+    check(value == 32'd9 && dut.override_code == 6'd9, $sformatf("OVERRIDE_CODE read %08h once ck2 runs", value));
   endtask
 
   initial begin
@@ -354,6 +667,9 @@ module rx_bench;
     else if (case_name == "burst")        case_burst();
     else if (case_name == "edge_stuck")   case_edge_stuck();
     else if (case_name == "manual")       case_manual();
+    else if (case_name == "host_async")   case_host_async();
+    else if (case_name == "clock_stop_cal") case_clock_stop_cal();
+    else if (case_name == "clock_stop_reset") case_clock_stop_reset();
     else check(1'b0, {"unknown case ", case_name});
 
     check(sel_faults == 0, $sformatf("%0d sel faults in %0d changes", sel_faults, sel_changes));

@@ -19,7 +19,8 @@ module train_seq_tb;
   logic [15:0] upper = '0, lower = '0;
   logic [5:0]  code = '0;
   logic        search_step = 1'b0;
-  logic        cal_done = 1'b0, cal_timeout = 1'b0, edge_cal_fail = 1'b0;
+  logic        cal_done = 1'b0, edge_cal_fail = 1'b0;
+  logic [6:0]  abort_flags = '0;
   logic        seeded = 1'b0;
   logic [4:0]  word_errors = '0;
   logic        word_valid = 1'b0;
@@ -41,7 +42,7 @@ module train_seq_tb;
 
   train_seq #(.VREF_TIMEOUT(SHORT_VREF_TIMEOUT)) short_i (
     .wclk, .rstn, .start, .go, .manual, .lock_window, .upper, .lower, .code, .search_step,
-    .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
+    .cal_done, .abort_flags, .edge_cal_fail, .seeded, .word_errors, .word_valid,
     .cal_start(), .park(), .zero(), .vref_code(), .scale(), .loop_hold(), .search_en(),
     .checker_restart(), .state(short_state), .want_pattern(), .waiting(), .provisional(),
     .locked(), .in_data(), .flags(short_flags)
@@ -55,7 +56,7 @@ module train_seq_tb;
 
   train_seq #(.RESET_MANUAL(1)) manual_i (
     .wclk, .rstn, .start(1'b0), .go(1'b0), .manual(reset_manual_level), .lock_window, .upper, .lower, .code,
-    .search_step, .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
+    .search_step, .cal_done, .abort_flags, .edge_cal_fail, .seeded, .word_errors, .word_valid,
     .cal_start(), .park(manual_park), .zero(manual_zero), .vref_code(), .scale(), .loop_hold(),
     .search_en(manual_search_en), .checker_restart(), .state(manual_state), .want_pattern(),
     .waiting(), .provisional(), .locked(), .in_data(manual_in_data), .flags()
@@ -156,9 +157,9 @@ module train_seq_tb;
     for (int b = 0; b < 7; b++) flag_rise[b] = -1;
   endtask
 
-  // Calibration stand-in: done or time-out cal_words after cal_start. As in
-  // offset_cal, a time-out fails every slicer, edge ones included.
-  localparam int CAL_FINISHES = 0, CAL_TIMES_OUT = 1;
+  // Calibration stand-in: done cal_words after cal_start, or never, as when
+  // the word clock stops and only the host's watchdog can end the step.
+  localparam int CAL_FINISHES = 0, CAL_STALLS = 1;
 
   int cal_mode = CAL_FINISHES;
   int cal_words = 10;
@@ -168,18 +169,12 @@ module train_seq_tb;
   always @(posedge wclk) begin
     if (cal_start) begin
       cal_done <= 1'b0;
-      cal_timeout <= 1'b0;
       edge_cal_fail <= 1'b0;
       cal_left = cal_words;
     end else if (cal_left > 0) begin
-      if (cal_left == 1) begin
-        if (cal_mode == CAL_TIMES_OUT) begin
-          cal_timeout <= 1'b1;
-          edge_cal_fail <= 1'b1;
-        end else begin
-          cal_done <= 1'b1;
-          edge_cal_fail <= edge_fail_at_done;
-        end
+      if (cal_left == 1 && cal_mode == CAL_FINISHES) begin
+        cal_done <= 1'b1;
+        edge_cal_fail <= edge_fail_at_done;
       end
       cal_left--;
     end
@@ -908,21 +903,49 @@ module train_seq_tb;
     check(entered[FAIL] == n + 1024 && flags == 7'b0010000,
           $sformatf("stalled scan times out %0d words after SCALE with flags %b", entered[FAIL] - n, flags));
 
-    // a calibration time-out is flagged and training goes on
-    cal_mode = CAL_TIMES_OUT;
-    cal_words = 30;
+    // a watchdog abort in a stalled calibration ends it with CAL_TIMEOUT
+    cal_mode = CAL_STALLS;
     pulse_start();
     check(flags == '0, "start clears SCALE_TIMEOUT");
     clear_log();
-    wait_state(WAIT_MID, 100);
-    check(flags == 7'b0000001 && order_text() == " 2 3" && edge_cal_fail,
-          "CAL_TIMEOUT flagged and training goes on, though the time-out fails the edge slicers too");
-    cal_mode = CAL_FINISHES;
+    tick(100);
+    check(state == CAL, "a stalled calibration holds CAL");
+    abort_flags = 7'b0000001;
+    tick(1);
+    abort_flags = '0;
+    check(state == FAIL && flags == 7'b0000001 && order_text() == " 15",
+          $sformatf("abort in CAL goes to FAIL with CAL_TIMEOUT (flags %b, order%s)", flags, order_text()));
+    tick(20);
+    check(state == FAIL, "FAIL holds after the abort");
 
-    // manual, after a start that sees the last cal_timeout still high
+    // an abort in VREF adds its flag to those already set
+    train_to_prbs_wait();
+    pulse_start();
+    pulse_go();
+    wait_state(WAIT_MID, 100);
+    pulse_go();
+    tick(3);
+    check(state == VREF && flags == 7'b1000000, $sformatf("in VREF with GO_EARLY (state %0d, flags %b)", state, flags));
+    abort_flags = 7'b0000010;
+    tick(1);
+    abort_flags = '0;
+    check(state == FAIL && flags == 7'b1000010, $sformatf("abort in VREF keeps GO_EARLY (flags %b)", flags));
+
+    // manual outranks an abort, and start clears its flag
+    manual = 1'b1;
+    abort_flags = 7'b0000100;
+    tick(1);
+    abort_flags = '0;
+    check(state == DATA && flags == 7'b1000010, $sformatf("manual outranks an abort (state %0d, flags %b)", state,
+          flags));
+    manual = 1'b0;
+    tick(2);
+    check(state == IDLE, "IDLE after manual falls");
+
+    // manual, after a start
     code_mode = CODE_DITHER;
     train_to_prbs_wait();
-    check(flags == '0, "a cal_timeout left from the last calibration sets no flag");
+    check(flags == '0, "start clears the abort's flags");
     pulse_go();
     tick(5);
     manual = 1'b1;
@@ -964,10 +987,10 @@ module train_seq_tb;
     check(state == CAL && vref_code == VREF_RESET, "start in VREF restarts from CAL with vref_code 19");
 
     // reset with the clock stopped after a training that moved every value
-    cal_mode = CAL_TIMES_OUT;
-    pulse_start();
-    wait_state(WAIT_MID, 100);
     cal_mode = CAL_FINISHES;
+    pulse_start();
+    pulse_go();
+    wait_state(WAIT_MID, 100);
     pad_low = 32;
     pad_high = 32;
     pulse_go();
@@ -977,7 +1000,7 @@ module train_seq_tb;
     align_kind = CHECK_GOOD;
     pulse_go();
     wait_state(DATA, 1100);
-    check(vref_code == 6'd32 && scale == 4'd1 && flags == 7'b0000001 && locked, "trained before the second reset");
+    check(vref_code == 6'd32 && scale == 4'd1 && flags == 7'b1000000 && locked, "trained before the second reset");
     @(negedge wclk);
     clock_on = 1'b0;
     #3000;

@@ -19,7 +19,7 @@ BENCHES = {
     "offset_cal_tb": ["reset_sync.sv", "offset_cal.sv"],
     "train_seq_tb": ["reset_sync.sv", "train_seq.sv"],
 }
-MODULES = ["reset_sync", "deser", "phase_loop", "prbs_gen", "prbs_check", "offset_cal", "train_seq", "regs", "rx_logic"]
+MODULES = ["reset_sync", "synchroniser", "deser", "phase_loop", "prbs_gen", "prbs_check", "offset_cal", "train_seq", "regs", "rx_logic"]
 
 VERDICT = re.compile(r"^(\d+) passed, (\d+) failed$")
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "model_tt"
 
 CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst", "edge_stuck",
-         "manual")
+         "manual", "host_async", "clock_stop_cal", "clock_stop_reset")
 
 VERDICT = re.compile(r"^VERDICT (?P<case>\w+) checks=(?P<checks>\d+) failed=(?P<failed>\d+)$")
 RESET = re.compile(r"^RESET outputs=(?P<outputs>\d+) unknown=(?P<unknown>\d+)$")

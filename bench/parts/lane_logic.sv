@@ -27,9 +27,10 @@ module lane_logic (
 
   // The lane runs on register values (manual) from reset: trims, vref_code and
   // scale at their reset values and the loop live from START_CODE, with no
-  // register write during the short deck.
+  // register access during the short deck, so hclk stays low.
   logic        wclk;
-  logic [15:0] reg_read_data;
+  logic [31:0] reg_read_data;
+  logic        reg_busy;
   logic [41:0] trim;
   logic [5:0]  vref_code;
   logic [3:0]  scale;
@@ -38,13 +39,14 @@ module lane_logic (
 
   rx_logic #(.RESET_CODE(START_CODE), .RESET_MANUAL(1)) rx_i (
     .ck2, .rstn, .q, .wclk,
-    .reg_write(1'b0), .reg_address(5'd0), .reg_write_data(16'd0), .reg_read_data,
+    .hclk(1'b0), .reg_write(1'b0), .reg_read(1'b0), .reg_address(5'd0), .reg_write_data(32'd0), .reg_read_data,
+    .reg_busy,
     .sel, .trim, .vref_code, .scale, .zero, .park, .pattern_upper, .pattern_lower
   );
 
   logic [5:0]  code;
   logic [4:0]  early, late;
-  logic [15:0] symbol_errors, symbols_checked;
+  logic [31:0] symbol_errors, symbols_checked;
   logic        seeded, stuck;
 
   assign code            = rx_i.code;

@@ -213,21 +213,65 @@ with the DC gain at -54.9 dB, and 0.678 dB), the early and late votes swapped by
 ## Logic
 
 The receive logic (`rtl/rx_logic.sv`) takes the demux's twelve bits a `ck2` cycle. The deserialiser makes the
-500 MHz word clock and the early and late votes, and everything else runs on that word clock: the phase loop, the
-PRBS checker and generator, offset calibration, the training sequencer and the registers. Every flop resets
-asynchronously to a known value with its release synchronised, so the logic comes out of reset right with `ck2`
-stopped, as it is while the demux holds its divider.
+500 MHz word clock and the early and late votes, and nearly everything runs on that word clock: the phase loop, the
+PRBS checker and generator, offset calibration, the training sequencer and the word side of the registers. The host
+side of the register port runs on the host's own clock `hclk`, which has no fixed relation to the word clock. Every
+flop resets asynchronously to a known value with its release synchronised to its own clock, so the logic comes out of
+reset right with `ck2` stopped, as it is while the demux holds its divider.
+
+### Host port
+
+| port | direction | bits | use |
+| --- | --- | --- | --- |
+| `hclk` | in | 1 | host clock, 500 MHz to 1 GHz |
+| `reg_write` | in | 1 | write request, high for one `hclk` cycle |
+| `reg_read` | in | 1 | read request, high for one `hclk` cycle |
+| `reg_address` | in | 5 | register address, with the request |
+| `reg_write_data` | in | 32 | write data, with the request |
+| `reg_busy` | out | 1 | high from the `hclk` edge that takes the request until the access has ended |
+| `reg_read_data` | out | 32 | read data, valid when `reg_busy` falls and held until the next access |
+
+The host raises `reg_write` or `reg_read` for one cycle and waits for `reg_busy` to fall before its next access.
+Each access goes to the word clock as a toggled request through a two-flop synchroniser, and the word side answers
+with a toggled acknowledge. The address and data stay in host-side registers until the acknowledge is back, so the
+word side always reads them stable. A write lands exactly once, on the word clock edge that takes its request, and a
+CTRL write turns start, go and checker restart into one-word pulses on that same edge, together with the CTRL fields
+that it sets. A read captures every counter and status field on the edge that takes it, and the host side picks the
+addressed one out of that snapshot. A read of SYMBOLS as it passes 0x0000fff0 to 0x00010000 therefore returns one of
+the two, never a mix.
+
+The held address and data and the snapshot cross between the clocks without a synchroniser, because the handshake
+keeps them stable for at least two cycles of the clock that reads them. The constraints must declare `hclk` as its own
+clock and give these paths a maximum delay of one `hclk` period rather than a false path.
+
+#### Watchdog
+
+The word side toggles a heartbeat flop on every word. The host side synchronises it and counts `hclk` cycles since its
+last change, and after 64 cycles without one it calls the word clock lost. With `hclk` at 500 MHz to 1 GHz the
+heartbeat is seen to change every one or two cycles, so 64 cycles are 32 to 64 words. Below 500 MHz the host can
+sample the heartbeat at the same level for a long time and see a loss that is not there. When the word clock is lost:
+
+- FLAGS bit 7 is set and stays set until the next start, and STATUS bit 14 is set for as long as the loss lasts.
+- An access waiting for its acknowledge ends at once, and every access made during the loss ends on the next cycle.
+  Reads return the last snapshot with the two bits above, and writes are dropped. A request that was already in
+  flight when the clock stopped lands when it returns, before any new access.
+- If the sequencer was in a step with a time-out, that step's flag shows in FLAGS at once: flag 0 in CAL, 1 in VREF,
+  2 in ACQ and ALIGN, 4 in SCALE. The same flags go to the sequencer, which enters FAIL with them on the first
+  words after the clock returns.
+
+The host side learns the sequencer's step from a copy that crosses bit by bit. It reads that copy only after 64
+cycles without a heartbeat, when the word side has long been frozen.
 
 ### Registers
 
-Writes take effect at the next word clock, reads are immediate. VREF, SCALE and TRIM0 to TRIM5 are read back as
-the values the lane uses (trained, or the register values in manual mode).
+Every read comes from the snapshot, so VREF, SCALE and TRIM0 to TRIM5 are read back as the values the lane used on
+the edge that took the read (trained, or the register values in manual mode). Counters are 32 bits and saturate.
 
 | address | name | bits |
 | --- | --- | --- |
 | 0x00 | CTRL | 0 start (pulse), 1 go (pulse), 2 manual, 3 hold, 4 override, 5 checker restart (pulse), 9:8 PRBS select (0 PRBS7, 1 PRBS15, 2 PRBS31) |
-| 0x01 | STATUS | 3:0 state, 5:4 wanted far-end pattern (1 middle level, 2 PRBS), 6 waiting for go, 7 lock provisional, 8 locked, 9 data, 10 checker seeded, 11 input stuck, 12 calibration busy, 13 calibration done |
-| 0x02 | FLAGS | 0 calibration time-out, 1 vref time-out, 2 acquisition time-out, 3 alignment time-out, 4 scale time-out, 5 an edge slicer beyond its trim range, 6 a go outside the two waits (dropped); cleared by start |
+| 0x01 | STATUS | 3:0 state, 5:4 wanted far-end pattern (1 middle level, 2 PRBS), 6 waiting for go, 7 lock provisional, 8 locked, 9 data, 10 checker seeded, 11 input stuck, 12 calibration busy, 13 calibration done, 14 word clock lost now |
+| 0x02 | FLAGS | 0 calibration time-out, 1 vref time-out, 2 acquisition time-out, 3 alignment time-out, 4 scale time-out, 5 an edge slicer beyond its trim range, 6 a go outside the two waits (dropped), 7 word clock lost since the last start; cleared by start |
 | 0x03 | CAL_FAIL | 5:0 one bit a slicer whose offset is beyond the trim range |
 | 0x04 | CODE | 5:0 interpolator code |
 | 0x05 | OVERRIDE_CODE | 5:0 target of the override, reached one code a word the shorter way round |
@@ -235,10 +279,10 @@ the values the lane uses (trained, or the register values in manual mode).
 | 0x07 | VREF | 5:0 `vref_code` (reset 19) |
 | 0x08 | SCALE | 3:0 `scale` (reset 9; training starts from 4) |
 | 0x09 to 0x0e | TRIM0 to TRIM5 | 6:0 trim code of slicers 0 to 5 (reset 64) |
-| 0x10 | SYMBOL_ERRORS | checker's symbol errors, saturating |
-| 0x11 | BIT_ERRORS | checker's bit errors, saturating |
-| 0x12 | SYMBOLS | symbols compared, saturating |
-| 0x13 | INVALID | invalid thermometer codes (upper without lower) |
+| 0x10 | SYMBOL_ERRORS | 31:0 checker's symbol errors |
+| 0x11 | BIT_ERRORS | 31:0 checker's bit errors |
+| 0x12 | SYMBOLS | 31:0 symbols compared |
+| 0x13 | INVALID | 31:0 invalid thermometer codes (upper without lower) |
 | 0x14 | RESEEDS | 7:0 seeds dropped after a burst |
 
 Slicers are numbered 0 even upper, 1 even lower, 2 odd upper, 3 odd lower, 4 even edge, 5 odd edge.
@@ -250,7 +294,7 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 
 | state | what happens | ends | time-out and flag |
 | --- | --- | --- | --- |
-| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | 512 words, flag 0; a slicer railed against its range gets its CAL_FAIL bit, and an edge slicer that does so ends training (flag 5, FAIL) |
+| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | watchdog only, flag 0, FAIL; a slicer railed against its range gets its CAL_FAIL bit, and an edge slicer that does so ends training (flag 5, FAIL) |
 | 2 SETTLE | input unparked | 8 words | |
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
 | 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
@@ -270,7 +314,9 @@ The vref search stops on its second reversal rather than its first because a POD
 until the host's request reaches it. The code then climbs on saturated counts, and the first count on the middle
 level only turns the search round.
 
-A calibration time-out sets flag 0 and training goes on with every trim back at 64.
+Calibration has no time-out of its own on the word clock, because its successive approximation always ends after
+62 words. Only a stopped word clock can hold it, and then the watchdog ends it. Every other step with a time-out also
+ends on the watchdog when the word clock stops (section Watchdog).
 
 In manual mode (CTRL.manual) the sequencer sits in DATA with the register values of the trims, `vref_code` and
 `scale`, and clearing the bit returns it to IDLE. The transistor lane deck runs the logic this way from reset, with
