@@ -84,6 +84,7 @@ module regs #(
   // change. hclk must run at 500 MHz to 1 GHz, so a change normally comes
   // every one or two cycles, and 64 cycles are 32 to 64 words.
   localparam int SILENT_LIMIT = 64;
+  localparam int SILENT_BITS  = $clog2(SILENT_LIMIT + 1);
 
   // host access phases
   localparam logic [1:0] READY = 2'd0;
@@ -263,10 +264,10 @@ module regs #(
   end
 
   // watchdog
-  logic [6:0] silent;
-  logic       absent, absent_last, clock_lost;
-  logic [6:0] lost_flags;
-  logic       pending, abort_pending;
+  logic [SILENT_BITS-1:0] silent;
+  logic                   absent, absent_last, clock_lost;
+  logic [6:0]             lost_flags;
+  logic                   pending, abort_pending;
 
   assign absent        = 32'(silent) == SILENT_LIMIT;
   assign pending       = request != acknowledge;
@@ -279,7 +280,7 @@ module regs #(
     end else begin
       heartbeat_last <= heartbeat_host;
       if (heartbeat_host != heartbeat_last) silent <= '0;
-      else if (!absent)                     silent <= silent + 7'd1;
+      else if (!absent)                     silent <= silent + SILENT_BITS'(1);
     end
   end
 

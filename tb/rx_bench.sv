@@ -557,6 +557,7 @@ module rx_bench;
         stopped = $time;
       end
     join
+    $display("the read in flight was released after %0d hclk cycles", host_cycles);
     check(host_cycles < WATCHDOG_CYCLES + 20, $sformatf("the read in flight was released after %0d hclk cycles",
                                                         host_cycles));
 
@@ -579,6 +580,7 @@ module rx_bench;
       if (n % 4 == 0) check(value[7:0] == 8'h81, $sformatf("FLAGS %02h while stopped", value[7:0]));
       if (n % 4 == 1) check(value[14], $sformatf("STATUS %08h while stopped shows no lost clock", value));
     end
+    $display("accesses while stopped: the longest took %0d hclk cycles", longest);
     check(longest <= 3, $sformatf("an access took %0d hclk cycles while the clock was lost", longest));
     check(dut.state == 4'd1 && ck2 === 1'b0, "state or ck2 moved while stopped");
 
@@ -624,6 +626,7 @@ module rx_bench;
     end
     write_register(OVERRIDE_CODE, 32'd9);
     if (host_cycles > longest) longest = host_cycles;
+    $display("accesses with ck2 stopped through reset: the longest took %0d hclk cycles", longest);
     check(longest < WATCHDOG_CYCLES + 20, $sformatf("an access held busy %0d hclk cycles with ck2 stopped", longest));
     read_register(FLAGS, value);
     check(value == 32'h80, $sformatf("FLAGS %08h with ck2 stopped through reset", value));
