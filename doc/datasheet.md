@@ -334,8 +334,8 @@ stand-in for a mismatch draw). The figures below come from CI's run of commit 02
 tables (431 checks, none failed, 73.9 CPU s). On the model whose CTLE is its own circuit and its tt tables, measured
 again with `make model-tables`, the bench passed all 441 checks in 204.4 CPU s (`signoff sim` of the rtl bench,
 commit 7593d0d); each case now also holds the CTLE on its device tables' grid. Its case figures were not copied into
-the table below. With the host port on `hclk`, the bench passed all 15 417 checks of its thirteen cases in 281.9 CPU s
-(`signoff sim` of the rtl bench, commit c9515f4), and the three host port cases and the reset test below give that
+the table below. With the host port on `hclk`, the bench passed all 15 417 checks of its thirteen cases in 297.2 CPU s
+(`signoff sim` of the rtl bench, commit 4fbbdf4), and the three host port cases and the reset test below give that
 run's figures.
 
 | case | what it does | result |
@@ -351,8 +351,8 @@ run's figures.
 | `edge_stuck` | both edge slicers offset beyond the trim range | CAL_FAIL 110000, FAIL with flag 5, no lock |
 | `manual` | register values in manual mode, then manual cleared | data on the register values, then IDLE on the trained ones |
 | `host_async` | 600 random writes and reads in IDLE with random gaps, go and checker restart among them, then training and random reads of SYMBOLS in data until it passes 0x00010200 | every write in the word domain's copy when busy falls, 600 accesses taken for 600 made, 43 go and 46 restart pulses of one word for as many written; 298 SYMBOLS reads, each a value the counter held during the read and none lower than the last, one of them across the carry into bit 16 (0x0000ffd0 to 0x00010050 during the read, 0x00010020 read); 49 to 76 accesses in each 100 ps of the word |
-| `clock_stop_cal` | `ck2` stopped five words into calibration with a read in flight, restarted after 40 more accesses | the read released, FLAGS 0x81 (calibration time-out, word clock lost) 70 `hclk` cycles after the stop, every later access over within 3 cycles and the write among them dropped; FAIL with flag 0 once `ck2` is back, and a start clears both flags |
-| `clock_stop_reset` | `rstn` pulsed with `ck2` stopped, every address read, then `ck2` restarted | no unknown output, every access over within 84 `hclk` cycles, FLAGS 0x80 and STATUS 0x4000; IDLE once `ck2` runs, the lost-clock flag kept, and a write read back through the handshake |
+| `clock_stop_cal` | `ck2` stopped five words into calibration with a read in flight, restarted after 40 more accesses | the read released after 69 `hclk` cycles, FLAGS 0x81 (calibration time-out, word clock lost) 70 cycles after the stop, every later access over within 2 cycles and the write among them dropped; FAIL with flag 0 once `ck2` is back, and a start clears both flags |
+| `clock_stop_reset` | `rstn` pulsed with `ck2` stopped, every address read, then `ck2` restarted | no unknown output, every access over within 63 `hclk` cycles, FLAGS 0x80 and STATUS 0x4000; IDLE once `ck2` runs, the lost-clock flag kept, and a write read back through the handshake |
 | reset test | `rx_logic` reset with `ck2` stopped, in Icarus | 0 of 3528 output bits unknown, the host port's included |
 
 Every case also checks that each `sel` change toggles exactly one wire at least a word after the last, and that the
