@@ -171,9 +171,10 @@ module prbs_check_tb;
   // they were registered with.
   int monitor_words = 0;
   int monitor_wrong = 0;
+  bit presetting = 1'b0;
 
   function automatic logic [31:0] saturate(input longint count);
-    return (count > 64'hffffffff) ? '1 : 32'(count);
+    return (count > 64'hffffffff) ? 32'hffffffff : 32'(count);
   endfunction
 
   always @(posedge wclk) begin
@@ -185,7 +186,7 @@ module prbs_check_tb;
     restart_before = restart;
     rstn_before    = rstn;
     #20;
-    if (rstn_before && rstn && !restart_before) begin
+    if (rstn_before && rstn && !restart_before && !presetting) begin
       monitor_words++;
       if (word_valid !== seeded_before ||
           (word_valid && (symbol_errors != saturate(longint'(errors_before) + word_errors) ||
@@ -499,23 +500,24 @@ module prbs_check_tb;
     sample();
     check(seeded, "seeded before the saturation run");
 
-    // The counters start 65 600 short of the top, which also crosses the carry
-    // out of the low half. A released force leaves the value in place, and it
-    // comes after the word monitor's own look at this edge.
-    #20;
-    force dut.symbol_errors   = 32'hfffe_ffc0;
-    force dut.bit_errors      = 32'hfffe_ffc0;
+    // Counters are preset near the top between two words, since 32 bits never
+    // fill in a bench and a missed word would lose the seed. The preset lies
+    // below 0xffff0000, so the run also carries out of the low half.
+    presetting = 1'b1;
+    force dut.symbol_errors = 32'hfffe_ffc0;
+    force dut.bit_errors = 32'hfffe_ffc0;
     force dut.invalid_symbols = 32'hfffe_ffc0;
     force dut.symbols_checked = 32'hfffe_ffc0;
-    #1;
+    #10;
     release dut.symbol_errors;
     release dut.bit_errors;
     release dut.invalid_symbols;
     release dut.symbols_checked;
+    #20 presetting = 1'b0;
     wrong_words = 0;
     next_word = 2;
-    while (next_word < 16000 && (symbol_errors != '1 || bit_errors != '1 ||
-                                 invalid_symbols != '1 || symbols_checked != '1)) begin
+    while (next_word < 16000 && (symbol_errors != '1 || bit_errors != '1 || invalid_symbols != '1 ||
+                                 symbols_checked != '1)) begin
       if (bit_errors <= symbol_errors && bit_errors <= invalid_symbols) put_word(16 * next_word, MIDDLE);
       else if (invalid_symbols <= symbol_errors)                        put_word(16 * next_word, NO_CODE);
       else                                                              put_word(16 * next_word, ROTATE);
