@@ -323,7 +323,7 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 
 | state | what happens | ends | time-out and flag |
 | --- | --- | --- | --- |
-| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (2 words of flush and 16 decisions a step, a final rail check) | calibration done (62 words) | watchdog only, flag 0, FAIL; a slicer railed against its range gets its CAL_FAIL bit, and an edge slicer that does so ends training (flag 5, FAIL) |
+| 1 CAL | input parked at `vref`, thresholds zeroed; 30 words for the references to settle, then a 7-step successive approximation on all six trims at once (3 words of flush and 16 decisions a step, a final rail check) | calibration done (70 words) | watchdog only, flag 0, FAIL; a slicer railed against its range gets its CAL_FAIL bit, and an edge slicer that does so ends training (flag 5, FAIL) |
 | 2 SETTLE | input unparked | 8 words | |
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
 | 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
@@ -344,7 +344,7 @@ until the host's request reaches it. The code then climbs on saturated counts, a
 level only turns the search round.
 
 Calibration has no time-out of its own on the word clock, because its successive approximation always ends after
-62 words. Only a stopped word clock can hold it, and then the watchdog ends it. Every other step with a time-out also
+70 words. Only a stopped word clock can hold it, and then the watchdog ends it. Every other step with a time-out also
 ends on the watchdog when the word clock stops (section Watchdog).
 
 In manual mode (CTRL.manual) the sequencer sits in DATA with the register values of the trims, `vref_code` and
