@@ -61,10 +61,6 @@ takes its start code once the override is on and expects as many moves as the co
 limit above 127 host cycles was never reached and `reg_busy` would hang on a stopped word clock. A copy with a limit
 of 400 cycles failed the case `clock_stop_cal`. The counter's width now follows the limit.
 
-**Calibration would have judged steps on the old trim.** Registering each word again on the word clock delays what
-calibration sees by one word, so two flush words after a trim change no longer cover the decisions made before it.
-Calibration now lets three words go by, and the offset bench's and the unit bench's word pipes hold three words.
-
 ## Lane bench
 
 **Behavioural stand-ins failed their operating point.** B-sources divided by `v(vdd)`, which is zero at the first Newton iteration. They now divide by the parameter `vdd`.
