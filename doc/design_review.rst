@@ -914,6 +914,60 @@ commit ecaf6dd (schematic, seed-1 mismatch, trained codes) unless the row says o
        bench).
      - ``vref_drift_wire1`` and ``_wire2`` at every point: -0.02 to -0.09 mV against 0.1 mV.
 
+Review of revision 2
+--------------------
+
+Revision 2 of the plan (slicer trim through the threshold pair, an interpolator of rising edges, the logic's clocking
+and host port, threshold training on each eye) was reviewed before any of it was built. The logic's part is built;
+the slicer's and the interpolator's are not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R2-1
+     - high
+     - Each data slicer's eye scan runs on the model, whose trips come from a table taken at zero threshold, so the
+       codes handed to the lane miss the working-threshold shift (7 mV sigma, 19 mV worst of 32).
+     - The lane's front-end table measures each data slicer's trip at its working threshold.
+     - Not covered yet (the slicer's revision 2). The lane prints each data slicer's threshold error on
+       transistors at every point (pending ``threshold_upper_tt`` and ``threshold_lower_tt``).
+   * - R2-2
+     - high
+     - A pulse-sum model with one gain makes two equal eyes, and at ``ss_cold`` overstates the smaller one by
+       15.7 mV.
+     - The model maps every sample through the CTLE's measured three-level curve; the CTLE keeps a 10 % spacing
+       budget.
+     - ``model_eye_agreement`` at every corner with wire loads doubled (the margin table); the spacing budget is
+       pending ``ctle_linearity``.
+   * - R2-3
+     - medium
+     - A current DAC from the unspread ``iref`` spreads 1.35 with the resistors alone against a 1.41 window, and
+       its 0.2 uA units sit near threshold.
+     - A resistor DAC whose steps are ratios of a fixed fraction of VDDQ.
+     - Not covered yet (the slicer's revision 2).
+   * - R2-4
+     - medium
+     - Duty-cycle and data-to-edge errors become differences between independent cores, about 4.1 ps at 3 sigma
+       with 2-fin units against +-2 ps.
+     - Units and squarers sized for matching between cores, quadrature within +-0.5 ps.
+     - Not covered yet (the interpolator's revision 2).
+   * - R2-5
+     - high
+     - The word clock is ``ck2`` divided by four, so with no WCK, a dead buffer or ``rstn`` holding the demux every
+       word-domain time-out stops, and host accesses wait for good.
+     - A watchdog in the host clock's domain on a heartbeat that toggles every word sets a flag, ends calibration
+       or training with its time-out flag and releases pending accesses; asynchronous resets in the word domain.
+     - Logic cases ``clock_stop_cal`` (``ck2`` stopped in calibration: the time-out and lost-clock flags readable
+       within the watchdog's 64 host cycles, FAIL with the flag once ``ck2`` returns) and ``clock_stop_reset``
+       (``ck2`` stopped through reset: no unknown output, no access hangs), in the ``rtl`` bench; copies of the
+       register port with the abort held at zero or a 400-cycle limit fail ``clock_stop_cal`` (hand runs).
+
 Review of revision 3
 --------------------
 
