@@ -55,7 +55,7 @@ module rx_logic #(
   logic [41:0] cal_trim;
   logic [5:0]  trained_vref_code;
   logic [3:0]  trained_scale;
-  logic        loop_hold, search_en, train_restart;
+  logic        search_en, train_restart;
   logic [5:0]  code;
   logic        search_step;
 
@@ -81,7 +81,7 @@ module rx_logic #(
     .cal_done, .cal_timeout, .edge_cal_fail(|cal_fail[5:4]), .seeded, .word_errors, .word_valid,
     .cal_start, .park, .zero,
     .vref_code(trained_vref_code), .scale(trained_scale),
-    .loop_hold, .search_en, .checker_restart(train_restart),
+    .search_en, .checker_restart(train_restart),
     .state, .want_pattern, .waiting, .provisional, .locked, .in_data, .flags
   );
 
@@ -97,7 +97,7 @@ module rx_logic #(
   // phase loop
   phase_loop #(.RESET_CODE(RESET_CODE)) loop_i (
     .wclk, .rstn, .early, .late, .threshold(loop_threshold),
-    .hold(hold | loop_hold), .search_en(search_en & ~manual),
+    .hold, .search_en(search_en & ~manual),
     .override_en, .override_code, .code, .sel, .search_step
   );
 

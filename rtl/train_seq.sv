@@ -2,10 +2,10 @@
 
 // Training sequencer on the word clock. A start pulse runs offset calibration,
 // trains vref_code while the far end holds its middle level, acquires phase with
-// the loop's search on, aligns the PRBS checker and scans scale for the middle
-// of the error-free range before the lane goes to data. The two waits for the
-// far end last until a go pulse, and every other step has a time-out with its
-// own sticky flag.
+// the loop's search on, aligns the PRBS checker and scans scale, with the loop
+// still tracking, for the middle of the error-free range before the lane goes
+// to data. The two waits for the far end last until a go pulse, and every other
+// step has a time-out with its own sticky flag.
 module train_seq #(
   parameter bit RESET_MANUAL = 0,
   // A search from code 19 reaches a rail within 648 words of go, but one that
@@ -34,7 +34,6 @@ module train_seq #(
   output logic        zero,
   output logic [5:0]  vref_code,
   output logic [3:0]  scale,
-  output logic        loop_hold,
   output logic        search_en,
   output logic        checker_restart,
   output logic [3:0]  state,
@@ -81,8 +80,9 @@ module train_seq #(
   localparam int VREF_MARGIN       = 4;
   localparam int VREF_FIRST_WAIT   = 30;
   localparam int VREF_STEP_WAIT    = 12;
-  localparam int LOCK_SPAN         = 6;
-  localparam int LOCK_REVERSALS    = 2;
+  localparam int LOCK_STEP_EIGHTHS = 5;
+  localparam int LOCK_TURN_SHARE   = 4;
+  localparam int LOCK_REVERSAL_DIV = 16;
   localparam int ACQ_TIMEOUT       = 4096;
   localparam int ALIGN_WORDS       = 16;
   localparam int ALIGN_TIMEOUT     = 128;
@@ -110,7 +110,6 @@ module train_seq #(
   typedef struct packed {
     logic       park;
     logic       zero;
-    logic       loop_hold;
     logic       search_en;
     logic       waiting;
     logic       provisional;
@@ -149,10 +148,7 @@ module train_seq #(
         l.provisional  = 1'b1;
         l.want_pattern = PATTERN_PRBS;
       end
-      SCALE: begin
-        l.loop_hold    = 1'b1;
-        l.want_pattern = PATTERN_PRBS;
-      end
+      SCALE: l.want_pattern = PATTERN_PRBS;
       DATA: l.in_data = 1'b1;
       default: ;
     endcase
@@ -185,10 +181,11 @@ module train_seq #(
   logic        reversed, reversed_next, manual_before;
 
   logic [7:0]  window, window_next;
-  logic [2:0]  above, above_next, below, below_next;
+  logic [8:0]  steps, steps_next;
+  logic [7:0]  reversals, reversals_next, turns, turns_next;
   logic        wide, wide_next;
   logic        stepped, stepped_next, stepped_up, stepped_up_next;
-  logic [1:0]  reversals, reversals_next;
+  logic        reversed_last, reversed_last_next;
   logic [5:0]  last_code;
 
   logic [4:0]  clean, clean_next;
@@ -199,46 +196,43 @@ module train_seq #(
   logic [3:0]  run_start, run_start_next, best_start, best_start_next;
   logic [4:0]  run_length, run_length_next, best_length, best_length_next;
 
-  // Lock is judged on consecutive, non-overlapping windows of LOCK_WINDOW
-  // words. Span, reversals and the last direction restart at every window's
-  // start, which keeps the detector to 25 flops instead of a 256-word history.
-  // A search step spoils its window: it means words went by without a vote,
+  // Lock is judged on consecutive, non-overlapping windows of window_length
+  // words, with counters that restart at every window's start. A window locks
+  // with steps on at least 5/8 of its words, at least window_length/16
+  // reversals and at most one turn (a reversal straight after another) in four
+  // reversals. At the reset loop threshold a locked loop steps on most words
+  // and overshoots by its latency, so it rarely turns, while random votes give
+  // every step an independent direction and turn on half their reversals.
+  //
+  // A search step spoils its window. It means words went by without a vote,
   // and random votes next to such a quiet zone can hold the code in a few
   // codes just as a locked loop does.
-  logic [8:0] window_length;
-  logic [5:0] delta;
-  logic       step_up, step_down;
-  logic       lock_end, lock_found;
+  logic [8:0]  window_length;
+  logic [5:0]  delta;
+  logic        step_up, step_down, reversal;
+  logic        lock_end, lock_found;
 
   assign window_length = 9'd32 << lock_window;
   assign delta         = code - last_code;
   assign step_up       = delta == 6'd1;
   assign step_down     = delta == 6'd63;
+  assign reversal      = stepped && ((step_up && !stepped_up) || (step_down && stepped_up));
 
   always_comb begin
-    above_next      = above;
-    below_next      = below;
-    stepped_next    = stepped | step_up | step_down;
-    stepped_up_next = step_up | (stepped_up & ~step_down);
-    reversals_next  = reversals;
-    wide_next       = wide | search_step | (delta != 6'd0 && !step_up && !step_down);
-
-    // above = code - min, below = max - code, both unwrapped
-    if (step_up) begin
-      above_next = above + 3'd1;
-      if (below != 3'd0) below_next = below - 3'd1;
-    end else if (step_down) begin
-      below_next = below + 3'd1;
-      if (above != 3'd0) above_next = above - 3'd1;
-    end
-    if (32'(above_next) + 32'(below_next) > LOCK_SPAN - 1) wide_next = 1'b1;
-
-    if (stepped && ((step_up && !stepped_up) || (step_down && stepped_up)) && reversals != 2'd3)
-      reversals_next = reversals + 2'd1;
+    stepped_next       = stepped | step_up | step_down;
+    stepped_up_next    = step_up | (stepped_up & ~step_down);
+    steps_next         = steps + 9'(step_up | step_down);
+    reversals_next     = reversals + 8'(reversal);
+    turns_next         = turns + 8'(reversal & reversed_last);
+    reversed_last_next = (step_up | step_down) ? reversal : reversed_last;
+    wide_next          = wide | search_step | (delta != 6'd0 && !step_up && !step_down);
 
     window_next = window + 8'd1;
     lock_end    = {1'b0, window} >= window_length - 9'd1;
-    lock_found  = lock_end && !wide_next && 32'(reversals_next) >= LOCK_REVERSALS;
+    lock_found  = lock_end && !wide_next
+                  && 32'(steps_next) * 8 >= LOCK_STEP_EIGHTHS * 32'(window_length)
+                  && 32'(reversals_next) * LOCK_REVERSAL_DIV >= 32'(window_length)
+                  && 32'(turns_next) * LOCK_TURN_SHARE <= 32'(reversals_next);
   end
 
   // sequence
@@ -403,6 +397,8 @@ module train_seq #(
           end
         end
 
+        // The loop stays live here, because a held loop under low-frequency
+        // jitter sees errors at every scale code.
         SCALE: begin
           if (32'(timer) >= SCALE_TIMEOUT - 1) begin
             flags_next[SCALE_TIMEOUT_FLAG] = 1'b1;
@@ -484,7 +480,6 @@ module train_seq #(
 
   assign park         = levels.park;
   assign zero         = levels.zero;
-  assign loop_hold    = levels.loop_hold;
   assign search_en    = levels.search_en;
   assign waiting      = levels.waiting;
   assign provisional  = levels.provisional;
@@ -546,32 +541,35 @@ module train_seq #(
   // lock detector, cleared outside ACQ so that every entry starts a window
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      last_code  <= '0;
-      window     <= '0;
-      above      <= '0;
-      below      <= '0;
-      wide       <= 1'b0;
-      stepped    <= 1'b0;
-      stepped_up <= 1'b0;
-      reversals  <= '0;
+      last_code     <= '0;
+      window        <= '0;
+      steps         <= '0;
+      reversals     <= '0;
+      turns         <= '0;
+      wide          <= 1'b0;
+      stepped       <= 1'b0;
+      stepped_up    <= 1'b0;
+      reversed_last <= 1'b0;
     end else begin
       last_code <= code;
       if (state != ACQ || state_next != ACQ || lock_end) begin
-        window     <= '0;
-        above      <= '0;
-        below      <= '0;
-        wide       <= 1'b0;
-        stepped    <= 1'b0;
-        stepped_up <= 1'b0;
-        reversals  <= '0;
+        window        <= '0;
+        steps         <= '0;
+        reversals     <= '0;
+        turns         <= '0;
+        wide          <= 1'b0;
+        stepped       <= 1'b0;
+        stepped_up    <= 1'b0;
+        reversed_last <= 1'b0;
       end else begin
-        window     <= window_next;
-        above      <= above_next;
-        below      <= below_next;
-        wide       <= wide_next;
-        stepped    <= stepped_next;
-        stepped_up <= stepped_up_next;
-        reversals  <= reversals_next;
+        window        <= window_next;
+        steps         <= steps_next;
+        reversals     <= reversals_next;
+        turns         <= turns_next;
+        wide          <= wide_next;
+        stepped       <= stepped_next;
+        stepped_up    <= stepped_up_next;
+        reversed_last <= reversed_last_next;
       end
     end
   end

@@ -48,6 +48,54 @@ module rx_bench;
     previous_sel = sel;
   end
 
+  // lock windows counted from the code as the sequencer counts them, in ACQ and DATA
+  int window_words = 0, window_steps = 0, window_reversals = 0, window_turns = 0;
+  int window_direction = 0;
+  bit window_reversed = 1'b0;
+  int window_state = -1;
+  int last_window_code = 0;
+
+  always @(posedge wclk) begin
+    int step;
+    step = 0;
+    if (dut.code == 6'(last_window_code + 1)) step = 1;
+    else if (dut.code == 6'(last_window_code - 1)) step = -1;
+    if (dut.state != window_state) begin
+      window_words = 0;
+      window_steps = 0;
+      window_reversals = 0;
+      window_turns = 0;
+      window_direction = 0;
+      window_reversed = 1'b0;
+      window_state = dut.state;
+    end
+    if (dut.state == ST_ACQ || dut.state == ST_DATA) begin
+      window_words++;
+      if (step != 0) begin
+        window_steps++;
+        if (window_direction != 0 && step != window_direction) begin
+          window_reversals++;
+          if (window_reversed) window_turns++;
+          window_reversed = 1'b1;
+        end else begin
+          window_reversed = 1'b0;
+        end
+        window_direction = step;
+      end
+      if (window_words == 32 << dut.lock_window) begin
+        $display("LOCK_WINDOW state=%0d words=%0d steps=%0d reversals=%0d turns=%0d", dut.state, window_words,
+                 window_steps, window_reversals, window_turns);
+        window_words = 0;
+        window_steps = 0;
+        window_reversals = 0;
+        window_turns = 0;
+        window_direction = 0;
+        window_reversed = 1'b0;
+      end
+    end
+    last_window_code = dut.code;
+  end
+
   // training, with the far end answering each request
   int far_lag = 0;
   int go_delay = 0;
@@ -192,16 +240,20 @@ module rx_bench;
     $display("acquisition from 64 start codes: %0d misses", misses);
   endtask
 
-  task automatic case_random_votes();
+  // +votes_seed=N replaces the case's seed for hand runs over many seeds.
+  task automatic case_random_votes(input longint unsigned seed);
     bit reached;
     int used, declared;
+    longint unsigned chosen;
+    if ($value$plusargs("votes_seed=%d", chosen)) seed = chosen;
+    $display("random edge votes: seed %0d", seed);
     for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
     declared = 0;
     fork
       // the edge slicers die once they are calibrated, so the votes alone are random
       begin
         wait (dut.state == 4'(ST_ACQ));
-        model.set_random_edges(1'b1, 64'd7);
+        model.set_random_edges(1'b1, seed);
       end
       forever begin
         @(posedge wclk);
@@ -214,6 +266,23 @@ module rx_bench;
     check(declared == 0, $sformatf("lock declared for %0d words", declared));
     check(!reached && !dut.in_data, "random votes reached data");
     check(dut.flags[FLAG_ACQ_TIMEOUT], "no acquisition time-out flag");
+  endtask
+
+  // Training and data under sinusoidal jitter on the far end's launch, with
+  // 1 ps rms of random jitter on every sampling instant. +sj_uipp=X replaces
+  // the case's amplitude for hand runs.
+  task automatic case_train_jitter(input real hz, input real uipp);
+    bit reached;
+    real chosen;
+    if ($value$plusargs("sj_uipp=%f", chosen)) uipp = chosen;
+    for (int s = 0; s < 6; s++) model.offset_mv[s] = draw[s];
+    model.set_random_jitter(1.0, 64'd3);
+    model.sj_hz = hz;
+    model.sj_uipp = uipp;
+    to_data(reached);
+    check(dut.flags == '0, $sformatf("flags %0h after training under %0.2f UIpp at %0.0f MHz", dut.flags, uipp,
+                                     hz * 1.0e-6));
+    if (reached) check_data(2048, $sformatf("data under %0.2f UIpp at %0.0f MHz", uipp, hz * 1.0e-6));
   endtask
 
   // The far end idles at its top level until the host's request reaches it,
@@ -344,16 +413,20 @@ module rx_bench;
     watch_sel = 1'b1;
     write_register(CTRL, ctrl);
 
-    if (case_name == "train_tt")          case_train_tt();
-    else if (case_name == "cal_fail")     case_cal_fail();
-    else if (case_name == "acquire_all")  case_acquire_all();
-    else if (case_name == "random_votes") case_random_votes();
-    else if (case_name == "handshake")    case_handshake();
-    else if (case_name == "override")     case_override();
-    else if (case_name == "idle")         case_idle();
-    else if (case_name == "burst")        case_burst();
-    else if (case_name == "edge_stuck")   case_edge_stuck();
-    else if (case_name == "manual")       case_manual();
+    if (case_name == "train_tt")                 case_train_tt();
+    else if (case_name == "cal_fail")            case_cal_fail();
+    else if (case_name == "acquire_all")         case_acquire_all();
+    else if (case_name == "random_votes")        case_random_votes(64'd7);
+    else if (case_name == "random_votes_seed3")  case_random_votes(64'd3);
+    else if (case_name == "random_votes_seed11") case_random_votes(64'd11);
+    else if (case_name == "train_jitter_2mhz")   case_train_jitter(2.0e6, 0.3);
+    else if (case_name == "train_jitter_100mhz") case_train_jitter(1.0e8, 0.1);
+    else if (case_name == "handshake")           case_handshake();
+    else if (case_name == "override")            case_override();
+    else if (case_name == "idle")                case_idle();
+    else if (case_name == "burst")               case_burst();
+    else if (case_name == "edge_stuck")          case_edge_stuck();
+    else if (case_name == "manual")              case_manual();
     else check(1'b0, {"unknown case ", case_name});
 
     check(sel_faults == 0, $sformatf("%0d sel faults in %0d changes", sel_faults, sel_changes));

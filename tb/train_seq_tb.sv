@@ -27,7 +27,7 @@ module train_seq_tb;
   logic        cal_start, park, zero;
   logic [5:0]  vref_code;
   logic [3:0]  scale;
-  logic        loop_hold, search_en, checker_restart;
+  logic        search_en, checker_restart;
   logic [3:0]  state;
   logic [1:0]  want_pattern;
   logic        waiting, provisional, locked, in_data;
@@ -42,7 +42,7 @@ module train_seq_tb;
   train_seq #(.VREF_TIMEOUT(SHORT_VREF_TIMEOUT)) short_i (
     .wclk, .rstn, .start, .go, .manual, .lock_window, .upper, .lower, .code, .search_step,
     .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
-    .cal_start(), .park(), .zero(), .vref_code(), .scale(), .loop_hold(), .search_en(),
+    .cal_start(), .park(), .zero(), .vref_code(), .scale(), .search_en(),
     .checker_restart(), .state(short_state), .want_pattern(), .waiting(), .provisional(),
     .locked(), .in_data(), .flags(short_flags)
   );
@@ -56,7 +56,7 @@ module train_seq_tb;
   train_seq #(.RESET_MANUAL(1)) manual_i (
     .wclk, .rstn, .start(1'b0), .go(1'b0), .manual(reset_manual_level), .lock_window, .upper, .lower, .code,
     .search_step, .cal_done, .cal_timeout, .edge_cal_fail, .seeded, .word_errors, .word_valid,
-    .cal_start(), .park(manual_park), .zero(manual_zero), .vref_code(), .scale(), .loop_hold(),
+    .cal_start(), .park(manual_park), .zero(manual_zero), .vref_code(), .scale(),
     .search_en(manual_search_en), .checker_restart(), .state(manual_state), .want_pattern(),
     .waiting(), .provisional(), .locked(), .in_data(manual_in_data), .flags()
   );
@@ -115,7 +115,6 @@ module train_seq_tb;
           $sformatf("state code %0d", state));
     check(park == (state == CAL), $sformatf("park %b in state %0d", park, state));
     check(zero == (state >= CAL && state <= WAIT_PRBS), $sformatf("zero %b in state %0d", zero, state));
-    check(loop_hold == (state == SCALE), $sformatf("loop_hold %b in state %0d", loop_hold, state));
     check(search_en == (state == ACQ), $sformatf("search_en %b in state %0d", search_en, state));
     check(waiting == (state == WAIT_MID || state == WAIT_PRBS), $sformatf("waiting %b in state %0d", waiting, state));
     check(provisional == (state == ALIGN), $sformatf("provisional %b in state %0d", provisional, state));
@@ -232,29 +231,54 @@ module train_seq_tb;
   end
 
   // phase loop stand-in
+  // The locked loop at the default threshold runs up and down over about
+  // four codes, which CODE_CYCLE copies with runs of three steps. CODE_RUNS
+  // plays code_runs as runs of steps with alternating directions.
   localparam int CODE_HOLD = 0, CODE_DITHER = 1, CODE_WALK = 2, CODE_TRIANGLE = 3, CODE_SQUARE = 4;
+  localparam int CODE_CYCLE = 5, CODE_RUNS = 6;
 
   int code_mode = CODE_HOLD;
-  int code_base = 20, code_period = 4, code_span = 6;
+  int code_base = 20, code_period = 4, code_span = 6, code_slow = 1;
   int code_phase = 0;
+  int code_runs [$];
+  int runs_position = 0, runs_index = 0, runs_left = 0, runs_direction = 1;
   int search_at [$];
+  int search_lift = 0;
 
   always @(negedge wclk) begin
     int p;
+    logic [5:0] shaped;
     code_phase++;
     search_step = 1'b0;
     foreach (search_at[i])
       if (search_at[i] == word + 1) search_step = 1'b1;
     case (code_mode)
-      CODE_DITHER: code = 6'(code_base + code_phase % 2);
-      CODE_WALK:   code = 6'(code_base + code_phase / code_period);
-      CODE_SQUARE: code = 6'(code_base + ((code_phase % code_period < code_period / 2) ? 0 : 1));
+      CODE_DITHER: shaped = 6'(code_base + code_phase % 2);
+      CODE_WALK:   shaped = 6'(code_base + code_phase / code_period);
+      CODE_SQUARE: shaped = 6'(code_base + ((code_phase % code_period < code_period / 2) ? 0 : 1));
       CODE_TRIANGLE: begin
         p = code_phase % (2 * (code_span - 1));
-        code = 6'(code_base + ((p < code_span) ? p : 2 * (code_span - 1) - p));
+        shaped = 6'(code_base + ((p < code_span) ? p : 2 * (code_span - 1) - p));
       end
-      default: code = 6'(code_base);
+      CODE_CYCLE: begin
+        p = (code_phase / code_slow) % 6;
+        shaped = 6'(code_base + ((p < 4) ? p : 6 - p));
+      end
+      CODE_RUNS: begin
+        if (runs_left == 0) begin
+          runs_index = (runs_index + 1) % code_runs.size();
+          runs_left = code_runs[runs_index];
+          runs_direction = -runs_direction;
+        end
+        runs_position += runs_direction;
+        runs_left--;
+        shaped = 6'(code_base + runs_position);
+      end
+      default: shaped = 6'(code_base);
     endcase
+    // a search step moves the code one up from where it is, as in phase_loop
+    if (search_step) search_lift = int'(6'(code + 6'd1 - shaped));
+    code = 6'(shaped + search_lift);
   end
 
   // Checker stand-in, registered like prbs_check. In SCALE the kind follows
@@ -359,6 +383,7 @@ module train_seq_tb;
 
   // calibration, settle and a one-decision vref step, left in WAIT_PRBS
   task automatic train_to_prbs_wait;
+    search_lift = 0;
     cal_mode = CAL_FINISHES;
     cal_words = 10;
     data_mode = DATA_CONSTANT;
@@ -370,7 +395,7 @@ module train_seq_tb;
   endtask
 
   task automatic train_to_scale;
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     code_base = 20;
     align_kind = CHECK_GOOD;
     lock_window = 2'd0;
@@ -410,10 +435,10 @@ module train_seq_tb;
     #100;
     rstn = 1'b0;
     #400;
-    check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
+    check((^{cal_start, park, zero, vref_code, scale, search_en, checker_restart, state,
               want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx,
           "no unknown output in reset before the first clock edge");
-    check(state == IDLE && !park && !zero && vref_code == VREF_RESET && scale == SCALE_RESET && !loop_hold &&
+    check(state == IDLE && !park && !zero && vref_code == VREF_RESET && scale == SCALE_RESET &&
           !search_en && !checker_restart && !cal_start && want_pattern == 2'd0 && !waiting &&
           !provisional && !locked && !in_data && flags == '0, "reset values");
     check(manual_state == DATA && manual_in_data && !manual_search_en && !manual_park && !manual_zero,
@@ -444,7 +469,7 @@ module train_seq_tb;
     data_mode = DATA_PAD;
     pad_low = 27;
     pad_high = 27;
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     code_base = 20;
     align_kind = CHECK_GOOD;
     set_scale_kinds(5, 11);
@@ -498,7 +523,7 @@ module train_seq_tb;
     check(order_text() == " 1 2 3 4 5 6 7 8 9",
           $sformatf("state order%s", order_text()));
     check(scale == 4'd8, $sformatf("scale 8 from the run 5 to 11 (%0d)", scale));
-    check(locked && in_data && !loop_hold && !search_en && flags == 7'b1000000,
+    check(locked && in_data && !search_en && flags == 7'b1000000,
           $sformatf("DATA locked, GO_EARLY the only flag (flags %b)", flags));
     check(scale_steps.size() == 17, $sformatf("16 scale codes and the pick (%0d)", scale_steps.size()));
     check(restarts.size() == 18, $sformatf("18 checker restarts (%0d)", restarts.size()));
@@ -639,7 +664,7 @@ module train_seq_tb;
     data_mode = DATA_PAD;
     pad_low = 23;
     pad_high = 23;
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     code_base = 20;
     align_kind = CHECK_GOOD;
     lock_window = 2'd0;
@@ -689,7 +714,7 @@ module train_seq_tb;
 
     // lock window length
     for (int w = 0; w < 4; w++) begin
-      code_mode = CODE_DITHER;
+      code_mode = CODE_CYCLE;
       code_base = 20;
       lock_window = 2'(w);
       align_kind = CHECK_GOOD;
@@ -702,21 +727,61 @@ module train_seq_tb;
                                                             w, 32 << w, entered[ALIGN] - go_word));
     end
 
-    // lock needs six codes at most and two reversals
-    for (int i = 0; i < 2; i++) begin
-      code_mode = CODE_TRIANGLE;
-      code_base = 10;
-      code_span = 6 + i;
-      lock_window = 2'd0;
-      train_to_prbs_wait();
-      clear_log();
-      pulse_go();
-      tick(4200);
-      if (i == 0)
-        check(entered[ALIGN] == go_word + 32, "a code sweeping six codes locks");
-      else
-        check(align_entries == 0 && state == FAIL, "a code sweeping seven codes never locks");
-    end
+    // Lock needs steps on 5/8 of the words, window/16 reversals and at most
+    // one turn (a reversal straight after another) in four reversals.
+    code_mode = CODE_TRIANGLE;
+    code_base = 10;
+    code_span = 3;
+    lock_window = 2'd0;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(ALIGN, 100);
+    check(entered[ALIGN] == go_word + 32, "runs of two steps lock in the first window");
+
+    code_mode = CODE_DITHER;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(4200);
+    check(align_entries == 0 && state == FAIL, "a dither of one code, a turn on every step, never locks");
+
+    code_mode = CODE_CYCLE;
+    code_slow = 2;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(1000);
+    check(align_entries == 0 && state == ACQ, "the cycle stepping on every other word never locks");
+    code_slow = 1;
+
+    code_mode = CODE_WALK;
+    code_period = 1;
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(1000);
+    check(align_entries == 0 && state == ACQ, "a walk stepping on every word never locks");
+
+    // turn shares of 1/5 and 1/3 over 256-word windows
+    code_mode = CODE_RUNS;
+    code_base = 30;
+    lock_window = 2'd3;
+    code_runs = '{1, 3, 3, 3, 3};
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    wait_state(ALIGN, 300);
+    check(entered[ALIGN] == go_word + 256, $sformatf("one turn in five reversals locks in the first window (%0d)",
+                                                     entered[ALIGN] - go_word));
+
+    code_runs = '{1, 3, 3};
+    train_to_prbs_wait();
+    clear_log();
+    pulse_go();
+    tick(1000);
+    check(align_entries == 0 && state == ACQ, "one turn in three reversals never locks");
+    lock_window = 2'd0;
 
     // one up and one down step in every window is a single reversal
     code_mode = CODE_SQUARE;
@@ -728,18 +793,17 @@ module train_seq_tb;
     tick(1000);
     check(align_entries == 0 && state == ACQ, "a square wave with one reversal a window never locks");
 
-    code_mode = CODE_DITHER;
-    code_base = 63;
+    code_mode = CODE_CYCLE;
+    code_base = 62;
     train_to_prbs_wait();
     clear_log();
     pulse_go();
     tick(40);
-    check(entered[ALIGN] == go_word + 32, "a code dithering over the wrap locks");
+    check(entered[ALIGN] == go_word + 32, "a cycle over the wrap locks");
 
-    // A search step spoils its window. The dither is phased from go so that
-    // every search_step falls on a word where the code steps up, as it does
-    // from phase_loop. The earliest a real search can land is word 17.
-    code_mode = CODE_DITHER;
+    // A search step spoils its window. The earliest a real search can land is
+    // word 17.
+    code_mode = CODE_CYCLE;
     code_base = 20;
     lock_window = 2'd0;
     align_kind = CHECK_GOOD;
@@ -749,7 +813,7 @@ module train_seq_tb;
     code_phase = 0;
     for (int j = 0; j < 130; j++) search_at.push_back(go_word + 17 + 32 * j);
     wait_state(FAIL, 4200);
-    check(align_entries == 0, "a dither with a search step in every window never locks");
+    check(align_entries == 0, "a cycle with a search step in every window never locks");
     check(entered[FAIL] == go_word + 4096 && flags == 7'b0000100,
           $sformatf("search steps end in the ACQ time-out %0d words after go, flags %b", entered[FAIL] - go_word, flags));
     search_at.delete();
@@ -759,7 +823,7 @@ module train_seq_tb;
     pulse_go();
     code_phase = 0;
     wait_state(ALIGN, 100);
-    check(entered[ALIGN] == go_word + 32, "the same dither without search steps locks in the first window");
+    check(entered[ALIGN] == go_word + 32, "the same cycle without search steps locks in the first window");
 
     // one spoiled window delays lock to the next clean one
     train_to_prbs_wait();
@@ -816,7 +880,7 @@ module train_seq_tb;
           $sformatf("ACQ time-out %0d words after go, the go in ACQ GO_EARLY, flags %b", entered[FAIL] - go_word, flags));
 
     // alignment time-out returns to ACQ with its flag, then aligns
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     code_base = 30;
     align_kind = CHECK_NO_SEED;
     train_to_prbs_wait();
@@ -920,14 +984,14 @@ module train_seq_tb;
     cal_mode = CAL_FINISHES;
 
     // manual, after a start that sees the last cal_timeout still high
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     train_to_prbs_wait();
     check(flags == '0, "a cal_timeout left from the last calibration sets no flag");
     pulse_go();
     tick(5);
     manual = 1'b1;
     tick(1);
-    check(state == DATA && in_data && !search_en && !loop_hold && !locked, "manual goes straight to DATA");
+    check(state == DATA && in_data && !search_en && !locked, "manual goes straight to DATA");
     pulse_start();
     tick(20);
     check(state == DATA, "start is ignored while manual");
@@ -973,7 +1037,7 @@ module train_seq_tb;
     pulse_go();
     wait_state(WAIT_PRBS, 400);
     set_scale_kinds(0, 3);
-    code_mode = CODE_DITHER;
+    code_mode = CODE_CYCLE;
     align_kind = CHECK_GOOD;
     pulse_go();
     wait_state(DATA, 1100);
@@ -986,7 +1050,7 @@ module train_seq_tb;
     check(state == IDLE && !search_en && !zero && !park && vref_code == VREF_RESET && scale == SCALE_RESET && flags == '0,
           "reset with the clock stopped returns to IDLE");
     check(manual_state == DATA && manual_in_data, "RESET_MANUAL instance resets into DATA with manual low");
-    check((^{cal_start, park, zero, vref_code, scale, loop_hold, search_en, checker_restart, state,
+    check((^{cal_start, park, zero, vref_code, scale, search_en, checker_restart, state,
               want_pattern, waiting, provisional, locked, in_data, flags}) !== 1'bx, "no unknown output in the second reset");
     rstn = 1'b1;
     clock_on = 1'b1;

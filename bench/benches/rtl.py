@@ -10,8 +10,8 @@ from lib.common import OPTIMISED, VERILATOR, BenchError, compile_run, cpu_second
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "model_tt"
 
-CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "handshake", "override", "idle", "burst", "edge_stuck",
-         "manual")
+CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "random_votes_seed3", "random_votes_seed11", "handshake",
+         "override", "idle", "burst", "edge_stuck", "manual", "train_jitter_2mhz", "train_jitter_100mhz")
 
 VERDICT = re.compile(r"^VERDICT (?P<case>\w+) checks=(?P<checks>\d+) failed=(?P<failed>\d+)$")
 RESET = re.compile(r"^RESET outputs=(?P<outputs>\d+) unknown=(?P<unknown>\d+)$")
