@@ -40,6 +40,69 @@ def test_garbled_case_log_fails(text, message):
         rtl_bench.parse_case_log(text, "idle")
 
 
+def window_line(steps, reversals, turns, words=256):
+    return f"LOCK_WINDOW state=6 words={words} steps={steps} reversals={reversals} turns={turns}\n"
+
+
+def test_lock_windows_read():
+    text = "training took 10 words\n" + window_line(190, 70, 6) + window_line(100, 40, 0, words=128)
+    assert rtl_bench.parse_lock_windows(text, "train_tt") == [(256, 190, 70, 6), (128, 100, 40, 0)]
+    assert rtl_bench.parse_lock_windows("VERDICT train_tt checks=1 failed=0\n", "train_tt") == []
+
+
+@pytest.mark.parametrize("line, message", [
+    ("LOCK_WINDOW state=6 words=256 steps=190 reversals=70\n", "unreadable"),
+    ("LOCK_WINDOW state=6 words=256 steps=19x reversals=70 turns=6\n", "unreadable"),
+    (window_line(300, 70, 6), "impossible"),
+    (window_line(190, 190, 6), "impossible"),
+    (window_line(190, 70, 71), "impossible"),
+    (window_line(0, 0, 0, words=0), "impossible"),
+])
+def test_garbled_lock_window_fails(line, message):
+    with pytest.raises(BenchError, match=message):
+        rtl_bench.parse_lock_windows(line, "random_votes")
+
+
+def test_lock_figures_known_answer():
+    figures = rtl_bench.lock_figures({"train_jitter_2mhz": [(256, 176, 64, 8)],
+                                      "random_votes": [(256, 128, 60, 30)]})
+    assert figures == {"lock_tracking_windows": 1, "lock_tracking_step_share_min": 0.6875,
+                       "lock_tracking_turn_share_max": 0.125, "lock_random_windows": 1,
+                       "lock_random_step_share_max": 0.5, "lock_random_turn_share_min": 0.5}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_lock_figures_take_the_closest_windows(swap):
+    tracking = [(256, 200, 80, 4), (256, 170, 60, 12)]
+    random = [(256, 150, 50, 20), (256, 100, 40, 30)]
+    if swap:
+        tracking.reverse()
+        random.reverse()
+    figures = rtl_bench.lock_figures({"acquire_all": tracking[:1], "train_jitter_100mhz": tracking[1:],
+                                      "random_votes_seed3": random[:1], "random_votes_seed11": random[1:]})
+    assert figures["lock_tracking_windows"] == 2 and figures["lock_random_windows"] == 2
+    assert figures["lock_tracking_step_share_min"] == pytest.approx(170 / 256)
+    assert figures["lock_tracking_turn_share_max"] == pytest.approx(0.2)
+    assert figures["lock_random_step_share_max"] == pytest.approx(150 / 256)
+    assert figures["lock_random_turn_share_min"] == pytest.approx(0.4)
+
+
+def test_lock_figures_leave_out_other_cases():
+    figures = rtl_bench.lock_figures({"train_tt": [(256, 190, 70, 6)], "handshake": [(256, 20, 2, 2)],
+                                      "random_votes": [(256, 120, 60, 30)]})
+    assert figures["lock_tracking_step_share_min"] == pytest.approx(190 / 256)
+
+
+@pytest.mark.parametrize("windows, message", [
+    ({"random_votes": [(256, 120, 60, 30)]}, "loop tracks"),
+    ({"train_tt": [(256, 190, 70, 6)], "random_votes": []}, "random votes"),
+    ({}, "loop tracks"),
+])
+def test_lock_figures_without_windows_fail(windows, message):
+    with pytest.raises(BenchError, match=message):
+        rtl_bench.lock_figures(windows)
+
+
 def test_reset_log():
     assert rtl_bench.parse_reset_log((CASES / "rtl_reset.log").read_text()) == (120, 3)
 

@@ -10,11 +10,17 @@ from lib.common import OPTIMISED, VERILATOR, BenchError, compile_run, cpu_second
 ROOT = Path(__file__).resolve().parents[2]
 TABLES = ROOT / "tests" / "cases" / "model_tt"
 
-CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "random_votes_seed3", "random_votes_seed11", "handshake",
-         "override", "idle", "burst", "edge_stuck", "manual", "train_jitter_2mhz", "train_jitter_100mhz")
+CASES = ("train_tt", "cal_fail", "acquire_all", "random_votes", "random_votes_seed3", "random_votes_seed11",
+         "handshake", "override", "idle", "burst", "edge_stuck", "manual", "train_jitter_2mhz", "train_jitter_100mhz")
+
+# The lock rule's counts are compared between cases whose loop tracks and cases whose votes are random.
+TRACKING_CASES = ("train_tt", "acquire_all", "train_jitter_2mhz", "train_jitter_100mhz")
+RANDOM_CASES = ("random_votes", "random_votes_seed3", "random_votes_seed11")
 
 VERDICT = re.compile(r"^VERDICT (?P<case>\w+) checks=(?P<checks>\d+) failed=(?P<failed>\d+)$")
 RESET = re.compile(r"^RESET outputs=(?P<outputs>\d+) unknown=(?P<unknown>\d+)$")
+LOCK_WINDOW = re.compile(r"^LOCK_WINDOW state=(?P<state>\d+) words=(?P<words>\d+) steps=(?P<steps>\d+) "
+                         r"reversals=(?P<reversals>\d+) turns=(?P<turns>\d+)$")
 
 
 def sources():
@@ -40,6 +46,45 @@ def parse_case_log(text, case):
     if failed > checks or failed != len(failures):
         raise BenchError(f"case {case} counts {failed} failed of {checks} checks but lists {len(failures)} failures")
     return checks, failed, failures
+
+
+def parse_lock_windows(text, case):
+    """Counts of every full lock window that a case's log lists, as (words, steps, reversals, turns)."""
+    windows = []
+    for line in (line.strip() for line in text.splitlines()):
+        if not line.startswith("LOCK_WINDOW"):
+            continue
+        match = LOCK_WINDOW.match(line)
+        if not match:
+            raise BenchError(f"case {case} printed an unreadable lock window: {line}")
+        words, steps, reversals, turns = (int(match[key]) for key in ("words", "steps", "reversals", "turns"))
+        if words == 0 or steps > words or reversals > max(steps - 1, 0) or turns > reversals:
+            raise BenchError(f"case {case} printed impossible lock window counts: {line}")
+        windows.append((words, steps, reversals, turns))
+    return windows
+
+
+def turn_share(window):
+    """Turns per reversal of one window, 0 for a window with no reversal."""
+    _, _, reversals, turns = window
+    return turns / reversals if reversals else 0.0
+
+
+def lock_figures(windows):
+    """The lock rule's closest windows: the fewest steps and most turns where the loop tracks, the most steps and
+    fewest turns where the votes are random, each step count as a share of its window's words."""
+    tracking = [window for case in TRACKING_CASES for window in windows.get(case, [])]
+    random = [window for case in RANDOM_CASES for window in windows.get(case, [])]
+    if not tracking:
+        raise BenchError("no lock window was listed by a case whose loop tracks")
+    if not random:
+        raise BenchError("no lock window was listed by a case with random votes")
+    return {"lock_tracking_windows": len(tracking),
+            "lock_tracking_step_share_min": min(steps / words for words, steps, _, _ in tracking),
+            "lock_tracking_turn_share_max": max(map(turn_share, tracking)),
+            "lock_random_windows": len(random),
+            "lock_random_step_share_max": max(steps / words for words, steps, _, _ in random),
+            "lock_random_turn_share_min": min(map(turn_share, random))}
 
 
 def parse_reset_log(text):
@@ -78,10 +123,12 @@ def bench_rtl(folder):
     compile_run([*VERILATOR, *OPTIMISED, "--top-module", "rx_bench", f"-I{ROOT / 'tb'}", "-Mdir", "rx_bench_obj",
                  "-o", "rx_bench", *sources(), str(ROOT / "tb" / "rx_bench.sv")], folder, "rx_bench_build.log")
     total_checks, total_failed, runs = 0, 0, 0
+    windows = {}
     for case in CASES:
         text = compile_run([str(folder / "rx_bench_obj" / "rx_bench"), f"+case={case}", f"+tables={TABLES}"], folder,
                            f"{case}.log")
         checks, failed, failures = parse_case_log(text, case)
+        windows[case] = parse_lock_windows(text, case)
         runs += 1
         total_checks += checks
         total_failed += failed
@@ -96,6 +143,8 @@ def bench_rtl(folder):
                 folder, "rx_reset_compile.log")
     outputs, unknown = parse_reset_log(compile_run(["vvp", "-n", "rx_reset.vvp"], folder, "rx_reset.log"))
 
+    for name, value in lock_figures(windows).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"checks = {total_checks}")
     print(f"failed_checks = {total_failed}")
     print(f"runs = {runs}")
