@@ -255,16 +255,43 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
 | 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
 | 5 WAIT_PRBS | wants PRBS | go | none |
-| 6 ACQ | loop live with the search step; lock when a window of 256 words spans at most 6 codes, reverses at least twice and sees no search step | lock (provisional) | 4096 words, flag 2, FAIL |
+| 6 ACQ | loop live with the search step; lock when a window of 256 words has steps on at least 160 words, at least 16 reversals, at most one turn in four reversals and no search step | lock (provisional) | 4096 words, flag 2, FAIL |
 | 7 ALIGN | checker restarted; it must seed and then compare 16 words in a row without error | 16 clean words | 128 words, flag 3, back to ACQ |
-| 8 SCALE | loop held; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
+| 8 SCALE | loop live; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
 | 9 DATA | loop live without search, checker counting | | |
 
-The lock rule is sized for the reset settings of LOOP (threshold 2, 256-word windows). With random edge votes it
-was never met there (case `random_votes` below, and 16 seeds of 16 windows each in the review of these changes),
-but shorter windows or higher thresholds let random votes through, so those settings are for
-characterisation only. Training also expects a quiet link: a loop tracking more than about 0.06 UIpp of 2 MHz jitter
-during acquisition does not meet the rule and times out.
+Lock is judged on the code alone, one window after another, with counters that restart at each window. A turn is a
+reversal that comes straight after another, so a code that goes up, down, up has one turn. At the reset loop
+threshold of 2 a locked loop steps on most words, and its latency makes it overshoot, so it runs up and down over a
+few codes and seldom turns. It does so while it tracks jitter, because the jitter only moves the middle of those
+runs. Under random edge votes each step takes its direction independently of the last, so about half of the
+reversals are turns, and the code steps on fewer words because the votes of a word partly cancel. The span cannot
+tell the two apart, because a loop tracking 0.3 UIpp at 2 MHz sweeps ten codes or more in a window, and neither can
+the share of steps that reverse.
+
+The figures for the rule come from `signoff sim` of the rtl bench at commit 50b905c, which prints the closest windows
+of 256 words on each side (`lock_tracking_*` and `lock_random_*`). The tracking windows are the first acquisition
+windows of `train_tt` and of the 65 trainings in `acquire_all`, and every acquisition and data window of the two
+jitter cases. In that run's windows, 0.33 to 0.48 of the steps reverse where the loop tracks and 0.37 to 0.65 under
+random votes. The further seeds are hand runs of the bench's own build at commit 8083c56 (`rx_bench +case=random_votes
++votes_seed=N` for N from 1 to 16, 16 acquisition windows each), read with the bench's own parser.
+
+| windows | count | steps in a window | turns per reversal |
+| --- | --- | --- | --- |
+| loop tracking (bench) | 84 | 174 or more | 0.170 or less |
+| random votes, seeds 7, 3 and 11 (bench) | 48 | 141 or fewer | 0.312 or more |
+| random votes, seeds 1 to 16 (hand runs) | 256 | 150 or fewer | 0.312 or more |
+| rule | | at least 160 | at most 0.25 |
+
+No random window met either condition, and a window must meet both. The rule also asks for 16 reversals a window,
+which keeps out a code that slews onto lock in one direction. Hand runs of `train_jitter_2mhz` and
+`train_jitter_100mhz` at the same commit, with `+sj_uipp` in place of the case's amplitude, locked in the first window
+and reached data with no error in 2048 words up to 1.5 UIpp at 2 MHz and 0.3 UIpp at 100 MHz, the largest amplitudes
+tried. The rule is sized for the reset settings of LOOP (threshold 2, 256-word windows). A higher threshold makes a
+locked loop step on fewer words, and a shorter window gives random votes fewer reversals to show themselves, so those
+settings are for characterisation only.
+
+The `scale` scan runs with the loop live, as in data, so the loop keeps tracking jitter while each code is counted.
 
 The vref search stops on its second reversal rather than its first because a POD far end idles at its top level
 until the host's request reaches it. The code then climbs on saturated counts, and the first count on the middle
@@ -280,14 +307,15 @@ that at ff_hot the CTLE's +1 level clears the upper threshold while the loop acq
 
 ### The logic's bench
 
-The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs ten cases, each a run that ends in
+The sign-off bench `rtl` builds `rx_logic` with the model in Verilator and runs fourteen cases, each a run that ends in
 a verdict, then resets the whole logic in Icarus with `ck2` stopped. The model runs on the typical corner's tables
 with one set of slicer offsets (-12.4, 7.9, 21.3, -5.6, 14.2 and -18.7 mV at the CTLE output, typed in as a
 stand-in for a mismatch draw). The figures below come from CI's run of commit 02b2e47, on the former model and its tt
 tables (431 checks, none failed, 73.9 CPU s). On the model whose CTLE is its own circuit and its tt tables, measured
 again with `make model-tables`, the bench passed all 441 checks in 204.4 CPU s (`signoff sim` of the rtl bench,
 commit 7593d0d); each case now also holds the CTLE on its device tables' grid. Its case figures were not copied into
-the table below.
+the table below. The three cases added with the present lock rule come from the run at commit 50b905c named under
+Training, in which the bench passed all 467 checks in 256.1 CPU s.
 
 | case | what it does | result |
 | --- | --- | --- |
@@ -295,6 +323,9 @@ the table below.
 | `cal_fail` | slicer 3 offset by +120 mV | CAL_FAIL 001000 after 65 words, the other five trimmed |
 | `acquire_all` | override to each of the 64 codes, then train | all 64 reach data with the code within 3 of its first lock (modulo one UI), 0 symbol errors in 40 words each |
 | `random_votes` | edge slicers replaced by random bits after calibration | no word of lock in 6000, acquisition time-out, FAIL |
+| `random_votes_seed3`, `random_votes_seed11` | the same with the random bits' seed 3 or 11 in place of 7 | no word of lock, acquisition time-out, FAIL |
+| `train_jitter_2mhz` | whole training, then 2048 words of data, under 0.3 UIpp of sinusoidal jitter at 2 MHz on the far end's launch and 1 ps rms of random jitter on every sampling instant | lock in the first window, data with no flag, 0 symbol errors in 32784 |
+| `train_jitter_100mhz` | the same under 0.1 UIpp at 100 MHz | lock in the first window, data with no flag, 0 symbol errors in 32784 |
 | `handshake` | far end idling high and answering each go 100 words late, go written 5000 words after each wait begins, one go during calibration | no time-out while waiting, only the early-go flag, `vref_code` 43, 0 symbol errors in 1616 |
 | `override` | target half the codes away from the code in data, loop live until the override takes over | one move a word, as many as the codes from the start to the target, one `sel` wire each |
 | `idle` | far end idles high for 500 words in data | code unchanged, checker flags stuck, reseeds on PRBS, 0 errors in 1616 |
