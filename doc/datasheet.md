@@ -342,17 +342,18 @@ reversals are turns, and the code steps on fewer words because the votes of a wo
 tell the two apart, because a loop tracking 0.3 UIpp at 2 MHz sweeps ten codes or more in a window, and neither can
 the share of steps that reverse.
 
-The figures for the rule come from `signoff sim` of the rtl bench at commit 50b905c, which prints the closest windows
-of 256 words on each side (`lock_tracking_*` and `lock_random_*`). The tracking windows are the first acquisition
+The rule was set on `signoff sim` of the rtl bench at commit 50b905c, before the logic's clocking and host port
+were merged, and the table gives the same bench at commit 398a844, with both. The bench prints the closest windows of
+256 words on each side (`lock_tracking_*` and `lock_random_*`). The tracking windows are the first acquisition
 windows of `train_tt` and of the 65 trainings in `acquire_all`, and every acquisition and data window of the two
-jitter cases. In that run's windows, 0.33 to 0.48 of the steps reverse where the loop tracks and 0.37 to 0.65 under
+jitter cases. In the run of 50b905c, 0.33 to 0.48 of the steps reverse where the loop tracks and 0.37 to 0.65 under
 random votes. The further seeds are hand runs of the bench's own build at commit 8083c56 (`rx_bench +case=random_votes
 +votes_seed=N` for N from 1 to 16, 16 acquisition windows each), read with the bench's own parser.
 
 | windows | count | steps in a window | turns per reversal |
 | --- | --- | --- | --- |
-| loop tracking (bench) | 84 | 174 or more | 0.170 or less |
-| random votes, seeds 7, 3 and 11 (bench) | 48 | 141 or fewer | 0.312 or more |
+| loop tracking (bench, 398a844) | 101 | 189 or more | 0.123 or less |
+| random votes, seeds 7, 3 and 11 (bench, 398a844) | 48 | 141 or fewer | 0.339 or more |
 | random votes, seeds 1 to 16 (hand runs) | 256 | 150 or fewer | 0.312 or more |
 | rule | | at least 160 | at most 0.25 |
 
@@ -394,7 +395,8 @@ commit 7593d0d); each case now also holds the CTLE on its device tables' grid. I
 the table below. With the host port on `hclk`, the bench passed all 15 417 checks of its thirteen cases in 297.2 CPU s
 (`signoff sim` of the rtl bench, commit 4fbbdf4), and the three host port cases and the reset test below give that
 run's figures. The three cases added with the present lock rule come from the run at commit 50b905c named under
-Training, in which the bench passed all 467 checks in 256.1 CPU s.
+Training, in which the bench passed all 467 checks in 256.1 CPU s. With all of it merged (commit 398a844) the bench
+passed all 16 879 checks of its seventeen cases, with 0 of 3528 output bits unknown in the reset test, in 296.3 CPU s.
 
 | case | what it does | result |
 | --- | --- | --- |
