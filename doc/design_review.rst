@@ -677,17 +677,24 @@ stands. V9 to V14 are repairs of the benches and the model.
      - The register port samples the host on the word clock, whose phase moves with every step, so writes can
        split and reads can tear.
      - Revision 2: a host clock, a synchronised request and acknowledge, toggled pulses, a counter snapshot.
-     - Not covered yet (revision 2).
+     - Logic case ``host_async`` in the ``rtl`` bench: the host at 1733 ps against the 2000 ps word clock, 600
+       accesses spread over every 100 ps of the word, every write landing once (go and restart pulses one word
+       each), 298 reads of SYMBOLS never torn, one of them across the carry from 0x0000ffd0 to 0x00010050 (run of
+       4fbbdf4); a copy whose snapshot misses SYMBOLS fails it (hand run). The reset test reads every address
+       through the port. The flow constrains the crossings (``flow/rx_logic.sdc``).
    * - V7
      - medium
      - The ``scale`` scan holds the loop, so training fails under 2 MHz jitter that data mode holds.
-     - Revision 2: scan with the loop live.
-     - Not covered yet (revision 2).
+     - Revision 2: scan with the loop live, and a lock rule on the step rate and turns that a loop tracking jitter
+       meets and random votes do not.
+     - Logic cases ``train_jitter_2mhz`` (0.3 UIpp) and ``train_jitter_100mhz`` (0.1 UIpp), each with 1 ps rms random
+       jitter, reach data and hold 2048 words without error; ``random_votes`` at three seeds never locks; the bench
+       prints the closest windows on each side (``lock_*``). Hand runs reached data up to 1.5 UIpp at 2 MHz.
    * - V8
      - medium
      - The calibration time-out cannot fire, because the successive approximation always ends first.
-     - Revision 2: the time-out on a host-clock watchdog of a word heartbeat.
-     - Not covered yet (revision 2).
+     - Revision 2: the time-out on a host-clock watchdog of a word heartbeat; the dead word-clock time-out removed.
+     - Logic case ``clock_stop_cal`` (as R2-5).
    * - V9
      - high
      - No random jitter reached the sampling instants, so the loop's votes never saw the 1 ps rms, and each
