@@ -7,7 +7,7 @@ RUNS ?= build/runs
 RTL_MODULES := reset_sync deser phase_loop prbs_gen prbs_check offset_cal train_seq regs rx_logic
 
 .PHONY: all check rtl signoff pending test packages lane model-vs-lane logic-bench model model-corners model-tables pi-bench channel
-.PHONY: margins margin-points
+.PHONY: margins margin-points flow logic-layout
 .PHONY: clean
 
 all: rtl
@@ -58,6 +58,16 @@ model-vs-lane: packages
 logic-bench:
 	mkdir -p build
 	set -o pipefail; signoff sim signoff/pomtra.toml rtl | tee build/rtl.log
+
+# rx_logic through the stock asap7 flow, ending with its power at the typical corner (reports/.../6_power_tt.txt)
+FLOW_RUN ?= build/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+flow:
+	NUM_CORES=$${NUM_CORES:-1} flow/run.sh $(FLOW_RUN)
+
+# the routed logic's picture from a finished flow run
+logic-layout:
+	$(PYTHON_EXE) bench/plots/plot_layout.py $(FLOW_RUN) doc/logic_layout.png
 
 # the model bench at one corner through signoff, with its training trace and jitter-tolerance plots
 model: packages

@@ -7,17 +7,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from benches import ctle, lane, model, offset, pi, rtl  # noqa: E402
+from benches import ctle, flow, lane, model, offset, pi, rtl  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 from lib.simulation import corner_from_environment  # noqa: E402
 
 
-def bench_rtl_in_folder(environment):
-    """The logic's bench has no corner: it needs only its run folder."""
+def run_folder(environment):
+    """The logic's benches have no corner: they need only their run folder."""
     folder = environment.get("SIGNOFF_DIR")
     if not folder or not Path(folder).is_dir():
         raise BenchError("SIGNOFF_DIR is not a folder; run the bench through signoff")
-    rtl.bench_rtl(Path(folder))
+    return Path(folder)
 
 
 def bench_model(environment):
@@ -29,11 +29,12 @@ def bench_pi(environment):
 
 
 BENCHES = {"ctle": lambda environment: ctle.bench_ctle(corner_from_environment(environment)),
+           "flow": lambda environment: flow.bench_flow(run_folder(environment)),
            "lane": lambda environment: lane.bench_lane(corner_from_environment(environment)),
            "model": bench_model,
            "offset": lambda environment: offset.bench_offset(corner_from_environment(environment)),
            "pi": bench_pi,
-           "rtl": bench_rtl_in_folder}
+           "rtl": lambda environment: rtl.bench_rtl(run_folder(environment))}
 
 
 def main(arguments):
