@@ -63,7 +63,7 @@ logic-bench:
 FLOW_RUN ?= build/flow
 PYTHON_EXE ?= /opt/eda/bin/python3
 flow:
-	NUM_CORES=$${NUM_CORES:-1} flow/run.sh $(FLOW_RUN)
+	flow/run.sh $(FLOW_RUN)
 
 # the routed logic's picture from a finished flow run
 logic-layout:

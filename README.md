@@ -54,7 +54,9 @@ from its devices' currents and charges measured at the corner, and its eye now a
 working levels miss their rows at tt, because a slicer's trip moves once its references sit at the working
 thresholds, which neither calibration nor the model sees. The offsets after trim and the interpolator's largest step
 miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after every part of
-the specification stands. The logic's flow is not built. All of these stand on the pending list with their reasons.
+the specification stands. The logic's stock flow routes it clean at both corners, but setup misses at the slow corner
+in the checker's 32-bit error count and in the vote count on `ck2`. All of these stand on the pending list with their
+reasons.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes,
 energy and the model's eye agreement), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
@@ -99,6 +101,13 @@ centred on that side's own eye middle, so they read against the same axis as the
 Run the logic's closed-loop bench, as the sign-off runs it:
 
     make logic-bench
+
+Take the logic through the kit's stock OpenROAD flow into `build/flow` (one core, about half an hour), which ends with
+its figures at each corner and its power at the typical corner, then draw the routed layout into
+`doc/logic_layout.png`:
+
+    make flow
+    make logic-layout
 
 Run the model bench at one corner (tables measured with seed-1 mismatch, training, the loop at rest, the
 jitter-tolerance search and the long run), and write its training trace and jitter-tolerance plots

@@ -307,6 +307,88 @@ Every case also checks that each `sel` change toggles exactly one wire at least 
 model's assertions never fired. The model simulated 1.26 million symbols in `acquire_all`. So short a run proves no
 error rate, and the model has no noise yet beyond what a case adds.
 
+### Implementation
+
+The logic goes through the kit's stock OpenROAD flow on asap7 (`flow/run.sh`, with `flow/config.mk` and
+`flow/rx_logic.sdc`). Yosys reads the RTL through `read_slang` and maps it at the slow corner, and the flow then times
+and repairs it at two Liberty corners in every step, with global and detailed routing to the end. After the flow, the
+script reads the routed design once for each corner in a session of its own, on the flow's own extraction, and writes
+`reports/asap7/rx_logic/base/6_flow.rpt`, which the sign-off bench `flow` reads. One corner is loaded at a time because
+with both loaded a generated clock's latency up to its divider comes from the slow corner at the fast one too, and the
+word clock's hold paths then read about 100 ps short. The power at the typical corner is written to `6_power_tt.txt`
+beside it.
+
+| corner | library | use |
+| --- | --- | --- |
+| WC | SS NLDM, 0.63 V, 100 °C | synthesis, repair, setup |
+| BC | FF NLDM, 0.77 V, 25 °C | repair, hold |
+| TT | TT NLDM, 0.70 V | power only |
+
+Every check at both corners carries an on-chip derate of 5 % (`set_timing_derate -early 0.95 -late 1.05`, on cells and
+nets), and every clock an uncertainty of 20 ps for setup and 10 ps for hold.
+
+| clock | source | period (ps) |
+| --- | --- | --- |
+| `ck2` | port `ck2`, from the demux | 500 |
+| `wclk` | generated, `ck2` divided by 4, on `deser_i.word_clock_buffer/Y` | 2000 |
+| `hclk` | port `hclk`, once the register port has its own clock | 1000 |
+
+The word clock is created on the clock buffer's output rather than on the divider, because a generated clock on a
+register's own output stops the clock tree builder. The words and votes that the deserialiser loads on slot 3 are
+taken by the word clock two `ck2` cycles later and hold for four, so paths from `ck2` to `wclk` take a multicycle of 2
+for setup and 3 for hold, both counted in `ck2` cycles from the launch. For example, a word loaded at 0 ps is taken at
+1000 ps and changes again at 2000 ps, which leaves it 1000 ps of setup and 1000 ps of hold.
+
+| ports | constraint |
+| --- | --- |
+| `q` | input delay 150 to 350 ps from `ck2`, since the demux holds `q` for 150 ps on each side of the rising `ck2` |
+| `rstn` | at most 500 ps to every reset pin, no hold check (released through synchronisers) |
+| `sel`, `trim`, `vref_code`, `scale`, `zero`, `park`, `pattern_upper`, `pattern_lower` | output delay 0 to 1000 ps from `wclk`, so that a `sel` step reaches the interpolator within half a word clock |
+| `reg_write`, `reg_read`, `reg_address`, `reg_write_data` | input delay 50 to 400 ps from `hclk` |
+| `reg_read_data`, `reg_busy` | output delay 0 to 400 ps from `hclk` |
+
+The `hclk` part of the SDC applies only when the port exists. Until then the register port runs on the word clock, and
+its delays (50 to 800 ps) count from the word clock's arrival at the `wclk` pin, where the host takes it. The host
+clock is set at 1 GHz, the fastest that we expect a memory controller to run its register bus, so that a slower host
+is covered. Host and word domains cross by a request and acknowledge through two-flop synchronisers, with the data
+bus held while the request is in flight. We do not declare them as asynchronous clock groups, because OpenSTA then
+drops every check on those paths, a maximum delay included. Instead the crossings lose their hold checks, and each is
+bounded by one period of its destination clock (2000 ps into the word domain, 1000 ps into the host's), which is the
+least time between the request's launch and the edge that takes the data.
+
+The stock flow buffers every port, and a buffer on the `wclk` output made the tree builder take the word clock's net
+as already built (CTS-0105). The word clock then reached its registers through the one BUFx4, which alone took
+about 760 ps. Only inputs get port buffers now (`BUFFER_PORTS_ARGS = -inputs`). Timing repair after the tree covers the worst
+10 % of failing endpoints, which took 48 s where repairing all of them ran over 15 minutes on one core without moving
+the worst slack.
+
+The figures below come from the sign-off bench `flow` on one core (`signoff sim signoff/pomtra.toml flow -j 1` at
+commit d44b8e5), and the picture of the routed logic is `doc/logic_layout.png` from the same run.
+
+| figure | value |
+| --- | --- |
+| standard cells, fill excluded | 8190 (817 registers, 821 tie and 426 tap cells) |
+| core utilisation | 46 %, 966 um² of cells |
+| worst setup slack, WC | -900.1 ps |
+| worst hold slack, BC | +15.8 ps |
+| detailed routing DRC violations | 0 |
+| slew, capacitance and fanout violations, both corners | 0 |
+| power at TT, `q` toggling on half the `ck2` cycles | 3.47 mW |
+| wall time, CPU time | 26.4 minutes, 1585 CPU s, 3.7 GB at most |
+
+| corner | check | startpoint | endpoint | slack (ps) |
+| --- | --- | --- | --- | --- |
+| WC | setup | `regs_i.prbs_select[0]` | `check_i.symbol_errors[31]` | -900.1 |
+| WC | setup | `deser_i.early_bits[3]` | `deser_i.early_count[2]` | -96.4 |
+| WC | hold | `reg_write_data[9]` | `regs_i.prbs_select[1]` | +33.0 |
+| BC | setup | `reg_address[1]` | `reg_read_data[5]` | +94.8 |
+| BC | hold | `deser_i.reset_i.stages[1]` | `deser_i.edge_word[4]` (reset) | +15.8 |
+
+Setup misses in two places. The checker's symbol error count takes the compare, an adder tree and then a 32-bit
+ripple increment in one word clock, about 2.7 ns of logic at the slow corner. The vote count on `ck2` adds the four
+bits of one cycle to the running count through half and full adders, 450 ps of logic after an 87 ps clock-to-q against
+a 500 ps period. Both are the RTL's to mend. Note that the slow library runs at 0.63 V, 10 % below the supply.
+
 ## Model
 
 The real-number model (`model/lane_model.sv`) decides each symbol at the instants the interpolator's table gives
