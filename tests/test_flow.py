@@ -1,6 +1,9 @@
-"""Known answers for the flow bench's reading of the flow's reports."""
+"""Known answers for the flow bench's reading of the flow's reports, and the constraints read by OpenSTA."""
 
+import os
+import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -173,3 +176,65 @@ def test_bench_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["flow"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# the constraints with and without the host clock
+
+SDC = ROOT / "flow" / "rx_logic.sdc"
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
+
+NETLIST = """module rx_logic(input ck2, {host_port} input rstn, input [11:0] q, output wclk, input reg_write,
+  input [4:0] reg_address, input [31:0] reg_write_data, output [31:0] reg_read_data, output [31:0] sel,
+  output [41:0] trim, output [5:0] vref_code, output [3:0] scale, output zero, output park,
+  output [15:0] pattern_upper, output [15:0] pattern_lower);
+  wire divider, host_data, word_data;
+  DFFHQNx1_ASAP7_75t_R divider_flop (.CLK(ck2), .D(divider), .QN(divider));
+  BUFx4_ASAP7_75t_R \\deser_i.word_clock_buffer  (.A(divider), .Y(wclk));
+  DFFHQNx1_ASAP7_75t_R host_flop (.CLK({host_clock}), .D(reg_write_data[0]), .QN(host_data));
+  DFFHQNx1_ASAP7_75t_R word_flop (.CLK(wclk), .D(host_data), .QN(word_data));
+  DFFHQNx1_ASAP7_75t_R read_flop (.CLK({host_clock}), .D(word_data), .QN(reg_read_data[0]));
+endmodule
+"""
+
+SCRIPT = """read_lef {platform}/lef/asap7_tech_1x_201209.lef
+read_lef {platform}/lef/asap7sc7p5t_28_R_1x_220121a.lef
+read_liberty {platform}/lib/NLDM/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
+read_liberty {platform}/lib/NLDM/asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz
+read_verilog {netlist}
+link_design rx_logic
+read_sdc {sdc}
+report_clock_properties
+report_checks -to word_flop/D -path_delay min_max -format end
+"""
+
+
+def read_constraints(folder, host):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    netlist = folder / "rx_logic.v"
+    netlist.write_text(NETLIST.format(host_port="input hclk," if host else "", host_clock="hclk" if host else "wclk"))
+    script = folder / "read.tcl"
+    script.write_text(SCRIPT.format(platform=PLATFORM, netlist=netlist, sdc=SDC))
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          cwd=folder)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+def test_constraints_with_host_clock(tmp_path):
+    text = read_constraints(tmp_path, host=True)
+    assert re.search(r"^hclk\s+1000\.00\s", text, re.MULTILINE)
+    assert re.search(r"^wclk\s+2000\.00\s.*\(generated\)", text, re.MULTILINE)
+    # the crossing keeps a bound of one word clock and loses its hold check
+    assert "max_delay/setup group path delay" in text
+    assert re.search(r"^word_flop/D \S+\s+19\d\d\.\d\d\s", text, re.MULTILINE)
+    assert "min_delay/hold" not in text
+    assert "STA-0366" not in text
+
+
+def test_constraints_without_host_clock(tmp_path):
+    text = read_constraints(tmp_path, host=False)
+    assert not re.search(r"^hclk\s", text, re.MULTILINE)
+    assert re.search(r"^ck2\s+500\.00\s", text, re.MULTILINE)
+    assert "max_delay/setup group wclk" in text
+    assert "STA-0366" not in text
