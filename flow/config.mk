@@ -27,7 +27,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
 # A buffer on the wclk output port makes the clock tree builder take the word clock's net as built (CTS-0105), and
-# the word clock then reaches its 1,500 registers through the one BUFx4. So only inputs get port buffers.
+# the word clock then reaches its 677 registers through the one BUFx4. So only inputs get port buffers.
 export BUFFER_PORTS_ARGS = -inputs
 
 # repair
