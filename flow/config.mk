@@ -14,6 +14,10 @@ export SDC_FILE = $(FLOW_DIR)/rx_logic.sdc
 # The Makefile reads the first -period it finds in the SDC for abc, so give it ck2's period here.
 export ABC_CLOCK_PERIOD_IN_PS = 500
 
+# The platform maps every adder onto its full-adder cell, whose sum output takes 80 to 130 ps at WC, and chains of
+# them missed the word clock by up to 0.9 ns. Without the map, abc builds the adders from gates for delay.
+export ADDER_MAP_FILE =
+
 # corners
 export CORNER = WC
 export CORNERS = WC BC
