@@ -82,16 +82,16 @@ module deser (
     end
   end
 
-  // vote pipeline: the bits of one cycle, then a running count
+  // vote pipeline: the votes of one cycle, then a running count
   function automatic logic [2:0] ones4(input logic [3:0] bits);
     return 3'({1'b0, bits[0]} + {1'b0, bits[1]}) + 3'({1'b0, bits[2]} + {1'b0, bits[3]});
   endfunction
 
-  logic [3:0] early_bits, late_bits;
+  logic [2:0] early_ones, late_ones;
   logic [3:0] early_count, late_count, early_sum, late_sum;
 
-  assign early_sum = early_count + 4'(ones4(early_bits));
-  assign late_sum  = late_count + 4'(ones4(late_bits));
+  assign early_sum = early_count + 4'(early_ones);
+  assign late_sum  = late_count + 4'(late_ones);
 
   // word assembly
   logic [11:0] upper_part, lower_part, edge_part;
@@ -103,8 +103,8 @@ module deser (
       last_lower    <= 1'b0;
       last_edge     <= 1'b0;
       last_valid    <= 1'b0;
-      early_bits    <= '0;
-      late_bits     <= '0;
+      early_ones    <= '0;
+      late_ones     <= '0;
       early_count   <= '0;
       late_count    <= '0;
       upper_part    <= '0;
@@ -122,14 +122,14 @@ module deser (
       last_lower <= q_reg[7];
       last_edge  <= q_reg[11];
       last_valid <= 1'b1;
-      early_bits <= vote_early;
-      late_bits  <= vote_late;
+      early_ones <= ones4(vote_early);
+      late_ones  <= ones4(vote_late);
 
-      // The bits of cycle 0 arrive in slot 1 and restart the count, the last
+      // The votes of cycle 0 arrive in slot 1 and restart the count, the last
       // cycle's bits are taken straight from the decode at the word's edge.
       if (slot[1]) begin
-        early_count <= 4'(ones4(early_bits));
-        late_count  <= 4'(ones4(late_bits));
+        early_count <= 4'(early_ones);
+        late_count  <= 4'(late_ones);
       end else begin
         early_count <= early_sum;
         late_count  <= late_sum;
