@@ -36,7 +36,8 @@ export BUFFER_PORTS_ARGS = -inputs
 
 # repair
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+# Repair aims 20 ps past zero at the slow corner, so that a change of placement or routing threads keeps setup met.
+export SETUP_SLACK_MARGIN = 20
 
 # The worst path is always repaired. Repairing every failing endpoint after the tree took over 15 minutes on one core
 # without moving the worst slack, so we repair the worst 10 %.

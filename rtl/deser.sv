@@ -82,16 +82,18 @@ module deser (
     end
   end
 
-  // vote pipeline: the votes of one cycle, then a running count
-  function automatic logic [2:0] ones4(input logic [3:0] bits);
-    return 3'({1'b0, bits[0]} + {1'b0, bits[1]}) + 3'({1'b0, bits[2]} + {1'b0, bits[3]});
+  // vote pipeline: the votes of one cycle in two pair sums, then a running count
+  function automatic logic [3:0] pairs(input logic [3:0] bits);
+    return {2'({1'b0, bits[3]} + {1'b0, bits[2]}), 2'({1'b0, bits[1]} + {1'b0, bits[0]})};
   endfunction
 
-  logic [2:0] early_ones, late_ones;
-  logic [3:0] early_count, late_count, early_sum, late_sum;
+  logic [3:0] early_pairs, late_pairs;
+  logic [3:0] early_count, late_count, early_sum, late_sum, early_first, late_first;
 
-  assign early_sum = early_count + 4'(early_ones);
-  assign late_sum  = late_count + 4'(late_ones);
+  assign early_first = 4'(early_pairs[3:2]) + 4'(early_pairs[1:0]);
+  assign late_first  = 4'(late_pairs[3:2]) + 4'(late_pairs[1:0]);
+  assign early_sum   = early_count + 4'(early_pairs[3:2]) + 4'(early_pairs[1:0]);
+  assign late_sum    = late_count + 4'(late_pairs[3:2]) + 4'(late_pairs[1:0]);
 
   // word assembly
   logic [11:0] upper_part, lower_part, edge_part;
@@ -103,8 +105,8 @@ module deser (
       last_lower    <= 1'b0;
       last_edge     <= 1'b0;
       last_valid    <= 1'b0;
-      early_ones    <= '0;
-      late_ones     <= '0;
+      early_pairs   <= '0;
+      late_pairs    <= '0;
       early_count   <= '0;
       late_count    <= '0;
       upper_part    <= '0;
@@ -122,14 +124,14 @@ module deser (
       last_lower <= q_reg[7];
       last_edge  <= q_reg[11];
       last_valid <= 1'b1;
-      early_ones <= ones4(vote_early);
-      late_ones  <= ones4(vote_late);
+      early_pairs <= pairs(vote_early);
+      late_pairs  <= pairs(vote_late);
 
       // The votes of cycle 0 arrive in slot 1 and restart the count, the last
       // cycle's bits are taken straight from the decode at the word's edge.
       if (slot[1]) begin
-        early_count <= 4'(early_ones);
-        late_count  <= 4'(late_ones);
+        early_count <= early_first;
+        late_count  <= late_first;
       end else begin
         early_count <= early_sum;
         late_count  <= late_sum;
