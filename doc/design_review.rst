@@ -665,13 +665,19 @@ stands. V9 to V14 are repairs of the benches and the model.
      - The word clock is a counter bit that its own logic reads, and the stock flow balanced the counter's
        half-adders as clock sinks.
      - Revision 2: a divider register that no logic reads, a generated clock, the multicycle in the constraints.
-     - Not covered yet (revision 2, the flow).
+     - The ``flow`` bench's rows (the word clock generated on ``deser_i.word_clock_buffer/Y`` at 2000 ps, setup
+       and hold met at both corners with the multicycle of 2 and 3); ``tb/deser_tb.sv`` checks at every word that
+       the word and vote registers load at least two ``ck2`` cycles before the word clock and hold two after it,
+       which a copy clocked from the other divider bit fails (155 failures, design session).
    * - V5
      - high
      - Word-clock logic reads ``ck2`` registers and gets half its period; the checker's ripple counts miss by up to
        1.8 ns at the slow corner.
      - Revision 2: words re-registered on the word clock, balanced adder trees, a pipelined vote path.
-     - Not covered yet (revision 2, the flow).
+     - The ``flow`` bench's setup row at the slow corner. A first flow run of the revised logic still missed by
+       up to 900 ps, because the platform maps every adder onto its full-adder cell; with adders built from gates
+       and the vote count registered in pair sums, every path meets (datasheet, Implementation).
+       ``tb/phase_loop_tb.sv`` measures 1500 ps from the capture of a word's last bits to the ``sel`` change.
    * - V6
      - high
      - The register port samples the host on the word clock, whose phase moves with every step, so writes can
