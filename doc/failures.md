@@ -57,9 +57,42 @@ that was tried, the loop still moved during the word clocks that the two writes 
 three codes and 30 moves instead of 32, though the sel monitor found no word with more than one change. The case now
 takes its start code once the override is on and expects as many moves as the codes between it and the target.
 
+**A reversal count could not tell lock from random votes.** A locked loop at the reset threshold of 2 reverses on
+only 0.33 to 0.48 of its steps, less than a random walk's half, because with about 3.5 votes a word and its latency
+it overshoots and runs up and down over a few codes. Lock is now judged on the step rate and on turns (a reversal
+straight after another), which random votes make on about half their reversals.
+
+**The span rule let random votes through at loop threshold 8.** Random votes rarely step there, so the code stayed
+within six codes and reached data in a scratch trace. Under the present rule a loop at threshold 8 steps on about
+16 % of words and never locks, so thresholds other than 2 are for characterisation only.
+
 **The watchdog could not reach a long limit.** Its silence counter was seven bits wide whatever the limit, so any
 limit above 127 host cycles was never reached and `reg_busy` would hang on a stopped word clock. A copy with a limit
 of 400 cycles failed the case `clock_stop_cal`. The counter's width now follows the limit.
+
+## Logic flow
+
+**The word clock's tree was never built.** The stock flow buffers every port, and a buffer on the `wclk` output made
+the tree builder take the word clock's net as already built (CTS-0105), so all its registers hung on the one BUFx4
+(about 760 ps). Only inputs get port buffers now.
+
+**A multi-corner session gave a false hold miss.** With both corners loaded, the generated clock's latency at the
+fast corner came from the slow one, and `reg_address` to `reg_read_data` read -100 ps. The figures are now read one
+corner a session.
+
+**Clock groups dropped the crossings' bounds.** `set_clock_groups -asynchronous` removes every check on those paths in
+OpenSTA, a `set_max_delay` included. The crossings now lose only their hold checks and keep a maximum delay.
+
+**Global routing stopped in hold repair** with ODB-1200 (a load pin not on its net) while the word clock's tree was
+missing. It did not come back once the tree was built.
+
+**Repair after the tree ran over 15 minutes on one core** with every failing endpoint in play and never moved the worst
+slack. It now takes the worst 10 %.
+
+**Setup missed by 900 ps at the slow corner.** The platform maps every adder onto its full-adder cell, whose sum
+output takes 80 to 130 ps there, and the checker's counts, the sequencer's ones count and the vote count became chains
+of them. The flow now lets abc build adders from gates. The vote count on `ck2` then still missed by 6 ps, so each
+cycle's votes are registered as two pair sums and the running count is one add.
 
 ## Lane bench
 
