@@ -65,6 +65,13 @@ sign kept.
 | ff_hot | 2 | 0 / 104 | 0 / 80 | 99.2 | 0.800 | 99.0 | -0.14 | 0.264 | 689 |
 | ff_cold | 2 | 0 / 104 | 0 / 80 | 160.5 | 0.776 | 159.7 | -0.51 | 0.244 | 703 |
 
+With the logic's clocking, host port and lock rule of this datasheet live in the lane, the lane at tt (`signoff sim
+signoff/pomtra.toml lane --corner tt` on commit 398a844) again made no symbol error in 108 compared (104 with wire
+loads doubled), with eyes of 182.5 and 182.8 mV and 0.776 and 0.768 UI, 0.195 and 0.208 pJ/bit and 670 and 719 CPU
+s. Its checker compared 48 and 64 symbols, 16 fewer at wire 1 than before, because the checker now sees each word one
+word later. The synthesised logic is not in the energy row: the flow puts it at 3.69 mW at the typical library
+(section Implementation), about 0.31 pJ/bit at 12 Gb/s, beside the lane's 0.195 pJ/bit.
+
 So short a run proves no error rate: it shows only that these 128 symbols were decided right, on every point. The
 model's eye agrees within 0.81 % at every point (it was up to 25.6 % off at ff_hot, CI's run of ed822f2, before the
 model's CTLE became its own circuit).
@@ -478,31 +485,34 @@ about 760 ps. Only inputs get port buffers now (`BUFFER_PORTS_ARGS = -inputs`). 
 the worst slack.
 
 The figures below come from the sign-off bench `flow` on one core (`signoff sim signoff/pomtra.toml flow -j 1` at
-commit d44b8e5), and the picture of the routed logic is `doc/logic_layout.png` from the same run.
+commit 0e3b689, 27.4 minutes of wall time), and the picture of the routed logic, `doc/logic_layout.png`, from the
+same run (`make logic-layout`).
 
 | figure | value |
 | --- | --- |
-| standard cells, fill excluded | 8190 (817 registers, 821 tie and 426 tap cells) |
-| core utilisation | 46 %, 966 um² of cells |
-| worst setup slack, WC | -900.1 ps |
-| worst hold slack, BC | +15.8 ps |
+| standard cells, fill excluded | 9804 |
+| worst setup slack, WC | +52.5 ps (`deser_i.q_reg` to the vote pair sums on `ck2`) |
+| worst hold slack, BC | +19.5 ps |
+| worst setup slack, BC / worst hold slack, WC | +148.1 / +36.5 ps |
 | detailed routing DRC violations | 0 |
 | slew, capacitance and fanout violations, both corners | 0 |
-| power at TT, `q` toggling on half the `ck2` cycles | 3.47 mW |
-| wall time, CPU time | 26.4 minutes, 1585 CPU s, 3.7 GB at most |
+| derate, `ck2` period, word clock period | 5 %, 500 ps, 2000 ps |
+| power at TT, `q` toggling on half the `ck2` cycles, register port still | 3.69 mW |
+| CPU time | 1647 s |
 
-| corner | check | startpoint | endpoint | slack (ps) |
-| --- | --- | --- | --- | --- |
-| WC | setup | `regs_i.prbs_select[0]` | `check_i.symbol_errors[31]` | -900.1 |
-| WC | setup | `deser_i.early_bits[3]` | `deser_i.early_count[2]` | -96.4 |
-| WC | hold | `reg_write_data[9]` | `regs_i.prbs_select[1]` | +33.0 |
-| BC | setup | `reg_address[1]` | `reg_read_data[5]` | +94.8 |
-| BC | hold | `deser_i.reset_i.stages[1]` | `deser_i.edge_word[4]` (reset) | +15.8 |
+The first flow run of the revised logic missed setup at WC by up to 900 ps, because the platform maps every adder onto
+its full-adder cell, whose sum output takes 80 to 130 ps at 0.63 V. The checker's counts, the sequencer's ones count
+and the vote count became chains of them. The flow now lets abc build adders from gates (`ADDER_MAP_FILE` left
+empty), and each `ck2` cycle's votes are registered as two pair sums, so the running count is a single add.
+Repair aims 20 ps past zero at the slow corner.
 
-Setup misses in two places. The checker's symbol error count takes the compare, an adder tree and then a 32-bit
-ripple increment in one word clock, about 2.7 ns of logic at the slow corner. The vote count on `ck2` adds the four
-bits of one cycle to the running count through half and full adders, 450 ps of logic after an 87 ps clock-to-q against
-a 500 ps period. Both are the RTL's to mend. Note that the slow library runs at 0.63 V, 10 % below the supply.
+The loop's latency counts the clock tree's insertion. In the same run the word clock reaches the `sel` flops 505 ps
+(WC) and 256 ps (BC) after the `ck2` port's edge, and the latest `sel` bit leaves the logic 832 ps (WC) and 413 ps
+(BC) after it. The last symbol of a `ck2` cycle is sampled 5 UI (625 ps) before the edge that takes it into the logic
+(the lane bench's handover budget, which the lane's measured latency matches within 1.5 symbols), and `sel` moves on
+the word clock edge three `ck2` cycles after that edge. From the last symbol of a word to a `sel` change at the
+interpolator's input therefore takes 625 + 1500 + 832 = 2957 ps at WC (1.48 word clocks) and 2538 ps at BC (1.27),
+within 1.5 word clocks, not counting the interpolator's own delay to its next edge.
 
 ## Model
 
