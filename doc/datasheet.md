@@ -500,6 +500,8 @@ same run (`make logic-layout`).
 | power at TT, `q` toggling on half the `ck2` cycles, register port still | 3.69 mW |
 | CPU time | 1647 s |
 
+![The routed logic on asap7](logic_layout.png)
+
 The first flow run of the revised logic missed setup at WC by up to 900 ps, because the platform maps every adder onto
 its full-adder cell, whose sum output takes 80 to 130 ps at 0.63 V. The checker's counts, the sequencer's ones count
 and the vote count became chains of them. The flow now lets abc build adders from gates (`ADDER_MAP_FILE` left
