@@ -42,8 +42,11 @@ that was run.
 | worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | CI's `signoff run`, commit ed822f2 |
 | interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
 | CPU for one lane point, tables and training included | 656 to 703 s | budget 1200 s, aim 600 s | this machine, up to eleven simulations at a time | `signoff sim` of the lane at all eight points, commit ecaf6dd |
-| the logic's bench: failed checks / runs | 0 of 441 / 10 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 7593d0d |
-| unknown output bits after reset with `ck2` stopped | 0 of 1893 | 0 | RTL in Icarus | same run |
+| the logic's bench: failed checks / runs | 0 of 16 879 / 17 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 398a844 |
+| unknown output bits after reset with `ck2` stopped | 0 of 3528 | 0 | RTL in Icarus | same run |
+| the logic through the stock flow: worst setup slack at WC / hold slack at BC, 5 % derate | +52.5 / +19.5 ps, 0 DRC, slew, capacitance or fanout violations, `ck2` at 500 ps and the word clock at 2000 ps | at least 0 ps, no violation, at most 500 and 2000 ps | routed layout of the logic on asap7, the flow's own extraction | `signoff sim` of the flow bench on one core, commit 0e3b689 |
+| the logic's power at TT, beside the lane's energy | 3.69 mW (about 0.31 pJ/bit) | reported, not in the energy row | same | same run |
+| loop latency, last symbol of a word to `sel` at the interpolator, with the clock tree's insertion | 2957 ps at WC, 2538 ps at BC | at most 1.5 word clocks (3000 ps) | same, and the lane bench's handover budget | same run |
 | margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV; worst demux hold slack 14.6 ps beyond its 25 ps (ss_hot) | printed, budgets in the datasheet's margin table | schematic: lane and demux with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
 | CI's wall time | 2268 s (37.8 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 77707b7 |
 
@@ -54,12 +57,13 @@ from its devices' currents and charges measured at the corner, and its eye now a
 working levels miss their rows at tt, because a slicer's trip moves once its references sit at the working
 thresholds, which neither calibration nor the model sees. The offsets after trim and the interpolator's largest step
 miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after every part of
-the specification stands. The logic's stock flow routes it clean at both corners, but setup misses at the slow corner
-in the checker's 32-bit error count and in the vote count on `ck2`. All of these stand on the pending list with their
-reasons.
+the specification stands. All of these stand on the pending list with their reasons. The logic runs its word clock
+from a divider behind a clock buffer, takes the host on a clock of its own, and goes through the kit's stock flow
+clean at both corners.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes,
-energy and the model's eye agreement), the logic's rows are met (its bench and the reset test), the CTLE's peaking, the jitter tolerance, the
+energy and the model's eye agreement), the logic's rows are met (its bench, the reset test and the six rows of its
+flow), the CTLE's peaking, the jitter tolerance, the
 count of trimmed slicers and the interpolator's monotonicity and codes are met, and every other row of the
 specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 8-word run
 proves no error rate; it shows that those 128 symbols were decided right.
@@ -68,7 +72,8 @@ proves no error rate; it shows that those 128 symbols were decided right.
 
 The project needs the `signoff` command, which is installed on the project's machines and is its sign-off. Only
 SIGNOFF PASS is signed off. It also needs ngspice 45 with OSDI and XSPICE `d_cosim`, Icarus Verilog 13, Verilator,
-Yosys and the ASAP7 kit under `$PDK_ROOT`. The real-number model is written for Verilator and its benches and tests
+Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (their asap7 platform), KLayout and the ASAP7
+kit under `$PDK_ROOT`. The real-number model is written for Verilator and its benches and tests
 build it there; Icarus runs the logic's unit testbenches, the reset test and the logic inside the transistor lane.
 `.ci/run` installs the Python packages (`requirements.txt`) and the Debian packages it uses, then runs the test
 command below. `make lane`, `make model` and `make test` install the Python packages too, so the lane at tt and the
