@@ -79,7 +79,6 @@ module train_seq #(
   localparam int VREF_MARGIN       = 4;
   localparam int VREF_FIRST_WAIT   = 30;
   localparam int VREF_STEP_WAIT    = 12;
-  localparam int LOCK_STEP_EIGHTHS = 5;
   localparam int LOCK_TURN_SHARE   = 4;
   localparam int LOCK_REVERSAL_DIV = 16;
   localparam int ACQ_TIMEOUT       = 4096;
@@ -186,7 +185,6 @@ module train_seq #(
   logic        reversed, reversed_next, manual_before;
 
   logic [7:0]  window, window_next;
-  logic [8:0]  steps, steps_next;
   logic [7:0]  reversals, reversals_next, turns, turns_next;
   logic        wide, wide_next;
   logic        stepped, stepped_next, stepped_up, stepped_up_next;
@@ -203,11 +201,13 @@ module train_seq #(
 
   // Lock is judged on consecutive, non-overlapping windows of window_length
   // words, with counters that restart at every window's start. A window locks
-  // with steps on at least 5/8 of its words, at least window_length/16
-  // reversals and at most one turn (a reversal straight after another) in four
-  // reversals. At the reset loop threshold a locked loop steps on most words
-  // and overshoots by its latency, so it rarely turns, while random votes give
-  // every step an independent direction and turn on half their reversals.
+  // with at least window_length/16 reversals and at most one turn (a reversal
+  // straight after another) in four reversals. At the reset loop threshold a
+  // locked loop overshoots by its latency, so it rarely turns, while random
+  // votes give every step an independent direction and turn on half their
+  // reversals. The step rate is no test: where the interpolator's two data
+  // clocks sit apart, their votes cancel and a locked loop steps on as few
+  // words as random votes do.
   //
   // A search step spoils its window. It means words went by without a vote,
   // and random votes next to such a quiet zone can hold the code in a few
@@ -226,7 +226,6 @@ module train_seq #(
   always_comb begin
     stepped_next       = stepped | step_up | step_down;
     stepped_up_next    = step_up | (stepped_up & ~step_down);
-    steps_next         = steps + 9'(step_up | step_down);
     reversals_next     = reversals + 8'(reversal);
     turns_next         = turns + 8'(reversal & reversed_last);
     reversed_last_next = (step_up | step_down) ? reversal : reversed_last;
@@ -235,7 +234,6 @@ module train_seq #(
     window_next = window + 8'd1;
     lock_end    = {1'b0, window} >= window_length - 9'd1;
     lock_found  = lock_end && !wide_next
-                  && 32'(steps_next) * 8 >= LOCK_STEP_EIGHTHS * 32'(window_length)
                   && 32'(reversals_next) * LOCK_REVERSAL_DIV >= 32'(window_length)
                   && 32'(turns_next) * LOCK_TURN_SHARE <= 32'(reversals_next);
   end
@@ -553,7 +551,6 @@ module train_seq #(
     if (!rst_n) begin
       last_code     <= '0;
       window        <= '0;
-      steps         <= '0;
       reversals     <= '0;
       turns         <= '0;
       wide          <= 1'b0;
@@ -564,8 +561,7 @@ module train_seq #(
       last_code <= code;
       if (state != ACQ || state_next != ACQ || lock_end) begin
         window        <= '0;
-        steps         <= '0;
-        reversals     <= '0;
+          reversals     <= '0;
         turns         <= '0;
         wide          <= 1'b0;
         stepped       <= 1'b0;
@@ -573,7 +569,6 @@ module train_seq #(
         reversed_last <= 1'b0;
       end else begin
         window        <= window_next;
-        steps         <= steps_next;
         reversals     <= reversals_next;
         turns         <= turns_next;
         wide          <= wide_next;

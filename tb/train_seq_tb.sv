@@ -746,8 +746,8 @@ module train_seq_tb;
     train_to_prbs_wait();
     clear_log();
     pulse_go();
-    tick(1000);
-    check(align_entries == 0 && state == ACQ, "the cycle stepping on every other word never locks");
+    wait_state(ALIGN, 600);
+    check(align_entries == 1, "the cycle stepping on every other word locks, as a loop whose two data clocks' votes cancel");
     code_slow = 1;
 
     code_mode = CODE_WALK;
