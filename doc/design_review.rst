@@ -691,7 +691,7 @@ stands. V9 to V14 are repairs of the benches and the model.
    * - V7
      - medium
      - The ``scale`` scan holds the loop, so training fails under 2 MHz jitter that data mode holds.
-     - Revision 2: scan with the loop live, and a lock rule on the step rate and turns that a loop tracking jitter
+     - Revision 2: scan with the loop live, and a lock rule on reversals and turns that a loop tracking jitter
        meets and random votes do not.
      - Logic cases ``train_jitter_2mhz`` (0.3 UIpp) and ``train_jitter_100mhz`` (0.1 UIpp), each with 1 ps rms random
        jitter, reach data and hold 2048 words without error; ``random_votes`` at three seeds never locks; the bench

@@ -335,7 +335,7 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
 | 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
 | 5 WAIT_PRBS | wants PRBS | go | none |
-| 6 ACQ | loop live with the search step; lock when a window of 256 words has steps on at least 160 words, at least 16 reversals, at most one turn in four reversals and no search step | lock (provisional) | 4096 words, flag 2, FAIL |
+| 6 ACQ | loop live with the search step; lock when a window of 256 words has at least 16 reversals, at most one turn in four reversals and no search step | lock (provisional) | 4096 words, flag 2, FAIL |
 | 7 ALIGN | checker restarted; it must seed and then compare 16 words in a row without error | 16 clean words | 128 words, flag 3, back to ACQ |
 | 8 SCALE | loop live; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
 | 9 DATA | loop live without search, checker counting | | |
@@ -360,11 +360,18 @@ random votes. The further seeds are hand runs of the bench's own build at commit
 | windows | count | steps in a window | turns per reversal |
 | --- | --- | --- | --- |
 | loop tracking (bench, 398a844) | 101 | 189 or more | 0.123 or less |
+| loop tracking on the lane's tables at ss_hot, ss_cold and ff_cold (hand runs, see below) | 6 | 92 to 146 | 0.250 or less |
 | random votes, seeds 7, 3 and 11 (bench, 398a844) | 48 | 141 or fewer | 0.339 or more |
 | random votes, seeds 1 to 16 (hand runs) | 256 | 150 or fewer | 0.312 or more |
-| rule | | at least 160 | at most 0.25 |
+| rule | | | at most 0.25 |
 
-No random window met either condition, and a window must meet both. The rule also asks for 16 reversals a window,
+No random window had a quarter of its reversals or fewer as turns. The rule first also asked for steps on at least 160
+words a window, and CI's run of commit 68aa0c4 then failed to train on the model at five lane points (ss_hot and
+ss_cold at both wire loads, ff_cold with wire loads doubled). Where the interpolator's two data clocks sit apart (its
+duty-cycle error, pending `pi_duty_cycle`), their votes cancel, and the locked loop stepped on only 92 to 146 words a
+window with 0 to 0.25 of its reversals turns (the bench's build at commit 0e3b689 on those points' own tables, case
+`train_tt`). The step count is gone, and with it those five points reached data with no error in 3408 to 3424
+symbols (hand runs of the bench's build at commit 90ce575 on the same tables). The rule also asks for 16 reversals a window,
 which keeps out a code that slews onto lock in one direction. Hand runs of `train_jitter_2mhz` and
 `train_jitter_100mhz` at the same commit, with `+sj_uipp` in place of the case's amplitude, locked in the first window
 and reached data with no error in 2048 words up to 1.5 UIpp at 2 MHz and 0.3 UIpp at 100 MHz, the largest amplitudes
@@ -491,7 +498,7 @@ same run (`make logic-layout`).
 | figure | value |
 | --- | --- |
 | standard cells, fill excluded | 9804 |
-| worst setup slack, WC | +52.5 ps (`deser_i.q_reg` to the vote pair sums on `ck2`) |
+| worst setup slack, WC | +52.5 ps (`deser_i.late_count` to `deser_i.late_partial`, the running vote count on `ck2`) |
 | worst hold slack, BC | +19.5 ps |
 | worst setup slack, BC / worst hold slack, WC | +148.1 / +36.5 ps |
 | detailed routing DRC violations | 0 |
