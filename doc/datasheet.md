@@ -360,7 +360,6 @@ random votes. The further seeds are hand runs of the bench's own build at commit
 | windows | count | steps in a window | turns per reversal |
 | --- | --- | --- | --- |
 | loop tracking (bench, 398a844) | 101 | 189 or more | 0.123 or less |
-| loop tracking on the lane's tables at ss_hot, ss_cold and ff_cold (hand runs, see below) | 6 | 92 to 146 | 0.250 or less |
 | random votes, seeds 7, 3 and 11 (bench, 398a844) | 48 | 141 or fewer | 0.339 or more |
 | random votes, seeds 1 to 16 (hand runs) | 256 | 150 or fewer | 0.312 or more |
 | rule | | | at most 0.25 |
@@ -369,8 +368,9 @@ No random window had a quarter of its reversals or fewer as turns. The rule firs
 words a window, and CI's run of commit 68aa0c4 then failed to train on the model at five lane points (ss_hot and
 ss_cold at both wire loads, ff_cold with wire loads doubled). Where the interpolator's two data clocks sit apart (its
 duty-cycle error, pending `pi_duty_cycle`), their votes cancel, and the locked loop stepped on only 92 to 146 words a
-window with 0 to 0.25 of its reversals turns (the bench's build at commit 0e3b689 on those points' own tables, case
-`train_tt`). The step count is gone, and with it those five points reached data with no error in 3408 to 3424
+window (at ss_hot 100 to 110 steps and 4 turns in 35 or 36 reversals, at ss_cold 124 to 134 steps and 12 turns in
+46 to 48 reversals, at ff_cold with wire loads doubled 144 to 146 steps and no turn in 51 or 52 reversals), in the
+bench's build at commit 0e3b689 on those points' own tables, case `train_tt`. The step count is gone, and with it those five points reached data with no error in 3408 to 3424
 symbols (hand runs of the bench's build at commit 90ce575 on the same tables). The rule also asks for 16 reversals a window,
 which keeps out a code that slews onto lock in one direction. Hand runs of `train_jitter_2mhz` and
 `train_jitter_100mhz` at the same commit, with `+sj_uipp` in place of the case's amplitude, locked in the first window
