@@ -165,6 +165,15 @@ machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
+CI's test command on commit 68aa0c4, with the logic's clocking, host port, lock rule and flow, was run in a clean clone
+with an empty HOME on this project's 8-core machine and stopped in its faults, after 18 minutes, once its spec check
+(1587 s, 20 of 47 items passed) had shown five lane points that could not train on the model (ss_hot and ss_cold at both
+wire loads and ff_cold with wire loads doubled, acquisition time-out, section Training). The lock rule was mended in
+commit 90ce575. In that run the flow bench gave +52.46 ps of setup slack at WC, +19.51 ps of hold slack at BC and no
+violation in 1580 CPU s, the model bench 2.628 and 0.378 UIpp of jitter tolerance in 1377 CPU s, the lane points that
+trained 668 to 680 CPU s, `pi` 439 to 475 s, `offset` 328 to 335 s and `rtl` 241 s. The runs below come from the logic
+before this revision.
+
 CI's test command on commit 77707b7, run in a clean clone with an empty HOME on this project's 8-core machine with
 nothing else running, ended SIGNOFF OPEN in 2268 s (37.8 minutes), under the 45-minute limit and over the 30-minute
 aim: the spec check took 1516 s (35 of 47 items passed, every failed row on the pending list), the faults 499 s (3 of
