@@ -48,7 +48,7 @@ that was run.
 | the logic's power at TT, beside the lane's energy | 3.69 mW (about 0.31 pJ/bit) | reported, not in the energy row | same | same run |
 | loop latency, last symbol of a word to `sel` at the interpolator, with the clock tree's insertion | 2957 ps at WC, 2538 ps at BC | at most 1.5 word clocks (3000 ps) | same, and the lane bench's handover budget | same run |
 | margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV; worst demux hold slack 14.6 ps beyond its 25 ps (ss_hot) | printed, budgets in the datasheet's margin table | schematic: lane and demux with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
-| CI's wall time | 2268 s (37.8 minutes) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 77707b7 |
+| CI's wall time | 2268 s (37.8 minutes) before the logic's flow; with the flow and its fault about an hour (pending `ci_time`) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 77707b7; spec check of 1587 s in the stopped run of 68aa0c4 |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
 runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time
