@@ -81,6 +81,8 @@ module train_seq #(
   localparam int VREF_STEP_WAIT    = 12;
   localparam int LOCK_TURN_SHARE   = 4;
   localparam int LOCK_REVERSAL_DIV = 16;
+  localparam int LOCK_SPAN         = 6;
+  localparam int LOCK_REVERSALS    = 2;
   localparam int ACQ_TIMEOUT       = 4096;
   localparam int ALIGN_WORDS       = 16;
   localparam int ALIGN_TIMEOUT     = 128;
@@ -189,6 +191,8 @@ module train_seq #(
   logic        wide, wide_next;
   logic        stepped, stepped_next, stepped_up, stepped_up_next;
   logic        reversed_last, reversed_last_next;
+  logic [2:0]  above, above_next, below, below_next;
+  logic        spread, spread_next;
   logic [5:0]  last_code;
 
   logic [4:0]  clean, clean_next;
@@ -208,6 +212,10 @@ module train_seq #(
   // reversals. The step rate is no test: where the interpolator's two data
   // clocks sit apart, their votes cancel and a locked loop steps on as few
   // words as random votes do.
+  //
+  // A window whose code stays within LOCK_SPAN codes with LOCK_REVERSALS
+  // reversals also locks. That holds a loop at rest whatever its turns, as at
+  // the cold corners, where the two data clocks' own votes make it turn more.
   //
   // A search step spoils its window. It means words went by without a vote,
   // and random votes next to such a quiet zone can hold the code in a few
@@ -231,11 +239,24 @@ module train_seq #(
     reversed_last_next = (step_up | step_down) ? reversal : reversed_last;
     wide_next          = wide | search_step | (delta != 6'd0 && !step_up && !step_down);
 
+    // above = code - min, below = max - code, both unwrapped
+    above_next = above;
+    below_next = below;
+    if (step_up) begin
+      above_next = above + 3'd1;
+      if (below != 3'd0) below_next = below - 3'd1;
+    end else if (step_down) begin
+      below_next = below + 3'd1;
+      if (above != 3'd0) above_next = above - 3'd1;
+    end
+    spread_next = spread || 32'(above_next) + 32'(below_next) > LOCK_SPAN - 1;
+
     window_next = window + 8'd1;
     lock_end    = {1'b0, window} >= window_length - 9'd1;
     lock_found  = lock_end && !wide_next
-                  && 32'(reversals_next) * LOCK_REVERSAL_DIV >= 32'(window_length)
-                  && 32'(turns_next) * LOCK_TURN_SHARE <= 32'(reversals_next);
+                  && ((32'(reversals_next) * LOCK_REVERSAL_DIV >= 32'(window_length)
+                       && 32'(turns_next) * LOCK_TURN_SHARE <= 32'(reversals_next))
+                      || (!spread_next && 32'(reversals_next) >= LOCK_REVERSALS));
   end
 
   // sequence
@@ -557,16 +578,22 @@ module train_seq #(
       stepped       <= 1'b0;
       stepped_up    <= 1'b0;
       reversed_last <= 1'b0;
+      above         <= '0;
+      below         <= '0;
+      spread        <= 1'b0;
     end else begin
       last_code <= code;
       if (state != ACQ || state_next != ACQ || lock_end) begin
         window        <= '0;
-          reversals     <= '0;
+        reversals     <= '0;
         turns         <= '0;
         wide          <= 1'b0;
         stepped       <= 1'b0;
         stepped_up    <= 1'b0;
         reversed_last <= 1'b0;
+        above         <= '0;
+        below         <= '0;
+        spread        <= 1'b0;
       end else begin
         window        <= window_next;
         reversals     <= reversals_next;
@@ -575,6 +602,9 @@ module train_seq #(
         stepped       <= stepped_next;
         stepped_up    <= stepped_up_next;
         reversed_last <= reversed_last_next;
+        above         <= above_next;
+        below         <= below_next;
+        spread        <= spread_next;
       end
     end
   end

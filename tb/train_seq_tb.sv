@@ -738,8 +738,8 @@ module train_seq_tb;
     train_to_prbs_wait();
     clear_log();
     pulse_go();
-    tick(4200);
-    check(align_entries == 0 && state == FAIL, "a dither of one code, a turn on every step, never locks");
+    wait_state(ALIGN, 600);
+    check(align_entries == 1, "a dither of one code, a turn on every step, locks by its span");
 
     code_mode = CODE_CYCLE;
     code_slow = 2;
@@ -774,8 +774,8 @@ module train_seq_tb;
     train_to_prbs_wait();
     clear_log();
     pulse_go();
-    tick(1000);
-    check(align_entries == 0 && state == ACQ, "one turn in three reversals never locks");
+    wait_state(ALIGN, 600);
+    check(align_entries == 1, "one turn in three reversals within six codes locks by its span");
     lock_window = 2'd0;
 
     // one up and one down step in every window is a single reversal

@@ -344,7 +344,7 @@ writing CTRL.go, and every time-out of a step that follows a wait counts from th
 | 3 WAIT_MID | wants the far end at its middle level | go | none |
 | 4 VREF | thresholds zeroed; one `vref_code` step at a time toward an even split of the four data slicers (64 decisions), 30 words before the first count and 12 after each step | even split or the second reversal | 1024 words or a rail, flag 1, FAIL |
 | 5 WAIT_PRBS | wants PRBS | go | none |
-| 6 ACQ | loop live with the search step; lock when a window of 256 words has at least 16 reversals, at most one turn in four reversals and no search step | lock (provisional) | 4096 words, flag 2, FAIL |
+| 6 ACQ | loop live with the search step; lock when a window of 256 words has no search step and either at least 16 reversals with at most one turn in four, or a span of at most 6 codes with at least 2 reversals | lock (provisional) | 4096 words, flag 2, FAIL |
 | 7 ALIGN | checker restarted; it must seed and then compare 16 words in a row without error | 16 clean words | 128 words, flag 3, back to ACQ |
 | 8 SCALE | loop live; each `scale` code gets 12 words to settle, up to 8 to seed and 16 counted; the middle of the longest error-free run is kept | scan done | 1024 words, flag 4, FAIL |
 | 9 DATA | loop live without search, checker counting | | |
@@ -380,7 +380,10 @@ duty-cycle error, pending `pi_duty_cycle`), their votes cancel, and the locked l
 window (at ss_hot 100 to 110 steps and 4 turns in 35 or 36 reversals, at ss_cold 124 to 134 steps and 12 turns in
 46 to 48 reversals, at ff_cold with wire loads doubled 144 to 146 steps and no turn in 51 or 52 reversals), in the
 bench's build at commit 0e3b689 on those points' own tables, case `train_tt`. The step count is gone, and with it those five points reached data with no error in 3408 to 3424
-symbols (hand runs of the bench's build at commit 90ce575 on the same tables). The rule also asks for 16 reversals a window,
+symbols (hand runs of the bench's build at commit 90ce575 on the same tables). CI's run of 90ce575 still left the lane's
+training at ss_cold with wire loads doubled without lock, so a window also locks, as under the first rule, when its
+code stays within 6 codes with at least 2 reversals; random votes met neither clause in the bench's three seeds
+(the rtl bench at the final commit). The rule also asks for 16 reversals a window,
 which keeps out a code that slews onto lock in one direction. Hand runs of `train_jitter_2mhz` and
 `train_jitter_100mhz` at the same commit, with `+sj_uipp` in place of the case's amplitude, locked in the first window
 and reached data with no error in 2048 words up to 1.5 UIpp at 2 MHz and 0.3 UIpp at 100 MHz, the largest amplitudes
