@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
-from benches import ctle, flow, lane, model, offset, pi, rtl  # noqa: E402
+from benches import ctle, demux, flow, lane, model, offset, pi, rtl  # noqa: E402
 from lib.common import BenchError  # noqa: E402
 from lib.simulation import corner_from_environment  # noqa: E402
 
@@ -29,6 +29,7 @@ def bench_pi(environment):
 
 
 BENCHES = {"ctle": lambda environment: ctle.bench_ctle(corner_from_environment(environment)),
+           "demux": lambda environment: demux.bench_demux(corner_from_environment(environment)),
            "flow": lambda environment: flow.bench_flow(run_folder(environment)),
            "lane": lambda environment: lane.bench_lane(corner_from_environment(environment)),
            "model": bench_model,

@@ -10,7 +10,7 @@ import measure  # noqa: E402
 
 def test_unknown_bench_is_refused(capsys):
     assert measure.main(["lanes"]) == 2
-    assert "one of: ctle, flow, lane, model, offset, pi, rtl" in capsys.readouterr().err
+    assert "one of: ctle, demux, flow, lane, model, offset, pi, rtl" in capsys.readouterr().err
 
 
 def test_bench_without_signoff_fails(monkeypatch, capsys):

@@ -18,7 +18,7 @@ from lib.measurements import (align_by_correlation, check_latency, code_excursio
                               levels_at_instants, match_samples, openings_at_instants, outer_crossings,
                               pairs_at_lag, parse_logic_log, rising_edges)
 from lib.simulation import read_wrdata, run_ngspice
-from parts import sources
+from parts import logic_load, sources
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -199,7 +199,8 @@ def run_lane(corner, trained, symbols, figures, stop=None):
         sources.wck_spice(T_WCK0),
         sources.iref_spice("iref"),
         f"Vrstn rstn 0 PWL(0 0 {T_RESET:.4g} 0 {T_RESET + 20e-12:.4g} {corner.vdd})",
-        lane_deck.lane_instance("lane_metered")]
+        lane_deck.lane_instance("lane_metered"),
+        logic_load.logic_load(vdd=corner.vdd)]
 
     # The whole mismatched lane finds no operating point at ss_hot, even with the nominal one as a nodeset. So an .ic
     # holds every node at the nominal lane's point (sel at the start code), and the references, bias and CTLE at the

@@ -144,6 +144,14 @@ every corner side by side:
     python3 bench/benches/pi.py build/runs/pi --corner ff_cold
     python3 bench/benches/offset.py build/runs/offset --corner tt
 
+The demux bench times the demux on the interpolator's own clocks. It runs the lane's clock path, the six slicers and
+the demux with seed-1 mismatch through all 64 codes and the wrap in one transient, each slicer on its own PRBS7 and
+`ck2` and `q` loaded by the logic's input stage (the kit's BUFx4 and INVx1 cells), and counts every `ck2` period more
+than 12.5 ps off 500 ps as a lost cycle. By hand it also runs a few codes held longer (`--codes`, `--hold`) or
+without mismatch (`--nominal`):
+
+    python3 bench/benches/demux.py build/runs/demux --corner ss_hot --wire 2
+
 The slicer's block bench runs one corner and one wire load a call (about 400 CPU s) and writes its figures to
 `figures.txt` in its folder. Its help lists the trim codes it measures:
 
@@ -179,9 +187,9 @@ its run folder, for example:
 | --- | --- |
 | `analog/` | one block a file, and `lane.sp`, the top level that instantiates them; `pi.sp` and `demux.sp` are written by their generators beside them |
 | `bench/` | `measure.py`, which signoff runs for every command bench and which hands the corner to one module of `bench/benches` |
-| `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `offset` and `ctle` |
-| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py`, the jitter-tolerance search `jtol.py` and the opening against phase of a lane run `margin_scan.py` |
-| `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks and the logic's `d_cosim` wrapper `lane_logic.sv` |
+| `bench/benches/` | one module a sign-off bench: `lane`, `model`, `rtl`, `pi`, `demux`, `offset` and `ctle` |
+| `bench/lib/` | the measuring code that the benches share: the corners, the ngspice runner and waveform reader, the lane's constants, deck pieces and measurements, the table measurements in `tables.py` and the CTLE's device deck in `ctle_tables.py`, the mismatch transform `mismatch.py`, the jitter-tolerance search `jtol.py`, the opening against phase of a lane run `margin_scan.py` and the flops' setup and hold read from waveforms `flop_timing.py` |
+| `bench/parts/` | decks and bench parts: channel, far-end driver, WCK, `iref`, the block decks, the logic's `d_cosim` wrapper `lane_logic.sv` and its input stage on `ck2` and `q` (`logic_load.py`, the kit's cells read at run time) |
 | `bench/characterise/` | block benches run by hand or by make: channel, slicer, slicer and demux, clock path sweep, references, CTLE levels |
 | `bench/plots/` | the eye plot of a lane run, the model's CTLE output over the transistors', the margin scan against sampling phase and the model bench's training and jitter-tolerance plots |
 | `rtl/` | the receive logic: `rx_logic` and the modules it holds (`deser`, `phase_loop`, `prbs_gen`, `prbs_check`, `offset_cal`, `train_seq`, `regs`) |
