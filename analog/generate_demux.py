@@ -67,31 +67,43 @@ def flush(label, note=()):
 # divider
 inverter("reset_inv", "rstn", "rst", 2, 2, "reset is slow, two gate loads")
 local("rst")
-tspc("divider", "ck2d", "ckd", "divider_q", reset="rst", strong=True)
-local("divider_q")
-flush("ckd divider", ("It toggles from ck2d rather than from its own output, which gives the loop half a period of hold time.",
+tspc("divider", "ck2_loop", "ckd", "divider_q", reset="rst", strong=True)
+inverter("loop_inv1", "ck2", "ck2_loopn", 1, 1, "delay, minimum size")
+inverter("loop_inv2", "ck2_loopn", "ck2_loop", 1, 1, "delay, minimum size")
+local("divider_q", "ck2_loopn", "ck2_loop")
+flush("ckd divider", ("It toggles from ck2 behind its two buffers and two more inverters, whose delay is the loop's hold",
+                     "time (ck2 alone leaves 26 ps at ff_cold), and it reads no other clock, so it divides by two",
+                     "whatever the spacing of ckd and ckdb.",
                      "Its release from rstn takes effect only while ckd is low, so ck2 never starts with a runt pulse."))
 
-inverter("ck2_inv1", "divider_q", "ck2n", 3, 2, "drives the second buffer only")
-inverter("ck2_inv2", "ck2n", "ck2", 6, 4, "drives the port route, four holding flops and the retimer")
-inverter("ck2_inv3", "ck2", "ck2b", 6, 4, "drives the twelve output flops")
-local("ck2n", "ck2b")
-flush("ck2 and ck2b", ("The output rank switches on ck2b, so q is steady around every rising ck2 at the logic.",))
+inverter("ck2_inv1", "divider_q", "ck2n", 4, 3, "drives both buffers and the retimer")
+inverter("ck2_inv2", "ck2n", "ck2", 6, 4, "drives the port route, four holding flops and the loop's delay")
+inverter("ck2b_inv1", "ck2n", "ck2b_pre", 3, 2, "drives the output clock's buffer only")
+inverter("ck2b_inv2", "ck2b_pre", "ck2b", 6, 4, "drives the twelve output flops")
+local("ck2n", "ck2b_pre", "ck2b")
+flush("ck2 and ck2b", ("The output rank switches on ck2b, so q is steady around every rising ck2 at the logic. ck2b is",
+                       "buffered from ck2n rather than from the loaded ck2, so it takes the odd streams' second bits",
+                       "well before ckdb moves them, however early ckdb comes."))
 
-for clock in ("cke", "ckeb"):
-    chain = [clock] + [f"{clock}_delay{i}" for i in (1, 2, 3)] + [f"{clock}_late"]
-    for i in range(4):
-        last = i == 3
-        inverter(chain[i + 1] if not last else f"{clock}_delay4", chain[i], chain[i + 1], 2 if last else 1, 2 if last else 1,
-                 "drives one flop" if last else "delay, minimum size")
+for clock, count in (("cke", 2), ("ckeb", 4)):
+    chain = [clock] + [f"{clock}_delay{i}" for i in range(1, count)] + [f"{clock}_late"]
+    for i in range(count):
+        last = i == count - 1
+        inverter(chain[i + 1] if not last else f"{clock}_delay{count}", chain[i], chain[i + 1], 2 if last else 1,
+                 2 if last else 1, "drives one flop" if last else "delay, minimum size")
     local(*chain[1:])
-flush("cke and ckeb delayed for the edge rank 1", ("An edge slicer with a tiny input resolves late. The delay moves its capture later, out of hold margin that rank 1 does not need.",))
+flush("cke and ckeb delayed for the edge rank 1", (
+    "An edge slicer with a tiny input resolves late. The delay moves its capture later, out of hold margin that",
+    "rank 1 does not need. cke takes two inverters, not four, because the odd edge's rank 2 follows on ckeb, which",
+    "the interpolator's duty-cycle error can bring to within 92 ps of cke."))
 
-tspc("retime", "ck2", "ckdb", "retime_q")
-inverter("ck2d_inv", "retime_q", "ck2d", 3, 2, "drives two late flops and one inverter")
-inverter("ck2db_inv", "ck2d", "ck2db", 3, 2, "drives two early flops")
+tspc("retime", "ck2n", "ckdb", "retime_q")
+inverter("ck2db_inv", "retime_q", "ck2db", 3, 2, "drives two early flops and one inverter")
+inverter("ck2d_inv", "ck2db", "ck2d", 3, 2, "drives two late flops")
 local("retime_q", "ck2d", "ck2db")
-flush("ck2 retimed on ckdb", ("The even data streams change on ckd, as ck2 does, so they are split on ck2d and ck2db instead.",))
+flush("ck2 retimed on ckdb", ("The even data streams change on ckd, as ck2 does, so they are split on ck2d and ck2db instead.",
+                              "The retimer samples ck2n, which settles about 45 ps before the loaded ck2, because the",
+                              "interpolator's duty-cycle error can bring ckdb to within 95 ps of ckd."))
 
 out.append("")
 out.append("* Rank 2 gives a late edge decision a second flop to resolve in. The data streams take the same")

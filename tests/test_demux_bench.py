@@ -226,7 +226,7 @@ def test_tiny_edge_inputs_follow_a_forcing_cycle_and_sit_on_its_trip():
 def test_flops_are_read_from_the_demux_netlist():
     flops = demux.demux_flops()
     assert len(flops) == 34
-    assert ("divider", "ck2d", "ckd") in flops
+    assert ("divider", "ck2_loop", "ckd") in flops and ("retime", "ck2n", "ckdb") in flops
     assert ("even_edge_rank1", "d4", "ckeb_late") in flops
     assert ("odd_up_rank1", "d2", "ckd") in flops
 
