@@ -712,7 +712,7 @@ riding the ramp's centring, which the interpolator's revision 2 answers.
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| largest step (ps) | 4.70 | 4.36 | 6.10 |
+| largest step of ckd and cke (ps) | 4.70 | 4.36 | 6.10 |
 | smallest step (ps) | 2.86 | 2.29 | 2.15 |
 | monotonic | yes | yes | yes |
 | data to edge (ps) | 61.1 to 62.8 | 61.1 to 62.6 | 61.1 to 63.2 |
