@@ -140,7 +140,8 @@ def sweep_waves(drop=None, retime_at=60 * PS, spacing=125 * PS, stop=6000 * PS):
     quarters = {"ckd_s0": 0, "ckd_s1": 0, "cke_s": 1, "ckdb_s0": 2, "ckdb_s1": 2, "ckeb_s": 3}
     for _, pin, _ in demux.SLICERS:
         waves[pin] = square(times, 20 * PS + quarters[pin] * PERIOD / 4, PERIOD, 125 * PS)
-    changes = [np.arange(20 * PS + quarters[pin] * PERIOD / 4 + PERIOD / 2, stop, PERIOD) for _, pin, _ in demux.SLICERS]
+    changes = [np.arange(20 * PS + quarters[pin] * PERIOD / 4 + PERIOD / 2, stop, PERIOD)
+               for _, pin, _ in demux.SLICERS]
     return waves, [("retime", "ck2", "ckdb")], changes, stop
 
 

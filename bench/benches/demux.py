@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from lib import hand_corner, tables  # noqa: E402
 from lib.common import BenchError, cpu_seconds  # noqa: E402
-from lib.flop_timing import crossings, demux_flops, flop_slack, rising, worst_slack  # noqa: E402
+from lib.flop_timing import crossings, demux_flops, flop_slack, rising, worst_slack, write_slack_table  # noqa: E402
 from lib.lane_constants import CODES, STOP_SKEW, T_RESET, T_WCK0, WCK_PERIOD  # noqa: E402
 from lib.lane_deck import control_sources, sel_from_code  # noqa: E402
 from lib.simulation import read_wrdata, run_ngspice  # noqa: E402
@@ -35,7 +35,8 @@ DATA_SWING = 0.2
 SAMPLE_CLEARANCE = 40e-12
 
 # slicer, its clock pin in the lane, the sign of its threshold
-SLICERS = [(0, "ckd_s0", 1), (1, "ckd_s1", -1), (2, "ckdb_s0", 1), (3, "ckdb_s1", -1), (4, "cke_s", 0), (5, "ckeb_s", 0)]
+SLICERS = [(0, "ckd_s0", 1), (1, "ckd_s1", -1), (2, "ckdb_s0", 1), (3, "ckdb_s1", -1),
+           (4, "cke_s", 0), (5, "ckeb_s", 0)]
 DEMUX_PINS = {"ckd": "ckd_m", "ckdb": "ckdb_m", "cke": "cke_m", "ckeb": "ckeb_m"}
 TOP_NETS = {"ck2", "rstn", *(f"q{bit}" for bit in range(12))}
 
@@ -247,14 +248,12 @@ def bench_demux(corner, codes=None, stop=None, seed=LANE_SEED, hold=HOLD):
     codes = sweep_codes() if codes is None else list(codes)
     waves, flops, changes, stop = run_sweep(corner, codes, stop, hold)
     figures, slacks, worst = measure(waves, flops, changes, stop, corner.vdd)
-    figures = {"mismatch_seed": -1 if seed is None else seed, "codes": len(set(codes)), **figures, "cpu_seconds": cpu_seconds() - started}
+    figures = {"mismatch_seed": -1 if seed is None else seed, "codes": len(set(codes)), **figures,
+               "cpu_seconds": cpu_seconds() - started}
 
-    table = [f"{'flop':18s} {'setup slack ps':>15s} {'hold slack ps':>14s}"]
-    table += [f"{name:18s} {setup * 1e12:15.1f} {hold * 1e12:14.1f}" for name, (setup, hold) in slacks.items()]
-    (corner.folder / "flops.txt").write_text("\n".join(table) + "\n")
+    write_slack_table(corner.folder / "flops.txt", slacks)
     print(f"demux: worst setup at {worst[0]}, worst hold at {worst[1]} (flops.txt)", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    hand_corner.write_figures(corner.folder, figures)
     return figures
 
 

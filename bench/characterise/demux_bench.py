@@ -12,7 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 from lib import hand_corner, tables  # noqa: E402
-from lib.flop_timing import checked_wave, crossings, demux_flops, flop_slack, rising, worst_slack  # noqa: E402
+from lib.flop_timing import (checked_wave, crossings, demux_flops, flop_slack, rising, worst_slack,  # noqa: E402
+                             write_slack_table)
 from lib.common import BenchError, cpu_seconds  # noqa: E402
 from lib.corners import CORNERS  # noqa: E402
 from lib.simulation import read_wrdata, run_ngspice  # noqa: E402
@@ -445,9 +446,7 @@ def bench(corner_name, folder, wire, words=WORDS):
         trips[f"trip_{name}_after_1_mv"] = after_one[slicer] * 1e3
     figures = {**trips, **figures, "cpu_seconds": cpu_seconds() - started}
 
-    table = [f"{'flop':18s} {'setup slack ps':>15s} {'hold slack ps':>14s}"]
-    table += [f"{name:18s} {setup * 1e12:15.1f} {hold * 1e12:14.1f}" for name, (setup, hold) in slacks.items()]
-    (folder / "flops.txt").write_text("\n".join(table) + "\n")
+    write_slack_table(folder / "flops.txt", slacks)
     text = "\n".join(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
                      for name, value in figures.items()) + "\n"
     print(text, end="")

@@ -83,3 +83,10 @@ def demux_flops(netlist=ROOT / "analog" / "demux.sp"):
     if not flops or any(clock is None for _, _, clock in flops):
         raise BenchError(f"{netlist}: the flops' input stacks cannot be read")
     return flops
+
+
+def write_slack_table(path, slacks):
+    """Every flop's setup and hold slack in ps, one line a flop."""
+    table = [f"{'flop':18s} {'setup slack ps':>15s} {'hold slack ps':>14s}"]
+    table += [f"{name:18s} {setup * 1e12:15.1f} {hold * 1e12:14.1f}" for name, (setup, hold) in slacks.items()]
+    Path(path).write_text("\n".join(table) + "\n")
