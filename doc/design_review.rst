@@ -21,10 +21,13 @@ gives the failing case, its severity, the fix and the test or run that covers it
        25 ps setup and hold the keep-outs cover the whole 250 ps, so no sampling phase is legal.
      - First rank captures each slicer half a WCK after its own clock, with a resolving stage on the edge
        path, then 1:2 onto ``ck2``. ``clkbuf`` gives the demux four phases.
-     - ``bench/characterise/demux_bench.py`` in ``make margins``: six transistor slicers with seed-1 mismatch and
+     - The sign-off bench ``demux``: the clock path, slicers and demux with seed-1 mismatch through all 64 codes at
+       every corner and both wire loads, every flop timed on the interpolator's own clocks (rows ``demux_setup``,
+       ``demux_hold``, ``ck2_lost_cycles`` and their wire-2 rows, ``tests/test_demux_sweep.py``).
+       ``bench/characterise/demux_bench.py`` in ``make margins``: six transistor slicers with seed-1 mismatch and
        the demux at every corner and both wire loads, edge inputs of 0.1 mV on each edge slicer's own trip,
-       every flop's setup and hold slack and the outputs against the slicers' own decisions bit for bit. In
-       the sweep of ``make margins`` of 2026-12-22 every flop kept 14.6 ps or more beyond its 25 ps and no bit differed (``doc/demux_bench.md``).
+       every flop's setup and hold slack and the outputs against the slicers' own decisions bit for bit. On
+       commit 2163240 every flop kept 10.8 ps or more beyond its 25 ps and no bit differed (``doc/demux_bench.md``).
        ``tests/test_demux_bench.py`` covers the slack, the comparison at a latency and the record. The lane's
        error rows.
    * - DR2
@@ -926,6 +929,11 @@ commit ecaf6dd (schematic, seed-1 mismatch, trained codes) unless the row says o
        point), so the transient's operating point solves only the devices' internal nodes (Design failures, Lane
        bench).
      - ``vref_drift_wire1`` and ``_wire2`` at every point: -0.02 to -0.09 mV against 0.1 mV.
+   * - TL11
+     - high
+     - With ``ckdb`` 95 ps after ``ckd`` the divider, looping through a retimer on ``ckdb``, lost ``ck2`` cycles.
+     - The divider loops on ``ckd`` alone.
+     - The ``demux`` bench's rows at both wire loads.
 
 Review of revision 2
 --------------------

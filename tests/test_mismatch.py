@@ -282,7 +282,7 @@ def test_every_lane_transistor_gets_a_draw():
     assert ("Xslicer3", "slicer") in instances and len(instances) == 14
 
     result = transform(definitions, lane_deck.lane_instance(), 1)
-    assert len(result.draws) == sum(devices[cell] for _, cell in instances) == 1298
+    assert len(result.draws) == sum(devices[cell] for _, cell in instances) == 1300
     for instance, cell in instances:
         prefix = f"xlane.{instance.lower()}."
         assert sum(path.startswith(prefix) for path in result.draws) == devices[cell], instance

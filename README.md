@@ -26,44 +26,47 @@ that was run.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| symbol errors through the channel, tt | 0 of 108 compared (128 simulated, 192 bits) | 0 of at least 86 | schematic with the logic live, trained codes, seed-1 mismatch | `signoff sim` of the lane at all eight points, commit ecaf6dd |
+| symbol errors through the channel, tt | 0 of 108 compared (128 simulated, 192 bits) | 0 of at least 86 | schematic with the logic live, trained codes, seed-1 mismatch, the logic's input stage on `ck2` and `q` | `signoff sim` of the lane at all eight points, commit 2163240 |
 | the same at every corner with wire loads doubled | 0 of 104 to 108 at each of the five corners | 0 of at least 86 | same | same run |
-| the logic checker's count beside it, tt | 0 of 64 | must agree | RTL in `d_cosim` | same run |
-| smaller eye height at the CTLE output, ss_hot / ss_cold | 160.0 / 143.4 mV | at least 30 mV | schematic, seed-1 mismatch | same run |
-| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.712 / 0.760 UI | at least 0.3 UI | schematic, seed-1 mismatch | same run |
+| the logic checker's count beside it, tt | 0 of 48 | must agree | RTL in `d_cosim` | same run |
+| smaller eye height at the CTLE output, ss_hot / ss_cold | 161.9 / 143.5 mV | at least 30 mV | schematic, seed-1 mismatch | same run |
+| narrower eye width at the CTLE output, ss_hot / ss_cold | 0.720 / 0.760 UI | at least 0.3 UI | schematic, seed-1 mismatch | same run |
 | energy per bit, tt | 0.195 pJ/bit | at most 1.0 pJ/bit | schematic, each block on its own source | same run |
-| model's eye against the transistors', wire loads doubled | -0.51 to +0.67 % at the five corners | within 20 % | model on its own tables against the schematic | same run |
-| model's eye centres against the transistors', every point | upper +0.26 to +1.29 mV, lower -0.52 to +0.39 mV | within 1 mV | model against the schematic at each data clock's own instants | same run |
-| model's eye heights, outer level edges and outer crossing, every point | within 1.9 mV, 2.1 mV and 0.20 ps | 5 mV, 10 mV, 1 ps | same | same run |
-| trained `vref` on transistors against the pad's mid level, and its drift, every point | -0.84 to +1.84 mV, drift -0.02 to -0.09 mV | within 2 mV, 0.1 mV | schematic, trained codes, seed-1 mismatch | same run |
+| model's eye against the transistors', wire loads doubled | -0.62 to +0.20 % at the five corners | within 20 % | model on its own tables against the schematic | same run |
+| model's eye centres against the transistors', every point | upper +0.21 to +1.33 mV, lower -0.37 to +0.37 mV | within 1 mV | model against the schematic at each data clock's own instants | same run |
+| model's eye heights, outer level edges and outer crossing, every point | within 2.3 mV, 2.2 mV and 0.19 ps | 5 mV, 10 mV, 1 ps | same | same run |
+| trained `vref` on transistors against the pad's mid level, and its drift, every point | -0.84 to +1.84 mV, drift -0.02 to -0.07 mV | within 2 mV, 0.1 mV | schematic, trained codes, seed-1 mismatch | same run |
 | upper / lower threshold against its own eye's centre, tt | -30.1 / +26.9 mV (worst slicer) | within 3 mV | schematic, trained codes, seed-1 mismatch | same run |
+| `ck2` and the demux on the interpolator's own clocks, every code, corner and wire load | no lost cycle (62 or 63 periods a point); worst setup / hold slack beyond 25 ps 20.1 (ss_hot, wire 2) / 9.8 ps (ff_cold) | none lost, at least 0 ps | schematic, seed-1 mismatch, the logic's input stage on `ck2` and `q` | `signoff sim` of the demux bench at all ten points, commit 2163240 |
 | CTLE peaking, tt, in the lane's loading | 7.11 dB at 4.50 GHz | 6.5 to 7.5 dB | schematic, seed-1 mismatch | CI's `signoff run`, commit ed822f2 |
 | jitter tolerance at 2 MHz / 100 MHz, tt | 2.60 / 0.346 UIpp | at least 1.0 / 0.15 UIpp | model estimate: 1 ps rms random jitter on every sampling instant and a Q = 6 allowance, four PRBS31 seeds a trial, tables from the schematic with seed-1 mismatch | hand run of the model bench at tt, commit abe791f |
 | worst residual slicer offset after trim, 48 slicers a corner | 28.0 (ff_hot) to 50.1 mV (ff_cold); 106.7 to 119.5 mV before trim | at most 8 mV, every corner | schematic, seeds 1 to 8, codes from the real calibration logic | CI's `signoff run`, commit ed822f2 |
 | interpolator monotonic, codes, largest step | yes at every corner, 64, 6.37 (ss_cold) to 9.05 ps (ff_cold) | yes, 64, at most 6 ps | schematic, seed-1 mismatch | same run |
-| CPU for one lane point, tables and training included | 656 to 703 s | budget 1200 s, aim 600 s | this machine, up to eleven simulations at a time | `signoff sim` of the lane at all eight points, commit ecaf6dd |
-| the logic's bench: failed checks / runs | 0 of 16 879 / 17 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench, commit 398a844 |
+| CPU for one lane point, tables and training included | 834 to 886 s | budget 1200 s, aim 600 s | this machine, up to 30 simulations at a time on its 8 cores | `signoff sim` of the lane at all eight points, commit 2163240 |
+| the logic's bench: failed checks / runs | 0 of 16 879 / 17 | 0 / at least 8 | RTL around the model, tt tables | `signoff sim` of the rtl bench on the tables of commit 2163240 (`make model-tables`) |
 | unknown output bits after reset with `ck2` stopped | 0 of 3528 | 0 | RTL in Icarus | same run |
 | the logic through the stock flow: worst setup slack at WC / hold slack at BC, 5 % derate | +52.5 / +19.5 ps, 0 DRC, slew, capacitance or fanout violations, `ck2` at 500 ps and the word clock at 2000 ps | at least 0 ps, no violation, at most 500 and 2000 ps | routed layout of the logic on asap7, the flow's own extraction | `signoff sim` of the flow bench on one core, commit 0e3b689 |
 | the logic's power at TT, beside the lane's energy | 3.69 mW (about 0.31 pJ/bit) | reported, not in the energy row | same | same run |
 | loop latency, last symbol of a word to `sel` at the interpolator, with the clock tree's insertion | 2957 ps at WC, 2538 ps at BC | at most 1.5 word clocks (3000 ps) | same, and the lane bench's handover budget | same run |
-| margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV; worst demux hold slack 14.6 ps beyond its 25 ps (ss_hot) | printed, budgets in the datasheet's margin table | schematic: lane and demux with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
+| margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV | printed, budgets in the datasheet's margin table | schematic: lane with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
+| the slicer-and-demux block bench, every corner and both wire loads | worst hold slack 10.8 ps beyond its 25 ps (ff_cold, wire 1), `q` valid 169.9 ps before and 273.0 ps after the rising `ck2` at the least | at least 0 ps, 150 ps on each side | schematic, seed-1 mismatch, ideal clock phases, edge inputs of 0.1 mV | hand runs of `bench/characterise/demux_bench.py`, commit 2163240 (`doc/demux_bench.md`) |
 | CI's wall time | 2268 s (37.8 minutes) before the logic's flow; with the flow and its fault about an hour (pending `ci_time`) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 77707b7; spec check of 1587 s in the stopped run of 68aa0c4 |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
 runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time
 from its devices' currents and charges measured at the corner, and its eye now agrees with the transistors' within
-1 % at every point; its upper eye's centre is up to 1.29 mV off at three points against 1 mV. The thresholds at their
+1 % at every point; its upper eye's centre is up to 1.33 mV off at three points against 1 mV. The thresholds at their
 working levels miss their rows at tt, because a slicer's trip moves once its references sit at the working
 thresholds, which neither calibration nor the model sees. The offsets after trim and the interpolator's largest step
 miss their rows at every corner with today's slicer and interpolator, whose revision 2 is built after every part of
 the specification stands. All of these stand on the pending list with their reasons. The logic runs its word clock
 from a divider behind a clock buffer, takes the host on a clock of its own, and goes through the kit's stock flow
-clean at both corners.
+clean at both corners. The demux's divider reads `ckd` alone, so `ck2` divides by two at every interpolator code
+however far the interpolator's duty-cycle error moves `ckdb`.
 
 The last line of a whole sign-off run is SIGNOFF OPEN: the lane's rows are met (errors, symbols, slow-corner eyes,
 energy and the model's eye agreement), the logic's rows are met (its bench, the reset test and the six rows of its
-flow), the CTLE's peaking, the jitter tolerance, the
+flow), the demux's rows on the interpolator's own clocks, the CTLE's peaking, the jitter tolerance, the
 count of trimmed slicers and the interpolator's monotonicity and codes are met, and every other row of the
 specification stands on the pending list (`signoff/pending`) with its reason, which CI prints. The lane's 8-word run
 proves no error rate; it shows that those 128 symbols were decided right.

@@ -49,21 +49,22 @@ pattern below 0.9 (a dead lane), and requires the latency to lie within two symb
 timing gives. The energy is taken block by block, each block on a 0 V source of its own, the termination
 included, and the blocks must add up to the supplies within 1 %.
 
-The figures below come from `signoff sim signoff/pomtra.toml lane` at all eight points on commit ecaf6dd, on this
-project's 8-core machine with up to eleven simulations at a time (schematic, no layout, seed-1 mismatch). The model's
+The figures below come from `signoff sim signoff/pomtra.toml lane` at all eight points on commit 2163240, on this
+project's 8-core machine with up to 30 simulations at a time (schematic, no layout, seed-1 mismatch), with `ck2` and
+each `q` loaded by the logic's input stage (the kit's BUFx4 and INVx1 cells) beside their routes. The model's
 eye is the model's own on the same pattern and codes, and its error is 100 x (model - transistors) / transistors, the
 sign kept.
 
 | corner | wire | symbol errors / compared | checker errors / compared | eye height (mV) | eye width (UI) | model eye (mV) | model error (%) | energy (pJ/bit) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 0 / 108 | 0 / 64 | 182.5 | 0.776 | 181.7 | -0.46 | 0.195 | 674 |
-| tt | 2 | 0 / 104 | 0 / 80 | 182.8 | 0.768 | 182.3 | -0.28 | 0.208 | 669 |
-| ss_hot | 1 | 0 / 108 | 0 / 64 | 160.0 | 0.712 | 161.3 | +0.81 | 0.142 | 672 |
-| ss_hot | 2 | 0 / 104 | 0 / 80 | 160.7 | 0.704 | 161.8 | +0.67 | 0.156 | 656 |
-| ss_cold | 1 | 0 / 108 | 0 / 64 | 143.4 | 0.760 | 143.8 | +0.23 | 0.156 | 658 |
-| ss_cold | 2 | 0 / 108 | 0 / 64 | 143.6 | 0.760 | 143.9 | +0.20 | 0.171 | 659 |
-| ff_hot | 2 | 0 / 104 | 0 / 80 | 99.2 | 0.800 | 99.0 | -0.14 | 0.264 | 689 |
-| ff_cold | 2 | 0 / 104 | 0 / 80 | 160.5 | 0.776 | 159.7 | -0.51 | 0.244 | 703 |
+| tt | 1 | 0 / 108 | 0 / 48 | 182.5 | 0.776 | 181.7 | -0.46 | 0.195 | 877 |
+| tt | 2 | 0 / 104 | 0 / 64 | 182.8 | 0.768 | 182.3 | -0.28 | 0.208 | 862 |
+| ss_hot | 1 | 0 / 108 | 0 / 48 | 161.9 | 0.720 | 161.3 | -0.39 | 0.142 | 861 |
+| ss_hot | 2 | 0 / 108 | 0 / 64 | 161.9 | 0.704 | 161.8 | -0.11 | 0.156 | 834 |
+| ss_cold | 1 | 0 / 108 | 0 / 48 | 143.5 | 0.760 | 143.8 | +0.21 | 0.155 | 834 |
+| ss_cold | 2 | 0 / 108 | 0 / 48 | 143.6 | 0.760 | 143.9 | +0.20 | 0.171 | 839 |
+| ff_hot | 2 | 0 / 104 | 0 / 64 | 99.2 | 0.800 | 99.0 | -0.14 | 0.264 | 884 |
+| ff_cold | 2 | 0 / 108 | 0 / 64 | 160.7 | 0.776 | 159.7 | -0.62 | 0.244 | 886 |
 
 With the logic's clocking, host port and lock rule of this datasheet live in the lane, the lane at tt (`signoff sim
 signoff/pomtra.toml lane --corner tt` on commit 398a844) again made no symbol error in 108 compared (104 with wire
@@ -73,7 +74,7 @@ word later. The synthesised logic is not in the energy row: the flow puts it at 
 (section Implementation), about 0.31 pJ/bit at 12 Gb/s, beside the lane's 0.195 pJ/bit.
 
 So short a run proves no error rate: it shows only that these 128 symbols were decided right, on every point. The
-model's eye agrees within 0.81 % at every point (it was up to 25.6 % off at ff_hot, CI's run of ed822f2, before the
+model's eye agrees within 0.62 % at every point (it was up to 25.6 % off at ff_hot, CI's run of ed822f2, before the
 model's CTLE became its own circuit).
 
 The model is also held to the transistors' levels. At each data clock's own sampling instants (ckd's and ckdb's, the
@@ -83,19 +84,19 @@ model minus the transistors, the worse clock of the two, and `vref` on transisto
 
 | corner | wire | upper / lower centre (mV) | upper / lower height (mV) | top of +1 / bottom of -1 (mV) | crossing (ps) | vref drift (mV) | vref - pad mid (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | +1.07 / +0.19 | -0.24 / +1.35 | +1.69 / -1.45 | -0.17 | -0.037 | +0.27 |
-| tt | 2 | +0.59 / +0.14 | -0.47 / +0.99 | +0.87 / -1.36 | -0.17 | -0.068 | -0.84 |
-| ss_hot | 1 | +0.60 / -0.23 | -0.35 / +1.06 | +1.34 / -1.26 | -0.08 | -0.021 | +0.79 |
-| ss_hot | 2 | +0.34 / -0.27 | -0.50 / +0.93 | +1.07 / -1.25 | -0.10 | -0.055 | +1.84 |
-| ss_cold | 1 | +0.38 / +0.39 | -0.38 / +0.61 | +0.99 / -0.41 | -0.20 | -0.031 | +0.58 |
+| tt | 1 | +1.07 / +0.19 | -0.24 / +1.35 | +1.67 / -1.45 | -0.17 | -0.037 | +0.27 |
+| tt | 2 | +0.60 / +0.11 | -0.48 / +0.99 | +0.87 / -1.36 | -0.17 | -0.068 | -0.84 |
+| ss_hot | 1 | +0.54 / -0.13 | -0.49 / +0.94 | +0.93 / -1.09 | -0.07 | -0.021 | +0.79 |
+| ss_hot | 2 | +0.21 / -0.37 | -0.39 / +2.28 | +1.26 / -1.20 | -0.11 | -0.024 | +1.84 |
+| ss_cold | 1 | +0.32 / +0.37 | -0.43 / +0.47 | +0.77 / -0.22 | -0.19 | -0.031 | +0.58 |
 | ss_cold | 2 | +0.26 / +0.24 | -0.45 / +0.39 | +0.37 / -0.38 | -0.18 | -0.031 | +0.58 |
-| ff_hot | 2 | +1.05 / +0.16 | +0.33 / +1.39 | +1.51 / -0.62 | -0.19 | -0.067 | +0.03 |
-| ff_cold | 2 | +1.29 / -0.52 | -0.93 / +1.88 | +1.96 / -2.06 | -0.16 | -0.088 | -0.30 |
+| ff_hot | 2 | +1.05 / +0.16 | +0.34 / +1.39 | +1.51 / -0.62 | -0.19 | -0.067 | +0.03 |
+| ff_cold | 2 | +1.33 / -0.12 | -1.02 / +1.80 | +2.16 / -2.01 | -0.16 | -0.064 | -0.30 |
 | budget | | +-1 | +-5 | +-10 | +-1 | +-0.1 | +-2 |
 
 Every figure meets its budget but the upper eye's centre at tt with nominal wire loads, ff_hot and ff_cold (1.05 to
-1.29 mV, pending `model_centre_upper_wire1` and `model_centre_upper_wire2`). At those points the top of the model's 0
-level sits 0.8 to 1.8 mV above the transistors' while its outer levels agree within 2.1 mV. The model has no term yet
+1.33 mV, pending `model_centre_upper_wire1` and `model_centre_upper_wire2`). At those points the top of the model's 0
+level sits 0.8 to 1.8 mV above the transistors' while its outer levels agree within 2.2 mV. The model has no term yet
 for the slicers' kickback, which the plan puts at 0.5 to 1.3 mV of eye centre (Pomtra architecture, Revision 3). The
 lane's own integration tolerance (`reltol=2e-3`) moves the
 transistors' DC output by up to 0.8 mV against a run at `reltol=1e-5` (the CTLE's DC sweep at tt, design session),
@@ -111,16 +112,16 @@ trained start code during the run.
 
 | corner | wire | trained code / vref_code / scale / words | opening at the loop's phase (mV) | loop phase from eye middle (ps) | code excursion | threshold errors 0 / 1 / 2 / 3 (mV) | tables / training / front-end op / deck CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 23 / 31 / 7 / 1085 | 151.9 | -2.7 | -2 | -11.6 / +26.9 / -30.1 / +13.1 | 334 / 57 / 0.4 / 256 |
-| tt | 2 | 51 / 30 / 7 / 1355 | 150.2 | -5.2 | -2 | -20.8 / +20.0 / -30.8 / +2.0 | 328 / 58 / 0.4 / 256 |
-| ss_hot | 1 | 18 / 12 / 7 / 1271 | 151.7 | -16.8 | -2 | -22.6 / +24.3 / -41.7 / +13.0 | 325 / 58 / 1.0 / 259 |
-| ss_hot | 2 | 12 / 13 / 7 / 1229 | 153.9 | -18.5 | -1 | -24.9 / +22.5 / -42.2 / +10.1 | 314 / 58 / 0.6 / 255 |
-| ss_cold | 1 | 19 / 37 / 7 / 1169 | 129.6 | +7.7 | -3 | -11.2 / +12.3 / -23.9 / -4.4 | 328 / 57 / 0.5 / 244 |
-| ss_cold | 2 | 13 / 37 / 7 / 1425 | 131.0 | -12.8 | -4 | -13.4 / +14.1 / -21.7 / -1.0 | 322 / 58 / 0.9 / 249 |
-| ff_hot | 2 | 55 / 50 / 5 / 1535 | 87.9 | -6.0 | -2 | +10.3 / +10.1 / +2.4 / +1.8 | 329 / 59 / 0.5 / 272 |
-| ff_cold | 2 | 56 / 27 / 8 / 1284 | 121.9 | -6.2 | -1 | -13.9 / +25.0 / -27.5 / +16.9 | 336 / 58 / 0.5 / 282 |
+| tt | 1 | 23 / 31 / 7 / 1120 | 151.9 | -2.7 | -2 | -11.6 / +26.9 / -30.1 / +13.1 | 438 / 49 / 0.5 / 355 |
+| tt | 2 | 51 / 30 / 7 / 1134 | 150.1 | -5.2 | -2 | -20.8 / +20.0 / -30.8 / +2.0 | 428 / 49 / 0.5 / 350 |
+| ss_hot | 1 | 16 / 12 / 7 / 1049 | 153.4 | -23.3 | -2 | -20.3 / +23.9 / -48.1 / +11.2 | 427 / 50 / 1.2 / 347 |
+| ss_hot | 2 | 47 / 13 / 7 / 1007 | 145.3 | +16.4 | -2 | -30.6 / +22.3 / -33.3 / +20.1 | 412 / 52 / 0.8 / 337 |
+| ss_cold | 1 | 16 / 37 / 7 / 1205 | 129.9 | -12.8 | -1 | -11.2 / +13.2 / -21.1 / -6.5 | 434 / 49 / 0.7 / 314 |
+| ss_cold | 2 | 13 / 37 / 7 / 1461 | 131.0 | -12.8 | -4 | -13.4 / +14.1 / -21.7 / -1.0 | 428 / 49 / 1.1 / 326 |
+| ff_hot | 2 | 55 / 50 / 5 / 1312 | 87.9 | -6.0 | -2 | +10.3 / +10.1 / +2.4 / +1.8 | 435 / 49 / 0.7 / 364 |
+| ff_cold | 2 | 58 / 27 / 8 / 1065 | 123.7 | -4.8 | -4 | -13.1 / +25.6 / -25.6 / +17.3 | 440 / 49 / 0.9 / 361 |
 
-The trained thresholds still miss their own eyes' centres by up to 42 mV, although the model's eye centres now sit
+The trained thresholds still miss their own eyes' centres by up to 48 mV, although the model's eye centres now sit
 within 1.3 mV of the transistors'. What is left is the slicers' own trip at their working thresholds, which moves by
 1 to 16 mV at tt once the references sit there and which neither calibration nor the model sees (pending
 `threshold_upper_tt`, `threshold_lower_tt`, `slicer_offset_at_threshold`); the slicer's revision 2 trains each data
@@ -129,14 +130,14 @@ what this run measured:
 
 | term | plan | measured here |
 | --- | --- | --- |
-| the model's eye centre | 1 mV | up to 1.29 mV (ff_cold, wire 2) |
+| the model's eye centre | 1 mV | up to 1.33 mV (ff_cold, wire 2) |
 | half a trim step | at most 1 mV (the slicer's revision 2) | up to 3.1 mV with today's trim, whose step reaches 6.25 mV at ss_hot |
-| the crossing's share | about 0.4 mV a ps at the best phase, 1.3 mV a ps 15 ps from it | crossing within 0.20 ps, so 0.08 mV at the best phase and 0.26 mV 15 ps from it |
+| the crossing's share | about 0.4 mV a ps at the best phase, 1.3 mV a ps 15 ps from it | crossing within 0.19 ps, so 0.08 mV at the best phase and 0.25 mV 15 ps from it |
 | the training scan's pattern | 0.5 mV | not built (the slicer's revision 2) |
-| sum | 3 mV | 3.05 mV with the revision-2 step, 5.2 mV with today's trim |
-| threshold error on transistors | within 3 mV | -42.2 to +26.9 mV, today's calibration at zero |
+| sum | 3 mV | 3.08 mV with the revision-2 step, 5.2 mV with today's trim |
+| threshold error on transistors | within 3 mV | -48.1 to +26.9 mV, today's calibration at zero |
 
-At ss_hot the two data clocks sit 26.1 and 26.5 ps apart (wire 1 and 2) around the eye's middle, the interpolator's
+At ss_hot the two data clocks sit 25.4 and 27.8 ps apart (wire 1 and 2) around the eye's middle, the interpolator's
 duty-cycle error (pending `pi_duty_cycle`).
 
 Energy by block (pJ/bit) over six word clocks of traffic in CI's run of ed822f2, each block on its own supply source.
@@ -155,9 +156,9 @@ from the lane's supplies, because its 50 uA comes from the bench's `iref`.
 | ff_hot | 2 | 0.0517 | 0.0147 | 0.0020 | 0.1375 | 0.0147 | 0.0225 | 0.0109 | 0.0121 | 0.2583 | 0.2640 |
 | ff_cold | 2 | 0.0338 | 0.0098 | 0.0018 | 0.1420 | 0.0149 | 0.0219 | 0.0104 | 0.0114 | 0.2250 | 0.2442 |
 
-A lane point took 656 to 703 CPU s in the run above, of which 314 to 336 s went to its tables, 57 to 59 s to training
-(most of it Verilator's build of the model) and 244 to 282 s to the lane deck, within the 20-minute budget and over the
-600 s aim on this machine (pending `lane_cpu`). Side by side at tt with nominal wire loads, this tree (commit
+A lane point took 834 to 886 CPU s in the run above, with more simulations than cores, of which 412 to 440 s went to
+its tables, 49 to 52 s to training (most of it Verilator's build of the model) and 314 to 364 s to the lane deck,
+within the 20-minute budget and over the 600 s aim on this machine (pending `lane_cpu`). Side by side at tt with nominal wire loads, this tree (commit
 f2df439, with the training's model built at Verilator's own flags) took 886 CPU s and the tree before the
 model's revision (commit 37ed82c) 882 s: tables 498 against 519 s, training 48 against 29 s, the lane deck 307 against
 302 s, a difference within what two such pairs differ by. CI's run of ed822f2 gave 1723 to 1818 s a point on another
@@ -725,6 +726,40 @@ Every output edge was counted in these sweeps, and none was missing or extra. ss
 The step at ff_hot, the duty-cycle error, the quadrature error and the clock buffer rise at ss_cold miss their
 budgets. The sign-off `pi` bench above gives the same sweep with seed-1 mismatch at every corner.
 
+### Demux on the interpolator's own clocks (sign-off bench `demux`, seed-1 mismatch)
+
+The bench runs the lane's clock path (`wck_rx`, `pi`, `clkbuf`), the six slicers and the demux with seed-1 mismatch
+through all 64 codes and the wrap in one transient, each code held one `ck2` period and `sel` stepped in the logic's
+order, so the demux sees every spacing of `ckd` and `ckdb` that the interpolator gives. Each slicer gets a PRBS7 of
+its own, 200 mV either side of its own threshold, changing half a WCK period after its own clock's edge, which a short
+deck at code 0 finds. `ck2` drives the kit's BUFx4 (the logic's clock buffer) and each `q` an INVx1, beside their
+routes. A `ck2` period more than 12.5 ps off 500 ps counts as a lost cycle, since a code step moves it by less than
+10 ps. Every flop's setup and hold slack is taken as in the slicer-and-demux bench below, less 25 ps. The figures come
+from `signoff sim signoff/pomtra.toml demux` at every corner and both wire loads on commit 2163240 (schematic), with
+more simulations than cores.
+
+| corner | wire | `ck2` periods / lost | `ck2` period (ps) | `ckdb` after `ckd` (ps) | worst setup slack (ps) | worst hold slack (ps) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 63 / 0 | 502.7 to 505.3 | 121.2 to 133.6 | 54.7 (odd_edge_out2) | 21.6 (divider) | 881 |
+| tt | 2 | 63 / 0 | 502.3 to 505.5 | 120.9 to 132.7 | 55.8 (odd_edge_out2) | 44.0 (divider) | 876 |
+| ss_hot | 1 | 63 / 0 | 501.9 to 505.2 | 95.3 to 108.0 | 38.0 (even_lo_rank1) | 34.5 (odd_lo_early) | 842 |
+| ss_hot | 2 | 62 / 0 | 501.5 to 505.0 | 92.3 to 104.0 | 20.1 (even_lo_rank1) | 10.8 (odd_lo_early) | 799 |
+| ss_cold | 1 | 63 / 0 | 502.7 to 505.4 | 107.6 to 120.7 | 52.1 (even_lo_rank1) | 36.6 (divider) | 865 |
+| ss_cold | 2 | 62 / 0 | 502.3 to 505.5 | 105.8 to 118.2 | 36.1 (even_lo_rank1) | 29.5 (odd_lo_early) | 828 |
+| ff_hot | 1 | 63 / 0 | 501.8 to 506.7 | 126.1 to 139.3 | 50.0 (odd_edge_early) | 13.1 (divider) | 880 |
+| ff_hot | 2 | 63 / 0 | 501.7 to 506.6 | 125.8 to 138.2 | 51.0 (odd_edge_out2) | 28.7 (divider) | 867 |
+| ff_cold | 1 | 63 / 0 | 501.6 to 507.4 | 128.3 to 141.4 | 46.6 (odd_edge_early) | 9.8 (divider) | 906 |
+| ff_cold | 2 | 63 / 0 | 501.8 to 507.0 | 128.4 to 140.0 | 47.3 (odd_edge_out2) | 24.3 (divider) | 879 |
+
+`ck2` divides by exactly two at every code, corner and wire load, and every flop keeps its 25 ps of setup and hold on
+the interpolator's own clocks. The divider reads `ckd` alone, so the spacing of the data clocks, 92.3 to 141.4 ps
+against the 125 ps of an ideal interpolator, moves only the flops that capture on `ckdb`. The least setup slack is
+the even data's rank 1 at ss_hot with wire loads doubled, which takes a slicer that decides on `ckd` on the next
+`ckdb`, and the least hold slack is the divider's own loop at ff_cold (9.8 ps) and the odd data's first bit at ss_hot
+(10.8 ps). Without mismatch at ss_hot with wire loads doubled (a hand run of `bench/benches/demux.py --nominal` on the same
+commit) the bench gives 62 periods of `ck2` with none lost, `ckdb` 94.9 to 106.0 ps after `ckd`, and 23.5 ps of setup
+slack (even_lo_rank1) and 14.0 ps of hold slack (even_edge_early), in 565 CPU s.
+
 ### Slicers and demux (`bench/characterise/demux_bench.py`, seed-1 mismatch)
 
 The bench runs six transistor slicers and the demux with seed-1 mismatch under the lane's own instance names, each
@@ -734,10 +769,11 @@ each edge slicer 0.1 mV inputs on the trip for the decision before, always after
 slicer resolves late and at random as it would in the lane. The data levels sit at least 25 mV from each data
 slicer's own trip. The demux is judged by every flop's setup and hold slack, with 25 ps taken off, and by its
 outputs against the slicers' own decisions read from `q` at their next sampling, bit for bit, at the latency found.
-`doc/demux_bench.md` holds the record of every point, and the margin table the worst figures. Every flop holds its
-25 ps at every corner and both wire loads, and no output bit differs from its slicer's decision. With wire loads
-doubled at both slow corners `q` is valid only 111.6 ps (ss_hot) and 120.4 ps (ss_cold) before the rising `ck2`,
-against the 150 ps that the demux's budget asks on each side of that edge (pending `demux_output_window`).
+`doc/demux_bench.md` holds the record of every point on commit 2163240, whose worst setup slack is 51.9 ps (ss_hot,
+wire 2) and worst hold slack 10.8 ps (ff_cold, wire 1, the divider). Every flop holds its 25 ps at every corner and
+both wire loads, no output bit differs from its slicer's decision, and `q` is valid 169.9 ps (ss_hot, wire 2) or more
+before the rising `ck2` and 273.0 ps (ff_cold, wire 1) or more after it, against the 150 ps that the demux's budget
+asks on each side of that edge. The margin table's demux rows come from the sweep before the divider's change.
 
 ## Offsets before and after trim
 
@@ -787,9 +823,10 @@ eye's height changes by +0.2 to +0.8 mV, its width by at most one sample step (0
 at the loop's own phase by -1.8 to +7.3 mV. The energy rises by 0.013 to 0.017 pJ/bit, most of it in the clock
 buffers and the demux. The blocks move more. The slicer's trim loses monotonicity at tt, its largest step grows to
 6.8 to 15.1 mV and its reach falls below +-60 mV at four corners, and its aperture grows by 0.6 to 1.2 ps, while its
-differential kickback at the CTLE output falls by 0.8 to 1.8 mV. The demux's hold slack falls by up to 28 ps at the
-slow corners, to 14.6 ps beyond its 25 ps at ss_hot, and there `q` settles about 50 ps later against the rising
-`ck2`. The offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its
+differential kickback at the CTLE output falls by 0.8 to 1.8 mV. On the demux of commit 2163240 (`doc/demux_bench.md`) the
+slicer-and-demux bench's worst hold slack moves by +1.1 to +21.6 ps with the doubled loads and `q` settles 10 to 25 ps
+later against the rising `ck2`, while on the interpolator's own clocks (the `demux` bench above) the least setup slack
+falls from 38.0 to 20.1 ps at ss_hot, where `ckdb` comes 3 ps earlier. The offset bench's residual after trim grows by 3 to 14 mV. Every miss stands on the pending list with its
 figure. At ss_hot the two data clocks settle about 26 ps apart (the interpolator's duty-cycle error), and the
 model's own loop puts `ckdb` 5.7 ps (wire 1) and 7.2 ps (wire 2) earlier than the transistors' loop does, where its curve is steeper, so the
 model's opening at its loop's phase falls by 15.3 mV with wire loads doubled while the transistors' rises by 2.3 mV.
