@@ -166,6 +166,25 @@ machine, so CPU figures are compared only within one run.
 
 ## Sign-off
 
+CI's test command on commit 69aaca7, with the demux that divides on `ckd` alone and its sign-off bench, was run in a
+clean clone with an empty HOME on this project's 8-core machine and ended SIGNOFF OPEN in 4905 s (81.8 minutes), over
+the 45-minute limit and the 30-minute aim (pending `ci_time`). The spec check took 3047 s (49 of 55 items passed, every
+failed row on the pending list), the faults 1610 s (4 of 4 caught, the layout fault rerunning the logic's flow) and
+the 732 tests 242 s. Each bench ran its own decks one after another, one ngspice thread each:
+
+| bench | runs | CPU a run (s) | CPU in all (s) |
+| --- | --- | --- | --- |
+| `lane` | 8 points, tables and training included | 699 to 803 | 6054 |
+| `demux` | 5 corners at both wire loads | 594 to 720 | 6567 |
+| `pi` | 5 corners | 484 to 540 | 2573 |
+| `offset` | 5 corners | 348 to 360 | 1764 |
+| `flow` | once, one core | 1755 | 1755 |
+| `model` | tt | 1507 | 1507 |
+| `rtl` | once | 261 | 261 |
+| `ctle` | 5 corners | 0.5 to 0.8 | 3 |
+
+The benches came to 20 484 CPU s, and the layout fault ran the flow again.
+
 CI's test command on commit 68aa0c4, with the logic's clocking, host port, lock rule and flow, was run in a clean clone
 with an empty HOME on this project's 8-core machine and stopped in its faults, after 18 minutes, once its spec check
 (1587 s, 20 of 47 items passed) had shown five lane points that could not train on the model (ss_hot and ss_cold at both
@@ -753,7 +772,7 @@ more simulations than cores.
 
 `ck2` divides by exactly two at every code, corner and wire load, and every flop keeps its 25 ps of setup and hold on
 the interpolator's own clocks. The divider reads `ckd` alone, so the spacing of the data clocks, 92.3 to 141.4 ps
-against the 125 ps of an ideal interpolator, moves only the flops that capture on `ckdb`. The least setup slack is
+against the 125 ps of an ideal interpolator, moves only the flops whose data or clock follow `ckdb`. The least setup slack is
 the even data's rank 1 at ss_hot with wire loads doubled, which takes a slicer that decides on `ckd` on the next
 `ckdb`, and the least hold slack is the divider's own loop at ff_cold (9.8 ps) and the odd data's first bit at ss_hot
 (10.8 ps). Without mismatch at ss_hot with wire loads doubled (a hand run of `bench/benches/demux.py --nominal` on the same
