@@ -172,3 +172,30 @@ def test_the_sweep_fails_where_ck2_never_toggles():
     waves["ck2"] = np.zeros_like(waves["time"])
     with pytest.raises(BenchError, match="fewer than two rising edges"):
         demux.measure(waves, flops, changes, stop, 0.7, settle=1000 * PS)
+
+
+# nets
+
+def test_the_demux_ports_are_read_as_the_lane_wires_them():
+    top, pins = demux.lane_nets()
+    assert pins["ckdb"] == "ckdb_m" and pins["d4"] == "d4" and pins["ck2"] == "ck2"
+    assert demux.demux_net("ckeb") == "ckeb_m" and demux.demux_net("retime_x") == "xdemux.retime_x"
+    assert demux.probe("ck2") == "ck2" and demux.probe("q7") == "q7" and demux.probe("ckd_m") == "xlane.ckd_m"
+    assert "ckd_m" not in top
+
+
+def test_a_lane_without_one_demux_on_its_ports_fails(tmp_path):
+    lane, block = tmp_path / "lane.sp", tmp_path / "demux.sp"
+    block.write_text(".subckt demux d0 ckd ck2 vdd vss\n.ends demux\n")
+    lane.write_text(".subckt lane pad ck2 vdd vss\nXdemux d0 ckd_m ck2 vdd vss demux\n.ends lane\n")
+    top, pins = demux.lane_nets(lane, block)
+    assert pins == {"d0": "d0", "ckd": "ckd_m", "ck2": "ck2", "vdd": "vdd", "vss": "vss"} and "ck2" in top
+    for text in (".subckt lane pad ck2 vdd vss\nXdemux d0 ckd_m ck2 vdd demux\n.ends lane\n",
+                 ".subckt lane pad ck2 vdd vss\n.ends lane\n",
+                 ".subckt lane pad ck2 vdd vss\nXdemux d0 ckd_m ck2 vdd vss demux\nXdemux2 d0 ckd_m ck2 vdd vss demux\n"
+                 ".ends lane\n"):
+        lane.write_text(text)
+        demux.lane_nets.cache_clear()
+        with pytest.raises(BenchError):
+            demux.lane_nets(lane, block)
+    demux.lane_nets.cache_clear()

@@ -2,6 +2,7 @@
 every code and the wrap in one transient, each slicer fed its own PRBS, ck2 and q loaded by the logic's input stage."""
 
 import argparse
+import functools
 import sys
 from pathlib import Path
 
@@ -18,8 +19,8 @@ from lib.simulation import read_wrdata, run_ngspice  # noqa: E402
 from parts import logic_load, sources  # noqa: E402
 
 LANE_SEED = 1
-FIRST_HOLD = 6 * WCK_PERIOD
-HOLD = 2 * WCK_PERIOD
+FIRST_HOLD = tables.PI_FIRST_HOLD
+HOLD = tables.PI_HOLD
 CK2_PERIOD = 2 * WCK_PERIOD
 # A code step moves ck2 by one interpolator step, under 10 ps at every corner, and a dropped or extra toggle by a
 # whole WCK period, so a period further than this from 500 ps is a divider fault.
@@ -37,8 +38,6 @@ SAMPLE_CLEARANCE = 40e-12
 # slicer, its clock pin in the lane, the sign of its threshold
 SLICERS = [(0, "ckd_s0", 1), (1, "ckd_s1", -1), (2, "ckdb_s0", 1), (3, "ckdb_s1", -1),
            (4, "cke_s", 0), (5, "ckeb_s", 0)]
-DEMUX_PINS = {"ckd": "ckd_m", "ckdb": "ckdb_m", "cke": "cke_m", "ckeb": "ckeb_m"}
-TOP_NETS = {"ck2", "rstn", *(f"q{bit}" for bit in range(12))}
 
 
 def sweep_codes():
@@ -115,20 +114,27 @@ def with_own_inputs(subcircuit, inputs):
     return "\n".join(lines[:-1] + inputs + lines[-1:])
 
 
+@functools.lru_cache(maxsize=None)
+def lane_nets(lane=ROOT / "analog" / "lane.sp", block=ROOT / "analog" / "demux.sp"):
+    """The lane's ports, and the lane's net on each port of the demux, read from the two netlists."""
+    lines = [line.split() for line in tables.logical_lines(Path(lane).read_text())]
+    instances = [fields for fields in lines if fields[0][:1].lower() == "x" and fields[-1] == "demux"]
+    ports = [fields[2:] for fields in map(str.split, tables.logical_lines(Path(block).read_text()))
+             if fields[:2] == [".subckt", "demux"]]
+    if not lines or lines[0][:2] != [".subckt", "lane"] or len(instances) != 1 or len(ports) != 1 \
+            or len(instances[0]) != len(ports[0]) + 2:
+        raise BenchError(f"{lane} and {block} do not hold one lane with one demux on the demux's own ports")
+    return frozenset(lines[0][2:]), dict(zip(ports[0], instances[0][1:-1]))
+
+
 def probe(net):
     """A net of the deck as wrdata names it: the lane's ports at the top, the rest inside Xlane."""
-    if net in TOP_NETS:
-        return net
-    return f"xlane.{net}"
+    return net if net in lane_nets()[0] else f"xlane.{net}"
 
 
 def demux_net(net):
-    """A demux net as the clock lane names it: ports by the lane's nets, the rest inside Xdemux."""
-    if net in DEMUX_PINS:
-        return DEMUX_PINS[net]
-    if net in TOP_NETS or (net[:1] == "d" and net[1:].isdigit()):
-        return net
-    return f"xdemux.{net}"
+    """A demux net as the clock lane names it: its ports by the lane's nets, the rest inside Xdemux."""
+    return lane_nets()[1].get(net, f"xdemux.{net}")
 
 
 def divider_faults(ck2_edges, period=CK2_PERIOD, tolerance=CK2_TOLERANCE):
