@@ -246,18 +246,20 @@ session.
 
 ## Demux
 
-**Divider hold slack was 9.9 ps.** The toggle loop's hold margin was only the flop's clock-to-q. The divider now takes its feedback from ck2, behind its two buffers.
+**Divider hold slack was 9.9 ps.** The toggle loop's hold margin was only the flop's clock-to-q. The divider now takes its feedback from ck2, behind its two buffers and two more inverters.
 
 **The divider lost ck2 cycles on the interpolator's own clocks.** It looped through a retimer on ckdb, which the
-interpolator's duty-cycle error brings to within 95 ps of ckd at ss_hot, so the retimer had 19 to 23 ps to settle and
-ck2 divided by three at some codes. The divider now loops on ckd alone and the retimer samples ck2n. The same
-spacing took the hold of the odd streams' second bits to 5.5 ps, so ck2b is buffered from ck2n rather than from the
-loaded ck2.
+interpolator's duty-cycle error brings to within 92.3 ps of ckd at ss_hot with wire loads doubled, so the retimer
+had 17.8 ps of setup (seed-1 mismatch) and, without mismatch, ck2 lost 9 cycles over the 64 codes. The same spacing
+left the odd streams' second bits 7.1 ps of hold, because ck2b came from the loaded ck2 (hand runs of the demux
+bench on commit 0242abc). The divider now loops on ckd alone, the retimer samples ck2n and ck2b is buffered from
+ck2n.
 
 **Edge rank-1 setup slack was 15 ps at tt.** A tiny input makes the edge slicer late. The edge flops now capture on cke and ckeb delayed by inverters, two on cke because the odd edge's rank 2 follows on ckeb and four on ckeb.
 
-**With wire loads doubled, q was valid only 111.6 ps before the rising ck2 at ss_hot** (120.4 ps at ss_cold),
-against 150 ps on each side of that edge, while 359.7 ps followed it, because the output rank's clock ck2b came from
+**With wire loads doubled, q was valid only 111.6 ps before the rising ck2 at ss_hot** (120.4 ps at ss_cold,
+slicer-and-demux bench in the sweep of `make margins` of 2026-12-22), against 150 ps on each side of that edge,
+while 359.7 ps followed it, because the output rank's clock ck2b came from
 the loaded ck2. With ck2b buffered from ck2n, q is valid 169.9 ps before and 304.2 ps after the rising ck2 there
 (slicer-and-demux bench, commit 2163240).
 
