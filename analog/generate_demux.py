@@ -83,7 +83,7 @@ inverter("ck2b_inv2", "ck2b_pre", "ck2b", 6, 4, "drives the twelve output flops"
 local("ck2n", "ck2b_pre", "ck2b")
 flush("ck2 and ck2b", ("The output rank switches on ck2b, so q is steady around every rising ck2 at the logic. ck2b is",
                        "buffered from ck2n rather than from the loaded ck2, so it takes the odd streams' second bits",
-                       "well before ckdb moves them, however early ckdb comes."))
+                       "well before ckdb moves them."))
 
 for clock, count in (("cke", 2), ("ckeb", 4)):
     chain = [clock] + [f"{clock}_delay{i}" for i in range(1, count)] + [f"{clock}_late"]
@@ -95,15 +95,15 @@ for clock, count in (("cke", 2), ("ckeb", 4)):
 flush("cke and ckeb delayed for the edge rank 1", (
     "An edge slicer with a tiny input resolves late. The delay moves its capture later, out of hold margin that",
     "rank 1 does not need. cke takes two inverters, not four, because the odd edge's rank 2 follows on ckeb, which",
-    "the interpolator's duty-cycle error can bring to within 92 ps of cke."))
+    "the interpolator's duty-cycle error brings to within 97 ps of cke at ss_hot."))
 
 tspc("retime", "ck2n", "ckdb", "retime_q")
 inverter("ck2db_inv", "retime_q", "ck2db", 3, 2, "drives two early flops and one inverter")
 inverter("ck2d_inv", "ck2db", "ck2d", 3, 2, "drives two late flops")
 local("retime_q", "ck2d", "ck2db")
 flush("ck2 retimed on ckdb", ("The even data streams change on ckd, as ck2 does, so they are split on ck2d and ck2db instead.",
-                              "The retimer samples ck2n, which settles about 45 ps before the loaded ck2, because the",
-                              "interpolator's duty-cycle error can bring ckdb to within 95 ps of ckd."))
+                              "The retimer samples ck2n, which settles about 45 ps before the loaded ck2 at ss_hot, because",
+                              "the interpolator's duty-cycle error brings ckdb to within 93 ps of ckd there."))
 
 out.append("")
 out.append("* Rank 2 gives a late edge decision a second flop to resolve in. The data streams take the same")
