@@ -50,7 +50,7 @@ that was run.
 | loop latency, last symbol of a word to `sel` at the interpolator, with the clock tree's insertion | 2957 ps at WC, 2538 ps at BC | at most 1.5 word clocks (3000 ps) | same, and the lane bench's handover budget | same run |
 | margins with wire loads doubled, every corner | no symbol error; smaller eye +0.2 to +0.8 mV, opening at the loop's phase -1.8 to +7.3 mV | printed, budgets in the datasheet's margin table | schematic: lane with seed-1 mismatch, block benches nominal | the sweep of `make margins` of 2026-12-22 (datasheet, Margins with wire loads doubled) |
 | the slicer-and-demux block bench, every corner and both wire loads | worst hold slack 10.8 ps beyond its 25 ps (ff_cold, wire 1), `q` valid 169.9 ps before and 273.0 ps after the rising `ck2` at the least | at least 0 ps, 150 ps on each side | schematic, seed-1 mismatch, ideal clock phases, edge inputs of 0.1 mV | hand runs of `bench/characterise/demux_bench.py`, commit 2163240 (`doc/demux_bench.md`) |
-| CI's wall time | 4905 s (81.8 minutes) with the logic's flow, its layout fault and the demux bench (pending `ci_time`) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit 69aaca7 |
+| CI's wall time | 4954 s (82.6 minutes) with the logic's flow, its layout fault and the demux bench (pending `ci_time`) | under 45 minutes, 30 aimed | 8 cores, this project's machine | CI's test command in a clean clone with an empty HOME, commit d7cc01d |
 
 Every lane point measures its own tables at its corner with seed-1 mismatch, trains the logic on the model and
 runs the transistor lane on the codes that training found. The model's CTLE is its own circuit, integrated in time
